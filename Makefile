@@ -1,0 +1,36 @@
+# Capvane build and benches
+CONFIG := signoff/capvane.toml
+CORNER ?= tt
+PYTHON ?= python3
+export PYTHONDONTWRITEBYTECODE := 1
+
+.PHONY: setup check-cells test lock loop line pump pairing signoff plots clean
+
+setup: build/.setup
+
+build/.setup: requirements.txt tools/setup.sh
+	bash tools/setup.sh
+	mkdir -p build && touch $@
+
+# Every cell must parse and simulate on its own.
+check-cells: setup
+	$(PYTHON) tools/check_cells.py
+
+test: setup check-cells
+	$(PYTHON) -m pytest -q tests
+
+# Typical lock at 4 GHz on transistors
+lock: setup
+	signoff sim $(CONFIG) loop --corner tt
+
+loop line pump pairing: setup
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff: setup
+	signoff run $(CONFIG)
+
+plots: setup
+	$(PYTHON) tools/plot_tuning.py
+
+clean:
+	rm -rf build

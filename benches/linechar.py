@@ -1,0 +1,115 @@
+"""Line delay against the filter voltage, through the receiver, the line and the regulator."""
+
+import numpy as np
+
+import measure
+import startup
+from macro import STIMULUS_CELLS
+from spicerun import OPTIONS, ROOT, kit_cells, read_table, run
+
+# Pump window at every corner
+VLO, VMID, VHI = 0.20, 0.325, 0.45
+
+
+# Large decks of latches and keepers have no reliable operating point in ngspice, so every transient starts
+# with uic from the analog core's own operating point, and the line is released after SETTLE.
+SETTLE = 1.5e-9
+
+
+def copy_name(node, index):
+    """The name of an operating-point node in copy `index` of the line deck, or None where it has none."""
+    top, _, rest = node.partition(".")
+    if top in ("xldo", "xbias"):
+        return f"{top}{index}.{rest}" if rest else None
+    if not rest and top in ("vreg", "nbias", "vlo", "vmid", "vhi", "vpre"):
+        return f"{top}{index}"
+    return None
+
+
+def deck(corner, period, points, name, cycles=10):
+    """One copy of receiver, line, regulator and bias for each (band, vctrl) point, all on one input clock."""
+    release = period * round(SETTLE / period)
+    lines = [
+        "* line delay against vctrl",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'cells/dll_line.sp'}",
+        kit_cells(STIMULUS_CELLS, corner.netlist.read_text()),
+        ".options method=trap",
+        OPTIONS,
+        "Vdd vdd 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        f"Vclk clk_src 0 PULSE(0 {{vdd}} {period / 2:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
+        "xclkbuf 0 vbench clk_src clk_in BUFx4_ASAP7_75t_R",
+        f"Vline line_src 0 PULSE(0 {{vdd}} {release:.6e} 10p 10p 1 2)",
+        "xlinebuf 0 vbench line_src line_en BUFx2_ASAP7_75t_R",
+        "Vlow low 0 0",
+        "Vhigh high_src 0 {vdd}",
+        "xhighbuf 0 vbench high_src high BUFx2_ASAP7_75t_R",
+    ]
+    saves = []
+    for index, (band, vctrl) in enumerate(points):
+        b0 = "high" if band & 1 else "low"
+        b1 = "high" if band & 2 else "low"
+        taps = " ".join(f"r{tap}_{index}" for tap in range(9))
+        lines += [
+            f"* point {index}: band {band}, vctrl {vctrl:.4f} V",
+            f"Vctrl{index} vctrl{index} 0 {vctrl:.6f}",
+            f"xin{index} clk_in line_en low gp{index} gn{index} clk{index} refen{index} vdd 0 dll_inbuf",
+            f"xline{index} gn{index} gp{index} {b0} {b1} {taps} vreg{index} vdd 0 dll_line",
+            f"xldo{index} vctrl{index} vreg{index} vdd {b0} {b1} nbias{index} vdd 0 dll_ldo",
+            f"xbias{index} nbias{index} vlo{index} vmid{index} vhi{index} vpre{index} low low vdd 0 dll_bias",
+        ]
+        lines += [f"Cr{tap}_{index} r{tap}_{index} 0 2f" for tap in range(9)]
+        nodes = startup.operating_point(corner, vctrl, band, f"{name}_op{index}")
+        kept = {node: value for node, value in nodes.items() if copy_name(node, index)}
+        lines.append(startup.initial_conditions(kept, lambda node, index=index: copy_name(node, index)))
+        saves += [f"v(xline{index}.tap0p)", f"v(xline{index}.tap8p)", f"v(vreg{index})"]
+    stop = release + cycles * period
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(saves),
+        f"tran {period / 100:.4e} {stop:.6e} 0 {period / 100:.4e} uic",
+        f"wrdata {name}.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines), release
+
+
+def delays(table, count, release, settle=4):
+    """Mean line delay of each copy after `settle` cycles, and the copy's mean vreg.
+
+    A copy whose line loses or misorders edges gets a delay of NaN, since it has no delay to report.
+    """
+    time = table["time"]
+    result = []
+    for index in range(count):
+        vreg = table[f"v(vreg{index})"]
+        level = vreg / 2
+        mean_vreg = float(np.mean(vreg[time > release]))
+        start = measure.crossings(time, table[f"v(xline{index}.tap0p)"] - level, 0, "rise")
+        stop = measure.crossings(time, table[f"v(xline{index}.tap8p)"] - level, 0, "rise")
+        try:
+            each = measure.paired_delays(start[start > release], stop[stop > release])
+        except measure.MeasurementError:
+            result.append((float("nan"), mean_vreg))
+            continue
+        settled = each[settle:]
+        if settled.size < 3 or stop[stop > release].size < start[start > release].size - 2 or np.ptp(settled) > 5e-12:
+            result.append((float("nan"), mean_vreg))
+            continue
+        result.append((float(np.mean(settled)), mean_vreg))
+    return result
+
+
+def characterise(corner, period, points, name):
+    text, release = deck(corner, period, points, name)
+    output = corner.folder / f"{name}.txt"
+    output.unlink(missing_ok=True)
+    run(text, corner.folder, name)
+    table = read_table(output)
+    return delays(table, len(points), release)

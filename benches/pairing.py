@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Edge pairing after a line restart: the first corrections from a line far too fast and far too slow."""
+
+import sys
+
+import numpy as np
+
+import linechar
+import macro
+import measure
+import startup
+from spicerun import Corner, SimulationError, read_table, run
+
+STARTS = {"fast": (0.6, 0, [0.45, 0.55, 0.65], -1), "slow": (1.4, 3, [0.05, 0.125, 0.2], +1)}
+CYCLES_AFTER = 2
+
+
+def start_point(corner, period, ratio, band, levels, name):
+    """Filter voltage for a line delay of ratio periods, or the nearest end of what the band reaches."""
+    curve = [delay for delay, _ in linechar.characterise(corner, period, [(band, level) for level in levels], name)]
+    target = ratio * period
+    try:
+        return measure.interpolate_crossing(levels, curve, target)
+    except measure.MeasurementError:
+        return levels[int(np.argmin([abs(delay - target) for delay in curve]))]
+
+
+def direction(corner, period, band, vctrl, name):
+    """Delays of the first cycles and the filter's move over two cycles after the first pair."""
+    release = period * round(linechar.SETTLE / period)
+    stop = release + (CYCLES_AFTER + 3) * period
+    saves = ["v(xdut.xline.tap0p)", "v(xdut.xline.tap8p)", "v(xdut.vreg)", "v(xdut.vctrl)"]
+    text = "\n".join([
+        macro.preamble(corner, "* restart pairing"),
+        macro.drivers(period, macro.band_levels(band) | {"psel0": 1}, rising={"line_en": release, "pfd_en": release}),
+        f".ic v(xdut.vctrl)={vctrl:.6f}",
+        startup.initial_conditions(startup.operating_point(corner, vctrl, band, "core_op"), lambda node: "xdut." + node),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(saves),
+        f"tran {period / 100:.4e} {stop:.6e} 0 {period / 100:.4e} uic",
+        f"wrdata {name}.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+    ])
+    output = corner.folder / f"{name}.txt"
+    output.unlink(missing_ok=True)
+    run(text, corner.folder, name)
+    table = read_table(output)
+    time = table["time"]
+    level = table["v(xdut.vreg)"] / 2
+    start = measure.crossings(time, table["v(xdut.xline.tap0p)"] - level, 0, "rise")
+    stop_edges = measure.crossings(time, table["v(xdut.xline.tap8p)"] - level, 0, "rise")
+    start = start[start > release]
+    if start.size == 0:
+        raise measure.MeasurementError(f"{name}: tap 0 never rose after the restart")
+    delays = measure.paired_delays(start, stop_edges[stop_edges > release])
+
+    # The first pair is reference edge n+1 against tap 8 of edge n, so the pump acts from one period after
+    # the first tap 0 edge.
+    first = start[0] + period
+    vctrl_trace = table["v(xdut.vctrl)"]
+    before = np.interp(start[0], time, vctrl_trace)
+    after = np.interp(first + CYCLES_AFTER * period, time, vctrl_trace)
+    return delays, after - before
+
+
+def wrong_way(moved, expected):
+    """True when the filter moved against the expected sign, or not at all."""
+    if expected not in (-1, 1):
+        raise ValueError("expected sign must be -1 or +1")
+    return not moved * expected > 0
+
+
+def main():
+    corner = Corner()
+    period = 1 / corner.param("fin_ghz", 4.0) / 1e9
+    wrong = 0
+    for name, (ratio, band, levels, sign) in STARTS.items():
+        vctrl = start_point(corner, period, ratio, band, levels, f"pairing_{name}_curve")
+        delays, moved = direction(corner, period, band, vctrl, f"pairing_{name}")
+        print(f"start_ratio_{name} = {delays[0] / period:.3f}")
+        print(f"vctrl_move_mv_{name} = {moved * 1e3:.3f}")
+        wrong += wrong_way(moved, sign)
+    print(f"wrong_direction = {wrong}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasurementError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)

@@ -1,0 +1,143 @@
+"""ngspice runs for the Capvane benches."""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+
+import numpy as np
+
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+KIT_CELLS = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_R.sp"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# The kit's extracted buffers can stall the operating point on a node that sits at a few hundred microvolts.
+# A 1 Tohm shunt on every node (0.7 pA at most) lets it converge and is far below every leakage we measure.
+OPTIONS = ".options rshunt=1e12"
+
+# Lines in an ngspice log that void a run. ASAP7 runs can abort and still exit 0.
+FATAL = re.compile(
+    r"^\s*(error\b|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*doAnalyses:|"
+    r".*no such vector|.*could not find|.*unknown subckt|.*measure .* failed|.*failed!)",
+    re.IGNORECASE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that the sign-off command hands to a bench."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(name)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = pathlib.Path(environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(environ["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+        self.name = environ.get("SIGNOFF_CORNER", "")
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ.get("SIGNOFF_TEMP", "25"))
+        self.environ = environ
+
+    def param(self, name, default=None):
+        value = self.environ.get("SIGNOFF_" + name.upper())
+        if value in (None, ""):
+            if default is None:
+                raise SimulationError(f"parameter {name} is not set for this run")
+            return default
+        return float(value)
+
+
+def kit_cells(names, defined=""):
+    """Kit cell subcircuits for a deck, with devices renamed for the OSDI models.
+
+    Cells whose .subckt already stands in `defined` (the sign-off netlist) are left out, so no subcircuit is
+    defined twice.
+    """
+    text = KIT_CELLS.read_text()
+    blocks = re.findall(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    bodies = re.findall(r"(^\.subckt\s+\S+.*?^\.ends.*?$)", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    have = set(re.findall(r"^\.subckt\s+(\S+)", defined, re.MULTILINE | re.IGNORECASE))
+    out = []
+    for cell in names:
+        if cell in have:
+            continue
+        chosen = [body for name, body in zip(blocks, bodies) if name == cell or name.startswith(f"PM_{cell}%")]
+        if not any(name == cell for name in blocks):
+            raise SimulationError(f"kit cell {cell} is not in {KIT_CELLS}")
+        out.extend(chosen)
+    joined = re.sub(r"^M(\S+)", r"NM\1", "\n".join(out), flags=re.MULTILINE)
+    # BSIM-CMG sizes a device by its fins and takes no width
+    joined = re.sub(r"^(NM.*?)\s+W=\S+", r"\1", joined, flags=re.MULTILINE | re.IGNORECASE)
+
+    # The extraction's 10 uohm resistors make the matrix singular at 25 C, so they are raised to 10 mohm.
+    return re.sub(r"^(r\S+\s+\S+\s+\S+\s+)1e-05\b", r"\g<1>0.01", joined, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def run(deck, folder, name, minutes=40):
+    """Run one deck in batch mode and return its log. Any sign of failure raises."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60
+        )
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    bad = [line for line in text.splitlines() if FATAL.match(line)]
+    if bad:
+        raise SimulationError(f"{name}: {bad[0].strip()} (see {log})")
+    return text
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds no data")
+    names = lines[0]
+    try:
+        data = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError:
+        raise SimulationError(f"{path} has a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: rows do not match the {len(names)} column names")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def figures(log, names):
+    """Values printed as 'name = number' by .meas or print; a missing or failed one raises."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s|$)", line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError("not measured: " + ", ".join(missing))
+    return {name: found[name.lower()] for name in names}

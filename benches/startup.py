@@ -1,0 +1,54 @@
+"""Initial conditions for the analog core, from an operating point of the bias, regulator and pump alone.
+
+The whole macro has no operating point that ngspice can find, and from zero the regulator needs about 20 ns
+to charge its output, so the transient benches start from this operating point instead.
+"""
+
+import re
+
+from spicerun import OPTIONS, SimulationError, run
+
+# The running line draws about 150 uA from vreg; in the operating point a resistor stands for it, so that the
+# regulator starts near its running output.
+LINE_LOAD_OHM = 3300
+
+
+def operating_point(corner, vctrl, band, name):
+    """{node: volts} of bias, regulator and an idle pump, with the macro's own node names."""
+    b0 = "vdd" if band & 1 else "0"
+    b1 = "vdd" if band & 2 else "0"
+    deck = "\n".join([
+        "* analog core operating point",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        OPTIONS,
+        "Vdd vdd 0 {vdd}",
+        f"Vctrl vctrl 0 {vctrl:.6f}",
+        f"Rline vreg 0 {LINE_LOAD_OHM}",
+        "xbias nbias vlo vmid vhi vpre vdd 0 vdd 0 dll_bias",
+        f"xldo vctrl vreg icp {b0} {b1} nbias vdd 0 dll_ldo",
+        f"xcp 0 vdd 0 vdd vctrl icp {b0} {b1} nbias vpre 0 vdd 0 dll_cp",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+    ])
+    log = run(deck, corner.folder, name)
+    nodes = {}
+    for line in log.splitlines():
+        # device-internal nodes of the OSDI models carry a '#' and are left to the solver
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match and not match.group(1).lower().startswith("n."):
+            nodes[match.group(1).lower()] = float(match.group(2))
+    for needed in ("vreg", "nbias", "icp"):
+        if needed not in nodes:
+            raise SimulationError(f"{name}: the operating point has no {needed}")
+    return nodes
+
+
+def initial_conditions(nodes, rename, skip=("vdd", "vctrl", "0")):
+    """.ic cards that place the operating point on a deck's nodes; rename maps a node to the deck's name."""
+    cards = [f"v({rename(node)})={value:.6f}" for node, value in sorted(nodes.items()) if node not in skip]
+    return "\n".join(".ic " + " ".join(cards[index:index + 8]) for index in range(0, len(cards), 8))

@@ -1,0 +1,81 @@
+* dll_ldo: replica regulator for the line supply, vreg = V0 + G*vctrl
+.subckt dll_ldo vctrl vreg icp b0 b1 nbias vdd vss
+
+* bias
+Nbn pbias nbias vss vss nmos_lvt l=40n nfin=2 $ one 10 uA unit
+Nbp pbias pbias vdd vdd pmos_lvt l=40n nfin=4 $ diode for the 10 uA unit, mirrored below
+
+* offset reference
+* A copy of the bias diode at the same current, so vzero sits where the ZTC keeps it within
+* about 10 mV over the corners.
+Nzs vzero pbias vdd vdd pmos_lvt l=40n nfin=4 $ 1:1 copy of the unit
+Nzd vzero vzero vss vss nmos_lvt l=40n nfin=2 $ same as the bias diode, about 0.37 V
+
+* vctrl buffer
+* Unity follower, so vctrl sees only the gate of Nbi1. Its output drives megohm resistors only.
+Nbt btail pbias vdd vdd pmos_lvt l=40n nfin=4 $ one unit tail
+Nbi1 bd vctrl btail vdd pmos_slvt l=20n nfin=8 $ weak inversion, keeps the tail out of triode at vhi
+Nbi2 vbuf vbuf btail vdd pmos_slvt l=20n nfin=8 $ matched to Nbi1
+Nbl1 bd bd vss vss nmos_slvt l=40n nfin=2 $ 5 uA mirror load, slvt so its Vds matches vbuf near vlo
+Nbl2 vbuf bd vss vss nmos_slvt l=40n nfin=2 $ 5 uA mirror load
+
+* reference and feedback dividers
+* vref = 0.36*vbuf + 0.373*vzero and vfb = vreg/2, so G = 0.72 and V0 = 0.746*vzero.
+* G is Rsum/Rbuf/Kfb and V0 is Rsum/Rzero/Kfb*vzero, with Rsum the three legs in parallel.
+Rbuf vbuf vref {833k*res_scale} $ sets G
+Rzero vzero vref {804k*res_scale} $ sets V0
+Rgnd vref vss {1124k*res_scale} $ keeps the input common mode near 0.25 V
+Rfb1 vreg vfb {200k*res_scale} $ Kfb = 0.5
+Rfb2 vfb vss {200k*res_scale} $ Kfb = 0.5, 1.5 uA at vreg 0.6 V
+
+* error amplifier, symmetrical OTA with PMOS inputs
+Nat tail pbias vdd vdd pmos_lvt l=40n nfin=8 $ two units, 20 uA tail
+Nai1 a1 vfb tail vdd pmos_lvt l=40n nfin=4 $ input pair at 0.2 to 0.3 V common mode
+Nai2 a2 vref tail vdd pmos_lvt l=40n nfin=4 $ input pair at 0.2 to 0.3 V common mode
+Nad1 a1 a1 vss vss nmos_lvt l=40n nfin=2 $ 10 uA diode
+Nad2 a2 a2 vss vss nmos_lvt l=40n nfin=2 $ 10 uA diode
+Nam2 m2 a2 vss vss nmos_lvt l=40n nfin=2 $ 1:1 from a2
+Namp m2 m2 vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA diode
+Naup gate m2 vdd vdd pmos_lvt l=40n nfin=4 $ output pull-up, 1:1
+Nadn gate a1 vss vss nmos_lvt l=40n nfin=2 $ output pull-down, 1:1
+
+* compensation
+* Above a few MHz the amplifier's gain falls to about 1 through Rz, so the 2 pF on vreg stays the
+* dominant pole at every load. Cz goes to vdd so that the pass gate follows supply steps.
+Rz gate zc {8k*res_scale} $ high-frequency gain near 1 at 1 mA
+Cz zc vdd {0.5p*cap_scale} $ zero at 40 MHz, below the no-load crossover
+
+* pass device
+Npass vreg gate vdd vdd pmos_rvt l=20n nfin=280 $ 1.2 mA at 65 mV in triode at ss_hot with the gate at 0.05 V, rvt for low leakage at no load
+Cout vreg vss {2p*cap_scale} $ holds the ripple of 30 fC pulses near 15 mV
+
+* minimum load
+* With the line stopped at ss_hot the pass leakage would lift vreg out of regulation without it.
+Nmin vreg nbias vss vss nmos_lvt l=40n nfin=2 $ one 10 uA unit
+
+* replica and pump current
+* Half-size copies of the stage's pull-down and pull-up, on from vreg, summed into rs.
+Nrn rn vreg vss vss nmos_slvt l=40n nfin=1 $ half the stage pull-down (slvt like dll_stage)
+Nrd rn rn vdd vdd pmos_lvt l=40n nfin=4 $ diode, holds rn near 0.35 V like a mid-swing drain
+Nrm rs rn vdd vdd pmos_lvt l=40n nfin=4 $ 1:1 copy of the pull-down current
+Nrp rs vss vreg vreg pmos_slvt l=40n nfin=1 $ half the stage pull-up (slvt like dll_stage)
+Nrs rs rs vss vss nmos_lvt l=40n nfin=4 $ summing diode
+Nicp icp rs vss vss nmos_lvt l=40n nfin=4 $ 1:1, about 25 uA at vctrl 0.32 V
+
+* wire loads
+Cwpbias pbias vss {0.15f*wire_scale}
+Cwvzero vzero vss {0.15f*wire_scale}
+Cwbtail btail vss {0.15f*wire_scale}
+Cwbd bd vss {0.15f*wire_scale}
+Cwvbuf vbuf vss {0.15f*wire_scale}
+Cwvref vref vss {0.15f*wire_scale}
+Cwvfb vfb vss {0.15f*wire_scale}
+Cwtail tail vss {0.15f*wire_scale}
+Cwa1 a1 vss {0.15f*wire_scale}
+Cwa2 a2 vss {0.15f*wire_scale}
+Cwm2 m2 vss {0.15f*wire_scale}
+Cwgate gate vss {0.15f*wire_scale}
+Cwzc zc vss {0.15f*wire_scale}
+Cwrn rn vss {0.15f*wire_scale}
+Cwrs rs vss {0.15f*wire_scale}
+.ends dll_ldo

@@ -1,0 +1,80 @@
+* dll_line
+.subckt dll_line gp gn b0 b1 r0 r1 r2 r3 r4 r5 r6 r7 r8 vreg vdd vss
+
+* lead stage
+xs0 gp gn tap0p tap0n b0 b1 vreg vss dll_stage
+
+* line stages
+xs1 tap0p tap0n tap1p tap1n b0 b1 vreg vss dll_stage
+xs2 tap1p tap1n tap2p tap2n b0 b1 vreg vss dll_stage
+xs3 tap2p tap2n tap3p tap3n b0 b1 vreg vss dll_stage
+xs4 tap3p tap3n tap4p tap4n b0 b1 vreg vss dll_stage
+xs5 tap4p tap4n tap5p tap5n b0 b1 vreg vss dll_stage
+xs6 tap5p tap5n tap6p tap6n b0 b1 vreg vss dll_stage
+xs7 tap6p tap6n tap7p tap7n b0 b1 vreg vss dll_stage
+xs8 tap7p tap7n tap8p tap8n b0 b1 vreg vss dll_stage
+
+* dummy stage
+xdummy tap8p tap8n dump dumn b0 b1 vreg vss dll_stage
+
+* dummy output load
+* The dummy's outputs see a stage input and a restorer input, so its Miller load on tap 8 matches the one on tap 0.
+Nlpp dlop dump vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
+Nlnp dlop dump vss vss nmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
+Nlbp dlop dump vss vss nmos_slvt l=20n nfin=2 $ 2 fins: the restorer's input device
+Nlpn dlon dumn vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
+Nlnn dlon dumn vss vss nmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
+Nlbn dlon dumn vss vss nmos_slvt l=20n nfin=2 $ 2 fins: the restorer's input device
+
+* tap restorers
+* Odd stages invert, so their restorers take the complement and every restored tap rises k/8 of the
+* line delay after r0.
+xb0 tap0p tap0n r0 vreg vdd vss dll_tapbuf
+xb1 tap1n tap1p r1 vreg vdd vss dll_tapbuf
+xb2 tap2p tap2n r2 vreg vdd vss dll_tapbuf
+xb3 tap3n tap3p r3 vreg vdd vss dll_tapbuf
+xb4 tap4p tap4n r4 vreg vdd vss dll_tapbuf
+xb5 tap5n tap5p r5 vreg vdd vss dll_tapbuf
+xb6 tap6p tap6n r6 vreg vdd vss dll_tapbuf
+xb7 tap7n tap7p r7 vreg vdd vss dll_tapbuf
+xb8 tap8p tap8n r8 vreg vdd vss dll_tapbuf
+
+* wire loads
+Cwgp gp vss {0.15f*wire_scale}
+Cwgn gn vss {0.15f*wire_scale}
+Cwb0 b0 vss {0.15f*wire_scale}
+Cwb1 b1 vss {0.15f*wire_scale}
+Cwvreg vreg vss {0.15f*wire_scale}
+Cwvdd vdd vss {0.15f*wire_scale}
+Cwtap0p tap0p vss {0.15f*wire_scale}
+Cwtap0n tap0n vss {0.15f*wire_scale}
+Cwtap1p tap1p vss {0.15f*wire_scale}
+Cwtap1n tap1n vss {0.15f*wire_scale}
+Cwtap2p tap2p vss {0.15f*wire_scale}
+Cwtap2n tap2n vss {0.15f*wire_scale}
+Cwtap3p tap3p vss {0.15f*wire_scale}
+Cwtap3n tap3n vss {0.15f*wire_scale}
+Cwtap4p tap4p vss {0.15f*wire_scale}
+Cwtap4n tap4n vss {0.15f*wire_scale}
+Cwtap5p tap5p vss {0.15f*wire_scale}
+Cwtap5n tap5n vss {0.15f*wire_scale}
+Cwtap6p tap6p vss {0.15f*wire_scale}
+Cwtap6n tap6n vss {0.15f*wire_scale}
+Cwtap7p tap7p vss {0.15f*wire_scale}
+Cwtap7n tap7n vss {0.15f*wire_scale}
+Cwtap8p tap8p vss {0.15f*wire_scale}
+Cwtap8n tap8n vss {0.15f*wire_scale}
+Cwdump dump vss {0.15f*wire_scale}
+Cwdumn dumn vss {0.15f*wire_scale}
+Cwdlop dlop vss {0.15f*wire_scale}
+Cwdlon dlon vss {0.15f*wire_scale}
+Cwr0 r0 vss {1f*wire_scale}
+Cwr1 r1 vss {1f*wire_scale}
+Cwr2 r2 vss {1f*wire_scale}
+Cwr3 r3 vss {1f*wire_scale}
+Cwr4 r4 vss {1f*wire_scale}
+Cwr5 r5 vss {1f*wire_scale}
+Cwr6 r6 vss {1f*wire_scale}
+Cwr7 r7 vss {1f*wire_scale}
+Cwr8 r8 vss {1f*wire_scale}
+.ends dll_line
