@@ -32,22 +32,40 @@ def main():
     corner = Corner()
     period = 1 / 4e9
     curves = {}
+    lost = 0
     for band in range(4):
         result = linechar.characterise(corner, period, [(band, level) for level in LEVELS], f"line_band{band}")
         curves[band] = [delay for delay, _ in result]
         for level, (delay, vreg) in zip(LEVELS, result):
-            print(f"delay_ps_b{band}_v{level * 1000:.0f} = {delay * 1e12:.2f}")
-            print(f"vreg_v_b{band}_v{level * 1000:.0f} = {vreg:.4f}")
+            tag = f"b{band}_v{level * 1000:.0f}"
+            print(f"vreg_v_{tag} = {vreg:.4f}")
+            if np.isfinite(delay):
+                print(f"delay_ps_{tag} = {delay * 1e12:.2f}")
+            else:
+                lost += 1
+                print(f"* band {band} at vctrl {level:.3f} V: the line lost edges, no delay")
+    print(f"lost_points = {lost}")
 
-    spans = {band: (min(curves[band]), max(curves[band])) for band in range(4)}
-    overlaps = [overlap_pct(spans[band], spans[band + 1]) for band in range(3)]
-    print(f"delay_min_ps = {min(min(curve) for curve in curves.values()) * 1e12:.2f}")
-    print(f"delay_max_ps = {max(max(curve) for curve in curves.values()) * 1e12:.2f}")
-    print(f"band_overlap_pct = {min(overlaps):.2f}")
-    print(f"delay_floor_ps = {curves[0][-1] * 1e12:.2f}")
+    valid = {band: [delay for delay in curve if np.isfinite(delay)] for band, curve in curves.items()}
+    every = [delay for curve in valid.values() for delay in curve]
+    if every:
+        print(f"delay_min_ps = {min(every) * 1e12:.2f}")
+        print(f"delay_max_ps = {max(every) * 1e12:.2f}")
+    if np.isfinite(curves[0][-1]):
+        print(f"delay_floor_ps = {curves[0][-1] * 1e12:.2f}")
+    # A band needs two running points for a span; without them the overlap is not printed and the row fails.
+    if all(len(valid[band]) >= 2 for band in range(4)):
+        spans = {band: (min(valid[band]), max(valid[band])) for band in range(4)}
+        overlaps = [overlap_pct(spans[band], spans[band + 1]) for band in range(3)]
+        print(f"band_overlap_pct = {min(overlaps):.2f}")
+    else:
+        print("* band overlap not measured: a band runs at fewer than two points")
 
     pump = pumpchar.currents(corner, range(4), "line_pump")
     for band in range(4):
+        if not all(np.isfinite(curves[band])):
+            print(f"* band {band}: K and K*I_CP need the whole curve, not measured")
+            continue
         gain = slopes(LEVELS, curves[band])
         for point in ("vlo", "vmid", "vhi"):
             i_cp = sum(pump[band][point]) / 2

@@ -18,11 +18,14 @@ CYCLES_AFTER = 2
 def start_point(corner, period, ratio, band, levels, name):
     """Filter voltage for a line delay of ratio periods, or the nearest end of what the band reaches."""
     curve = [delay for delay, _ in linechar.characterise(corner, period, [(band, level) for level in levels], name)]
+    found = [(level, delay) for level, delay in zip(levels, curve) if np.isfinite(delay)]
+    if not found:
+        raise measure.MeasurementError(f"{name}: the line runs at none of {levels}")
     target = ratio * period
     try:
-        return measure.interpolate_crossing(levels, curve, target)
+        return measure.interpolate_crossing([level for level, _ in found], [delay for _, delay in found], target)
     except measure.MeasurementError:
-        return levels[int(np.argmin([abs(delay - target) for delay in curve]))]
+        return min(found, key=lambda point: abs(point[1] - target))[0]
 
 
 def direction(corner, period, band, vctrl, name):

@@ -20,34 +20,35 @@ Nbl1 bd bd vss vss nmos_slvt l=40n nfin=2 $ 5 uA mirror load, slvt so its Vds ma
 Nbl2 vbuf bd vss vss nmos_slvt l=40n nfin=2 $ 5 uA mirror load
 
 * reference and feedback dividers
-* vref = 0.36*vbuf + 0.373*vzero and vfb = vreg/2, so G = 0.72 and V0 = 0.746*vzero.
+* vref = 0.4*vbuf + 0.33*vzero and vfb = vreg/2, so G = 0.8 and V0 = 0.66*vzero.
 * G is Rsum/Rbuf/Kfb and V0 is Rsum/Rzero/Kfb*vzero, with Rsum the three legs in parallel.
 Rbuf vbuf vref {833k*res_scale} $ sets G
-Rzero vzero vref {804k*res_scale} $ sets V0
-Rgnd vref vss {1124k*res_scale} $ keeps the input common mode near 0.25 V
+Rzero vzero vref {1010k*res_scale} $ sets V0
+Rgnd vref vss {1230k*res_scale} $ keeps the input common mode near 0.25 V
 Rfb1 vreg vfb {200k*res_scale} $ Kfb = 0.5
 Rfb2 vfb vss {200k*res_scale} $ Kfb = 0.5, 1.5 uA at vreg 0.6 V
 
 * error amplifier, symmetrical OTA with PMOS inputs
+* The output x is a small node that only drives Ndrv, so its pole stays well above the crossover.
 Nat tail pbias vdd vdd pmos_lvt l=40n nfin=8 $ two units, 20 uA tail
 Nai1 a1 vfb tail vdd pmos_lvt l=40n nfin=4 $ input pair at 0.2 to 0.3 V common mode
 Nai2 a2 vref tail vdd pmos_lvt l=40n nfin=4 $ input pair at 0.2 to 0.3 V common mode
 Nad1 a1 a1 vss vss nmos_lvt l=40n nfin=2 $ 10 uA diode
 Nad2 a2 a2 vss vss nmos_lvt l=40n nfin=2 $ 10 uA diode
-Nam2 m2 a2 vss vss nmos_lvt l=40n nfin=2 $ 1:1 from a2
-Namp m2 m2 vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA diode
-Naup gate m2 vdd vdd pmos_lvt l=40n nfin=4 $ output pull-up, 1:1
-Nadn gate a1 vss vss nmos_lvt l=40n nfin=2 $ output pull-down, 1:1
+Nam1 m1 a1 vss vss nmos_lvt l=40n nfin=2 $ 1:1 from a1
+Namp m1 m1 vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA diode
+Naup x m1 vdd vdd pmos_lvt l=40n nfin=4 $ output pull-up, follows vfb side
+Nadn x a2 vss vss nmos_lvt l=40n nfin=2 $ output pull-down, follows vref side
 
-* compensation
-* Above a few MHz the amplifier's gain falls to about 1 through Rz, so the 2 pF on vreg stays the
-* dominant pole at every load. Cz goes to vdd so that the pass gate follows supply steps.
-Rz gate zc {8k*res_scale} $ high-frequency gain near 1 at 1 mA
-Cz zc vdd {0.5p*cap_scale} $ zero at 40 MHz, below the no-load crossover
+* gate driver
+* The pass gate is the diode end of a 1:10 mirror, so it is a low-impedance node and the
+* decoupling on vreg is the dominant pole at every load. The driver current is a tenth of the load.
+Ndrv gate x vss vss nmos_lvt l=40n nfin=2 $ up to 40 uA at full load
+Ngd gate gate vdd vdd pmos_rvt l=20n nfin=12 $ one tenth of the pass
 
 * pass device
-Npass vreg gate vdd vdd pmos_rvt l=20n nfin=280 $ 1.2 mA at 65 mV in triode at ss_hot with the gate at 0.05 V, rvt for low leakage at no load
-Cout vreg vss {2p*cap_scale} $ holds the ripple of 30 fC pulses near 15 mV
+Npass vreg gate vdd vdd pmos_rvt l=20n nfin=120 $ 400 uA at 65 mV in triode at ss_hot, rvt for low leakage at no load
+Cout vreg vss {10p*cap_scale} $ dominant pole, and 250 uA for 1 ns costs 25 mV
 
 * minimum load
 * With the line stopped at ss_hot the pass leakage would lift vreg out of regulation without it.
@@ -73,9 +74,9 @@ Cwvfb vfb vss {0.15f*wire_scale}
 Cwtail tail vss {0.15f*wire_scale}
 Cwa1 a1 vss {0.15f*wire_scale}
 Cwa2 a2 vss {0.15f*wire_scale}
-Cwm2 m2 vss {0.15f*wire_scale}
+Cwm1 m1 vss {0.15f*wire_scale}
+Cwx x vss {0.15f*wire_scale}
 Cwgate gate vss {0.15f*wire_scale}
-Cwzc zc vss {0.15f*wire_scale}
 Cwrn rn vss {0.15f*wire_scale}
 Cwrs rs vss {0.15f*wire_scale}
 .ends dll_ldo

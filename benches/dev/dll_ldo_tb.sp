@@ -1,18 +1,18 @@
-* dll_ldo dev testbench: vreg and icp over the window, quiescent current and closed-loop response
+* dll_ldo dev testbench: window, icp, quiescent current, load steps and vctrl response
 .include header.sp
 .include kit.sp
 .include ../../cells/dll_bias.sp
 .include ../../cells/dll_ldo.sp
 
-.param vc=0.32 rload=1e9 fin=4e9 tstart=3n tstep=9n
-.param per={1/fin}
+.param vc=0.32 iload=50u rbase=1e9 rstep=2k tstep=3n trel=9n
+.param vsw={vdd}
 
 * supplies, the regulator on its own source so its current can be read
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 
-* filter voltage through the filter's own capacitor, small step at tstep for the loop check
-Vc vcsrc 0 PWL(0 {vc} {tstep} {vc} {tstep+20p} {vc+0.02}) AC 1
+* filter voltage through the filter's own capacitor
+Vc vcsrc 0 {vc} AC 1
 Rc vcsrc vctrl 1k
 Cf vctrl 0 {150f*cap_scale}
 
@@ -25,75 +25,179 @@ xldo vctrl vreg icp 0 0 nbias vddl 0 dll_ldo
 Cwvreg vreg 0 {2f*wire_scale}
 Cwnbias nbias 0 {2f*wire_scale}
 
-* DC load for the table, 1 mA at 0.5 V when loaded
-Rload vreg 0 {rload}
+* static load for the window table
+Iload vreg 0 {iload}
 
+* resistive load, a fixed base and a step switched by a kit buffer
+Rbase vreg 0 {rbase}
+Vsw swsrc 0 PWL(0 0 {tstep} 0 {tstep+10p} {vsw} {trel} {vsw} {trel+10p} 0)
+xbsw 0 vdd swsrc swg BUFx2_ASAP7_75t_R
+Nsw swd swg 0 0 nmos_slvt l=20n nfin=16
+Rstep vreg swm {rstep}
+Vstep swm swd 0
 
 .options method=trap
 .control
 set num_threads=1
 set noaskquit
 
-* window table, unloaded and with 500 ohm
-foreach case 0 1
-  if $case = 0
-    alterparam rload = 1e9
-  else
-    alterparam rload = 500
-  end
+* window and icp at 50 and 250 uA
+foreach il 50u 250u
+  alterparam iload = $il
   reset
   dc Vc 0.2 0.45 0.05
-  let vc = v(vctrl)
+  let vcv = v(vctrl)
   let icp_ua = i(Vicp)*1e6
+  let iq = -i(Vddl)*1e6
   let k = 0
   while k < 6
-    let vck = vc[k]*1000
+    let vck = vcv[k]*1000
     let vrk = v(vreg)[k]
     let ick = icp_ua[k]
-    let ild = v(vreg)[k]/500*1000
-    if $case = 0
-      echo "vreg_noload_vc$&vck = $&vrk"
-      echo "icp_ua_noload_vc$&vck = $&ick"
+    let iqk = iq[k]
+    if $il = 50u
+      echo "vreg_50ua_vc$&vck = $&vrk"
+      echo "icp_ua_50ua_vc$&vck = $&ick"
+      echo "supply_ua_50ua_vc$&vck = $&iqk"
     else
-      echo "vreg_1ma_vc$&vck = $&vrk"
-      echo "icp_ua_1ma_vc$&vck = $&ick"
-    end
-    if $case = 1
-      echo "iload_ma_vc$&vck = $&ild"
+      echo "vreg_250ua_vc$&vck = $&vrk"
+      echo "icp_ua_250ua_vc$&vck = $&ick"
+      echo "supply_ua_250ua_vc$&vck = $&iqk"
     end
     let k = k + 1
-  end
-  if $case = 0
-    let iq = -i(Vddl)*1e6
-    let iq3 = iq[2]
-    let pq = iq3*$&vdd
-    echo "iq_ua_vc300 = $&iq3"
-    echo "pq_uw_vc300 = $&pq"
   end
   destroy all
 end
 
-* closed-loop vctrl to vreg, unloaded and at 1 mA
-foreach case 0 1
-  if $case = 0
-    alterparam rload = 1e9
-  else
-    alterparam rload = 500
-  end
+* static load regulation at vctrl 0.32 V
+foreach il 0 50u 300u
+  alterparam iload = $il
   reset
-  ac dec 20 1e5 2e10
-  let mag = abs(v(vreg))
-  let g0 = mag[0]
-  let gpk = vecmax(mag)
-  let peak_db = 20*log10(gpk/g0)
-  let g3 = g0*0.707
-  meas ac f3db when mag=$&g3 fall=1
-  let bw = f3db/1e6
-  echo "acgain_load$case = $&g0"
-  echo "peaking_db_load$case = $&peak_db"
-  echo "bw_mhz_load$case = $&bw"
+  op
+  let v = v(vreg)
+  let iq = -i(Vddl)*1e6
+  if $il = 0
+    let pq = iq*$&vdd
+    echo "vreg_noload = $&v"
+    echo "iq_ua_noload = $&iq"
+    echo "pq_uw_noload = $&pq"
+  end
+  if $il = 50u
+    set vr50 = $&v
+    echo "vreg_50ua = $&v"
+  end
+  if $il = 300u
+    let dvr = ($vr50 - v)*1000
+    echo "vreg_300ua = $&v"
+    echo "load_reg_mv_50_300 = $&dvr"
+  end
   destroy all
 end
+alterparam iload = 0
+reset
+
+* load steps
+* case 0 is the full 0 to 250 uA step, cases 1 to 3 are 25 uA steps on 0, 100 and 300 uA.
+foreach case 0 1 2 3
+  if $case = 0
+    alterparam rbase = 1e9
+    alterparam rstep = 2k
+  end
+  if $case = 1
+    alterparam rbase = 1e9
+    alterparam rstep = 20k
+  end
+  if $case = 2
+    alterparam rbase = 5k
+    alterparam rstep = 20k
+  end
+  if $case = 3
+    alterparam rbase = 1.65k
+    alterparam rstep = 20k
+  end
+  reset
+  tran 2p 15n 0 5p
+  let tend = time[length(time)-1]
+  if tend < 14.9n
+    echo "Error: transient stopped at $&tend"
+    quit 1
+  end
+  meas tran v_before avg v(vreg) from=2n to=2.95n
+  meas tran v_on avg v(vreg) from=8.5n to=8.95n
+  meas tran v_off avg v(vreg) from=14.5n to=14.95n
+  meas tran v_min min v(vreg) from=3n to=8.9n
+  meas tran v_max max v(vreg) from=9n to=14.9n
+  meas tran i_on avg i(Vstep) from=8.5n to=8.95n
+  let droop = (v_before - v_min)*1000
+  let kick = (v_max - v_on)*1000
+  let step_ua = i_on*1e6
+
+  * settling to 3 mV of the final value, after the step and after the release
+  let err = abs(v(vreg) - v_on)
+  let errb = abs(v(vreg) - v_off)
+  let n = length(time)
+  let k = 0
+  let ts_on = 0
+  let ts_off = 0
+  while k < n
+    if time[k] > 3n
+      if time[k] < 9n
+        if err[k] > 3m
+          let ts_on = time[k] - 3n
+        end
+      else
+        if errb[k] > 3m
+          let ts_off = time[k] - 9n
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let ts_on_ns = ts_on*1e9
+  let ts_off_ns = ts_off*1e9
+
+  * ringing, the first overshoot past the final value after the step
+  meas tran v_rmax max v(vreg) from=3.5n to=8.9n
+  let ring_mv = (v_rmax - v_on)*1000
+  echo "step_ua_$case = $&step_ua"
+  echo "droop_mv_$case = $&droop"
+  echo "settle_ns_$case = $&ts_on_ns"
+  echo "ring_mv_$case = $&ring_mv"
+  echo "release_kick_mv_$case = $&kick"
+  echo "release_settle_ns_$case = $&ts_off_ns"
+  wrdata step$case v(vreg) v(xldo.gate) v(xldo.x)
+  destroy all
+end
+
+* closed-loop vctrl to vreg at the 100 and 300 uA bases
+alterparam rbase = 5k
+alterparam rstep = 1e9
+reset
+ac dec 20 1e5 2e10
+let mag = abs(v(vreg))
+let g0 = mag[0]
+let gpk = vecmax(mag)
+let peak_db = 20*log10(gpk/g0)
+let g3 = g0*0.707
+meas ac f3db when mag=g3 fall=1
+let bw = f3db/1e6
+echo "acgain_100ua = $&g0"
+echo "peaking_db_100ua = $&peak_db"
+echo "bw_mhz_100ua = $&bw"
+destroy all
+alterparam rbase = 1.65k
+reset
+ac dec 20 1e5 2e10
+let mag = abs(v(vreg))
+let g0 = mag[0]
+let gpk = vecmax(mag)
+let peak_db = 20*log10(gpk/g0)
+let g3 = g0*0.707
+meas ac f3db when mag=g3 fall=1
+let bw = f3db/1e6
+echo "acgain_300ua = $&g0"
+echo "peaking_db_300ua = $&peak_db"
+echo "bw_mhz_300ua = $&bw"
 quit
 .endc
 .end
