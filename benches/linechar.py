@@ -4,8 +4,8 @@ import numpy as np
 
 import measure
 import startup
-from macro import STIMULUS_CELLS
-from spicerun import OPTIONS, ROOT, kit_cells, read_table, run
+from macro import stimulus_cells
+from spicerun import OPTIONS, ROOT, read_table, run
 
 # Pump window at every corner
 VLO, VMID, VHI = 0.20, 0.325, 0.45
@@ -34,18 +34,18 @@ def deck(corner, period, points, name, cycles=10):
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {ROOT / 'cells/dll_line.sp'}",
-        kit_cells(STIMULUS_CELLS, corner.netlist.read_text()),
+        stimulus_cells(),
         ".options method=trap",
         OPTIONS,
         "Vdd vdd 0 {vdd}",
         "Vbench vbench 0 {vdd}",
         f"Vclk clk_src 0 PULSE(0 {{vdd}} {period / 2:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
-        "xclkbuf 0 vbench clk_src clk_in BUFx4_ASAP7_75t_R",
+        "xclkbuf 0 vbench clk_src clk_in BUFx4_ASAP7_75t_R_sch",
         f"Vline line_src 0 PULSE(0 {{vdd}} {release:.6e} 10p 10p 1 2)",
-        "xlinebuf 0 vbench line_src line_en BUFx2_ASAP7_75t_R",
+        "xlinebuf 0 vbench line_src line_en BUFx2_ASAP7_75t_R_sch",
         "Vlow low 0 0",
         "Vhigh high_src 0 {vdd}",
-        "xhighbuf 0 vbench high_src high BUFx2_ASAP7_75t_R",
+        "xhighbuf 0 vbench high_src high BUFx2_ASAP7_75t_R_sch",
     ]
     saves = []
     for index, (band, vctrl) in enumerate(points):
@@ -72,7 +72,7 @@ def deck(corner, period, points, name, cycles=10):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(saves),
-        f"tran {period / 100:.4e} {stop:.6e} 0 {period / 100:.4e} uic",
+        f"tran {period / 100:.4e} {stop:.6e} 0 {min(period / 100, 2.5e-12):.4e} uic",
         f"wrdata {name}.txt " + " ".join(saves),
         ".endc",
         ".end",
@@ -83,7 +83,8 @@ def deck(corner, period, points, name, cycles=10):
 def delays(table, count, release, settle=4):
     """Mean line delay of each copy after `settle` cycles, and the copy's mean vreg.
 
-    A copy whose line loses or misorders edges gets a delay of NaN, since it has no delay to report.
+    A copy whose line loses or misorders edges gets a delay of NaN, since it has no delay to report. A slow
+    drift of vreg is allowed for, and shows up as a spread far below a quarter of the delay.
     """
     time = table["time"]
     result = []
@@ -99,7 +100,7 @@ def delays(table, count, release, settle=4):
             result.append((float("nan"), mean_vreg))
             continue
         settled = each[settle:]
-        if settled.size < 3 or stop[stop > release].size < start[start > release].size - 2 or np.ptp(settled) > 5e-12:
+        if settled.size < 3 or stop[stop > release].size < start[start > release].size - 2 or np.ptp(settled) > 0.25 * np.mean(settled):
             result.append((float("nan"), mean_vreg))
             continue
         result.append((float(np.mean(settled)), mean_vreg))

@@ -2,9 +2,14 @@
 
 import pathlib
 
-from spicerun import OPTIONS, ROOT, kit_cells
+from spicerun import OPTIONS, ROOT, kit_cells, kit_schematic
 
 STIMULUS_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
+
+
+def stimulus_cells():
+    """The kit buffers that drive the bench's inputs, as their schematic views."""
+    return "\n".join(kit_schematic(cell) for cell in STIMULUS_CELLS)
 
 CONTROLS = ["band0", "band1", "line_en", "pfd_en", "fu_en", "pre_en", "psel0", "psel1",
             "icode0", "icode1", "icode2", "icode3", "icode4", "icode5", "bypass"]
@@ -21,7 +26,8 @@ def preamble(corner, title):
         f".include {corner.netlist}",
         f".include {ROOT / 'cells/dll_line.sp'}",
         f".include {ROOT / 'cells/capvane.sp'}",
-        kit_cells(STIMULUS_CELLS, netlist),
+        kit_cells(["BUFx2_ASAP7_75t_R"], netlist),
+        stimulus_cells(),
         ".options method=trap",
         OPTIONS,
     ])
@@ -40,7 +46,7 @@ def drivers(period, levels, rising=None):
         "",
         "* input clock, 15 ps edges through a kit buffer",
         f"Vclk clk_src 0 PULSE(0 {{vdd}} {period / 2:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
-        "xclkbuf 0 vbench clk_src clk_in BUFx4_ASAP7_75t_R",
+        "xclkbuf 0 vbench clk_src clk_in BUFx4_ASAP7_75t_R_sch",
         "",
         "* controls",
     ]
@@ -50,7 +56,7 @@ def drivers(period, levels, rising=None):
         else:
             level = levels.get(name, 0)
             lines.append(f"V{name} {name}_src 0 {'{vdd}' if level else '0'}")
-        lines.append(f"x{name}buf 0 vbench {name}_src {name} BUFx2_ASAP7_75t_R")
+        lines.append(f"x{name}buf 0 vbench {name}_src {name} BUFx2_ASAP7_75t_R_sch")
     lines += [
         "",
         "* macro and its loads",

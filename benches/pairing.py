@@ -11,21 +11,22 @@ import measure
 import startup
 from spicerun import Corner, SimulationError, read_table, run
 
-STARTS = {"fast": (0.6, 0, [0.45, 0.55, 0.65], -1), "slow": (1.4, 3, [0.05, 0.125, 0.2], +1)}
+# Each start: line delay wanted in periods, the candidate (band, vctrl) points, and the sign that the filter
+# must move in. The nearest running point is taken, and its start ratio is printed.
+STARTS = {
+    "fast": (0.6, [(0, 0.45), (0, 0.55), (0, 0.65)], -1),
+    "slow": (1.4, [(2, 0.2), (2, 0.26), (2, 0.32), (3, 0.32), (3, 0.38), (3, 0.45)], +1),
+}
 CYCLES_AFTER = 2
 
 
-def start_point(corner, period, ratio, band, levels, name):
-    """Filter voltage for a line delay of ratio periods, or the nearest end of what the band reaches."""
-    curve = [delay for delay, _ in linechar.characterise(corner, period, [(band, level) for level in levels], name)]
-    found = [(level, delay) for level, delay in zip(levels, curve) if np.isfinite(delay)]
+def start_point(corner, period, ratio, points, name):
+    """The (band, vctrl) point whose line delay lies nearest ratio periods, of those where the line runs."""
+    delays = [delay for delay, _ in linechar.characterise(corner, period, points, name)]
+    found = [(point, delay) for point, delay in zip(points, delays) if np.isfinite(delay)]
     if not found:
-        raise measure.MeasurementError(f"{name}: the line runs at none of {levels}")
-    target = ratio * period
-    try:
-        return measure.interpolate_crossing([level for level, _ in found], [delay for _, delay in found], target)
-    except measure.MeasurementError:
-        return min(found, key=lambda point: abs(point[1] - target))[0]
+        raise measure.MeasurementError(f"{name}: the line runs at none of {points}")
+    return min(found, key=lambda item: abs(item[1] - ratio * period))[0]
 
 
 def direction(corner, period, band, vctrl, name):
@@ -81,8 +82,8 @@ def main():
     corner = Corner()
     period = 1 / corner.param("fin_ghz", 4.0) / 1e9
     wrong = 0
-    for name, (ratio, band, levels, sign) in STARTS.items():
-        vctrl = start_point(corner, period, ratio, band, levels, f"pairing_{name}_curve")
+    for name, (ratio, points, sign) in STARTS.items():
+        band, vctrl = start_point(corner, period, ratio, points, f"pairing_{name}_curve")
         delays, moved = direction(corner, period, band, vctrl, f"pairing_{name}")
         print(f"start_ratio_{name} = {delays[0] / period:.3f}")
         print(f"vctrl_move_mv_{name} = {moved * 1e3:.3f}")

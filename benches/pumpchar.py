@@ -1,7 +1,7 @@
 """Pump currents against the filter voltage, with the regulator's replica setting the pump current."""
 
-from macro import STIMULUS_CELLS
-from spicerun import OPTIONS, kit_cells, read_table, run
+from macro import stimulus_cells
+from spicerun import OPTIONS, read_table, run
 
 POINTS = {"vlo": 0.20, "vmid": 0.325, "vhi": 0.45}
 
@@ -12,14 +12,14 @@ def deck(corner, bands, name):
         "* pump currents",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        kit_cells(STIMULUS_CELLS, corner.netlist.read_text()),
+        stimulus_cells(),
         OPTIONS,
         "Vdd vdd 0 {vdd}",
         "Vbench vbench 0 {vdd}",
         "Vlow low_src 0 0",
         "Vhigh high_src 0 {vdd}",
-        "xlowbuf 0 vbench low_src low BUFx2_ASAP7_75t_R",
-        "xhighbuf 0 vbench high_src high BUFx2_ASAP7_75t_R",
+        "xlowbuf 0 vbench low_src low BUFx2_ASAP7_75t_R_sch",
+        "xhighbuf 0 vbench high_src high BUFx2_ASAP7_75t_R_sch",
         f"Vsweep sweep 0 {POINTS['vmid']}",
     ]
     columns = []

@@ -11,6 +11,7 @@ import numpy as np
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 KIT_CELLS = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_R.sp"
+KIT_SCHEMATICS = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_R.cdl"
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # The kit's extracted buffers can stall the operating point on a node that sits at a few hundred microvolts.
@@ -81,6 +82,25 @@ def kit_cells(names, defined=""):
 
     # The extraction's 10 uohm resistors make the matrix singular at 25 C, so they are raised to 10 mohm.
     return re.sub(r"^(r\S+\s+\S+\s+\S+\s+)1e-05\b", r"\g<1>0.01", joined, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def kit_schematic(cell):
+    """A kit cell's schematic view as subcircuit CELL_sch, with the extracted view's port order.
+
+    The bench drivers use it: the extracted buffers stall ngspice's time step at some clock edges, and a driver
+    needs the cell's devices and edges, not its wiring parasitics.
+    """
+    text = KIT_SCHEMATICS.read_text()
+    match = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ENDS", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise SimulationError(f"kit cell {cell} is not in {KIT_SCHEMATICS}")
+    extracted = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$", KIT_CELLS.read_text(), re.MULTILINE)
+    ports = extracted.group(1).split() if extracted else match.group(1).split()
+    if sorted(ports) != sorted(match.group(1).split()):
+        raise SimulationError(f"kit cell {cell}: its two views have different ports")
+    body = re.sub(r"^M(\S+)", r"NM\1", match.group(2).strip(), flags=re.MULTILINE)
+    body = re.sub(r"\s+w=\S+", "", body, flags=re.IGNORECASE)
+    return f".subckt {cell}_sch {' '.join(ports)}\n{body}\n.ends {cell}_sch"
 
 
 def run(deck, folder, name, minutes=40):

@@ -20,35 +20,40 @@ Nbl1 bd bd vss vss nmos_slvt l=40n nfin=2 $ 5 uA mirror load, slvt so its Vds ma
 Nbl2 vbuf bd vss vss nmos_slvt l=40n nfin=2 $ 5 uA mirror load
 
 * reference and feedback dividers
-* vref = 0.4*vbuf + 0.33*vzero and vfb = vreg/2, so G = 0.8 and V0 = 0.66*vzero.
+* vref = 0.426*vbuf + 0.303*vzero and vfb = vreg/2, so G = 0.8 with the buffer gain of 0.94
+* and V0 = 0.24 V.
 * G is Rsum/Rbuf/Kfb and V0 is Rsum/Rzero/Kfb*vzero, with Rsum the three legs in parallel.
-Rbuf vbuf vref {833k*res_scale} $ sets G
-Rzero vzero vref {1010k*res_scale} $ sets V0
-Rgnd vref vss {1230k*res_scale} $ keeps the input common mode near 0.25 V
+Rbuf vbuf vref {782k*res_scale} $ sets G
+Rzero vzero vref {1100k*res_scale} $ sets V0
+Rgnd vref vss {1227k*res_scale} $ keeps the input common mode near 0.25 V
 Rfb1 vreg vfb {200k*res_scale} $ Kfb = 0.5
 Rfb2 vfb vss {200k*res_scale} $ Kfb = 0.5, 1.5 uA at vreg 0.6 V
+Cff vreg vfb {2f*cap_scale} $ zero near 400 MHz, phase lead at the ff_cold crossover
 
 * error amplifier, symmetrical OTA with PMOS inputs
 * The output x is a small node that only drives Ndrv, so its pole stays well above the crossover.
 Nat tail pbias vdd vdd pmos_lvt l=40n nfin=8 $ two units, 20 uA tail
 Nai1 a1 vfb tail vdd pmos_lvt l=40n nfin=4 $ input pair at 0.2 to 0.3 V common mode
 Nai2 a2 vref tail vdd pmos_lvt l=40n nfin=4 $ input pair at 0.2 to 0.3 V common mode
-Nad1 a1 a1 vss vss nmos_lvt l=40n nfin=2 $ 10 uA diode
-Nad2 a2 a2 vss vss nmos_lvt l=40n nfin=2 $ 10 uA diode
-Nam1 m1 a1 vss vss nmos_lvt l=40n nfin=2 $ 1:1 from a1
-Namp m1 m1 vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA diode
-Naup x m1 vdd vdd pmos_lvt l=40n nfin=4 $ output pull-up, follows vfb side
-Nadn x a2 vss vss nmos_lvt l=40n nfin=2 $ output pull-down, follows vref side
+Nad1 a1 a1 vss vss nmos_lvt l=80n nfin=2 $ 10 uA diode, l=80n like the output pair it mirrors into
+Nad2 a2 a2 vss vss nmos_lvt l=80n nfin=2 $ 10 uA diode, as Nad1
+Nam1 m1 a1 vss vss nmos_lvt l=80n nfin=2 $ 1:1 from a1
+Namp m1 m1 vdd vdd pmos_lvt l=80n nfin=4 $ 10 uA diode
+Naup x m1 vdd vdd pmos_lvt l=80n nfin=4 $ output pull-up, follows vfb side, l=80n for a gain near 20 at tt
+Nadn x a2 vss vss nmos_lvt l=80n nfin=2 $ output pull-down, follows vref side, l=80n as Naup
 
 * gate driver
 * The pass gate is the diode end of a 1:10 mirror, so it is a low-impedance node and the
-* decoupling on vreg is the dominant pole at every load. The driver current is a tenth of the load.
-Ndrv gate x vss vss nmos_lvt l=40n nfin=2 $ up to 40 uA at full load
+* decoupling on vreg is the dominant pole at every load. Rg carries a standing 25 to 40 uA of
+* driver current, which raises the driver's gain at light load and takes the driver's leakage
+* at ss_hot away from the diode.
+Ndrv gate x vss vss nmos_slvt l=40n nfin=8 $ 8 fins: 25 to 70 uA near weak inversion, slvt keeps x inside the OTA's range at ss_hot
 Ngd gate gate vdd vdd pmos_rvt l=20n nfin=12 $ one tenth of the pass
+Rg vdd gate {10k*res_scale} $ gate pole near 400 MHz at no load
 
 * pass device
-Npass vreg gate vdd vdd pmos_rvt l=20n nfin=120 $ 400 uA at 65 mV in triode at ss_hot, rvt for low leakage at no load
-Cout vreg vss {10p*cap_scale} $ dominant pole, and 250 uA for 1 ns costs 25 mV
+Npass vreg gate vdd vdd pmos_rvt l=20n nfin=120 $ 120 fins: 250 uA at vreg 0.57 V at ss_hot, rvt for low leakage at no load
+Cout vreg vss {20p*cap_scale} $ dominant pole, PM above 45 deg at ff_cold and 300 uA
 
 * minimum load
 * With the line stopped at ss_hot the pass leakage would lift vreg out of regulation without it.

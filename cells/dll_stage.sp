@@ -1,34 +1,71 @@
 * dll_stage
 .subckt dll_stage inp inn outp outn b0 b1 vreg vss
 
-* inverter pair
-* slvt keeps the ss_hot to ff_cold delay ratio near 1.5 at vreg 0.6 V (lvt gave 2.4), l=40n for flicker
-Npp outp inp vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: 21 ps a stage at tt, vreg 0.6 V, band 0
-Nnp outp inp vss vss nmos_slvt l=40n nfin=2 $ 2 fins: matches the PMOS at low vreg
-Npn outn inn vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: as Npp
-Nnn outn inn vss vss nmos_slvt l=40n nfin=2 $ 2 fins: as Nnp
+* input pair
+* The stage is two inverter pairs with the second pair's inputs crossed, so it still inverts. Each edge then
+* takes half the stage delay and a 125 ps half period passes through line delays well above 420 ps.
+Npp midp inp vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: same input load as before, same device as the LDO replica
+Nnp midp inp vss vss nmos_slvt l=40n nfin=2 $ 2 fins: as Npp
+Npn midn inn vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: as Npp
+Nnn midn inn vss vss nmos_slvt l=40n nfin=2 $ 2 fins: as Nnp
 
-* cross-couple
-Nxp outp outn vss vss nmos_slvt l=40n nfin=1 $ 1 fin: half the inverter, holds the outputs complementary without stalling the edge
+* input pair cross-couple
+Nxmp midp midn vss vss nmos_slvt l=40n nfin=1 $ 1 fin: keeps midp and midn complementary, 2 fins blocked the edge at ss_hot
+Nxmn midn midp vss vss nmos_slvt l=40n nfin=1 $ 1 fin: as Nxmp
+
+* input pair load
+* An NMOS and a PMOS gate together, so the load is about the same near either rail. The NMOS gate alone
+* loaded the top of the swing only, the rising tail lagged and pulses shrank along the line.
+Nfmp vss midp vss vss nmos_lvt l=40n nfin=3 $ 3 fins: with Ngmp, half the band 0 delay at ff_cold, vreg 0.6 V
+Nfmn vss midn vss vss nmos_lvt l=40n nfin=3 $ 3 fins: as Nfmp
+Ngmp vreg midp vreg vreg pmos_lvt l=40n nfin=3 $ 3 fins: matches Nfmp
+Ngmn vreg midn vreg vreg pmos_lvt l=40n nfin=3 $ 3 fins: as Ngmp
+
+* output pair, inputs crossed
+Nop outp midn vreg vreg pmos_slvt l=40n nfin=3 $ 3 fins: the PMOS must also beat Nxp, 2 fins left band 0 at 246 ps at ss_hot, vreg 0.6 V
+Non outp midn vss vss nmos_slvt l=40n nfin=2 $ 2 fins: as Nnp
+Nopn outn midp vreg vreg pmos_slvt l=40n nfin=3 $ 3 fins: as Nop
+Nonn outn midp vss vss nmos_slvt l=40n nfin=2 $ 2 fins: as Nnp
+
+* output cross-couple
+Nxp outp outn vss vss nmos_slvt l=40n nfin=1 $ 1 fin: as Nxmp, lvt or rvt let the taps drift apart at ss_hot
 Nxn outn outp vss vss nmos_slvt l=40n nfin=1 $ 1 fin: as Nxp
 
-* fixed load
-* A gate load rather than a capacitor, so band 0 does not move with cap_scale.
-Nfp vss outp vss vss nmos_lvt l=40n nfin=20 $ 20 fins: sets band 0 near 170 ps a line at tt, vreg 0.6 V
-Nfn vss outn vss vss nmos_lvt l=40n nfin=20 $ 20 fins: as Nfp
+* output fixed load
+Nfp vss outp vss vss nmos_lvt l=40n nfin=2 $ 2 fins: the next stage and restorer already load the output
+Nfn vss outn vss vss nmos_lvt l=40n nfin=2 $ 2 fins: as Nfp
+Ngp vreg outp vreg vreg pmos_lvt l=40n nfin=2 $ 2 fins: matches Nfp
+Ngn vreg outn vreg vreg pmos_lvt l=40n nfin=2 $ 2 fins: as Ngp
+
+* band code complements
+* The cell has no VDD pin, so the PMOS switch gates swing from 0 to vreg, which is enough to turn them off.
+Nib0p b0bar b0 vreg vreg pmos_slvt l=20n nfin=1 $ 1 fin: static gate, drives four switch gates
+Nib0n b0bar b0 vss vss nmos_slvt l=20n nfin=1 $ 1 fin: as Nib0p
+Nib1p b1bar b1 vreg vreg pmos_slvt l=20n nfin=1 $ 1 fin: as Nib0p
+Nib1n b1bar b1 vss vss nmos_slvt l=20n nfin=1 $ 1 fin: as Nib0p
 
 * load bank
-* An open switch still leaves its drain junction on the output, which band 0 includes.
-Nsp0 outp b0 lp0 vss nmos_slvt l=20n nfin=1 $ 1 fin: passes 0.5 fF within the edge, slvt for headroom at vreg 0.6 V
+* Transmission gates, because an NMOS switch driven from VDD hardly conducts near vreg 0.6 V. Its capacitor
+* then charged slower than it discharged and the slow bands lost edges.
+Nsp0 outp b0 lp0 vss nmos_slvt l=20n nfin=1 $ 1 fin: passes 0.3 fF within the edge near vss
+Nsp0p outp b0bar lp0 vreg pmos_slvt l=20n nfin=1 $ 1 fin: passes 0.3 fF within the edge near vreg
 Nsp1 outp b1 lp1 vss nmos_slvt l=20n nfin=2 $ 2 fins: twice the unit
+Nsp1p outp b1bar lp1 vreg pmos_slvt l=20n nfin=2 $ 2 fins: twice the unit
 Nsn0 outn b0 ln0 vss nmos_slvt l=20n nfin=1 $ 1 fin: as Nsp0
+Nsn0p outn b0bar ln0 vreg pmos_slvt l=20n nfin=1 $ 1 fin: as Nsp0p
 Nsn1 outn b1 ln1 vss nmos_slvt l=20n nfin=2 $ 2 fins: as Nsp1
-Cp0 lp0 vss {0.5f*cap_scale}
-Cp1 lp1 vss {1f*cap_scale}
-Cn0 ln0 vss {0.5f*cap_scale}
-Cn1 ln1 vss {1f*cap_scale}
+Nsn1p outn b1bar ln1 vreg pmos_slvt l=20n nfin=2 $ 2 fins: as Nsp1p
+* 0.3 fF unit: band 3 reaches 377 ps at ff_cold, vreg 0.4 V
+Cp0 lp0 vss {0.3f*cap_scale}
+Cp1 lp1 vss {0.6f*cap_scale}
+Cn0 ln0 vss {0.3f*cap_scale}
+Cn1 ln1 vss {0.6f*cap_scale}
 
 * wire loads
+Cwmidp midp vss {0.15f*wire_scale}
+Cwmidn midn vss {0.15f*wire_scale}
+Cwb0bar b0bar vss {0.15f*wire_scale}
+Cwb1bar b1bar vss {0.15f*wire_scale}
 Cwp0 lp0 vss {0.15f*wire_scale}
 Cwp1 lp1 vss {0.15f*wire_scale}
 Cwn0 ln0 vss {0.15f*wire_scale}

@@ -168,3 +168,16 @@ def test_initial_conditions_and_copy_names():
     assert linechar.copy_name("vreg", 2) == "vreg2"
     assert linechar.copy_name("xcp.idle", 2) is None
     assert linechar.copy_name("icp", 2) is None
+
+
+def test_kit_views():
+    schematic = spicerun.kit_schematic("BUFx2_ASAP7_75t_R")
+    assert schematic.splitlines()[0] == ".subckt BUFx2_ASAP7_75t_R_sch VSS VDD A Y"
+    assert "NMM3 Y AN VSS VSS nmos_rvt l=20n nfin=6" in schematic
+    assert "w=" not in schematic.lower()
+    extracted = spicerun.kit_cells(["BUFx2_ASAP7_75t_R"])
+    assert ".subckt BUFx2_ASAP7_75t_R VSS VDD A Y" in extracted
+    assert "\nM" not in extracted and " 1e-05" not in extracted
+    assert spicerun.kit_cells(["BUFx2_ASAP7_75t_R"], defined=".subckt BUFx2_ASAP7_75t_R VSS VDD A Y") == ""
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.kit_schematic("NOCELL_ASAP7_75t_R")

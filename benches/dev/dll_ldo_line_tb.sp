@@ -47,8 +47,9 @@ Cr6 r6 0 {4f*cap_scale}
 Cr7 r7 0 {4f*cap_scale}
 Cr8 r8 0 {4f*cap_scale}
 
-* The line's cross-couples and the regulator loop need a start point for the operating point.
-.nodeset v(vreg)=0.5 v(xldo.gate)=0.45 v(xldo.vbuf)=0.32
+* No operating point converges with the line in the deck, so the run starts with uic. vreg and the
+* filter voltage are preset. The regulator itself still needs about 8 ns to start from zero.
+.ic v(vreg)=0.5 v(vctrl)={vc}
 .options method=trap rshunt=1e9
 .control
 set num_threads=1
@@ -56,7 +57,7 @@ set noaskquit
 
 
 
-tran 1p 14n 0 1p
+tran 1p 14n 0 1p uic
 if length(time) < 2
   echo "Error: transient did not start"
   quit 1

@@ -4,7 +4,7 @@
 .include ../../cells/dll_bias.sp
 .include ../../cells/dll_ldo.sp
 
-.param vc=0.32 iload=50u rbase=1e9 rstep=2k tstep=3n trel=9n
+.param vc=0.32 iload=50u rbase=1e9 rstep=1.65k tstep=3n trel=9n
 .param vsw={vdd}
 
 * supplies, the regulator on its own source so its current can be read
@@ -25,8 +25,11 @@ xldo vctrl vreg icp 0 0 nbias vddl 0 dll_ldo
 Cwvreg vreg 0 {2f*wire_scale}
 Cwnbias nbias 0 {2f*wire_scale}
 
-* static load for the window table
-Iload vreg 0 {iload}
+* static load for the window table, a mirror so that the operating point stays well behaved
+Iref vdd lref {iload}
+Nlref lref lref 0 0 nmos_lvt l=40n nfin=24
+Nload lmeas lref 0 0 nmos_lvt l=40n nfin=24
+Vload vreg lmeas 0
 
 * resistive load, a fixed base and a step switched by a kit buffer
 Rbase vreg 0 {rbase}
@@ -36,7 +39,7 @@ Nsw swd swg 0 0 nmos_slvt l=20n nfin=16
 Rstep vreg swm {rstep}
 Vstep swm swd 0
 
-.options method=trap
+.options method=trap rshunt=1e12
 .control
 set num_threads=1
 set noaskquit
@@ -55,14 +58,17 @@ foreach il 50u 250u
     let vrk = v(vreg)[k]
     let ick = icp_ua[k]
     let iqk = iq[k]
+    let ilk = i(Vload)[k]*1e6
     if $il = 50u
       echo "vreg_50ua_vc$&vck = $&vrk"
       echo "icp_ua_50ua_vc$&vck = $&ick"
       echo "supply_ua_50ua_vc$&vck = $&iqk"
+      echo "load_ua_50ua_vc$&vck = $&ilk"
     else
       echo "vreg_250ua_vc$&vck = $&vrk"
       echo "icp_ua_250ua_vc$&vck = $&ick"
       echo "supply_ua_250ua_vc$&vck = $&iqk"
+      echo "load_ua_250ua_vc$&vck = $&ilk"
     end
     let k = k + 1
   end
@@ -76,6 +82,8 @@ foreach il 0 50u 300u
   op
   let v = v(vreg)
   let iq = -i(Vddl)*1e6
+  let il = i(Vload)*1e6
+  echo "load_ua_$il = $&il"
   if $il = 0
     let pq = iq*$&vdd
     echo "vreg_noload = $&v"
@@ -101,7 +109,7 @@ reset
 foreach case 0 1 2 3
   if $case = 0
     alterparam rbase = 1e9
-    alterparam rstep = 2k
+    alterparam rstep = 1.65k
   end
   if $case = 1
     alterparam rbase = 1e9

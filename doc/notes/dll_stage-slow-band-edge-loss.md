@@ -1,3 +1,3 @@
 # dll_stage: slow bands lose edges at 4 GHz and low vreg
 
-In bands 1 to 3 at low vreg the line drops pulses at 4 GHz. At ss_hot, band 1, vreg 0.45 V, tap 4 still toggles every period but only swings to 0.39 V, and tap 8 rises once in 1.35 ns, so the delay bench reports one period too many or no edge at all. The stage edges there are about as slow as the 125 ps half period, so each stage shrinks the swing until the pulse disappears. It shows wherever the line delay goes above about 330 ps. It is not fixed yet. Stronger cross-coupling or a smaller load with a steeper vreg range are the next things to try.
+In bands 1 to 3 at low vreg the line dropped pulses at 4 GHz as soon as the line delay went above about 330 ps, and at ss_hot bands 0 and 1 no longer overlapped. Three things made the stage's rise and fall unequal, so the wider phase of each tap shrank from stage to stage until it vanished. The NMOS load-bank switches, gated from VDD, hardly conducted near vreg, so the band capacitors charged slower than they discharged. The fixed NMOS gate load only loaded the top of the swing, and a single inverter pair whose edge lasts about the whole 52 ps stage delay cannot restore a 125 ps phase. The stage is now two inverter pairs in series with the second pair's inputs crossed, the switches are transmission gates whose PMOS gates come from small vreg inverters inside the cell, and the fixed load is an NMOS and a PMOS gate together. Changing only the cross-couple (lvt, rvt, 2 fins or an added PMOS pair) did not stop the edge loss at ss_hot.
