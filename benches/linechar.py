@@ -80,8 +80,9 @@ def deck(corner, period, points, name, cycles=10):
     return "\n".join(lines), release
 
 
-def delays(table, count, release, settle=4):
-    """Mean line delay of each copy after `settle` cycles, and the copy's mean vreg.
+def delays(table, count, release, settle=4, edges=None):
+    """Mean line delay of each copy over `edges` cycles (all, by default) after `settle` cycles, and the
+    copy's mean vreg.
 
     A copy whose line loses or misorders edges gets a delay of NaN, since it has no delay to report. A slow
     drift of vreg is allowed for, and shows up as a spread far below a quarter of the delay.
@@ -99,18 +100,18 @@ def delays(table, count, release, settle=4):
         except measure.MeasurementError:
             result.append((float("nan"), mean_vreg))
             continue
-        settled = each[settle:]
-        if settled.size < 3 or stop[stop > release].size < start[start > release].size - 2 or np.ptp(settled) > 0.25 * np.mean(settled):
+        settled = each[settle:] if edges is None else each[settle:settle + edges]
+        if each.size < settle + 3 or stop[stop > release].size < start[start > release].size - 2 or np.ptp(settled) > 0.25 * np.mean(settled):
             result.append((float("nan"), mean_vreg))
             continue
         result.append((float(np.mean(settled)), mean_vreg))
     return result
 
 
-def characterise(corner, period, points, name):
+def characterise(corner, period, points, name, settle=4, edges=None):
     text, release = deck(corner, period, points, name)
     output = corner.folder / f"{name}.txt"
     output.unlink(missing_ok=True)
     run(text, corner.folder, name)
     table = read_table(output)
-    return delays(table, len(points), release)
+    return delays(table, len(points), release, settle, edges)

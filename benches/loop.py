@@ -19,15 +19,21 @@ MAX_STEP = 1e-12
 
 
 def preset(corner, period):
-    """Band and filter voltage that put the line START_ERROR slower than one period."""
+    """Band and filter voltage that put the line START_ERROR slower than one period on the first edge.
+
+    The first edge is taken because the regulator's output then droops for a few cycles as the line starts,
+    in the loop as in these runs, and the loop must see the stated error when it starts.
+    """
     target = period + START_ERROR
-    middle = linechar.characterise(corner, period, [(band, linechar.VMID) for band in range(4)], "preset_bands")
+    middle = linechar.characterise(corner, period, [(band, linechar.VMID) for band in range(4)], "preset_bands",
+                                     settle=0, edges=1)
     errors = [abs(delay - target) for delay, _ in middle]
     if np.all(np.isnan(errors)):
         raise measure.MeasurementError("no band runs at vmid")
     band = int(np.nanargmin(errors))
     levels = [linechar.VMID - 0.1, linechar.VMID, linechar.VMID + 0.1]
-    curve = linechar.characterise(corner, period, [(band, level) for level in levels], "preset_curve")
+    curve = linechar.characterise(corner, period, [(band, level) for level in levels], "preset_curve",
+                                  settle=0, edges=1)
     found = [(level, delay) for level, (delay, _) in zip(levels, curve) if np.isfinite(delay)]
     if len(found) < 2:
         raise measure.MeasurementError(f"band {band} runs at fewer than two preset levels")

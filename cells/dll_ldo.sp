@@ -53,7 +53,7 @@ Rg vdd gate {10k*res_scale} $ gate pole near 400 MHz at no load
 
 * pass device
 Npass vreg gate vdd vdd pmos_rvt l=20n nfin=120 $ 120 fins: 250 uA at vreg 0.57 V at ss_hot, rvt for low leakage at no load
-Cout vreg vss {20p*cap_scale} $ dominant pole, PM above 45 deg at ff_cold and 300 uA
+Cout vreg vss {10p*cap_scale} $ dominant pole; 10 pF rather than 20 keeps the regulator fast inside the DLL loop
 
 * minimum load
 * With the line stopped at ss_hot the pass leakage would lift vreg out of regulation without it.
