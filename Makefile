@@ -29,8 +29,11 @@ loop line pump pairing: setup
 signoff: setup
 	signoff run $(CONFIG)
 
+# Tuning curves and the lock transient at tt, from fresh runs of the line and loop benches
 plots: setup
 	$(PYTHON) tools/plot_tuning.py
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) tools/plot_lock.py build/signoff/capvane.sim.loop/spec/loop/tt_fin_ghz_4.0
 
 clean:
 	rm -rf build

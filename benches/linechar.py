@@ -15,6 +15,10 @@ VLO, VMID, VHI = 0.20, 0.325, 0.45
 # with uic from the analog core's own operating point, and the line is released after SETTLE.
 SETTLE = 1.5e-9
 
+# Longer steps let the time step collapse at the clock driver now and then (at 3 GHz, and once at ff_cold
+# within 2 ps of the start), so every line run is limited to 1 ps.
+MAX_STEP = 1e-12
+
 
 def copy_name(node, index):
     """The name of an operating-point node in copy `index` of the line deck, or None where it has none."""
@@ -72,7 +76,7 @@ def deck(corner, period, points, name, cycles=10):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(saves),
-        f"tran {period / 100:.4e} {stop:.6e} 0 {min(period / 100, 2.5e-12):.4e} uic",
+        f"tran {period / 100:.4e} {stop:.6e} 0 {MAX_STEP:.4e} uic",
         f"wrdata {name}.txt " + " ".join(saves),
         ".endc",
         ".end",

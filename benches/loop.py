@@ -14,8 +14,6 @@ from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run
 CYCLES = 48
 START_ERROR = 20e-12
 
-# At 3 GHz a 6.7 ps step limit let the time step collapse at the clock driver, so the loop runs at 1 ps at most.
-MAX_STEP = 1e-12
 
 
 def preset(corner, period):
@@ -56,7 +54,7 @@ def loop_deck(corner, period, band, vctrl):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(saves),
-        f"tran {period / 50:.4e} {stop:.6e} 0 {MAX_STEP:.4e} uic",
+        f"tran {period / 50:.4e} {stop:.6e} 0 {linechar.MAX_STEP:.4e} uic",
         "wrdata loop.txt " + " ".join(saves),
         ".endc",
         ".end",

@@ -44,7 +44,7 @@ def direction(corner, period, band, vctrl, name):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(saves),
-        f"tran {period / 100:.4e} {stop:.6e} 0 {period / 100:.4e} uic",
+        f"tran {period / 100:.4e} {stop:.6e} 0 {linechar.MAX_STEP:.4e} uic",
         f"wrdata {name}.txt " + " ".join(saves),
         ".endc",
         ".end",

@@ -15,11 +15,18 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def main():
-    result = subprocess.run(["signoff", "sim", "signoff/capvane.toml", "line", "--corner", "tt"],
-                            cwd=ROOT, capture_output=True, text=True)
-    points = re.findall(r"delay_ps_b(\d)_v(\d+)\s*=\s*([-+0-9.eE]+)", result.stdout)
-    if result.returncode != 0 or not points:
-        sys.exit("line bench failed or printed no delays:\n" + result.stdout[-2000:] + result.stderr[-2000:])
+    # An existing run's command.log may be given; otherwise the line bench is run at tt.
+    if len(sys.argv) > 1:
+        text = pathlib.Path(sys.argv[1]).read_text()
+    else:
+        result = subprocess.run(["signoff", "sim", "signoff/capvane.toml", "line", "--corner", "tt"],
+                                cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            sys.exit("line bench failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
+        text = result.stdout
+    points = re.findall(r"delay_ps_b(\d)_v(\d+)\s*=\s*([-+0-9.eE]+)", text)
+    if not points:
+        sys.exit("the line bench printed no delays")
 
     curves = {}
     for band, millivolts, delay in points:
