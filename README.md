@@ -45,7 +45,40 @@ so UP shortens the line.
 Every figure below names the run that made it and says whether it comes from the schematic (transistors,
 pre-layout) or the model. Nothing is extracted, because ASAP7 has no analog layout here.
 
-RESULTS_TABLE
+All figures come from the schematic (transistors, pre-layout, wire loads estimated) in the sign-off run
+of `.ci/run` on this machine, bench and corner as named. The loop model is not built yet, so no figure comes
+from a model.
+
+| row | limit | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| lock_typical, locked at 4 GHz | 1 | 1 | | | loop |
+| lock_corners, locked at 4 / 3 GHz | 1 | 1 / 1 | 0 / 0 | 1 / no figure | loop |
+| static phase error at 4 / 3 GHz (ps) | at most 5 | 1.40 / 1.51 | 3.92 / 3.19 | 0.98 / no figure | loop |
+| analog power at 4 GHz (mW) | at most 3 | 0.774 | | | loop |
+| shortest line delay (ps) | at most 250 | TTMIN | 231.2 | FFMIN | line |
+| longest line delay (ps) | at least 333 | TTMAX | 513.6 | FFMAX | line |
+| least band overlap (%) | at least 10 | TTOV | 60.7 | FFOV | line |
+| delay floor, band 0 at vhi (ps) | at least 125 | TTMIN | 231.2 | FFMIN | line |
+| pump up/down mismatch, worst (%) | at most 10 | 0.15 | 0.78 | 0.07 | pump |
+| restarts corrected the wrong way | 0 | PTT | PSS | PFF | pairing |
+
+At ss_hot the loop ends within 4 ps of one period at both frequencies but is still moving by more than
+0.5 ps between its last two 16-cycle windows, so it does not count as locked. The regulator's
+`vctrl`-to-`vreg` bandwidth there is about 80 MHz, inside the loop's own bandwidth, and the loop rings
+slowly. At ff_cold and 3 GHz the loop bench's preset search looks for a 20 ps slow start between 0.225 and
+0.425 V, and band 3 only reaches it near 0.2 V, so that run stops with no figure. Both stand in
+`signoff/pending`.
+
+The line bench also prints K, K times I_CP and the loop factor beta at `vlo`, `vmid` and `vhi` in every band.
+At tt beta lies between 0.23 and 0.32 and at ss_hot between 0.15 and 0.22, inside the 0.145 to 0.456 that
+the bandwidth limits allow (first sign-off run, line bench).
+
+One loop run at tt and 4 GHz (48 cycles after the release, 1 ps step limit) takes 700 s of ngspice CPU time,
+and 860 s at 3 GHz, plus about 4 minutes of line runs that find the preset. The whole `.ci/run` took
+CIWALL on 8 cores.
+
+![Tuning curves](doc/tuning_tt.png)
+![Lock transient](doc/lock_tt_4g.png)
 
 ## Getting started
 
