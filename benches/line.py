@@ -13,6 +13,10 @@ from spicerun import Corner, SimulationError
 LEVELS = np.linspace(linechar.VLO, linechar.VHI, 5)
 FILTER_CAP = 150e-15
 
+# The line bench runs at 4 GHz only, where a 2.5 ps step has not collapsed, and 1 ps would take it past
+# 30 minutes a corner.
+MAX_STEP = 2.5e-12
+
 
 def overlap_pct(fast, slow):
     """Overlap of two adjacent bands as a share of the narrower one; each band is (shortest, longest)."""
@@ -34,7 +38,8 @@ def main():
     curves = {}
     lost = 0
     for band in range(4):
-        result = linechar.characterise(corner, period, [(band, level) for level in LEVELS], f"line_band{band}")
+        result = linechar.characterise(corner, period, [(band, level) for level in LEVELS], f"line_band{band}",
+                                          max_step=MAX_STEP)
         curves[band] = [delay for delay, _ in result]
         for level, (delay, vreg) in zip(LEVELS, result):
             tag = f"b{band}_v{level * 1000:.0f}"

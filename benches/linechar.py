@@ -30,7 +30,7 @@ def copy_name(node, index):
     return None
 
 
-def deck(corner, period, points, name, cycles=10):
+def deck(corner, period, points, name, cycles=10, max_step=MAX_STEP):
     """One copy of receiver, line, regulator and bias for each (band, vctrl) point, all on one input clock."""
     release = period * round(SETTLE / period)
     lines = [
@@ -76,7 +76,7 @@ def deck(corner, period, points, name, cycles=10):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(saves),
-        f"tran {period / 100:.4e} {stop:.6e} 0 {MAX_STEP:.4e} uic",
+        f"tran {period / 100:.4e} {stop:.6e} 0 {max_step:.4e} uic",
         f"wrdata {name}.txt " + " ".join(saves),
         ".endc",
         ".end",
@@ -112,8 +112,8 @@ def delays(table, count, release, settle=4, edges=None):
     return result
 
 
-def characterise(corner, period, points, name, settle=4, edges=None):
-    text, release = deck(corner, period, points, name)
+def characterise(corner, period, points, name, settle=4, edges=None, max_step=MAX_STEP):
+    text, release = deck(corner, period, points, name, max_step=max_step)
     output = corner.folder / f"{name}.txt"
     output.unlink(missing_ok=True)
     run(text, corner.folder, name)

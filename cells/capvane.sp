@@ -7,7 +7,7 @@
 xin clk_in line_en pfd_en gp gn clk refen vdd vss dll_inbuf
 xdiv clk clk_div vdd vss dll_div8
 
-* The lead stage inverts, so the gate's complement drives its true input. Tap 0 then rests low with the
+* The leading stage inverts, so the gate's complement drives its true input. Tap 0 then rests low with the
 * gate shut and rises with clk_in, which is the edge the PFD and the early/late flop compare.
 xline gn gp band0 band1 r0 r1 r2 r3 r4 r5 r6 r7 r8 vreg vdd vss dll_line
 

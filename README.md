@@ -33,7 +33,7 @@ idle node at the filter voltage, so no charge is shared at a switching edge.
                                                    dll_bias: nbias, vlo/vmid/vhi, preset level
 ```
 
-The receiver squares `clk_in`. Its gate opens the line in the input's low phase, and tap 0 (the lead stage's
+The receiver squares `clk_in`. Its gate opens the line in the input's low phase, and tap 0 (the leading stage's
 output) and tap 8 both come from line stages, so their restorers see the same edge, swing and load. The PFD
 compares restored tap 0 with restored tap 8 and drives the pump, which integrates on a single 150 fF filter
 capacitor. The replica regulator turns the filter voltage into the line supply `vreg`, and its replica sets
@@ -60,7 +60,7 @@ from a model.
 | least band overlap (%) | at least 10 | TTOV | 60.7 | FFOV | line |
 | delay floor, band 0 at vhi (ps) | at least 125 | TTMIN | 231.2 | FFMIN | line |
 | pump up/down mismatch, worst (%) | at most 10 | 0.15 | 0.78 | 0.07 | pump |
-| restarts corrected the wrong way | 0 | PTT | PSS | PFF | pairing |
+| restarts corrected the wrong way (start at 0.6T / 1.4T, nearest reachable) | 0 | 0 (0.64T, 1.29T) | 0 (0.86T, 1.45T) | 0 (0.56T, 1.10T) | pairing |
 
 At ss_hot the loop ends within 4 ps of one period at both frequencies but is still moving by more than
 0.5 ps between its last two 16-cycle windows, so it does not count as locked. The regulator's
@@ -74,8 +74,13 @@ At tt beta lies between 0.23 and 0.32 and at ss_hot between 0.15 and 0.22, insid
 the bandwidth limits allow (first sign-off run, line bench).
 
 One loop run at tt and 4 GHz (48 cycles after the release, 1 ps step limit) takes 700 s of ngspice CPU time,
-and 860 s at 3 GHz, plus about 4 minutes of line runs that find the preset. The whole `.ci/run` took
-CIWALL on 8 cores.
+and 860 s at 3 GHz, plus about 4 minutes of line runs that find the preset. The last whole `.ci/run` before
+this table took 2403 s on 8 cores, but two of its line runs hit their 30-minute limit with a 1 ps step; the
+line bench now runs with a 2.5 ps step at 4 GHz and a 60-minute limit.
+
+The pairing bench takes the reachable start nearest to 0.6T and 1.4T, because band 0 at the top of the
+window does not reach 0.6T at ss_hot and band 3 stops short of 1.4T at ff_cold. In every run the filter moved
+the right way within two cycles of the first pair.
 
 ![Tuning curves](doc/tuning_tt.png)
 ![Lock transient](doc/lock_tt_4g.png)
