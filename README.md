@@ -45,9 +45,10 @@ so UP shortens the line.
 Every figure below names the run that made it and says whether it comes from the schematic (transistors,
 pre-layout) or the model. Nothing is extracted, because ASAP7 has no analog layout here.
 
-All figures come from the schematic (transistors, pre-layout, wire loads estimated) in the sign-off run
-of `.ci/run` on this machine, bench and corner as named. The loop model is not built yet, so no figure comes
-from a model.
+All figures come from the schematic (transistors, pre-layout, wire loads estimated), bench and corner as
+named. The loop, pump and pairing figures are from the last whole `.ci/run` before this table, and the line
+figures from `signoff sim signoff/capvane.toml line` at each corner with the line bench's final 2.5 ps step.
+The loop model is not built yet, so no figure comes from a model.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
@@ -55,10 +56,10 @@ from a model.
 | lock_corners, locked at 4 / 3 GHz | 1 | 1 / 1 | 0 / 0 | 1 / no figure | loop |
 | static phase error at 4 / 3 GHz (ps) | at most 5 | 1.40 / 1.51 | 3.92 / 3.19 | 0.98 / no figure | loop |
 | analog power at 4 GHz (mW) | at most 3 | 0.774 | | | loop |
-| shortest line delay (ps) | at most 250 | TTMIN | 231.2 | FFMIN | line |
-| longest line delay (ps) | at least 333 | TTMAX | 513.6 | FFMAX | line |
-| least band overlap (%) | at least 10 | TTOV | 60.7 | FFOV | line |
-| delay floor, band 0 at vhi (ps) | at least 125 | TTMIN | 231.2 | FFMIN | line |
+| shortest line delay (ps) | at most 250 | 178.6 | 231.6 | 144.4 | line |
+| longest line delay (ps) | at least 333 | 476.4 | 513.8 | 354.4 | line |
+| least band overlap (%) | at least 10 | 72.6 | 60.7 | 75.8 | line |
+| delay floor, band 0 at vhi (ps) | at least 125 | 178.6 | 231.6 | 144.4 | line |
 | pump up/down mismatch, worst (%) | at most 10 | 0.15 | 0.78 | 0.07 | pump |
 | restarts corrected the wrong way (start at 0.6T / 1.4T, nearest reachable) | 0 | 0 (0.64T, 1.29T) | 0 (0.86T, 1.45T) | 0 (0.56T, 1.10T) | pairing |
 
