@@ -85,8 +85,12 @@ def main():
         raise measure.MeasurementError(f"{delays.size} line edges after release, {CYCLES} expected")
     figures = measure.lock_figures(delays[:CYCLES], period)
 
-    window_start = start[start > release][CYCLES - 16]
-    window_stop = start[start > release][CYCLES]
+    # The power window is the last 16 cycles, edge to edge, so it needs one tap 0 edge past the last cycle.
+    released = start[start > release]
+    if released.size < CYCLES + 1:
+        raise measure.MeasurementError(f"{released.size} tap 0 edges after release, {CYCLES + 1} needed for power")
+    window_start = released[CYCLES - 16]
+    window_stop = released[CYCLES]
     current = table.get("i(vdd)", table.get("vdd#branch"))
     if current is None:
         raise SimulationError("supply current was not saved")
