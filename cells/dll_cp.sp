@@ -52,8 +52,8 @@ Nfpa fa vctrl ptail vdd pmos_slvt l=20n nfin=4 $ slvt pair takes the bottom of t
 Nfpb fb idle ptail vdd pmos_slvt l=20n nfin=4 $ matches Nfpa
 Nffa fa fa vss vss nmos_lvt l=40n nfin=2 $ folds the PMOS pair current
 Nffb fb fb vss vss nmos_lvt l=40n nfin=2 $ folds the PMOS pair current
-Nfxa la fb vss vss nmos_lvt l=40n nfin=2 $ adds the + side PMOS current to la
-Nfxb lb fa vss vss nmos_lvt l=40n nfin=2 $ adds the - side PMOS current to lb
+Nfxa la fb vss vss nmos_lvt l=40n nfin=2 $ adds the current of Nfpb (idle input) to la
+Nfxb lb fa vss vss nmos_lvt l=40n nfin=2 $ adds the current of Nfpa (vctrl input) to lb
 Nfla la la vdd vdd pmos_lvt l=40n nfin=4 $ up to 20 uA, both pairs
 Nflb lb lb vdd vdd pmos_lvt l=40n nfin=4 $ up to 20 uA, both pairs
 Nfop idle la vdd vdd pmos_lvt l=40n nfin=8 $ 2x mirror, sources up to 40 uA
@@ -70,8 +70,8 @@ Ntpa tfa rep tptail vdd pmos_slvt l=20n nfin=2 $ slvt pair takes the bottom of t
 Ntpb tfb vctrl tptail vdd pmos_slvt l=20n nfin=2 $ matches Ntpa
 Ntfa tfa tfa vss vss nmos_lvt l=40n nfin=1 $ folds the PMOS pair current
 Ntfb tfb tfb vss vss nmos_lvt l=40n nfin=1 $ folds the PMOS pair current
-Ntxa tla tfb vss vss nmos_lvt l=40n nfin=1 $ adds the + side PMOS current to tla
-Ntxb tlb tfa vss vss nmos_lvt l=40n nfin=1 $ adds the - side PMOS current to tlb
+Ntxa tla tfb vss vss nmos_lvt l=40n nfin=1 $ adds the current of Ntpb (vctrl input) to tla
+Ntxb tlb tfa vss vss nmos_lvt l=40n nfin=1 $ adds the current of Ntpa (rep input) to tlb
 Ntla tla tla vdd vdd pmos_lvt l=40n nfin=2 $ up to 10 uA, both pairs
 Ntlb tlb tlb vdd vdd pmos_lvt l=40n nfin=2 $ up to 10 uA, both pairs
 Ntop vtrim tla vdd vdd pmos_lvt l=40n nfin=2 $ 1x mirror, slew is not needed here

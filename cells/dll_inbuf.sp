@@ -4,7 +4,7 @@
 * receiver
 Nr1p ckb clk_in vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: the fabric clock sees one kit INVx1
 Nr1n ckb clk_in vss vss nmos_rvt l=20n nfin=3 $ 3 fins: same
-Nr2p clk ckb vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: clk carries the divider, outbuf and flop, about 3 fF
+Nr2p clk ckb vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: clk carries the divider, outbuf, flop and 1 fF of wire, about 1.4 fF
 Nr2n clk ckb vss vss nmos_rvt l=20n nfin=4 $ 4 fins: same
 Nr3p ckg ckb vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: private copy for the gate, so its timing ignores the clk load
 Nr3n ckg ckb vss vss nmos_rvt l=20n nfin=2 $ 2 fins: same
@@ -40,7 +40,7 @@ Ngn1 x ckg ga vss nmos_rvt l=20n nfin=4 $ 4 fins: clock on top, the x fall sets 
 Ngn2 ga en1 vss vss nmos_rvt l=20n nfin=4 $ 4 fins: foot of the stack
 
 * true and complement outputs, delay matched
-Nop gp x vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: 2 fF lead stage input plus the cross-couple, rise matched to gn
+Nop gp x vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: about 1.1 fF of lead stage input, cross-couple and wire, rise matched to gn
 Non gp x vss vss nmos_rvt l=20n nfin=3 $ 3 fins: fall matched to the rise and to gn
 Ntn gn vdd x vss nmos_rvt l=20n nfin=2 $ 2 fins: always-on pass gate, as slow as the gp inverter
 Ntp gn vss x vdd pmos_rvt l=20n nfin=2 $ 2 fins: same
@@ -54,7 +54,7 @@ Nfp1 rb en1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static logic
 Nfp2 rb pfd_en vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static logic
 Nfn1 rb en1 ra vss nmos_rvt l=20n nfin=1 $ 1 fin: static logic
 Nfn2 ra pfd_en vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static logic
-Nfip refen rb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: about 1 fF at the PFD
+Nfip refen rb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: about 0.6 fF at the PFD, mostly wire
 Nfin refen rb vss vss nmos_rvt l=20n nfin=1 $ 1 fin: same
 
 * wire loads

@@ -50,12 +50,12 @@ Nua3 au rstu vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds au low while disabled
 Nub1 bu ref u1 vss nmos_lvt l=20n nfin=4 $ 4 fins: clock at the top of the stack, sets bu fast
 Nub2 u1 au vss vss nmos_lvt l=20n nfin=4 $ 4 fins: same stack
 Nur1 bu au vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: a disarmed flop pulls bu up, last step of the reset loop
-Nus1 au xu u4 vss nmos_lvt l=20n nfin=3 $ 3 fins: disarm as soon as both outputs are set, first step of the loop
+Nus1 au xu u4 vss nmos_lvt l=20n nfin=3 $ 3 fins: disarm as soon as both outputs are set, second step of the loop
 Nus2 u4 xd vss vss nmos_lvt l=20n nfin=3 $ 3 fins: same stack
-Nur2 bu en vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: disable pull-up, Nur1 follows one gate later
+Nur2 bu en vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: disable pull-up, Nur1 follows two gates later through rstu and au
 Nuf1 bu fu u3 vss nmos_lvt l=20n nfin=2 $ 2 fins: force-up pull-down, must beat the keeper through a stack
 Nuf2 u3 en vss vss nmos_lvt l=20n nfin=2 $ 2 fins: disable wins over force-up
-Nuk1 bu xu vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin 40 nm: weak keeper, loses to the 3-fin stack
+Nuk1 bu xu vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin 40 nm: weak keeper, loses to the 4-fin set stack and the force-up stack
 Nuk2 bu xu vss vss nmos_lvt l=40n nfin=1 $ 1 fin 40 nm: weak keeper, loses to the reset pull-up
 
 * DN flop, armed node ad and set node bd
@@ -68,7 +68,7 @@ Ndr1 bd ad vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: twin of Nur1
 Nds1 ad xd d4 vss nmos_lvt l=20n nfin=3 $ 3 fins: twin of Nus1
 Nds2 d4 xu vss vss nmos_lvt l=20n nfin=3 $ 3 fins: twin of Nus2
 Ndr2 bd en vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: twin of Nur2
-Ndf1 bd fub vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: force-up holds DN low, drain matches Nuf1
+Ndf1 bd fub vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: force-up holds bd high, so DN stays low
 Ndk1 bd xd vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin 40 nm: twin of Nuk1
 Ndk2 bd xd vss vss nmos_lvt l=40n nfin=1 $ 1 fin 40 nm: twin of Nuk2
 
@@ -96,7 +96,7 @@ Nrd8 rd3 fub vss vss nmos_lvt l=20n nfin=1 $ 1 fin: foot
 * UP outputs, inverter pair for upb and pass gate plus inverter for up
 Nuo1 xu bu vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: rise is the first step of the reset loop, skewed up
 Nuo2 xu bu vss vss nmos_lvt l=20n nfin=3 $ 3 fins: the fall releases the loop and sets the upb crossing
-Nuo3 upb xu vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: about 1.2 fF of pump gate and wire, keeps narrow pulses at ss_hot
+Nuo3 upb xu vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: about 0.65 fF of pump gate and wire, keeps narrow pulses at ss_hot
 Nuo4 upb xu vss vss nmos_lvt l=20n nfin=3 $ 3 fins: same
 Nuo5 yu vdd bu vss nmos_lvt l=20n nfin=2 $ 2 fins: pass gate, delay matched to Nuo1/Nuo2
 Nuo6 yu vss bu vdd pmos_lvt l=20n nfin=2 $ 2 fins: same
@@ -106,8 +106,8 @@ Nuo8 up yu vss vss nmos_lvt l=20n nfin=3 $ 3 fins: same as Nuo4
 * DN outputs
 Ndo1 xd bd vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: twin of Nuo1
 Ndo2 xd bd vss vss nmos_lvt l=20n nfin=3 $ 3 fins: twin of Nuo2
-Ndo3 dnb xd vdd vdd pmos_lvt l=20n nfin=3 $ 2 fins: twin of Nuo3
-Ndo4 dnb xd vss vss nmos_lvt l=20n nfin=3 $ 2 fins: twin of Nuo4
+Ndo3 dnb xd vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: twin of Nuo3
+Ndo4 dnb xd vss vss nmos_lvt l=20n nfin=3 $ 3 fins: twin of Nuo4
 Ndo5 yd vdd bd vss nmos_lvt l=20n nfin=2 $ 2 fins: twin of Nuo5
 Ndo6 yd vss bd vdd pmos_lvt l=20n nfin=2 $ 2 fins: twin of Nuo6
 Ndo7 dn yd vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: twin of Nuo7

@@ -4,7 +4,7 @@
 * input pair
 * The stage is two inverter pairs with the second pair's inputs crossed, so it still inverts. Each edge then
 * takes half the stage delay and a 125 ps half period passes through line delays well above 420 ps.
-Npp midp inp vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: same input load as before, same device as the LDO replica
+Npp midp inp vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: the LDO replica's pull-up is a 1-fin copy of this device
 Nnp midp inp vss vss nmos_slvt l=40n nfin=2 $ 2 fins: as Npp
 Npn midn inn vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: as Npp
 Nnn midn inn vss vss nmos_slvt l=40n nfin=2 $ 2 fins: as Nnp
@@ -39,7 +39,7 @@ Ngn vreg outn vreg vreg pmos_lvt l=40n nfin=2 $ 2 fins: as Ngp
 
 * band code complements
 * The cell has no VDD pin, so the PMOS switch gates swing from 0 to vreg, which is enough to turn them off.
-Nib0p b0bar b0 vreg vreg pmos_slvt l=20n nfin=1 $ 1 fin: static gate, drives four switch gates
+Nib0p b0bar b0 vreg vreg pmos_slvt l=20n nfin=1 $ 1 fin: static gate, drives the two bit 0 switch gates
 Nib0n b0bar b0 vss vss nmos_slvt l=20n nfin=1 $ 1 fin: as Nib0p
 Nib1p b1bar b1 vreg vreg pmos_slvt l=20n nfin=1 $ 1 fin: as Nib0p
 Nib1n b1bar b1 vss vss nmos_slvt l=20n nfin=1 $ 1 fin: as Nib0p
