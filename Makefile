@@ -4,7 +4,9 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup check-cells test lock loop line pump pairing signoff plots clean
+BENCHES := loop line pump pairing regulator tapskew falselock window model compare logic
+
+.PHONY: setup check-cells test lock $(BENCHES) signoff plots clean
 
 setup: build/.setup
 
@@ -23,7 +25,7 @@ test: setup check-cells
 lock: setup
 	signoff sim $(CONFIG) loop --corner tt
 
-loop line pump pairing: setup
+$(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: setup

@@ -16,8 +16,13 @@ if ! command -v ngspice >/dev/null; then
     apt-get update -q && apt-get install -y -q ngspice
 fi
 
+# Icarus and Verilator run the logic and the loop model
+if ! command -v iverilog >/dev/null || ! command -v verilator >/dev/null; then
+    apt-get update -q && apt-get install -y -q iverilog verilator
+fi
+
 missing=0
-for tool in ngspice signoff; do
+for tool in ngspice signoff iverilog vvp verilator; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH"; missing=1; }
 done
 pdk=${PDK_ROOT:-/opt/pdk}/asap7
