@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+"""False-lock bench: the line delay, in periods, at which dll_falselock sets fl."""
+
+import re
+import sys
+
+import numpy as np
+
+import measure
+from macro import stimulus_cells
+from spicerun import OPTIONS, Corner, SimulationError, child_cpu_seconds, read_table, run
+
+# One detector a case, side by side in every deck: (input frequency, input duty cycle).
+CASES = {"d40": (4e9, 0.4), "d50": (4e9, 0.5), "d60": (4e9, 0.6), "3g_d50": (3e9, 0.5)}
+ROW_CASES = ("d40", "d50", "d60")
+
+# Line delays in periods, each run for every case. fl must be low up to some point of the grid and high
+# from the next one on, and the threshold is then bisected between those two.
+GRID = (0.55, 1.0, 1.25, 1.5, 1.95)
+STEPS = 6
+
+# tap source edges, reset release and first tap 0 edge
+EDGE = 15e-12
+RELEASE = 100e-12
+FIRST_EDGE = 250e-12
+
+# fl is read just before tap 0 edges 4 and 6, so a sample taken on edges 2 and 4 near the threshold has
+# most of two periods to resolve
+READS = (3.85, 5.85)
+MAX_STEP = 1e-12
+
+
+def cell_ports(netlist_text, cell="dll_falselock"):
+    """Port names of a subcircuit, continuation lines included."""
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$((?:\n\+.*)*)", netlist_text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"the netlist holds no .subckt {cell}")
+    return (match.group(1) + match.group(2).replace("\n+", " ")).split()
+
+
+def detector_instance(ports, case):
+    """Instance line that wires the tap ports (t0 to t7) and the controls of one case."""
+    nets = {"line_en": "line_en", "fu_en": "fu_en", "vdd": "vdd", "vss": "0", "fl": f"fl_{case}", "fu": f"fu_{case}"}
+    nets |= {f"t{k}": f"t{k}_{case}" for k in range(8)}
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise SimulationError("dll_falselock has ports the bench cannot drive: " + ", ".join(unknown))
+    return f"xfl_{case} {' '.join(nets[port] for port in ports)} dll_falselock"
+
+
+def deck(corner, ports, ratios, name):
+    """Every case at its own line delay (in periods), taps from sources through kit buffers.
+
+    Only the taps that the detector takes are built, each as tap k of a line that rises k/8 of the delay
+    after tap 0.
+    """
+    taps = [int(port[1:]) for port in ports if re.fullmatch(r"t[0-7]", port)]
+    stop = FIRST_EDGE + max(READS[-1] / frequency for frequency, _ in CASES.values()) + 50e-12
+    lines = [
+        "* false-lock threshold",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        stimulus_cells(),
+        ".options method=trap",
+        OPTIONS,
+        "Vdd vdd 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "",
+        "* controls: fu_en high, line_en released before the first tap edge",
+        "Vfuen fu_en_src 0 {vdd}",
+        "xfuenbuf 0 vbench fu_en_src fu_en BUFx2_ASAP7_75t_R_sch",
+        f"Vlineen line_en_src 0 PULSE(0 {{vdd}} {RELEASE:.4e} {EDGE:.4e} {EDGE:.4e} 1 2)",
+        "xlineenbuf 0 vbench line_en_src line_en BUFx2_ASAP7_75t_R_sch",
+    ]
+    for case, (frequency, duty) in CASES.items():
+        period = 1 / frequency
+        delay = ratios[case] * period
+        high = duty * period - EDGE
+        lines += ["", f"* {case}: line delay {ratios[case]:.5f} T"]
+        for k in taps:
+            start = FIRST_EDGE + k * delay / 8
+            lines.append(f"Vt{k}_{case} t{k}_{case}_src 0 PULSE(0 {{vdd}} {start:.6e} {EDGE:.4e} {EDGE:.4e} "
+                         f"{high:.6e} {period:.6e})")
+            lines.append(f"xt{k}_{case} 0 vbench t{k}_{case}_src t{k}_{case} BUFx2_ASAP7_75t_R_sch")
+            lines.append(f"Cwt{k}_{case} t{k}_{case} 0 {{1f*wire_scale}}")
+        lines += [
+            detector_instance(ports, case),
+            f"Cfl_{case} fl_{case} 0 {{1f*cap_scale}}",
+            f"Cfu_{case} fu_{case} 0 {{1f*cap_scale}}",
+        ]
+    saves = [f"v(fl_{case}) v(fu_{case})" for case in CASES]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(saves),
+        f"tran 0.5p {stop:.6e} 0 {MAX_STEP:.4e} uic",
+        f"wrdata {name}.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def decision(time, fl, fu, reads, vdd):
+    """fl as 0 or 1 at the read times. It must sit near a rail, agree at every read and match fu."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or not (time[0] <= min(reads) and max(reads) <= time[-1]):
+        raise measure.MeasurementError("the waveform does not cover the read times")
+    values = np.interp(reads, time, fl)
+    forced = np.interp(reads, time, fu)
+    bits = set()
+    for value, force in zip(values, forced):
+        if 0.2 * vdd < value < 0.8 * vdd:
+            raise measure.MeasurementError(f"fl at {value:.3f} V is not a logic level")
+        if (value > vdd / 2) != (force > vdd / 2):
+            raise measure.MeasurementError(f"fu ({force:.3f} V) does not follow fl ({value:.3f} V) with fu_en high")
+        bits.add(int(value > vdd / 2))
+    if len(bits) != 1:
+        raise measure.MeasurementError("fl changed between two samples at a fixed line delay")
+    return bits.pop()
+
+
+def simulate(corner, ports, ratios, name):
+    """{case: fl} with every case at its own line delay in periods."""
+    output = corner.folder / f"{name}.txt"
+    output.unlink(missing_ok=True)
+    run(deck(corner, ports, ratios, name), corner.folder, name)
+    table = read_table(output)
+    result = {}
+    for case, (frequency, _) in CASES.items():
+        reads = [FIRST_EDGE + cycles / frequency for cycles in READS]
+        result[case] = decision(table["time"], table[f"v(fl_{case})"], table[f"v(fu_{case})"], reads, corner.vdd)
+    return result
+
+
+def bracket(grid):
+    """Per case, the grid's last ratio with fl low and first with fl high.
+
+    grid maps a ratio to {case: fl}. Any case whose fl is not low below one point of the grid and high from
+    there on fails, because its threshold cannot be bisected.
+    """
+    ratios = sorted(grid)
+    found = {}
+    for case in CASES:
+        bits = [grid[ratio][case] for ratio in ratios]
+        if 1 not in bits or 0 not in bits or bits != sorted(bits):
+            pattern = ", ".join(f"{ratio:g} T: {bit}" for ratio, bit in zip(ratios, bits))
+            raise measure.MeasurementError(f"{case}: fl is not low then high over the grid ({pattern})")
+        first = bits.index(1)
+        found[case] = (ratios[first - 1], ratios[first])
+    return found
+
+
+def bisect(decide, brackets, steps):
+    """Threshold of every case by bisection, all cases side by side in each step.
+
+    decide maps {case: ratio} to {case: fl}, and brackets gives each case a ratio with fl low and one with
+    fl high. The result is the middle of the last interval.
+    """
+    below = {case: low for case, (low, _) in brackets.items()}
+    above = {case: high for case, (_, high) in brackets.items()}
+    if any(not below[case] < above[case] for case in brackets):
+        raise measure.MeasurementError("a search interval is empty")
+    for step in range(steps):
+        middle = {case: (below[case] + above[case]) / 2 for case in brackets}
+        bits = decide(middle, step)
+        for case in brackets:
+            if bits[case]:
+                above[case] = middle[case]
+            else:
+                below[case] = middle[case]
+    return {case: (below[case] + above[case]) / 2 for case in brackets}
+
+
+def main():
+    corner = Corner()
+    ports = cell_ports(corner.netlist.read_text())
+    before = child_cpu_seconds()
+
+    grid = {ratio: simulate(corner, ports, dict.fromkeys(CASES, ratio), f"falselock_grid_{ratio:g}") for ratio in GRID}
+    thresholds = bisect(lambda ratios, step: simulate(corner, ports, ratios, f"falselock_step{step}"),
+                        bracket(grid), STEPS)
+    for case in CASES:
+        print(f"threshold_periods_{case} = {thresholds[case]:.4f}")
+    for case in ROW_CASES:
+        print(f"threshold_periods = {thresholds[case]:.4f}")
+    print(f"threshold_ps_d50 = {thresholds['d50'] / CASES['d50'][0] * 1e12:.2f}")
+    print(f"cpu_s = {child_cpu_seconds() - before:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasurementError, KeyError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)
