@@ -15,7 +15,7 @@ CONTROLS = ["band0", "band1", "line_en", "pfd_en", "fu_en", "pre_en", "psel0", "
             "icode0", "icode1", "icode2", "icode3", "icode4", "icode5", "bypass"]
 
 PORTS = ("clk_in clk_out ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div band0 band1 line_en pfd_en fu_en pre_en "
-         "psel0 psel1 icode0 icode1 icode2 icode3 icode4 icode5 bypass fl_active early_late vdd vss")
+         "psel0 psel1 icode0 icode1 icode2 icode3 icode4 icode5 bypass fl_active early_late vc_low vc_high vdd vss")
 
 
 def preamble(corner, title):
@@ -65,7 +65,7 @@ def drivers(period, levels, rising=None):
         "Cclk_div clk_div 0 3f",
     ]
     lines += [f"Cph{index} ph{index} 0 2f" for index in range(8)]
-    lines += ["Cfl fl_active 0 1f", "Cel early_late 0 1f"]
+    lines += ["Cfl fl_active 0 1f", "Cel early_late 0 1f", "Cvcl vc_low 0 1f", "Cvch vc_high 0 1f"]
     return "\n".join(lines)
 
 

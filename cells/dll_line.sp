@@ -1,8 +1,18 @@
 * dll_line
-.subckt dll_line gp gn b0 b1 r0 r1 r2 r3 r4 r5 r6 r7 r8 vreg vdd vss
+.subckt dll_line gp gn b0 b1 r0 r1 r2 r3 r4 r5 r6 r7 r8 d0 d8 vreg vdd vss
+
+* first stage
+* The gate's VDD edges drive this stage, and it crosses into the lead stage, so tap 0 is made from vreg
+* edges as tap 8 is. With the gate on the lead stage itself, tap 0 rose 1.7 ps slower than tap 8 and its
+* detector restorer lagged by 0.6 ps at tt.
+xfirst gp gn firstp firstn b0 b1 vreg vss dll_stage
+
+* restorer stand-ins, as on tap 7
+xzfirst firstp firstn zfirst vreg vdd vss dll_tapbuf
+xbfirst firstp firstn bfirst vreg vdd vss dll_tapbuf
 
 * lead stage
-xs0 gp gn tap0p tap0n b0 b1 vreg vss dll_stage
+xs0 firstn firstp tap0p tap0n b0 b1 vreg vss dll_stage
 
 * line stages
 xs1 tap0p tap0n tap1p tap1n b0 b1 vreg vss dll_stage
@@ -18,17 +28,36 @@ xs8 tap7p tap7n tap8p tap8n b0 b1 vreg vss dll_stage
 xdummy tap8p tap8n dump dumn b0 b1 vreg vss dll_stage
 
 * dummy output load
-* The dummy's outputs see a stage input and a restorer input, so its Miller load on tap 8 matches the one on tap 0.
+* The dummy's outputs see a stage input and two restorer inputs, as every tap does, so its Miller load on
+* tap 8 matches the load that stage 1 puts on tap 0.
 Nlpp dlop dump vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
 Nlnp dlop dump vss vss nmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
-Nlbp dlop dump vss vss nmos_slvt l=20n nfin=2 $ 2 fins: the restorer's input device
+Nlbp dlop dump vss vss nmos_slvt l=20n nfin=2 $ 2 fins: the output restorer's input device
+Nldp dlop dump vss vss nmos_slvt l=20n nfin=2 $ 2 fins: the detector restorer's input device
 Nlpn dlon dumn vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
 Nlnn dlon dumn vss vss nmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
-Nlbn dlon dumn vss vss nmos_slvt l=20n nfin=2 $ 2 fins: the restorer's input device
+Nlbn dlon dumn vss vss nmos_slvt l=20n nfin=2 $ 2 fins: the output restorer's input device
+Nldn dlon dumn vss vss nmos_slvt l=20n nfin=2 $ 2 fins: the detector restorer's input device
 
-* tap restorers
+* detector restorers
+* Taps 0 and 8 feed the PFD and the early/late flop through their own restorers, which nothing else loads.
+xd0 tap0p tap0n d0 vreg vdd vss dll_tapbuf
+xd8 tap8p tap8n d8 vreg vdd vss dll_tapbuf
+
+* detector restorer stand-ins on taps 1 to 7
+* Whole restorers, not bare gates, because the input's Miller charge follows the swing of the DCVS drains.
+xz1 tap1n tap1p z1 vreg vdd vss dll_tapbuf
+xz2 tap2p tap2n z2 vreg vdd vss dll_tapbuf
+xz3 tap3n tap3p z3 vreg vdd vss dll_tapbuf
+xz4 tap4p tap4n z4 vreg vdd vss dll_tapbuf
+xz5 tap5n tap5p z5 vreg vdd vss dll_tapbuf
+xz6 tap6p tap6n z6 vreg vdd vss dll_tapbuf
+xz7 tap7n tap7p z7 vreg vdd vss dll_tapbuf
+
+* output restorers
 * Odd stages invert, so their restorers take the complement and every restored tap rises k/8 of the
-* line delay after r0.
+* line delay after r0. r8 drives no phase and stands in for the output restorer on tap 8, and the parent
+* loads it like r0 to r7.
 xb0 tap0p tap0n r0 vreg vdd vss dll_tapbuf
 xb1 tap1n tap1p r1 vreg vdd vss dll_tapbuf
 xb2 tap2p tap2n r2 vreg vdd vss dll_tapbuf
@@ -46,6 +75,10 @@ Cwb0 b0 vss {0.15f*wire_scale}
 Cwb1 b1 vss {0.15f*wire_scale}
 Cwvreg vreg vss {0.15f*wire_scale}
 Cwvdd vdd vss {0.15f*wire_scale}
+Cwfirstp firstp vss {0.15f*wire_scale}
+Cwfirstn firstn vss {0.15f*wire_scale}
+Cwzfirst zfirst vss {0.15f*wire_scale}
+Cwbfirst bfirst vss {1f*wire_scale}
 Cwtap0p tap0p vss {0.15f*wire_scale}
 Cwtap0n tap0n vss {0.15f*wire_scale}
 Cwtap1p tap1p vss {0.15f*wire_scale}
@@ -77,4 +110,15 @@ Cwr5 r5 vss {1f*wire_scale}
 Cwr6 r6 vss {1f*wire_scale}
 Cwr7 r7 vss {1f*wire_scale}
 Cwr8 r8 vss {1f*wire_scale}
+Cwz1 z1 vss {0.15f*wire_scale}
+Cwz2 z2 vss {0.15f*wire_scale}
+Cwz3 z3 vss {0.15f*wire_scale}
+Cwz4 z4 vss {0.15f*wire_scale}
+Cwz5 z5 vss {0.15f*wire_scale}
+Cwz6 z6 vss {0.15f*wire_scale}
+Cwz7 z7 vss {0.15f*wire_scale}
+
+* d0 and d8 cross to the PFD and the early/late flop
+Cwd0 d0 vss {1f*wire_scale}
+Cwd8 d8 vss {1f*wire_scale}
 .ends dll_line
