@@ -107,7 +107,10 @@ def run(deck, folder, name, minutes=40):
     """Run one deck in batch mode and return its log. Any sign of failure raises."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    # Runs side by side may share a folder, so .spiceinit is replaced in one step and never seen half written.
+    init = folder / f".spiceinit.{os.getpid()}.{name}"
+    init.write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    os.replace(init, folder / ".spiceinit")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"

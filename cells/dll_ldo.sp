@@ -21,17 +21,23 @@ Nbl2 vbuf bd vss vss nmos_slvt l=40n nfin=2 $ 5 uA mirror load
 
 * reference and feedback dividers
 * vref = 0.426*vbuf + 0.303*vzero and vfb = vreg/2, so G = 0.8 with the buffer gain of 0.94
-* and V0 = 0.24 V.
+* and V0 = 0.24 V. Under the running line's load over the bias window this holds at tt and ff_cold.
+* At ss_hot the buffer's gain falls to 0.74 near vlo, and G is 0.75 with V0 = 0.25 V.
 * G is Rsum/Rbuf/Kfb and V0 is Rsum/Rzero/Kfb*vzero, with Rsum the three legs in parallel.
 Rbuf vbuf vref {782k*res_scale} $ sets G
 Rzero vzero vref {1100k*res_scale} $ sets V0
 Rgnd vref vss {1227k*res_scale} $ keeps the input common mode near 0.25 V
+
+* The three legs meet at a 330k node, whose input gate and wire made a pole near 0.5 GHz in the vctrl path.
+* A capacitor across each leg, all at the same time constant, keeps vref flat to a few GHz.
+Cbuf vbuf vref {4f*cap_scale} $ 3.1 ns with Rbuf
+Czero vzero vref {2.84f*cap_scale} $ 3.1 ns with Rzero
+Cgnd vref vss {2f*cap_scale} $ 3.1 ns with Rgnd, counting the input gate and the wire
 Rfb1 vreg vfb {200k*res_scale} $ Kfb = 0.5
 Rfb2 vfb vss {200k*res_scale} $ Kfb = 0.5, 1.5 uA at vreg 0.6 V
-Cff vreg vfb {2f*cap_scale} $ zero near 400 MHz, phase lead at the ff_cold crossover
+Cff vreg vfb {0.7f*cap_scale} $ about balances the input gate on vfb; 2 fF cut the closed-loop gain to 60% above 300 MHz at ss_hot
 
 * error amplifier, symmetrical OTA with PMOS inputs
-* The output x is a small node that only drives Ndrv, so its pole stays well above the crossover.
 Nat tail pbias vdd vdd pmos_lvt l=40n nfin=8 $ two units, 20 uA tail
 Nai1 a1 vfb tail vdd pmos_lvt l=40n nfin=4 $ input pair at 0.2 to 0.3 V common mode
 Nai2 a2 vref tail vdd pmos_lvt l=40n nfin=4 $ input pair at 0.2 to 0.3 V common mode
@@ -53,7 +59,13 @@ Rg vdd gate {10k*res_scale} $ gate pole near 400 MHz at no load
 
 * pass device
 Npass vreg gate vdd vdd pmos_rvt l=20n nfin=120 $ 120 fins: 250 uA at vreg 0.57 V at ss_hot, rvt for low leakage at no load
-Cout vreg vss {10p*cap_scale} $ dominant pole; 10 pF rather than 20 keeps the regulator fast inside the DLL loop
+
+* output capacitor
+* Cout is the dominant pole, and the zero of Resr (0.6 GHz at ss_hot, 1.4 GHz at ff_cold) cancels the pole
+* at x, which falls to about 0.7 GHz at ff_cold, where the amplifier gain reaches 35. A bare 10 pF held the
+* loop near 110 MHz at ss_hot, inside the DLL's own bandwidth.
+Cout vesr vss {2.6p*cap_scale} $ 2.6 pF: 370 MHz at ss_hot, light load
+Resr vreg vesr {70*res_scale} $ 70 ohm: 52 degrees or more at ff_cold, and at most 13 mV of ripple from the running line
 
 * minimum load
 * With the line stopped at ss_hot the pass leakage would lift vreg out of regulation without it.
@@ -84,4 +96,5 @@ Cwx x vss {0.15f*wire_scale}
 Cwgate gate vss {0.15f*wire_scale}
 Cwrn rn vss {0.15f*wire_scale}
 Cwrs rs vss {0.15f*wire_scale}
+Cwvesr vesr vss {0.15f*wire_scale}
 .ends dll_ldo
