@@ -15,17 +15,18 @@ from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run
 
 PERIOD = 1 / 4e9
 CODES = 64
-DECKS = 4
+DECKS = 2
 
-# Two decks at a time leave the shared cores to the other benches.
 WORKERS = 2
 
-# The line runs this many cycles after its release before the first code is measured.
-START_CYCLES = 4
+# The line runs this many cycles after its release before the first code is measured, so that vreg has
+# settled and the skew no longer drifts with time.
+START_CYCLES = 8
 
-# Each code is held for CYCLES_PER_CODE input cycles. The first cycle after a change is not measured.
-CYCLES_PER_CODE = 3
-SETTLE_CYCLES = 1
+# A code changes an eighth of a period clear of every tap edge and the muxes settle within about 30 ps, so
+# one cycle a code is enough and none is left out.
+CYCLES_PER_CODE = 1
+SETTLE_CYCLES = 0
 
 # dll_bias does not depend on the filter voltage, so any vctrl in the window serves for its levels.
 BIAS_VCTRL = 0.3

@@ -93,7 +93,7 @@ def test_worst_code_by_magnitude_in_either_order(skews):
 
 def test_missing_restorer_edge_fails():
     codes = [0, 1]
-    table, changes = waveforms(codes, lambda code: 0.0, lambda code: 26e-12, drop_d8=5)
+    table, changes = waveforms(codes, lambda code: 0.0, lambda code: 26e-12, drop_d8=tapskew.START_CYCLES - 1)
     with pytest.raises(measure.MeasurementError):
         tapskew.code_skews(table, codes, changes, PERIOD, VDD)
 
