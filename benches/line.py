@@ -10,12 +10,17 @@ import measure
 import pumpchar
 from spicerun import Corner, SimulationError
 
-LEVELS = np.linspace(linechar.VLO, linechar.VHI, 5)
 FILTER_CAP = 150e-15
 
 # The line bench runs at 4 GHz only, where a 2.5 ps step has not collapsed, and 1 ps would take it past
 # 30 minutes a corner.
 MAX_STEP = 2.5e-12
+
+
+def sweep_levels(window):
+    """vlo, vmid and vhi from dll_bias, with a point halfway between each pair."""
+    low, middle, high = window["vlo"], window["vmid"], window["vhi"]
+    return np.array([low, (low + middle) / 2, middle, (middle + high) / 2, high])
 
 
 def overlap_pct(fast, slow):
@@ -26,29 +31,55 @@ def overlap_pct(fast, slow):
     return overlap / min(fast[1] - fast[0], slow[1] - slow[0]) * 100
 
 
+def point_index(count):
+    """Where vlo, vmid and vhi sit in a sweep of count rising levels."""
+    return {"vlo": 0, "vmid": count // 2, "vhi": count - 1}
+
+
 def slopes(levels, delays):
-    """K = -d(delay)/d(vctrl) at vlo, vmid and vhi, from the sampled curve."""
-    gradient = -np.gradient(np.asarray(delays), np.asarray(levels))
-    return {"vlo": gradient[0], "vmid": gradient[len(levels) // 2], "vhi": gradient[-1]}
+    """K = -d(delay)/d(vctrl) at vlo, vmid and vhi, from the sampled curve.
+
+    K is NaN where the line lost edges at that level, or where no neighbouring level runs. With one running
+    neighbour the difference is one-sided.
+    """
+    levels = np.asarray(levels, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if levels.size < 3 or levels.shape != delays.shape or np.any(np.diff(levels) <= 0):
+        raise measure.MeasurementError("K needs at least three rising levels, each with a delay")
+
+    def at(index):
+        if not np.isfinite(delays[index]):
+            return float("nan")
+        near = [other for other in (index - 1, index + 1) if 0 <= other < levels.size and np.isfinite(delays[other])]
+        if not near:
+            return float("nan")
+        low, high = min(near + [index]), max(near + [index])
+        return -(delays[high] - delays[low]) / (levels[high] - levels[low])
+
+    return {point: at(index) for point, index in point_index(levels.size).items()}
 
 
 def main():
     corner = Corner()
     period = 1 / 4e9
-    curves = {}
+    window = linechar.window_levels(corner, "line_levels")
+    for name, value in window.items():
+        print(f"level_v_{name} = {value:.4f}")
+    levels = sweep_levels(window)
+
+    points = [(band, level) for band in range(4) for level in levels]
+    result = linechar.characterise(corner, period, points, "line", max_step=MAX_STEP)
+    curves = {band: [] for band in range(4)}
     lost = 0
-    for band in range(4):
-        result = linechar.characterise(corner, period, [(band, level) for level in LEVELS], f"line_band{band}",
-                                          max_step=MAX_STEP)
-        curves[band] = [delay for delay, _ in result]
-        for level, (delay, vreg) in zip(LEVELS, result):
-            tag = f"b{band}_v{level * 1000:.0f}"
-            print(f"vreg_v_{tag} = {vreg:.4f}")
-            if np.isfinite(delay):
-                print(f"delay_ps_{tag} = {delay * 1e12:.2f}")
-            else:
-                lost += 1
-                print(f"* band {band} at vctrl {level:.3f} V: the line lost edges, no delay")
+    for (band, level), (delay, vreg) in zip(points, result):
+        curves[band].append(delay)
+        tag = f"b{band}_v{level * 1000:.0f}"
+        print(f"vreg_v_{tag} = {vreg:.4f}")
+        if np.isfinite(delay):
+            print(f"delay_ps_{tag} = {delay * 1e12:.2f}")
+        else:
+            lost += 1
+            print(f"* band {band} at vctrl {level:.4f} V: the line lost edges, no delay")
     print(f"lost_points = {lost}")
 
     valid = {band: [delay for delay in curve if np.isfinite(delay)] for band, curve in curves.items()}
@@ -58,6 +89,9 @@ def main():
         print(f"delay_max_ps = {max(every) * 1e12:.2f}")
     if np.isfinite(curves[0][-1]):
         print(f"delay_floor_ps = {curves[0][-1] * 1e12:.2f}")
+    else:
+        print("* delay floor not measured: band 0 lost edges at vhi")
+
     # A band needs two running points for a span; without them the overlap is not printed and the row fails.
     if all(len(valid[band]) >= 2 for band in range(4)):
         spans = {band: (min(valid[band]), max(valid[band])) for band in range(4)}
@@ -66,13 +100,14 @@ def main():
     else:
         print("* band overlap not measured: a band runs at fewer than two points")
 
-    pump = pumpchar.currents(corner, range(4), "line_pump")
+    pump = pumpchar.currents(corner, range(4), "line_pump", levels={point: window[point] for point in pumpchar.POINTS})
     for band in range(4):
-        if not all(np.isfinite(curves[band])):
-            print(f"* band {band}: K and K*I_CP need the whole curve, not measured")
-            continue
-        gain = slopes(LEVELS, curves[band])
-        for point in ("vlo", "vmid", "vhi"):
+        gain = slopes(levels, curves[band])
+        for point, index in point_index(levels.size).items():
+            if not np.isfinite(gain[point]):
+                reason = "the line lost edges there" if not np.isfinite(curves[band][index]) else "no level beside it runs"
+                print(f"* band {band} at {point}: beta not measured, {reason}")
+                continue
             i_cp = sum(pump[band][point]) / 2
             product = gain[point] * i_cp
             print(f"k_ps_per_v_b{band}_{point} = {gain[point] * 1e12:.1f}")

@@ -1,15 +1,19 @@
 """Line delay against the filter voltage, through the receiver, the line and the regulator."""
 
+import copy
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 import measure
 import startup
 from macro import stimulus_cells
-from spicerun import OPTIONS, ROOT, read_table, run
+from spicerun import OPTIONS, ROOT, SimulationError, read_table, run
 
-# Pump window at every corner
-VLO, VMID, VHI = 0.20, 0.325, 0.45
-
+# Each line point runs as its own one-thread ngspice process, this many side by side.
+JOBS = int(os.environ.get("CAPVANE_LINE_JOBS", "4"))
 
 # Large decks of latches and keepers have no reliable operating point in ngspice, so every transient starts
 # with uic from the analog core's own operating point, and the line is released after SETTLE.
@@ -18,6 +22,59 @@ SETTLE = 1.5e-9
 # Longer steps let the time step collapse at the clock driver now and then (at 3 GHz, and once at ff_cold
 # within 2 ps of the start), so every line run is limited to 1 ps.
 MAX_STEP = 1e-12
+
+
+# preset select codes (s1, s0) and the level each one puts on vpre
+PRESET_CODES = {"check_low": (0, 0), "vmid": (0, 1), "check_high": (1, 1)}
+
+
+def window_levels(corner, name="window_levels"):
+    """Pump window ends, vmid and the band search's check levels in volts, from an operating point of
+    dll_bias at the corner.
+
+    The window ends are dll_bias's vlo and vhi ports. Each check level is read on vpre with its select code
+    applied and nothing else on vpre, so no internal node name of the cell is assumed.
+    """
+    lines = [
+        "* dll_bias window and check levels",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        OPTIONS,
+        "Vdd vdd 0 {vdd}",
+    ]
+    for level, (s1, s0) in PRESET_CODES.items():
+        select = f"{'vdd' if s0 else '0'} {'vdd' if s1 else '0'}"
+        lines.append(f"xbias_{level} nbias_{level} vlo_{level} vmid_{level} vhi_{level} vpre_{level} {select} vdd 0 dll_bias")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(vlo_vmid) v(vmid_vmid) v(vhi_vmid) " + " ".join(f"v(vpre_{level})" for level in PRESET_CODES),
+        ".endc",
+        ".end",
+    ]
+    return read_levels(run("\n".join(lines), corner.folder, name), name)
+
+
+def read_levels(log, name="bias"):
+    """The levels that window_levels asks for, from the log of its operating point."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*v\((\w+)\)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    wanted = {"vlo": "vlo_vmid", "vmid": "vmid_vmid", "vhi": "vhi_vmid"}
+    wanted |= {level: f"vpre_{level}" for level in PRESET_CODES if level != "vmid"}
+    missing = [node for node in wanted.values() if node not in found]
+    if missing:
+        raise SimulationError(f"{name}: the operating point printed no " + ", ".join(missing))
+    levels = {key: found[node] for key, node in wanted.items()}
+    # The check levels may sit at the window's ends or inside it, never outside.
+    slack = 1e-3
+    inside = levels["vlo"] - slack <= levels["check_low"] < levels["check_high"] <= levels["vhi"] + slack
+    if not inside or not levels["vlo"] < levels["vmid"] < levels["vhi"]:
+        raise measure.MeasurementError(f"{name}: bias levels out of order: {levels}")
+    return levels
 
 
 def copy_name(node, index):
@@ -55,7 +112,7 @@ def deck(corner, period, points, name, cycles=10, max_step=MAX_STEP):
     for index, (band, vctrl) in enumerate(points):
         b0 = "high" if band & 1 else "low"
         b1 = "high" if band & 2 else "low"
-        taps = " ".join(f"r{tap}_{index}" for tap in range(9))
+        taps = " ".join(f"r{tap}_{index}" for tap in range(9)) + f" d0_{index} d8_{index}"
         lines += [
             f"* point {index}: band {band}, vctrl {vctrl:.4f} V",
             f"Vctrl{index} vctrl{index} 0 {vctrl:.6f}",
@@ -112,10 +169,20 @@ def delays(table, count, release, settle=4, edges=None):
     return result
 
 
-def characterise(corner, period, points, name, settle=4, edges=None, max_step=MAX_STEP):
-    text, release = deck(corner, period, points, name, max_step=max_step)
-    output = corner.folder / f"{name}.txt"
-    output.unlink(missing_ok=True)
-    run(text, corner.folder, name)
-    table = read_table(output)
-    return delays(table, len(points), release, settle, edges)
+def characterise(corner, period, points, name, settle=4, edges=None, max_step=MAX_STEP, cycles=10):
+    """[(delay, mean vreg)] for each (band, vctrl) point, each point in its own deck NAME/pINDEX/NAME_pINDEX."""
+
+    # Every point runs in a folder of its own, because each ngspice run rewrites .spiceinit in its folder
+    # and a process starting beside that rewrite can read it empty and miss the device models.
+    def one(index):
+        label = f"{name}_p{index}"
+        own = copy.copy(corner)
+        own.folder = corner.folder / name / f"p{index}"
+        text, release = deck(own, period, [points[index]], label, cycles=cycles, max_step=max_step)
+        output = own.folder / f"{label}.txt"
+        output.unlink(missing_ok=True)
+        run(text, own.folder, label)
+        return delays(read_table(output), 1, release, settle, edges)[0]
+
+    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+        return list(pool.map(one, range(len(points))))

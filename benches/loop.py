@@ -11,39 +11,118 @@ import measure
 import startup
 from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run
 
-CYCLES = 48
+# At ss_hot and 4 GHz the loop locks near vhi, where the regulator's gain is halved, and its last 0.5 ps
+# creeps on for about 30 cycles, so the run lasts 64 cycles.
+CYCLES = 64
 START_ERROR = 20e-12
 
+# The loop runs at the interpolator code that loads the detector taps worst.
+ICODE = 12
+
+# Half-width of the two extra points placed around the first estimate of the preset level
+REFINE_STEP = 0.01
+
+# The preset's line runs take the line bench's 2.5 ps step at 4 GHz, where it has not collapsed, and the
+# 1 ps step at lower frequencies.
+FAST_PERIOD = 250e-12
+FAST_STEP = 2.5e-12
+
+
+def choose_start(spans, period, error=START_ERROR):
+    """Band and start side for a run that begins `error` away from one period.
+
+    spans maps a band to the (shortest, longest) settled delay it reaches over the pump window. The band
+    that holds one period furthest from both of its ends is taken. The start is slow (+1) where the band
+    reaches one period plus the error, and fast (-1) where only the short side has room.
+    """
+    margins = {band: min(period - low, high - period) for band, (low, high) in spans.items() if low < high}
+    if not margins or max(margins.values()) < 0:
+        raise measure.MeasurementError(f"no band reaches {period * 1e12:.1f} ps inside the pump window")
+    band = max(sorted(margins), key=lambda item: margins[item])
+    low, high = spans[band]
+    if high >= period + error:
+        return band, 1
+    if low <= period - error:
+        return band, -1
+    raise measure.MeasurementError(f"band {band} has no room for a {error * 1e12:.0f} ps start on either side")
+
+
+def band_curves(points, result):
+    """{band: [(vctrl, delay)]} of the points where the line kept its edges, sorted by vctrl."""
+    curves = {}
+    for (band, level), (delay, _) in zip(points, result):
+        if np.isfinite(delay):
+            curves.setdefault(band, []).append((level, delay))
+    return {band: sorted(curve) for band, curve in curves.items()}
+
+
+def level_for(curve, delay):
+    """vctrl at which a band's sampled [(vctrl, delay)] curve reaches delay.
+
+    The line's speed, 1/delay, is close to linear in vctrl, where the delay itself bends by 20 mV or more over
+    the window, so the interpolation is done on 1/delay.
+    """
+    levels, delays = zip(*curve)
+    return measure.interpolate_crossing(levels, 1 / np.asarray(delays), 1 / delay)
 
 
 def preset(corner, period):
-    """Band and filter voltage that put the line START_ERROR slower than one period on the first edge.
+    """Band, filter voltage and start side that put the settled line delay START_ERROR away from one period.
 
-    The first edge is taken because the regulator's output then droops for a few cycles as the line starts,
-    in the loop as in these runs, and the loop must see the stated error when it starts.
+    The settled delay is taken because the first edges after a release run up to a tenth faster, before the
+    regulator's output droops under the running line. At ff_cold and 3 GHz no band reaches one period on its
+    first edge, while band 3 does once settled, and the loop locks on the settled delay.
     """
-    target = period + START_ERROR
-    middle = linechar.characterise(corner, period, [(band, linechar.VMID) for band in range(4)], "preset_bands",
-                                     settle=0, edges=1)
-    errors = [abs(delay - target) for delay, _ in middle]
-    if np.all(np.isnan(errors)):
-        raise measure.MeasurementError("no band runs at vmid")
-    band = int(np.nanargmin(errors))
-    levels = [linechar.VMID - 0.1, linechar.VMID, linechar.VMID + 0.1]
-    curve = linechar.characterise(corner, period, [(band, level) for level in levels], "preset_curve",
-                                  settle=0, edges=1)
-    found = [(level, delay) for level, (delay, _) in zip(levels, curve) if np.isfinite(delay)]
-    if len(found) < 2:
-        raise measure.MeasurementError(f"band {band} runs at fewer than two preset levels")
-    vctrl = measure.interpolate_crossing([level for level, _ in found], [delay for _, delay in found], target)
-    return band, vctrl
+    step = FAST_STEP if period <= FAST_PERIOD * 1.001 else linechar.MAX_STEP
+    window = linechar.window_levels(corner, "preset_levels")
+    points = [(band, level) for band in range(4) for level in (window["vlo"], window["vhi"])]
+    curves = band_curves(points, linechar.characterise(corner, period, points, "preset_window", max_step=step))
+
+    # a band that loses edges at one end gets a point at vmid as well
+    short = [band for band in range(4) if len(curves.get(band, [])) < 2]
+    if short:
+        points = [(band, window["vmid"]) for band in short]
+        middle = linechar.characterise(corner, period, points, "preset_middle", max_step=step)
+        for band, curve in band_curves(points, middle).items():
+            curves[band] = sorted(curves.get(band, []) + curve)
+        for band in short:
+            print(f"* band {band} loses edges at vlo or vhi, and runs at {len(curves.get(band, []))} of three levels")
+    spans = {band: (min(d for _, d in curve), max(d for _, d in curve)) for band, curve in curves.items()
+             if len(curve) >= 2}
+    band, side = choose_start(spans, period)
+    target = period + side * START_ERROR
+
+    # two more points around the first estimate, inside the window
+    estimate = level_for(curves[band], target)
+    extra = [min(max(estimate + offset, window["vlo"] + 1e-3), window["vhi"] - 1e-3) for offset in (-REFINE_STEP, REFINE_STEP)]
+    points = [(band, level) for level in sorted(set(extra))]
+    fine = band_curves(points, linechar.characterise(corner, period, points, "preset_fine", max_step=step))
+    curves[band] = sorted(curves[band] + fine.get(band, []))
+    return band, level_for(curves[band], target), side
+
+
+def detector_error(time, d0, d8, vdd, release, period, cycles=CYCLES):
+    """Static phase error between the detector restorers' outputs, at VDD/2, over the settled window."""
+    start = measure.crossings(time, d0, vdd / 2, "rise")
+    stop = measure.crossings(time, d8, vdd / 2, "rise")
+    delays = measure.paired_delays(start[start > release], stop[stop > release])
+    if delays.size < cycles:
+        raise measure.MeasurementError(f"{delays.size} detector edges after release, {cycles} expected")
+    return measure.lock_figures(delays[:cycles], period)["static_error"]
+
+
+def icode_levels(code):
+    if not 0 <= code < 64:
+        raise ValueError(f"interpolator code {code} is not 0 to 63")
+    return {f"icode{bit}": (code >> bit) & 1 for bit in range(6)}
 
 
 def loop_deck(corner, period, band, vctrl):
     release = period * round(linechar.SETTLE / period)
     stop = release + (CYCLES + 1.5) * period
-    levels = macro.band_levels(band) | {"psel0": 1, "icode3": 1, "icode2": 1}
-    saves = ["v(xdut.xline.tap0p)", "v(xdut.xline.tap8p)", "v(xdut.vreg)", "v(xdut.vctrl)", "i(vdd)"]
+    levels = macro.band_levels(band) | {"psel0": 1} | icode_levels(ICODE)
+    saves = ["v(xdut.xline.tap0p)", "v(xdut.xline.tap8p)", "v(xdut.d0)", "v(xdut.d8)", "v(xdut.vreg)",
+             "v(xdut.vctrl)", "i(vdd)"]
     text = "\n".join([
         macro.preamble(corner, "* closed loop from a preset"),
         macro.drivers(period, levels, rising={"line_en": release, "pfd_en": release}),
@@ -66,7 +145,14 @@ def main():
     corner = Corner()
     frequency = corner.param("fin_ghz") * 1e9
     period = 1 / frequency
-    band, vctrl = preset(corner, period)
+    before = child_cpu_seconds()
+    band, vctrl, side = preset(corner, period)
+    preset_cpu = child_cpu_seconds() - before
+    print(f"preset_band = {band}")
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"start_side = {side}")
+    print(f"* the run starts {START_ERROR * 1e12:.0f} ps {'slow' if side > 0 else 'fast'} on the settled line delay, "
+          f"the side that band {band} leaves room for")
 
     text, release = loop_deck(corner, period, band, vctrl)
     output = corner.folder / "loop.txt"
@@ -84,6 +170,7 @@ def main():
     if delays.size < CYCLES:
         raise measure.MeasurementError(f"{delays.size} line edges after release, {CYCLES} expected")
     figures = measure.lock_figures(delays[:CYCLES], period)
+    detector = detector_error(time, table["v(xdut.d0)"], table["v(xdut.d8)"], corner.vdd, release, period)
 
     # The power window is the last 16 cycles, edge to edge, so it needs one tap 0 edge past the last cycle.
     released = start[start > release]
@@ -96,13 +183,15 @@ def main():
         raise SimulationError("supply current was not saved")
     power = measure.mean_power(time, -current, corner.vdd, window_start, window_stop)
 
-    print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"icode = {ICODE}")
     print(f"start_error_ps = {(delays[0] - period) * 1e12:.3f}")
     print(f"final_error_ps = {figures['error'] * 1e12:.3f}")
+    print(f"last_window_move_ps = {figures['moved'] * 1e12:.3f}")
     print(f"locked = {figures['locked']}")
     print(f"static_phase_error_ps = {figures['static_error'] * 1e12:.3f}")
+    print(f"static_phase_error_detector_ps = {detector * 1e12:.3f}")
     print(f"analog_power_mw = {power * 1e3:.4f}")
+    print(f"preset_cpu_s = {preset_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     with open(corner.folder / "delays.txt", "w") as stream:
         stream.write("\n".join(f"{value * 1e12:.3f}" for value in delays))
@@ -111,6 +200,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, measure.MeasurementError) as error:
+    except (SimulationError, measure.MeasurementError, KeyError, ValueError) as error:
         print(f"Error: {error}")
         sys.exit(1)

@@ -3,6 +3,7 @@
 
 import sys
 
+import linechar
 import measure
 import pumpchar
 from spicerun import Corner, SimulationError
@@ -16,7 +17,11 @@ def mismatch_pct(i_up, i_dn):
 
 def main():
     corner = Corner()
-    table = pumpchar.currents(corner, range(4))
+    window = linechar.window_levels(corner, "pump_levels")
+    levels = {point: window[point] for point in pumpchar.POINTS}
+    for point, level in levels.items():
+        print(f"level_v_{point} = {level:.4f}")
+    table = pumpchar.currents(corner, range(4), levels=levels)
     mismatch = {}
     for band, points in table.items():
         for point, (i_up, i_dn) in points.items():

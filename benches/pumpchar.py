@@ -1,12 +1,18 @@
 """Pump currents against the filter voltage, with the regulator's replica setting the pump current."""
 
+import numpy as np
+
+import linechar
 from macro import stimulus_cells
 from spicerun import OPTIONS, read_table, run
 
-POINTS = {"vlo": 0.20, "vmid": 0.325, "vhi": 0.45}
+POINTS = ("vlo", "vmid", "vhi")
+
+# fine enough that a current read between two sweep points is off by far less than the mismatch we judge
+SWEEP_POINTS = 241
 
 
-def deck(corner, bands, name):
+def deck(corner, bands, name, low, high):
     """For each band, one pump steering its source into the filter node and one steering its sink."""
     lines = [
         "* pump currents",
@@ -20,7 +26,7 @@ def deck(corner, bands, name):
         "Vhigh high_src 0 {vdd}",
         "xlowbuf 0 vbench low_src low BUFx2_ASAP7_75t_R_sch",
         "xhighbuf 0 vbench high_src high BUFx2_ASAP7_75t_R_sch",
-        f"Vsweep sweep 0 {POINTS['vmid']}",
+        f"Vsweep sweep 0 {(low + high) / 2:.6f}",
     ]
     columns = []
     for band in bands:
@@ -37,13 +43,13 @@ def deck(corner, bands, name):
                 f"xcp{name_} {steer} vctrl{name_} icp{name_} {b0} {b1} nbias{name_} vpre{name_} low vdd 0 dll_cp",
             ]
             columns.append(f"i(vm{name_})")
-    step = POINTS["vmid"] - POINTS["vlo"]
+    step = (high - low) / (SWEEP_POINTS - 1)
     lines += [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"dc Vsweep {POINTS['vlo']} {POINTS['vhi'] + 1e-6} {step}",
+        f"dc Vsweep {low:.6f} {high + step / 2:.6f} {step:.6e}",
         f"wrdata {name}.txt " + " ".join(columns),
         ".endc",
         ".end",
@@ -51,12 +57,8 @@ def deck(corner, bands, name):
     return "\n".join(lines)
 
 
-def currents(corner, bands, name="pump"):
-    """{band: {point: (i_up, i_dn)}} in amperes, both positive when the pump works."""
-    output = corner.folder / f"{name}.txt"
-    output.unlink(missing_ok=True)
-    run(deck(corner, bands, name), corner.folder, name)
-    table = read_table(output)
+def read_currents(table, bands, levels):
+    """{band: {point: (i_up, i_dn)}} from a sweep table, interpolated at each level of {point: volts}."""
     # ngspice names the swept source's column v-sweep
     sweep = table.get("v-sweep", table.get("v(sweep)"))
     if sweep is None:
@@ -64,12 +66,26 @@ def currents(corner, bands, name="pump"):
     result = {}
     for band in bands:
         result[band] = {}
-        for point, level in POINTS.items():
-            row = abs(sweep - level).argmin()
-            if abs(sweep[row] - level) > 1e-4:
-                raise ValueError(f"no sweep point at {level} V")
+        for point, level in levels.items():
+            if not sweep.min() - 1e-6 <= level <= sweep.max() + 1e-6:
+                raise ValueError(f"{point} at {level:.4f} V lies outside the sweep")
             # the ammeter sits between the forcing source and the filter node
-            i_up = -table[f"i(vmup{band})"][row]
-            i_dn = table[f"i(vmdn{band})"][row]
+            i_up = -float(np.interp(level, sweep, table[f"i(vmup{band})"]))
+            i_dn = float(np.interp(level, sweep, table[f"i(vmdn{band})"]))
             result[band][point] = (i_up, i_dn)
     return result
+
+
+def currents(corner, bands, name="pump", levels=None):
+    """{band: {point: (i_up, i_dn)}} in amperes, both positive when the pump works.
+
+    The points are vlo, vmid and vhi from dll_bias at the corner, unless levels ({point: volts}) is given.
+    """
+    bands = list(bands)
+    if levels is None:
+        window = linechar.window_levels(corner, f"{name}_levels")
+        levels = {point: window[point] for point in POINTS}
+    output = corner.folder / f"{name}.txt"
+    output.unlink(missing_ok=True)
+    run(deck(corner, bands, name, min(levels.values()), max(levels.values())), corner.folder, name)
+    return read_currents(read_table(output), bands, levels)

@@ -9,7 +9,9 @@ Nbias nbias nbias vss vss nmos_lvt l=40n nfin=2 $ same as the unit, so a unit co
 
 * preset ladder
 * The taps are ratiometric to vdd. We run the ladder at 8 uA (87.5k in all) so that the
-* filter precharges through it in a few ns.
+* filter precharges through it in a few ns. The search checks a band at the window's ends, vlo and vhi.
+* Checks moved inside by the line's -40 to 125 C drift (45 ps near vhi) left no band that reaches 4 GHz at
+* ss_hot, so they wait for wider bands.
 Rtop vdd vhi {31.25k*res_scale} $ 0.25 V at 8 uA
 Rhi vhi vmid {15.625k*res_scale} $ 0.125 V step
 Rmid vmid vlo {15.625k*res_scale} $ 0.125 V step
@@ -39,9 +41,9 @@ Nmdin selmidb selmid vss vss nmos_rvt l=20n nfin=1 $ static logic, minimum
 
 * transmission gates
 Ntlon vlo sello vpre vss nmos_lvt l=20n nfin=4 $ about 5k on, small against the 20k ladder taps
-Ntlop vlo sellob vpre vdd pmos_lvt l=20n nfin=4 $ covers vhi where the NMOS is weak
+Ntlop vlo sellob vpre vdd pmos_lvt l=20n nfin=4 $ the PMOS half of the gate, so the switch stays on at any level
 Ntmdn vmid selmid vpre vss nmos_lvt l=20n nfin=4 $ about 5k on, small against the 20k ladder taps
-Ntmdp vmid selmidb vpre vdd pmos_lvt l=20n nfin=4 $ covers vhi where the NMOS is weak
+Ntmdp vmid selmidb vpre vdd pmos_lvt l=20n nfin=4 $ the PMOS half of the gate, as Ntlop
 Nthin vhi s1 vpre vss nmos_lvt l=20n nfin=4 $ about 5k on, small against the 20k ladder taps
 Nthip vhi s1b vpre vdd pmos_lvt l=20n nfin=4 $ covers vhi where the NMOS is weak
 

@@ -4,7 +4,7 @@
 module capvane_logic #(
     // Standby or bypass longer than this presets the filter to vmid before the restart. 4000 cycles (8 us at
     // 500 MHz) stands in until the filter leakage at 125 C is measured.
-    parameter int HOLD_CYCLES = 4000,
+    parameter int HOLD_CYCLES = 128,
     // Wait after a band or preset change before the eight votes. It covers the synchroniser and several preset
     // time constants (4 ns in the typical model parameters).
     parameter int SETTLE_CYCLES = 16

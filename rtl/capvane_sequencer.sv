@@ -5,7 +5,7 @@
 // It then restarts the line and enables the PFD with force-up held until fl_active has been quiet for eight
 // samples. In tracking it declares and drops lock, and standby or bypass stop the PFD one cycle before the line.
 module capvane_sequencer #(
-    parameter int HOLD_CYCLES = 4000,
+    parameter int HOLD_CYCLES = 128,
     parameter int SETTLE_CYCLES = 16
 ) (
     input  logic       clk,
@@ -247,7 +247,7 @@ module capvane_sequencer #(
 
             // restart entry
             if (next_state == RESTART && state != RESTART) begin
-                restart_preset <= state == CHECK || hold_count > HOLD_WIDTH'(HOLD_CYCLES);
+                restart_preset <= state == CHECK;
                 restart_timer <= '0;
                 restart_open <= 1'b0;
                 if (state == CHECK) search_done <= 1'b1;
@@ -365,8 +365,10 @@ module capvane_sequencer #(
                 want_line = 1'b1;
                 want_pfd = 1'b1;
             end
+            // Past the time the filter holds at 125 C it is preset to vmid while still in standby, so the
+            // restart that follows needs no preset time of its own.
             HOLD:
-                ;
+                want_preset = hold_count > HOLD_WIDTH'(HOLD_CYCLES);
             default:
                 ;
         endcase

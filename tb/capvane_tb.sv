@@ -98,15 +98,32 @@ module capvane_tb;
     endfunction
 
     // delay of a band at a filter voltage inside its fitted points
+    // The model carries each band's end slope on for 50 mV beyond its fitted points and is flat after
+    // that, so the expected band ends follow the same rule.
     function automatic real delay_at(input int which, input real volts);
         int last;
+        real x;
+        real v0;
+        real v1;
+        real d0;
+        real d1;
         last = line_points[which] - 1;
-        if (volts <= line_vctrl[which][0]) return line_delay[which][0];
-        for (int k = 1; k <= last; k++)
-            if (volts <= line_vctrl[which][k])
-                return line_delay[which][k - 1] + (line_delay[which][k] - line_delay[which][k - 1])
-                    * (volts - line_vctrl[which][k - 1]) / (line_vctrl[which][k] - line_vctrl[which][k - 1]);
-        return line_delay[which][last];
+        x = volts;
+        if (x < line_vctrl[which][0] - 0.05) x = line_vctrl[which][0] - 0.05;
+        if (x > line_vctrl[which][last] + 0.05) x = line_vctrl[which][last] + 0.05;
+        for (int k = 1; k < last; k++)
+            if (x <= line_vctrl[which][k]) begin
+                v0 = line_vctrl[which][k - 1];
+                v1 = line_vctrl[which][k];
+                d0 = line_delay[which][k - 1];
+                d1 = line_delay[which][k];
+                return d0 + (d1 - d0) * (x - v0) / (v1 - v0);
+            end
+        v0 = line_vctrl[which][last - 1];
+        v1 = line_vctrl[which][last];
+        d0 = line_delay[which][last - 1];
+        d1 = line_delay[which][last];
+        return d0 + (d1 - d0) * (x - v0) / (v1 - v0);
     endfunction
 
     task automatic read_params();
@@ -439,7 +456,12 @@ module capvane_tb;
 
         hold_cycles = int'(hold_ns * 1000.0 / (8.0 * period_ps));
         wait_cycles(hold_cycles);
-        check(band == kept_band && !preset_en && !line_en && !pfd_en, "band, preset or line moved in hold");
+        // Past HOLD_CYCLES the filter is preset to vmid while still held, and the restart needs no preset.
+        if (hold_cycles > dut.HOLD_CYCLES)
+            check(band == kept_band && preset_en && preset_sel == 2'd1 && !line_en && !pfd_en,
+                  "band, vmid preset or line wrong late in a long hold");
+        else
+            check(band == kept_band && !preset_en && !line_en && !pfd_en, "band, preset or line moved in hold");
         note($sformatf("vctrl moved %0.1f mV in hold", (vctrl - held_vctrl) * 1000.0));
 
         search_seen = 1'b0;
@@ -452,9 +474,7 @@ module capvane_tb;
         expect_lock("after", 1000);
         check(!search_seen, "a new search ran on the way back");
         check(band == kept_band, "band changed over the hold");
-        if (hold_cycles > dut.HOLD_CYCLES)
-            check(preset_mid_seen, "no vmid preset after a long hold");
-        else
+        if (hold_cycles <= dut.HOLD_CYCLES)
             check(!preset_mid_seen, "vmid preset after a short hold");
     endtask
 
@@ -560,11 +580,22 @@ module capvane_tb;
         read_reg(ADDR_STATUS, status);
         check(status[1] == 1'b1, "lock_lost not sticky");
 
+        // The way back is a loss of lock only when the band found at 3.0 GHz cannot reach 250 ps;
+        // otherwise the loop must track the step and keep its lock.
         period_ps = 250.0;
         cycles = 0;
-        while (dut.lock && cycles < 300) begin @(negedge clk_div); cycles++; end
-        check(!dut.lock, "step back to 4.0 GHz not seen as loss of lock");
-        note($sformatf("4.0 GHz: lost after %0d cycles", cycles));
+        if (covers(band, 250.0)) begin
+            repeat (300) begin
+                @(negedge clk_div);
+                if (!dut.lock) cycles++;
+            end
+            check(cycles == 0, $sformatf("step back to 4.0 GHz inside band %0d dropped lock", band));
+            note($sformatf("4.0 GHz: tracked in band %0d", band));
+        end else begin
+            while (dut.lock && cycles < 300) begin @(negedge clk_div); cycles++; end
+            check(!dut.lock, "step back to 4.0 GHz not seen as loss of lock");
+            note($sformatf("4.0 GHz: lost after %0d cycles", cycles));
+        end
         expect_lock("4.0 GHz again", 3000);
 
         write_reg(ADDR_STATUS, 8'd0);

@@ -181,3 +181,135 @@ def test_kit_views():
     assert spicerun.kit_cells(["BUFx2_ASAP7_75t_R"], defined=".subckt BUFx2_ASAP7_75t_R VSS VDD A Y") == ""
     with pytest.raises(spicerun.SimulationError):
         spicerun.kit_schematic("NOCELL_ASAP7_75t_R")
+
+
+def test_window_levels_from_log():
+    import linechar
+
+    levels = linechar.read_levels((CASES / "bias_levels_ss_hot.log").read_text())
+    assert levels["vlo"] == pytest.approx(0.19, abs=1e-4)
+    assert levels["vhi"] == pytest.approx(0.4275, abs=1e-4)
+    assert levels["vlo"] < levels["check_low"] < levels["check_high"] < levels["vmid"] < levels["vhi"]
+    assert levels["check_low"] == pytest.approx(0.2475 * 0.665 / 0.7, abs=2e-3)
+    assert list(levels) == ["vlo", "vmid", "vhi", "check_low", "check_high"]
+
+    # a level that the log does not hold, and levels out of order, must fail
+    with pytest.raises(spicerun.SimulationError):
+        linechar.read_levels((CASES / "bias_levels_truncated.log").read_text())
+    swapped = (CASES / "bias_levels_ss_hot.log").read_text().replace("v(vpre_check_low)", "v(vpre_x)")
+    swapped = swapped.replace("v(vpre_check_high)", "v(vpre_check_low)").replace("v(vpre_x)", "v(vpre_check_high)")
+    with pytest.raises(measure.MeasurementError):
+        linechar.read_levels(swapped)
+
+
+def test_sweep_levels_and_lost_slopes():
+    import line
+
+    levels = line.sweep_levels({"vlo": 0.19, "vmid": 0.30, "vhi": 0.43})
+    assert levels == pytest.approx([0.19, 0.245, 0.30, 0.365, 0.43])
+
+    # 400 ps/V below vmid, 200 ps/V above it
+    levels = np.array([0.2, 0.25, 0.3, 0.35, 0.4])
+    delays = np.array([340e-12, 320e-12, 300e-12, 290e-12, 280e-12])
+    gains = line.slopes(levels, delays)
+    assert gains["vlo"] == pytest.approx(400e-12)
+    assert gains["vmid"] == pytest.approx(300e-12)
+    assert gains["vhi"] == pytest.approx(200e-12)
+
+    # a lost vlo has no K, and vmid falls back to its running side
+    lost = delays.copy()
+    lost[0] = np.nan
+    lost[1] = np.nan
+    gains = line.slopes(levels, lost)
+    assert np.isnan(gains["vlo"])
+    assert gains["vmid"] == pytest.approx(200e-12)
+    assert gains["vhi"] == pytest.approx(200e-12)
+
+    with pytest.raises(measure.MeasurementError):
+        line.slopes(levels[::-1], delays[::-1])
+
+
+def test_pump_currents_at_bias_levels():
+    import pumpchar
+
+    sweep = np.linspace(0.19, 0.43, 241)
+    table = {
+        "v-sweep": sweep,
+        # up is read through an ammeter that sees it negative
+        "i(vmup0)": -(50e-6 + 200e-6 * (sweep - 0.19)),
+        "i(vmdn0)": 52e-6 + 200e-6 * (sweep - 0.19),
+    }
+    levels = {"vlo": 0.19, "vmid": 0.3105, "vhi": 0.43}
+    result = pumpchar.read_currents(table, [0], levels)
+    assert result[0]["vmid"][0] == pytest.approx(50e-6 + 200e-6 * 0.1205, rel=1e-6)
+    assert result[0]["vhi"][1] == pytest.approx(52e-6 + 200e-6 * 0.24, rel=1e-6)
+    assert result[0]["vlo"][0] < result[0]["vlo"][1]
+
+    with pytest.raises(ValueError):
+        pumpchar.read_currents(table, [0], {"vhi": 0.47})
+    with pytest.raises(KeyError):
+        pumpchar.read_currents({key: value for key, value in table.items() if key != "v-sweep"}, [0], levels)
+
+
+def test_loop_start_choice():
+    import loop
+
+    period = 250e-12
+    # band 1 holds 250 ps 40 ps from either end, band 2 only 10 ps from its short end
+    spans = {0: (170e-12, 260e-12), 1: (210e-12, 290e-12), 2: (240e-12, 340e-12)}
+    assert loop.choose_start(spans, period) == (1, 1)
+    assert loop.choose_start(dict(reversed(spans.items())), period) == (1, 1)
+
+    # a band that stops 12 ps above one period starts fast
+    assert loop.choose_start({3: (290e-12, 345e-12)}, 333e-12) == (3, -1)
+    assert loop.choose_start({3: (300e-12, 400e-12)}, 333e-12) == (3, 1)
+
+    with pytest.raises(measure.MeasurementError):
+        loop.choose_start({0: (170e-12, 240e-12)}, period)
+    with pytest.raises(measure.MeasurementError):
+        loop.choose_start({}, period)
+
+
+def test_detector_error():
+    import loop
+
+    period = 250e-12
+    vdd = 0.7
+    time = np.arange(0, 80 * period, 0.25e-12)
+    # d0 rises over 20 ps and d8 over 4 ps, so only a VDD/2 level gives a 5 ps fast error
+    d0 = vdd * square(time, period, 20e-12, edge=20e-12)
+    d8 = vdd * square(time, period, 20e-12 + period + 3e-12, edge=4e-12)
+    d8[time < period] = 0
+    assert loop.detector_error(time, d0, d8, vdd, 0, period) == pytest.approx(5e-12, abs=0.05e-12)
+
+    # swapped inputs, and a run too short for the settled window, must fail
+    with pytest.raises(measure.MeasurementError):
+        loop.detector_error(time, d8, d0, vdd, 0, period)
+    short = time < 30 * period
+    with pytest.raises(measure.MeasurementError):
+        loop.detector_error(time[short], d0[short], d8[short], vdd, 0, period)
+
+
+def test_interpolator_code_bits():
+    import loop
+
+    bits = loop.icode_levels(12)
+    assert bits == {"icode0": 0, "icode1": 0, "icode2": 1, "icode3": 1, "icode4": 0, "icode5": 0}
+    assert loop.icode_levels(33)["icode5"] == 1 and loop.icode_levels(33)["icode0"] == 1
+    with pytest.raises(ValueError):
+        loop.icode_levels(64)
+
+
+def test_preset_level_on_line_speed():
+    import loop
+
+    # 1/delay rises linearly from 4 GHz at 0.2 V to 6.5 GHz at 0.45 V, so 200 ps sits at 0.30 V exactly
+    curve = [(level, 1 / (2e9 + 10e9 * level)) for level in (0.2, 0.45)]
+    assert loop.level_for(curve, 200e-12) == pytest.approx(0.30, abs=1e-6)
+    assert loop.level_for(curve[::-1], 200e-12) == pytest.approx(0.30, abs=1e-6)
+    with pytest.raises(measure.MeasurementError):
+        loop.level_for(curve, 260e-12)
+
+    points = [(0, 0.2), (0, 0.45), (3, 0.2), (3, 0.45)]
+    result = [(250e-12, 0.41), (154e-12, 0.60), (float("nan"), 0.40), (270e-12, 0.60)]
+    assert loop.band_curves(points, result) == {0: [(0.2, 250e-12), (0.45, 154e-12)], 3: [(0.45, 270e-12)]}

@@ -1,0 +1,460 @@
+#!/usr/bin/env python3
+"""Model bench: the loop model fitted at the corner and closed around the logic (--compare: against transistors)."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+import linechar
+import macro
+import measure
+import modelfit
+import startup
+from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds, read_table, run
+
+# one-thread ngspice processes side by side
+JOBS = int(os.environ.get("CAPVANE_MODEL_JOBS", "3"))
+
+SOURCES = [ROOT / "model/capvane_model.sv", ROOT / "model/capvane_tb.sv", ROOT / "rtl/capvane_logic.sv"]
+TOP = "capvane_tb"
+
+FREQUENCIES = {"3g": 3e9, "4g": 4e9}
+LINE_LEVELS = 4
+BANDWIDTH_STEP_PS = 1.0
+RELOCK_TOLERANCE_PS = 5.0
+BELOW_RANGE_FACTOR = 1.2
+COLD_START_LIMIT_NS = 20000.0
+
+# The hold time is how long the leakage takes to move the line delay by the relock tolerance at the
+# steepest point of any band. The logic counts it in divided cycles of the slowest input.
+SLOWEST_DIVIDED_NS = 8 / 3.0
+
+# Compare bench: a 10 ps longer input period applied after SETTLE cycles in lock at 4 GHz
+COMPARE_PERIOD = 250e-12
+COMPARE_STEP = 10e-12
+COMPARE_SPAN = 0.05
+COMPARE_ICODE = 12
+
+# The PFD is enabled once the regulator has pulled vreg down from its start (see modelfit.LINE_SETTLE), then
+# the loop settles before the step.
+COMPARE_HOLD = 10
+COMPARE_SETTLE = 8
+COMPARE_AFTER = 24
+
+# cycle table columns written by capvane_tb
+COLUMNS = ["cycle", "time", "period", "delay", "launched", "vctrl", "line_en", "pfd_en", "lock", "search_fail",
+           "event"]
+
+
+# Analysis
+
+def read_cycles(path):
+    """The bench's cycle table as {column: array}; a missing file, short table or unreadable row fails."""
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != len(COLUMNS):
+            raise SimulationError(f"{path}:{number}: {len(fields)} fields, {len(COLUMNS)} expected")
+        try:
+            rows.append([float("nan") if field in ("x", "z") else float(field) for field in fields])
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: not a row of numbers") from None
+    if len(rows) < 10:
+        raise SimulationError(f"{path} holds {len(rows)} cycles")
+    data = np.array(rows)
+    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def bandwidth_fraction(response):
+    """-3 dB bandwidth of a sampled loop, as a fraction of its sample rate, from its step response.
+
+    response[n] is the output of cycle n after a unit step at cycle 0, normalised to settle at 1. The
+    impulse response is its first difference, and its transform is searched for the first drop to 1/sqrt(2).
+    """
+    response = np.asarray(response, dtype=float)
+    if response.size < 8 or not np.all(np.isfinite(response)):
+        raise measure.MeasurementError("step response is too short or holds a gap")
+    if abs(response[-1] - 1) > 0.05:
+        raise measure.MeasurementError(f"step response ends at {response[-1]:.3f}, not settled at 1")
+    impulse = np.diff(np.concatenate([[0.0], response]))
+    omega = np.linspace(1e-4, math.pi, 20000)
+    gain = np.abs(np.exp(-1j * np.outer(omega, np.arange(impulse.size))) @ impulse)
+    gain /= abs(impulse.sum())
+    below = np.nonzero(gain < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise measure.MeasurementError("the response does not fall 3 dB below the sample rate's half")
+    k = below[0]
+    target = 1 / math.sqrt(2)
+    share = (gain[k - 1] - target) / (gain[k - 1] - gain[k])
+    return float((omega[k - 1] + share * (omega[k] - omega[k - 1])) / (2 * math.pi))
+
+
+def decay_cycles(values, first=1):
+    """Time constant in cycles of values[n] = a*r**n + c, fitted from index `first` on.
+
+    Index 0 is the first cycle that the step reaches, where tap 0 and tap 8 both move, so it is left out.
+    For each r the best a and c are linear, so r is found by a golden-section search.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.size < first + 6 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("too few cycles, or a gap, to fit a decay")
+    tail = values[first:]
+    index = np.arange(tail.size)
+
+    def residual(ratio):
+        basis = np.column_stack([ratio ** index, np.ones(tail.size)])
+        solution, *_ = np.linalg.lstsq(basis, tail, rcond=None)
+        return float(np.sum((basis @ solution - tail) ** 2)), solution
+
+    low, high = 0.01, 0.995
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(100):
+        left = high - golden * (high - low)
+        right = low + golden * (high - low)
+        if residual(left)[0] < residual(right)[0]:
+            high = right
+        else:
+            low = left
+    ratio = (low + high) / 2
+    error, (amplitude, final) = residual(ratio)
+    if abs(amplitude) < 1e-9 * max(1.0, abs(final)):
+        raise measure.MeasurementError("the sequence does not decay")
+    if ratio > 0.99:
+        raise measure.MeasurementError("the decay is too slow to fit within the cycles given")
+    spread = np.sum((tail - tail.mean()) ** 2)
+    if spread > 0 and error > 0.05 * spread:
+        raise measure.MeasurementError("the cycles do not follow one exponential decay")
+    return -1 / math.log(ratio)
+
+
+def step_index(period, step_ps):
+    """Index of the first cycle whose period is longer by about step_ps than the one before."""
+    jumps = np.nonzero(np.diff(period) > step_ps / 2)[0]
+    if jumps.size != 1:
+        raise measure.MeasurementError(f"{jumps.size} period steps found, 1 expected")
+    return int(jumps[0]) + 1
+
+
+def relock_cycles(delay, period, launched, tolerance=RELOCK_TOLERANCE_PS, window=16):
+    """Cycles from the first row until the phase error stays within tolerance of its final value.
+
+    A cycle with no edge launched counts as outside. The final value is the mean of the last window, which
+    must itself be settled.
+    """
+    error = np.asarray(delay, dtype=float) - np.asarray(period, dtype=float)
+    launched = np.asarray(launched) > 0.5
+    if error.size < 2 * window or not np.all(launched[-window:]):
+        raise measure.MeasurementError("the line is not running at the end of the relock run")
+    final = error[-window:].mean()
+    if np.ptp(error[-window:]) > 1.0:
+        raise measure.MeasurementError("the phase has not settled at the end of the relock run")
+    outside = np.nonzero(~launched | (np.abs(error - final) > tolerance))[0]
+    return int(outside[-1]) + 1 if outside.size else 0
+
+
+def hold_figures(curves, leak, cap, tolerance=RELOCK_TOLERANCE_PS * 1e-12):
+    """Worst leakage (A), the filter's hold time (s) and the divided cycles of the slowest input in it."""
+    slope = max(abs((d1 - d0) / (v1 - v0)) for curve in curves.values() for (v0, d0), (v1, d1) in zip(curve, curve[1:]))
+    worst = max((current for _, current in leak), key=abs)
+    if worst == 0:
+        raise measure.MeasurementError("no leakage was measured")
+    hold = cap * (tolerance / slope) / abs(worst)
+    return worst, hold, int(hold * 1e9 // SLOWEST_DIVIDED_NS)
+
+
+# Model runs
+
+def build(folder):
+    binary = folder / "model_tb.vvp"
+    missing = [str(path) for path in SOURCES if not path.is_file()]
+    if missing:
+        raise SimulationError("missing: " + ", ".join(missing))
+    command = ["iverilog", "-g2012", "-y", str(ROOT / "rtl"), "-Y", ".sv", "-s", TOP, "-o", str(binary)]
+    result = subprocess.run(command + [str(path) for path in SOURCES], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError("iverilog failed: " + (result.stderr or result.stdout).strip().splitlines()[0])
+    return binary
+
+
+def simulate(binary, params, folder, name, **settings):
+    """Run the model bench; returns its printed figures and its cycle table."""
+    log = folder / f"{name}.txt"
+    log.unlink(missing_ok=True)
+    command = ["vvp", "-n", str(binary), f"+params={params}", f"+log={log}"]
+    command += [f"+{key}={value}" for key, value in settings.items()]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=600)
+    text = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(text)
+    if result.returncode != 0 or re.search(r"^(FATAL|ERROR)|\$fatal|assertion_failures = [1-9]", text, re.MULTILINE):
+        raise SimulationError(f"{name}: the model run failed, see {folder / (name + '.out')}")
+    printed = {}
+    for line in text.splitlines():
+        match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
+        if match:
+            printed[match.group(1)] = float(match.group(2))
+    if "assertion_failures" not in printed:
+        raise SimulationError(f"{name}: the model run stopped before its end")
+    return printed, read_cycles(log)
+
+
+def closed_loop(binary, params, folder, key, frequency):
+    """Cold start, bandwidth and relock at one input frequency."""
+    period_ps = 1e12 / frequency
+    printed, table = simulate(binary, params, folder, f"run_{key}", scenario="run", period_ps=f"{period_ps:.4f}",
+                              step_ps=BANDWIDTH_STEP_PS, timeout_ns=COLD_START_LIMIT_NS)
+    if "cold_start_ns" not in printed:
+        if "search_fail_ns" in printed:
+            raise measure.MeasurementError(f"at {frequency / 1e9:.0f} GHz the band search set search_fail after "
+                                           f"{printed['search_fail_ns']:.0f} ns and claimed no lock")
+        raise measure.MeasurementError(f"no lock at {frequency / 1e9:.0f} GHz within {COLD_START_LIMIT_NS:.0f} ns")
+    events = table["event"]
+
+    # bandwidth from the small period step
+    start = int(np.nonzero(events == 5)[0][0])
+    stop = int(np.nonzero(events == 6)[0][0])
+    index = start + step_index(table["period"][start:stop], BANDWIDTH_STEP_PS)
+    before = table["delay"][index - 16:index].mean()
+    after = table["delay"][stop - 16:stop].mean()
+    response = (table["delay"][index:stop - 1] - before) / (after - before)
+    fraction = bandwidth_fraction(response)
+
+    # relock after standby
+    restart = int(np.nonzero(events == 7)[0][0])
+    cycles = relock_cycles(table["delay"][restart:], table["period"][restart:], table["launched"][restart:])
+    return printed["cold_start_ns"], fraction, cycles
+
+
+def below_range(binary, params, folder, curves):
+    longest = max(delay for curve in curves.values() for _, delay in curve) * 1e12
+    period_ps = BELOW_RANGE_FACTOR * longest
+    printed, table = simulate(binary, params, folder, "run_below", scenario="below", period_ps=f"{period_ps:.4f}",
+                              timeout_ns=COLD_START_LIMIT_NS)
+    claimed = bool(np.nansum(table["lock"]) > 0)
+    flagged = int(printed.get("search_fail_end", 0) == 1 and not claimed)
+    return period_ps, flagged
+
+
+def every_band(corner, levels):
+    points = [(band, level) for band in range(4) for level in modelfit.line_levels(levels, LINE_LEVELS)]
+    return modelfit.line_curves(corner, points), (0, levels["vmid"])
+
+
+def compare_band(corner, levels):
+    """The band whose delay at vmid is nearest one period, with two more points around vmid."""
+    middle = modelfit.line_curves(corner, [(band, levels["vmid"]) for band in range(4)], "compare_bands", least=0)
+    middle = {band: curve for band, curve in middle.items() if curve}
+    if not middle:
+        raise measure.MeasurementError("no band keeps its edges at vmid")
+    band = min(middle, key=lambda known: abs(middle[known][0][1] - COMPARE_PERIOD))
+    around = [min(max(levels["vmid"] + offset, levels["vlo"]), levels["vhi"]) for offset in (-COMPARE_SPAN, COMPARE_SPAN)]
+    curve = sorted(modelfit.line_curves(corner, [(band, level) for level in around], "compare_curve")[band]
+                   + middle[band])
+    return {band: curve}, (band, lock_point({band: curve}, COMPARE_PERIOD)[1])
+
+
+def fitted_parameters(corner, title, plan):
+    """Fit every block, the line at the points that plan(corner, levels) runs, and write the parameter file."""
+    levels, results = modelfit.fit_blocks(corner, JOBS)
+    curves, (band, level) = plan(corner, levels)
+    results["step_level"] = level
+    results["step_tau"] = modelfit.line_step(corner, band, level, modelfit.fall_rate(results, level))
+    values = modelfit.parameters(corner, levels, curves, results)
+    params = corner.folder / "params.txt"
+    modelfit.write_parameters(params, values, title)
+    return params, levels, curves, results
+
+
+def loop_factors(corner, curves, results):
+    """beta = K * I_CP / C at vmid in every band, from the fitted points."""
+    points, pump = results["pump"]
+    cap = results["cap"]
+    factors = {}
+    for band, curve in curves.items():
+        levels = [level for level, _ in curve]
+        delays = [delay for _, delay in curve]
+        if not levels[0] < points["vmid"] < levels[-1]:
+            print(f"* band {band} keeps its edges only from {levels[0]:.3f} to {levels[-1]:.3f} V, no factor at vmid")
+            continue
+        near = points["vmid"] + np.array([-1e-3, 1e-3])
+        slope = -np.diff(modelfit.monotone_cubic(levels, delays, near))[0] / 2e-3
+        i_cp = sum(pump[band]["vmid"]) / 2
+        factors[band] = slope * i_cp / cap
+    return factors
+
+
+def model_bench(corner):
+    title = (f"fitted at {corner.name} by benches/model.py; regenerate with: signoff sim signoff/capvane.toml model "
+             f"--corner {corner.name} and copy params.txt from its run folder")
+    params, levels, curves, results = fitted_parameters(corner, title, every_band)
+    for band, beta in loop_factors(corner, curves, results).items():
+        print(f"beta_vmid_b{band} = {beta:.4f}")
+    print(f"filter_ff = {results['cap'] * 1e15:.1f}")
+    print(f"pfd_overlap_ps = {results['pfd'][0]:.2f}")
+    print(f"pfd_gain_ratio = {modelfit.pfd_gain_ratio(results):.3f}")
+    print(f"pfd_delay_ps = {results['pfd'][2]:.2f}")
+    print(f"regulator_step_pole_mhz = {1e-6 / (2 * math.pi * results['step_tau']):.1f}")
+    print(f"regulator_pole_min_mhz = {min(entry[1] for entry in results['regulator']) * 1e-6:.1f}")
+    print(f"preset_tau_ns = {results['preset']:.3f}")
+    leak, hold, hold_cycles = hold_figures(curves, results["leak"], results["cap"])
+    print(f"filter_leak_na = {leak * 1e9:.4f}")
+    print(f"filter_hold_ns = {hold * 1e9:.1f}")
+    print(f"hold_cycles = {hold_cycles}")
+
+    binary = build(corner.folder)
+    # Every run goes ahead when one fails, so that the log shows all that the corner gives.
+    cold = {}
+    relock = {}
+    failures = []
+    for key, frequency in FREQUENCIES.items():
+        try:
+            cold[key], fraction, relock[key] = closed_loop(binary, params, corner.folder, key, frequency)
+        except measure.MeasurementError as error:
+            failures.append(str(error))
+            continue
+        print(f"cold_start_ns_{key} = {cold[key]:.1f}")
+        print(f"bw_fraction_{key} = {fraction:.4f}")
+        print(f"relock_cycles_{key} = {relock[key]}")
+    period_ps, flagged = below_range(binary, params, corner.folder, curves)
+    print(f"below_range_period_ps = {period_ps:.1f}")
+    print(f"below_range_flagged = {flagged}")
+    if failures:
+        raise measure.MeasurementError("; ".join(failures))
+    print(f"cold_start_ns = {measure.worst(cold)[1]:.1f}")
+    print(f"relock_cycles = {measure.worst(relock)[1]}")
+
+
+# Compare bench
+
+def lock_point(curves, period):
+    """Band holding one period furthest from both of its ends, and the vctrl that gives it."""
+    margins = {}
+    for band, curve in curves.items():
+        delays = [delay for _, delay in curve]
+        margins[band] = min(period - min(delays), max(delays) - period)
+    band = max(sorted(margins), key=margins.get)
+    if margins[band] <= 0:
+        raise measure.MeasurementError(f"no band reaches {period * 1e12:.0f} ps")
+    levels, delays = zip(*curves[band])
+    return band, measure.interpolate_crossing(levels, delays, period)
+
+
+def clock_source(period, step, step_edge, edges, edge=15e-12):
+    """PWL clock: rising edges every period, and every period + step from edge number step_edge on."""
+    times = []
+    rise = period / 2
+    points = ["0 0"]
+    for index in range(edges):
+        length = period if index < step_edge else period + step
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {{vdd}}", f"{rise + length / 2:.6e} {{vdd}}",
+                   f"{rise + length / 2 + edge:.6e} 0"]
+        times.append(rise + edge / 2)
+        rise += length
+    return "Vclk clk_src 0 PWL(" + " ".join(points) + ")", times
+
+
+def transistor_step(corner, band, vctrl):
+    """Line delay of each edge after the release, and the index of the first edge after the step."""
+    period = COMPARE_PERIOD
+    release = period * round(linechar.SETTLE / period)
+    step_edge = int(round(release / period)) + COMPARE_HOLD + COMPARE_SETTLE
+    edges = step_edge + COMPARE_AFTER + 2
+    source, times = clock_source(period, COMPARE_STEP, step_edge, edges)
+    levels = macro.band_levels(band) | {"psel0": 1} | {f"icode{bit}": (COMPARE_ICODE >> bit) & 1 for bit in range(6)}
+    enable = release + COMPARE_HOLD * period
+    drivers = macro.drivers(period, levels, rising={"line_en": release, "pfd_en": enable})
+    drivers, count = re.subn(r"^Vclk clk_src 0 PULSE\(.*\)$", source, drivers, flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError("the macro's clock source line was not found")
+    stop = times[-1] + period
+    saves = ["v(xdut.xline.tap0p)", "v(xdut.xline.tap8p)", "v(xdut.vreg)", "v(xdut.vctrl)"]
+    text = "\n".join([
+        macro.preamble(corner, "* step response of the transistor loop"),
+        drivers,
+        f".ic v(xdut.vctrl)={vctrl:.6f}",
+        startup.initial_conditions(startup.operating_point(corner, vctrl, band, "compare_op"),
+                                   lambda node: "xdut." + node),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(saves),
+        f"tran {period / 50:.4e} {stop:.6e} 0 {linechar.MAX_STEP:.4e} uic",
+        "wrdata compare.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+    ])
+    output = corner.folder / "compare.txt"
+    output.unlink(missing_ok=True)
+    run(text, corner.folder, "compare", minutes=35)
+    table = read_table(output)
+    time = table["time"]
+    level = table["v(xdut.vreg)"] / 2
+    start = measure.crossings(time, table["v(xdut.xline.tap0p)"] - level, 0, "rise")
+    finish = measure.crossings(time, table["v(xdut.xline.tap8p)"] - level, 0, "rise")
+    delays = measure.paired_delays(start[start > release], finish[finish > release])
+    launched = start[start > release][:delays.size]
+    after = np.nonzero(launched > times[step_edge + 1])[0]
+    if after.size < COMPARE_AFTER - 2:
+        raise measure.MeasurementError(f"{after.size} line edges after the step, {COMPARE_AFTER - 2} expected")
+    return delays * 1e12, int(after[0])
+
+
+def model_step(corner, params, band, vctrl):
+    binary = build(corner.folder)
+    _, table = simulate(binary, params, corner.folder, "run_step", scenario="step",
+                        period_ps=f"{COMPARE_PERIOD * 1e12:.4f}", step_ps=f"{COMPARE_STEP * 1e12:.4f}",
+                        band=band, vctrl_start=f"{vctrl:.5f}", icode=COMPARE_ICODE, hold=COMPARE_HOLD,
+                        settle=COMPARE_SETTLE, after=COMPARE_AFTER + 8)
+    launched = table["launched"] > 0.5
+    delays = table["delay"][launched]
+    index = step_index(table["period"][launched], COMPARE_STEP * 1e12)
+    return delays, index
+
+
+def compare_bench(corner):
+    title = f"fitted at {corner.name} by benches/model.py --compare"
+    params, levels, curves, results = fitted_parameters(corner, title, compare_band)
+    band, vctrl = lock_point(curves, COMPARE_PERIOD)
+    print(f"compare_band = {band}")
+    print(f"compare_vctrl_v = {vctrl:.4f}")
+
+    delays, index = transistor_step(corner, band, vctrl)
+    transistor = decay_cycles(delays[index:])
+    print(f"transistor_static_before_ps = {delays[index - 4:index].mean() - COMPARE_PERIOD * 1e12:.3f}")
+    print(f"transistor_move_ps = {delays[-4:].mean() - delays[index - 4:index].mean():.3f}")
+
+    delays_model, index_model = model_step(corner, params, band, vctrl)
+    model = decay_cycles(delays_model[index_model:])
+    print(f"model_move_ps = {delays_model[-4:].mean() - delays_model[index_model - 4:index_model].mean():.3f}")
+
+    print(f"tau_cycles_transistor = {transistor:.3f}")
+    print(f"tau_cycles_model = {model:.3f}")
+    print(f"step_error_pct = {abs(model - transistor) / transistor * 100:.2f}")
+    with open(corner.folder / "compare_delays.txt", "w") as stream:
+        stream.write("\n".join(f"{value:.3f}" for value in delays))
+
+
+def main():
+    corner = Corner()
+    before = child_cpu_seconds()
+    try:
+        if "--compare" in sys.argv[1:]:
+            compare_bench(corner)
+        else:
+            model_bench(corner)
+    finally:
+        print(f"cpu_s = {child_cpu_seconds() - before:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasurementError, KeyError, ValueError, IndexError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)

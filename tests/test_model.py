@@ -1,0 +1,249 @@
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import measure  # noqa: E402
+import model  # noqa: E402
+import modelfit  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def first_order_step(beta, cycles=200):
+    """Delay of each cycle after a unit period step, for e[n+1] = (1 - beta) e[n]."""
+    return 1 - (1 - beta) ** (np.arange(cycles) + 1)
+
+
+# time constant of the step's decay
+
+@pytest.mark.parametrize("beta", [0.15, 0.30])
+def test_decay_of_known_loop_factor(beta):
+    cycles = np.arange(40)
+    delays = 260.0 - 10.0 * (1 - beta) ** cycles
+    # both taps move in the first cycle, which the fit must not see
+    delays[0] += 4.0
+    expected = 1 / -math.log(1 - beta)
+    assert model.decay_cycles(delays) == pytest.approx(expected, rel=0.02)
+
+
+def test_two_loop_factors_are_told_apart():
+    cycles = np.arange(40)
+    slow = model.decay_cycles(250 + 3 * 0.85 ** cycles)
+    fast = model.decay_cycles(250 + 3 * 0.70 ** cycles)
+    assert slow == pytest.approx(6.153, rel=0.02)
+    assert fast == pytest.approx(2.804, rel=0.02)
+    assert slow > 2 * fast
+
+
+def test_decay_sign_does_not_matter():
+    cycles = np.arange(30)
+    rising = model.decay_cycles(260 - 10 * 0.75 ** cycles)
+    falling = model.decay_cycles(240 + 10 * 0.75 ** cycles)
+    assert rising == pytest.approx(falling, rel=1e-3)
+    assert rising == pytest.approx(1 / -math.log(0.75), rel=0.02)
+
+
+def test_decay_refuses_bad_input():
+    with pytest.raises(measure.MeasurementError):
+        model.decay_cycles([250.0, 251.0, 252.0])
+    with pytest.raises(measure.MeasurementError):
+        model.decay_cycles(np.full(30, 250.0))
+    gap = 250 + 5 * 0.8 ** np.arange(30)
+    gap[10] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        model.decay_cycles(gap)
+    # a ramp is no decay
+    with pytest.raises(measure.MeasurementError):
+        model.decay_cycles(250 + 0.5 * np.arange(30))
+
+
+# bandwidth of a sampled first-order loop
+
+@pytest.mark.parametrize("beta, fraction", [(0.145, 1 / 40), (0.456, 1 / 10)])
+def test_bandwidth_at_the_limits(beta, fraction):
+    assert model.bandwidth_fraction(first_order_step(beta)) == pytest.approx(fraction, rel=0.01)
+
+
+def test_bandwidth_follows_the_loop_factor():
+    beta = 0.26
+    cosine = (1 + (1 - beta) ** 2 - 2 * beta ** 2) / (2 * (1 - beta))
+    expected = math.acos(cosine) / (2 * math.pi)
+    found = model.bandwidth_fraction(first_order_step(beta))
+    assert found == pytest.approx(expected, rel=0.005)
+    # not the continuous-time estimate beta / 2 pi, which is 12% higher here
+    assert abs(found - beta / (2 * math.pi)) > 0.005
+
+
+def test_bandwidth_refuses_unsettled_or_broken_response():
+    with pytest.raises(measure.MeasurementError):
+        model.bandwidth_fraction(first_order_step(0.2)[:5])
+    with pytest.raises(measure.MeasurementError):
+        model.bandwidth_fraction(0.5 * first_order_step(0.2))
+    broken = first_order_step(0.2)
+    broken[20] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        model.bandwidth_fraction(broken)
+
+
+# relock count
+
+def test_relock_count():
+    period = np.full(60, 250.0)
+    error = np.concatenate([np.zeros(3), 40 * 0.75 ** np.arange(57)])
+    launched = np.concatenate([np.zeros(3), np.ones(57)])
+    # 40 * 0.75**n first stays within 5 ps at n = 8, after three cycles with the line stopped
+    assert model.relock_cycles(period + error + 1.0, period, launched) == 11
+
+
+def test_relock_refuses_a_line_that_never_settles():
+    period = np.full(60, 250.0)
+    ringing = 250.0 + 8 * np.cos(np.arange(60) * 0.9)
+    with pytest.raises(measure.MeasurementError):
+        model.relock_cycles(ringing, period, np.ones(60))
+    with pytest.raises(measure.MeasurementError):
+        model.relock_cycles(period, period, np.zeros(60))
+
+
+# cycle table of the model bench
+
+def test_cycle_table_reads_and_finds_the_step():
+    table = model.read_cycles(CASES / "model_cycles_good.txt")
+    assert table["delay"][0] == pytest.approx(250.0)
+    assert model.step_index(table["period"], 1.0) == 6
+
+
+def test_cycle_table_refuses_missing_or_garbled_file():
+    with pytest.raises(SimulationError):
+        model.read_cycles(CASES / "no_such_file.txt")
+    with pytest.raises(SimulationError):
+        model.read_cycles(CASES / "model_cycles_garbled.txt")
+
+
+def test_step_index_needs_exactly_one_step():
+    with pytest.raises(measure.MeasurementError):
+        model.step_index(np.full(20, 250.0), 1.0)
+    with pytest.raises(measure.MeasurementError):
+        model.step_index(np.array([250.0] * 5 + [251.0] * 5 + [252.0] * 5), 1.0)
+
+
+# block figures
+
+def test_hold_time_takes_the_worst_leakage_in_either_order():
+    curves = {0: [(0.2, 300e-12), (0.3, 250e-12)], 1: [(0.2, 400e-12), (0.3, 300e-12)]}
+    leak = [(0.2, -2e-12), (0.3, 4e-12)]
+    worst, hold, cycles = model.hold_figures(curves, leak, 150e-15)
+    assert (worst, hold, cycles) == model.hold_figures(curves, leak[::-1], 150e-15)
+    assert worst == pytest.approx(4e-12)
+    # 5 ps at the steepest 1000 ps/V is 5 mV, and 150 fF * 5 mV / 4 pA is 187.5 us, 70312.5 cycles of 8/3 ns
+    assert hold == pytest.approx(187.5e-6, rel=1e-6)
+    assert cycles == 70312
+
+
+def test_lock_point_takes_the_band_with_most_room_in_either_order():
+    curves = {0: [(0.2, 300e-12), (0.45, 185e-12)], 1: [(0.2, 360e-12), (0.45, 215e-12)]}
+    # band 0 holds 250 ps 50 ps from its slow end, band 1 only 35 ps from its fast end
+    band, vctrl = model.lock_point(curves, 250e-12)
+    assert band == 0
+    assert vctrl == pytest.approx(0.2 + 0.25 * 50 / 115, rel=1e-6)
+    assert model.lock_point(dict(reversed(list(curves.items()))), 250e-12)[0] == 0
+    with pytest.raises(measure.MeasurementError):
+        model.lock_point({0: [(0.2, 200e-12), (0.45, 150e-12)]}, 250e-12)
+
+
+def test_regulator_corner_frequency():
+    frequency = np.logspace(6, 11, 401)
+    gain = 0.8 / np.sqrt(1 + (frequency / 300e6) ** 2)
+    assert modelfit.corner_frequency(frequency, gain) == pytest.approx(300e6, rel=0.01)
+    with pytest.raises(measure.MeasurementError):
+        modelfit.corner_frequency(frequency, np.full(frequency.size, 0.8))
+
+
+def test_preset_time_constant():
+    time = np.linspace(0, 40e-9, 4001)
+    value = np.where(time < 1e-9, 0.2, 0.45 - 0.25 * np.exp(-(time - 1e-9) / 3.5e-9))
+    assert modelfit.settling_tau(time, value, 1e-9) == pytest.approx(3.5e-9, rel=0.01)
+    with pytest.raises(measure.MeasurementError):
+        modelfit.settling_tau(time, np.full(time.size, 0.3), 1e-9)
+
+
+def test_pulse_overlap():
+    time = np.arange(0, 2e-9, 0.1e-12)
+    phase = np.mod(time, 250e-12)
+    up = np.where((phase > 100e-12) & (phase < 117e-12), 0.7, 0.0)
+    dn = np.where((phase > 100e-12) & (phase < 113e-12), 0.7, 0.0)
+    assert modelfit.pulse_overlap(time, up, dn, 0.35, 0.5e-9) == pytest.approx(15.0, abs=0.1)
+    with pytest.raises(measure.MeasurementError):
+        modelfit.pulse_overlap(time, up * 0, dn, 0.35, 0.5e-9)
+
+
+def test_monotone_cubic_passes_its_points_and_keeps_its_sign():
+    levels = [0.2, 0.283, 0.367, 0.45]
+    delays = [299e-12, 242e-12, 207e-12, 185e-12]
+    fine = np.linspace(0.2, 0.45, 51)
+    values = modelfit.monotone_cubic(levels, delays, fine)
+    assert np.all(np.diff(values) < 0)
+    assert modelfit.monotone_cubic(levels, delays, levels) == pytest.approx(delays)
+    with pytest.raises(measure.MeasurementError):
+        modelfit.monotone_cubic([0.3, 0.2], delays[:2], fine)
+
+
+class NetlistCorner:
+    def __init__(self, name, cap_scale):
+        self.netlist = CASES / name
+        self.scale = cap_scale
+
+    def param(self, name):
+        assert name == "cap_scale"
+        return self.scale
+
+
+def test_filter_capacitor_is_read_from_the_pump_cell():
+    assert modelfit.filter_capacitance(NetlistCorner("model_netlist_cp.sp", 1.2)) == pytest.approx(180e-15)
+    with pytest.raises(SimulationError):
+        modelfit.filter_capacitance(NetlistCorner("model_netlist_nocap.sp", 1.0))
+    with pytest.raises(SimulationError):
+        modelfit.filter_capacitance(NetlistCorner("no_such_netlist.sp", 1.0))
+
+
+# regulator time constant from a vctrl step under the running line
+
+def step_run(tau, fall=0.0, step=-0.01):
+    start = 1.6e-9 + 250e-12 * np.arange(16)
+    transit = np.full(16, 250e-12)
+    moment = start[9] - 125e-12
+    shares = modelfit.step_shares(tau, start, transit, moment, step, fall)
+    return start, 248e-12 + 6e-12 * shares, moment
+
+
+@pytest.mark.parametrize("tau", [150e-12, 560e-12])
+def test_step_time_constant_is_recovered(tau):
+    start, delays, moment = step_run(tau)
+    # the slower regulator has not settled by the last edge, which the fit must allow for
+    assert modelfit.step_time_constant(start, delays, moment, -0.01, 0.0) == pytest.approx(tau, rel=0.05)
+
+
+def test_step_time_constant_allows_for_the_fall_limit():
+    start, delays, moment = step_run(150e-12, fall=20e6)
+    assert modelfit.step_time_constant(start, delays, moment, -0.01, 20e6) == pytest.approx(150e-12, rel=0.05)
+
+
+def test_step_time_constant_refuses_a_step_that_moved_nothing():
+    start = 1.6e-9 + 250e-12 * np.arange(16)
+    with pytest.raises(measure.MeasurementError):
+        modelfit.step_time_constant(start, np.full(16, 250e-12), start[9] - 125e-12, -0.01, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        modelfit.step_time_constant(start[:10], np.full(10, 250e-12), start[9] - 125e-12, -0.01, 0.0)
+
+
+def test_cycle_charge():
+    time = np.linspace(0, 2.5e-9, 25001)
+    # 100 uA for 10 ps in every 250 ps cycle is 1 fC a cycle
+    current = np.where(np.mod(time, 250e-12) < 10e-12, 100e-6, 0.0)
+    assert modelfit.cycle_charge(time, current, 0.5e-9, 2.0e-9, 250e-12) == pytest.approx(1e-15, rel=0.01)
+    assert modelfit.cycle_charge(time, -current, 0.5e-9, 2.0e-9, 250e-12) == pytest.approx(-1e-15, rel=0.01)
