@@ -158,7 +158,7 @@ Cqo qo vss {0.15f*wire_scale}
 * output
 Non1 o1 qo vss vss nmos_rvt l=20n nfin=1 $ 1 fin: light load on qo
 Nop1 o1 qo vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: light load on qo
-Non2 out o1 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: 1 fF input of the output buffer
-Nop2 out o1 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: 1 fF input of the output buffer
+Non2 out o1 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: the output buffer input, about 0.2 fF, and 0.5 fF of wire
+Nop2 out o1 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: the output buffer input, about 0.2 fF, and 0.5 fF of wire
 Co1 o1 vss {0.15f*wire_scale}
 .ends

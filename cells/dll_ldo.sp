@@ -76,7 +76,7 @@ Nmin vreg nbias vss vss nmos_lvt l=40n nfin=2 $ one 10 uA unit
 Nrn rn vreg vss vss nmos_slvt l=40n nfin=1 $ half the stage pull-down (slvt like dll_stage)
 Nrd rn rn vdd vdd pmos_lvt l=40n nfin=4 $ diode, holds rn near 0.35 V like a mid-swing drain
 Nrm rs rn vdd vdd pmos_lvt l=40n nfin=4 $ 1:1 copy of the pull-down current
-Nrp rs vss vreg vreg pmos_slvt l=40n nfin=1 $ half the stage pull-up (slvt like dll_stage)
+Nrp rs vss vreg vreg pmos_slvt l=40n nfin=1 $ half the stage's input pull-up, 2 fins there (slvt like dll_stage)
 Nrs rs rs vss vss nmos_lvt l=40n nfin=4 $ summing diode
 Nicp icp rs vss vss nmos_lvt l=40n nfin=4 $ 1:1, about 25 uA at vctrl 0.32 V
 

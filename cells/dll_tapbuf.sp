@@ -9,7 +9,7 @@ Npa xa xb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin rvt: weak enough to be overpower
 Npb xb xa vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin rvt: as Npa
 
 * output inverter and its balancing twin
-Nop out xa vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives 4 fF fan-out plus 1 fF wire
+Nop out xa vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: about 0.8 fF of fan-out plus 1 fF of wire
 Non out xa vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as Nop
 Ndp xd xb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: same load on xb as on xa, so both edges match
 Ndn xd xb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as Ndp

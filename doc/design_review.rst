@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and a
-second reading of the plan added six cases. Each row below gives the failing case, how serious it is, the fix
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan, a
+second reading of the plan added six cases, and a review of the first closed loop added five more. Each row below gives the failing case, how serious it is, the fix
 in the design, and the test or run that covers it. A row whose test is not built yet names the part that will
 carry it. Figures are in the README and come from the runs named there.
 
@@ -24,13 +24,14 @@ First review
      - serious
      - A lead ``dll_stage`` makes tap 0, every tap has the same restorer and fan-out, ``ph[7:0]`` have their own
        buffers, and bypass takes the receiver's ungated clock in ``dll_outbuf``.
-     - ``loop`` bench static phase error (tt now, every corner pending). Spacing bench and the bypass run are
-       not built yet.
+     - ``loop`` bench static phase error at every corner, between the stage outputs and between the detector
+       restorers. The spacing bench and the bypass run on transistors are not built yet.
    * - 2
      - A band search deciding at ``vmid`` only set ``search_fail`` for an input that the next band covers.
      - serious
      - End checks at ``vhi`` and ``vlo`` that move one band each way at most once.
-     - Not built yet (logic and model benches).
+     - ``logic`` bench cases at every band edge ±2% around the model with the typical fit. The model bench at
+       every corner runs its cold start through the same logic.
    * - 3
      - The early/late flop sampled on the raw input, 20 to 40 ps ahead of restored tap 0, and the bit aliases
        outside half a period to 1.5 periods.
@@ -45,14 +46,16 @@ First review
      - serious
      - Every release restarts an empty line. The gate opens in the input's low phase and the reference input
        opens one cycle later, so the first pair is reference edge n+1 against tap 8 of edge n.
-     - ``pairing`` bench, restarts from 0.6T and 1.4T (row ``pairing_wrong_direction``). The relock row of the
-       model is not built yet.
+     - ``pairing`` bench, restarts from 0.6T and 1.4T (row ``pairing_wrong_direction``), and the model's
+       ``relock`` row.
    * - 5
      - Entering standby stopped tap 0 in the cycle that ``pfd_en`` fell, so DN latched and emptied the filter.
      - serious
      - Disable acts at once, only the enable is retimed, and ``pfd_en`` falls one divided cycle before the gate
        shuts.
-     - ``dll_pfd`` resets at once on ``en`` low. The standby run on transistors is not built yet.
+     - ``dll_pfd`` resets at once on ``en`` low, and the ``logic`` bench checks the order of ``pfd_en`` and
+       ``line_en`` on every entry (planted fault ``logic_standby_gate_order``). The standby run on transistors
+       is not built yet.
    * - 6
      - The plan's loop gain range came from the continuous-time bandwidth and a pump current set by a
        resistor, so the sampled loop left its bandwidth limits at ss_hot and ff_cold.
@@ -60,7 +63,7 @@ First review
      - The pump current is mirrored from the regulator's replica and scaled by band, and the model computes
        the sampled loop's bandwidth.
      - ``line`` bench prints K times I_CP and the loop factor beta at ``vlo``, ``vmid`` and ``vhi`` in every band.
-       The model's bandwidth rows are not built yet.
+       The model bench prints the bandwidth of the model's simulated response at 3 and 4 GHz.
    * - 7
      - Nine long runs of the whole deck would not fit in CI's time.
      - serious
@@ -70,7 +73,7 @@ First review
      - A fixed 2.5 GHz below-range input could still lock at ss_hot.
      - serious
      - The below-range case uses a period 20% above the longest delay measured at that corner.
-     - Not built yet (model bench).
+     - Model bench, row ``below_range``.
    * - 9
      - At ss_hot the pump's source and sink lose headroom, so up/down mismatch and reset overlap grow.
      - serious
@@ -81,12 +84,13 @@ First review
      - A band too slow at ``vhi`` held force-up for ever.
      - serious
      - Force-up has a 64-sample timeout that moves the search one band faster.
-     - Not built yet (logic bench).
+     - ``logic`` bench case ``override_slow``.
    * - 11
      - In a quiet lock the early/late bit stays on one side, so a balanced-count detector never locks.
      - minor
      - Lock after one sign change or 64 unchanged samples.
-     - Not built yet (logic bench). Second-review cases 2 and 3 change this rule.
+     - ``logic`` bench case ``lock_window`` and the model's cold start. Second-review cases 2 and 3 change this
+       rule.
 
 Second review
 -------------
@@ -112,33 +116,92 @@ Second review
        opposite samples and keeps reporting lock, while a 1 ps drift across the flop's threshold gives a false
        loss of lock.
      - serious
-     - A second early/late sample places two thresholds about 15 ps either side of zero. Lock is declared
-       inside that window and lost after a full count outside it on either side.
-     - Not built yet (logic, its bench and a second early/late flop).
+     - A window comparator (``dll_vwin``) tells the logic when ``vctrl`` has left the pump window. Lock is
+       declared only inside it and lost after 16 samples outside it on either side, or on ``fl_active``. A bit
+       resting on one side never drops lock.
+     - ``window`` bench (row ``window_threshold``) and ``logic`` bench case ``lock_window``.
    * - 3
      - Lock is claimed after 64 unchanged samples on an overridden band, or after a bypass that cut the first
        search short, although no search proved an equilibrium.
      - serious
      - An overridden band gets the ``vhi`` and ``vlo`` checks first, and leaving standby or bypass runs the
        search when none has completed.
-     - Not built yet (logic bench cases).
+     - ``logic`` bench cases ``override_fit``, ``override_slow`` and ``standby_in_search``.
    * - 4
      - After a long standby the filter can drain below the line's working range and the loop cannot restart.
      - serious
      - Standby and bypass time is counted, and beyond the time the filter is shown to hold it is preset to
        ``vmid`` in the kept band before the restart.
-     - Not built yet (logic, and a filter droop run at 125 C).
+     - The model bench measures the filter's leakage at each corner (2.5 nA at ss_hot, a hold of 430 ns), and
+       the logic presets ``vmid`` inside the hold after 128 divided cycles. ``logic`` bench cases
+       ``standby_1us`` and ``standby_20us``.
    * - 5
      - A band chosen in the middle of an overlap has about 1% of delay to its window edge, less than the drift
        from -40 to 125 C in run mode, and nothing selects another band.
      - serious
      - Measure the drift at a fixed band, move the search's check levels inside the window by it, and widen the
        overlap to match.
-     - Not built yet (line bench drift sweep and logic).
+     - The drift was measured on transistors (45 to 61 ps at ``vmid``, 18 to 20%). Checks moved inside by it
+       leave a gap between bands 0 and 1 and no band reaching 4 GHz at ss_hot, so the checks stay at the
+       window's ends until the bands widen. Open, listed in ``signoff/pending``.
    * - 6
      - A time constant fitted to a 10 ps input step reads one cycle for loop factors of 0.15 and 0.30, because
        tap 0 and tap 8 both move after the first cycle.
      - serious
      - Fit only the line delay's decay after the first corrected cycle, with a step large enough to resolve it,
        and test the fit with two known loop factors.
-     - Not built yet (compare bench).
+     - ``compare`` bench (row ``model_agreement``), whose fit is tested on loop factors of 0.15 and 0.30.
+
+Review of the first loop
+------------------------
+
+The netlists, benches and CI waveforms of the first closed loop were read as at a design review, with short
+single-block runs at ss_hot to confirm each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - At ss_hot the loop was within 4 ps after 48 cycles but still ringing, because the regulator's
+       ``vctrl``-to-``vreg`` pole near 80 MHz sat inside the loop's 100 to 140 MHz.
+     - serious
+     - The output capacitor is 2.6 pF in series with 70 ohm instead of a bare 10 pF, and the reference divider
+       is flat to a few GHz, so the regulator's own pole moves far above the loop.
+     - ``regulator`` bench (rows ``regulator_bandwidth`` and ``regulator_phase_margin``) and ``lock_corners`` at
+       ss_hot.
+   * - 13
+     - Restored tap 0 drove the PFD, the early/late flop, a phase buffer and the interpolator's pass-gate
+       muxes, while tap 8 drove no interpolator input. The tap 0 restorer's delay moved about 2 ps with the
+       code at ss_hot, and the static error with it.
+     - serious
+     - Detector restorers on taps 0 and 8 with identical loads feed only the PFD and the early/late flop. Output
+       restorers of identical fan-out drive the phase buffers and buffered interpolator and false-lock inputs,
+       and every stage output carries the same load.
+     - ``tapskew`` bench over all 64 codes (row ``detector_tap_skew``) and the ``loop`` bench's error between
+       ``d0`` and ``d8``.
+   * - 14
+     - The false-lock detector sampled tap 4 on tap 1's rising edge, so its threshold followed the tap duty
+       and came within 12.5 ps of lock at ss_hot.
+     - serious
+     - Toggle flops on taps 0 and 6, cleared while the gate is shut, are compared on rising edges only, so the
+       threshold is 4T/3 for any duty.
+     - ``falselock`` bench at 40%, 50% and 60% duty (row ``falselock_threshold``).
+   * - 15
+     - The line bench judged the window at fixed levels, while the bias scales with the supply, so the
+       margins at both ends and ff_cold's loop factor were misjudged.
+     - serious
+     - The line and pump benches take ``vlo``, ``vmid`` and ``vhi`` from an operating point of ``dll_bias``
+       at each corner, and print every lost point and every loop factor.
+     - ``line`` and ``pump`` benches at every corner.
+   * - 16
+     - The loop bench searched its preset only within ``vmid`` ± 0.1 V, so ff_cold at 3 GHz had no run.
+     - serious
+     - The preset search covers the whole window in every band and starts 20 ps on the side that the band
+       leaves room for.
+     - ``lock_corners`` and ``static_phase_error`` at ff_cold and 3 GHz.

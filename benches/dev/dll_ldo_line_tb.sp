@@ -36,7 +36,7 @@ Vckp ckp 0 PULSE(0 {vdd} {tstart} 10p 10p {per/2-10p} {per})
 Vckn ckn 0 PULSE({vdd} 0 {tstart} 10p 10p {per/2-10p} {per})
 xbgp 0 vdd ckp gp BUFx2_ASAP7_75t_R
 xbgn 0 vdd ckn gn BUFx2_ASAP7_75t_R
-xline gp gn 0 0 r0 r1 r2 r3 r4 r5 r6 r7 r8 vreg vdd 0 dll_line
+xline gp gn 0 0 r0 r1 r2 r3 r4 r5 r6 r7 r8 d0 d8 vreg vdd 0 dll_line
 Cr0 r0 0 {4f*cap_scale}
 Cr1 r1 0 {4f*cap_scale}
 Cr2 r2 0 {4f*cap_scale}

@@ -25,7 +25,7 @@ Vbs1 bs1 0 {band1*vdd}
 xbb0 0 vdd bs0 b0 BUFx2_ASAP7_75t_R
 xbb1 0 vdd bs1 b1 BUFx2_ASAP7_75t_R
 
-xline gp gn b0 b1 r0 r1 r2 r3 r4 r5 r6 r7 r8 vreg vdd 0 dll_line
+xline gp gn b0 b1 r0 r1 r2 r3 r4 r5 r6 r7 r8 d0 d8 vreg vdd 0 dll_line
 
 * restored-tap fan-out
 Cr0 r0 0 {4f*cap_scale}
