@@ -75,7 +75,7 @@ interpolator code 12.
 | pump up/down mismatch, worst (%) | at most 10 | 0.15 | 0.61 | 0.07 | pump, schematic |
 | regulator bandwidth over the loop's | at least 2 | 5.67 | no figure | no figure | regulator, schematic |
 | regulator phase margin (deg) | at least 45 | 68.4 | 98.3 | no figure | regulator, schematic |
-| detector tap skew over 64 codes (ps) | at most 0.5 | SK_TT | SK_SS | SK_FF | tapskew, schematic |
+| detector tap skew over 64 codes (ps) | at most 0.5 | 0.120 | 0.193 | 0.155 | tapskew, schematic |
 | false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic |
 | window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic |
 | loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.092 / 0.095 | 0.063 / 0.039 | 0.171 / 0.115 | model |
@@ -118,7 +118,7 @@ and have not been redrawn.
 ## Run time
 
 The last whole `.ci/run` (clean clone, empty HOME, 8 cores) started its sign-off at 00:27 and had not ended
-when this README was written. Its spec runs took about 90 minutes of wall time, and its fault runs (three
+when this README was written. Its spec runs took about 80 minutes of wall time, and its fault runs (three
 model runs for the planted pump fault) were still going. The bench runs that print their CPU time add up to
 about 6.7 hours of ngspice CPU time, and the line, pump and pairing runs add more. Both are far above the 45
 minutes and 3.5 hours we aim at. The loop runs (6 runs of 1500 to 2500 s each), the regulator, tap skew and
