@@ -46,7 +46,7 @@ FALSELOCK_THRESHOLD = 4 / 3
 # tap 0 to its detector restorer's output, a design value; the PFD's own delay is measured
 RESTORER_PS = 30.0
 
-# clk_in to tap 0 outside the lead stage, and tap to clk_out: design values, used only for clk_out's timing
+# clk_in to tap 0 outside the leading stage, and tap to clk_out: design values, used only for clk_out's timing
 INSERTION_PS = 30.0
 OUTPUT_PS = 60.0
 

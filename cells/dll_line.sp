@@ -2,8 +2,8 @@
 .subckt dll_line gp gn b0 b1 r0 r1 r2 r3 r4 r5 r6 r7 r8 d0 d8 vreg vdd vss
 
 * first stage
-* The gate's VDD edges drive this stage, and it crosses into the lead stage, so tap 0 is made from vreg
-* edges as tap 8 is. With the gate on the lead stage itself, tap 0 rose 1.7 ps slower than tap 8 and its
+* The gate's VDD edges drive this stage, and it crosses into the leading stage, so tap 0 is made from vreg
+* edges as tap 8 is. With the gate on the leading stage itself, tap 0 rose 1.7 ps slower than tap 8 and its
 * detector restorer lagged by 0.6 ps at tt.
 xfirst gp gn firstp firstn b0 b1 vreg vss dll_stage
 

@@ -36,7 +36,7 @@ idle node at the filter voltage, so no charge is shared at a switching edge.
 ```
 
 The receiver squares `clk_in`. Its gate opens the line in the input's low phase. A first stage restores the
-gate's full-swing edge to the line's own swing, so tap 0 (the lead stage's output) and tap 8 are both made
+gate's full-swing edge to the line's own swing, so tap 0 (the leading stage's output) and tap 8 are both made
 from `vreg` edges and rise alike. Taps 0 and 8 each have a detector restorer (`d0`, `d8`), which feeds only
 the PFD and the early/late flop. Every tap also has an output restorer (`r0` to `r8`) that drives the same
 three loads, its phase buffer, an interpolator input buffer and a false-lock input buffer, so no interpolator

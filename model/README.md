@@ -6,7 +6,7 @@ launches the edge into the line, the PFD pairs reference edge n+1 with tap 8 of 
 `vctrl` by (I_up·t_up − I_dn·t_dn)/C, where both times include the PFD's reset overlap. The line delay
 follows `vctrl` through the regulator's pole, averaged over each edge's own transit, and `vreg` falls no
 faster than the line's current can pull it down. The charge lands a little after tap 0, so the edge that
-is already in the line gets only part of a correction, and the lead stage moves with the line, so tap 0
+is already in the line gets only part of a correction, and the leading stage moves with the line, so tap 0
 and tap 8 both shift in that first cycle.
 
 The model starts with an empty filter (`vctrl` = 0), so the logic must preset it before it enables the
