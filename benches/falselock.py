@@ -2,13 +2,12 @@
 """False-lock bench: the line delay, in periods, at which dll_falselock sets fl."""
 
 import re
-import sys
 
 import numpy as np
 
 import measure
 from macro import stimulus_cells
-from spicerun import OPTIONS, Corner, SimulationError, child_cpu_seconds, read_table, run
+from spicerun import OPTIONS, Corner, SimulationError, child_cpu_seconds, read_table, run, run_bench, transient
 
 # One detector a case, side by side in every deck: (input frequency, input duty cycle).
 CASES = {"d40": (4e9, 0.4), "d50": (4e9, 0.5), "d60": (4e9, 0.6), "3g_d50": (3e9, 0.5)}
@@ -89,18 +88,7 @@ def deck(corner, ports, ratios, name):
             f"Cfu_{case} fu_{case} 0 {{1f*cap_scale}}",
         ]
     saves = [f"v(fl_{case}) v(fu_{case})" for case in CASES]
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(saves),
-        f"tran 0.5p {stop:.6e} 0 {MAX_STEP:.4e} uic",
-        f"wrdata {name}.txt " + " ".join(saves),
-        ".endc",
-        ".end",
-    ]
+    lines += ["", transient(saves, 0.5e-12, stop, MAX_STEP, f"{name}.txt")]
     return "\n".join(lines)
 
 
@@ -192,8 +180,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError, KeyError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run_bench(main)

@@ -10,7 +10,7 @@ import numpy as np
 import measure
 import startup
 from macro import stimulus_cells
-from spicerun import OPTIONS, ROOT, SimulationError, read_table, run
+from spicerun import OPTIONS, ROOT, SimulationError, read_table, run, transient
 
 # Each line point runs as its own one-thread ngspice process, this many side by side.
 JOBS = int(os.environ.get("CAPVANE_LINE_JOBS", "4"))
@@ -20,8 +20,16 @@ JOBS = int(os.environ.get("CAPVANE_LINE_JOBS", "4"))
 SETTLE = 1.5e-9
 
 # Longer steps let the time step collapse at the clock driver now and then (at 3 GHz, and once at ff_cold
-# within 2 ps of the start), so every line run is limited to 1 ps.
+# within 2 ps of the start), so runs below 4 GHz are limited to 1 ps. At 4 GHz a 2.5 ps limit has never
+# collapsed, and it moved the loop's static error by 0.07 ps and the detector skew by 0.04 ps at tt.
 MAX_STEP = 1e-12
+FAST_PERIOD = 250e-12
+FAST_STEP = 2.5e-12
+
+
+def step_limit(period):
+    """Largest transient step for a run at this input period."""
+    return FAST_STEP if period <= FAST_PERIOD * 1.001 else MAX_STEP
 
 
 # preset select codes (s1, s0) and the level each one puts on vpre
@@ -87,9 +95,10 @@ def copy_name(node, index):
     return None
 
 
-def deck(corner, period, points, name, cycles=10, max_step=MAX_STEP):
+def deck(corner, period, points, name, cycles=10, max_step=None):
     """One copy of receiver, line, regulator and bias for each (band, vctrl) point, all on one input clock."""
     release = period * round(SETTLE / period)
+    max_step = step_limit(period) if max_step is None else max_step
     lines = [
         "* line delay against vctrl",
         f".include {corner.header}",
@@ -127,17 +136,7 @@ def deck(corner, period, points, name, cycles=10, max_step=MAX_STEP):
         lines.append(startup.initial_conditions(kept, lambda node, index=index: copy_name(node, index)))
         saves += [f"v(xline{index}.tap0p)", f"v(xline{index}.tap8p)", f"v(vreg{index})"]
     stop = release + cycles * period
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(saves),
-        f"tran {period / 100:.4e} {stop:.6e} 0 {max_step:.4e} uic",
-        f"wrdata {name}.txt " + " ".join(saves),
-        ".endc",
-        ".end",
-    ]
+    lines.append(transient(saves, period / 100, stop, max_step, f"{name}.txt"))
     return "\n".join(lines), release
 
 
@@ -169,7 +168,7 @@ def delays(table, count, release, settle=4, edges=None):
     return result
 
 
-def characterise(corner, period, points, name, settle=4, edges=None, max_step=MAX_STEP, cycles=10):
+def characterise(corner, period, points, name, settle=4, edges=None, max_step=None, cycles=10):
     """[(delay, mean vreg)] for each (band, vctrl) point, each point in its own deck NAME/pINDEX/NAME_pINDEX."""
 
     # Every point runs in a folder of its own, because each ngspice run rewrites .spiceinit in its folder

@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
 """Closed loop of the whole transistor macro, released from a preset band and filter voltage."""
 
-import sys
-
 import numpy as np
 
 import linechar
 import macro
 import measure
 import startup
-from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run
+from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run, run_bench, transient
 
 # At ss_hot and 4 GHz the loop locks near vhi, where the regulator's gain is halved, and its last 0.5 ps
 # creeps on for about 30 cycles, so the run lasts 64 cycles.
@@ -21,11 +19,6 @@ ICODE = 12
 
 # Half-width of the two extra points placed around the first estimate of the preset level
 REFINE_STEP = 0.01
-
-# The preset's line runs take the line bench's 2.5 ps step at 4 GHz, where it has not collapsed, and the
-# 1 ps step at lower frequencies.
-FAST_PERIOD = 250e-12
-FAST_STEP = 2.5e-12
 
 
 def choose_start(spans, period, error=START_ERROR):
@@ -73,16 +66,15 @@ def preset(corner, period):
     regulator's output droops under the running line. At ff_cold and 3 GHz no band reaches one period on its
     first edge, while band 3 does once settled, and the loop locks on the settled delay.
     """
-    step = FAST_STEP if period <= FAST_PERIOD * 1.001 else linechar.MAX_STEP
     window = linechar.window_levels(corner, "preset_levels")
     points = [(band, level) for band in range(4) for level in (window["vlo"], window["vhi"])]
-    curves = band_curves(points, linechar.characterise(corner, period, points, "preset_window", max_step=step))
+    curves = band_curves(points, linechar.characterise(corner, period, points, "preset_window"))
 
     # a band that loses edges at one end gets a point at vmid as well
     short = [band for band in range(4) if len(curves.get(band, [])) < 2]
     if short:
         points = [(band, window["vmid"]) for band in short]
-        middle = linechar.characterise(corner, period, points, "preset_middle", max_step=step)
+        middle = linechar.characterise(corner, period, points, "preset_middle")
         for band, curve in band_curves(points, middle).items():
             curves[band] = sorted(curves.get(band, []) + curve)
         for band in short:
@@ -96,7 +88,7 @@ def preset(corner, period):
     estimate = level_for(curves[band], target)
     extra = [min(max(estimate + offset, window["vlo"] + 1e-3), window["vhi"] - 1e-3) for offset in (-REFINE_STEP, REFINE_STEP)]
     points = [(band, level) for level in sorted(set(extra))]
-    fine = band_curves(points, linechar.characterise(corner, period, points, "preset_fine", max_step=step))
+    fine = band_curves(points, linechar.characterise(corner, period, points, "preset_fine"))
     curves[band] = sorted(curves[band] + fine.get(band, []))
     return band, level_for(curves[band], target), side
 
@@ -128,15 +120,7 @@ def loop_deck(corner, period, band, vctrl):
         macro.drivers(period, levels, rising={"line_en": release, "pfd_en": release}),
         f".ic v(xdut.vctrl)={vctrl:.6f}",
         startup.initial_conditions(startup.operating_point(corner, vctrl, band, "core_op"), lambda node: "xdut." + node),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(saves),
-        f"tran {period / 50:.4e} {stop:.6e} 0 {linechar.MAX_STEP:.4e} uic",
-        "wrdata loop.txt " + " ".join(saves),
-        ".endc",
-        ".end",
+        transient(saves, period / 50, stop, linechar.step_limit(period), "loop.txt"),
     ])
     return text, release
 
@@ -198,8 +182,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError, KeyError, ValueError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run_bench(main)

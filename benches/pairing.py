@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
 """Edge pairing after a line restart: the first corrections from a line far too fast and far too slow."""
 
-import sys
-
 import numpy as np
 
 import linechar
 import macro
 import measure
 import startup
-from spicerun import Corner, SimulationError, read_table, run
+from spicerun import Corner, SimulationError, read_table, run, run_bench, transient
 
 # Each start: line delay wanted in periods, the candidate (band, vctrl) points, and the sign that the filter
 # must move in. The nearest running point is taken, and its start ratio is printed.
@@ -39,15 +37,7 @@ def direction(corner, period, band, vctrl, name):
         macro.drivers(period, macro.band_levels(band) | {"psel0": 1}, rising={"line_en": release, "pfd_en": release}),
         f".ic v(xdut.vctrl)={vctrl:.6f}",
         startup.initial_conditions(startup.operating_point(corner, vctrl, band, "core_op"), lambda node: "xdut." + node),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(saves),
-        f"tran {period / 100:.4e} {stop:.6e} 0 {linechar.MAX_STEP:.4e} uic",
-        f"wrdata {name}.txt " + " ".join(saves),
-        ".endc",
-        ".end",
+        transient(saves, period / 100, stop, linechar.step_limit(period), f"{name}.txt"),
     ])
     output = corner.folder / f"{name}.txt"
     output.unlink(missing_ok=True)
@@ -92,8 +82,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run_bench(main)

@@ -5,8 +5,11 @@ import pathlib
 import re
 import resource
 import subprocess
+import sys
 
 import numpy as np
+
+import measure
 
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
@@ -164,3 +167,27 @@ def figures(log, names):
     if missing:
         raise SimulationError("not measured: " + ", ".join(missing))
     return {name: found[name.lower()] for name in names}
+
+
+def transient(saves, step, stop, max_step, output):
+    """Control block of a transient from the initial conditions that writes the saved vectors to output."""
+    return "\n".join([
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(saves),
+        f"tran {step:.4e} {stop:.6e} 0 {max_step:.4e} uic",
+        f"wrdata {output} " + " ".join(saves),
+        ".endc",
+        ".end",
+    ])
+
+
+def run_bench(main):
+    """Run a command bench; a failed simulation or measurement prints an Error line and exits with 1."""
+    try:
+        main()
+    except (SimulationError, measure.MeasurementError, KeyError, ValueError, IndexError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)

@@ -2,7 +2,6 @@
 """Detector tap skew: delay of the tap 8 detector restorer minus that of tap 0, at every interpolator code."""
 
 import copy
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -11,7 +10,7 @@ import linechar
 import macro
 import measure
 import startup
-from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run
+from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run, run_bench, transient
 
 PERIOD = 1 / 4e9
 CODES = 64
@@ -112,15 +111,7 @@ def deck(corner, period, band, vctrl, codes, changes, release, name):
         f"Vhold xdut.vctrl 0 {vctrl:.6f}",
         startup.initial_conditions(startup.operating_point(corner, vctrl, band, f"{name}_op"),
                                    lambda node: "xdut." + node),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(saves),
-        f"tran {period / 50:.4e} {stop:.6e} 0 {linechar.MAX_STEP:.4e} uic",
-        f"wrdata {name}.txt " + " ".join(saves),
-        ".endc",
-        ".end",
+        transient(saves, period / 50, stop, linechar.step_limit(period), f"{name}.txt"),
     ])
     return text
 
@@ -251,8 +242,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError, KeyError, ValueError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run_bench(main)

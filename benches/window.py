@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """Window bench: dll_vwin's trip points against vlo and vhi from dll_bias, and its kick into the filter."""
 
-import sys
-
 import numpy as np
 
 import measure
-from spicerun import OPTIONS, Corner, SimulationError, child_cpu_seconds, read_table, run
+from spicerun import OPTIONS, Corner, SimulationError, child_cpu_seconds, read_table, run, run_bench
 
 SWEEP_STEP = 0.1e-3
 
@@ -180,8 +178,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError, KeyError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run_bench(main)

@@ -170,6 +170,15 @@ def test_initial_conditions_and_copy_names():
     assert linechar.copy_name("icp", 2) is None
 
 
+def test_step_limit_by_period():
+    import linechar
+
+    assert linechar.step_limit(250e-12) == pytest.approx(2.5e-12)
+    assert linechar.step_limit(200e-12) == pytest.approx(2.5e-12)
+    assert linechar.step_limit(1 / 3e9) == pytest.approx(1e-12)
+    assert linechar.step_limit(260e-12) == pytest.approx(1e-12)
+
+
 def test_kit_views():
     schematic = spicerun.kit_schematic("BUFx2_ASAP7_75t_R")
     assert schematic.splitlines()[0] == ".subckt BUFx2_ASAP7_75t_R_sch VSS VDD A Y"
