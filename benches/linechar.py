@@ -19,17 +19,9 @@ JOBS = int(os.environ.get("CAPVANE_LINE_JOBS", "4"))
 # with uic from the analog core's own operating point, and the line is released after SETTLE.
 SETTLE = 1.5e-9
 
-# Longer steps let the time step collapse at the clock driver now and then (at 3 GHz, and once at ff_cold
-# within 2 ps of the start), so runs below 4 GHz are limited to 1 ps. At 4 GHz a 2.5 ps limit has never
-# collapsed, and it moved the loop's static error by 0.07 ps and the detector skew by 0.04 ps at tt.
-MAX_STEP = 1e-12
-FAST_PERIOD = 250e-12
-FAST_STEP = 2.5e-12
-
-
-def step_limit(period):
-    """Largest transient step for a run at this input period."""
-    return FAST_STEP if period <= FAST_PERIOD * 1.001 else MAX_STEP
+# Transients take a 2.5 ps step limit. Now and then a run's step collapses at the clock driver with it (at
+# 3 GHz, and once at ff_cold within 2 ps of the start), and spicerun.run then repeats that run at 1 ps.
+MAX_STEP = 2.5e-12
 
 
 # preset select codes (s1, s0) and the level each one puts on vpre
@@ -95,10 +87,9 @@ def copy_name(node, index):
     return None
 
 
-def deck(corner, period, points, name, cycles=10, max_step=None):
+def deck(corner, period, points, name, cycles=10, max_step=MAX_STEP):
     """One copy of receiver, line, regulator and bias for each (band, vctrl) point, all on one input clock."""
     release = period * round(SETTLE / period)
-    max_step = step_limit(period) if max_step is None else max_step
     lines = [
         "* line delay against vctrl",
         f".include {corner.header}",
@@ -168,7 +159,7 @@ def delays(table, count, release, settle=4, edges=None):
     return result
 
 
-def characterise(corner, period, points, name, settle=4, edges=None, max_step=None, cycles=10):
+def characterise(corner, period, points, name, settle=4, edges=None, max_step=MAX_STEP, cycles=10):
     """[(delay, mean vreg)] for each (band, vctrl) point, each point in its own deck NAME/pINDEX/NAME_pINDEX."""
 
     # Every point runs in a folder of its own, because each ngspice run rewrites .spiceinit in its folder

@@ -120,7 +120,7 @@ def loop_deck(corner, period, band, vctrl):
         macro.drivers(period, levels, rising={"line_en": release, "pfd_en": release}),
         f".ic v(xdut.vctrl)={vctrl:.6f}",
         startup.initial_conditions(startup.operating_point(corner, vctrl, band, "core_op"), lambda node: "xdut." + node),
-        transient(saves, period / 50, stop, linechar.step_limit(period), "loop.txt"),
+        transient(saves, period / 50, stop, linechar.MAX_STEP, "loop.txt"),
     ])
     return text, release
 

@@ -37,7 +37,7 @@ def direction(corner, period, band, vctrl, name):
         macro.drivers(period, macro.band_levels(band) | {"psel0": 1}, rising={"line_en": release, "pfd_en": release}),
         f".ic v(xdut.vctrl)={vctrl:.6f}",
         startup.initial_conditions(startup.operating_point(corner, vctrl, band, "core_op"), lambda node: "xdut." + node),
-        transient(saves, period / 100, stop, linechar.step_limit(period), f"{name}.txt"),
+        transient(saves, period / 100, stop, linechar.MAX_STEP, f"{name}.txt"),
     ])
     output = corner.folder / f"{name}.txt"
     output.unlink(missing_ok=True)

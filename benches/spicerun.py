@@ -106,6 +106,12 @@ def kit_schematic(cell):
     return f".subckt {cell}_sch {' '.join(ports)}\n{body}\n.ends {cell}_sch"
 
 
+# A transient whose step collapses at a coarse limit is run once more at 1 ps, where no run has collapsed.
+COLLAPSE = re.compile(r"timestep too small", re.IGNORECASE)
+TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+uic)\s*$", re.MULTILINE)
+FINEST_STEP = 1e-12
+
+
 def run(deck, folder, name, minutes=40):
     """Run one deck in batch mode and return its log. Any sign of failure raises."""
     folder = pathlib.Path(folder)
@@ -125,12 +131,25 @@ def run(deck, folder, name, minutes=40):
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
     text = result.stdout + result.stderr
     log.write_text(text)
+    finer = finer_step(deck) if COLLAPSE.search(text) else None
+    if finer:
+        os.replace(log, folder / f"{name}.collapsed.log")
+        print(f"* {name}: the time step collapsed, so it is run again with a {FINEST_STEP * 1e12:g} ps limit")
+        return run(finer, folder, name, minutes)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
     bad = [line for line in text.splitlines() if FATAL.match(line)]
     if bad:
         raise SimulationError(f"{name}: {bad[0].strip()} (see {log})")
     return text
+
+
+def finer_step(deck):
+    """The deck with its transient's step limit cut to FINEST_STEP, or None where it is that fine already."""
+    match = TRAN.search(deck)
+    if not match or float(match.group(2)) <= FINEST_STEP * 1.001:
+        return None
+    return deck[:match.start(2)] + f"{FINEST_STEP:.4e}" + deck[match.end(2):]
 
 
 def child_cpu_seconds():

@@ -111,7 +111,7 @@ def deck(corner, period, band, vctrl, codes, changes, release, name):
         f"Vhold xdut.vctrl 0 {vctrl:.6f}",
         startup.initial_conditions(startup.operating_point(corner, vctrl, band, f"{name}_op"),
                                    lambda node: "xdut." + node),
-        transient(saves, period / 50, stop, linechar.step_limit(period), f"{name}.txt"),
+        transient(saves, period / 50, stop, linechar.MAX_STEP, f"{name}.txt"),
     ])
     return text
 

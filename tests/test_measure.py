@@ -1,4 +1,5 @@
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -170,13 +171,35 @@ def test_initial_conditions_and_copy_names():
     assert linechar.copy_name("icp", 2) is None
 
 
-def test_step_limit_by_period():
-    import linechar
+def test_finer_step_rewrites_only_a_coarse_transient():
+    deck = "* title\n.control\ntran 5.0000e-12 4.000000e-09 0 2.5000e-12 uic\n.endc\n.end"
+    finer = spicerun.finer_step(deck)
+    assert "tran 5.0000e-12 4.000000e-09 0 1.0000e-12 uic" in finer
+    assert finer.replace("1.0000e-12 uic", "2.5000e-12 uic") == deck
+    assert spicerun.finer_step(finer) is None
+    assert spicerun.finer_step("* title\n.control\nop\n.endc\n.end") is None
 
-    assert linechar.step_limit(250e-12) == pytest.approx(2.5e-12)
-    assert linechar.step_limit(200e-12) == pytest.approx(2.5e-12)
-    assert linechar.step_limit(1 / 3e9) == pytest.approx(1e-12)
-    assert linechar.step_limit(260e-12) == pytest.approx(1e-12)
+
+def test_run_repeats_a_collapsed_transient_at_the_finest_step(tmp_path, monkeypatch):
+    decks = []
+
+    def ngspice(argv, cwd, **options):
+        deck = (pathlib.Path(cwd) / argv[-1]).read_text()
+        decks.append(deck)
+        collapsed = "2.5000e-12 uic" in deck or "always" in deck
+        log = "doAnalyses: TRAN:  Timestep too small\n" if collapsed else "No. of Data Rows : 10\n"
+        return subprocess.CompletedProcess(argv, 0, log, "")
+
+    monkeypatch.setattr(spicerun.subprocess, "run", ngspice)
+    deck = "* title\n.control\ntran 5.0000e-12 4.000000e-09 0 2.5000e-12 uic\n.endc\n.end"
+    assert "Data Rows" in spicerun.run(deck, tmp_path, "collapse")
+    assert len(decks) == 2 and "1.0000e-12 uic" in decks[1]
+    assert (tmp_path / "collapse.collapsed.log").is_file()
+
+    decks.clear()
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run("* always\n" + deck, tmp_path, "twice")
+    assert len(decks) == 2
 
 
 def test_kit_views():
