@@ -14,9 +14,9 @@ from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run
 
 PERIOD = 1 / 4e9
 CODES = 64
-DECKS = 2
+DECKS = 1
 
-WORKERS = 2
+WORKERS = 1
 
 # The line runs this many cycles after its release before the first code is measured, so that vreg has
 # settled and the skew no longer drifts with time.
