@@ -8,9 +8,7 @@ import numpy as np
 import linechar
 import measure
 import pumpchar
-from spicerun import Corner, SimulationError
-
-FILTER_CAP = 150e-15
+from spicerun import Corner, SimulationError, child_cpu_seconds
 
 # The line bench runs at 4 GHz only, where a 2.5 ps step has not collapsed, and 1 ps would take it past
 # 30 minutes a corner.
@@ -100,7 +98,13 @@ def main():
     else:
         print("* band overlap not measured: a band runs at fewer than two points")
 
-    pump = pumpchar.currents(corner, range(4), "line_pump", levels={point: window[point] for point in pumpchar.POINTS})
+    ends = {point: window[point] for point in pumpchar.POINTS}
+    pump = pumpchar.currents(corner, range(4), "line_pump", levels=ends)
+
+    # The filter is partly a gate capacitor, so beta takes its measured capacitance at each level.
+    cap = pumpchar.filter_capacitance(corner, range(4), "line_filter", levels=ends)
+    for point in pumpchar.POINTS:
+        print(f"filter_ff_{point} = {cap[0][point] * 1e15:.2f}")
     for band in range(4):
         gain = slopes(levels, curves[band])
         for point, index in point_index(levels.size).items():
@@ -112,12 +116,15 @@ def main():
             product = gain[point] * i_cp
             print(f"k_ps_per_v_b{band}_{point} = {gain[point] * 1e12:.1f}")
             print(f"kicp_ff_b{band}_{point} = {product * 1e15:.2f}")
-            print(f"beta_b{band}_{point} = {product / (FILTER_CAP * corner.param('cap_scale')):.4f}")
+            print(f"beta_b{band}_{point} = {product / cap[band][point]:.4f}")
 
 
 if __name__ == "__main__":
+    before = child_cpu_seconds()
     try:
         main()
     except (SimulationError, measure.MeasurementError, KeyError, ValueError) as error:
         print(f"Error: {error}")
         sys.exit(1)
+    finally:
+        print(f"cpu_s = {child_cpu_seconds() - before:.1f}")

@@ -36,7 +36,6 @@ SLOWEST_DIVIDED_NS = 8 / 3.0
 # Compare bench: a 10 ps longer input period applied after SETTLE cycles in lock at 4 GHz
 COMPARE_PERIOD = 250e-12
 COMPARE_STEP = 10e-12
-COMPARE_SPAN = 0.05
 COMPARE_ICODE = 12
 
 # The PFD is enabled once the regulator has pulled vreg down from its start (see modelfit.LINE_SETTLE), then
@@ -44,6 +43,9 @@ COMPARE_ICODE = 12
 COMPARE_HOLD = 10
 COMPARE_SETTLE = 8
 COMPARE_AFTER = 24
+
+# The model starts the step in lock, so the transistor line's last edges before the step must agree this well.
+COMPARE_SETTLED_PS = 1.0
 
 # cycle table columns written by capvane_tb
 COLUMNS = ["cycle", "time", "period", "delay", "launched", "vctrl", "line_en", "pfd_en", "lock", "search_fail",
@@ -129,8 +131,23 @@ def decay_cycles(values, first=1):
         raise measure.MeasurementError("the decay is too slow to fit within the cycles given")
     spread = np.sum((tail - tail.mean()) ** 2)
     if spread > 0 and error > 0.05 * spread:
-        raise measure.MeasurementError("the cycles do not follow one exponential decay")
+        fitted = amplitude * ratio ** index + final
+        cycles = " ".join(f"{value:+.2f}" for value in tail - fitted)
+        raise measure.MeasurementError(
+            f"the cycles do not follow one exponential decay: the best fit (ratio {ratio:.3f} a cycle, final "
+            f"{final:.3f}) leaves {error / spread:.1%} of their variance, cycle minus fit from cycle {first}: {cycles}")
     return -1 / math.log(ratio)
+
+
+def settled_before(delays, index, count=4, spread=COMPARE_SETTLED_PS):
+    """Fails unless the `count` delays before index `index` lie within `spread` ps of each other."""
+    before = np.asarray(delays[max(0, index - count):index], dtype=float)
+    if before.size < count or not np.all(np.isfinite(before)):
+        raise measure.MeasurementError(f"fewer than {count} line edges before the step")
+    if np.ptp(before) > spread:
+        listed = " ".join(f"{value:.2f}" for value in before)
+        raise measure.MeasurementError(f"the loop had not settled before the step: its last {count} delays are "
+                                       f"{listed} ps")
 
 
 def step_index(period, step_ps):
@@ -235,9 +252,26 @@ def below_range(binary, params, folder, curves):
     period_ps = BELOW_RANGE_FACTOR * longest
     printed, table = simulate(binary, params, folder, "run_below", scenario="below", period_ps=f"{period_ps:.4f}",
                               timeout_ns=COLD_START_LIMIT_NS)
-    claimed = bool(np.nansum(table["lock"]) > 0)
-    flagged = int(printed.get("search_fail_end", 0) == 1 and not claimed)
+    if "search_fail_end" not in printed:
+        raise SimulationError("run_below printed no search_fail_end")
+    flagged = int(printed["search_fail_end"] == 1 and not lock_claimed(table))
     return period_ps, flagged
+
+
+def lock_claimed(table):
+    """Whether lock was read high at any cycle after the reset release (event 2).
+
+    An unknown lock after the release fails, because it may hide a claim.
+    """
+    released = np.nonzero(table["event"] == 2)[0]
+    if released.size != 1:
+        raise measure.MeasurementError(f"{released.size} reset releases in the cycle table, 1 expected")
+    lock = table["lock"][released[0]:]
+    unknown = np.nonzero(~np.isfinite(lock))[0]
+    if unknown.size:
+        raise measure.MeasurementError(f"lock is unknown at {unknown.size} cycles after the reset release, first at "
+                                       f"cycle {int(table['cycle'][released[0] + unknown[0]])}")
+    return bool(np.any(lock > 0.5))
 
 
 def every_band(corner, levels):
@@ -246,24 +280,32 @@ def every_band(corner, levels):
 
 
 def compare_band(corner, levels):
-    """The band whose delay at vmid is nearest one period, with two more points around vmid."""
+    """The band whose delay at vmid is nearest one period, with points towards the window's end on the side
+    where that band reaches one period.
+
+    At ss_hot band 0 reaches 250 ps only close to vhi, so the points must not be centred on vmid.
+    """
     middle = modelfit.line_curves(corner, [(band, levels["vmid"]) for band in range(4)], "compare_bands", least=0)
     middle = {band: curve for band, curve in middle.items() if curve}
     if not middle:
         raise measure.MeasurementError("no band keeps its edges at vmid")
     band = min(middle, key=lambda known: abs(middle[known][0][1] - COMPARE_PERIOD))
-    around = [min(max(levels["vmid"] + offset, levels["vlo"]), levels["vhi"]) for offset in (-COMPARE_SPAN, COMPARE_SPAN)]
-    curve = sorted(modelfit.line_curves(corner, [(band, level) for level in around], "compare_curve")[band]
+    end = levels["vhi"] if middle[band][0][1] > COMPARE_PERIOD else levels["vlo"]
+    towards = [(levels["vmid"] + end) / 2, end]
+    curve = sorted(modelfit.line_curves(corner, [(band, level) for level in towards], "compare_curve", least=0)[band]
                    + middle[band])
     return {band: curve}, (band, lock_point({band: curve}, COMPARE_PERIOD)[1])
 
 
-def fitted_parameters(corner, title, plan):
-    """Fit every block, the line at the points that plan(corner, levels) runs, and write the parameter file."""
+def fitted_parameters(corner, title, plan, local=False):
+    """Fit every block, the line at the points that plan(corner, levels) runs, and write the parameter file.
+
+    With local set, the step band's curve takes the step run's slope at its level.
+    """
     levels, results = modelfit.fit_blocks(corner, JOBS)
     curves, (band, level) = plan(corner, levels)
-    results["step_level"] = level
-    results["step_tau"] = modelfit.line_step(corner, band, level, modelfit.fall_rate(results, level))
+    results["step"] = modelfit.line_step(corner, band, level, modelfit.fall_rate(results, level))
+    results["step"] |= {"band": band, "level": level, "local": local}
     values = modelfit.parameters(corner, levels, curves, results)
     params = corner.folder / "params.txt"
     modelfit.write_parameters(params, values, title)
@@ -273,7 +315,7 @@ def fitted_parameters(corner, title, plan):
 def loop_factors(corner, curves, results):
     """beta = K * I_CP / C at vmid in every band, from the fitted points."""
     points, pump = results["pump"]
-    cap = results["cap"]
+    cap = modelfit.filter_at(results, points["vmid"])
     factors = {}
     for band, curve in curves.items():
         levels = [level for level, _ in curve]
@@ -294,14 +336,17 @@ def model_bench(corner):
     params, levels, curves, results = fitted_parameters(corner, title, every_band)
     for band, beta in loop_factors(corner, curves, results).items():
         print(f"beta_vmid_b{band} = {beta:.4f}")
-    print(f"filter_ff = {results['cap'] * 1e15:.1f}")
+    print(f"filter_ff = {modelfit.filter_at(results, levels['vmid']) * 1e15:.1f}")
     print(f"pfd_overlap_ps = {results['pfd'][0]:.2f}")
     print(f"pfd_gain_ratio = {modelfit.pfd_gain_ratio(results):.3f}")
     print(f"pfd_delay_ps = {results['pfd'][2]:.2f}")
-    print(f"regulator_step_pole_mhz = {1e-6 / (2 * math.pi * results['step_tau']):.1f}")
+    print(f"regulator_step_pole_mhz = {1e-6 / (2 * math.pi * results['step']['tau']):.1f}")
+    print(f"line_step_gain_ps_per_v = {-results['step']['gain'] * 1e12:.1f}")
+    print(f"lead_share = {results['step']['lead_share']:.3f}")
+    print(f"regulator_lag_ps = {results['step']['lag'] * 1e12:.1f}")
     print(f"regulator_pole_min_mhz = {min(entry[1] for entry in results['regulator']) * 1e-6:.1f}")
     print(f"preset_tau_ns = {results['preset']:.3f}")
-    leak, hold, hold_cycles = hold_figures(curves, results["leak"], results["cap"])
+    leak, hold, hold_cycles = hold_figures(curves, results["leak"], min(cap for _, cap in results["cap"]))
     print(f"filter_leak_na = {leak * 1e9:.4f}")
     print(f"filter_hold_ns = {hold * 1e9:.1f}")
     print(f"hold_cycles = {hold_cycles}")
@@ -419,25 +464,40 @@ def model_step(corner, params, band, vctrl):
 
 def compare_bench(corner):
     title = f"fitted at {corner.name} by benches/model.py --compare"
-    params, levels, curves, results = fitted_parameters(corner, title, compare_band)
+    params, levels, curves, results = fitted_parameters(corner, title, compare_band, local=True)
     band, vctrl = lock_point(curves, COMPARE_PERIOD)
     print(f"compare_band = {band}")
     print(f"compare_vctrl_v = {vctrl:.4f}")
+    print(f"regulator_step_pole_mhz = {1e-6 / (2 * math.pi * results['step']['tau']):.1f}")
+    print(f"line_step_gain_ps_per_v = {-results['step']['gain'] * 1e12:.1f}")
+    print(f"lead_share = {results['step']['lead_share']:.3f}")
+    print(f"regulator_lag_ps = {results['step']['lag'] * 1e12:.1f}")
 
     delays, index = transistor_step(corner, band, vctrl)
-    transistor = decay_cycles(delays[index:])
+    with open(corner.folder / "compare_delays.txt", "w") as stream:
+        stream.write("\n".join(f"{value:.3f}" for value in delays))
     print(f"transistor_static_before_ps = {delays[index - 4:index].mean() - COMPARE_PERIOD * 1e12:.3f}")
     print(f"transistor_move_ps = {delays[-4:].mean() - delays[index - 4:index].mean():.3f}")
 
     delays_model, index_model = model_step(corner, params, band, vctrl)
-    model = decay_cycles(delays_model[index_model:])
     print(f"model_move_ps = {delays_model[-4:].mean() - delays_model[index_model - 4:index_model].mean():.3f}")
 
-    print(f"tau_cycles_transistor = {transistor:.3f}")
-    print(f"tau_cycles_model = {model:.3f}")
-    print(f"step_error_pct = {abs(model - transistor) / transistor * 100:.2f}")
-    with open(corner.folder / "compare_delays.txt", "w") as stream:
-        stream.write("\n".join(f"{value:.3f}" for value in delays))
+    # Both fits are tried before either failure is raised, so the log shows every figure the corner gives.
+    taus = {}
+    failures = []
+    try:
+        settled_before(delays, index)
+    except measure.MeasurementError as error:
+        failures.append(f"transistor step: {error}")
+    for name, sequence in (("transistor", delays[index:]), ("model", delays_model[index_model:])):
+        try:
+            taus[name] = decay_cycles(sequence)
+            print(f"tau_cycles_{name} = {taus[name]:.3f}")
+        except measure.MeasurementError as error:
+            failures.append(f"{name} step: {error}")
+    if failures:
+        raise measure.MeasurementError("; ".join(failures))
+    print(f"step_error_pct = {abs(taus['model'] - taus['transistor']) / taus['transistor'] * 100:.2f}")
 
 
 def main():

@@ -11,7 +11,7 @@ import measure
 import pumpchar
 import startup
 from macro import stimulus_cells
-from spicerun import OPTIONS, SimulationError, read_table, run
+from spicerun import OPTIONS, SimulationError, figures, read_table, run
 
 FIT_PERIOD = 250e-12
 
@@ -20,6 +20,14 @@ FIT_PERIOD = 250e-12
 STEP_V = -0.01
 STEP_AT = 9
 STEP_CYCLES = 16
+
+# The filter's capacitance is read far below the loop's bandwidth.
+FILTER_HZ = 10e6
+
+# The regulator's input follower and amplifier delay vreg's first move after a vctrl step, so the step fit
+# searches a lag up to LAG_MAX in LAG_STEP steps beside the pole.
+LAG_STEP = 5e-12
+LAG_MAX = 40e-12
 
 # phase error of the two outer PFD copies
 PFD_ERROR = 8e-12
@@ -70,8 +78,40 @@ def capacitance(corner, cell, name):
     return value * (corner.param("cap_scale") if match.group(3) else 1.0)
 
 
-def filter_capacitance(corner):
-    return capacitance(corner, "dll_cp", "Cfilt")
+def filter_capacitance(corner, levels, name="model_filter"):
+    """[(vctrl, farads)] of the filter node at each level, from an AC run with the pump idle.
+
+    Part of the filter is gate capacitance, which changes across the window, so it is measured and not read
+    from the netlist.
+    """
+    lines = header(corner, "* filter capacitance") + static_inputs() + [
+        f"Vsweep sweep 0 DC {levels[0]:.6f} AC 1",
+        "Vmeter sweep vctrl 0",
+        "xbias nbias vlo vmid vhi vpre low low vdd 0 dll_bias",
+        "xldo vctrl vreg icp low low nbias vdd 0 dll_ldo",
+        f"Rline vreg 0 {startup.LINE_LOAD_OHM}",
+        "xcp low high low high vctrl icp low low nbias vpre low vdd 0 dll_cp",
+        ".control",
+        "set num_threads=1",
+    ]
+    for index, level in enumerate(levels):
+        lines += [f"alter Vsweep dc = {level:.6f}", f"ac lin 1 {FILTER_HZ:.6e} {FILTER_HZ:.6e}",
+                  f"let filter_{index} = imag(i(vmeter)) / (2 * pi * {FILTER_HZ:.6e})", f"print filter_{index}"]
+    lines += [".endc", ".end"]
+    return read_filter(run("\n".join(lines), corner.folder, name), levels)
+
+
+def read_filter(log, levels):
+    """The filter capacitance at each level from the AC run's log; a missing or non-positive value fails."""
+    values = figures(log, [f"filter_{index}" for index in range(len(levels))])
+    result = [(level, values[f"filter_{index}"]) for index, level in enumerate(levels)]
+    if min(value for _, value in result) <= 0:
+        raise measure.MeasurementError(f"the filter node reads no capacitance: {result}")
+    return result
+
+
+def filter_at(results, level):
+    return float(np.interp(level, *zip(*results["cap"])))
 
 
 def window(corner):
@@ -357,18 +397,18 @@ def settling_tau(time, value, start):
 def fit_blocks(corner, jobs):
     """Window levels and every block figure except the line's, each block in its own deck, side by side."""
     linechar.JOBS = jobs
-    cap = filter_capacitance(corner)
     cap_out = capacitance(corner, "dll_ldo", "Cout")
     levels = window(corner)
     ends = [levels["vlo"], levels["vmid"], levels["vhi"]]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        cap = pool.submit(filter_capacitance, corner, list(np.linspace(levels["vlo"], levels["vhi"], PUMP_POINTS)))
         pump = pool.submit(pump_currents, corner, levels)
         regulator = pool.submit(regulator_pole, corner, ends)
         overlap = pool.submit(pfd_figures, corner, levels)
         leak = pool.submit(leakage, corner, ends)
         preset = pool.submit(preset_settling, corner, levels)
         results = {"pump": pump.result(), "regulator": regulator.result(), "pfd": overlap.result(),
-                   "leak": leak.result(), "preset": preset.result(), "cap": cap, "cap_out": cap_out}
+                   "leak": leak.result(), "preset": preset.result(), "cap": cap.result(), "cap_out": cap_out}
     return levels, results
 
 
@@ -390,14 +430,19 @@ def fall_rate(results, level):
 
 
 def line_step(corner, band, level, fall, name="model_step"):
-    """Time constant in s of the line delay's response to a vctrl step of STEP_V at (band, level).
+    """The line's response at (band, level) to a vctrl step of STEP_V: {"tau": regulator time constant in s,
+    "lag": regulator lag in s, "gain": delay move per volt of vctrl in s/V, "lead_share": tap 0's move as a
+    share of the line's}.
 
-    The running line's delay is read edge by edge, and each edge's share of the final move is matched to the
-    share that a first-order regulator, limited to `fall` V/s on the way down, gives averaged over that
-    edge's own transit from tap 0 to tap 8. The model treats every edge the same way.
+    Two copies of the line run on one clock, and only copy 0 is stepped. Both start from the same operating
+    point and creep alike while the regulator settles, so their difference is the step's own response. Each
+    edge's share of the final move is matched to the share that a first-order regulator, limited to `fall`
+    V/s on the way down, gives averaged over that edge's own transit from tap 0 to tap 8. The model treats
+    every edge the same way.
     """
     period = FIT_PERIOD
-    text, release = linechar.deck(corner, period, [(band, level)], name, cycles=STEP_CYCLES, max_step=LINE_STEP)
+    text, release = linechar.deck(corner, period, [(band, level), (band, level)], name, cycles=STEP_CYCLES,
+                                  max_step=LINE_STEP)
     moment = release + STEP_AT * period + period / 2
     source = (f"Vctrl0 vctrl0 0 PWL(0 {level:.6f} {moment:.6e} {level:.6f} {moment + 5e-12:.6e} "
               f"{level + STEP_V:.6f})")
@@ -409,20 +454,43 @@ def line_step(corner, band, level, fall, name="model_step"):
     run(text, corner.folder, name)
     table = read_table(output)
     time = table["time"]
-    vreg = table["v(vreg0)"]
-    start = measure.crossings(time, table["v(xline0.tap0p)"] - vreg / 2, 0, "rise")
-    stop = measure.crossings(time, table["v(xline0.tap8p)"] - vreg / 2, 0, "rise")
-    start = start[start > release]
-    delays = measure.paired_delays(start, stop[stop > release])
-    start = start[:delays.size]
-    return step_time_constant(start, delays, moment, STEP_V, fall)
+    copies = []
+    for index in range(2):
+        vreg = table[f"v(vreg{index})"]
+        start = measure.crossings(time, table[f"v(xline{index}.tap0p)"] - vreg / 2, 0, "rise")
+        stop = measure.crossings(time, table[f"v(xline{index}.tap8p)"] - vreg / 2, 0, "rise")
+        start = start[start > release]
+        delays = measure.paired_delays(start, stop[stop > release])
+        copies.append((start[:delays.size], delays))
+    count = min(copies[0][1].size, copies[1][1].size)
+    start = copies[0][0][:count]
+    moved = copies[0][1][:count] - copies[1][1][:count]
+    tau, final, lag = step_time_constant(start, copies[0][1][:count], moved, moment, STEP_V, fall)
+    return {"tau": tau, "lag": lag, "gain": final / STEP_V,
+            "lead_share": lead_share(copies[0][0][:count] - copies[1][0][:count], moved)}
 
 
-def step_shares(tau, start, delays, moment, step, fall, samples=40):
-    """Share of a vctrl step that each edge launched at `start` sees, averaged over its transit."""
+def lead_share(shift, moved, last=4):
+    """Tap 0's move as a share of the line delay's move, over the last edges of a step run.
+
+    Tap 0 comes after the first and leading stages, which run on vreg like the line, so a step moves it too.
+    """
+    shift = np.asarray(shift, dtype=float)[-last:]
+    moved = np.asarray(moved, dtype=float)[-last:]
+    if moved.size < last or np.min(np.abs(moved)) < 0.5e-12:
+        raise measure.MeasurementError("the step run's last edges did not move enough to give tap 0's share")
+    share = float(np.mean(shift) / np.mean(moved))
+    if not 0 < share < 0.5:
+        raise measure.MeasurementError(f"tap 0 moved by {share:.3f} of the line's move")
+    return share
+
+
+def step_shares(tau, start, delays, moment, step, fall, samples=40, lag=0.0):
+    """Share of a vctrl step that each edge launched at `start` sees, averaged over its transit, for a
+    regulator that starts to move `lag` after the step."""
     shares = []
     for launch, delay in zip(start, delays):
-        t = np.linspace(launch, launch + delay, samples) - moment
+        t = np.linspace(launch, launch + delay, samples) - moment - lag
         t = np.clip(t, 0, None)
         moved = 1 - np.exp(-t / tau)
         if step < 0 and fall > 0:
@@ -431,38 +499,48 @@ def step_shares(tau, start, delays, moment, step, fall, samples=40):
     return np.array(shares)
 
 
-def step_time_constant(start, delays, moment, step, fall):
-    """Regulator time constant that best matches the delays after a vctrl step, by golden section.
+def step_time_constant(start, delays, moved, moment, step, fall):
+    """Regulator time constant (s), lag (s) and final move (s) that best match a stepped line's move against
+    its unstepped copy.
 
-    The final delay is fitted with it, so the run need not have settled. For each time constant the move
-    is linear in the shares of the step that the edges see.
+    The final move is fitted with the time constant, so the run need not have settled. For each time constant
+    the move is linear in the shares of the step that the edges see. The lag is searched in LAG_STEP steps,
+    and the time constant by golden section for each lag.
     """
     start = np.asarray(start, dtype=float)
     delays = np.asarray(delays, dtype=float)
-    before = delays[(start + delays) < moment]
+    moved = np.asarray(moved, dtype=float)
+    before = np.nonzero(start + delays < moment)[0]
     after = np.nonzero(start + delays > moment)[0]
     if before.size < 2 or after.size < 5:
         raise measure.MeasurementError("the step run has too few edges on one side of the step")
-    first = before[-2:].mean()
-    moved = delays[after] - first
+    if np.max(np.abs(moved[before])) > 0.1e-12:
+        raise measure.MeasurementError("the two copies differ before the step")
+    moved = moved[after]
     if np.max(np.abs(moved)) < 0.5e-12:
         raise measure.MeasurementError("the vctrl step did not move the line delay")
 
-    def residual(tau):
-        shares = step_shares(tau, start[after], delays[after], moment, step, fall)
+    def fit(tau, lag):
+        shares = step_shares(tau, start[after], delays[after], moment, step, fall, lag=lag)
         scale = np.dot(shares, moved) / np.dot(shares, shares)
-        return float(np.sum((moved - scale * shares) ** 2))
+        return float(np.sum((moved - scale * shares) ** 2)), scale
 
-    low, high = 5e-12, 5e-9
-    golden = (math.sqrt(5) - 1) / 2
-    for _ in range(80):
-        left = high - golden * (high - low)
-        right = low + golden * (high - low)
-        if residual(left) < residual(right):
-            high = right
-        else:
-            low = left
-    return (low + high) / 2
+    best = None
+    for lag in np.arange(0.0, LAG_MAX + LAG_STEP / 2, LAG_STEP):
+        low, high = 5e-12, 5e-9
+        golden = (math.sqrt(5) - 1) / 2
+        for _ in range(60):
+            left = high - golden * (high - low)
+            right = low + golden * (high - low)
+            if fit(left, lag)[0] < fit(right, lag)[0]:
+                high = right
+            else:
+                low = left
+        tau = (low + high) / 2
+        error, final = fit(tau, lag)
+        if best is None or error < best[0]:
+            best = (error, tau, float(lag), final)
+    return best[1], best[3], best[2]
 
 
 def monotone_cubic(x, y, at):
@@ -490,6 +568,23 @@ def monotone_cubic(x, y, at):
             + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * h * slope[k + 1])
 
 
+def local_gain(curve, level, gain):
+    """The curve scaled about `level` so that its slope there is `gain` (s/V).
+
+    A monotone cubic through a few points across the window can miss the slope at one level, so the compare
+    bench takes the slope at its lock point from the step run there.
+    """
+    levels = [point for point, _ in curve]
+    delays = [delay for _, delay in curve]
+    if len(curve) < 2 or not levels[0] < level < levels[-1]:
+        raise measure.MeasurementError(f"the step level {level:.3f} V is not inside the fitted curve")
+    centre, low, high = monotone_cubic(levels, delays, [level, level - 1e-3, level + 1e-3])
+    factor = gain / ((high - low) / 2e-3)
+    if not 0.5 < factor < 2:
+        raise measure.MeasurementError(f"the step run's slope is {factor:.2f} times the curve's")
+    return [(point, centre + (delay - centre) * factor) for point, delay in curve]
+
+
 def resample(curve, count):
     levels = [level for level, _ in curve]
     fine = np.linspace(levels[0], levels[-1], count) if len(curve) > 2 else np.asarray(levels)
@@ -499,9 +594,15 @@ def resample(curve, count):
 def parameters(corner, levels, curves, results):
     """The model's parameter file as (name, value) pairs; a band without a curve takes its neighbour's."""
     pump_points, pump = results["pump"]
-    values = [("vdd_v", corner.vdd), ("filter_ff", results["cap"] * 1e15)]
+    values = [("vdd_v", corner.vdd), ("filter_points", len(results["cap"]))]
+    for index, (level, cap) in enumerate(results["cap"]):
+        values.append((f"filter_vctrl_v_{index}", level))
+        values.append((f"filter_ff_{index}", cap * 1e15))
+    step = results.get("step", {})
     for band in range(4):
         curve = curves.get(band) or curves[min(curves, key=lambda known: abs(known - band))]
+        if step.get("local") and band == step["band"]:
+            curve = local_gain(curve, step["level"], step["gain"])
         curve = resample(curve, TABLE_POINTS)
         values.append((f"line_points_b{band}", len(curve)))
         for index, (level, delay) in enumerate(curve):
@@ -520,10 +621,10 @@ def parameters(corner, levels, curves, results):
         values.append((f"leak_na_{index}", current * 1e9))
     # The AC run gives the pole's shape across the window, and the step under the running line its scale.
     scale = 1.0
-    if "step_tau" in results:
+    if step:
         shape = [(level, frequency) for level, frequency, _, _ in results["regulator"]]
-        at_step = np.interp(results["step_level"], *zip(*shape))
-        scale = 1 / (2 * math.pi * results["step_tau"]) / at_step
+        at_step = np.interp(step["level"], *zip(*shape))
+        scale = 1 / (2 * math.pi * step["tau"]) / at_step
     # The pass device only sources current, so vreg falls no faster than the line's current (the operating
     # point's stand-in resistor) discharges the regulator's output capacitor.
     values.append(("regulator_points", len(results["regulator"])))
@@ -544,6 +645,8 @@ def parameters(corner, levels, curves, results):
         ("preset_high_v", levels["check_high"]),
         ("preset_tau_ns", results["preset"]),
         ("charge_delay_ps", RESTORER_PS + results["pfd"][2]),
+        ("lead_share", step["lead_share"]),
+        ("regulator_lag_ps", step["lag"] * 1e12),
         ("insertion_ps", INSERTION_PS),
         ("output_ps", OUTPUT_PS),
     ]

@@ -4,12 +4,15 @@ import numpy as np
 
 import linechar
 from macro import stimulus_cells
-from spicerun import OPTIONS, read_table, run
+from spicerun import OPTIONS, figures, read_table, run
 
 POINTS = ("vlo", "vmid", "vhi")
 
 # fine enough that a current read between two sweep points is off by far less than the mismatch we judge
 SWEEP_POINTS = 241
+
+# The filter's capacitance is read far below the loop's bandwidth, where the gate capacitor has settled.
+CAP_HZ = 10e6
 
 
 def deck(corner, bands, name, low, high):
@@ -89,3 +92,62 @@ def currents(corner, bands, name="pump", levels=None):
     output.unlink(missing_ok=True)
     run(deck(corner, bands, name, min(levels.values()), max(levels.values())), corner.folder, name)
     return read_currents(read_table(output), bands, levels)
+
+
+def capacitance_deck(corner, bands, name, levels):
+    """Small-signal capacitance of each band's filter node at every level, with the pump steered idle."""
+    lines = [
+        "* filter capacitance",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        stimulus_cells(),
+        OPTIONS,
+        "Vdd vdd 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "Vlow low_src 0 0",
+        "Vhigh high_src 0 {vdd}",
+        "xlowbuf 0 vbench low_src low BUFx2_ASAP7_75t_R_sch",
+        "xhighbuf 0 vbench high_src high BUFx2_ASAP7_75t_R_sch",
+        f"Vsweep sweep 0 dc {levels[0]:.6f} ac 1",
+    ]
+    for band in bands:
+        b0 = "high" if band & 1 else "low"
+        b1 = "high" if band & 2 else "low"
+        lines += [
+            f"Vmc{band} sweep vctrl{band} 0",
+            f"xldo{band} vctrl{band} vreg{band} icp{band} {b0} {b1} nbias{band} vdd 0 dll_ldo",
+            f"xbias{band} nbias{band} vlo{band} vmid{band} vhi{band} vpre{band} low low vdd 0 dll_bias",
+            f"xcp{band} low high low high vctrl{band} icp{band} {b0} {b1} nbias{band} vpre{band} low vdd 0 dll_cp",
+        ]
+    lines += [".control", "set num_threads=1"]
+    for index, level in enumerate(levels):
+        lines += [f"alter Vsweep dc={level:.6f}", f"ac lin 1 {CAP_HZ:.6e} {CAP_HZ:.6e}"]
+        for band in bands:
+            lines += [f"let cap_b{band}_{index} = imag(i(vmc{band}))/(2*pi*{CAP_HZ:.6e})",
+                      f"print cap_b{band}_{index}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def read_capacitance(log, bands, levels):
+    """{band: [farads at each level]} from the capacitance run's log; a missing or non-positive value fails."""
+    names = [f"cap_b{band}_{index}" for band in bands for index in range(len(levels))]
+    found = figures(log, names)
+    result = {}
+    for band in bands:
+        result[band] = [found[f"cap_b{band}_{index}"] for index in range(len(levels))]
+        if min(result[band]) <= 0:
+            raise ValueError(f"band {band}: the filter node reads no capacitance")
+    return result
+
+
+def filter_capacitance(corner, bands, name="filter_cap", levels=None):
+    """{band: {point: farads}} at vlo, vmid and vhi, or at the levels given as {point: volts}."""
+    bands = list(bands)
+    if levels is None:
+        window = linechar.window_levels(corner, f"{name}_levels")
+        levels = {point: window[point] for point in POINTS}
+    points = list(levels)
+    log = run(capacitance_deck(corner, bands, name, [levels[point] for point in points]), corner.folder, name)
+    values = read_capacitance(log, bands, points)
+    return {band: dict(zip(points, values[band])) for band in bands}

@@ -4,36 +4,37 @@
 import concurrent.futures
 import copy
 import re
-import sys
 
 import numpy as np
 
 import linechar
 import measure
+import pumpchar
 import startup
 from macro import stimulus_cells
-from spicerun import OPTIONS, ROOT, Corner, SimulationError, child_cpu_seconds, figures, read_table, run
+from spicerun import OPTIONS, Corner, SimulationError, child_cpu_seconds, figures, read_table, run, run_bench
 
 FREQUENCY = 4e9
-FILTER_CAP = 150e-15
 POINTS = ("vlo", "vmid", "vhi")
 
-# K comes from the line run at STEP either side of vmid, and at the window's ends from the level itself and
-# two steps inward, because the slowest band loses edges just below vlo at ss_hot.
+# Line runs per band at vlo, vlo + STEP, vmid, vhi - STEP and vhi. K at each level is the slope of the
+# polynomial through all five. On the runs of the last sign-off it agreed within 3.5% with K from runs
+# 20 mV apart around each level, at every level and corner.
 STEP = 0.02
-OFFSETS = {"vlo": (0, 1, 2), "vmid": (-1, 1), "vhi": (-2, -1, 0)}
 
-# Line runs: released after linechar.SETTLE, then CYCLES input cycles, of which the first SKIP are left out
-CYCLES = 9
-SKIP = 3
-MAX_STEP = 2.5e-12
+# Line runs: CYCLES input cycles after the release, of which the first SKIP are left out, at linechar's step
+# limit. A 5 ps limit cut the run time by a third but collapsed at the clock driver in one run of six at tt.
+CYCLES = 8
+SKIP = 2
+
+# A line that is losing edges first drifts: at ss_hot band 3 at vlo the delay fell 5% over the measured edges
+# before any went missing, while every running point at the three corners stays within 1.0%. A larger spread
+# counts as lost.
+DRIFT = 0.02
 
 # The loop is broken where the feedback divider leaves vreg: every element of the cell that joins vreg to
 # this node is moved onto a sense node, which a large inductor ties back to vreg.
 FEEDBACK_NODE = "vfb"
-
-# At most this many ngspice processes at once
-WORKERS = 2
 
 
 # measurements
@@ -81,6 +82,8 @@ def phase_margin(frequency, loop_gain):
     share = level[index - 1] / (level[index - 1] - level[index])
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    if not -180 <= 180 + crossing <= 180:
+        raise measure.MeasurementError(f"loop phase {crossing:.0f} degrees at the crossing, so the response is garbled")
     return float(180 + crossing)
 
 
@@ -113,114 +116,71 @@ def loop_factor(gain, pump_current, capacitance):
     return gain * pump_current / capacitance
 
 
-# window levels
+def level_slopes(levels, delays, points):
+    """{level: K} at each of points from the running levels of one band, or NaN where the line lost edges at
+    that level itself.
 
-def window(corner):
-    """vlo, vmid and vhi as dll_bias gives them at this corner."""
-    deck = "\n".join([
-        "* bias window levels",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        OPTIONS,
-        "Vdd vdd 0 {vdd}",
-        "xbias nbias vlo vmid vhi vpre 0 0 vdd 0 dll_bias",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let level_vlo = v(vlo)",
-        "let level_vmid = v(vmid)",
-        "let level_vhi = v(vhi)",
-        "print level_vlo level_vmid level_vhi",
-        ".endc",
-        ".end",
-    ])
-    log = run(deck, corner.folder, "window")
-    found = figures(log, [f"level_{point}" for point in POINTS])
-    levels = {point: found[f"level_{point}"] for point in POINTS}
-    if not 0 < levels["vlo"] < levels["vmid"] < levels["vhi"] < corner.vdd:
-        raise measure.MeasurementError(f"bias window out of order: {levels}")
-    return levels
+    A level with no delay (NaN) is left out of the fit, so the levels that run still give their K.
+    """
+    levels = np.asarray(levels, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if levels.size != delays.size:
+        raise measure.MeasurementError("levels and delays differ in number")
+    running = np.isfinite(delays)
+    result = {}
+    for name, level in points.items():
+        match = np.nonzero(np.isclose(levels, level, rtol=0, atol=1e-6))[0]
+        if match.size != 1:
+            raise measure.MeasurementError(f"{name} ({level:.4f} V) is not one of the line levels")
+        result[name] = slope(levels[running], delays[running], level) if running[match[0]] else float("nan")
+    return result
 
 
 # running line
 
-def line_ports():
-    """dll_line's ports, read from its .subckt line."""
-    text = (ROOT / "cells/dll_line.sp").read_text()
-    match = re.search(r"^\.subckt\s+dll_line\s+(.*?)$((?:\n\+.*)*)", text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise SimulationError("cells/dll_line.sp has no .subckt dll_line")
-    return (match.group(1) + match.group(2).replace("\n+", " ")).split()
+def metered(text, index=0):
+    """A linechar deck with an ammeter Vsense between copy index's regulator and its line, saved beside
+    v(vreg)."""
+    line = re.compile(rf"^(xline{index} .*) vreg{index} (vdd 0 dll_line)$", re.MULTILINE)
+    text, count = line.subn(rf"\1 supply{index} \2\nVsense vreg{index} supply{index} 0", text)
+    if count != 1:
+        raise SimulationError(f"the line deck has no single xline{index} on vreg{index}")
+    for command in ("save", "wrdata"):
+        text, count = re.subn(rf"^({command} .*v\(vreg{index}\))$", r"\1 i(vsense)", text, flags=re.MULTILINE)
+        if count != 1:
+            raise SimulationError(f"the line deck has no single {command} line that ends at v(vreg{index})")
+    return text
 
 
-def line_deck(corner, band, vctrl, name):
-    """Receiver, line, regulator and bias on a 4 GHz input clock, with an ammeter between regulator and line."""
-    period = 1 / FREQUENCY
-    release = period * round(linechar.SETTLE / period)
-    b0 = "high" if band & 1 else "low"
-    b1 = "high" if band & 2 else "low"
-
-    # The receiver's complement drives the line's true input, as in the macro.
-    nets = {"gp": "gn", "gn": "gp", "b0": b0, "b1": b1, "vreg": "supply", "vdd": "vdd", "vss": "0"}
-    ports = line_ports()
-    outputs = [port for port in ports if port not in nets]
-    lines = [
-        f"* running line as the regulator's load, band {band}, vctrl {vctrl:.4f} V",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT / 'cells/dll_line.sp'}",
-        stimulus_cells(),
-        ".options method=trap",
-        OPTIONS,
-        "Vdd vdd 0 {vdd}",
-        "Vbench vbench 0 {vdd}",
-        f"Vclk clk_src 0 PULSE(0 {{vdd}} {period / 2:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
-        "xclkbuf 0 vbench clk_src clk_in BUFx4_ASAP7_75t_R_sch",
-        f"Vline line_src 0 PULSE(0 {{vdd}} {release:.6e} 10p 10p 1 2)",
-        "xlinebuf 0 vbench line_src line_en BUFx2_ASAP7_75t_R_sch",
-        "Vlow low 0 0",
-        "Vhigh high_src 0 {vdd}",
-        "xhighbuf 0 vbench high_src high BUFx2_ASAP7_75t_R_sch",
-        f"Vctrl0 vctrl0 0 {vctrl:.6f}",
-        "xin0 clk_in line_en low gp gn clk refen vdd 0 dll_inbuf",
-        "xline0 " + " ".join(nets.get(port, port) for port in ports) + " dll_line",
-        "Vsense vreg0 supply 0",
-        f"xldo0 vctrl0 vreg0 vdd {b0} {b1} nbias0 vdd 0 dll_ldo",
-        "xbias0 nbias0 vlo0 vmid0 vhi0 vpre0 low low vdd 0 dll_bias",
-    ]
-    lines += [f"C{port} {port} 0 2f" for port in outputs if port.startswith("r")]
-    nodes = startup.operating_point(corner, vctrl, band, f"{name}_op")
-    kept = {node: value for node, value in nodes.items() if linechar.copy_name(node, 0)}
-    lines.append(startup.initial_conditions(kept, lambda node: linechar.copy_name(node, 0)))
-    saves = ["v(xline0.tap0p)", "v(xline0.tap8p)", "v(vreg0)", "i(vsense)"]
-    stop = release + CYCLES * period
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(saves),
-        f"tran {period / 100:.4e} {stop:.6e} 0 {MAX_STEP:.4e} uic",
-        f"wrdata {name}.txt " + " ".join(saves),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines), release, stop
+def spread(table, release):
+    """Range of the line delays after SKIP cycles over their mean, taps crossing half of vreg as in linechar."""
+    time = table["time"]
+    level = table["v(vreg0)"] / 2
+    start = measure.crossings(time, table["v(xline0.tap0p)"] - level, 0, "rise")
+    stop = measure.crossings(time, table["v(xline0.tap8p)"] - level, 0, "rise")
+    each = measure.paired_delays(start[start > release], stop[stop > release])[SKIP:]
+    if each.size < 2:
+        raise measure.MeasurementError("fewer than two line delays after the settling cycles")
+    return float(np.ptp(each) / np.mean(each))
 
 
 def line_point(corner, band, vctrl, name):
-    """(delay, mean vreg, mean line current) over whole cycles after SKIP cycles; the delay is NaN if the
-    line lost edges."""
+    """(delay, mean vreg, mean line current) over whole cycles after SKIP cycles; the delay is NaN if the line
+    lost edges or is losing them."""
     corner = own_folder(corner, name)
-    text, release, stop = line_deck(corner, band, vctrl, name)
+    period = 1 / FREQUENCY
     output = corner.folder / f"{name}.txt"
+    text, release = linechar.deck(corner, period, [(band, vctrl)], name, cycles=CYCLES)
     output.unlink(missing_ok=True)
-    run(text, corner.folder, name)
+    run(metered(text), corner.folder, name)
     table = read_table(output)
-    delay, _ = linechar.delays(table, 1, release, settle=SKIP)[0]
     if "i(vsense)" not in table:
         raise SimulationError(f"{name}: the line current was not saved")
-    start = release + SKIP / FREQUENCY
+    delay, _ = linechar.delays(table, 1, release, settle=SKIP)[0]
+    if np.isfinite(delay) and spread(table, release) > DRIFT:
+        delay = float("nan")
+    start = release + SKIP * period
+    stop = release + CYCLES * period
     vreg = window_mean(table["time"], table["v(vreg0)"], start, stop)
     return delay, vreg, window_mean(table["time"], table["i(vsense)"], start, stop)
 
@@ -315,6 +275,15 @@ def regulator_deck(corner, band, vctrl, load_ohm, load_farad, name):
             f"Cline_{instance} vreg_{instance} 0 {load_farad:.4e}",
             f"Cwire_{instance} vreg_{instance} 0 {{2f*wire_scale}}",
         ]
+    # The kit buffer and three copies of the core stall the operating point at ff_cold (band 2 at vlo went
+    # to NaN through gmin and source stepping), so each copy starts from the core's own operating point.
+    # vsense gets no nodeset: one there garbled the open loop's AC solution above 30 MHz.
+    nodes = startup.operating_point(corner, vctrl, band, f"{name}_op")
+    for instance in steering:
+        kept = {node: value for node, value in nodes.items() if copy_name(node, instance)}
+        cards = startup.initial_conditions(kept, lambda node, instance=instance: copy_name(node, instance))
+        lines.append(cards.replace(".ic ", ".nodeset "))
+    lines.append(f".nodeset v(high)={corner.vdd:.4f}")
     lines += [
         ".control",
         "set num_threads=1",
@@ -358,6 +327,16 @@ def regulator_point(corner, band, vctrl, load_ohm, load_farad, name):
     }
 
 
+def copy_name(node, instance):
+    """The name of an operating-point node in copy instance of the AC deck, or None where it has none."""
+    top, _, rest = node.partition(".")
+    if top in ("xldo", "xbias", "xcp"):
+        return f"{top}_{instance}.{rest}" if rest else None
+    if not rest and top in ("vreg", "nbias", "icp", "vlo", "vmid", "vhi", "vpre"):
+        return f"{top}_{instance}"
+    return None
+
+
 # bench
 
 def own_folder(corner, name):
@@ -369,34 +348,44 @@ def own_folder(corner, name):
 
 
 def parallel(function, jobs):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, linechar.JOBS)) as pool:
         return list(pool.map(lambda job: function(*job), jobs))
+
+
+def line_levels(levels):
+    """The five vctrl levels of the line runs in one band, rising."""
+    return [levels["vlo"], levels["vlo"] + STEP, levels["vmid"], levels["vhi"] - STEP, levels["vhi"]]
 
 
 def main():
     corner = Corner()
     before = child_cpu_seconds()
-    levels = window(corner)
+    levels = linechar.window_levels(corner, "regulator_levels")
     for point in POINTS:
         print(f"window_v_{point} = {levels[point]:.4f}")
 
-    # running line at and around every level
+    # running line
+    sweep = line_levels(levels)
+    jobs = [(corner, band, vctrl, f"line_b{band}_v{vctrl * 1000:.0f}") for band in range(4) for vctrl in sweep]
+    runs = dict(zip(((band, vctrl) for _, band, vctrl, _ in jobs), parallel(line_point, jobs)))
     tags = [(band, point) for band in range(4) for point in POINTS]
-    jobs = [(corner, band, vctrl, f"line_b{band}_v{vctrl * 1000:.0f}")
-            for band, point in tags for vctrl in (levels[point] + offset * STEP for offset in OFFSETS[point])]
-    runs = iter(parallel(line_point, jobs))
+    gains = {}
     line = {}
-    for band, point in tags:
-        vctrl = [levels[point] + offset * STEP for offset in OFFSETS[point]]
-        delays, vregs, currents = zip(*(next(runs) for _ in vctrl))
-        entry = {"vctrl": vctrl, "delays": delays,
-                 "vreg": float(np.interp(levels[point], vctrl, vregs)),
-                 "current": float(np.interp(levels[point], vctrl, currents))}
-        if entry["current"] <= 0:
-            raise measure.MeasurementError(f"band {band} at {point}: the line draws no current from vreg")
-        line[band, point] = entry
+    for band in range(4):
+        delays = [runs[band, vctrl][0] for vctrl in sweep]
+        gains |= {(band, point): gain for point, gain in
+                  level_slopes(sweep, delays, {point: levels[point] for point in POINTS}).items()}
+        for point in POINTS:
+            _, vreg, current = runs[band, levels[point]]
+            if current <= 0:
+                raise measure.MeasurementError(f"band {band} at {point}: the line draws no current from vreg")
+            line[band, point] = {"vreg": vreg, "current": current}
 
     capacitance = [line[tag]["current"] / (line[tag]["vreg"] * FREQUENCY) for tag in tags]
+
+    # The filter is partly a gate capacitor, so beta takes its measured capacitance at each level.
+    filter_cap = pumpchar.filter_capacitance(corner, range(4), "regulator_filter",
+                                             levels={point: levels[point] for point in POINTS})
 
     # regulator under each load
     jobs = [(corner, band, levels[point], line[band, point]["vreg"] / line[band, point]["current"], farad,
@@ -415,14 +404,14 @@ def main():
         print(f"regulator_vreg_v_{tag} = {result['vreg']:.4f}")
         pump = (result["pump_up"] + result["pump_dn"]) / 2
         print(f"icp_ua_{tag} = {pump * 1e6:.2f}")
-        if np.all(np.isfinite(entry["delays"])):
-            gain = slope(entry["vctrl"], entry["delays"], levels[point])
-            betas[tag] = loop_factor(gain, pump, FILTER_CAP * corner.param("cap_scale"))
+        gain = gains[band, point]
+        if np.isfinite(gain):
+            betas[tag] = loop_factor(gain, pump, filter_cap[band][point])
+            print(f"filter_ff_{tag} = {filter_cap[band][point] * 1e15:.2f}")
             print(f"k_ps_per_v_{tag} = {gain * 1e12:.1f}")
             print(f"beta_{tag} = {betas[tag]:.4f}")
         else:
-            lost = [f"{vctrl:.3f}" for vctrl, delay in zip(entry["vctrl"], entry["delays"]) if not np.isfinite(delay)]
-            print(f"* {tag}: the line lost edges at vctrl {', '.join(lost)} V, so K is not measured")
+            print(f"* {tag}: the line lost edges at vctrl {levels[point]:.4f} V, so K is not measured")
         bandwidths[tag] = result["bandwidth"]
         margins[tag] = result["phase_margin"]
         print(f"bandwidth_mhz_{tag} = {bandwidths[tag] / 1e6:.1f}")
@@ -445,8 +434,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError, KeyError, ValueError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run_bench(main)

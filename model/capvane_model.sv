@@ -40,7 +40,9 @@ module capvane_model (
 
   // block figures
   real vdd_v;
-  real filter_ff;
+  int  filter_points;
+  real filter_vctrl[MAX_POINTS];
+  real filter_ff[MAX_POINTS];
   int  line_points[4];
   real line_vctrl[4][MAX_POINTS];
   real line_delay[4][MAX_POINTS];
@@ -64,6 +66,8 @@ module capvane_model (
   real preset_tau_ps;
   real insertion_ps, output_ps;
   real charge_delay_ps;
+  real lead_share;
+  real regulator_lag_ps;
 
   initial begin
     string file, text, name;
@@ -88,7 +92,14 @@ module capvane_model (
     $fclose(fd);
 
     vdd_v = param("vdd_v");
-    filter_ff = param("filter_ff");
+
+    filter_points = int'(param("filter_points"));
+    if (filter_points < 1 || filter_points > MAX_POINTS)
+      $fatal(1, "capvane_model: %0d filter points", filter_points);
+    for (int k = 0; k < filter_points; k++) begin
+      filter_vctrl[k] = param($sformatf("filter_vctrl_v_%0d", k));
+      filter_ff[k] = param($sformatf("filter_ff_%0d", k));
+    end
 
     for (int b = 0; b < 4; b++) begin
       line_points[b] = int'(param($sformatf("line_points_b%0d", b)));
@@ -142,6 +153,8 @@ module capvane_model (
     insertion_ps = param("insertion_ps");
     output_ps = param("output_ps");
     charge_delay_ps = param("charge_delay_ps");
+    lead_share = param("lead_share");
+    regulator_lag_ps = param("regulator_lag_ps");
   end
 
   function automatic real between(input real x, input real x0, input real y0, input real x1, input real y1);
@@ -213,9 +226,17 @@ module capvane_model (
     return regulator_at(FALL, v) * 1.0e-6 / regulator_at(GAIN, v);
   endfunction
 
-  // charge in coulombs over the filter in farads, with times in ps
-  function automatic real volts(input real charge_a_ps);
-    return charge_a_ps * 1.0e-12 / (filter_ff * 1.0e-15);
+  // filter, held flat beyond the fitted points; part of it is gate capacitance that changes with vctrl
+  function automatic real filter_f(input real v);
+    if (filter_points == 1 || v <= filter_vctrl[0]) return 1.0e-15 * filter_ff[0];
+    for (int k = 1; k < filter_points; k++)
+      if (v <= filter_vctrl[k]) return 1.0e-15 * between(v, filter_vctrl[k - 1], filter_ff[k - 1], filter_vctrl[k], filter_ff[k]);
+    return 1.0e-15 * filter_ff[filter_points - 1];
+  endfunction
+
+  // charge in coulombs over the filter at v, with times in ps
+  function automatic real volts(input real charge_a_ps, input real v);
+    return charge_a_ps * 1.0e-12 / filter_f(v);
   endfunction
 
   // state
@@ -271,14 +292,14 @@ module capvane_model (
 
       // filter over the cycle: leakage, a held pump, preset
       v = vctrl;
-      v = v + volts(leak_a(v) * period_ps);
+      v = v + volts(leak_a(v) * period_ps, v);
       if (!pfd_en) dn_stuck = 1'b0;
-      if (dn_stuck) v = v - volts(pump_dn_a(b, v) * period_ps);
-      if (pfd_en && fu_en && fl_active) v = v + volts(pump_up_a(b, v) * period_ps);
+      if (dn_stuck) v = v - volts(pump_dn_a(b, v) * period_ps, v);
+      if (pfd_en && fu_en && fl_active) v = v + volts(pump_up_a(b, v) * period_ps, v);
       if (preset_en) v = preset_level[preset_sel] + (v - preset_level[preset_sel]) * $exp(-period_ps / preset_tau_ps);
 
-      // lead stage of this edge at the regulator's present output
-      lead = line_delay_ps(b, vline) / 8.0;
+      // The first and leading stages run on vreg too, so tap 0 of this edge moves with the line.
+      lead = line_delay_ps(b, vline) * lead_share;
 
       // PFD pair: tap 0 of this edge against tap 8 of the last one
       if (!pfd_en) reference_armed = 1'b0;
@@ -290,7 +311,7 @@ module capvane_model (
         t_dn = overlap_ps + pfd_gain * (error < 0.0 ? -error : 0.0);
         i_up = pump_up_a(b, v);
         i_dn = pump_dn_a(b, v);
-        v = v + volts(i_up * t_up - i_dn * t_dn);
+        v = v + volts(i_up * t_up - i_dn * t_dn, v);
       end
 
       // A tap 8 edge that finds the gate shut has no reference to end it, so an enabled PFD holds DN
@@ -304,19 +325,20 @@ module capvane_model (
 
     if (gate_open) begin
       // The edge sees the regulator's output averaged over its own transit. This cycle's pump charge lands
-      // charge_delay_ps after tap 0 and reaches the line through the pole, so the edge gets only part of it.
+      // charge_delay_ps after tap 0, and vreg starts to follow it regulator_lag_ps later through the pole, so
+      // the edge gets only part of it.
       line = line_delay_ps(b, vline);
       tau = regulator_tau_ps(vctrl);
       fall = regulator_fall_v_per_ps(vline);
       for (int pass = 0; pass < 2; pass++) begin
-        late = line - charge_delay_ps;
+        late = line - charge_delay_ps - regulator_lag_ps;
         if (late < 0.0) late = 0.0;
         decay = 1.0 - (late - tau * (1.0 - $exp(-late / tau))) / line;
         veff = vctrl + (vline - vctrl) * decay;
         if (veff < vline - fall * late * late / (2.0 * line)) veff = vline - fall * late * late / (2.0 * line);
         line = line_delay_ps(b, veff);
       end
-      lead = line_delay_ps(b, vline) / 8.0;
+      lead = line_delay_ps(b, vline) * lead_share;
       tap0 = insertion_ps + lead;
       tap8 = tap0 + line;
 

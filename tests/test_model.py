@@ -63,6 +63,19 @@ def test_decay_refuses_bad_input():
         model.decay_cycles(250 + 0.5 * np.arange(30))
 
 
+def test_decay_says_which_cycles_miss_a_ringing_response():
+    cycles = np.arange(24)
+    ringing = 258 - 8 * 0.55 ** cycles * np.cos(1.2 * cycles)
+    with pytest.raises(measure.MeasurementError) as error:
+        model.decay_cycles(ringing)
+    message = str(error.value)
+    assert "one exponential decay" in message
+    # one signed error a cycle from the first fitted cycle on
+    listed = message.split("from cycle 1:")[1].split()
+    assert len(listed) == cycles.size - 1
+    assert all(value[0] in "+-" for value in listed)
+
+
 # bandwidth of a sampled first-order loop
 
 @pytest.mark.parametrize("beta, fraction", [(0.145, 1 / 40), (0.456, 1 / 10)])
@@ -125,6 +138,33 @@ def test_cycle_table_refuses_missing_or_garbled_file():
         model.read_cycles(CASES / "model_cycles_garbled.txt")
 
 
+def test_below_range_reads_lock_only_after_the_reset_release():
+    assert not model.lock_claimed(model.read_cycles(CASES / "model_below_good.txt"))
+    claimed = model.read_cycles(CASES / "model_below_good.txt")
+    claimed["lock"][10] = 1.0
+    assert model.lock_claimed(claimed)
+
+
+def test_below_range_fails_on_an_unknown_lock_after_reset():
+    with pytest.raises(measure.MeasurementError, match="unknown"):
+        model.lock_claimed(model.read_cycles(CASES / "model_below_unknown_lock.txt"))
+    released = model.read_cycles(CASES / "model_below_good.txt")
+    released["event"][:] = 0
+    with pytest.raises(measure.MeasurementError):
+        model.lock_claimed(released)
+
+
+def test_step_needs_a_settled_loop_before_it():
+    settled = np.array([247.9, 248.1, 248.0, 247.7, 248.9, 251.8])
+    model.settled_before(settled, 4)
+    # still pulling in from a preset 45 ps off
+    creeping = np.array([243.5, 245.5, 246.6, 247.0, 248.4, 251.2])
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        model.settled_before(creeping, 4)
+    with pytest.raises(measure.MeasurementError):
+        model.settled_before(settled, 2)
+
+
 def test_step_index_needs_exactly_one_step():
     with pytest.raises(measure.MeasurementError):
         model.step_index(np.full(20, 250.0), 1.0)
@@ -154,6 +194,32 @@ def test_lock_point_takes_the_band_with_most_room_in_either_order():
     assert model.lock_point(dict(reversed(list(curves.items()))), 250e-12)[0] == 0
     with pytest.raises(measure.MeasurementError):
         model.lock_point({0: [(0.2, 200e-12), (0.45, 150e-12)]}, 250e-12)
+
+
+def test_compare_band_brackets_one_period_towards_the_window_end(monkeypatch):
+    levels = {"vlo": 0.19, "vmid": 0.30, "vhi": 0.43}
+    # slow corner: band 0 reaches 250 ps only near vhi, band 1 never
+    delay = {0: lambda v: 246e-12 + 330e-12 * (0.43 - v), 1: lambda v: 290e-12 + 400e-12 * (0.43 - v)}
+    asked = []
+
+    def line_curves(corner, points, name, least=2):
+        asked.extend(points)
+        return {band: [(level, delay[band](level)) for b, level in points if b == band]
+                for band in sorted({b for b, _ in points}) if band in delay}
+
+    monkeypatch.setattr(modelfit, "line_curves", line_curves)
+    curves, (band, vctrl) = model.compare_band(None, levels)
+    assert band == 0
+    assert (0, 0.43) in asked and (0, pytest.approx(0.365)) in asked
+    assert vctrl == pytest.approx(0.43 - 4 / 330, abs=1e-3)
+
+    # fast corner: band 1 at vmid is below one period, so the points go towards vlo
+    delay = {0: lambda v: 180e-12 + 300e-12 * (0.45 - v), 1: lambda v: 200e-12 + 300e-12 * (0.45 - v)}
+    asked.clear()
+    curves, (band, vctrl) = model.compare_band(None, levels)
+    assert band == 1
+    assert (1, 0.19) in asked
+    assert vctrl == pytest.approx(0.45 - 50 / 300, abs=2e-3)
 
 
 def test_regulator_corner_frequency():
@@ -203,42 +269,109 @@ class NetlistCorner:
         return self.scale
 
 
-def test_filter_capacitor_is_read_from_the_pump_cell():
-    assert modelfit.filter_capacitance(NetlistCorner("model_netlist_cp.sp", 1.2)) == pytest.approx(180e-15)
+def test_capacitor_is_read_from_its_cell():
+    assert modelfit.capacitance(NetlistCorner("model_netlist_cp.sp", 1.2), "dll_cp", "Cfilt") == pytest.approx(180e-15)
     with pytest.raises(SimulationError):
-        modelfit.filter_capacitance(NetlistCorner("model_netlist_nocap.sp", 1.0))
+        modelfit.capacitance(NetlistCorner("model_netlist_nocap.sp", 1.0), "dll_cp", "Cfilt")
     with pytest.raises(SimulationError):
-        modelfit.filter_capacitance(NetlistCorner("no_such_netlist.sp", 1.0))
+        modelfit.capacitance(NetlistCorner("no_such_netlist.sp", 1.0), "dll_cp", "Cfilt")
 
 
-# regulator time constant from a vctrl step under the running line
+def test_filter_capacitance_is_read_at_each_level():
+    log = (CASES / "model_filter_good.log").read_text()
+    cap = modelfit.read_filter(log, [0.2, 0.325, 0.45])
+    assert cap == [(0.2, pytest.approx(190.231e-15)), (0.325, pytest.approx(172.0415e-15)),
+                   (0.45, pytest.approx(126.8832e-15))]
+    assert modelfit.filter_at({"cap": cap}, 0.2625) == pytest.approx(181.136e-15, rel=1e-4)
+    with pytest.raises(SimulationError):
+        modelfit.read_filter((CASES / "model_filter_cut.log").read_text(), [0.2, 0.325, 0.45])
+    with pytest.raises(measure.MeasurementError):
+        modelfit.read_filter(log.replace("filter_1 = 1.720415e-13", "filter_1 = -1.720415e-13"), [0.2, 0.325, 0.45])
 
-def step_run(tau, fall=0.0, step=-0.01):
+
+# regulator time constant and gain from a vctrl step under the running line
+
+def step_run(tau, fall=0.0, step=-0.01, gain=-500e-12, lag=0.0):
+    """A stepped copy's edges and its move against the unstepped copy, for a known regulator and gain."""
     start = 1.6e-9 + 250e-12 * np.arange(16)
     transit = np.full(16, 250e-12)
     moment = start[9] - 125e-12
-    shares = modelfit.step_shares(tau, start, transit, moment, step, fall)
-    return start, 248e-12 + 6e-12 * shares, moment
+    shares = modelfit.step_shares(tau, start, transit, moment, step, fall, lag=lag)
+    return start, transit + gain * step * shares, gain * step * shares, moment
 
 
 @pytest.mark.parametrize("tau", [150e-12, 560e-12])
 def test_step_time_constant_is_recovered(tau):
-    start, delays, moment = step_run(tau)
+    start, delays, moved, moment = step_run(tau)
     # the slower regulator has not settled by the last edge, which the fit must allow for
-    assert modelfit.step_time_constant(start, delays, moment, -0.01, 0.0) == pytest.approx(tau, rel=0.05)
+    found, final, lag = modelfit.step_time_constant(start, delays, moved, moment, -0.01, 0.0)
+    assert found == pytest.approx(tau, rel=0.05)
+    assert lag == 0
+    assert final == pytest.approx(5e-12, rel=0.02)
+
+
+def test_step_lag_is_told_from_a_slower_pole():
+    start, delays, moved, moment = step_run(100e-12, lag=20e-12)
+    found, _, lag = modelfit.step_time_constant(start, delays, moved, moment, -0.01, 0.0)
+    assert lag == pytest.approx(20e-12)
+    assert found == pytest.approx(100e-12, rel=0.05)
+
+
+def test_step_gain_keeps_its_sign_and_size():
+    # a rising step that shortens the line by 4 ps, not a falling one that lengthens it by 6 ps
+    start, delays, moved, moment = step_run(150e-12, step=0.01, gain=-400e-12)
+    _, final, _ = modelfit.step_time_constant(start, delays, moved, moment, 0.01, 0.0)
+    assert final == pytest.approx(-4e-12, rel=0.02)
 
 
 def test_step_time_constant_allows_for_the_fall_limit():
-    start, delays, moment = step_run(150e-12, fall=20e6)
-    assert modelfit.step_time_constant(start, delays, moment, -0.01, 20e6) == pytest.approx(150e-12, rel=0.05)
+    start, delays, moved, moment = step_run(150e-12, fall=20e6)
+    found, _, _ = modelfit.step_time_constant(start, delays, moved, moment, -0.01, 20e6)
+    assert found == pytest.approx(150e-12, rel=0.05)
 
 
 def test_step_time_constant_refuses_a_step_that_moved_nothing():
     start = 1.6e-9 + 250e-12 * np.arange(16)
+    flat = np.full(16, 250e-12)
     with pytest.raises(measure.MeasurementError):
-        modelfit.step_time_constant(start, np.full(16, 250e-12), start[9] - 125e-12, -0.01, 0.0)
+        modelfit.step_time_constant(start, flat, np.zeros(16), start[9] - 125e-12, -0.01, 0.0)
     with pytest.raises(measure.MeasurementError):
-        modelfit.step_time_constant(start[:10], np.full(10, 250e-12), start[9] - 125e-12, -0.01, 0.0)
+        modelfit.step_time_constant(start[:10], flat[:10], np.zeros(10), start[9] - 125e-12, -0.01, 0.0)
+
+
+def test_step_time_constant_refuses_copies_that_differ_before_the_step():
+    start, delays, moved, moment = step_run(150e-12)
+    moved[3] = 1e-12
+    with pytest.raises(measure.MeasurementError):
+        modelfit.step_time_constant(start, delays, moved, moment, -0.01, 0.0)
+
+
+def test_local_gain_sets_the_slope_at_the_level():
+    curve = [(0.30, 280e-12), (0.35, 255e-12), (0.40, 235e-12)]
+    # the curve falls about 450 ps/V at 0.36 V; the step run saw 540 ps/V
+    levels = [0.30, 0.35, 0.40]
+    delays = [delay for _, delay in curve]
+    before = modelfit.monotone_cubic(levels, delays, [0.359, 0.361])
+    steeper = modelfit.local_gain(curve, 0.36, -540e-12)
+    after = modelfit.monotone_cubic(levels, [delay for _, delay in steeper], [0.36, 0.359, 0.361])
+    assert (after[1] - after[2]) / 2e-3 == pytest.approx(540e-12, rel=1e-3)
+    # the delay at the level stays where it was
+    assert after[0] == pytest.approx(modelfit.monotone_cubic(levels, delays, [0.36])[0], rel=1e-9)
+    assert (before[0] - before[1]) / 2e-3 < 500e-12
+    with pytest.raises(measure.MeasurementError):
+        modelfit.local_gain(curve, 0.42, -540e-12)
+    with pytest.raises(measure.MeasurementError):
+        modelfit.local_gain(curve, 0.36, 540e-12)
+
+
+def test_lead_share():
+    moved = np.array([0.0, 3e-12, 5e-12, 5e-12, 5e-12, 5e-12])
+    assert modelfit.lead_share(0.2 * moved, moved) == pytest.approx(0.2)
+    assert modelfit.lead_share(-0.2 * moved, -moved) == pytest.approx(0.2)
+    with pytest.raises(measure.MeasurementError):
+        modelfit.lead_share(moved, 0.2 * moved)
+    with pytest.raises(measure.MeasurementError):
+        modelfit.lead_share(np.zeros(6), np.zeros(6))
 
 
 def test_cycle_charge():

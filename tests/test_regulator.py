@@ -66,6 +66,11 @@ def test_phase_margin_refuses_a_wrong_break():
     with pytest.raises(measure.MeasurementError):
         regulator.phase_margin(FREQUENCY[:60], loop[:60])
 
+    # a phase that winds past a whole turn before the crossing is a garbled solution, not a margin
+    wound = loop * np.exp(-2j * np.pi * FREQUENCY * 10e-9)
+    with pytest.raises(measure.MeasurementError):
+        regulator.phase_margin(FREQUENCY, wound)
+
 
 def test_least_in_both_orders():
     assert regulator.least({"b0_vlo": 310e6, "b3_vhi": 290e6}) == ("b3_vhi", 290e6)
@@ -131,3 +136,92 @@ def test_loop_break():
         regulator.open_loop_cell(netlist.replace("vfb", "vsum"))
     with pytest.raises(spicerun.SimulationError):
         regulator.open_loop_cell(netlist.replace("dll_ldo", "dll_other"))
+
+
+def test_level_slopes():
+    # the convex curve of test_slope_and_loop_factor on the bench's five levels
+    def delay(volts):
+        return 300e-12 - 800e-12 * (volts - 0.2) + 1000e-12 * (volts - 0.2) ** 2
+
+    window = {"vlo": 0.2, "vmid": 0.325, "vhi": 0.45}
+    levels = regulator.line_levels(window)
+    assert levels == pytest.approx([0.2, 0.22, 0.325, 0.43, 0.45])
+    gains = regulator.level_slopes(levels, [delay(v) for v in levels], window)
+    assert gains["vlo"] == pytest.approx(800e-12, rel=1e-6)
+    assert gains["vmid"] == pytest.approx(550e-12, rel=1e-6)
+    assert gains["vhi"] == pytest.approx(300e-12, rel=1e-6)
+
+    # a lost level has no K, and the others still come from the levels that run
+    lost = [float("nan")] + [delay(v) for v in levels[1:]]
+    gains = regulator.level_slopes(levels, lost, window)
+    assert np.isnan(gains["vlo"])
+    assert gains["vmid"] == pytest.approx(550e-12, rel=1e-6)
+    assert gains["vhi"] == pytest.approx(300e-12, rel=1e-6)
+
+    with pytest.raises(measure.MeasurementError):
+        regulator.level_slopes(levels, [delay(v) for v in levels], {"vmid": 0.33})
+    with pytest.raises(measure.MeasurementError):
+        regulator.level_slopes(levels, [delay(v) for v in levels[1:]], window)
+
+
+LINE_DECK = "\n".join([
+    "* line delay against vctrl",
+    "xline0 gn0 gp0 low high r0_0 r1_0 r2_0 r3_0 r4_0 r5_0 r6_0 r7_0 r8_0 d0_0 d8_0 vreg0 vdd 0 dll_line",
+    "xldo0 vctrl0 vreg0 vdd low high nbias0 vdd 0 dll_ldo",
+    ".control",
+    "save v(xline0.tap0p) v(xline0.tap8p) v(vreg0)",
+    "tran 2.5e-12 3.25e-09 0 5e-12 uic",
+    "wrdata line.txt v(xline0.tap0p) v(xline0.tap8p) v(vreg0)",
+    ".endc",
+])
+
+
+def test_ammeter_between_regulator_and_line():
+    deck = regulator.metered(LINE_DECK).splitlines()
+    assert deck[1].endswith(" d8_0 supply0 vdd 0 dll_line")
+    assert deck[2] == "Vsense vreg0 supply0 0"
+    assert deck[3] == LINE_DECK.splitlines()[2]
+    assert deck[5] == "save v(xline0.tap0p) v(xline0.tap8p) v(vreg0) i(vsense)"
+    assert deck[7] == "wrdata line.txt v(xline0.tap0p) v(xline0.tap8p) v(vreg0) i(vsense)"
+    with pytest.raises(spicerun.SimulationError):
+        regulator.metered(LINE_DECK.replace(" vreg0 vdd 0 dll_line", " vdd vreg0 0 dll_line"))
+    with pytest.raises(spicerun.SimulationError):
+        regulator.metered(LINE_DECK.replace("wrdata", "print"))
+
+
+def test_copy_names():
+    assert regulator.copy_name("xldo.gate", "open") == "xldo_open.gate"
+    assert regulator.copy_name("xcp.idle", "dn") == "xcp_dn.idle"
+    assert regulator.copy_name("vreg", "up") == "vreg_up"
+    assert regulator.copy_name("vctrl", "up") is None
+    assert regulator.copy_name("xldo", "up") is None
+
+
+def line_table(delay_at):
+    """Taps 0 and 8 of a running line at 4 GHz after a release at 1.5 ns, tap 8 delay_at(time) behind."""
+    period = 250e-12
+    time = np.arange(0, 4e-9, 0.5e-12)
+    launch = 1.5e-9 + 0.3 * period
+    lag = delay_at(time)
+
+    def tap(shift):
+        return np.where(time > launch + shift, 0.2 + 0.2 * np.sin(2 * np.pi * (time - launch - shift) / period), 0)
+
+    return {"time": time, "v(vreg0)": np.full_like(time, 0.4), "v(xline0.tap0p)": tap(0),
+            "v(xline0.tap8p)": tap(lag)}
+
+
+def test_spread_of_a_running_and_a_losing_line():
+    steady = regulator.spread(line_table(lambda time: np.full_like(time, 450e-12)), 1.5e-9)
+    assert steady < 0.002
+
+    # the delay falls by 40 ps over the run, as in a line that is about to lose edges
+    losing = regulator.spread(line_table(lambda time: 600e-12 - 40e-12 * (time - 1.5e-9) / 2.5e-9), 1.5e-9)
+    assert losing > regulator.DRIFT
+    assert losing == pytest.approx(0.04, abs=0.015)
+
+    # the first edge after the release must be a tap 0 edge
+    table = line_table(lambda time: np.full_like(time, 450e-12))
+    table["v(xline0.tap0p)"], table["v(xline0.tap8p)"] = table["v(xline0.tap8p)"], table["v(xline0.tap0p)"]
+    with pytest.raises(measure.MeasurementError):
+        regulator.spread(table, 1.5e-9)

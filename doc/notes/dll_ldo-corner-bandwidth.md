@@ -4,10 +4,28 @@ With 10 pF on `vreg`, the regulator bench gave 420 to 760 MHz from `vctrl` to `v
 
 We now put 2.6 pF in series with 70 ohm on `vreg`. The resistor's zero cancels the pole at `x` (0.6 GHz at ss_hot, 1.4 GHz at ff_cold), the feedforward capacitor is 0.7 fF, and the reference divider has a capacitor across each leg at one time constant. The static transfer and the quiescent current are unchanged. The running line now leaves at most 13 mV of ripple on `vreg` (ff_cold), and the droop when it starts is 20 mV at most (ss_hot).
 
-| corner | least bandwidth (MHz) | loop bandwidth (MHz) | ratio | least phase margin (deg) |
-|---|---|---|---|---|
-| tt | 1464 | 258 | 5.67 | 68.4 |
-| ss_hot | 368 | 138 over 11 points | 2.66 over 11 points | 98.3 |
-| ff_cold | 5331 | 410 | 13.0 | 51.8 |
+## Figures
 
-At ss_hot band 3 loses edges at `vlo`, so its beta is not measured, and the bench prints no ratio there. The ff_cold figures come from the bench's AC steps rerun on the line runs of its sign-off run, whose capacitance step had failed.
+From `signoff sim` of the regulator bench at each corner, schematic, with five line runs a band:
+
+| corner | least bandwidth (MHz) | loop bandwidth (MHz) | ratio | least phase margin (deg) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 1464 | 259 | 5.66 | 68.4 | 1084 to 1262 |
+| ss_hot | 366 | 140 over 11 points | no figure (2.61 over 11 points) | 98.3 | 826 |
+| ff_cold | 5332 | 410 | 13.0 | 51.8 | 813 to 941 |
+
+The bench with eight line runs a band gave 5.67 and 68.4 at tt, so the figures there moved by less than 0.3%.
+
+## Band 3 at vlo at ss_hot
+
+At ss_hot band 3 at `vlo` (0.19 V, `vreg` 0.39 V) the line is about 600 ps long, 2.4 periods at 4 GHz, and loses edges, so K and beta are not measured there and the bench prints no ratio. The line bench loses the same point. The regulator is not the cause: `vreg` sits at 0.390 V within about 1 mV once the line runs, with no ringing, only 10 mV below tt's at `vlo`. A higher floor would cost ff_cold's longest delay, which is 360 ps against the specification's 333 ps at about 1.7 ps per mV of `vreg`.
+
+The cause is the stage at this slow point. The first stage turns the gate's VDD edges into a tap 0 with 57% duty, and from there each stage multiplies the duty error by about 1.4, so tap 8's short phase vanishes after five or six cycles. Trimming the input clock so that tap 0 sits at 52% or 46% only changed which phase vanished. At 0.21 V (`vreg` 0.403 V, 570 ps) the error levels off and the line runs. Doubling the load-bank switches made it worse, because their capacitance slows the line.
+
+In a trial netlist, removing the input pair's cross-couple (`Nxmp`, `Nxmn` in `dll_stage`) kept band 3 running at `vlo` (555 ps, delays within 0.6%) and gave a ratio of 2.69 and a phase margin of 97.8 degrees at ss_hot, and 13.5 and 52.1 degrees at ff_cold. It shortens ff_cold's band 3 at `vlo` from 360 to 346 ps. Its beta at band 3 and `vlo` is only 0.094, because the delay bends there, so that point still runs close to its limit. A change to the stage moves the line, loop and tap skew figures, so it needs those benches first, and the row stays open at ss_hot.
+
+| attempt at ss_hot | ratio | phase margin (deg) |
+|---|---|---|
+| bench on linechar's deck, five runs a band, 8 cycles | none: band 3 at `vlo` drifted without losing an edge and gave a negative K | none |
+| a point whose delays spread by more than 2% counts as lost | none (2.61 over 11 points) | 98.3 |
+| trial `dll_stage` without the input pair's cross-couple | 2.69 | 97.8 |

@@ -1,19 +1,94 @@
-# Model: step response slower than the transistor loop
+# Model: step response against the transistor loop
 
-The compare bench starts the transistor macro in lock at 4 GHz and tt (band 1, `vctrl` 0.361 V) and then
-lengthens the input period by 10 ps. Fitted from the second edge on, the transistor line's delay settles
-with a time constant of 1.38 cycles and overshoots by 0.3 ps. The first model gave 2.19 cycles (59% off).
-It moved the first edge after the step by 2.0 ps where the transistors moved it by 1.0 ps, and then decayed
-more slowly.
+The compare bench starts the transistor macro in lock at 4 GHz (band and `vctrl` from its own line runs),
+enables the PFD ten cycles after the line, and lengthens the input period by 10 ps eight cycles later. The
+same step is run on the model fitted at that corner. Both line delays are fitted with one exponential decay
+from the second edge after the step, and the time constants are compared.
 
-Two causes were found and are now in the model. The regulator's pole from the AC run with a resistor load
-(about 1.8 GHz) is faster than the line's delay follows a 10 mV `vctrl` step under the running line (about
-1.07 GHz), so the pole is scaled to that step. The pump's charge also lands after the detector restorer
-and the PFD (about 46 ps after tap 0), so the edge already in the line sees less of it. With both, the
-first edge matches (1.05 ps against 1.0 ps) and the model's time constant is 1.97 cycles, still 43% slower
-than the transistors.
+## Operating point and fit
 
-What remains looks like a line slope in the loop about 10% steeper than the fitted curve's (529 against
-479 ps/V at 0.361 V), and the 10 mV step run moved the delay by about 6 ps, steeper still. The line points
-are read after eight cycles while `vreg` is still creeping down by about 0.4 mV a cycle, so the curve's
-slope carries a level-dependent bias. This has not been fixed, and the model_agreement row is missed at tt.
+At ss_hot band 0 reaches 250 ps only within about 4 ps of `vhi`, so the old points at `vmid` ± 50 mV never
+bracketed one period and the bench stopped with "no band reaches 250 ps". The bench now runs its two extra
+points on the side of `vmid` where the chosen band reaches one period (halfway to the window's end, and the
+end itself). The step lengthens the line, so `vctrl` falls from the lock point and always has room. At tt
+this moved the points from 0.275 and 0.375 V to 0.3875 and 0.45 V, and the model's figure from 1.852 to
+1.711 cycles with nothing else changed, because the fitted curve's slope at the lock point changed.
+
+At ff_cold (last whole sign-off run) the transistor response overshoots by about 7% of the step and rings
+once, so one decay does not fit it. The fit still refuses it, and now prints the share of the variance it
+leaves and each cycle's error.
+
+The model starts the step in lock, so the transistor run must be settled too. The bench now fails unless the
+last four line delays before the step lie within 1 ps of each other.
+
+## What differs at tt
+
+Cycle by cycle at tt (band 1, `vctrl` 0.362 V) the model and the transistors agree on the pump's first
+correction within 3% (0.60 against 0.62 mV per ps of phase error) and on the first edge after the step
+(1.33 against 1.26 ps). After that the transistor line moves further and overshoots by 0.3 ps, while the
+model settles without overshoot.
+
+Fitting the transistor run's line delay against its own `vctrl`, through a first-order regulator averaged
+over each edge's transit, gives 525 ps/V and 140 ps, with 0.02 ps rms left over. The same fit on a line deck
+(line, regulator and bias with `vctrl` stepped by 10 mV at the same point) gives 496 ps/V and 116 ps. The
+line deck gives the same figures with the pump idle on `icp`, with the pump switching every cycle and at a
+1 ps time step, so the difference comes from something in the macro that none of these decks has, and it
+has not been found. With the macro's gain and time constant and the pump's 3% put into the model by hand,
+the model matches the transistor response within 0.06 ps rms a cycle and gives 1.37 cycles, so the loop
+equations themselves hold.
+
+The line's start-up creep (`vreg` settles over about 3 ns from the operating point) also runs through the
+transistor response. It is about 0.02 ps a cycle at the step and changes the fitted time constant by less
+than 4%.
+
+## Attempts
+
+Each attempt is a whole compare bench run at tt on the same cells (the 150 fF filter), and each one keeps the
+one before it. The transistor run is the same in all of them (1.381 cycles). The first row is the last whole
+sign-off run, on older cells. In the bench-fix run the model source changed while it ran, so its model half
+was rerun by hand from the run's own parameter file.
+
+| attempt | change | model (cycles) | error (%) |
+|---|---|---|---|
+| before | points at `vmid` ± 50 mV, regulator pole scaled to a one-copy step | 1.852 | 34.2 |
+| bench fix | points towards the window's end where one period lies | 1.711 | 23.9 |
+| 1 | K at the lock point from the step run, step run against an unstepped copy | 1.776 | 28.6 |
+| 2 | tap 0's share of the line's move measured (0.175, was 1/8), filter capacitance measured | 1.727 | 25.1 |
+| 3 | regulator lag fitted beside its pole (25 ps and 94 ps, was 116 ps with no lag) | 1.708 | 23.7 |
+
+Attempt 1 takes the line's slope at the lock point from the 10 mV step run instead of the curve through
+three points, and runs that step beside an unstepped copy of the line so that their difference is free of the
+start-up creep. The slope hardly changed (496 against about 500 ps/V from the curve), but without the creep
+the regulator's pole moved from 1141 to 1369 MHz. A faster regulator lets the edge already in the line take
+more of each correction, and the loop then decays more slowly, so the figure got worse.
+
+Attempt 2 measures how far tap 0 moves when the line moves. The first and leading stages both run on `vreg`,
+and the step run gives 0.175 of the line's move where the model had 1/8. It also reads the filter
+capacitance with an AC run of the filter node, because part of the filter may become gate capacitance. With
+the 150 fF capacitor the AC run reads 150.7 fF.
+
+Attempt 3 lets the regulator start to follow a `vctrl` step only after a lag. The step run fits a lag and a
+pole far better than a bare pole (0.014 against 0.052 ps rms at 20 ps of lag), and the model's first edge after
+the step then matches the transistors' (1.22 against 1.26 ps). The decay after it is still too slow.
+
+The model is kept at attempt 3, and the row stays missed at tt. The same forced `vctrl` step on the whole macro
+with the PFD disabled gives 487 ps/V and 108 ps with a 20 ps lag, close to the line deck. So the macro's
+plant only looks steeper and slower while the loop is correcting, and the model's block runs cannot see it.
+The detector restorer measures 23 ps in the line deck against the 30 ps design value in `charge_delay_ps`.
+It has not been changed yet. Using it would move the charge 7 ps earlier and the model's time constant by
+about 2% further from the transistors'.
+
+## Runs on the filter with gate capacitance
+
+The kept model was then run on the current cells, where most of the filter is PMOS gate capacitance (172 fF
+at `vmid` by the model's AC run). With the gate capacitance the `.ic` preset no longer holds the filter. At tt
+`vctrl` starts at 0.499 V instead of 0.362 V, the line starts at 203 ps, and the loop is still pulling in when
+the step comes (its last four delays before it are 243.5, 245.5, 246.6 and 247.0 ps). Those runs gave 20.4% at
+tt (1.728 against 2.081 cycles), 2.3% at ss_hot (3.672 against 3.587) and 33.4% at ff_cold (2.346 against
+3.129), and none of them is a step response from lock. They came before the settling check, which now turns
+all three into errors. The compare bench needs a preset that holds the filter with gate capacitance, or a
+longer hold before the step, before it can give a figure on these cells.
+
+
+For that reason the filter went back to its 150 fF capacitor, and the compare bench runs on it in the
+sign-off. The model bench's filter table, which it now measures with an AC run, reads 150.7 fF there.
