@@ -14,7 +14,7 @@ import macro
 import measure
 import modelfit
 import startup
-from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds, read_table, run
+from spicerun import FINEST_STEP, ROOT, Corner, SimulationError, child_cpu_seconds, read_table, run, transient
 
 # one-thread ngspice processes side by side
 JOBS = int(os.environ.get("CAPVANE_MODEL_JOBS", "3"))
@@ -424,19 +424,13 @@ def transistor_step(corner, band, vctrl):
         f".ic v(xdut.vctrl)={vctrl:.6f}",
         startup.initial_conditions(startup.operating_point(corner, vctrl, band, "compare_op"),
                                    lambda node: "xdut." + node),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(saves),
-        f"tran {period / 50:.4e} {stop:.6e} 0 {linechar.MAX_STEP:.4e} uic",
-        "wrdata compare.txt " + " ".join(saves),
-        ".endc",
-        ".end",
+        # The transistor loop's time constant at tt was 4% shorter with a 2.5 ps step than with 1 ps, so this
+        # run keeps the finer step.
+        transient(saves, period / 50, stop, FINEST_STEP, "compare.txt"),
     ])
     output = corner.folder / "compare.txt"
     output.unlink(missing_ok=True)
-    run(text, corner.folder, "compare", minutes=35)
+    run(text, corner.folder, "compare", minutes=55)
     table = read_table(output)
     time = table["time"]
     level = table["v(xdut.vreg)"] / 2
