@@ -58,72 +58,81 @@ block. It is described in `rtl/README.md`. It is closed around the loop model (`
 Every figure below names its bench and says whether it comes from the schematic (transistors, pre-layout,
 wire loads estimated) or the model (real-number, fitted at that corner by the model bench's own block runs).
 Nothing is extracted, because ASAP7 has no analog layout here. All figures are from one whole `.ci/run` in a
-clean clone of the commit that adds this table (`signoff run`, 8 cores), and the loop bench ran at
-interpolator code 12.
+clean clone of the commit that this table describes (`signoff run`, 8 cores), and the loop bench ran at
+interpolator code 12. The line, loop, pairing and tap skew transients take a 2.5 ps step limit, and the
+compare bench's transistor loop and the false-lock bench keep 1 ps.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
 | locked at 4 / 3 GHz | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, schematic |
-| static phase error at 4 / 3 GHz (ps), stage outputs | at most 5 | 1.76 / 2.22 | 2.07 / 1.44 | 1.94 / 1.37 | loop, schematic |
-| the same between the detector restorers (ps) | | 2.48 / 2.37 | 2.20 / 2.40 | 2.14 / 1.43 | loop, schematic |
+| static phase error at 4 / 3 GHz (ps), stage outputs | at most 5 | 1.83 / 2.07 | 2.08 / 1.50 | 2.05 / 1.55 | loop, schematic |
+| the same between the detector restorers (ps) | | 2.58 / 2.24 | 2.20 / 2.47 | 2.21 / 1.62 | loop, schematic |
 | analog power at 4 GHz (mW) | at most 3 | 0.865 | 0.729 | 1.165 | loop, schematic |
 | shortest line delay (ps) | at most 250 | 184.2 | 246.3 | 145.7 | line, schematic |
 | longest line delay (ps) | at least 333 | 486.2 | 535.0 | 361.5 | line, schematic |
 | least band overlap (%) | at least 10 | 74.6 | 60.2 | 79.7 | line, schematic |
 | delay floor, band 0 at vhi (ps) | at least 125 | 184.2 | 246.3 | 145.7 | line, schematic |
-| loop factor beta, least to largest | 0.145 to 0.456 | 0.230 to 0.350 | 0.165 to 0.233 | 0.299 to 0.502 | line, schematic |
+| loop factor beta, least to largest | 0.145 to 0.456 | 0.229 to 0.348 | 0.164 to 0.232 | 0.297 to 0.499 | line, schematic |
 | pump up/down mismatch, worst (%) | at most 10 | 0.15 | 0.61 | 0.07 | pump, schematic |
-| regulator bandwidth over the loop's | at least 2 | 5.67 | no figure | no figure | regulator, schematic |
-| regulator phase margin (deg) | at least 45 | 68.4 | 98.3 | no figure | regulator, schematic |
-| detector tap skew over 64 codes (ps) | at most 0.5 | 0.120 | 0.193 | 0.155 | tapskew, schematic |
+| restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic |
+| regulator bandwidth over the loop's | at least 2 | 5.69 | no figure | 13.09 | regulator, schematic |
+| regulator phase margin (deg) | at least 45 | 68.4 | 98.3 | 51.8 | regulator, schematic |
+| detector tap skew over 64 codes (ps) | at most 0.5 | 0.162 | 0.184 | 0.185 | tapskew, schematic |
 | false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic |
 | window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic |
-| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.092 / 0.095 | 0.063 / 0.039 | 0.171 / 0.115 | model |
+| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.094 / 0.099 | 0.064 / 0.039 | 0.172 / 0.112 | model |
 | relock after 1 us of standby (cycles) | at most 64 | 25 | 31 | 31 | model |
 | cold start, band search included (ns) | at most 2000, stretch | 511 | 511 | 511 | model |
 | below-range input flagged | 1 | 1 | 1 | 1 | model |
-| model against transistors, step time constant (%) | at most 20 | 34.2 | no figure | no figure | compare, model and schematic |
+| model against transistors, step time constant (%) | at most 20 | 23.7 | 11.0 | no figure | compare, model and schematic |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic (Icarus, model at tt) |
 
 The loop settles from a start 10 to 17 ps slow on its first edge (20 ps settled) within 64 cycles at every
 corner. At ss_hot and 4 GHz the loop locks with `vctrl` near `vhi`, where the regulator's gain is lower and
-the loop slower, so the bench runs 64 cycles, not 48 (one loop run takes 940 to 1270 s of ngspice CPU time, plus
-510 to 1250 s of line runs that find the preset). The regulator is now about five times faster than the loop
-at tt. At ss_hot band 3 loses edges at `vlo` (0.19 V), so that point has no loop factor and the regulator
-bench prints no ratio there. Over the other eleven points the least regulator bandwidth is 368 MHz against a
-loop bandwidth of 138 MHz (2.66 times). At ff_cold the regulator bench's line run in band 2 at `vlo` stops
-in its transient operating point ("timestep too small"), so that run gives no figure. An earlier run of its
-AC steps by hand on ff_cold line results gave a phase margin of 51.8 degrees and a ratio of 13.
+the loop slower, so the bench runs 64 cycles, not 48. The regulator is 5.7 times faster than the loop at tt
+and 13 times at ff_cold, with at least 51.8 degrees of phase margin. At ss_hot band 3 loses edges at `vlo`
+(0.19 V, 2.4 periods at 4 GHz), because each stage there multiplies the duty error by about 1.4 until tap
+8's short phase vanishes. That point has no loop factor, so the regulator bench prints no ratio there. Over
+the other eleven points the least regulator bandwidth is 366 MHz against a loop bandwidth of 140 MHz (2.61
+times).
 
-The model's loop bandwidth at ff_cold is above a tenth of the input, because the loop factor there reaches
-0.50 in the line bench, and the regulator's pole and the pump's late charge make the sampled loop peak. The
-spread of K times I_CP over the corners (0.165 to 0.502) is larger than the 3.14 that the bandwidth rows
-allow. The model's step response at tt is slower than the transistors' (1.85 against 1.38 cycles). At ss_hot
-the compare bench finds no band that holds 250 ps near `vmid`, where it starts, and at ff_cold its fit stops
-because the transistor cycles after the step do not follow one exponential decay, so neither gives a figure.
+The model's loop bandwidth at ff_cold is above a tenth of the input. The filter is an ideal capacitor that
+follows `cap_scale`, while most of the line's load is gate capacitance that does not, so beta (K times I_CP
+over C) spreads from 0.164 at ss_hot to 0.50 at ff_cold, wider than the 3.14 times that the bandwidth rows
+allow. A filter made mostly of PMOS gate capacitance met both rows at every corner in the model (0.051 to
+0.072 of the input), but the transistor benches that start the loop from a preset cannot hold `vctrl` on it
+yet, so it is not in the cell (see the note "Loop: bandwidth spread over corners"). The model's step response
+is slower than the transistors' at tt (1.71 against 1.38 cycles) and within 11% at ss_hot, and the cause at tt
+is not found (note "Model: step response against the transistor loop"). At ff_cold the transistor cycles after
+the step sit up to 0.5 ps off one exponential decay in the third and fourth cycles, so the compare bench gives
+no figure there.
 
 The line's delay at a fixed band and `vctrl` moves by 45 to 61 ps (18 to 20%) from -40 to 125 °C at tt (line
 runs at 4 GHz through the regulator, schematic). Check levels moved inside the window by that drift left a gap
 between bands 0 and 1, so the band search still checks at the window's ends, and the drift rule stays open.
 
-The filter leaks 2.5 nA at ss_hot (model bench's leakage run), so it holds the line within 5 ps for about
-430 ns. The logic presets it to `vmid` after 128 divided cycles of standby or bypass, inside the hold.
+The filter leaks 2.5 nA at ss_hot (model bench's leakage run), so it holds the line within 5 ps for 436 ns,
+163 divided cycles of a 3 GHz input. The logic presets it to `vmid` after 128 divided cycles of standby or
+bypass, inside the hold.
 
 ![Tuning curves](doc/tuning_tt.png)
 ![Lock transient](doc/lock_tt_4g.png)
 
-The two plots are from the first closed loop, before the regulator, restorer and false-lock changes above,
-and have not been redrawn.
+Both plots are drawn by `tools/plot_tuning.py` and `tools/plot_lock.py` from the line and loop runs at tt of
+the same `.ci/run` (schematic).
 
 ## Run time
 
-The last whole `.ci/run` (clean clone, empty HOME, 8 cores) started its sign-off at 00:27 and had not ended
-when this README was written. Its spec runs took about 80 minutes of wall time, and its fault runs (three
-model runs for the planted pump fault) were still going. The bench runs that print their CPU time add up to
-about 6.7 hours of ngspice CPU time, and the line, pump and pairing runs add more. Both are far above the 45
-minutes and 3.5 hours we aim at. The loop runs (6 runs of 1500 to 2500 s each), the regulator, tap skew and
-compare benches (about 1200 to 2100 s each a corner) and the model fits carry most of it, and each of them is
-mostly line runs of 10 to 13 cycles at a 1 ps step. Sharing fewer and shorter line runs is the next cut.
+The last whole `.ci/run` (clean clone, empty HOME, 8 cores, `time bash .ci/run`) took 81 minutes of wall
+time and 8.6 hours of CPU time (514 minutes user, 2 minutes system). Its spec runs took 62 minutes and its
+fault runs 18 minutes, most of them the model bench at three corners for the planted pump fault. Both figures
+are above the 45 minutes and 3.5 hours we aim at, and a machine with 2 cores would need about 4.3 hours.
+The benches that print their CPU time add up to 7.1 hours: the loop bench 7260 s over its six runs (about
+half in the line runs that find its preset), the model and compare benches 3840 and 3930 s, the line bench
+3340 s, the regulator 2930 s, the tap skew 2740 s and the false-lock bench 1260 s. Going from a 1 ps to a
+2.5 ps step limit halved each loop run (500 to 730 s now), and one deck for the tap skew halved that bench.
+The next cuts are the 1.5 ns settling time at the start of every line run (about 40% of a line run) and
+shared line runs between the model, regulator and line benches.
 
 ## Getting started
 
