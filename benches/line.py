@@ -101,7 +101,7 @@ def main():
     ends = {point: window[point] for point in pumpchar.POINTS}
     pump = pumpchar.currents(corner, range(4), "line_pump", levels=ends)
 
-    # The filter is partly a gate capacitor, so beta takes its measured capacitance at each level.
+    # beta takes the filter's measured capacitance at each level, which holds for a gate capacitor too.
     cap = pumpchar.filter_capacitance(corner, range(4), "line_filter", levels=ends)
     for point in pumpchar.POINTS:
         print(f"filter_ff_{point} = {cap[0][point] * 1e15:.2f}")

@@ -131,6 +131,14 @@ def deck(corner, period, points, name, cycles=10, max_step=MAX_STEP):
     return "\n".join(lines), release
 
 
+def edge_delays(time, tap0, tap8, vreg, release):
+    """Delay from tap 0 to tap 8 of every input edge launched after release, both taps crossing half of vreg."""
+    level = np.asarray(vreg, dtype=float) / 2
+    start = measure.crossings(time, np.asarray(tap0, dtype=float) - level, 0, "rise")
+    stop = measure.crossings(time, np.asarray(tap8, dtype=float) - level, 0, "rise")
+    return measure.paired_delays(start[start > release], stop[stop > release])
+
+
 def delays(table, count, release, settle=4, edges=None):
     """Mean line delay of each copy over `edges` cycles (all, by default) after `settle` cycles, and the
     copy's mean vreg.

@@ -10,8 +10,7 @@ import linechar
 import measure
 import pumpchar
 import startup
-from macro import stimulus_cells
-from spicerun import OPTIONS, SimulationError, figures, read_table, run
+from spicerun import SimulationError, read_table, run
 
 FIT_PERIOD = 250e-12
 
@@ -20,9 +19,6 @@ FIT_PERIOD = 250e-12
 STEP_V = -0.01
 STEP_AT = 9
 STEP_CYCLES = 16
-
-# The filter's capacitance is read far below the loop's bandwidth.
-FILTER_HZ = 10e6
 
 # The regulator's input follower and amplifier delay vreg's first move after a vctrl step, so the step fit
 # searches a lag up to LAG_MAX in LAG_STEP steps beside the pole.
@@ -79,35 +75,14 @@ def capacitance(corner, cell, name):
 
 
 def filter_capacitance(corner, levels, name="model_filter"):
-    """[(vctrl, farads)] of the filter node at each level, from an AC run with the pump idle.
+    """[(vctrl, farads)] of the filter node at each level, from pumpchar's AC run with the pump idle.
 
-    Part of the filter is gate capacitance, which changes across the window, so it is measured and not read
-    from the netlist.
+    The filter is measured rather than read from the netlist, so the model stays right if part of it is
+    gate capacitance, which changes across the window.
     """
-    lines = header(corner, "* filter capacitance") + static_inputs() + [
-        f"Vsweep sweep 0 DC {levels[0]:.6f} AC 1",
-        "Vmeter sweep vctrl 0",
-        "xbias nbias vlo vmid vhi vpre low low vdd 0 dll_bias",
-        "xldo vctrl vreg icp low low nbias vdd 0 dll_ldo",
-        f"Rline vreg 0 {startup.LINE_LOAD_OHM}",
-        "xcp low high low high vctrl icp low low nbias vpre low vdd 0 dll_cp",
-        ".control",
-        "set num_threads=1",
-    ]
-    for index, level in enumerate(levels):
-        lines += [f"alter Vsweep dc = {level:.6f}", f"ac lin 1 {FILTER_HZ:.6e} {FILTER_HZ:.6e}",
-                  f"let filter_{index} = imag(i(vmeter)) / (2 * pi * {FILTER_HZ:.6e})", f"print filter_{index}"]
-    lines += [".endc", ".end"]
-    return read_filter(run("\n".join(lines), corner.folder, name), levels)
-
-
-def read_filter(log, levels):
-    """The filter capacitance at each level from the AC run's log; a missing or non-positive value fails."""
-    values = figures(log, [f"filter_{index}" for index in range(len(levels))])
-    result = [(level, values[f"filter_{index}"]) for index, level in enumerate(levels)]
-    if min(value for _, value in result) <= 0:
-        raise measure.MeasurementError(f"the filter node reads no capacitance: {result}")
-    return result
+    points = {f"level{index}": level for index, level in enumerate(levels)}
+    measured = pumpchar.filter_capacitance(corner, [0], name, levels=points)[0]
+    return [(level, measured[f"level{index}"]) for index, level in enumerate(levels)]
 
 
 def filter_at(results, level):
@@ -171,24 +146,10 @@ def pump_currents(corner, levels, count=PUMP_POINTS):
     return points, table
 
 
-def header(corner, title):
-    return [title, f".include {corner.header}", f".include {corner.netlist}", stimulus_cells(), OPTIONS,
-            "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
-
-
-def static_inputs():
-    return [
-        "Vlow low_src 0 0",
-        "Vhigh high_src 0 {vdd}",
-        "xlowbuf 0 vbench low_src low BUFx2_ASAP7_75t_R_sch",
-        "xhighbuf 0 vbench high_src high BUFx2_ASAP7_75t_R_sch",
-    ]
-
-
 def regulator_pole(corner, levels, name="model_regulator"):
     """[(vctrl, -3 dB frequency, low-frequency gain, vreg)] of vreg against vctrl, with a resistor drawing the
     running line's current."""
-    lines = header(corner, "* regulator pole") + static_inputs()
+    lines = pumpchar.bench_header(corner, "* regulator pole")
     for index, level in enumerate(levels):
         lines += [
             f"Vctrl{index} vctrl{index} 0 DC {level:.6f} AC 1",
@@ -245,7 +206,7 @@ def pfd_figures(corner, levels, name="model_pfd"):
     period = FIT_PERIOD
     start = 2 * period
     error = PFD_ERROR
-    lines = header(corner, "* PFD overlap and charge against phase error") + static_inputs() + [
+    lines = pumpchar.bench_header(corner, "* PFD overlap and charge against phase error") + [
         f"Ven en_src 0 PULSE(0 {{vdd}} {start:.6e} 10p 10p 1 2)",
         "xenbuf 0 vbench en_src en BUFx2_ASAP7_75t_R_sch",
         f"Vref ref_src 0 PULSE(0 {{vdd}} {period / 2:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
@@ -329,17 +290,18 @@ def pulse_overlap(time, up, dn, level, after):
 def leakage(corner, levels, name="model_leak"):
     """[(vctrl, current into the filter in A)] with the pump idle, the PFD's outputs at their disabled levels
     and the preset off."""
-    lines = header(corner, "* filter leakage") + static_inputs() + [
+    lines = pumpchar.bench_header(corner, "* filter leakage") + [
         f"Vsweep sweep 0 {levels[1]:.6f}",
         "Vmeter sweep vctrl 0",
         "xbias nbias vlo vmid vhi vpre low low vdd 0 dll_bias",
         "xldo vctrl vreg icp low low nbias vdd 0 dll_ldo",
-        "Rline vreg 0 3300",
+        f"Rline vreg 0 {startup.LINE_LOAD_OHM}",
         "xcp low high low high vctrl icp low low nbias vpre low vdd 0 dll_cp",
     ]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    # Each level's plot is dropped, so a failed operating point prints nothing instead of the last level's current.
     for index, level in enumerate(levels):
-        lines += [f"alter Vsweep dc = {level:.6f}", "op", f"print i(vmeter)"]
+        lines += [f"alter Vsweep dc = {level:.6f}", "op", "print i(vmeter)", "destroy all"]
     lines += [".endc", ".end"]
     log = run("\n".join(lines), corner.folder, name)
     values = []
@@ -357,12 +319,12 @@ def leakage(corner, levels, name="model_leak"):
 def preset_settling(corner, levels, name="model_preset"):
     """Time constant in ns of the filter's preset, from vlo towards the high check level (s1 s0 = 1 1)."""
     release = 1e-9
-    lines = header(corner, "* filter preset settling") + static_inputs() + [
+    lines = pumpchar.bench_header(corner, "* filter preset settling") + [
         f"Vpre pre_src 0 PULSE(0 {{vdd}} {release:.6e} 10p 10p 1 2)",
         "xprebuf 0 vbench pre_src pre_en BUFx2_ASAP7_75t_R_sch",
         "xbias nbias vlo vmid vhi vpre high high vdd 0 dll_bias",
         "xldo vctrl vreg icp low low nbias vdd 0 dll_ldo",
-        "Rline vreg 0 3300",
+        f"Rline vreg 0 {startup.LINE_LOAD_OHM}",
         "xcp low high low high vctrl icp low low nbias vpre pre_en vdd 0 dll_cp",
         f".ic v(vctrl)={levels['vlo']:.6f}",
     ]

@@ -11,14 +11,14 @@ POINTS = ("vlo", "vmid", "vhi")
 # fine enough that a current read between two sweep points is off by far less than the mismatch we judge
 SWEEP_POINTS = 241
 
-# The filter's capacitance is read far below the loop's bandwidth, where the gate capacitor has settled.
+# The filter's capacitance is read far below the loop's bandwidth.
 CAP_HZ = 10e6
 
 
-def deck(corner, bands, name, low, high):
-    """For each band, one pump steering its source into the filter node and one steering its sink."""
-    lines = [
-        "* pump currents",
+def bench_header(corner, title):
+    """Title, includes, supplies, and the low and high control levels through kit buffers."""
+    return [
+        title,
         f".include {corner.header}",
         f".include {corner.netlist}",
         stimulus_cells(),
@@ -29,8 +29,12 @@ def deck(corner, bands, name, low, high):
         "Vhigh high_src 0 {vdd}",
         "xlowbuf 0 vbench low_src low BUFx2_ASAP7_75t_R_sch",
         "xhighbuf 0 vbench high_src high BUFx2_ASAP7_75t_R_sch",
-        f"Vsweep sweep 0 {(low + high) / 2:.6f}",
     ]
+
+
+def deck(corner, bands, name, low, high):
+    """For each band, one pump steering its source into the filter node and one steering its sink."""
+    lines = bench_header(corner, "* pump currents") + [f"Vsweep sweep 0 {(low + high) / 2:.6f}"]
     columns = []
     for band in bands:
         b0 = "high" if band & 1 else "low"
@@ -96,20 +100,7 @@ def currents(corner, bands, name="pump", levels=None):
 
 def capacitance_deck(corner, bands, name, levels):
     """Small-signal capacitance of each band's filter node at every level, with the pump steered idle."""
-    lines = [
-        "* filter capacitance",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        stimulus_cells(),
-        OPTIONS,
-        "Vdd vdd 0 {vdd}",
-        "Vbench vbench 0 {vdd}",
-        "Vlow low_src 0 0",
-        "Vhigh high_src 0 {vdd}",
-        "xlowbuf 0 vbench low_src low BUFx2_ASAP7_75t_R_sch",
-        "xhighbuf 0 vbench high_src high BUFx2_ASAP7_75t_R_sch",
-        f"Vsweep sweep 0 dc {levels[0]:.6f} ac 1",
-    ]
+    lines = bench_header(corner, "* filter capacitance") + [f"Vsweep sweep 0 dc {levels[0]:.6f} ac 1"]
     for band in bands:
         b0 = "high" if band & 1 else "low"
         b1 = "high" if band & 2 else "low"
@@ -125,6 +116,8 @@ def capacitance_deck(corner, bands, name, levels):
         for band in bands:
             lines += [f"let cap_b{band}_{index} = imag(i(vmc{band}))/(2*pi*{CAP_HZ:.6e})",
                       f"print cap_b{band}_{index}"]
+        # Each level's plot is dropped, so a failed AC run finds no vector instead of the last level's.
+        lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines)
 

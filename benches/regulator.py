@@ -154,11 +154,8 @@ def metered(text, index=0):
 
 def spread(table, release):
     """Range of the line delays after SKIP cycles over their mean, taps crossing half of vreg as in linechar."""
-    time = table["time"]
-    level = table["v(vreg0)"] / 2
-    start = measure.crossings(time, table["v(xline0.tap0p)"] - level, 0, "rise")
-    stop = measure.crossings(time, table["v(xline0.tap8p)"] - level, 0, "rise")
-    each = measure.paired_delays(start[start > release], stop[stop > release])[SKIP:]
+    each = linechar.edge_delays(table["time"], table["v(xline0.tap0p)"], table["v(xline0.tap8p)"],
+                                table["v(vreg0)"], release)[SKIP:]
     if each.size < 2:
         raise measure.MeasurementError("fewer than two line delays after the settling cycles")
     return float(np.ptp(each) / np.mean(each))
@@ -383,7 +380,7 @@ def main():
 
     capacitance = [line[tag]["current"] / (line[tag]["vreg"] * FREQUENCY) for tag in tags]
 
-    # The filter is partly a gate capacitor, so beta takes its measured capacitance at each level.
+    # beta takes the filter's measured capacitance at each level, which holds for a gate capacitor too.
     filter_cap = pumpchar.filter_capacitance(corner, range(4), "regulator_filter",
                                              levels={point: levels[point] for point in POINTS})
 

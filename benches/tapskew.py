@@ -194,11 +194,8 @@ def figures(skews, r0):
 
 def line_delay(table, release):
     """Mean delay from tap 0 to tap 8 of the same input edge."""
-    time = table["time"]
-    half_vreg = table["v(xdut.vreg)"] / 2
-    start = measure.crossings(time, table["v(xdut.xline.tap0p)"] - half_vreg, 0, "rise")
-    stop = measure.crossings(time, table["v(xdut.xline.tap8p)"] - half_vreg, 0, "rise")
-    return float(np.mean(measure.paired_delays(start[start > release], stop[stop > release])))
+    return float(np.mean(linechar.edge_delays(table["time"], table["v(xdut.xline.tap0p)"],
+                                              table["v(xdut.xline.tap8p)"], table["v(xdut.vreg)"], release)))
 
 
 def run_codes(corner, period, band, vctrl, codes, name):

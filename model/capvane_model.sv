@@ -226,7 +226,7 @@ module capvane_model (
     return regulator_at(FALL, v) * 1.0e-6 / regulator_at(GAIN, v);
   endfunction
 
-  // filter, held flat beyond the fitted points; part of it is gate capacitance that changes with vctrl
+  // filter, measured across the window and held flat beyond the fitted points
   function automatic real filter_f(input real v);
     if (filter_points == 1 || v <= filter_vctrl[0]) return 1.0e-15 * filter_ff[0];
     for (int k = 1; k < filter_points; k++)

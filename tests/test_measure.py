@@ -345,3 +345,25 @@ def test_preset_level_on_line_speed():
     points = [(0, 0.2), (0, 0.45), (3, 0.2), (3, 0.45)]
     result = [(250e-12, 0.41), (154e-12, 0.60), (float("nan"), 0.40), (270e-12, 0.60)]
     assert loop.band_curves(points, result) == {0: [(0.2, 250e-12), (0.45, 154e-12)], 3: [(0.45, 270e-12)]}
+
+
+def test_edge_delays_known_answer_and_swapped_taps():
+    import linechar
+
+    time = np.linspace(0, 2e-9, 20001)
+    period = 250e-12
+
+    def square(delay):
+        phase = np.mod(time - delay, period)
+        return np.where(phase < period / 2, 0.5, 0.0) * (time >= delay)
+
+    vreg = np.full_like(time, 0.5)
+    tap0 = square(100e-12)
+    tap8 = square(180e-12)
+    delays = linechar.edge_delays(time, tap0, tap8, vreg, release=50e-12)
+    assert delays.size >= 6
+    assert delays == pytest.approx(80e-12, abs=0.2e-12)
+
+    # taps swapped: a stop edge then comes first, which must fail rather than give a delay
+    with pytest.raises(measure.MeasurementError):
+        linechar.edge_delays(time, tap8, tap0, vreg, release=50e-12)

@@ -277,16 +277,11 @@ def test_capacitor_is_read_from_its_cell():
         modelfit.capacitance(NetlistCorner("no_such_netlist.sp", 1.0), "dll_cp", "Cfilt")
 
 
-def test_filter_capacitance_is_read_at_each_level():
-    log = (CASES / "model_filter_good.log").read_text()
-    cap = modelfit.read_filter(log, [0.2, 0.325, 0.45])
-    assert cap == [(0.2, pytest.approx(190.231e-15)), (0.325, pytest.approx(172.0415e-15)),
-                   (0.45, pytest.approx(126.8832e-15))]
+def test_filter_is_interpolated_between_levels():
+    cap = [(0.2, 190.231e-15), (0.325, 172.0415e-15), (0.45, 126.8832e-15)]
     assert modelfit.filter_at({"cap": cap}, 0.2625) == pytest.approx(181.136e-15, rel=1e-4)
-    with pytest.raises(SimulationError):
-        modelfit.read_filter((CASES / "model_filter_cut.log").read_text(), [0.2, 0.325, 0.45])
-    with pytest.raises(measure.MeasurementError):
-        modelfit.read_filter(log.replace("filter_1 = 1.720415e-13", "filter_1 = -1.720415e-13"), [0.2, 0.325, 0.45])
+    assert modelfit.filter_at({"cap": cap}, 0.45) == pytest.approx(126.8832e-15)
+    assert modelfit.filter_at({"cap": cap}, 0.3875) == pytest.approx(149.462e-15, rel=1e-4)
 
 
 # regulator time constant and gain from a vctrl step under the running line
