@@ -115,6 +115,18 @@ FINEST_STEP = 1e-12
 def run(deck, folder, name, minutes=40):
     """Run one deck in batch mode and return its log. Any sign of failure raises."""
     folder = pathlib.Path(folder)
+    text, collapsed = ngspice(clamped_start(deck, folder, name, minutes), folder, name, minutes)
+    finer = finer_step(deck) if collapsed else None
+    if finer:
+        os.replace(folder / f"{name}.log", folder / f"{name}.collapsed.log")
+        print(f"* {name}: the time step collapsed, so it is run again with a {FINEST_STEP * 1e12:g} ps limit")
+        return run(finer, folder, name, minutes)
+    check(text, name, folder / f"{name}.log")
+    return text
+
+
+def ngspice(deck, folder, name, minutes):
+    """Log of one batch run, and whether its time step collapsed; a crash or time-out raises."""
     folder.mkdir(parents=True, exist_ok=True)
     # Runs side by side may share a folder, so .spiceinit is replaced in one step and never seen half written.
     init = folder / f".spiceinit.{os.getpid()}.{name}"
@@ -131,17 +143,54 @@ def run(deck, folder, name, minutes=40):
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
     text = result.stdout + result.stderr
     log.write_text(text)
-    finer = finer_step(deck) if COLLAPSE.search(text) else None
-    if finer:
-        os.replace(log, folder / f"{name}.collapsed.log")
-        print(f"* {name}: the time step collapsed, so it is run again with a {FINEST_STEP * 1e12:g} ps limit")
-        return run(finer, folder, name, minutes)
-    if result.returncode != 0:
+    collapsed = bool(COLLAPSE.search(text))
+    if result.returncode != 0 and not collapsed:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    return text, collapsed
+
+
+def check(text, name, log):
     bad = [line for line in text.splitlines() if FATAL.match(line)]
     if bad:
         raise SimulationError(f"{name}: {bad[0].strip()} (see {log})")
-    return text
+
+
+# ngspice's uic start leaves the OSDI devices' internal nodes at 0 V. A device whose drain and source sit on
+# vdd then kicks its gate when they jump in the first step: a PMOS gate capacitor moved a 0.36 V preset on
+# vctrl to 0.50 V. A transient asked for with uic therefore starts from an operating point in which every
+# node is clamped where uic starts it, so that only the internal nodes are solved.
+IC_CARD = re.compile(r"^\.ic\s.*$", re.MULTILINE | re.IGNORECASE)
+IC_VALUE = re.compile(r"v\(([^)]+)\)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
+CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+
+
+def clamped_start(deck, folder, name, minutes):
+    """The deck with its uic transient started from clamped node voltages instead; other decks unchanged."""
+    match = TRAN.search(deck)
+    if not match or not CONTROL.search(deck):
+        return deck
+    start = f"{name}.start"
+    listing = CONTROL.sub(lambda _: "\n".join([
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "tran 1e-15 2e-15 0 1e-15 uic", f"wrdata {start}.txt all", ".endc"]), deck, count=1)
+    text, collapsed = ngspice(listing, folder, start, minutes)
+    if collapsed:
+        raise SimulationError(f"{start}: the first femtoseconds of the uic start did not converge")
+    check(text, start, folder / f"{start}.log")
+    table = read_table(folder / f"{start}.txt")
+
+    given = {node.lower(): float(value) for card in IC_CARD.findall(deck) for node, value in IC_VALUE.findall(card)}
+    cards = []
+    for node, values in table.items():
+        if node == "time" or "#" in node:
+            continue
+        cards.append(f"v({node})={given.pop(node, values[-1]):.6f}")
+    if given:
+        raise SimulationError(f"{name}: initial conditions on nodes the deck does not have: {', '.join(sorted(given))}")
+    clamps = "\n".join(".ic " + " ".join(cards[index:index + 8]) for index in range(0, len(cards), 8))
+    body = IC_CARD.sub("", deck)
+    body = CONTROL.sub(lambda block: clamps + "\n" + block.group(0), body, count=1)
+    return TRAN.sub(lambda tran: tran.group(1) + tran.group(2), body, count=1)
 
 
 def finer_step(deck):

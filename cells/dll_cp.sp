@@ -81,7 +81,13 @@ Nton vtrim tnd vss vss nmos_lvt l=40n nfin=1 $ 1x mirror
 Ctrim vtrim vss {300f*cap_scale}
 
 * filter and idle reservoir
-Cfilt vctrl vss {150f*cap_scale}
+* Most of the filter is PMOS gate capacitance to vdd. It is largest at vlo, where the line's gain is
+* steepest, and it does not follow cap_scale, so beta stays within about 1.6 times over the window and corners.
+Cfilt vctrl vss {60f*cap_scale}
+Ncfa vdd vctrl vdd vdd pmos_lvt l=100n nfin=150 $ long gate for capacitance per fin, about 30 fF at vlo
+Ncfb vdd vctrl vdd vdd pmos_lvt l=100n nfin=150 $ same as Ncfa
+Ncfc vdd vctrl vdd vdd pmos_lvt l=100n nfin=150 $ same as Ncfa
+Ncfd vdd vctrl vdd vdd pmos_lvt l=100n nfin=150 $ same as Ncfa
 Cidle idle vss {20f*cap_scale}
 
 * preset gate

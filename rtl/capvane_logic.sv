@@ -2,9 +2,9 @@
 
 // Capvane logic on clk_div: flag synchronisers, register block and the start-up sequencer
 module capvane_logic #(
-    // Standby or bypass longer than this presets the filter to vmid before the restart. 4000 cycles (8 us at
-    // 500 MHz) stands in until the filter leakage at 125 C is measured.
-    parameter int HOLD_CYCLES = 128,
+    // Standby or bypass longer than this presets the filter to vmid before the restart. It must stay below the
+    // filter's hold time at ss_hot, where the gate capacitor leaks most.
+    parameter int HOLD_CYCLES = 64,
     // Wait after a band or preset change before the eight votes. It covers the synchroniser and several preset
     // time constants (4 ns in the typical model parameters).
     parameter int SETTLE_CYCLES = 16

@@ -5,7 +5,7 @@
 // It then restarts the line and enables the PFD with force-up held until fl_active has been quiet for eight
 // samples. In tracking it declares and drops lock, and standby or bypass stop the PFD one cycle before the line.
 module capvane_sequencer #(
-    parameter int HOLD_CYCLES = 128,
+    parameter int HOLD_CYCLES = 64,
     parameter int SETTLE_CYCLES = 16
 ) (
     input  logic       clk,

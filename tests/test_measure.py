@@ -180,20 +180,87 @@ def test_finer_step_rewrites_only_a_coarse_transient():
     assert spicerun.finer_step("* title\n.control\nop\n.endc\n.end") is None
 
 
+def starting_table(folder, deck, rows=("0 0.5 0.2 0.7 1e-3", "1e-15 0.45 0.25 0.7 2e-3", "2e-15 0.4 0.3 0.7 3e-3")):
+    """Stands in for ngspice's listing run: writes the node table that the uic start would give."""
+    if "tran 1e-15 2e-15 0 1e-15 uic" not in deck:
+        return False
+    name = deck.split("wrdata ")[1].split()[0]
+    lines = ["time a xdut.b xdut.n1#di vdd#branch"] + list(rows)
+    (pathlib.Path(folder) / name).write_text("\n".join(lines) + "\n")
+    return True
+
+
+def test_uic_start_becomes_clamped_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicerun.subprocess, "run",
+                        lambda argv, cwd, **options: starting_table(cwd, (pathlib.Path(cwd) / argv[-1]).read_text())
+                        and subprocess.CompletedProcess(argv, 0, "No. of Data Rows : 3\n", ""))
+    deck = ("* title\nV1 a 0 1\n.ic v(xdut.b)=0.36\n.control\nset num_threads=1\nsave v(a)\n"
+            "tran 5.0000e-12 4.000000e-09 0 2.5000e-12 uic\nwrdata out.txt v(a)\n.endc\n.end")
+    clamped = spicerun.clamped_start(deck, tmp_path, "start", 1)
+    cards = [line for line in clamped.splitlines() if line.startswith(".ic")]
+    assert cards == [".ic v(a)=0.400000 v(xdut.b)=0.360000"]
+    assert clamped.index(cards[0]) < clamped.index(".control")
+    assert "tran 5.0000e-12 4.000000e-09 0 2.5000e-12\n" in clamped and "uic" not in clamped
+    assert "wrdata out.txt v(a)" in clamped and "#" not in clamped
+
+    # a deck without uic, or with no transient, is left alone
+    assert spicerun.clamped_start(deck.replace(" uic", ""), tmp_path, "start", 1) == deck.replace(" uic", "")
+    assert spicerun.clamped_start("* title\n.control\nop\n.endc\n.end", tmp_path, "op", 1).endswith("op\n.endc\n.end")
+
+    # an initial condition on a node the circuit does not have, and a garbled table, must fail
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.clamped_start(deck.replace("xdut.b)", "xdut.c)"), tmp_path, "missing", 1)
+    monkeypatch.setattr(spicerun.subprocess, "run",
+                        lambda argv, cwd, **options: starting_table(cwd, (pathlib.Path(cwd) / argv[-1]).read_text(),
+                                                                    rows=("0 0.5 x 0.7 1e-3", "1e-15 0.4 0.3 0.7 2e-3"))
+                        and subprocess.CompletedProcess(argv, 0, "No. of Data Rows : 2\n", ""))
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.clamped_start(deck, tmp_path, "garbled", 1)
+
+
+GATE_CAPACITOR = """* PMOS gate capacitor preset through the uic start
+.include {models}
+.param vdd=0.7
+Vdd vdd 0 0.7
+Ncap vdd vctrl vdd vdd pmos_lvt l=100n nfin=600
+Cside vctrl 0 60f
+.ic v(vctrl)=0.36
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vctrl)
+tran 1e-12 1e-10 0 1e-12 uic
+wrdata gate.txt v(vctrl)
+.endc
+.end
+"""
+
+
+def test_gate_capacitor_keeps_its_preset(tmp_path):
+    # ngspice's own uic start kicks this preset to about 0.50 V
+    deck = GATE_CAPACITOR.format(models=spicerun.PDK_ROOT / "asap7/models/ngspice/7nm_TT.pm")
+    spicerun.run(deck, tmp_path, "gate")
+    vctrl = spicerun.read_table(tmp_path / "gate.txt")["v(vctrl)"]
+    assert abs(vctrl[0] - 0.36) < 1e-3 and abs(vctrl[-1] - 0.36) < 2e-3
+
+
 def test_run_repeats_a_collapsed_transient_at_the_finest_step(tmp_path, monkeypatch):
     decks = []
 
     def ngspice(argv, cwd, **options):
         deck = (pathlib.Path(cwd) / argv[-1]).read_text()
+        if starting_table(cwd, deck):
+            return subprocess.CompletedProcess(argv, 0, "No. of Data Rows : 3\n", "")
         decks.append(deck)
-        collapsed = "2.5000e-12 uic" in deck or "always" in deck
+        collapsed = "2.5000e-12\n" in deck or "always" in deck
         log = "doAnalyses: TRAN:  Timestep too small\n" if collapsed else "No. of Data Rows : 10\n"
         return subprocess.CompletedProcess(argv, 0, log, "")
 
     monkeypatch.setattr(spicerun.subprocess, "run", ngspice)
     deck = "* title\n.control\ntran 5.0000e-12 4.000000e-09 0 2.5000e-12 uic\n.endc\n.end"
     assert "Data Rows" in spicerun.run(deck, tmp_path, "collapse")
-    assert len(decks) == 2 and "1.0000e-12 uic" in decks[1]
+    assert len(decks) == 2 and "1.0000e-12\n" in decks[1] and "uic" not in decks[1]
     assert (tmp_path / "collapse.collapsed.log").is_file()
 
     decks.clear()
