@@ -89,16 +89,14 @@ rerun with 0.8 of the pump current, gives 0.046 and 0.028. We did not keep it.
 
 ## Outcome
 
-Attempt 1 meets both bandwidth rows at every corner in the model, with the bandwidth between 0.051 and
-0.072 of the input, but it is not in the cell yet. The transistor benches that start the loop from a
-preset (loop, compare and pairing) place `vctrl` with an initial condition and ngspice's `uic` start. The
-gate capacitor's internal drain and source nodes start at 0 V and cannot be given an initial condition,
-because their names carry a `#`, so in the first time point they step to vdd and couple into the filter.
-A preset of 0.36 V on one of the four devices with 60 fF beside it reads 0.416 V at the first point, and in
-the compare bench at tt the whole filter started at 0.499 V against 0.362 V, so the line began 47 ps fast
-and the loop was still pulling in when the step came. The cell therefore keeps its 150 fF capacitor, the
-bandwidth rows stay open, and the gate capacitor waits for a preset that holds it: the pump's own preset
-gate driven from a bench level until the release, or an operating point that includes the internal nodes.
+Attempt 1 met both bandwidth rows at every corner in the model, with the bandwidth between 0.051 and 0.072
+of the input, but at first it could not go into the cell. The transistor benches that start the loop from a
+preset (loop, compare and pairing) placed `vctrl` with an initial condition and ngspice's `uic` start, which
+leaves the gate capacitor's internal nodes at 0 V, so they stepped to vdd in the first time point and kicked
+the filter (0.362 V became 0.499 V in the compare bench at tt). The benches now start from an operating point
+with every node clamped (note "Benches: the uic start kicks the OSDI devices"), the preset holds, and the
+gate capacitor is in the cell. The loop bench at tt and 4 GHz, run from the same preset with both filters,
+gave a static error of 1.840 ps with the 150 fF capacitor and 1.839 ps with the gate capacitor.
 
 The planted fault with the reference diode drawn at 48 fins applies to either filter. Rerunning the fitted
 models of attempt 1 with the pump currents scaled by the fault's mirror ratio (a quarter to three eighths)
