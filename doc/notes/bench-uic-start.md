@@ -17,5 +17,5 @@ the internal nodes are solved, so the operating point converges at once, and the
 the transient starts. The listing run costs 1 to 2 s.
 
 In the loop bench at tt and 4 GHz from the same preset, the filter now starts at its card (0.245209 V against
-0.245858 V with `uic`) and the regulator sits within 1 mV of its final level 0.5 ns after the start, where
-with `uic` it was still 9 mV high at 1.4 ns. The static error moved from 1.829 to 1.840 ps.
+0.245858 V with `uic`). The regulator's output reads 0.4371 V at both 0.5 ns and 1.4 ns after the start,
+where the `uic` run read 0.4421 V and 0.4467 V. The static error moved from 1.829 to 1.840 ps.
