@@ -41,7 +41,10 @@ from `vreg` edges and rise alike. Taps 0 and 8 each have a detector restorer (`d
 the PFD and the early/late flop. Every tap also has an output restorer (`r0` to `r8`) that drives the same
 three loads, its phase buffer, an interpolator input buffer and a false-lock input buffer, so no interpolator
 code and no false-lock input reaches the detector taps, and every stage output carries the same load. The PFD
-compares `d0` with `d8` and drives the pump, which integrates on a single 150 fF filter capacitor. The replica
+compares `d0` with `d8` and drives the pump, which integrates on the filter. The filter is 60 fF of capacitor
+beside 600 fins of PMOS gate tied to vdd, whose capacitance is largest at `vlo`, where the line's gain is
+steepest, and does not follow the capacitor corner, so the loop factor spreads far less over the window and
+the corners than with a plain capacitor. The replica
 regulator turns the filter voltage into the line supply `vreg`, and its replica sets the pump current, which
 the pump scales by band. A higher `vctrl` gives a higher `vreg` and a shorter delay, so UP shortens the line.
 
@@ -111,9 +114,9 @@ The line's delay at a fixed band and `vctrl` moves by 45 to 61 ps (18 to 20%) fr
 runs at 4 GHz through the regulator, schematic). Check levels moved inside the window by that drift left a gap
 between bands 0 and 1, so the band search still checks at the window's ends, and the drift rule stays open.
 
-The filter leaks 2.5 nA at ss_hot (model bench's leakage run), so it holds the line within 5 ps for 436 ns,
-163 divided cycles of a 3 GHz input. The logic presets it to `vmid` after 128 divided cycles of standby or
-bypass, inside the hold.
+The filter leaks 3.5 nA at ss_hot, most of it through the gate capacitor (model bench's leakage run on the
+schematic), so it holds the line within 5 ps for 233 ns, 87 divided cycles of a 3 GHz input. The logic presets
+it to `vmid` after 64 divided cycles of standby or bypass, inside the hold.
 
 ![Tuning curves](doc/tuning_tt.png)
 ![Lock transient](doc/lock_tt_4g.png)
