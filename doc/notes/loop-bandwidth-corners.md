@@ -98,6 +98,18 @@ with every node clamped (note "Benches: the uic start kicks the OSDI devices"), 
 gate capacitor is in the cell. The loop bench at tt and 4 GHz, run from the same preset with both filters,
 gave a static error of 1.840 ps with the 150 fF capacitor and 1.839 ps with the gate capacitor.
 
+With the gate capacitor in the cell, the model bench (`signoff sim` at each corner, model fitted on the
+schematic) gives these bandwidths as fractions of the input:
+
+| corner | 3 GHz | 4 GHz | filter at vmid | relock (cycles) |
+|---|---|---|---|---|
+| tt | 0.0729 | 0.0751 | 172.3 fF | 26 |
+| ss_hot | 0.0739 | 0.0552 | 161.6 fF | 29 |
+| ff_cold | 0.0644 | 0.0497 | 199.8 fF | 25 |
+
+Both bandwidth rows are met at every corner. The filter leaks 3.5 nA at ss_hot and holds for 233 ns (87
+divided cycles of a 3 GHz input), so the logic now presets it after 64 divided cycles of standby.
+
 The planted fault with the reference diode drawn at 48 fins applies to either filter. Rerunning the fitted
 models of attempt 1 with the pump currents scaled by the fault's mirror ratio (a quarter to three eighths)
 gave a bandwidth at 4 GHz of 0.009 to 0.015 at the three corners.

@@ -89,6 +89,14 @@ tt (1.728 against 2.081 cycles), 2.3% at ss_hot (3.672 against 3.587) and 33.4% 
 all three into errors. The compare bench needs a preset that holds the filter with gate capacitance, or a
 longer hold before the step, before it can give a figure on these cells.
 
+For that reason the filter went back to its 150 fF capacitor for a while. The model bench's filter table,
+which it measures with an AC run, read 150.7 fF there.
 
-For that reason the filter went back to its 150 fF capacitor, and the compare bench runs on it in the
-sign-off. The model bench's filter table, which it now measures with an AC run, reads 150.7 fF there.
+## The clamped start
+
+The benches then moved from the `uic` start to an operating point with every node clamped (note "Benches: the
+uic start kicks the OSDI devices"), which holds the preset on the gate capacitor and also starts the
+regulator and the pump's own devices where their operating point puts them. The gate-capacitor filter went
+back into the cell. The model is still the one of attempt 3, refitted at the corner from block runs that now
+start the same way. The compare bench at tt (`signoff sim` of the compare bench, schematic) settles before its
+step and gives 18.44% (model 2.082 against 1.758 cycles on transistors), inside the 20% of the row.
