@@ -99,4 +99,8 @@ uic start kicks the OSDI devices"), which holds the preset on the gate capacitor
 regulator and the pump's own devices where their operating point puts them. The gate-capacitor filter went
 back into the cell. The model is still the one of attempt 3, refitted at the corner from block runs that now
 start the same way. The compare bench at tt (`signoff sim` of the compare bench, schematic) settles before its
-step and gives 18.44% (model 2.082 against 1.758 cycles on transistors), inside the 20% of the row.
+step and gives 18.44% (model 2.082 against 1.758 cycles on transistors), inside the 20% of the row. At ss_hot
+it gives 12.24% (3.766 against 3.356 cycles). At ff_cold the transistor response is now a single decay, and
+the row is missed at 52.53% (3.403 against 2.231 cycles, band 3 at vmid, 0.341 V), where the step run fits no
+regulator lag and no pole below 30 GHz. The model is slower than the transistors at all three corners, more
+so where the regulator is fastest, and the cause is still not found.
