@@ -158,7 +158,11 @@ def check(text, name, log):
 # ngspice's uic start leaves the OSDI devices' internal nodes at 0 V. A device whose drain and source sit on
 # vdd then kicks its gate when they jump in the first step: a PMOS gate capacitor moved a 0.36 V preset on
 # vctrl to 0.50 V. A transient asked for with uic therefore starts from an operating point in which every
-# node is clamped where uic starts it, so that only the internal nodes are solved.
+# node is clamped where a short uic listing run leaves it, or to its own card, so that only the internal
+# nodes are solved. The listing runs 30 ps, because clamps taken after 2 fs held the kit buffers mid-swing
+# and one transient in eight then collapsed when they snapped. Every bench's stimulus is still at rest then.
+LISTING_STOP = 30e-12
+LISTING_STEP = 1e-12
 IC_CARD = re.compile(r"^\.ic\s.*$", re.MULTILINE | re.IGNORECASE)
 IC_VALUE = re.compile(r"v\(([^)]+)\)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -172,7 +176,8 @@ def clamped_start(deck, folder, name, minutes):
     start = f"{name}.start"
     listing = CONTROL.sub(lambda _: "\n".join([
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "tran 1e-15 2e-15 0 1e-15 uic", f"wrdata {start}.txt all", ".endc"]), deck, count=1)
+        f"tran {LISTING_STEP / 10:.4e} {LISTING_STOP:.4e} 0 {LISTING_STEP:.4e} uic", f"wrdata {start}.txt all",
+        ".endc"]), deck, count=1)
     text, collapsed = ngspice(listing, folder, start, minutes)
     if collapsed:
         raise SimulationError(f"{start}: the first femtoseconds of the uic start did not converge")

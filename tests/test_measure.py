@@ -182,7 +182,7 @@ def test_finer_step_rewrites_only_a_coarse_transient():
 
 def starting_table(folder, deck, rows=("0 0.5 0.2 0.7 1e-3", "1e-15 0.45 0.25 0.7 2e-3", "2e-15 0.4 0.3 0.7 3e-3")):
     """Stands in for ngspice's listing run: writes the node table that the uic start would give."""
-    if "tran 1e-15 2e-15 0 1e-15 uic" not in deck:
+    if "tran 1.0000e-13 3.0000e-11 0 1.0000e-12 uic" not in deck:
         return False
     name = deck.split("wrdata ")[1].split()[0]
     lines = ["time a xdut.b xdut.n1#di vdd#branch"] + list(rows)
