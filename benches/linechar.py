@@ -12,12 +12,15 @@ import startup
 from macro import stimulus_cells
 from spicerun import OPTIONS, ROOT, SimulationError, read_table, run, transient
 
-# Each line point runs as its own one-thread ngspice process, this many side by side.
-JOBS = int(os.environ.get("CAPVANE_LINE_JOBS", "4"))
+# Each line point runs as its own one-thread ngspice process, this many side by side. The sign-off runs eight
+# benches at once on eight cores, so two a bench keep the cores busy without crowding them.
+JOBS = int(os.environ.get("CAPVANE_LINE_JOBS", "2"))
 
 # Large decks of latches and keepers have no reliable operating point in ngspice, so every transient starts
-# with uic from the analog core's own operating point, and the line is released after SETTLE.
-SETTLE = 1.5e-9
+# from the analog core's own operating point with the other nodes clamped (spicerun.run), and the line is
+# released after SETTLE. That start leaves the regulator settled, so a hold of 0.5 ns is enough. Against a
+# 1.5 ns hold, no line delay at tt, ss_hot or ff_cold moved by more than 0.03 ps.
+SETTLE = 0.5e-9
 
 # Transients take a 2.5 ps step limit. Now and then a run's step collapses at the clock driver with it (at
 # 3 GHz, and once at ff_cold within 2 ps of the start), and spicerun.run then repeats that run at 1 ps.

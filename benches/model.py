@@ -16,8 +16,8 @@ import modelfit
 import startup
 from spicerun import FINEST_STEP, ROOT, Corner, SimulationError, child_cpu_seconds, read_table, run, transient
 
-# one-thread ngspice processes side by side
-JOBS = int(os.environ.get("CAPVANE_MODEL_JOBS", "3"))
+# one-thread ngspice processes side by side, two as for the line runs (see linechar.JOBS)
+JOBS = int(os.environ.get("CAPVANE_MODEL_JOBS", "2"))
 
 SOURCES = [ROOT / "model/capvane_model.sv", ROOT / "model/capvane_tb.sv", ROOT / "rtl/capvane_logic.sv"]
 TOP = "capvane_tb"
