@@ -9,10 +9,6 @@ Nnp midp inp vss vss nmos_slvt l=40n nfin=2 $ 2 fins: as Npp
 Npn midn inn vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: as Npp
 Nnn midn inn vss vss nmos_slvt l=40n nfin=2 $ 2 fins: as Nnp
 
-* input pair cross-couple
-Nxmp midp midn vss vss nmos_slvt l=40n nfin=1 $ 1 fin: keeps midp and midn complementary, 2 fins blocked the edge at ss_hot
-Nxmn midn midp vss vss nmos_slvt l=40n nfin=1 $ 1 fin: as Nxmp
-
 * input pair load
 * An NMOS and a PMOS gate together, so the load is about the same near either rail. The NMOS gate alone
 * loaded the top of the swing only, the rising tail lagged and pulses shrank along the line.
@@ -28,7 +24,9 @@ Nopn outn midp vreg vreg pmos_slvt l=40n nfin=3 $ 3 fins: as Nop
 Nonn outn midp vss vss nmos_slvt l=40n nfin=2 $ 2 fins: as Nnp
 
 * output cross-couple
-Nxp outp outn vss vss nmos_slvt l=40n nfin=1 $ 1 fin: as Nxmp, lvt or rvt let the taps drift apart at ss_hot
+* Only the output pair is cross-coupled. A second NMOS pair across midp and midn made each stage grow the
+* duty error by about 1.35 at ss_hot in band 3 at vlo, against 1.27 without it, and tap 8 lost edges there.
+Nxp outp outn vss vss nmos_slvt l=40n nfin=1 $ 1 fin: keeps outp and outn complementary, lvt, rvt or 2 fins let the taps drift apart at ss_hot
 Nxn outn outp vss vss nmos_slvt l=40n nfin=1 $ 1 fin: as Nxp
 
 * output fixed load

@@ -22,10 +22,11 @@ At ss_hot band 3 at `vlo` (0.19 V, `vreg` 0.39 V) the line is about 600 ps long,
 
 The cause is the stage at this slow point. The first stage turns the gate's VDD edges into a tap 0 with 57% duty, and from there each stage multiplies the duty error by about 1.4, so tap 8's short phase vanishes after five or six cycles. Trimming the input clock so that tap 0 sits at 52% or 46% only changed which phase vanished. At 0.21 V (`vreg` 0.403 V, 570 ps) the error levels off and the line runs. Doubling the load-bank switches made it worse, because their capacitance slows the line.
 
-In a trial netlist, removing the input pair's cross-couple (`Nxmp`, `Nxmn` in `dll_stage`) kept band 3 running at `vlo` (555 ps, delays within 0.6%) and gave a ratio of 2.69 and a phase margin of 97.8 degrees at ss_hot, and 13.5 and 52.1 degrees at ff_cold. It shortens ff_cold's band 3 at `vlo` from 360 to 346 ps. Its beta at band 3 and `vlo` is only 0.094, because the delay bends there, so that point still runs close to its limit. A change to the stage moves the line, loop and tap skew figures, so it needs those benches first, and the row stays open at ss_hot.
+In a trial netlist, removing the input pair's cross-couple (`Nxmp`, `Nxmn` in `dll_stage`) kept band 3 running at `vlo` (555 ps, delays within 0.6%) and gave a ratio of 2.69 and a phase margin of 97.8 degrees at ss_hot, and 13.5 and 52.1 degrees at ff_cold. It shortens ff_cold's band 3 at `vlo` from 360 to 346 ps. Its beta at band 3 and `vlo` is only 0.094, because the delay bends there, so that point still runs close to its limit. That change is now in the cell (note "dll_stage: band 3 at vlo at ss_hot"), and with it and the gate-capacitor filter the regulator bench at ss_hot gives 2.32 and 97.8 degrees, so the row is met at ss_hot.
 
 | attempt at ss_hot | ratio | phase margin (deg) |
 |---|---|---|
 | bench on linechar's deck, five runs a band, 8 cycles | none: band 3 at `vlo` drifted without losing an edge and gave a negative K | none |
 | a point whose delays spread by more than 2% counts as lost | none (2.61 over 11 points) | 98.3 |
 | trial `dll_stage` without the input pair's cross-couple | 2.69 | 97.8 |
+| the same stage in the cell, with the gate-capacitor filter | 2.32 | 97.8 |
