@@ -132,7 +132,7 @@ Second review
      - serious
      - Standby and bypass time is counted, and beyond the time the filter is shown to hold it is preset to
        ``vmid`` in the kept band before the restart.
-     - The model bench measures the filter's leakage at each corner (3.5 nA at ss_hot, a hold of 233 ns), and
+     - The model bench measures the filter's leakage at each corner (3.5 nA at ss_hot, a hold of 213 ns), and
        the logic presets ``vmid`` inside the hold after 64 divided cycles. ``logic`` bench cases
        ``standby_1us`` and ``standby_20us``.
    * - 5

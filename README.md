@@ -62,61 +62,56 @@ Every figure below names its bench and says whether it comes from the schematic 
 wire loads estimated) or the model (real-number, fitted at that corner by the model bench's own block runs).
 Nothing is extracted, because ASAP7 has no analog layout here. All figures are from one whole `.ci/run` in a
 clean clone of the commit that this table describes (`signoff run`, 8 cores), and the loop bench ran at
-interpolator code 12. The line, loop, pairing and tap skew transients take a 2.5 ps step limit, and the
-compare bench's transistor loop and the false-lock bench keep 1 ps.
+interpolator code 12. Every transient starts from an operating point with every node clamped, so a preset
+filter voltage holds on the gate capacitor (note "Benches: the uic start kicks the OSDI devices"). The line,
+loop, pairing and tap skew transients take a 2.5 ps step limit, and the compare bench's transistor loop and
+the false-lock bench keep 1 ps.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
 | locked at 4 / 3 GHz | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, schematic |
-| static phase error at 4 / 3 GHz (ps), stage outputs | at most 5 | 1.83 / 2.07 | 2.08 / 1.50 | 2.05 / 1.55 | loop, schematic |
-| the same between the detector restorers (ps) | | 2.58 / 2.24 | 2.20 / 2.47 | 2.21 / 1.62 | loop, schematic |
-| analog power at 4 GHz (mW) | at most 3 | 0.865 | 0.729 | 1.165 | loop, schematic |
-| shortest line delay (ps) | at most 250 | 184.2 | 246.3 | 145.7 | line, schematic |
-| longest line delay (ps) | at least 333 | 486.2 | 535.0 | 361.5 | line, schematic |
-| least band overlap (%) | at least 10 | 74.6 | 60.2 | 79.7 | line, schematic |
-| delay floor, band 0 at vhi (ps) | at least 125 | 184.2 | 246.3 | 145.7 | line, schematic |
-| loop factor beta, least to largest | 0.145 to 0.456 | 0.229 to 0.348 | 0.164 to 0.232 | 0.297 to 0.499 | line, schematic |
-| pump up/down mismatch, worst (%) | at most 10 | 0.15 | 0.61 | 0.07 | pump, schematic |
+| static phase error at 4 / 3 GHz (ps), stage outputs | at most 5 | 1.51 / 2.05 | 2.17 / 2.29 | 1.10 / 1.03 | loop, schematic |
+| the same between the detector restorers (ps) | | 2.40 / 2.26 | 2.55 / 2.54 | 1.42 / 0.98 | loop, schematic |
+| analog power at 4 GHz (mW) | at most 3 | 0.851 | 0.709 | 1.153 | loop, schematic |
+| shortest line delay (ps) | at most 250 | 175.8 | 233.4 | 139.0 | line, schematic |
+| longest line delay (ps) | at least 333 | 472.7 | 556.2 | 352.3 | line, schematic |
+| least band overlap (%) | at least 10 | 75.4 | 62.0 | 79.7 | line, schematic |
+| delay floor, band 0 at vhi (ps) | at least 125 | 175.8 | 233.4 | 139.0 | line, schematic |
+| loop factor beta, least to largest | | 0.260 to 0.290 | 0.131 to 0.256 | 0.243 to 0.341 | line, schematic |
+| pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.60 | 0.07 | pump, schematic |
 | restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic |
-| regulator bandwidth over the loop's | at least 2 | 5.69 | no figure | 13.09 | regulator, schematic |
-| regulator phase margin (deg) | at least 45 | 68.4 | 98.3 | 51.8 | regulator, schematic |
-| detector tap skew over 64 codes (ps) | at most 0.5 | 0.162 | 0.184 | 0.185 | tapskew, schematic |
+| regulator bandwidth over the loop's | at least 2 | 7.01 | 2.32 | 24.73 | regulator, schematic |
+| regulator phase margin (deg) | at least 45 | 68.7 | 97.8 | 52.1 | regulator, schematic |
+| detector tap skew over 64 codes (ps) | at most 0.5 | 0.237 | 0.377 | 0.050 | tapskew, schematic |
 | false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic |
 | window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic |
-| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.094 / 0.099 | 0.064 / 0.039 | 0.172 / 0.112 | model |
-| relock after 1 us of standby (cycles) | at most 64 | 25 | 31 | 31 | model |
+| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.062 / 0.099 | 0.062 / 0.049 | 0.054 / 0.059 | model |
+| relock after 1 us of standby (cycles) | at most 64 | 26 | 28 | 26 | model |
 | cold start, band search included (ns) | at most 2000, stretch | 511 | 511 | 511 | model |
 | below-range input flagged | 1 | 1 | 1 | 1 | model |
-| model against transistors, step time constant (%) | at most 20 | 23.7 | 11.0 | no figure | compare, model and schematic |
+| model against transistors, step time constant (%) | at most 20 | 33.4 | 5.8 | 41.8 | compare, model and schematic |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic (Icarus, model at tt) |
 
-The loop settles from a start 10 to 17 ps slow on its first edge (20 ps settled) within 64 cycles at every
-corner. At ss_hot and 4 GHz the loop locks with `vctrl` near `vhi`, where the regulator's gain is lower and
-the loop slower, so the bench runs 64 cycles, not 48. The regulator is 5.7 times faster than the loop at tt
-and 13 times at ff_cold, with at least 51.8 degrees of phase margin. At ss_hot band 3 loses edges at `vlo`
-(0.19 V, 2.4 periods at 4 GHz), because each stage there multiplies the duty error by about 1.4 until tap
-8's short phase vanishes. That point has no loop factor, so the regulator bench prints no ratio there. Over
-the other eleven points the least regulator bandwidth is 366 MHz against a loop bandwidth of 140 MHz (2.61
-times).
+The loop settles from a start about 20 ps off one period (17 to 21 ps on its first edge) within 64 cycles at
+every corner. At ss_hot and 4 GHz the loop locks with `vctrl` near `vhi`, where the regulator's gain is lower
+and the loop slower, so the bench runs 64 cycles, and the error there still creeps by about 0.01 ps a cycle at
+the end. The regulator is 7 times faster than the loop at tt, 2.3 times at ss_hot and 25 times at ff_cold,
+with at least 52 degrees of phase margin. Since the line stage lost its input pair's cross-couple, band 3
+keeps its edges at `vlo` at ss_hot (556 ps), and every line point runs at every corner. Its loop factor there
+is the least of all points (0.131), because the delay bends at the bottom of the window.
 
-The model's loop bandwidth at ff_cold is above a tenth of the input. The filter is an ideal capacitor that
-follows `cap_scale`, while most of the line's load is gate capacitance that does not, so beta (K times I_CP
-over C) spreads from 0.164 at ss_hot to 0.50 at ff_cold, wider than the 3.14 times that the bandwidth rows
-allow. A filter made mostly of PMOS gate capacitance met both rows at every corner in the model (0.051 to
-0.072 of the input), but the transistor benches that start the loop from a preset cannot hold `vctrl` on it
-yet, so it is not in the cell (see the note "Loop: bandwidth spread over corners"). The model's step response
-is slower than the transistors' at tt (1.71 against 1.38 cycles) and within 11% at ss_hot, and the cause at tt
-is not found (note "Model: step response against the transistor loop"). At ff_cold the transistor cycles after
-the step sit up to 0.5 ps off one exponential decay in the third and fourth cycles, so the compare bench gives
-no figure there.
+Most of the filter is PMOS gate capacitance, so the loop factor spreads only from 0.131 to 0.341 over the
+corners and the window, and the model's bandwidth stays between 0.049 and 0.099 of the input. The tt figure at
+4 GHz (0.0985) sits close to its limit. The filter leaks 3.5 nA at ss_hot (model bench's leakage run), so
+it holds the line within 5 ps for 213 ns, 79 divided cycles of a 3 GHz input, and the logic presets it to
+`vmid` after 64 divided cycles of standby or bypass. The model's step response is slower than the transistors'
+at tt (2.31 against 1.73 cycles) and ff_cold (3.17 against 2.23), and within 6% at ss_hot. The cause inside
+the closed loop is not found (note "Model: step response against the transistor loop").
 
 The line's delay at a fixed band and `vctrl` moves by 45 to 61 ps (18 to 20%) from -40 to 125 °C at tt (line
-runs at 4 GHz through the regulator, schematic). Check levels moved inside the window by that drift left a gap
-between bands 0 and 1, so the band search still checks at the window's ends, and the drift rule stays open.
-
-The filter leaks 3.5 nA at ss_hot, most of it through the gate capacitor (model bench's leakage run on the
-schematic), so it holds the line within 5 ps for 233 ns, 87 divided cycles of a 3 GHz input. The logic presets
-it to `vmid` after 64 divided cycles of standby or bypass, inside the hold.
+runs at 4 GHz through the regulator, schematic, before the stage change). Check levels moved inside the window
+by that drift left a gap between bands 0 and 1, so the band search still checks at the window's ends, and the
+drift rule stays open.
 
 ![Tuning curves](doc/tuning_tt.png)
 ![Lock transient](doc/lock_tt_4g.png)
@@ -126,16 +121,22 @@ the same `.ci/run` (schematic).
 
 ## Run time
 
-The last whole `.ci/run` (clean clone, empty HOME, 8 cores, `time bash .ci/run`) took 81 minutes of wall
-time and 8.6 hours of CPU time (514 minutes user, 2 minutes system). Its spec runs took 62 minutes and its
-fault runs 18 minutes, most of them the model bench at three corners for the planted pump fault. Both figures
-are above the 45 minutes and 3.5 hours we aim at, and a machine with 2 cores would need about 4.3 hours.
-The benches that print their CPU time add up to 7.1 hours: the loop bench 7260 s over its six runs (about
-half in the line runs that find its preset), the model and compare benches 3840 and 3930 s, the line bench
-3340 s, the regulator 2930 s, the tap skew 2740 s and the false-lock bench 1260 s. Going from a 1 ps to a
-2.5 ps step limit halved each loop run (500 to 730 s now), and one deck for the tap skew halved that bench.
-The next cuts are the 1.5 ns settling time at the start of every line run (about 40% of a line run) and
-shared line runs between the model, regulator and line benches.
+The last whole `.ci/run` (clean clone, empty HOME, 8 cores, `time bash .ci/run`) took 73 minutes of wall
+time and 7.3 hours of CPU time (435 minutes user, 2 minutes system). Its spec runs took 50 minutes and its
+fault runs 22 minutes, most of them the model bench at three corners for the planted pump fault. Both figures
+are above the 45 minutes and 3.5 hours we aim at, and a machine with 2 cores would need about 3.7 hours.
+The benches that print their CPU time add up to 5.8 hours: the loop bench 5800 s over its six runs (about
+45% in the line runs that find its preset), the compare and model benches 3540 and 3040 s, the tap skew 2660 s,
+the line bench 2290 s, the regulator 2270 s and the false-lock bench 1360 s.
+
+Every line run now holds the line for 0.5 ns before its release instead of 1.5 ns, because the clamped start
+leaves the regulator settled, and no line delay moved by more than 0.03 ps at tt, ss_hot or ff_cold. At tt,
+with one ngspice process a bench, this took the line bench from 1152 to 985 s, the regulator from 906 to
+745 s, the tap skew bench from 1114 to 911 s, the model bench from 1846 to 1269 s, the compare bench from
+1339 to 1200 s and the loop bench's preset search from 776 to 449 s. The benches start two ngspice processes
+each, and the sign-off lists them longest first. The loop's closed-loop runs (about 430 to 630 s each) stay at
+64 cycles, because at ss_hot and 4 GHz the static error still creeps by about 0.01 ps a cycle at the end, and
+the compare bench keeps its transistor loop at a 1 ps step.
 
 ## Getting started
 

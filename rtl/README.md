@@ -56,7 +56,7 @@ held for 16 samples in a row. A loss sets the sticky `lock_lost` and starts a ne
 Writing MODE to standby or bypass disables the PFD and shuts the line gate one cycle later, keeps the band and
 leaves the filter holding. Bypass also sets `bypass`, which gives `clk_out` the receiver's ungated clock. The
 sequencer counts the cycles spent there. Once the hold has lasted more than `HOLD_CYCLES` (64 divided cycles,
-shorter than the 233 ns that the model bench's leakage run gives for the filter at ss_hot), the filter is preset
+shorter than the 213 ns that the model bench's leakage run gives for the filter at ss_hot), the filter is preset
 to vmid while the line is still stopped. Writing MODE back to run then restarts the line in the kept band
 without a search and without a preset of its own, so a long standby costs no extra relock time. When no search has completed (the
 mode was entered during one, or BAND was written meanwhile), leaving runs the search.
@@ -78,7 +78,7 @@ in the force-up timeout.
 
 | parameter | value | meaning |
 |---|---|---|
-| HOLD_CYCLES | 64 | standby or bypass cycles after which the filter is preset to vmid, below the 87 divided cycles of a 3 GHz input that the filter holds at ss_hot (model bench at ss_hot on the schematic, leakage 3.5 nA) |
+| HOLD_CYCLES | 64 | standby or bypass cycles after which the filter is preset to vmid, below the 79 divided cycles of a 3 GHz input that the filter holds at ss_hot (model bench at ss_hot on the schematic, leakage 3.5 nA) |
 | SETTLE_CYCLES | 16 | wait before each vote and before a preset restart |
 
 ## Verification

@@ -110,6 +110,10 @@ schematic) gives these bandwidths as fractions of the input:
 Both bandwidth rows are met at every corner. The filter leaks 3.5 nA at ss_hot and holds for 233 ns (87
 divided cycles of a 3 GHz input), so the logic now presets it after 64 divided cycles of standby.
 
+After the line stage lost its input pair's cross-couple, the whole sign-off run gave 0.062 / 0.099 at tt,
+0.062 / 0.049 at ss_hot and 0.054 / 0.059 at ff_cold (3 / 4 GHz), and a hold of 213 ns (79 divided cycles)
+at ss_hot. The tt figure at 4 GHz now sits 1.5% under its limit.
+
 The planted fault with the reference diode drawn at 48 fins applies to either filter. Rerunning the fitted
 models of attempt 1 with the pump currents scaled by the fault's mirror ratio (a quarter to three eighths)
 gave a bandwidth at 4 GHz of 0.009 to 0.015 at the three corners.

@@ -104,3 +104,8 @@ it gives 12.24% (3.766 against 3.356 cycles). At ff_cold the transistor response
 the row is missed at 52.53% (3.403 against 2.231 cycles, band 3 at vmid, 0.341 V), where the step run fits no
 regulator lag and no pole below 30 GHz. The model is slower than the transistors at all three corners, more
 so where the regulator is fastest, and the cause is still not found.
+
+The line stage then lost its input pair's cross-couple (note "dll_stage: band 3 at vlo at ss_hot"), and the
+whole sign-off run on that cell gave 33.38% at tt (2.309 against 1.731 cycles), 5.80% at ss_hot (2.825
+against 2.999) and 41.81% at ff_cold (3.168 against 2.234). The faster stage moved tt away from the
+transistors again, so the row is missed at tt and ff_cold.
