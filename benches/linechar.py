@@ -19,7 +19,8 @@ JOBS = int(os.environ.get("CAPVANE_LINE_JOBS", "2"))
 # Large decks of latches and keepers have no reliable operating point in ngspice, so every transient starts
 # from the analog core's own operating point with the other nodes clamped (spicerun.run), and the line is
 # released after SETTLE. That start leaves the regulator settled, so a hold of 0.5 ns is enough. Against a
-# 1.5 ns hold, no line delay at tt, ss_hot or ff_cold moved by more than 0.03 ps.
+# 1.5 ns hold, band 0 at vhi, band 1 at vmid and band 3 at vlo moved by 0.03 ps at most at tt, ss_hot and
+# ff_cold.
 SETTLE = 0.5e-9
 
 # Transients take a 2.5 ps step limit. Now and then a run's step collapses at the clock driver with it (at

@@ -32,6 +32,7 @@ COLD_START_LIMIT_NS = 20000.0
 # The hold time is how long the leakage takes to move the line delay by the relock tolerance at the
 # steepest point of any band. The logic counts it in divided cycles of the slowest input.
 SLOWEST_DIVIDED_NS = 8 / 3.0
+LOGIC = ROOT / "rtl/capvane_logic.sv"
 
 # Compare bench: a 10 ps longer input period applied after SETTLE cycles in lock at 4 GHz
 COMPARE_PERIOD = 250e-12
@@ -183,6 +184,14 @@ def hold_figures(curves, leak, cap, tolerance=RELOCK_TOLERANCE_PS * 1e-12):
         raise measure.MeasurementError("no leakage was measured")
     hold = cap * (tolerance / slope) / abs(worst)
     return worst, hold, int(hold * 1e9 // SLOWEST_DIVIDED_NS)
+
+
+def preset_after(text):
+    """HOLD_CYCLES of the logic, the standby cycles after which it presets the filter."""
+    match = re.search(r"parameter\s+int\s+HOLD_CYCLES\s*=\s*(\d+)\s*,", text)
+    if not match:
+        raise SimulationError("the logic sets no HOLD_CYCLES")
+    return int(match.group(1))
 
 
 # Model runs
@@ -350,6 +359,8 @@ def model_bench(corner):
     print(f"filter_leak_na = {leak * 1e9:.4f}")
     print(f"filter_hold_ns = {hold * 1e9:.1f}")
     print(f"hold_cycles = {hold_cycles}")
+    # The preset must come inside the hold, or a standby just short of it ends with the line drifted.
+    print(f"hold_margin_cycles = {hold_cycles - preset_after(LOGIC.read_text())}")
 
     binary = build(corner.folder)
     # Every run goes ahead when one fails, so that the log shows all that the corner gives.

@@ -170,9 +170,12 @@ CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL |
 
 def clamped_start(deck, folder, name, minutes):
     """The deck with its uic transient started from clamped node voltages instead; other decks unchanged."""
-    match = TRAN.search(deck)
-    if not match or not CONTROL.search(deck):
+    if re.search(r"^\.tran\b.*\buic\b", deck, re.MULTILINE | re.IGNORECASE):
+        raise SimulationError(f"{name}: a .tran card with uic cannot start clamped, so the transient belongs in .control")
+    if not TRAN.search(deck):
         return deck
+    if not CONTROL.search(deck):
+        raise SimulationError(f"{name}: a uic transient outside a .control block cannot start clamped")
     start = f"{name}.start"
     listing = CONTROL.sub(lambda _: "\n".join([
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -180,7 +183,7 @@ def clamped_start(deck, folder, name, minutes):
         ".endc"]), deck, count=1)
     text, collapsed = ngspice(listing, folder, start, minutes)
     if collapsed:
-        raise SimulationError(f"{start}: the first femtoseconds of the uic start did not converge")
+        raise SimulationError(f"{start}: the time step of the {LISTING_STOP * 1e12:g} ps uic listing run collapsed")
     check(text, start, folder / f"{start}.log")
     table = read_table(folder / f"{start}.txt")
 

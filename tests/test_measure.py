@@ -207,6 +207,12 @@ def test_uic_start_becomes_clamped_operating_point(tmp_path, monkeypatch):
     assert spicerun.clamped_start(deck.replace(" uic", ""), tmp_path, "start", 1) == deck.replace(" uic", "")
     assert spicerun.clamped_start("* title\n.control\nop\n.endc\n.end", tmp_path, "op", 1).endswith("op\n.endc\n.end")
 
+    # a uic transient that cannot be given the clamped start must fail, not run with the kick
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.clamped_start("* title\nV1 a 0 1\n.tran 1p 1n uic\n.end", tmp_path, "card", 1)
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.clamped_start("* title\nV1 a 0 1\ntran 1p 1n 0 1p uic\n.end", tmp_path, "loose", 1)
+
     # an initial condition on a node the circuit does not have, and a garbled table, must fail
     with pytest.raises(spicerun.SimulationError):
         spicerun.clamped_start(deck.replace("xdut.b)", "xdut.c)"), tmp_path, "missing", 1)

@@ -375,3 +375,10 @@ def test_cycle_charge():
     current = np.where(np.mod(time, 250e-12) < 10e-12, 100e-6, 0.0)
     assert modelfit.cycle_charge(time, current, 0.5e-9, 2.0e-9, 250e-12) == pytest.approx(1e-15, rel=0.01)
     assert modelfit.cycle_charge(time, -current, 0.5e-9, 2.0e-9, 250e-12) == pytest.approx(-1e-15, rel=0.01)
+
+
+def test_preset_cycles_come_from_the_logic():
+    assert model.preset_after(model.LOGIC.read_text()) == 64
+    assert model.preset_after("module m #(\n    parameter int HOLD_CYCLES = 128,\n    parameter int X = 1\n);") == 128
+    with pytest.raises(model.SimulationError):
+        model.preset_after("module m #(parameter int SETTLE_CYCLES = 16);")

@@ -87,6 +87,7 @@ the false-lock bench keep 1 ps.
 | window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic |
 | loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.062 / 0.099 | 0.062 / 0.049 | 0.054 / 0.059 | model |
 | relock after 1 us of standby (cycles) | at most 64 | 26 | 28 | 26 | model |
+| filter hold beyond the logic's preset after 64 cycles (divided cycles) | at least 1 | 108 | 15 | 249 | model bench's leakage run, schematic |
 | cold start, band search included (ns) | at most 2000, stretch | 511 | 511 | 511 | model |
 | below-range input flagged | 1 | 1 | 1 | 1 | model |
 | model against transistors, step time constant (%) | at most 20 | 33.4 | 5.8 | 41.8 | compare, model and schematic |
@@ -130,11 +131,12 @@ The benches that print their CPU time add up to 5.8 hours: the loop bench 5800 s
 the line bench 2290 s, the regulator 2270 s and the false-lock bench 1360 s.
 
 Every line run now holds the line for 0.5 ns before its release instead of 1.5 ns, because the clamped start
-leaves the regulator settled, and no line delay moved by more than 0.03 ps at tt, ss_hot or ff_cold. At tt,
-with one ngspice process a bench, this took the line bench from 1152 to 985 s, the regulator from 906 to
-745 s, the tap skew bench from 1114 to 911 s, the model bench from 1846 to 1269 s, the compare bench from
-1339 to 1200 s and the loop bench's preset search from 776 to 449 s. The benches start two ngspice processes
-each, and the sign-off lists them longest first. The loop's closed-loop runs (about 430 to 630 s each) stay at
+leaves the regulator settled. Against the 1.5 ns hold, the delays of band 0 at `vhi`, band 1 at `vmid` and
+band 3 at `vlo` moved by 0.03 ps at most at each corner. Against the whole run before it (81 minutes), the
+loop bench went from 7260 to 5800 s, the model bench from 3840 to 3040 s, the compare bench from 3930 to
+3540 s, the line bench from 3340 to 2290 s and the regulator from 2930 to 2270 s. The filter and the line
+stage changed between the two runs as well, so not all of that is the shorter hold. The benches start two
+ngspice processes each, and the sign-off lists them longest first. The loop's closed-loop runs (about 430 to 630 s each) stay at
 64 cycles, because at ss_hot and 4 GHz the static error still creeps by about 0.01 ps a cycle at the end, and
 the compare bench keeps its transistor loop at a 1 ps step.
 
