@@ -87,7 +87,7 @@ the false-lock bench keep 1 ps.
 | window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic |
 | loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.062 / 0.099 | 0.062 / 0.049 | 0.054 / 0.059 | model |
 | relock after 1 us of standby (cycles) | at most 64 | 26 | 28 | 26 | model |
-| filter hold beyond the logic's preset after 64 cycles (divided cycles) | at least 1 | 108 | 15 | 249 | model bench's leakage run, schematic |
+| filter hold beyond the logic's preset after 64 cycles (divided cycles) | at least 1 | 108 | 15 | 249 | model; the whole run's hold less 64 (ss_hot also printed by `signoff sim` of the model bench) |
 | cold start, band search included (ns) | at most 2000, stretch | 511 | 511 | 511 | model |
 | below-range input flagged | 1 | 1 | 1 | 1 | model |
 | model against transistors, step time constant (%) | at most 20 | 33.4 | 5.8 | 41.8 | compare, model and schematic |
