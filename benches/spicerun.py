@@ -204,9 +204,59 @@ def clamped_start(deck, folder, name, minutes):
 def finer_step(deck):
     """The deck with its transient's step limit cut to FINEST_STEP, or None where it is that fine already."""
     match = TRAN.search(deck)
-    if not match or float(match.group(2)) <= FINEST_STEP * 1.001:
+    if not match:
+        return None
+    try:
+        limit = float(match.group(2))
+    except ValueError:
+        # a limit from a .csparam ($&name) is taken as coarser than FINEST_STEP
+        limit = float("inf")
+    if limit <= FINEST_STEP * 1.001:
         return None
     return deck[:match.start(2)] + f"{FINEST_STEP:.4e}" + deck[match.end(2):]
+
+
+# A bench's circuit lives in a plain deck under benches/. Its line ".include corner.inc" stands for the corner's
+# models, the listed cells, the parent cells and the kit cells it names, and the script sets only the values
+# of the deck's own .param lines.
+CORNER_INCLUDE = re.compile(r"^\.include\s+corner\.inc\s*$", re.MULTILINE | re.IGNORECASE)
+PARENTS = {"dll_line": ("dll_line",), "capvane": ("dll_line", "capvane")}
+
+
+def plain_deck(path, corner, params=None, parent=None, kit=(), schematics=(), lines=()):
+    """Text of the plain deck at path for this corner, with its parameters set and `lines` (such as .ic cards)
+    placed after the includes. parent is dll_line or capvane where the deck instantiates one."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    deck = path.read_text()
+    title = deck.splitlines()[0] if deck.strip() else ""
+    if not title.strip() or title.lstrip().startswith("."):
+        raise SimulationError(f"{path} has no title line")
+    if len(CORNER_INCLUDE.findall(deck)) != 1:
+        raise SimulationError(f"{path} must include corner.inc exactly once")
+    if parent is not None and parent not in PARENTS:
+        raise SimulationError(f"{parent} is not a parent cell")
+
+    for name, value in (params or {}).items():
+        card = re.compile(rf"^(\.param\s+{re.escape(name)}\s*=\s*)(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+        if len(card.findall(deck)) != 1:
+            raise SimulationError(f"{path} has no single .param card for {name}")
+        text = value if isinstance(value, str) else f"{value:.9g}"
+        deck = card.sub(lambda match: match.group(1) + text, deck)
+
+    netlist = corner.netlist.read_text()
+    parents = [f".include {ROOT / 'cells' / (cell + '.sp')}" for cell in PARENTS.get(parent, ())]
+    include = "\n".join([
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        *parents,
+        kit_cells(list(kit), netlist) if kit else "",
+        *(kit_schematic(cell) for cell in schematics),
+        OPTIONS,
+        *lines,
+    ])
+    return CORNER_INCLUDE.sub(lambda _: include, deck, count=1)
 
 
 def child_cpu_seconds():

@@ -440,3 +440,46 @@ def test_edge_delays_known_answer_and_swapped_taps():
     # taps swapped: a stop edge then comes first, which must fail rather than give a delay
     with pytest.raises(measure.MeasurementError):
         linechar.edge_delays(time, tap8, tap0, vreg, release=50e-12)
+
+
+def fake_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    netlist.write_text(".subckt dll_stage a b\n.ends dll_stage\n")
+    return spicerun.Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7"})
+
+
+def test_plain_deck_sets_parameters_and_includes(tmp_path):
+    corner = fake_corner(tmp_path)
+    deck = tmp_path / "bench.sp"
+    deck.write_text("Spacing bench\n.include corner.inc\n.param period=250p\n.param vctrl=0.3\n"
+                    "xdut a b capvane\n.end\n")
+    text = spicerun.plain_deck(deck, corner, {"period": 333e-12, "vctrl": "0.4125"}, parent="capvane",
+                               lines=[".ic v(a)=0.1"])
+    assert ".param period=3.33e-10" in text and ".param vctrl=0.4125" in text
+    assert f".include {corner.header}" in text and f".include {corner.netlist}" in text
+    assert text.index("dll_line.sp") < text.index("capvane.sp") < text.index(".ic v(a)=0.1")
+    assert "corner.inc" not in text and text.startswith("Spacing bench\n")
+
+
+def test_plain_deck_refuses_unknown_parameter_and_missing_title(tmp_path):
+    corner = fake_corner(tmp_path)
+    deck = tmp_path / "bench.sp"
+    deck.write_text("Bench\n.include corner.inc\n.param period=250p\n.end\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.plain_deck(deck, corner, {"vctrl": 0.3})
+    deck.write_text(".include corner.inc\n.param period=250p\n.end\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.plain_deck(deck, corner, {"period": 1e-10})
+    deck.write_text("Bench\n.param period=250p\n.end\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.plain_deck(deck, corner, {"period": 1e-10})
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.plain_deck(tmp_path / "missing.sp", corner)
+
+
+def test_finer_step_takes_a_named_limit_as_coarse():
+    deck = "* t\n.csparam tmax=2p\n.control\ntran 0.1p 1n 0 $&tmax uic\n.endc\n.end"
+    assert "tran 0.1p 1n 0 1.0000e-12 uic" in spicerun.finer_step(deck)
