@@ -83,12 +83,12 @@ Ctrim vtrim vss {300f*cap_scale}
 * filter and idle reservoir
 * Most of the filter is PMOS gate capacitance to vdd. It is largest at vlo, where the line's gain is
 * steepest, and it does not follow cap_scale, so beta stays within about 1.6 times over the window and corners.
-* The node measures 190 fF at vlo and 127 fF at vhi at tt (model bench's AC run).
-Cfilt vctrl vss {60f*cap_scale} $ the part that follows cap_scale, kept small so beta spreads little over corners
-Ncfa vdd vctrl vdd vdd pmos_lvt l=100n nfin=150 $ 150 fins, four of them: about 30 fF each at vlo, long gate for capacitance per fin
-Ncfb vdd vctrl vdd vdd pmos_lvt l=100n nfin=150 $ same as Ncfa
-Ncfc vdd vctrl vdd vdd pmos_lvt l=100n nfin=150 $ same as Ncfa
-Ncfd vdd vctrl vdd vdd pmos_lvt l=100n nfin=150 $ same as Ncfa
+* It is sized for the PFD's charge gain near lock, which is about 1.3 times the pump current (model bench).
+Cfilt vctrl vss {96f*cap_scale} $ the part that follows cap_scale, kept small so beta spreads little over corners
+Ncfa vdd vctrl vdd vdd pmos_lvt l=100n nfin=240 $ 240 fins, four of them: about 48 fF each at vlo, long gate for capacitance per fin
+Ncfb vdd vctrl vdd vdd pmos_lvt l=100n nfin=240 $ same as Ncfa
+Ncfc vdd vctrl vdd vdd pmos_lvt l=100n nfin=240 $ same as Ncfa
+Ncfd vdd vctrl vdd vdd pmos_lvt l=100n nfin=240 $ same as Ncfa
 Cidle idle vss {20f*cap_scale}
 
 * preset gate

@@ -15,6 +15,18 @@ Nei2 enb en vss vss nmos_rvt l=20n nfin=1 $ 1 fin: same
 Nui1 fub fu vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
 Nui2 fub fu vss vss nmos_rvt l=20n nfin=1 $ 1 fin: same
 
+* stack clocks
+* The set stacks and arming devices take a buffered copy of each input, because the restorer's 30 ps edge
+* left bu falling too slowly for the output stage to follow a short reset.
+Nrs1 ri ref vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins slvt: light extra load on the restorer
+Nrs2 ri ref vss vss nmos_slvt l=20n nfin=2 $ 2 fins slvt: same
+Nrs3 rs ri vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins slvt: drives the 4-fin set stack and the arming device
+Nrs4 rs ri vss vss nmos_slvt l=20n nfin=4 $ 4 fins slvt: same
+Nfs1 fi fb vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins slvt: twin of Nrs1
+Nfs2 fi fb vss vss nmos_slvt l=20n nfin=2 $ 2 fins slvt: twin of Nrs2
+Nfs3 fs fi vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins slvt: twin of Nrs3
+Nfs4 fs fi vss vss nmos_slvt l=20n nfin=4 $ 4 fins slvt: twin of Nrs4
+
 * reference enable flop, master transparent while ref is high
 Nm1 m1 refen vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: refen is slow, half a period to settle
 Nm2 mb refn m1 vdd pmos_rvt l=20n nfin=1 $ 1 fin: series clock device
@@ -45,13 +57,13 @@ Ns12 s5 q vss vss nmos_rvt l=20n nfin=1 $ 1 fin: keeper
 
 * UP flop, armed node au and set node bu
 Nua1 ua rstu vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: the first arming after the flop opens has only about 40 ps at ss_hot
-Nua2 au ref ua vdd pmos_lvt l=20n nfin=2 $ 2 fins: series clock device of the arming path
+Nua2 au rs ua vdd pmos_lvt l=20n nfin=2 $ 2 fins: series clock device of the arming path, on the stack's own clock
 Nua3 au rstu vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds au low while disabled
-Nub1 bu ref u1 vss nmos_lvt l=20n nfin=4 $ 4 fins: clock at the top of the stack, sets bu fast
-Nub2 u1 au vss vss nmos_lvt l=20n nfin=4 $ 4 fins: same stack
-Nur1 bu au vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: a disarmed flop pulls bu up, last step of the reset loop
-Nus1 au xu u4 vss nmos_lvt l=20n nfin=3 $ 3 fins: disarm as soon as both outputs are set, second step of the loop
-Nus2 u4 xd vss vss nmos_lvt l=20n nfin=3 $ 3 fins: same stack
+Nub1 bu rs u1 vss nmos_slvt l=20n nfin=4 $ 4 fins slvt: clock at the top of the stack, sets bu fast
+Nub2 u1 au vss vss nmos_slvt l=20n nfin=4 $ 4 fins slvt: same stack
+Nur1 bu au vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins slvt: a disarmed flop pulls bu up, last step of the reset loop
+Nus1 au lu u4 vss nmos_slvt l=20n nfin=6 $ 6 fins slvt: disarm as soon as both flops are set, second step of the loop
+Nus2 u4 ld vss vss nmos_slvt l=20n nfin=6 $ 6 fins slvt: same stack
 Nur2 bu en vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: disable pull-up, Nur1 follows two gates later through rstu and au
 Nuf1 bu fu u3 vss nmos_lvt l=20n nfin=2 $ 2 fins: force-up pull-down, must beat the keeper through a stack
 Nuf2 u3 en vss vss nmos_lvt l=20n nfin=2 $ 2 fins: disable wins over force-up
@@ -60,13 +72,13 @@ Nuk2 bu xu vss vss nmos_lvt l=40n nfin=1 $ 1 fin 40 nm: weak keeper, loses to th
 
 * DN flop, armed node ad and set node bd
 Nda1 da rstd vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: twin of Nua1
-Nda2 ad fb da vdd pmos_lvt l=20n nfin=2 $ 2 fins: twin of Nua2
+Nda2 ad fs da vdd pmos_lvt l=20n nfin=2 $ 2 fins: twin of Nua2
 Nda3 ad rstd vss vss nmos_lvt l=20n nfin=1 $ 1 fin: twin of Nua3, also holds ad low under force-up
-Ndb1 bd fb d1 vss nmos_lvt l=20n nfin=4 $ 4 fins: twin of Nub1
-Ndb2 d1 ad vss vss nmos_lvt l=20n nfin=4 $ 4 fins: twin of Nub2
-Ndr1 bd ad vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: twin of Nur1
-Nds1 ad xd d4 vss nmos_lvt l=20n nfin=3 $ 3 fins: twin of Nus1
-Nds2 d4 xu vss vss nmos_lvt l=20n nfin=3 $ 3 fins: twin of Nus2
+Ndb1 bd fs d1 vss nmos_slvt l=20n nfin=4 $ 4 fins slvt: twin of Nub1
+Ndb2 d1 ad vss vss nmos_slvt l=20n nfin=4 $ 4 fins slvt: twin of Nub2
+Ndr1 bd ad vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins slvt: twin of Nur1
+Nds1 ad ld d4 vss nmos_slvt l=20n nfin=6 $ 6 fins slvt: twin of Nus1
+Nds2 d4 lu vss vss nmos_slvt l=20n nfin=6 $ 6 fins slvt: twin of Nus2
 Ndr2 bd en vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: twin of Nur2
 Ndf1 bd fub vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: force-up holds bd high, so DN stays low
 Ndk1 bd xd vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin 40 nm: twin of Nuk1
@@ -93,25 +105,32 @@ Nrd6 rstd bd rd2 vss nmos_lvt l=20n nfin=1 $ 1 fin: twin of Nru5
 Nrd7 rd2 en rd3 vss nmos_lvt l=20n nfin=1 $ 1 fin: foot
 Nrd8 rd3 fub vss vss nmos_lvt l=20n nfin=1 $ 1 fin: foot
 
+* reset loop inverters
+* They drive only the disarm stacks, so the loop does not wait for the output stages.
+Nul1 lu bu vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins slvt: rise is the first step of the reset loop, skewed up
+Nul2 lu bu vss vss nmos_slvt l=20n nfin=1 $ 1 fin slvt: the fall only releases the disarm
+Ndl1 ld bd vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins slvt: twin of Nul1
+Ndl2 ld bd vss vss nmos_slvt l=20n nfin=1 $ 1 fin slvt: twin of Nul2
+
 * UP outputs, inverter pair for upb and pass gate plus inverter for up
-Nuo1 xu bu vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: rise is the first step of the reset loop, skewed up
-Nuo2 xu bu vss vss nmos_lvt l=20n nfin=3 $ 3 fins: the fall releases the loop and sets the upb crossing
-Nuo3 upb xu vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: about 0.65 fF of pump gate and wire, keeps narrow pulses at ss_hot
-Nuo4 upb xu vss vss nmos_lvt l=20n nfin=3 $ 3 fins: same
-Nuo5 yu vdd bu vss nmos_lvt l=20n nfin=2 $ 2 fins: pass gate, delay matched to Nuo1/Nuo2
-Nuo6 yu vss bu vdd pmos_lvt l=20n nfin=2 $ 2 fins: same
-Nuo7 up yu vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: same as Nuo3
-Nuo8 up yu vss vss nmos_lvt l=20n nfin=3 $ 3 fins: same as Nuo4
+Nuo1 xu bu vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins slvt: drives the upb stage and the keepers, outside the reset loop
+Nuo2 xu bu vss vss nmos_slvt l=20n nfin=3 $ 3 fins slvt: the fall ends the pulse on upb
+Nuo3 upb xu vdd vdd pmos_slvt l=20n nfin=5 $ 5 fins slvt: full swing into the pump gate within the 10 ps overlap at ss_hot
+Nuo4 upb xu vss vss nmos_slvt l=20n nfin=5 $ 5 fins slvt: same
+Nuo5 yu vdd bu vss nmos_slvt l=20n nfin=3 $ 3 fins slvt: pass gate, delay matched to Nuo1/Nuo2 under the larger output stage
+Nuo6 yu vss bu vdd pmos_slvt l=20n nfin=3 $ 3 fins slvt: same
+Nuo7 up yu vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins slvt: the pump's 16-fin PMOS gate on up makes this the slowest output edge
+Nuo8 up yu vss vss nmos_slvt l=20n nfin=5 $ 5 fins slvt: same as Nuo4
 
 * DN outputs
-Ndo1 xd bd vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: twin of Nuo1
-Ndo2 xd bd vss vss nmos_lvt l=20n nfin=3 $ 3 fins: twin of Nuo2
-Ndo3 dnb xd vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: twin of Nuo3
-Ndo4 dnb xd vss vss nmos_lvt l=20n nfin=3 $ 3 fins: twin of Nuo4
-Ndo5 yd vdd bd vss nmos_lvt l=20n nfin=2 $ 2 fins: twin of Nuo5
-Ndo6 yd vss bd vdd pmos_lvt l=20n nfin=2 $ 2 fins: twin of Nuo6
-Ndo7 dn yd vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: twin of Nuo7
-Ndo8 dn yd vss vss nmos_lvt l=20n nfin=3 $ 3 fins: twin of Nuo8
+Ndo1 xd bd vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins slvt: twin of Nuo1
+Ndo2 xd bd vss vss nmos_slvt l=20n nfin=3 $ 3 fins slvt: twin of Nuo2
+Ndo3 dnb xd vdd vdd pmos_slvt l=20n nfin=5 $ 5 fins slvt: twin of Nuo3
+Ndo4 dnb xd vss vss nmos_slvt l=20n nfin=5 $ 5 fins slvt: twin of Nuo4
+Ndo5 yd vdd bd vss nmos_slvt l=20n nfin=3 $ 3 fins slvt: twin of Nuo5
+Ndo6 yd vss bd vdd pmos_slvt l=20n nfin=3 $ 3 fins slvt: twin of Nuo6
+Ndo7 dn yd vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins slvt: twin of Nuo7
+Ndo8 dn yd vss vss nmos_slvt l=20n nfin=5 $ 5 fins slvt: twin of Nuo8
 
 * wire loads
 Cw1 refn vss {0.15f*wire_scale}
@@ -157,4 +176,10 @@ Cw41 xu vss {0.15f*wire_scale}
 Cw42 yu vss {0.15f*wire_scale}
 Cw43 xd vss {0.15f*wire_scale}
 Cw44 yd vss {0.15f*wire_scale}
+Cw45 ri vss {0.15f*wire_scale}
+Cw46 rs vss {0.15f*wire_scale}
+Cw47 fi vss {0.15f*wire_scale}
+Cw48 fs vss {0.15f*wire_scale}
+Cw49 lu vss {0.15f*wire_scale}
+Cw50 ld vss {0.15f*wire_scale}
 .ends dll_pfd
