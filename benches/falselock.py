@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """False-lock bench: the line delay, in periods, at which dll_falselock sets fl."""
 
+import os
 import re
 
 import numpy as np
 
 import measure
-from macro import stimulus_cells
-from spicerun import OPTIONS, Corner, SimulationError, child_cpu_seconds, read_table, run, run_bench, transient
+from macro import STIMULUS_CELLS
+from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench
 
 # One detector a case, side by side in every deck: (input frequency, input duty cycle).
 CASES = {"d40": (4e9, 0.4), "d50": (4e9, 0.5), "d60": (4e9, 0.6), "3g_d50": (3e9, 0.5)}
@@ -18,15 +19,16 @@ ROW_CASES = ("d40", "d50", "d60")
 GRID = (0.55, 1.0, 1.25, 1.5, 1.95)
 STEPS = 6
 
-# tap source edges, reset release and first tap 0 edge
-EDGE = 15e-12
-RELEASE = 100e-12
+DECK = ROOT / "benches/falselock.sp"
+PORTS = ["t0", "t6", "line_en", "fu_en", "fl", "fu", "vdd", "vss"]
+
+# first tap 0 edge, and the edges of the tap sources
 FIRST_EDGE = 250e-12
+EDGE = 15e-12
 
 # fl is read just before tap 0 edges 4 and 6, so a sample taken on edges 2 and 4 near the threshold has
 # most of two periods to resolve
 READS = (3.85, 5.85)
-MAX_STEP = 1e-12
 
 
 def cell_ports(netlist_text, cell="dll_falselock"):
@@ -37,59 +39,23 @@ def cell_ports(netlist_text, cell="dll_falselock"):
     return (match.group(1) + match.group(2).replace("\n+", " ")).split()
 
 
-def detector_instance(ports, case):
-    """Instance line that wires the tap ports (t0 to t7) and the controls of one case."""
-    nets = {"line_en": "line_en", "fu_en": "fu_en", "vdd": "vdd", "vss": "0", "fl": f"fl_{case}", "fu": f"fu_{case}"}
-    nets |= {f"t{k}": f"t{k}_{case}" for k in range(8)}
-    unknown = [port for port in ports if port not in nets]
-    if unknown:
-        raise SimulationError("dll_falselock has ports the bench cannot drive: " + ", ".join(unknown))
-    return f"xfl_{case} {' '.join(nets[port] for port in ports)} dll_falselock"
-
-
-def deck(corner, ports, ratios, name):
-    """Every case at its own line delay (in periods), taps from sources through kit buffers.
-
-    Only the taps that the detector takes are built, each as tap k of a line that rises k/8 of the delay
-    after tap 0.
-    """
-    taps = [int(port[1:]) for port in ports if re.fullmatch(r"t[0-7]", port)]
+def parameters(ratios):
+    """The deck's parameters with every case at its own line delay in periods."""
     stop = FIRST_EDGE + max(READS[-1] / frequency for frequency, _ in CASES.values()) + 50e-12
-    lines = [
-        "* false-lock threshold",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        stimulus_cells(),
-        ".options method=trap",
-        OPTIONS,
-        "Vdd vdd 0 {vdd}",
-        "Vbench vbench 0 {vdd}",
-        "",
-        "* controls: fu_en high, line_en released before the first tap edge",
-        "Vfuen fu_en_src 0 {vdd}",
-        "xfuenbuf 0 vbench fu_en_src fu_en BUFx2_ASAP7_75t_R_sch",
-        f"Vlineen line_en_src 0 PULSE(0 {{vdd}} {RELEASE:.4e} {EDGE:.4e} {EDGE:.4e} 1 2)",
-        "xlineenbuf 0 vbench line_en_src line_en BUFx2_ASAP7_75t_R_sch",
-    ]
+    values = {"first_edge": f"{FIRST_EDGE:.6e}", "edge": f"{EDGE:.4e}", "stop": f"{stop:.6e}"}
     for case, (frequency, duty) in CASES.items():
         period = 1 / frequency
-        delay = ratios[case] * period
-        high = duty * period - EDGE
-        lines += ["", f"* {case}: line delay {ratios[case]:.5f} T"]
-        for k in taps:
-            start = FIRST_EDGE + k * delay / 8
-            lines.append(f"Vt{k}_{case} t{k}_{case}_src 0 PULSE(0 {{vdd}} {start:.6e} {EDGE:.4e} {EDGE:.4e} "
-                         f"{high:.6e} {period:.6e})")
-            lines.append(f"xt{k}_{case} 0 vbench t{k}_{case}_src t{k}_{case} BUFx2_ASAP7_75t_R_sch")
-            lines.append(f"Cwt{k}_{case} t{k}_{case} 0 {{1f*wire_scale}}")
-        lines += [
-            detector_instance(ports, case),
-            f"Cfl_{case} fl_{case} 0 {{1f*cap_scale}}",
-            f"Cfu_{case} fu_{case} 0 {{1f*cap_scale}}",
-        ]
-    saves = [f"v(fl_{case}) v(fu_{case})" for case in CASES]
-    lines += ["", transient(saves, 0.5e-12, stop, MAX_STEP, f"{name}.txt")]
-    return "\n".join(lines)
+        values |= {f"period_{case}": f"{period:.6e}", f"high_{case}": f"{duty * period - EDGE:.6e}",
+                   f"tap6_{case}": f"{FIRST_EDGE + 6 * ratios[case] * period / 8:.6e}"}
+    return values
+
+
+def deck(corner, ratios):
+    """Every case at its own line delay (in periods), taps 0 and 6 from sources through kit buffers."""
+    ports = cell_ports(corner.netlist.read_text())
+    if ports != PORTS:
+        raise SimulationError(f"dll_falselock has ports {' '.join(ports)}, the deck wires {' '.join(PORTS)}")
+    return plain_deck(DECK, corner, parameters(ratios), schematics=STIMULUS_CELLS)
 
 
 def decision(time, fl, fu, reads, vdd):
@@ -111,12 +77,13 @@ def decision(time, fl, fu, reads, vdd):
     return bits.pop()
 
 
-def simulate(corner, ports, ratios, name):
+def simulate(corner, ratios, name):
     """{case: fl} with every case at its own line delay in periods."""
-    output = corner.folder / f"{name}.txt"
+    output = corner.folder / "falselock.txt"
     output.unlink(missing_ok=True)
-    run(deck(corner, ports, ratios, name), corner.folder, name)
-    table = read_table(output)
+    run(deck(corner, ratios), corner.folder, name)
+    os.replace(output, corner.folder / f"{name}.txt")
+    table = read_table(corner.folder / f"{name}.txt")
     result = {}
     for case, (frequency, _) in CASES.items():
         reads = [FIRST_EDGE + cycles / frequency for cycles in READS]
@@ -165,11 +132,10 @@ def bisect(decide, brackets, steps):
 
 def main():
     corner = Corner()
-    ports = cell_ports(corner.netlist.read_text())
     before = child_cpu_seconds()
 
-    grid = {ratio: simulate(corner, ports, dict.fromkeys(CASES, ratio), f"falselock_grid_{ratio:g}") for ratio in GRID}
-    thresholds = bisect(lambda ratios, step: simulate(corner, ports, ratios, f"falselock_step{step}"),
+    grid = {ratio: simulate(corner, dict.fromkeys(CASES, ratio), f"falselock_grid_{ratio:g}") for ratio in GRID}
+    thresholds = bisect(lambda ratios, step: simulate(corner, ratios, f"falselock_step{step}"),
                         bracket(grid), STEPS)
     for case in CASES:
         print(f"threshold_periods_{case} = {thresholds[case]:.4f}")

@@ -9,8 +9,8 @@ import numpy as np
 
 import measure
 import startup
-from macro import stimulus_cells
-from spicerun import OPTIONS, ROOT, SimulationError, read_table, run, transient
+from macro import STIMULUS_CELLS, stimulus_cells
+from spicerun import OPTIONS, ROOT, SimulationError, plain_deck, read_table, run, transient
 
 # Each line point runs as its own one-thread ngspice process, this many side by side. The sign-off runs eight
 # benches at once on eight cores, so two a bench keep the cores busy without crowding them.
@@ -28,6 +28,9 @@ SETTLE = 0.5e-9
 MAX_STEP = 2.5e-12
 
 
+DECK = ROOT / "benches/linechar.sp"
+LEVELS_DECK = ROOT / "benches/bias_levels.sp"
+
 # preset select codes (s1, s0) and the level each one puts on vpre
 PRESET_CODES = {"check_low": (0, 0), "vmid": (0, 1), "check_high": (1, 1)}
 
@@ -39,25 +42,7 @@ def window_levels(corner, name="window_levels"):
     The window ends are dll_bias's vlo and vhi ports. Each check level is read on vpre with its select code
     applied and nothing else on vpre, so no internal node name of the cell is assumed.
     """
-    lines = [
-        "* dll_bias window and check levels",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        OPTIONS,
-        "Vdd vdd 0 {vdd}",
-    ]
-    for level, (s1, s0) in PRESET_CODES.items():
-        select = f"{'vdd' if s0 else '0'} {'vdd' if s1 else '0'}"
-        lines.append(f"xbias_{level} nbias_{level} vlo_{level} vmid_{level} vhi_{level} vpre_{level} {select} vdd 0 dll_bias")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print v(vlo_vmid) v(vmid_vmid) v(vhi_vmid) " + " ".join(f"v(vpre_{level})" for level in PRESET_CODES),
-        ".endc",
-        ".end",
-    ]
-    return read_levels(run("\n".join(lines), corner.folder, name), name)
+    return read_levels(run(plain_deck(LEVELS_DECK, corner), corner.folder, name), name)
 
 
 def read_levels(log, name="bias"):
@@ -92,6 +77,31 @@ def copy_name(node, index):
 
 
 def deck(corner, period, points, name, cycles=10, max_step=MAX_STEP):
+    """Receiver, line, regulator and bias at one (band, vctrl) point on the input clock, and its release time.
+
+    With several points, one copy of the core runs for each on the same clock.
+    """
+    if len(points) != 1:
+        return copies_deck(corner, period, points, name, cycles, max_step)
+    (band, vctrl), = points
+    release = period * round(SETTLE / period)
+    nodes = startup.operating_point(corner, vctrl, band, f"{name}_op0")
+    kept = {node: value for node, value in nodes.items() if copy_name(node, 0)}
+    conditions = startup.initial_conditions(kept, lambda node: copy_name(node, 0))
+    return filled(corner, period, band, vctrl, release, cycles, max_step, conditions), release
+
+
+def filled(corner, period, band, vctrl, release, cycles, max_step, conditions=""):
+    """The line deck at one point, with the operating point's .ic cards."""
+    # Times go in with the digits that the generated decks before it used, so the runs repeat theirs.
+    params = {"period": f"{period:.6e}", "clock_delay": f"{period / 2:.6e}",
+              "clock_high": f"{period / 2 - 15e-12:.6e}", "release": f"{release:.6e}", "band": band,
+              "vctrl": f"{vctrl:.6f}", "time_step": f"{period / 100:.4e}", "stop": f"{release + cycles * period:.6e}",
+              "max_step": f"{max_step:.4e}"}
+    return plain_deck(DECK, corner, params, parent="dll_line", schematics=STIMULUS_CELLS, lines=[conditions])
+
+
+def copies_deck(corner, period, points, name, cycles, max_step):
     """One copy of receiver, line, regulator and bias for each (band, vctrl) point, all on one input clock."""
     release = period * round(SETTLE / period)
     lines = [
@@ -181,10 +191,11 @@ def characterise(corner, period, points, name, settle=4, edges=None, max_step=MA
         own = copy.copy(corner)
         own.folder = corner.folder / name / f"p{index}"
         text, release = deck(own, period, [points[index]], label, cycles=cycles, max_step=max_step)
-        output = own.folder / f"{label}.txt"
+        output = own.folder / "linechar.txt"
         output.unlink(missing_ok=True)
         run(text, own.folder, label)
-        return delays(read_table(output), 1, release, settle, edges)[0]
+        os.replace(output, own.folder / f"{label}.txt")
+        return delays(read_table(own.folder / f"{label}.txt"), 1, release, settle, edges)[0]
 
     with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
         return list(pool.map(one, range(len(points))))

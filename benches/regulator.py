@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import copy
+import os
 import re
 
 import numpy as np
@@ -11,8 +12,8 @@ import linechar
 import measure
 import pumpchar
 import startup
-from macro import stimulus_cells
-from spicerun import OPTIONS, Corner, SimulationError, child_cpu_seconds, figures, read_table, run, run_bench
+from macro import STIMULUS_CELLS
+from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds, figures, plain_deck, read_table, run, run_bench
 
 FREQUENCY = 4e9
 POINTS = ("vlo", "vmid", "vhi")
@@ -35,6 +36,9 @@ DRIFT = 0.02
 # The loop is broken where the feedback divider leaves vreg: every element of the cell that joins vreg to
 # this node is moved onto a sense node, which a large inductor ties back to vreg.
 FEEDBACK_NODE = "vfb"
+
+DECK = ROOT / "benches/regulator.sp"
+COPIES = ("up", "dn", "open")
 
 
 # measurements
@@ -140,11 +144,11 @@ def level_slopes(levels, delays, points):
 
 def metered(text, index=0):
     """A linechar deck with an ammeter Vsense between copy index's regulator and its line, saved beside
-    v(vreg)."""
+    v(vreg). The deck holds one xline line for each band, of which one is taken."""
     line = re.compile(rf"^(xline{index} .*) vreg{index} (vdd 0 dll_line)$", re.MULTILINE)
     text, count = line.subn(rf"\1 supply{index} \2\nVsense vreg{index} supply{index} 0", text)
-    if count != 1:
-        raise SimulationError(f"the line deck has no single xline{index} on vreg{index}")
+    if count == 0:
+        raise SimulationError(f"the line deck has no xline{index} on vreg{index}")
     for command in ("save", "wrdata"):
         text, count = re.subn(rf"^({command} .*v\(vreg{index}\))$", r"\1 i(vsense)", text, flags=re.MULTILINE)
         if count != 1:
@@ -166,11 +170,12 @@ def line_point(corner, band, vctrl, name):
     lost edges or is losing them."""
     corner = own_folder(corner, name)
     period = 1 / FREQUENCY
-    output = corner.folder / f"{name}.txt"
+    output = corner.folder / "linechar.txt"
     text, release = linechar.deck(corner, period, [(band, vctrl)], name, cycles=CYCLES)
     output.unlink(missing_ok=True)
     run(metered(text), corner.folder, name)
-    table = read_table(output)
+    os.replace(output, corner.folder / f"{name}.txt")
+    table = read_table(corner.folder / f"{name}.txt")
     if "i(vsense)" not in table:
         raise SimulationError(f"{name}: the line current was not saved")
     delay, _ = linechar.delays(table, 1, release, settle=SKIP)[0]
@@ -234,83 +239,30 @@ def regulator_deck(corner, band, vctrl, load_ohm, load_farad, name):
     broken. The first copy gives the vctrl-to-vreg response, and the first two give I_CP the way pumpchar
     reads it, but with the line's load on vreg.
     """
-    b0 = "high" if band & 1 else "low"
-    b1 = "high" if band & 2 else "low"
-    steering = {"up": "high low low high", "dn": "low high high low", "open": "low high low high"}
-    lines = [
-        f"* regulator under the line's load, band {band}, vctrl {vctrl:.4f} V",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        open_loop_cell(corner.netlist.read_text()),
-        stimulus_cells(),
-        OPTIONS,
-        "Vdd vdd 0 {vdd}",
-        "Vbench vbench 0 {vdd}",
-        "Vlow low 0 0",
-        "Vhigh high_src 0 {vdd}",
-        "xhighbuf 0 vbench high_src high BUFx2_ASAP7_75t_R_sch",
-        f"Vctrl vctrl 0 DC {vctrl:.6f} AC 1",
-        "Vinject inject 0 DC 0 AC 1",
-    ]
-    for instance, steer in steering.items():
-        regulator = "dll_ldo"
-        lines.append(f"* copy {instance}")
-        if instance == "open":
-            lines += [
-                f"Vctrl_{instance} vctrl_{instance} 0 {vctrl:.6f}",
-                f"Lbreak vreg_{instance} vsense 1",
-                "Cinject inject vsense 1",
-            ]
-            regulator = "vsense dll_ldo_open"
-        else:
-            lines.append(f"Vm{instance} vctrl vctrl_{instance} 0")
-        lines += [
-            f"xldo_{instance} vctrl_{instance} vreg_{instance} icp_{instance} {b0} {b1} nbias_{instance} vdd 0 {regulator}",
-            f"xbias_{instance} nbias_{instance} vlo_{instance} vmid_{instance} vhi_{instance} vpre_{instance} low low vdd 0 dll_bias",
-            f"xcp_{instance} {steer} vctrl_{instance} icp_{instance} {b0} {b1} nbias_{instance} vpre_{instance} low vdd 0 dll_cp",
-            f"Rline_{instance} vreg_{instance} 0 {load_ohm:.1f}",
-            f"Cline_{instance} vreg_{instance} 0 {load_farad:.4e}",
-            f"Cwire_{instance} vreg_{instance} 0 {{2f*wire_scale}}",
-        ]
+    params = {"band0": band & 1, "band1": (band >> 1) & 1, "vctrl": f"{vctrl:.6f}",
+              "load_ohm": f"{load_ohm:.1f}", "load_farad": f"{load_farad:.4e}"}
+
     # The kit buffer and three copies of the core stall the operating point at ff_cold (band 2 at vlo went
     # to NaN through gmin and source stepping), so each copy starts from the core's own operating point.
     # vsense gets no nodeset: one there garbled the open loop's AC solution above 30 MHz.
     nodes = startup.operating_point(corner, vctrl, band, f"{name}_op")
-    for instance in steering:
+    lines = [open_loop_cell(corner.netlist.read_text())]
+    for instance in COPIES:
         kept = {node: value for node, value in nodes.items() if copy_name(node, instance)}
         cards = startup.initial_conditions(kept, lambda node, instance=instance: copy_name(node, instance))
         lines.append(cards.replace(".ic ", ".nodeset "))
-    lines.append(f".nodeset v(high)={corner.vdd:.4f}")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
-        "let pump_up = -i(vmup)",
-        "let pump_dn = i(vmdn)",
-        "let vreg_op = v(vreg_up)",
-        "print pump_up pump_dn vreg_op",
-        "ac dec 40 1e5 1e11",
-        "let response = mag(v(vreg_up))",
-        "let loop = -v(vreg_open)/v(vsense)",
-        "let loop_re = real(loop)",
-        "let loop_im = imag(loop)",
-        f"wrdata {name}.txt response loop_re loop_im",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines)
+    return plain_deck(DECK, corner, params, schematics=STIMULUS_CELLS, lines=lines)
 
 
 def regulator_point(corner, band, vctrl, load_ohm, load_farad, name):
     """{bandwidth, phase_margin, pump_up, pump_dn, vreg} of the regulator at one band and level."""
     corner = own_folder(corner, name)
-    output = corner.folder / f"{name}.txt"
+    output = corner.folder / "regulator.txt"
     output.unlink(missing_ok=True)
     log = run(regulator_deck(corner, band, vctrl, load_ohm, load_farad, name), corner.folder, name, minutes=10)
     found = figures(log, ["pump_up", "pump_dn", "vreg_op"])
-    table = read_table(output)
+    os.replace(output, corner.folder / f"{name}.txt")
+    table = read_table(corner.folder / f"{name}.txt")
     frequency = table.get("frequency")
     if frequency is None or any(column not in table for column in ("response", "loop_re", "loop_im")):
         raise SimulationError(f"{name}: a column of the AC table is missing")

@@ -201,14 +201,24 @@ def clamped_start(deck, folder, name, minutes):
     return TRAN.sub(lambda tran: tran.group(1) + tran.group(2), body, count=1)
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 0.25p or 1e-12, or None where it is not one."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip(), re.IGNORECASE)
+    if not match:
+        return None
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
 def finer_step(deck):
     """The deck with its transient's step limit cut to FINEST_STEP, or None where it is that fine already."""
     match = TRAN.search(deck)
     if not match:
         return None
-    try:
-        limit = float(match.group(2))
-    except ValueError:
+    limit = spice_number(match.group(2))
+    if limit is None:
         # a limit from a .csparam ($&name) is taken as coarser than FINEST_STEP
         limit = float("inf")
     if limit <= FINEST_STEP * 1.001:

@@ -6,36 +6,22 @@ to charge its output, so the transient benches start from this operating point i
 
 import re
 
-from spicerun import OPTIONS, SimulationError, run
+from spicerun import ROOT, SimulationError, plain_deck, run
 
-# The running line draws about 150 uA from vreg; in the operating point a resistor stands for it, so that the
-# regulator starts near its running output.
+DECK = ROOT / "benches/startup.sp"
+
+# a resistor for the running line's load on vreg
 LINE_LOAD_OHM = 3300
+
+
+def deck(corner, vctrl, band):
+    params = {"vctrl": f"{vctrl:.6f}", "band": band, "line_load": LINE_LOAD_OHM}
+    return plain_deck(DECK, corner, params)
 
 
 def operating_point(corner, vctrl, band, name):
     """{node: volts} of bias, regulator and an idle pump, with the macro's own node names."""
-    b0 = "vdd" if band & 1 else "0"
-    b1 = "vdd" if band & 2 else "0"
-    deck = "\n".join([
-        "* analog core operating point",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        OPTIONS,
-        "Vdd vdd 0 {vdd}",
-        f"Vctrl vctrl 0 {vctrl:.6f}",
-        f"Rline vreg 0 {LINE_LOAD_OHM}",
-        "xbias nbias vlo vmid vhi vpre vdd 0 vdd 0 dll_bias",
-        f"xldo vctrl vreg icp {b0} {b1} nbias vdd 0 dll_ldo",
-        f"xcp 0 vdd 0 vdd vctrl icp {b0} {b1} nbias vpre 0 vdd 0 dll_cp",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print all",
-        ".endc",
-        ".end",
-    ])
-    log = run(deck, corner.folder, name)
+    log = run(deck(corner, vctrl, band), corner.folder, name)
     nodes = {}
     for line in log.splitlines():
         # device-internal nodes of the OSDI models carry a '#' and are left to the solver

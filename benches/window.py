@@ -4,77 +4,26 @@
 import numpy as np
 
 import measure
-from spicerun import OPTIONS, Corner, SimulationError, child_cpu_seconds, read_table, run, run_bench
+from spicerun import ROOT, Corner, child_cpu_seconds, plain_deck, read_table, run, run_bench
 
-SWEEP_STEP = 0.1e-3
+DC_DECK = ROOT / "benches/window_dc.sp"
+KICK_DECK = ROOT / "benches/window_kick.sp"
 
-# The kick run ramps a 150 fF filter from MARGIN below vlo to MARGIN above vhi and back, at SLOPE, with a
-# constant current that stands in for a slow drift of the pump. Lines fitted over FIT on either side of each
-# trip, GUARD away from it, give the step that the trip left on the filter.
-FILTER = 150e-15
-SLOPE = 2e6
+# The kick run ramps the filter from MARGIN below vlo to MARGIN above vhi and back.
+# Lines fitted over FIT on either side of each trip, GUARD away from it, give the step that the trip left on
+# the filter.
 MARGIN = 0.08
 FIT = 20e-9
 GUARD = 3e-9
-MAX_STEP = 20e-12
 
 
-def dc_deck(corner, name):
-    lines = [
-        "* dll_vwin trip points",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        OPTIONS,
-        "Vdd vdd 0 {vdd}",
-        "Vwin vddwin 0 {vdd}",
-        "Vctrl vctrl 0 0.3",
-        "xbias nbias vlo vmid vhi vpre 0 0 vdd 0 dll_bias",
-        "xwin vctrl vlo vhi nbias vc_low vc_high vddwin 0 dll_vwin",
-        "Cvpre vpre 0 {0.5f*wire_scale}",
-        "Clow vc_low 0 {1f*wire_scale}",
-        "Chigh vc_high 0 {1f*wire_scale}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"dc Vctrl 0 {corner.vdd:.4f} {SWEEP_STEP:.4e}",
-        f"wrdata {name}.txt v(vc_low) v(vc_high) v(vlo) v(vhi) i(vwin) i(vctrl)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines)
+def dc_deck(corner):
+    return plain_deck(DC_DECK, corner)
 
 
-def kick_deck(corner, start, peak, name):
+def kick_deck(corner, start, peak):
     """The filter charged up from start to peak and down again by a constant current."""
-    ramp = (peak - start) / SLOPE
-    current = f"{{{FILTER * SLOPE:.6e}*cap_scale}}"
-    lines = [
-        "* dll_vwin kick into the filter",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        OPTIONS,
-        "Vdd vdd 0 {vdd}",
-        "xbias nbias vlo vmid vhi vpre 0 0 vdd 0 dll_bias",
-        "xwin vctrl vlo vhi nbias vc_low vc_high vdd 0 dll_vwin",
-        "Cvpre vpre 0 {0.5f*wire_scale}",
-        "Clow vc_low 0 {1f*wire_scale}",
-        "Chigh vc_high 0 {1f*wire_scale}",
-        f"Cfilt vctrl 0 {{{FILTER:.4e}*cap_scale}}",
-        "Cwvctrl vctrl 0 {0.5f*wire_scale}",
-        f".param ramp={current}",
-        f"Iramp 0 vctrl PWL(0 {{ramp}} {ramp:.6e} {{ramp}} {ramp + 1e-9:.6e} {{-ramp}} {2 * ramp + 1e-9:.6e} {{-ramp}})",
-        f".ic v(vctrl)={start:.6f}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {MAX_STEP / 4:.4e} {2 * ramp:.6e} 0 {MAX_STEP:.4e}",
-        f"wrdata {name}.txt v(vctrl) v(vc_low) v(vc_high)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines)
+    return plain_deck(KICK_DECK, corner, {"vstart": f"{start:.6f}", "vpeak": f"{peak:.6f}"})
 
 
 def trip(sweep, output, vdd, rising):
@@ -142,7 +91,7 @@ def main():
     # trip points
     output = corner.folder / "window_dc.txt"
     output.unlink(missing_ok=True)
-    run(dc_deck(corner, "window_dc"), corner.folder, "window_dc")
+    run(dc_deck(corner), corner.folder, "window_dc")
     table = read_table(output)
     sweep = table.get("v-sweep", table.get("v(v-sweep)"))
     if sweep is None:
@@ -164,7 +113,7 @@ def main():
     # kick into the filter
     output = corner.folder / "window_kick.txt"
     output.unlink(missing_ok=True)
-    run(kick_deck(corner, vlo - MARGIN, vhi + MARGIN, "window_kick"), corner.folder, "window_kick")
+    run(kick_deck(corner, vlo - MARGIN, vhi + MARGIN), corner.folder, "window_kick")
     table = read_table(output)
     worst = {}
     for name in ("vc_low", "vc_high"):

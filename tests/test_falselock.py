@@ -98,33 +98,53 @@ def test_bisect_finds_each_threshold():
         falselock.bisect(decide, {case: (1.5, 1.25) for case in truth}, 6)
 
 
-def test_ports_and_instance():
+def test_ports():
     text = ".subckt other a b\n.ends\n.subckt dll_falselock t0 t6 line_en\n+ fu_en fl fu vdd vss\n.ends\n"
-    assert falselock.cell_ports(text) == PORTS
-    line = falselock.detector_instance(PORTS, "d40")
-    assert line == "xfl_d40 t0_d40 t6_d40 line_en fu_en fl_d40 fu_d40 vdd 0 dll_falselock"
+    assert falselock.cell_ports(text) == PORTS == falselock.PORTS
     with pytest.raises(spicerun.SimulationError):
         falselock.cell_ports(".subckt dll_pfd a b\n.ends\n")
-    with pytest.raises(spicerun.SimulationError):
-        falselock.detector_instance(PORTS + ["vreg"], "d40")
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def pulse_times(text, source):
+    """Delay, width and period of a PULSE source, its brace expressions evaluated with the deck's .param values."""
+    values = {"vdd": VDD}
+    for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
+        values[name] = number(value) if not value.startswith("{") else eval(value[1:-1], {}, dict(values))
+    line = re.search(rf"^{source} \S+ 0 PULSE\((.*)\)$", text, re.MULTILINE).group(1)
+    fields = re.findall(r"\{[^}]*\}|\S+", line)
+    times = [eval(field[1:-1], {}, dict(values)) if field.startswith("{") else number(field) for field in fields]
+    return times[2], times[5], times[6]
 
 
 def test_deck_places_the_taps(tmp_path):
-    corner = types.SimpleNamespace(header=tmp_path / "header.sp", netlist=tmp_path / "cells.sp")
+    header = tmp_path / "header.sp"
+    netlist = tmp_path / "cells.sp"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    netlist.write_text(".subckt dll_falselock t0 t6 line_en fu_en fl fu vdd vss\n.ends\n")
+    corner = types.SimpleNamespace(header=header, netlist=netlist)
     ratios = {"d40": 1.5, "d50": 1.0, "d60": 1.0, "3g_d50": 1.2}
-    text = falselock.deck(corner, PORTS, ratios, "test")
+    text = falselock.deck(corner, ratios)
 
     # at 4 GHz and 1.5 T, tap 6 rises 6/8 of 375 ps after tap 0
-    source = re.search(r"^Vt6_d40 \S+ 0 PULSE\(0 \{vdd\} (\S+) \S+ \S+ (\S+) (\S+)\)", text, re.MULTILINE)
-    assert float(source.group(1)) == pytest.approx(falselock.FIRST_EDGE + 281.25e-12, abs=1e-15)
-    assert float(source.group(3)) == pytest.approx(250e-12)
+    start, high, period = pulse_times(text, "Vt6_d40")
+    assert start == pytest.approx(falselock.FIRST_EDGE + 281.25e-12, abs=1e-15)
+    assert pulse_times(text, "Vt0_d40")[0] == pytest.approx(falselock.FIRST_EDGE, abs=1e-15)
+    assert period == pytest.approx(250e-12)
 
-    # 40% duty: high for 100 ps, edges included
-    assert float(source.group(2)) + falselock.EDGE == pytest.approx(100e-12)
+    # 40% duty: high for 100 ps, 15 ps edges included
+    assert high + 15e-12 == pytest.approx(100e-12)
+    assert pulse_times(text, "Vt6_d60")[1] + 15e-12 == pytest.approx(150e-12)
 
     # at 3 GHz and 1.2 T, tap 6 rises 300 ps after tap 0
-    source = re.search(r"^Vt6_3g_d50 \S+ 0 PULSE\(0 \{vdd\} (\S+)", text, re.MULTILINE)
-    assert float(source.group(1)) == pytest.approx(falselock.FIRST_EDGE + 300e-12, abs=1e-15)
+    assert pulse_times(text, "Vt6_3g_d50")[0] == pytest.approx(falselock.FIRST_EDGE + 300e-12, abs=1e-15)
 
     # only the taps that the detector takes are built
     assert "Vt3_d40" not in text and "Vt0_d40" in text

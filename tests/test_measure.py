@@ -483,3 +483,12 @@ def test_plain_deck_refuses_unknown_parameter_and_missing_title(tmp_path):
 def test_finer_step_takes_a_named_limit_as_coarse():
     deck = "* t\n.csparam tmax=2p\n.control\ntran 0.1p 1n 0 $&tmax uic\n.endc\n.end"
     assert "tran 0.1p 1n 0 1.0000e-12 uic" in spicerun.finer_step(deck)
+
+
+def test_finer_step_reads_unit_suffixes():
+    assert spicerun.spice_number("0.25p") == pytest.approx(0.25e-12)
+    assert spicerun.spice_number("2MEG") == pytest.approx(2e6)
+    assert spicerun.spice_number("1e-12") == pytest.approx(1e-12)
+    assert spicerun.spice_number("$&tmax") is None
+    assert spicerun.finer_step("* t\n.control\ntran 0.1p 1n 0 0.25p uic\n.endc\n.end") is None
+    assert "1.0000e-12 uic" in spicerun.finer_step("* t\n.control\ntran 0.1p 1n 0 2ps uic\n.endc\n.end")
