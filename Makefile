@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONDONTWRITEBYTECODE := 1
 
-BENCHES := loop line pump pairing regulator tapskew falselock window model compare logic
+BENCHES := loop line pump pairing regulator tapskew falselock window model compare logic spacing interp pfd earlylate
 
 .PHONY: setup check-cells test lock $(BENCHES) signoff plots clean
 
@@ -36,6 +36,16 @@ plots: setup
 	$(PYTHON) tools/plot_tuning.py
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/capvane.sim.loop/spec/loop/tt_fin_ghz_4.0
+
+# Each block's shortest bench at the crossed corners, recorded in doc/crossings.csv and the README
+.PHONY: crossings
+crossings: setup
+	$(PYTHON) tools/sweep.py crossings $(SWEEP)
+
+# Every bench at every corner with doubled wire loads, against the whole sign-off run
+.PHONY: wires
+wires: setup
+	$(PYTHON) tools/sweep.py wires $(SWEEP)
 
 clean:
 	rm -rf build

@@ -120,6 +120,100 @@ drift rule stays open.
 Both plots are drawn by `tools/plot_tuning.py` and `tools/plot_lock.py` from the line and loop runs at tt of
 the same `.ci/run` (schematic).
 
+## Crossings and doubled wires
+
+The sign-off corners pair slow transistors with heat and fast ones with cold. Outside CI, `make crossings` runs
+each block's shortest bench once at the crossings that the specification's ranges allow: ss at 0.665 V and
+-40 °C, ff at 0.665 V and 125 °C, and the passives turned against the transistors (ss_hot with every resistor
+and capacitor at 0.8 of nominal, ff_cold at 1.2). Each run is one `signoff sim` with `--at`, and a run whose
+header does not carry the conditions asked for counts as failed. A row is judged by its worst value in each
+run, and a bench that the sign-off configuration does not hold yet is listed as not run.
+
+`make wires` runs every bench at every corner with `--at wire_scale=2`. Each row is shown at the corner where
+its margin under doubled wires is least, beside that corner's value from the whole sign-off run
+(`build/signoff/capvane/spec/values.csv`, since `report.json` keeps only the worst value of a row and not its
+corner). The margin is the distance inside the nearer limit, in the row's unit. "Moved" is the margin at
+wire_scale 2 less the margin at 1, so a negative figure is margin lost, and the share is that change over the
+nearer limit.
+
+Both studies keep their results, failures included, in `doc/crossings.csv` and `doc/wires.csv`, one line for
+each printed value with its run folder, commit, and the run's wall and CPU seconds. The tables below are drawn
+from those files, so `make crossings SWEEP=--draw` redraws them without running, and `SWEEP="--only window"`
+runs some benches only. A commit marked `-dirty` had local changes in `cells/`, `benches/` or `signoff/` when
+it ran.
+
+### Crossings
+
+<!-- crossings -->
+| block | shortest bench | state |
+|---|---|---|
+| dll_vwin | window | 4 of 4 crossings run |
+| dll_bias | window | 4 of 4 crossings run |
+| dll_cp | pump | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C |
+| dll_ldo | pump | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C |
+| dll_stage | pump | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C |
+| dll_falselock | falselock | 4 of 4 crossings run |
+| dll_inbuf | line | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C; ff_cold with R and C at 1.2 |
+| dll_tapbuf | line | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C; ff_cold with R and C at 1.2 |
+| dll_div8 | pairing | not run yet |
+| dll_pfd | pfd | 4 of 4 crossings run |
+| dll_earlylate | earlylate | 4 of 4 crossings run |
+| dll_interp | interp | not run: the configuration has no such bench yet |
+| dll_outbuf | interp | not run: the configuration has no such bench yet |
+
+| bench | crossing | figure | value | limit | result | run | commit |
+|---|---|---|---|---|---|---|---|
+| window | ss, 0.665 V, -40 °C | window.offset_mv | 0.05 mV | at most 20 | pass | build/sweeps/crossings/window.ss_cold | 899abf9-dirty |
+| window | ff, 0.665 V, 125 °C | window.offset_mv | 0.251 mV | at most 20 | pass | build/sweeps/crossings/window.ff_hot | 899abf9-dirty |
+| window | ss_hot with R and C at 0.8 | window.offset_mv | 0.15 mV | at most 20 | pass | build/sweeps/crossings/window.ss_rc_low | 899abf9-dirty |
+| window | ff_cold with R and C at 1.2 | window.offset_mv | 0.05 mV | at most 20 | pass | build/sweeps/crossings/window.ff_rc_high | 899abf9-dirty |
+| pump | ss, 0.665 V, -40 °C | pump.mismatch_pct |  | at most 10 | failed to run: Error: pump_levels: Error: Transient op failed, timestep too small | build/sweeps/crossings/pump.ss_cold | 899abf9-dirty |
+| pump | ff, 0.665 V, 125 °C | pump.mismatch_pct | 0.666 % | at most 10 | pass | build/sweeps/crossings/pump.ff_hot | 899abf9-dirty |
+| pump | ss_hot with R and C at 0.8 | pump.mismatch_pct | 0.789 % | at most 10 | pass | build/sweeps/crossings/pump.ss_rc_low | 899abf9-dirty |
+| pump | ff_cold with R and C at 1.2 | pump.mismatch_pct | 0.048 % | at most 10 | pass | build/sweeps/crossings/pump.ff_rc_high | 899abf9-dirty |
+| falselock | ss, 0.665 V, -40 °C | falselock.threshold_periods | 1.389 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ss_cold | 899abf9-dirty |
+| falselock | ff, 0.665 V, 125 °C | falselock.threshold_periods | 1.377 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ff_hot | 899abf9-dirty |
+| falselock | ss_hot with R and C at 0.8 | falselock.threshold_periods | 1.389 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ss_rc_low | 899abf9-dirty |
+| falselock | ff_cold with R and C at 1.2 | falselock.threshold_periods | 1.369 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ff_rc_high | 899abf9-dirty |
+| line | ss, 0.665 V, -40 °C | line.delay_min_ps |  | at most 250 | failed to run: Error: line_levels: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ss_cold | 899abf9-dirty |
+| line | ss, 0.665 V, -40 °C | line.delay_max_ps |  | at least 333 | failed to run: Error: line_levels: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ss_cold | 899abf9-dirty |
+| line | ss, 0.665 V, -40 °C | line.band_overlap_pct |  | at least 10 | failed to run: Error: line_levels: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ss_cold | 899abf9-dirty |
+| line | ss, 0.665 V, -40 °C | line.delay_floor_ps |  | at least 125 | failed to run: Error: line_levels: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ss_cold | 899abf9-dirty |
+| line | ff, 0.665 V, 125 °C | line.delay_min_ps | 187.2 ps | at most 250 | pass | build/sweeps/crossings/line.ff_hot | 899abf9-dirty |
+| line | ff, 0.665 V, 125 °C | line.delay_max_ps | 404.4 ps | at least 333 | pass | build/sweeps/crossings/line.ff_hot | 899abf9-dirty |
+| line | ff, 0.665 V, 125 °C | line.band_overlap_pct | 70.37 % | at least 10 | pass | build/sweeps/crossings/line.ff_hot | 899abf9-dirty |
+| line | ff, 0.665 V, 125 °C | line.delay_floor_ps | 187.2 ps | at least 125 | pass | build/sweeps/crossings/line.ff_hot | 899abf9-dirty |
+| line | ss_hot with R and C at 0.8 | line.delay_min_ps | 230.8 ps | at most 250 | pass | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
+| line | ss_hot with R and C at 0.8 | line.delay_max_ps | 536.2 ps | at least 333 | pass | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
+| line | ss_hot with R and C at 0.8 | line.band_overlap_pct | 68.64 % | at least 10 | pass | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
+| line | ss_hot with R and C at 0.8 | line.delay_floor_ps | 230.8 ps | at least 125 | pass | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
+| line | ff_cold with R and C at 1.2 | line.delay_min_ps |  | at most 250 | failed to run: Error: line_filter: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
+| line | ff_cold with R and C at 1.2 | line.delay_max_ps |  | at least 333 | failed to run: Error: line_filter: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
+| line | ff_cold with R and C at 1.2 | line.band_overlap_pct |  | at least 10 | failed to run: Error: line_filter: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
+| line | ff_cold with R and C at 1.2 | line.delay_floor_ps |  | at least 125 | failed to run: Error: line_filter: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
+| pfd | ss, 0.665 V, -40 °C | pfd.overlap_ps | 9.89 ps | at most 10 | pass | build/sweeps/crossings/pfd.ss_cold | 899abf9-dirty |
+| pfd | ff, 0.665 V, 125 °C | pfd.overlap_ps | 6.684 ps | at most 10 | pass | build/sweeps/crossings/pfd.ff_hot | 899abf9-dirty |
+| pfd | ss_hot with R and C at 0.8 | pfd.overlap_ps | 9.743 ps | at most 10 | pass | build/sweeps/crossings/pfd.ss_rc_low | 899abf9-dirty |
+| pfd | ff_cold with R and C at 1.2 | pfd.overlap_ps | 6.422 ps | at most 10 | pass | build/sweeps/crossings/pfd.ff_rc_high | 899abf9-dirty |
+| earlylate | ss, 0.665 V, -40 °C | earlylate.offset_ps | 1.311 ps | at most 2 | pass | build/sweeps/crossings/earlylate.ss_cold | 899abf9-dirty |
+| earlylate | ff, 0.665 V, 125 °C | earlylate.offset_ps | 0.677 ps | at most 2 | pass | build/sweeps/crossings/earlylate.ff_hot | 899abf9-dirty |
+| earlylate | ss_hot with R and C at 0.8 | earlylate.offset_ps | 0.699 ps | at most 2 | pass | build/sweeps/crossings/earlylate.ss_rc_low | 899abf9-dirty |
+| earlylate | ff_cold with R and C at 1.2 | earlylate.offset_ps | 0.886 ps | at most 2 | pass | build/sweeps/crossings/earlylate.ff_rc_high | 899abf9-dirty |
+<!-- /crossings -->
+
+### Doubled wire loads
+
+<!-- wires -->
+| row | figure | worst corner | wire_scale 1 | wire_scale 2 | limit | margin 1 | margin 2 | moved | share of limit | result at 2 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| falselock_threshold | falselock.threshold_periods | ss_hot | 1.389 | 1.393 | 1.25 to 1.5 T | 0.1113 | 0.1074 | -0.0039 | -0.3% | pass |
+| window_threshold | window.offset_mv | ss_hot | 0.251 | 0.251 | at most 20 mV | 19.75 | 19.75 | +0 | +0.0% | pass |
+
+The wire_scale 1 values come from `build/signoff/capvane.sim.falselock/spec/values.csv`, `build/signoff/capvane.sim.window/spec/values.csv`.
+
+Not run with wire_scale 2 yet: loop, compare, model, tapskew, line, regulator, pairing, pump, spacing, earlylate, pfd.
+<!-- /wires -->
+
 ## Run time
 
 The last whole `.ci/run` (clean clone, empty HOME, 8 cores, `time bash .ci/run`) took 73 minutes of wall
