@@ -35,3 +35,15 @@ output stages must give `up`, `upb`, `dn` and `dnb` edges that cross VDD/2 at th
 real gates. Either each output is sized for its own gate load, which is largest while its switch is on, or a
 buffer with matched edges is placed between the PFD and each pump switch. The check is this bench with the
 pump gates in place.
+
+## After the PFD's shorter reset loop
+
+The PFD's output stages were rebuilt with the shorter reset loop (note "dll_pfd reset overlap above the
+limit"), with light inverters for the loop and larger slvt outputs. On the same bench the zero moved to about
++1.1 ps and the row is met at every corner (`signoff sim ... earlylate`, one run a corner).
+
+| corner | flop threshold (ps) | PFD's zero (ps) | offset (ps) |
+|---|---|---|---|
+| tt | +0.30 | +1.14 | 0.84 |
+| ss_hot | +0.44 | +1.13 | 0.70 |
+| ff_cold | +0.28 | +1.17 | 0.89 |
