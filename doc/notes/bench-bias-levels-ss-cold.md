@@ -16,3 +16,5 @@ The fix belongs in the bias-level deck (a higher DC iteration limit, or one oper
 code). It is not made yet, so the pump and line rows have no figure at this crossing, and every bench that
 takes its levels from `linechar.window_levels` (loop, regulator, model and compare too) can stop there in the
 same way.
+
+The bias-level deck (`benches/bias_levels.sp`) now sets `.options itl1=500`, which is the fix above.

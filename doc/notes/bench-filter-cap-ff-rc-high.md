@@ -12,3 +12,8 @@ The delays that the bench printed before the error all meet their rows (shortest
 least band overlap 77.4%, floor 141.3 ps), but the run counts as failed because it did not finish. Raising the
 DC iteration limit to 500 does not help this deck, unlike the bias levels at ss and -40 °C (note "Benches: bias
 levels at ss and -40 °C"). The cause is not found yet, and the bench is unchanged.
+
+The same deck, run by hand on this crossing's netlist with the later filter of four 240-fin gate devices and
+96 fF (note "dll_cp: the larger filter had no operating point at ff_cold"), converges at every level. Six gate
+devices had failed the same way in the model bench, so the solver seems sensitive to how the filter's gate
+devices are split, and the crossing is run again with the later cell.
