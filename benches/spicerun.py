@@ -112,15 +112,38 @@ TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+uic)\s*$", re.MULTILINE
 FINEST_STEP = 1e-12
 
 
+# An operating point of the analog core can end in NaN on every node at a few scattered bias points (six of 384
+# points over four corners, bands and vctrl levels), and which points fail moves with an unrelated device's fin
+# count. A 10 Gohm shunt solved every one of them, so a run whose operating point fails is repeated once with
+# it. That shunt draws at most 0.07 nA, a few percent of the filter's least leakage.
+OPERATING_POINT_FAILED = re.compile(r"stepping failed|Transient op failed|DC solution failed", re.IGNORECASE)
+FALLBACK_OPTIONS = ".options rshunt=1e10"
+
+
 def run(deck, folder, name, minutes=40):
     """Run one deck in batch mode and return its log. Any sign of failure raises."""
     folder = pathlib.Path(folder)
+    try:
+        return run_once(deck, folder, name, minutes)
+    except SimulationError:
+        logs = [folder / f"{name}.log", folder / f"{name}.start.log"]
+        failed = any(log.is_file() and OPERATING_POINT_FAILED.search(log.read_text()) for log in logs)
+        if not failed or OPTIONS not in deck:
+            raise
+    for log in (folder / f"{name}.log", folder / f"{name}.start.log"):
+        if log.is_file():
+            os.replace(log, log.with_suffix(".op_failed.log"))
+    print(f"* {name}: the operating point failed, so it is run again with {FALLBACK_OPTIONS}")
+    return run_once(deck.replace(OPTIONS, FALLBACK_OPTIONS), folder, name, minutes)
+
+
+def run_once(deck, folder, name, minutes):
     text, collapsed = ngspice(clamped_start(deck, folder, name, minutes), folder, name, minutes)
     finer = finer_step(deck) if collapsed else None
     if finer:
         os.replace(folder / f"{name}.log", folder / f"{name}.collapsed.log")
         print(f"* {name}: the time step collapsed, so it is run again with a {FINEST_STEP * 1e12:g} ps limit")
-        return run(finer, folder, name, minutes)
+        return run_once(finer, folder, name, minutes)
     check(text, name, folder / f"{name}.log")
     return text
 

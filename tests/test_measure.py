@@ -492,3 +492,31 @@ def test_finer_step_reads_unit_suffixes():
     assert spicerun.spice_number("$&tmax") is None
     assert spicerun.finer_step("* t\n.control\ntran 0.1p 1n 0 0.25p uic\n.endc\n.end") is None
     assert "1.0000e-12 uic" in spicerun.finer_step("* t\n.control\ntran 0.1p 1n 0 2ps uic\n.endc\n.end")
+
+
+def test_failed_operating_point_is_repeated_once_with_the_larger_shunt(tmp_path, monkeypatch):
+    decks = []
+
+    def ngspice(argv, cwd, **options):
+        deck = (pathlib.Path(cwd) / argv[-1]).read_text()
+        decks.append(deck)
+        fails = "rshunt=1e12" in deck or "always" in deck
+        log = ("Warning: source stepping failed\nError: The operating point could not be simulated\n" if fails
+               else "vreg = 4.0e-01\n")
+        return subprocess.CompletedProcess(argv, 0, log, "")
+
+    monkeypatch.setattr(spicerun.subprocess, "run", ngspice)
+    deck = f"* title\n{spicerun.OPTIONS}\n.control\nop\nprint vreg\n.endc\n.end"
+    assert "vreg = " in spicerun.run(deck, tmp_path, "core")
+    assert len(decks) == 2 and "rshunt=1e10" in decks[1]
+    assert (tmp_path / "core.op_failed.log").is_file()
+
+    decks.clear()
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run("* always\n" + deck, tmp_path, "twice")
+    assert len(decks) == 2
+
+    decks.clear()
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run("* always\n.control\nop\n.endc\n.end", tmp_path, "bare")
+    assert len(decks) == 1
