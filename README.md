@@ -155,7 +155,7 @@ it ran.
 | dll_falselock | falselock | 4 of 4 crossings run |
 | dll_inbuf | line | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C; ff_cold with R and C at 1.2 |
 | dll_tapbuf | line | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C; ff_cold with R and C at 1.2 |
-| dll_div8 | pairing | not run yet |
+| dll_div8 | pairing | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C |
 | dll_pfd | pfd | 4 of 4 crossings run |
 | dll_earlylate | earlylate | 4 of 4 crossings run |
 | dll_interp | interp | not run: the configuration has no such bench yet |
@@ -191,6 +191,10 @@ it ran.
 | line | ff_cold with R and C at 1.2 | line.delay_max_ps |  | at least 333 | failed to run: Error: line_filter: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
 | line | ff_cold with R and C at 1.2 | line.band_overlap_pct |  | at least 10 | failed to run: Error: line_filter: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
 | line | ff_cold with R and C at 1.2 | line.delay_floor_ps |  | at least 125 | failed to run: Error: line_filter: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
+| pairing | ss, 0.665 V, -40 °C | pairing.wrong_direction |  | at most 0 | failed to run: Error: pairing_slow_curve_p5_op0: Error: Transient op failed, timestep too small | build/sweeps/crossings/pairing.ss_cold | 899abf9-dirty |
+| pairing | ff, 0.665 V, 125 °C | pairing.wrong_direction | 0 | at most 0 | pass | build/sweeps/crossings/pairing.ff_hot | e564959-dirty |
+| pairing | ss_hot with R and C at 0.8 | pairing.wrong_direction | 0 | at most 0 | pass | build/sweeps/crossings/pairing.ss_rc_low | e564959-dirty |
+| pairing | ff_cold with R and C at 1.2 | pairing.wrong_direction | 0 | at most 0 | pass | build/sweeps/crossings/pairing.ff_rc_high | e564959-dirty |
 | pfd | ss, 0.665 V, -40 °C | pfd.overlap_ps | 9.89 ps | at most 10 | pass | build/sweeps/crossings/pfd.ss_cold | 899abf9-dirty |
 | pfd | ff, 0.665 V, 125 °C | pfd.overlap_ps | 6.684 ps | at most 10 | pass | build/sweeps/crossings/pfd.ff_hot | 899abf9-dirty |
 | pfd | ss_hot with R and C at 0.8 | pfd.overlap_ps | 9.743 ps | at most 10 | pass | build/sweeps/crossings/pfd.ss_rc_low | 899abf9-dirty |
