@@ -236,10 +236,11 @@ def line_points(corner, period, points, name):
         own = copy.copy(corner)
         own.folder = corner.folder / name / f"p{index}"
         text, release = linechar.deck(own, period, [points[index]], label)
-        output = own.folder / f"{label}.txt"
+        output = own.folder / "linechar.txt"
         output.unlink(missing_ok=True)
         run(text, own.folder, label)
-        table = read_table(output)
+        os.replace(output, own.folder / f"{label}.txt")
+        table = read_table(own.folder / f"{label}.txt")
         delay = linechar.delays(table, 1, release)[0][0]
         if not np.isfinite(delay):
             return delay, float("nan")
