@@ -41,8 +41,8 @@ from `vreg` edges and rise alike. Taps 0 and 8 each have a detector restorer (`d
 the PFD and the early/late flop. Every tap also has an output restorer (`r0` to `r8`) that drives the same
 three loads, its phase buffer, an interpolator input buffer and a false-lock input buffer, so no interpolator
 code and no false-lock input reaches the detector taps, and every stage output carries the same load. The PFD
-compares `d0` with `d8` and drives the pump, which integrates on the filter. The filter is 60 fF of capacitor
-beside 600 fins of PMOS gate tied to vdd, whose capacitance is largest at `vlo`, where the line's gain is
+compares `d0` with `d8` and drives the pump, which integrates on the filter. The filter is 96 fF of capacitor
+beside 960 fins of PMOS gate tied to vdd, whose capacitance is largest at `vlo`, where the line's gain is
 steepest, and does not follow the capacitor corner, so the loop factor spreads far less over the window and
 the corners than with a plain capacitor. The replica
 regulator turns the filter voltage into the line supply `vreg`, and its replica sets the pump current, which
@@ -60,54 +60,72 @@ block. It is described in `rtl/README.md`. It is closed around the loop model (`
 
 Every figure below names its bench and says whether it comes from the schematic (transistors, pre-layout,
 wire loads estimated) or the model (real-number, fitted at that corner by the model bench's own block runs).
-Nothing is extracted, because ASAP7 has no analog layout here. All figures are from one whole `.ci/run` in a
-clean clone of the commit that this table describes (`signoff run`, 8 cores), and the loop bench ran at
-interpolator code 12. Every transient starts from an operating point with every node clamped, so a preset
+Nothing is extracted, because ASAP7 has no analog layout here. Each figure names its run. "CI run of X" is a
+whole `.ci/run` in a clean clone of commit X (8 cores). The run of c353201 was stopped after 30 minutes, once
+its loop runs had finished, because its interpolator bench could not read its line runs, and the run of 6dadbb6
+was still going when this table was written. The PFD and the filter changed after 0013636, so the rows from
+that run predate them. The loop bench runs at interpolator code 12. Every transient starts from an operating point with every node clamped, so a preset
 filter voltage holds on the gate capacitor (note "Benches: the uic start kicks the OSDI devices"). The line,
 loop, pairing and tap skew transients take a 2.5 ps step limit, and the compare bench's transistor loop and
 the false-lock bench keep 1 ps.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
-| locked at 4 / 3 GHz | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, schematic |
-| static phase error at 4 / 3 GHz (ps), stage outputs | at most 5 | 1.51 / 2.05 | 2.17 / 2.29 | 1.10 / 1.03 | loop, schematic |
-| the same between the detector restorers (ps) | | 2.40 / 2.26 | 2.55 / 2.54 | 1.42 / 0.98 | loop, schematic |
-| analog power at 4 GHz (mW) | at most 3 | 0.851 | 0.709 | 1.153 | loop, schematic |
-| shortest line delay (ps) | at most 250 | 175.8 | 233.4 | 139.0 | line, schematic |
-| longest line delay (ps) | at least 333 | 472.7 | 556.2 | 352.3 | line, schematic |
-| least band overlap (%) | at least 10 | 75.4 | 62.0 | 79.7 | line, schematic |
-| delay floor, band 0 at vhi (ps) | at least 125 | 175.8 | 233.4 | 139.0 | line, schematic |
-| loop factor beta, least to largest | | 0.260 to 0.290 | 0.131 to 0.256 | 0.243 to 0.341 | line, schematic |
-| pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.60 | 0.07 | pump, schematic |
-| restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic |
-| regulator bandwidth over the loop's | at least 2 | 7.01 | 2.32 | 24.73 | regulator, schematic |
-| regulator phase margin (deg) | at least 45 | 68.7 | 97.8 | 52.1 | regulator, schematic |
-| detector tap skew over 64 codes (ps) | at most 0.5 | 0.237 | 0.377 | 0.050 | tapskew, schematic |
-| false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic |
-| window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic |
-| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.062 / 0.099 | 0.062 / 0.049 | 0.054 / 0.059 | model |
-| relock after 1 us of standby (cycles) | at most 64 | 26 | 28 | 26 | model |
-| filter hold beyond the logic's preset after 64 cycles (divided cycles) | at least 1 | 108 | 15 | 249 | model; the whole run's hold less 64 (ss_hot also printed by `signoff sim` of the model bench) |
-| cold start, band search included (ns) | at most 2000, stretch | 511 | 511 | 511 | model |
-| below-range input flagged | 1 | 1 | 1 | 1 | model |
-| model against transistors, step time constant (%) | at most 20 | 33.4 | 5.8 | 41.8 | compare, model and schematic |
+| locked at 4 / 3 GHz | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, schematic, CI run of c353201 |
+| static phase error at 4 / 3 GHz (ps), stage outputs | at most 5 | 0.28 / 0.10 | 0.27 / 0.54 | 0.77 / 0.27 | loop, schematic, CI run of c353201 |
+| the same between the detector restorers (ps) |  | 0.67 / 0.33 | 0.72 / 0.81 | 1.07 / 0.29 | loop, schematic, CI run of c353201 |
+| analog power at 4 GHz (mW) | at most 3 | 0.863 | 0.719 | 1.168 | loop, schematic, CI run of c353201 |
+| shortest line delay (ps) | at most 250 | 175.8 | 233.4 | 139.0 | line, schematic, CI run of 6dadbb6 |
+| longest line delay (ps) | at least 333 | 472.7 | 556.2 | 352.3 | line, schematic, CI run of 6dadbb6 |
+| least band overlap (%) | at least 10 | 75.3 | 62.0 | 79.7 | line, schematic, CI run of 6dadbb6 |
+| delay floor, band 0 at vhi (ps) | at least 125 | 175.8 | 233.4 | 139.0 | line, schematic, CI run of 6dadbb6 |
+| loop factor beta, least to largest |  | 0.163 to 0.181 | 0.082 to 0.160 | 0.152 to 0.214 | line, schematic, CI run of 6dadbb6 |
+| adjacent-phase spacing error at 4 GHz, worst of 20 seeds (ps) | at most 4 | 8.95 | stops: seed 1110 does not lock | 11.03 | spacing, schematic, CI run of 6dadbb6 |
+| interpolator DNL at 3 / 4 GHz (LSB) | at most 0.5, tt | 0.30 / 0.31 | 0.36 / 1.22 | 0.88 / 0.60 | interp, schematic, `signoff sim` (tt before the PFD change, ss_hot and ff_cold before the last bench fix) |
+| interpolator reversals, 3 and 4 GHz | 0 | 0 | 1 | 0 | interp, schematic, the same runs |
+| PFD reset overlap at zero error (ps) | at most 10 | 8.08 | 9.74 | 6.42 | pfd, schematic, `signoff sim` of 027db64 |
+| early/late threshold against the PFD's zero (ps) | at most 2 | 0.84 | 0.70 | 0.89 | earlylate, schematic, `signoff sim` of 027db64 |
+| pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.60 | 0.07 | pump, schematic, CI run of 0013636 |
+| restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic, CI run of 0013636 |
+| regulator bandwidth over the loop's | at least 2 | 7.01 | 2.32 | 24.73 | regulator, schematic, CI run of 0013636 |
+| regulator phase margin (deg) | at least 45 | 68.7 | 97.8 | 52.1 | regulator, schematic, CI run of 0013636 |
+| detector tap skew over 64 codes (ps) | at most 0.5 | 0.237 | 0.377 | 0.050 | tapskew, schematic, CI run of 0013636 |
+| false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of 0013636 |
+| window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic, CI run of 0013636 |
+| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.050 / 0.080 | 0.059 / 0.046 | 0.043 / 0.047 | model, `signoff sim` with the 1.6 times filter |
+| relock after 1 us of standby (cycles) | at most 64 | 27 | 29 | 30 | model, the same runs |
+| filter hold beyond the logic's preset after 64 cycles (divided cycles) | at least 1 | 108 | 44 | 248 | model, the same runs |
+| cold start, band search included (ns) | at most 2000, stretch | 511 | 511 | 511 | model, the same runs |
+| below-range input flagged | 1 | 1 | 1 | 1 | model, the same runs |
+| model against transistors, step time constant (%) | at most 20 | 33.4 | 5.8 | 41.8 | compare, CI run of 0013636, before the PFD and filter change |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic (Icarus, model at tt) |
 
-The loop settles from a start about 20 ps off one period (17 to 21 ps on its first edge) within 64 cycles at
-every corner. At ss_hot and 4 GHz the loop locks with `vctrl` near `vhi`, where the regulator's gain is lower
-and the loop slower, so the bench runs 64 cycles, and the error there still creeps by about 0.01 ps a cycle at
-the end. The regulator is 7 times faster than the loop at tt, 2.3 times at ss_hot and 25 times at ff_cold,
-with at least 52 degrees of phase margin. Since the line stage lost its input pair's cross-couple, band 3
-keeps its edges at `vlo` at ss_hot (556 ps), and every line point runs at every corner. Its loop factor there
-is the least of all points (0.131), because the delay bends at the bottom of the window.
+The PFD's reset loop now runs through light inverters of its own, so its outputs no longer slow the reset, and
+UP and DN overlap for 8.1, 9.7 and 6.4 ps at zero error at tt, ss_hot and ff_cold (it was 15.4 ps at tt). With
+the new output stages the static phase error fell to 0.3 ps or less at tt and ss_hot, and the early/late flop's
+threshold sits within 0.9 ps of the PFD's zero at every corner. Near lock the shorter pulses make the PFD and
+pump deliver about 1.3 times the charge per picosecond of error that the pump current gives (model bench's
+PFD run), so the filter grew 1.6 times to keep the loop's bandwidth below a tenth of the input. It is now
+96 fF beside 960 fins of PMOS gate. The loop factor in the line bench fell to 0.08 to 0.21 with it, and the
+model's bandwidth lies between 0.043 and 0.080 of the input.
 
-Most of the filter is PMOS gate capacitance, so the loop factor spreads only from 0.131 to 0.341 over the
-corners and the window, and the model's bandwidth stays between 0.049 and 0.099 of the input. The tt figure at
-4 GHz (0.0985) sits close to its limit. The filter leaks 3.5 nA at ss_hot (model bench's leakage run), so
-it holds the line within 5 ps for 213 ns, 79 divided cycles of a 3 GHz input, and the logic presets it to
-`vmid` after 64 divided cycles of standby or bypass. The model's step response is slower than the transistors'
-at tt (2.31 against 1.73 cycles) and ff_cold (3.17 against 2.23), and within 6% at ss_hot. The cause inside
-the closed loop is not found (note "Model: step response against the transistor loop").
+The loop settles from a start about 20 ps off one period within 64 cycles at every corner. The filter leaks
+4.2 nA at ss_hot, so it holds for 288 ns, and the logic's preset after 64 divided cycles leaves 44 cycles of
+margin there. The model's step response was slower than the transistors' at tt and ff_cold before the PFD
+change (note "Model: step response against the transistor loop"), and the compare bench has not been run since.
+
+Adjacent phases at the `ph` pins miss their spacing under mismatch. Over 20 fixed seeds of 10 mV threshold
+offset on every device, the worst spacing error at 4 GHz is 8.9 ps at tt and 11.0 ps at ff_cold (limit 4 ps),
+against 0.5 ps without mismatch, and at ss_hot one seed's regulator is so far off that its line cannot reach one
+period in the fastest band. The loop holds only the delay between the detector restorers, so each phase keeps
+the offset of its own output restorer and buffer (notes "dll_line: phase spacing under mismatch" and
+"dll_line: regulator offset moves the lock point").
+
+The interpolator's DNL at tt is 0.30 LSB at 3 GHz and 0.31 LSB at 4 GHz, with no code stepping backwards. At
+ss_hot and 4 GHz the first edge after the top code bit changes comes about 1 LSB early, which counts as one
+reversal (note "dll_interp: first edge after an icode5 change comes early at ss_hot").
+
+![Interpolator delay against code](doc/interp.png)
 
 The line's delay at a fixed band and `vctrl` moves by 45 to 61 ps (18 to 20%) from -40 to 125 °C at tt (line
 runs at 4 GHz through the regulator, schematic, before the stage change). Check levels moved inside the window
@@ -117,8 +135,9 @@ drift rule stays open.
 ![Tuning curves](doc/tuning_tt.png)
 ![Lock transient](doc/lock_tt_4g.png)
 
-Both plots are drawn by `tools/plot_tuning.py` and `tools/plot_lock.py` from the line and loop runs at tt of
-the same `.ci/run` (schematic).
+The tuning curves and the lock transient are drawn by `tools/plot_tuning.py` and `tools/plot_lock.py` from the
+line and loop runs at tt of the whole run of 0013636 (schematic), before the PFD and filter change. The
+interpolator plot is drawn by `tools/plot_interp.py` from the interpolator bench's run at tt (schematic).
 
 ## Crossings and doubled wires
 
@@ -149,17 +168,17 @@ it ran.
 |---|---|---|
 | dll_vwin | window | 4 of 4 crossings run |
 | dll_bias | window | 4 of 4 crossings run |
-| dll_cp | pump | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C |
-| dll_ldo | pump | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C |
-| dll_stage | pump | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C |
+| dll_cp | pump | 4 of 4 crossings run |
+| dll_ldo | pump | 4 of 4 crossings run |
+| dll_stage | pump | 4 of 4 crossings run |
 | dll_falselock | falselock | 4 of 4 crossings run |
-| dll_inbuf | line | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C; ff_cold with R and C at 1.2 |
-| dll_tapbuf | line | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C; ff_cold with R and C at 1.2 |
+| dll_inbuf | line | 4 of 4 crossings run, failed to run at ss_hot with R and C at 0.8; ff_cold with R and C at 1.2 |
+| dll_tapbuf | line | 4 of 4 crossings run, failed to run at ss_hot with R and C at 0.8; ff_cold with R and C at 1.2 |
 | dll_div8 | pairing | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C |
 | dll_pfd | pfd | 4 of 4 crossings run |
 | dll_earlylate | earlylate | 4 of 4 crossings run |
-| dll_interp | interp | not run: the configuration has no such bench yet |
-| dll_outbuf | interp | not run: the configuration has no such bench yet |
+| dll_interp | interp | not run yet |
+| dll_outbuf | interp | not run yet |
 
 | bench | crossing | figure | value | limit | result | run | commit |
 |---|---|---|---|---|---|---|---|
@@ -167,31 +186,31 @@ it ran.
 | window | ff, 0.665 V, 125 °C | window.offset_mv | 0.251 mV | at most 20 | pass | build/sweeps/crossings/window.ff_hot | 899abf9-dirty |
 | window | ss_hot with R and C at 0.8 | window.offset_mv | 0.15 mV | at most 20 | pass | build/sweeps/crossings/window.ss_rc_low | 899abf9-dirty |
 | window | ff_cold with R and C at 1.2 | window.offset_mv | 0.05 mV | at most 20 | pass | build/sweeps/crossings/window.ff_rc_high | 899abf9-dirty |
-| pump | ss, 0.665 V, -40 °C | pump.mismatch_pct |  | at most 10 | failed to run: Error: pump_levels: Error: Transient op failed, timestep too small | build/sweeps/crossings/pump.ss_cold | 899abf9-dirty |
-| pump | ff, 0.665 V, 125 °C | pump.mismatch_pct | 0.666 % | at most 10 | pass | build/sweeps/crossings/pump.ff_hot | 899abf9-dirty |
-| pump | ss_hot with R and C at 0.8 | pump.mismatch_pct | 0.789 % | at most 10 | pass | build/sweeps/crossings/pump.ss_rc_low | 899abf9-dirty |
-| pump | ff_cold with R and C at 1.2 | pump.mismatch_pct | 0.048 % | at most 10 | pass | build/sweeps/crossings/pump.ff_rc_high | 899abf9-dirty |
+| pump | ss, 0.665 V, -40 °C | pump.mismatch_pct | 0.056 % | at most 10 | pass | build/sweeps/crossings/pump.ss_cold | a5bc548-dirty |
+| pump | ff, 0.665 V, 125 °C | pump.mismatch_pct | 0.661 % | at most 10 | pass | build/sweeps/crossings/pump.ff_hot | a5bc548-dirty |
+| pump | ss_hot with R and C at 0.8 | pump.mismatch_pct | 0.782 % | at most 10 | pass | build/sweeps/crossings/pump.ss_rc_low | a5bc548-dirty |
+| pump | ff_cold with R and C at 1.2 | pump.mismatch_pct | 0.047 % | at most 10 | pass | build/sweeps/crossings/pump.ff_rc_high | a5bc548-dirty |
 | falselock | ss, 0.665 V, -40 °C | falselock.threshold_periods | 1.389 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ss_cold | 899abf9-dirty |
 | falselock | ff, 0.665 V, 125 °C | falselock.threshold_periods | 1.377 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ff_hot | 899abf9-dirty |
 | falselock | ss_hot with R and C at 0.8 | falselock.threshold_periods | 1.389 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ss_rc_low | 899abf9-dirty |
 | falselock | ff_cold with R and C at 1.2 | falselock.threshold_periods | 1.369 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ff_rc_high | 899abf9-dirty |
-| line | ss, 0.665 V, -40 °C | line.delay_min_ps |  | at most 250 | failed to run: Error: line_levels: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ss_cold | 899abf9-dirty |
-| line | ss, 0.665 V, -40 °C | line.delay_max_ps |  | at least 333 | failed to run: Error: line_levels: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ss_cold | 899abf9-dirty |
-| line | ss, 0.665 V, -40 °C | line.band_overlap_pct |  | at least 10 | failed to run: Error: line_levels: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ss_cold | 899abf9-dirty |
-| line | ss, 0.665 V, -40 °C | line.delay_floor_ps |  | at least 125 | failed to run: Error: line_levels: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ss_cold | 899abf9-dirty |
-| line | ff, 0.665 V, 125 °C | line.delay_min_ps | 187.2 ps | at most 250 | pass | build/sweeps/crossings/line.ff_hot | 899abf9-dirty |
-| line | ff, 0.665 V, 125 °C | line.delay_max_ps | 404.4 ps | at least 333 | pass | build/sweeps/crossings/line.ff_hot | 899abf9-dirty |
-| line | ff, 0.665 V, 125 °C | line.band_overlap_pct | 70.37 % | at least 10 | pass | build/sweeps/crossings/line.ff_hot | 899abf9-dirty |
-| line | ff, 0.665 V, 125 °C | line.delay_floor_ps | 187.2 ps | at least 125 | pass | build/sweeps/crossings/line.ff_hot | 899abf9-dirty |
-| line | ss_hot with R and C at 0.8 | line.delay_min_ps | 230.8 ps | at most 250 | pass | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
-| line | ss_hot with R and C at 0.8 | line.delay_max_ps | 536.2 ps | at least 333 | pass | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
-| line | ss_hot with R and C at 0.8 | line.band_overlap_pct | 68.64 % | at least 10 | pass | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
-| line | ss_hot with R and C at 0.8 | line.delay_floor_ps | 230.8 ps | at least 125 | pass | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
-| line | ff_cold with R and C at 1.2 | line.delay_min_ps |  | at most 250 | failed to run: Error: line_filter: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
-| line | ff_cold with R and C at 1.2 | line.delay_max_ps |  | at least 333 | failed to run: Error: line_filter: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
-| line | ff_cold with R and C at 1.2 | line.band_overlap_pct |  | at least 10 | failed to run: Error: line_filter: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
-| line | ff_cold with R and C at 1.2 | line.delay_floor_ps |  | at least 125 | failed to run: Error: line_filter: Error: Transient op failed, timestep too small | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
-| pairing | ss, 0.665 V, -40 °C | pairing.wrong_direction |  | at most 0 | failed to run: Error: pairing_slow_curve_p5_op0: Error: Transient op failed, timestep too small | build/sweeps/crossings/pairing.ss_cold | 899abf9-dirty |
+| line | ss, 0.665 V, -40 °C | line.delay_min_ps | 183 ps | at most 250 | pass | build/sweeps/crossings/line.ss_cold | a5bc548-dirty |
+| line | ss, 0.665 V, -40 °C | line.delay_max_ps | 620.2 ps | at least 333 | pass | build/sweeps/crossings/line.ss_cold | a5bc548-dirty |
+| line | ss, 0.665 V, -40 °C | line.band_overlap_pct | 78.2 % | at least 10 | pass | build/sweeps/crossings/line.ss_cold | a5bc548-dirty |
+| line | ss, 0.665 V, -40 °C | line.delay_floor_ps | 183 ps | at least 125 | pass | build/sweeps/crossings/line.ss_cold | a5bc548-dirty |
+| line | ff, 0.665 V, 125 °C | line.delay_min_ps | 187.2 ps | at most 250 | pass | build/sweeps/crossings/line.ff_hot | a5bc548-dirty |
+| line | ff, 0.665 V, 125 °C | line.delay_max_ps | 404.4 ps | at least 333 | pass | build/sweeps/crossings/line.ff_hot | a5bc548-dirty |
+| line | ff, 0.665 V, 125 °C | line.band_overlap_pct | 70.37 % | at least 10 | pass | build/sweeps/crossings/line.ff_hot | a5bc548-dirty |
+| line | ff, 0.665 V, 125 °C | line.delay_floor_ps | 187.2 ps | at least 125 | pass | build/sweeps/crossings/line.ff_hot | a5bc548-dirty |
+| line | ss_hot with R and C at 0.8 | line.delay_min_ps |  | at most 250 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
+| line | ss_hot with R and C at 0.8 | line.delay_max_ps |  | at least 333 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
+| line | ss_hot with R and C at 0.8 | line.band_overlap_pct |  | at least 10 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
+| line | ss_hot with R and C at 0.8 | line.delay_floor_ps |  | at least 125 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
+| line | ff_cold with R and C at 1.2 | line.delay_min_ps |  | at most 250 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
+| line | ff_cold with R and C at 1.2 | line.delay_max_ps |  | at least 333 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
+| line | ff_cold with R and C at 1.2 | line.band_overlap_pct |  | at least 10 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
+| line | ff_cold with R and C at 1.2 | line.delay_floor_ps |  | at least 125 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
+| pairing | ss, 0.665 V, -40 °C | pairing.wrong_direction |  | at most 0 | failed to run: Error: pairing_slow_curve_p5_op0: Error: Transient op failed, timestep too small (run before the operating-point retry with a 10 Gohm shunt) | build/sweeps/crossings/pairing.ss_cold | 899abf9-dirty |
 | pairing | ff, 0.665 V, 125 °C | pairing.wrong_direction | 0 | at most 0 | pass | build/sweeps/crossings/pairing.ff_hot | e564959-dirty |
 | pairing | ss_hot with R and C at 0.8 | pairing.wrong_direction | 0 | at most 0 | pass | build/sweeps/crossings/pairing.ss_rc_low | e564959-dirty |
 | pairing | ff_cold with R and C at 1.2 | pairing.wrong_direction | 0 | at most 0 | pass | build/sweeps/crossings/pairing.ff_rc_high | e564959-dirty |
@@ -215,18 +234,25 @@ it ran.
 
 The wire_scale 1 values come from `build/signoff/capvane.sim.falselock/spec/values.csv`, `build/signoff/capvane.sim.window/spec/values.csv`.
 
-Not run with wire_scale 2 yet: loop, compare, model, tapskew, line, regulator, pairing, pump, spacing, earlylate, pfd.
+Not run with wire_scale 2 yet: loop, compare, model, interp, spacing, tapskew, line, regulator, pairing, pump, earlylate, pfd.
 <!-- /wires -->
 
 ## Run time
 
-The last whole `.ci/run` (clean clone, empty HOME, 8 cores, `time bash .ci/run`) took 73 minutes of wall
-time and 7.3 hours of CPU time (435 minutes user, 2 minutes system). Its spec runs took 50 minutes and its
-fault runs 22 minutes, most of them the model bench at three corners for the planted pump fault. Both figures
-are above the 45 minutes and 3.5 hours we aim at, and a machine with 2 cores would need about 3.7 hours.
-The benches that print their CPU time add up to 5.8 hours: the loop bench 5800 s over its six runs (about
-45% in the line runs that find its preset), the compare and model benches 3540 and 3040 s, the tap skew 2660 s,
-the line bench 2290 s, the regulator 2270 s and the false-lock bench 1360 s.
+The last whole `.ci/run` that finished (clean clone of 0013636, empty HOME, 8 cores, `time bash .ci/run`)
+took 73 minutes of wall time and 7.3 hours of CPU time (435 minutes user, 2 minutes system). Its spec runs took
+50 minutes and its fault runs 22 minutes, most of them the model bench at three corners for the planted pump
+fault. Both figures are above the 45 minutes and 3.5 hours we aim at, and a machine with 2 cores would need
+about 3.7 hours. The benches that print their CPU time added up to 5.8 hours then: the loop bench 5800 s over
+its six runs, the compare and model benches 3540 and 3040 s, the tap skew 2660 s, the line bench 2290 s, the
+regulator 2270 s and the false-lock bench 1360 s.
+
+The benches added since then put more on top. The spacing bench takes 1370 to 1440 s of CPU a corner (about 45
+line runs over 20 seeds), the interpolator bench 1500 to 1760 s a corner (two decks of 65 cycles and six line
+runs), the PFD bench about 190 s and the early/late bench about 150 s, and the layout fault runs the
+interpolator bench once more at tt. The loop's closed-loop runs got shorter with the new PFD (400 to 550 s
+each in the run of c353201). The whole run of 6dadbb6 had not finished when this was written, so its time is
+not recorded here.
 
 Every line run now holds the line for 0.5 ns before its release instead of 1.5 ns, because the clamped start
 leaves the regulator settled. Against the 1.5 ns hold, the delays of band 0 at `vhi`, band 1 at `vmid` and
