@@ -116,10 +116,10 @@ def test_threshold_refuses_wide_or_reversed_bracket():
 
 
 def pfd_runs(zero, skews):
-    """UP and DN widths of a PFD whose pulses are equal at zero: each widens by the lead of its own input,
-    faster for larger leads, on a 15 ps reset pulse."""
-    def widening(lead):
-        return np.where(lead > 0, 0.5 * lead + 0.02e12 * lead ** 2, 0.0)
+    """UP and DN widths of a PFD whose pulses are equal at zero: each widens by how far its own input is
+    ahead, faster the further ahead, on a 15 ps reset pulse."""
+    def widening(advance):
+        return np.where(advance > 0, 0.5 * advance + 0.02e12 * advance ** 2, 0.0)
     return [{"skew": skew, "source": skew, "up": 15e-12 + widening(skew - zero), "dn": 15e-12 + widening(zero - skew)}
             for skew in skews]
 
