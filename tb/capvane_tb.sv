@@ -89,6 +89,10 @@ module capvane_tb;
     real falselock_periods;
     real fast_end[4];
     real slow_end[4];
+    bit fast_open[4];
+    bit slow_open[4];
+    real fast_fitted[4];
+    real slow_fitted[4];
 
     function automatic real param(input string key);
         foreach (param_names[index])
@@ -137,6 +141,7 @@ module capvane_tb;
         if (!$value$plusargs("params=%s", file)) $fatal(1, "capvane_tb: no +params=FILE given");
         fd = $fopen(file, "r");
         if (fd == 0) $fatal(1, "capvane_tb: cannot open %s", file);
+        $display("parameters %s", file);
         while ($fgets(text, fd)) begin
             if (text.len() == 0 || text[0] == "#") continue;
             count = $sscanf(text, "%s %f", name, value);
@@ -161,15 +166,44 @@ module capvane_tb;
         check_high_v = param("preset_high_v");
         falselock_periods = param("falselock_threshold_periods");
 
-        // A band covers the periods between its delays at the two check levels.
+        // A band covers the periods between its delays at the two check levels. Where a check level lies
+        // beyond the band's fitted points (a point that lost edges in the fit), the model's delay there is
+        // extrapolated, and only the delay at the last fitted point is known.
         for (int b = 0; b < 4; b++) begin
             fast_end[b] = delay_at(b, check_high_v);
             slow_end[b] = delay_at(b, check_low_v);
+            fast_open[b] = check_high_v > line_vctrl[b][line_points[b] - 1] + 0.001;
+            slow_open[b] = check_low_v < line_vctrl[b][0] - 0.001;
+            fast_fitted[b] = fast_open[b] ? line_delay[b][line_points[b] - 1] : fast_end[b];
+            slow_fitted[b] = slow_open[b] ? line_delay[b][0] : slow_end[b];
         end
     endtask
 
     function automatic bit covers(input int which, input real period);
         return period >= fast_end[which] && period <= slow_end[which];
+    endfunction
+
+    // What the fit predicts for an input period. A band whose fitted points cover it can lock, a period that
+    // no band reaches even with its extrapolated ends cannot, and anything else depends on the extrapolation.
+    localparam int OUTSIDE = 0;
+    localparam int INSIDE = 1;
+    localparam int UNFITTED = 2;
+
+    function automatic int coverage(input int which, input real period);
+        if (period >= fast_fitted[which] && period <= slow_fitted[which]) return INSIDE;
+        if ((slow_open[which] && period > slow_fitted[which]) || (fast_open[which] && period < fast_fitted[which]))
+            return UNFITTED;
+        return OUTSIDE;
+    endfunction
+
+    function automatic int best_coverage(input real period);
+        int best;
+        best = OUTSIDE;
+        for (int b = 0; b < 4; b++) begin
+            if (coverage(b, period) == INSIDE) return INSIDE;
+            if (coverage(b, period) == UNFITTED) best = UNFITTED;
+        end
+        return best;
     endfunction
 
     function automatic int covering_band(input real period);
@@ -188,6 +222,7 @@ module capvane_tb;
     int failures = 0;
     string failed_checks = "";
     string details = "";
+    string not_run = "";
 
     task automatic check(input bit ok, input string what);
         if (!ok) begin
@@ -201,6 +236,12 @@ module capvane_tb;
     task automatic note(input string text);
         if (details == "") details = text;
         else details = {details, ", ", text};
+    endtask
+
+    // A case that this fit cannot decide is reported as not run, never as a pass.
+    task automatic skip(input string reason);
+        not_run = reason;
+        $display("  not run: %s", reason);
     endtask
 
     // Sequence rules, watched every divided cycle of every case
@@ -375,6 +416,8 @@ module capvane_tb;
         note($sformatf("%s: band %0d after %0d cycles", what, band, cycles));
         check(covers(band, period_ps), $sformatf("%s: band %0d does not cover %0.1f ps", what, band, period_ps));
         wait_cycles(100);
+        if (vctrl < line_vctrl[band][0] - 0.001 || vctrl > line_vctrl[band][line_points[band] - 1] + 0.001)
+            note($sformatf("%s: vctrl %0.3f V beyond band %0d's fitted points", what, vctrl, band));
         check(dut.lock, $sformatf("%s: lock not held for 100 cycles", what));
         check(magnitude(error_ps) <= 5.0, $sformatf("%s: static error %0.2f ps", what, error_ps));
         check(vctrl >= window_low_v && vctrl <= window_high_v, $sformatf("%s: vctrl %0.3f V outside the window", what, vctrl));
@@ -411,12 +454,27 @@ module capvane_tb;
         real period;
         int expected;
 
-        band_edge = slow_side ? slow_end[which] : fast_end[which];
+        // An edge beyond the band's fitted points is taken at its last fitted point instead.
+        band_edge = slow_side ? slow_fitted[which] : fast_fitted[which];
         period = band_edge * (above ? 1.02 : 0.98);
-        expected = covering_band(period);
         note($sformatf("%0.1f ps", period));
-        if (expected >= 0) run_cold(period);
-        else run_unreachable(period);
+        if (slow_side ? slow_open[which] : fast_open[which])
+            note($sformatf("edge at band %0d's last fitted point", which));
+        expected = best_coverage(period);
+        if (expected == INSIDE) run_cold(period);
+        else if (expected == OUTSIDE) run_unreachable(period);
+        else skip($sformatf("%0.1f ps lies beyond the fitted points of every band that might reach it", period));
+    endtask
+
+    // Input 20% slower than band 3 at the bottom of the window
+    task automatic run_below_range();
+        real period;
+
+        period = 1.2 * delay_at(3, window_low_v);
+        note($sformatf("%0.1f ps", period));
+        if (best_coverage(period) == OUTSIDE) run_unreachable(period);
+        else skip($sformatf("band 3 is fitted only down to %0.3f V, so no period is known to be out of reach",
+                            line_vctrl[3][0]));
     endtask
 
     // Standby or bypass of a locked loop, and the way back
@@ -562,40 +620,67 @@ module capvane_tb;
         check(dut.lock && lock_falls == 0 && !dut.lock_lost, "register writes disturbed the lock");
     endtask
 
-    // Frequency steps out of the locked band, below and above it
-    task automatic run_frequency_step();
+    // A locked band keeps its lock over an input step when its fitted points cover the new period and its old
+    // delay stays below the false-lock threshold at the new period. It loses lock when it cannot reach the new
+    // period or the old delay trips the detector, and an old delay within 5 ps of the threshold can go either way.
+    localparam int STEP_KEPT = 0;
+    localparam int STEP_LOST = 1;
+    localparam int STEP_EITHER = 2;
+    localparam int STEP_UNFITTED = 3;
+
+    function automatic int step_outcome(input int which, input real from, input real to);
+        real trip;
+
+        trip = falselock_periods * to;
+        if (coverage(which, to) == UNFITTED) return STEP_UNFITTED;
+        if (coverage(which, to) == OUTSIDE || from > trip + 5.0) return STEP_LOST;
+        if (from >= trip - 5.0) return STEP_EITHER;
+        return STEP_KEPT;
+    endfunction
+
+    task automatic step_input(input string what, input real to, output bit lost, output bit decided);
+        int outcome;
         int cycles;
+
+        outcome = step_outcome(band, period_ps, to);
+        lost = 1'b0;
+        decided = outcome != STEP_UNFITTED;
+        if (!decided) begin
+            skip($sformatf("whether band %0d reaches %0.1f ps lies beyond its fitted points", band, to));
+            return;
+        end
+
+        period_ps = to;
+        cycles = 0;
+        while (dut.lock && cycles < 300) begin @(negedge clk_div); cycles++; end
+        lost = !dut.lock;
+        if (outcome == STEP_LOST) check(lost, $sformatf("step to %s not seen as loss of lock", what));
+        if (outcome == STEP_KEPT) check(!lost, $sformatf("step to %s inside band %0d dropped lock", what, band));
+        if (lost) begin
+            check(dut.lock_lost, $sformatf("lock_lost not set by the step to %s", what));
+            note($sformatf("%s: lost after %0d cycles", what, cycles));
+        end else begin
+            note($sformatf("%s: tracked in band %0d", what, band));
+        end
+    endtask
+
+    // Frequency steps from 4.0 to 3.0 GHz and back, lost or tracked as the locked band's fit predicts
+    task automatic run_frequency_step();
+        bit lost;
+        bit decided;
         logic [7:0] status;
 
         start(250.0);
         expect_lock("4.0 GHz", 2000);
 
-        period_ps = 1000.0 / 3.0;
-        cycles = 0;
-        while (dut.lock && cycles < 300) begin @(negedge clk_div); cycles++; end
-        check(!dut.lock, "step to 3.0 GHz not seen as loss of lock");
-        check(dut.lock_lost, "lock_lost not set by the step to 3.0 GHz");
-        note($sformatf("3.0 GHz: lost after %0d cycles", cycles));
+        step_input("3.0 GHz", 1000.0 / 3.0, lost, decided);
+        if (!decided) return;
         expect_lock("3.0 GHz", 3000);
         read_reg(ADDR_STATUS, status);
-        check(status[1] == 1'b1, "lock_lost not sticky");
+        check(status[1] == lost, $sformatf("lock_lost reads %b after %s step", status[1], lost ? "a lost" : "a tracked"));
 
-        // The way back is a loss of lock only when the band found at 3.0 GHz cannot reach 250 ps;
-        // otherwise the loop must track the step and keep its lock.
-        period_ps = 250.0;
-        cycles = 0;
-        if (covers(band, 250.0)) begin
-            repeat (300) begin
-                @(negedge clk_div);
-                if (!dut.lock) cycles++;
-            end
-            check(cycles == 0, $sformatf("step back to 4.0 GHz inside band %0d dropped lock", band));
-            note($sformatf("4.0 GHz: tracked in band %0d", band));
-        end else begin
-            while (dut.lock && cycles < 300) begin @(negedge clk_div); cycles++; end
-            check(!dut.lock, "step back to 4.0 GHz not seen as loss of lock");
-            note($sformatf("4.0 GHz: lost after %0d cycles", cycles));
-        end
+        step_input("4.0 GHz", 250.0, lost, decided);
+        if (!decided) return;
         expect_lock("4.0 GHz again", 3000);
 
         write_reg(ADDR_STATUS, 8'd0);
@@ -698,7 +783,9 @@ module capvane_tb;
     task automatic finish_case();
         foreach (rule_broken[index])
             check(!rule_broken[index], rule_names[index]);
-        if (failures == 0)
+        if (failures == 0 && not_run != "")
+            $display("* case %s: not run (%s)", case_name, not_run);
+        else if (failures == 0)
             $display("* case %s: pass (%s)", case_name, details);
         else
             $display("* case %s: FAIL (%s)", case_name, failed_checks);
@@ -730,10 +817,7 @@ module capvane_tb;
             position = name.substr(13, name.len() - 1);
             run_edge(which, side == "slow", position == "plus");
         end
-        else if (name == "below_range") begin
-            note($sformatf("%0.1f ps", 1.2 * delay_at(3, window_low_v)));
-            run_unreachable(1.2 * delay_at(3, window_low_v));
-        end
+        else if (name == "below_range") run_below_range();
         else if (name == "standby_1us") run_hold(2'd2, 1000.0);
         else if (name == "standby_20us") run_hold(2'd2, 20000.0);
         else if (name == "bypass") run_hold(2'd1, 1000.0);
