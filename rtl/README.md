@@ -84,20 +84,28 @@ in the force-up timeout.
 ## Verification
 
 `benches/logic.py` lints the RTL with `verilator --lint-only -Wall`, runs the reset test (`tb/reset_tb.sv`) in
-Icarus, and runs each case of `tb/capvane_tb.sv` around the loop model with the typical parameters in its own
-Icarus run. Every case also checks the sequence rules above on every divided cycle. The bench prints
-`failures` (failed checks over all cases) and `unknown_outputs` (logic outputs that are X or Z in reset and
-after it).
+Icarus, and runs each case of `tb/capvane_tb.sv` around the loop model in its own Icarus run, once with each of
+the tt, ss_hot and ff_cold fits in `model/params/`. Every case also checks the sequence rules above on every
+divided cycle. The bench prints `failures` (failed checks over all cases and fits) with `failures_tt`,
+`failures_ss_hot` and `failures_ff_cold` beside it, and `unknown_outputs` (logic outputs that are X or Z in reset
+and after it).
+
+A case takes its periods and its expected outcome from the fit it runs with. A period is expected to lock when
+some band's fitted points cover it between the check levels, and to end in `search_fail` when no band reaches
+it even with the model's extrapolated band ends. A case whose outcome depends on the extrapolation prints
+`not run` with its reason, and the bench counts these in `not_run`. The bench stops with an error before it
+runs anything when a parameter file has no `# cells_sha256` line or was fitted to other cells than those in
+`cells/`.
 
 | case | what it runs |
 |---|---|
 | cold_3g0, cold_3g5, cold_4g0 | cold start to lock, band covering the input, static error within 5 ps |
-| edge_bN_fast/slow_minus/plus | input 2% either side of each band's delay at the high and low check levels, lock or search_fail as the bands predict |
+| edge_bN_fast/slow_minus/plus | input 2% either side of each band's delay at the high and low check levels (at its last fitted point when the level lies beyond it), lock or search_fail as the bands predict |
 | below_range | period 20% above band 3's delay at vlo, search_fail and no lock |
 | standby_1us, standby_20us | standby in lock, order of pfd_en and line_en, relock without a search, vmid preset only after the long one |
 | bypass | clk_out follows clk_in, then relock without a search |
 | standby_in_search | standby during the checks, search on the way back |
 | registers_search, registers_lock | register writes and reads during the search and in lock, clk_out phase against ICODE |
-| frequency_step | 4.0 to 3.0 GHz and back, lost on each side of the window and relocked |
+| frequency_step | 4.0 to 3.0 GHz and back, each step lost and relocked or tracked as the locked band's fit predicts |
 | override_fit, override_slow | an overridden band that fits, and one too slow at the high check level whose force-up times out |
 | lock_window | early/late bit pinned on each side, short and long excursions above the window, fl_active in tracking |
