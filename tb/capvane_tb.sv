@@ -473,8 +473,10 @@ module capvane_tb;
         period = 1.2 * delay_at(3, window_low_v);
         note($sformatf("%0.1f ps", period));
         if (best_coverage(period) == OUTSIDE) run_unreachable(period);
-        else skip($sformatf("band 3 is fitted only down to %0.3f V, so no period is known to be out of reach",
-                            line_vctrl[3][0]));
+        else if (best_coverage(period) == UNFITTED)
+            skip($sformatf("band 3 is fitted only down to %0.3f V, so no period is known to be out of reach",
+                           line_vctrl[3][0]));
+        else check(1'b0, "a band's fitted points cover a period 20% beyond band 3 at vlo");
     endtask
 
     // Standby or bypass of a locked loop, and the way back
