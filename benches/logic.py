@@ -4,6 +4,7 @@
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -44,7 +45,10 @@ def run(command, what, timeout=CASE_TIMEOUT_S):
 
 def check_fit(params, cells=None):
     """Refuse a parameter file that was not fitted to the cells in `cells` (cells/ by default)."""
-    text = pathlib.Path(params).read_text()
+    params = pathlib.Path(params)
+    text = params.read_text()
+    if params.is_absolute() and params.is_relative_to(ROOT):
+        params = params.relative_to(ROOT)
     recorded = cellhash.recorded_hash(text)
     if recorded is None:
         raise LogicError(f"{params} has no cells_sha256 line, so the cells it was fitted to are unknown")
@@ -155,6 +159,8 @@ def main():
     for figure, value in tally(results).items():
         print(f"{figure} = {value}")
     print(f"unknown_outputs = {unknown_outputs}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     if broken:
         raise LogicError(broken[0] + (f" (and {len(broken) - 1} more)" if len(broken) > 1 else ""))
 
