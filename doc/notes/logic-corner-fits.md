@@ -46,11 +46,14 @@ A lock whose `vctrl` lies beyond its band's fitted points passes, but its case l
 
 ## Results
 
-Logic bench cases around the model, Icarus, with the fits of d79f50f's cells (model bench, schematic).
+Logic bench cases around the model in Icarus. The ss_hot and ff_cold fits and the second tt fit come from the
+model bench on d79f50f's cells (schematic). The older tt file was fitted before the filter grew 1.6 times and
+carries no cells fingerprint, so the bench now refuses it, and its row was run case by case.
 
 | fit | before: passed, failed checks | after: passed, not run, failed checks |
 |---|---|---|
-| tt (`model/params/tt.txt` as committed) | 30, 0 | 30, 0, 0 |
+| tt, older file | 30, 0 | 30, 0, 0 |
+| tt, fit of d79f50f's cells | not run | 30, 0, 0 |
 | ss_hot | 26, 9 | 28, 2, 0 |
 | ff_cold | 29, 3 | 30, 0, 0 |
 
