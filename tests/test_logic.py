@@ -138,3 +138,14 @@ def test_fit_follows_a_cell_change(tmp_path):
     (cells / "dll_a.sp").write_text(".subckt dll_a a b\nR1 a b {2k*res_scale}\n.ends\n")
     with pytest.raises(logic.LogicError, match="other cells"):
         logic.check_fit(params, cells)
+
+
+def test_fit_to_a_known_cell_folder():
+    cells = CASES / "logic_cells"
+    logic.check_fit(CASES / "logic_params_match.txt", cells)
+    with pytest.raises(logic.LogicError, match="other cells"):
+        logic.check_fit(CASES / "logic_params_wrong_hash.txt", cells)
+    with pytest.raises(logic.LogicError, match="no cells_sha256"):
+        logic.check_fit(CASES / "logic_params_no_hash.txt", cells)
+    with pytest.raises(logic.LogicError, match="other cells"):
+        logic.check_fit(CASES / "logic_params_match.txt")
