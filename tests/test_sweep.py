@@ -1,5 +1,7 @@
 import json
+import os
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -11,6 +13,8 @@ import sweep  # noqa: E402
 
 CASES = ROOT / "tests/cases"
 CONFIG = "tests/cases/sweep_config.toml"
+BLOCKS = "tests/cases/sweep_blocks.toml"
+CORNERS = ["tt", "ss_hot", "ff_cold"]
 
 DELAY_MAX = sweep.Row("line_delay_max", "line.delay_max_ps", minimum=333, unit="ps")
 OFFSET = sweep.Row("window_threshold", "window.offset_mv", maximum=20, unit="mV")
@@ -173,20 +177,125 @@ def test_results_round_trip_and_keep_other_cases(tmp_path):
 def test_baseline_from_values_files(config, tmp_path):
     rows = sweep.rows_of(config)
     lines = sweep.baseline_lines(["tests/cases/sweep_values_window.csv", "tests/cases/sweep_values_falselock.csv"],
-                                 rows, {"window"})
+                                 rows, {"window"}, CORNERS, commit_of=same)
     assert {line["row"] for line in lines} == {"window_threshold"}
     assert len(lines) == 6 and all(line["case"] == sweep.BASELINE for line in lines)
+    assert all(line["commit"] == "899abf9" and not line["error"] for line in lines)
 
     # the same row twice, or doubled wires, is no baseline
     copy = tmp_path / "values.csv"
     copy.write_text((CASES / "sweep_values_window.csv").read_text())
     for paths in (["tests/cases/sweep_values_window.csv"] * 2, ["tests/cases/sweep_values_window.csv", copy]):
         with pytest.raises(sweep.SweepError):
-            sweep.baseline_lines(paths, rows, {"window"})
+            sweep.baseline_lines(paths, rows, {"window"}, CORNERS, commit_of=same)
     with pytest.raises(sweep.SweepError):
-        sweep.baseline_lines(["tests/cases/sweep_values_doubled.csv"], rows, {"window"})
+        sweep.baseline_lines(["tests/cases/sweep_values_doubled.csv"], rows, {"window"}, CORNERS, commit_of=same)
     with pytest.raises(sweep.SweepError):
-        sweep.baseline_lines(["build/signoff/nothing/spec/values.csv"], rows, {"window"})
+        sweep.baseline_lines(["build/signoff/nothing/spec/values.csv"], rows, {"window"}, CORNERS)
+
+
+def same(path):
+    return "899abf9"
+
+
+def test_baseline_missing_a_corner_gives_its_error_lines(config):
+    rows = sweep.rows_of(config)
+    lines = sweep.baseline_lines(["tests/cases/sweep_values_two_corners.csv"], rows, {"window"}, CORNERS,
+                                 commit_of=same)
+    errors = [line for line in lines if line["error"]]
+    assert [(line["row"], line["corner"]) for line in errors] == [("window_threshold", "ff_cold")]
+    assert errors[0]["value"] == "" and "ff_cold" in errors[0]["error"]
+    assert len(lines) == 5
+
+    # falselock has no value at all in that file, so every corner is an error
+    lines = sweep.baseline_lines(["tests/cases/sweep_values_two_corners.csv"], rows, {"falselock"}, CORNERS,
+                                 commit_of=same)
+    assert [(line["corner"], line["value"]) for line in lines] == [(corner, "") for corner in CORNERS]
+
+
+def test_baseline_files_of_two_commits_fail(config):
+    commits = {"sweep_values_window.csv": "899abf9", "sweep_values_falselock.csv": "d79f50f"}
+    with pytest.raises(sweep.SweepError, match="different commits"):
+        sweep.baseline_lines(["tests/cases/sweep_values_window.csv", "tests/cases/sweep_values_falselock.csv"],
+                             sweep.rows_of(config), {"window", "falselock"}, CORNERS,
+                             commit_of=lambda path: commits[path.name])
+
+
+def test_baseline_from_another_commit_is_refused(config, tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "run_commit", lambda path: "899abf9")
+    monkeypatch.setattr(sweep, "WIRES_CSV", tmp_path / "wires.csv")
+
+    def no_runs(*args, **kwargs):
+        raise AssertionError("a run was started against another commit's baseline")
+
+    monkeypatch.setattr(sweep, "run_all", no_runs)
+    for head in ("d79f50f", "899abf9-dirty", "unknown"):
+        monkeypatch.setattr(sweep, "commit", lambda head=head: head)
+        with pytest.raises(sweep.SweepError, match="cannot be compared"):
+            sweep.wires(config, {"window"}, 1, ["tests/cases/sweep_values_window.csv"])
+    assert not (tmp_path / "wires.csv").exists()
+
+
+def test_collected_run_of_another_commit_is_an_error(config, tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "run_commit", lambda path: "899abf9")
+    monkeypatch.setattr(sweep, "WIRES_CSV", tmp_path / "wires.csv")
+    folder = tmp_path / "window"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec/values.csv").write_text((CASES / "sweep_values_doubled.csv").read_text())
+    monkeypatch.setattr(sweep, "OUT", tmp_path)
+    monkeypatch.setattr(sweep, "ROOT", ROOT)
+    (tmp_path / "wires").mkdir()
+    (tmp_path / "wires/window").symlink_to(folder)
+    for name, errors in (("899abf9", 0), ("d79f50f", 4)):
+        (tmp_path / "wires/window.json").write_text(json.dumps(RECORD | {"commit": name}))
+        lines = sweep.wires(config, {"window"}, 1, ["tests/cases/sweep_values_window.csv"], collect=True)
+        assert sum(bool(line["error"]) for line in lines) == errors
+        assert all("the baseline at 899abf9" in line["error"] for line in lines if line["error"])
+
+
+def git(folder, *words):
+    subprocess.run(["git", "-C", str(folder), *words], check=True, capture_output=True,
+                   env=os.environ | {"GIT_AUTHOR_NAME": "t", "GIT_AUTHOR_EMAIL": "t@t", "GIT_COMMITTER_NAME": "t",
+                                     "GIT_COMMITTER_EMAIL": "t@t"})
+
+
+def test_run_commit_of_a_values_file(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/dll_cp.sp").write_text("* dll_cp\n")
+    git(tmp_path, "init", "-q")
+    git(tmp_path, "add", "cells")
+    git(tmp_path, "commit", "-q", "-m", "cells")
+    head = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True, check=True).stdout.strip()
+    values = tmp_path / "build/signoff/capvane/spec/values.csv"
+    values.parent.mkdir(parents=True)
+    values.write_text((CASES / "sweep_values_window.csv").read_text())
+    assert sweep.run_commit(values) == head
+
+    # written before the commit the tree holds
+    os.utime(values, (0, 0))
+    with pytest.raises(sweep.SweepError, match="older"):
+        sweep.run_commit(values)
+    os.utime(values)
+
+    # a cell changed since
+    (tmp_path / "cells/dll_cp.sp").write_text("* dll_cp changed\n")
+    with pytest.raises(sweep.SweepError, match="changes"):
+        sweep.run_commit(values)
+    with pytest.raises(sweep.SweepError):
+        sweep.run_commit(tmp_path / "nothing.csv")
+
+
+def test_same_commit_needs_one_clean_commit():
+    assert sweep.same_commit("899abf9", "899abf9")
+    assert sweep.same_commit("899abf9c", "899abf9")
+    assert sweep.same_commit("899abf9", "899abf9c")
+    assert not sweep.same_commit("899abf9", "d79f50f")
+    assert not sweep.same_commit("899abf9-dirty", "899abf9")
+    assert not sweep.same_commit("899abf9", "899abf9-dirty")
+    assert not sweep.same_commit("unknown", "unknown")
+    assert not sweep.same_commit("", "")
+    assert not sweep.same_commit("899", "899abf9")
 
 
 # runs
@@ -209,21 +318,56 @@ def test_run_lines_carry_each_value(tmp_path):
     folder = run_folder(tmp_path, "row,where,value,unit,netlist\nwindow_threshold,ss_hot temp=-40.0 vdd=0.665,"
                                   "0.05,mV,schematic\nwindow_threshold,ss_hot temp=-40.0 vdd=0.665,0.07,mV,"
                                   "schematic\n")
-    lines = sweep.lines_of_run(RECORD, folder, [OFFSET], "ss_cold")
+    lines = sweep.lines_of_run(RECORD, folder, [OFFSET], "ss_cold", ["ss_hot"])
     assert [(line["corner"], line["value"], line["error"]) for line in lines] == [
         ("ss_hot temp=-40.0 vdd=0.665", "0.05", ""), ("ss_hot temp=-40.0 vdd=0.665", "0.07", "")]
 
 
+def test_run_without_a_corner_gives_an_error_line_for_it(tmp_path):
+    folder = run_folder(tmp_path, "row,where,value,unit,netlist\nwindow_threshold,tt wire_scale=2.0,0.05,mV,"
+                                  "schematic\nwindow_threshold,ss_hot wire_scale=2.0,0.25,mV,schematic\n")
+    for corners in (CORNERS, CORNERS[::-1]):
+        lines = sweep.lines_of_run(RECORD, folder, [OFFSET], sweep.DOUBLED, corners)
+        assert [(line["corner"], line["value"]) for line in lines] == [("tt", "0.05"), ("ss_hot", "0.25"),
+                                                                        ("ff_cold", "")]
+        assert lines[2]["error"] == "missing: the run printed no value at ff_cold"
+
+    # a row held at one corner expects that corner only
+    held = sweep.Row("window_threshold", "window.offset_mv", maximum=20, corners=("tt",))
+    assert [line["error"] for line in sweep.lines_of_run(RECORD, folder, [held], sweep.DOUBLED, CORNERS)] == [
+        "", ""]
+
+
+def test_expected_points_cover_corners_and_at_values():
+    row = sweep.Row("lock_corners", "loop.locked", minimum=1, at=(("fin_ghz", (3.0, 4.0)),))
+    assert sweep.expected_points(row, ["tt", "ss_hot"]) == [
+        ("tt", {"fin_ghz": 3.0}), ("tt", {"fin_ghz": 4.0}), ("ss_hot", {"fin_ghz": 3.0}),
+        ("ss_hot", {"fin_ghz": 4.0})]
+    values = [("tt fin_ghz=3.0", 1.0), ("tt fin_ghz=4.0", 1.0), ("ss_hot fin_ghz=4.0 wire_scale=2.0", 1.0)]
+    assert sweep.missing_points(row, values, ["tt", "ss_hot"]) == [("ss_hot", {"fin_ghz": 3.0})]
+    assert sweep.point_words("ss_hot", {"fin_ghz": 3.0}) == "ss_hot fin_ghz=3"
+    assert sweep.missing_points(row, values[::-1], ["ss_hot", "tt"]) == [("ss_hot", {"fin_ghz": 3.0})]
+    for where in ("fin_ghz=3.0", "tt fin_ghz", "tt fin_ghz=fast", ""):
+        with pytest.raises(sweep.SweepError):
+            sweep.split_where(where)
+
+
 def test_failed_run_gives_its_error_line(tmp_path):
     folder = run_folder(tmp_path, log="trip_low_v = 0.19\nError: output crosses mid-rail 2 times (see /tmp/a.log)\n")
-    lines = sweep.lines_of_run(RECORD | {"returncode": 1}, folder, [OFFSET], "ss_cold")
+    lines = sweep.lines_of_run(RECORD | {"returncode": 1}, folder, [OFFSET], "ss_cold", ["ss_hot"])
     assert len(lines) == 1
     assert lines[0]["value"] == "" and lines[0]["error"] == "Error: output crosses mid-rail 2 times"
+    assert lines[0]["corner"] == "ss_hot"
+
+    # every corner of a failed run gets its own error line
+    lines = sweep.lines_of_run(RECORD | {"returncode": 1}, folder, [OFFSET], sweep.DOUBLED, CORNERS)
+    assert [line["corner"] for line in lines] == CORNERS
+    assert all(line["error"] == "Error: output crosses mid-rail 2 times" for line in lines)
 
 
 def test_row_without_value_is_missing(tmp_path):
     folder = run_folder(tmp_path, "row,where,value,unit,netlist\n")
-    lines = sweep.lines_of_run(RECORD, folder, [OFFSET], "ss_cold")
+    lines = sweep.lines_of_run(RECORD, folder, [OFFSET], "ss_cold", ["ss_hot"])
     assert lines[0]["value"] == "" and lines[0]["error"].startswith("missing")
 
 
@@ -237,7 +381,7 @@ def test_header_must_carry_the_conditions(tmp_path):
     assert sweep.header_mismatch(tmp_path / "elsewhere", {"temp": -40}) == "no run header was written"
 
     record = RECORD | {"header": sweep.header_mismatch(folder, {"temp": -40})}
-    lines = sweep.lines_of_run(record, folder, [OFFSET], "ss_cold")
+    lines = sweep.lines_of_run(record, folder, [OFFSET], "ss_cold", ["ss_hot"])
     assert lines[0]["error"].startswith("conditions not applied")
 
 
@@ -266,23 +410,83 @@ def test_readme_without_markers_fails():
         sweep.replace_between(reversed_markers, "wires", "table")
 
 
-def test_crossings_table_lists_missing_benches_and_results(config):
-    results = [result("window", "ss_cold", "ss_hot temp=-40.0 vdd=0.665", "window_threshold", "0.05"),
-               result("window", "ff_hot", "ff_cold temp=125.0 vdd=0.665", "window_threshold", "25"),
-               result("falselock", "ss_cold", "", "falselock_threshold", "", "Error: fl never set")]
+def blocks_config(reverse=False):
+    config = sweep.load_config(BLOCKS)
+    if reverse:
+        config["bench"] = config["bench"][::-1]
+        config["spec"] = config["spec"][::-1]
+    return config
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_each_block_gets_its_shortest_bench_with_a_row_of_it(reverse):
+    config = blocks_config(reverse)
+    assert sweep.block_benches(config)["dll_bias"] == []
+    assert set(sweep.block_benches(config)["dll_cp"]) == {"model", "pump", "loop"}
+
+    # the regulator's rows are on its own bench, not on the shorter pump bench; line and spacing tie
+    assert sweep.crossing_benches(config) == {"dll_cp": "pump", "dll_ldo": "regulator", "dll_stage": "line"}
+    assert sweep.shortest_bench(config, "dll_bias") is None
+    assert sweep.shortest_bench(config, "dll_interp") is None
+
+
+def test_a_longer_bench_wins_only_when_it_holds_the_row():
+    config = blocks_config()
+    for entry in config["bench"]:
+        if entry["name"] == "pump":
+            entry["minutes"] = 120
+    assert sweep.shortest_bench(config, "dll_cp") == "model"
+    del config["bench"][[entry["name"] for entry in config["bench"]].index("model")]
+    assert sweep.shortest_bench(config, "dll_cp") == "pump"
+
+
+def test_crossings_run_only_the_chosen_benches(tmp_path, monkeypatch):
+    planned = []
+
+    def plan(jobs, cases, collect=False):
+        planned.extend(cases)
+        return [None] * len(cases)
+
+    monkeypatch.setattr(sweep, "run_all", plan)
+    monkeypatch.setattr(sweep, "CROSSINGS_CSV", tmp_path / "crossings.csv")
+    assert sweep.crossings(blocks_config(), set(), 1) == []
+    assert sorted({bench for bench, _, _, _ in planned}) == ["line", "pump", "regulator"]
+    assert len(planned) == 12
+
+
+def test_crossing_run_without_its_value_gives_an_error_line(tmp_path):
+    row = sweep.Row("pump_mismatch", "pump.mismatch_pct", maximum=10, cell="dll_cp")
+    folder = run_folder(tmp_path, "row,where,value,unit,netlist\n")
+    lines = sweep.lines_of_run(RECORD | {"bench": "pump"}, folder, [row], "ss_cold", ["ss_hot"])
+    assert [(line["corner"], line["value"]) for line in lines] == [("ss_hot", "")]
+
+
+def test_crossings_table_credits_only_rows_that_ran():
+    config = blocks_config()
+    results = [result("pump", "ss_cold", "ss_hot temp=-40.0 vdd=0.665", "pump_mismatch", "0.056"),
+               result("pump", "ff_hot", "ff_cold temp=125.0 vdd=0.665", "pump_mismatch", "12.5"),
+               result("regulator", "ss_cold", "ss_hot", "regulator_bandwidth", "", "Error: no crossing"),
+               result("line", "ss_cold", "ss_hot temp=-40.0 vdd=0.665", "line_delay_floor", "183")]
     table = sweep.crossings_table(config, results)
-    assert "| dll_interp | interp | not run: the configuration has no such bench yet |" in table
-    assert "| dll_vwin | window | 2 of 4 crossings run, missed at ff, 0.665 V, 125 °C |" in table
-    assert "| dll_falselock | falselock | 1 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C |" in table
-    assert "| dll_inbuf | line | not run yet |" in table
-    assert "| window | ss, 0.665 V, -40 °C | window.offset_mv | 0.05 mV | at most 20 | pass |" in table
-    assert "| window | ff, 0.665 V, 125 °C | window.offset_mv | 25 mV | at most 20 | miss |" in table
-    assert "failed to run: Error: fl never set" in table
+    assert "| dll_cp | pump | pump_mismatch | 2 of 4 crossings run, missed at ff, 0.665 V, 125 °C |" in table
+    assert ("| dll_ldo | regulator | regulator_bandwidth | 1 of 4 crossings run, failed to run at ss, 0.665 V, "
+            "-40 °C |") in table
+    assert "| dll_stage | line | line_delay_floor | 1 of 4 crossings run |" in table
+    assert "| dll_bias | none | | not run: no row of the specification names this block |" in table
+    assert "| dll_interp | none | | not run: the configuration has no bench interp yet |" in table
+    assert "| pump | ss, 0.665 V, -40 °C | pump.mismatch_pct | 0.056 % | at most 10 | pass |" in table
+    assert "| pump | ff, 0.665 V, 125 °C | pump.mismatch_pct | 12.5 % | at most 10 | miss |" in table
+    assert "failed to run: Error: no crossing" in table
+
+    # a pump run credits no regulator row
+    table = sweep.crossings_table(config, results[:2])
+    assert "| dll_ldo | regulator | regulator_bandwidth | not run yet |" in table
 
 
 def test_wires_table_worst_corner_and_moved_margin(config):
     rows = sweep.rows_of(config)
-    results = sweep.baseline_lines(["tests/cases/sweep_values_window.csv"], rows, {"window"})
+    results = sweep.baseline_lines(["tests/cases/sweep_values_window.csv"], rows, {"window"}, CORNERS,
+                                   commit_of=same)
     for name, where, value in sweep.read_values(CASES / "sweep_values_doubled.csv"):
         results.append(result("window", sweep.DOUBLED, sweep.plain_corner(where), name, f"{value:g}"))
     results.append(result("falselock", sweep.DOUBLED, "", "falselock_threshold", "", "Error: fl never set"))
@@ -299,6 +503,20 @@ def test_wires_table_worst_corner_and_moved_margin(config):
     assert "Not run with wire_scale 2 yet: line." in table
     assert "The wire_scale 1 values come from `tests/cases/sweep_values_window.csv`." in table
 
+    # a baseline of another commit is not compared
+    other = [line | {"commit": "d79f50f"} if line["case"] == sweep.BASELINE else line for line in results]
+    line = next(line for line in sweep.wires_table(config, other).splitlines() if line.startswith("| window_thr"))
+    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    assert cells[3] == "only from d79f50f, not 899abf9" and cells[6] == cells[8] == ""
+
+
+def test_wires_table_shows_a_missing_corner_as_a_failure(config):
+    results = [result("window", sweep.DOUBLED, "tt", "window_threshold", "0.06"),
+               result("window", sweep.DOUBLED, "ff_cold", "window_threshold", "",
+                      "missing: the run printed no value at ff_cold")]
+    line = next(line for line in sweep.wires_table(config, results).splitlines() if line.startswith("| window_thr"))
+    assert line.endswith("| missing: the run printed no value at ff_cold |")
+
 
 def test_run_records_are_json(tmp_path, monkeypatch):
     # a bench that signoff does not know fails to run, and its record says so
@@ -306,7 +524,7 @@ def test_run_records_are_json(tmp_path, monkeypatch):
     record = sweep.run_bench("nobench", tmp_path / "nobench", inner_jobs=1)
     assert record["returncode"] != 0
     assert json.loads((tmp_path / "nobench.json").read_text())["returncode"] == record["returncode"]
-    lines = sweep.lines_of_run(record, tmp_path / "nobench", [OFFSET], "ss_cold")
+    lines = sweep.lines_of_run(record, tmp_path / "nobench", [OFFSET], "ss_cold", ["ss_hot"])
     assert "there is no bench" in lines[0]["error"]
 
 

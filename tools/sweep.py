@@ -26,22 +26,8 @@ README = ROOT / "README.md"
 # A whole sign-off run writes every row's value at every corner here; its report.json keeps only the worst.
 WHOLE_RUN = pathlib.Path("build/signoff/capvane/spec/values.csv")
 
-# Each block's shortest bench
-SHORTEST = {
-    "dll_vwin": "window",
-    "dll_bias": "window",
-    "dll_cp": "pump",
-    "dll_ldo": "pump",
-    "dll_stage": "pump",
-    "dll_falselock": "falselock",
-    "dll_inbuf": "line",
-    "dll_tapbuf": "line",
-    "dll_div8": "pairing",
-    "dll_pfd": "pfd",
-    "dll_earlylate": "earlylate",
-    "dll_interp": "interp",
-    "dll_outbuf": "interp",
-}
+# signoff stops a bench after 30 minutes unless it sets its own
+DEFAULT_MINUTES = 30
 
 COLUMNS = ["bench", "case", "corner", "row", "figure", "value", "error", "run", "commit", "wall_s", "cpu_s"]
 SIGNOFF_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -85,6 +71,8 @@ class Row:
     unit: str = ""
     corners: tuple = ()
     stretch: bool = False
+    cell: str = ""
+    at: tuple = ()
 
     @property
     def bench(self):
@@ -119,13 +107,94 @@ def rows_of(config):
         figure = entry.get("figure", "")
         if "." not in figure:
             continue
+        at = tuple(sorted((name, tuple(float(value) for value in (values if isinstance(values, list) else [values])))
+                          for name, values in entry.get("at", {}).items()))
         rows.append(Row(entry["name"], figure, entry.get("min"), entry.get("max"), entry.get("unit", ""),
-                        tuple(entry.get("corners", ())), bool(entry.get("stretch", False))))
+                        tuple(entry.get("corners", ())), bool(entry.get("stretch", False)), entry.get("cell", ""),
+                        at))
     return rows
 
 
 def benches_of(config):
     return {entry["name"]: entry for entry in config.get("bench", [])}
+
+
+def blocks_of(config):
+    """Every block, in the library's order and then any other that a row names."""
+    blocks = list(config.get("library", {}).get("cells", []))
+    for row in rows_of(config):
+        if row.cell and row.cell not in blocks:
+            blocks.append(row.cell)
+    return blocks
+
+
+def block_benches(config):
+    """{block: benches that hold a row of the block}, each bench being a row's figure prefix."""
+    found = {block: [] for block in blocks_of(config)}
+    for row in rows_of(config):
+        if row.cell and row.bench not in found[row.cell]:
+            found[row.cell].append(row.bench)
+    return found
+
+
+def shortest_bench(config, block):
+    """The configured bench with the fewest minutes among those holding a row of the block, or None.
+
+    Equal allowances go by name, so the choice does not hang on the configuration's order.
+    """
+    benches = benches_of(config)
+    held = [name for name in block_benches(config).get(block, []) if name in benches]
+    if not held:
+        return None
+    return min(held, key=lambda name: (float(benches[name].get("minutes", DEFAULT_MINUTES)), name))
+
+
+def crossing_benches(config):
+    """{block: shortest bench} for the blocks that have one, in the blocks' order."""
+    picked = {block: shortest_bench(config, block) for block in blocks_of(config)}
+    return {block: bench for block, bench in picked.items() if bench}
+
+
+def expected_points(row, corners):
+    """(corner, {condition: value}) at which a run must print the row: each of its corners, or each given,
+    times every combination of its `at` values."""
+    names = [name for name in (row.corners or corners)]
+    points = [{}]
+    for name, values in row.at:
+        points = [point | {name: value} for point in points for value in values]
+    return [(corner, point) for corner in names for point in points]
+
+
+def split_where(where):
+    """(corner, {condition: value}) of a signoff 'where' such as 'tt fin_ghz=4.0 wire_scale=2.0'."""
+    words = where.split()
+    if not words or "=" in words[0]:
+        raise SweepError(f"{where!r} names no corner")
+    conditions = {}
+    for word in words[1:]:
+        name, _, value = word.partition("=")
+        try:
+            conditions[name] = float(value)
+        except ValueError:
+            raise SweepError(f"{where!r}: {word!r} is not a condition") from None
+    return words[0], conditions
+
+
+def at_point(where, corner, point):
+    """True when a 'where' is the corner and carries each condition of the point."""
+    name, conditions = split_where(where)
+    return name == corner and all(key in conditions and math.isclose(conditions[key], value, rel_tol=1e-9)
+                                  for key, value in point.items())
+
+
+def point_words(corner, point):
+    return " ".join([corner] + [f"{name}={value:g}" for name, value in sorted(point.items())])
+
+
+def missing_points(row, values, corners):
+    """The expected points of a row at which none of values, as (where, value) pairs, was printed."""
+    return [(corner, point) for corner, point in expected_points(row, corners)
+            if not any(at_point(where, corner, point) for where, _ in values)]
 
 
 def crossing_cases(corners):
@@ -167,6 +236,44 @@ def commit():
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
     return head + "-dirty" * bool(changed)
+
+
+def run_commit(path):
+    """The commit at which a signoff values.csv was written: HEAD of the work tree that holds it.
+
+    A file older than that commit, or a tree whose circuits, benches or sign-off files differ from it, has no
+    commit that can be named, so it raises.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path} is missing")
+
+    def git(*words):
+        return subprocess.run(["git", "-C", str(path.parent), *words], capture_output=True, text=True,
+                              check=True).stdout.strip()
+
+    try:
+        top = git("rev-parse", "--show-toplevel")
+        head = git("rev-parse", "--short", "HEAD")
+        made = int(git("log", "-1", "--format=%ct", "HEAD"))
+        changed = subprocess.run(["git", "-C", top, "status", "--porcelain", "--untracked-files=no", "--",
+                                  "cells", "benches", "signoff"], capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, ValueError, subprocess.CalledProcessError):
+        raise SweepError(f"{path} is not inside a git work tree, so its commit is unknown") from None
+    if path.stat().st_mtime < made:
+        raise SweepError(f"{path} is older than {head}, the commit its tree holds now")
+    if changed:
+        raise SweepError(f"{path}: its tree has changes to cells, benches or signoff since {head}")
+    return head
+
+
+def same_commit(first, second):
+    """True when both name one clean commit, whatever the length of their hashes."""
+    clean = [name for name in (first, second) if name and name != "unknown" and not name.endswith("-dirty")]
+    if len(clean) != 2 or min(len(first), len(second)) < 7:
+        return False
+    return first.startswith(second) or second.startswith(first)
 
 
 def read_header(text):
@@ -279,8 +386,9 @@ def error_line(folder, log_text, record):
     return f"signoff exited with {record['returncode']} and printed no reason"
 
 
-def lines_of_run(record, folder, rows, case):
-    """Result lines of one bench run: one per printed value of each row, or one line with the error."""
+def lines_of_run(record, folder, rows, case, corners):
+    """Result lines of one bench run: one per printed value of each row, and one with the error for every
+    corner (and `at` value) of a row that the run did not print."""
     log = ROOT / f"{folder}.log"
     log_text = log.read_text(errors="replace") if log.is_file() else ""
     common = {"bench": record["bench"], "case": case, "run": str(folder),
@@ -298,15 +406,14 @@ def lines_of_run(record, folder, rows, case):
     lines = []
     for row in rows:
         found = [(where, value) for name, where, value in values if name == row.name]
-        if failure or not found:
-            reason = failure or (error_line(folder, log_text, record) if record["returncode"]
-                                 else "missing: the run printed no value for this row")
-            lines.append(common | {"corner": "", "row": row.name, "figure": row.figure, "value": "",
-                                   "error": one_line(reason)})
-            continue
         for where, value in found:
             lines.append(common | {"corner": plain_corner(where), "row": row.name, "figure": row.figure,
                                    "value": f"{value:.6g}", "error": ""})
+        for corner, point in missing_points(row, found, corners):
+            reason = failure or (error_line(folder, log_text, record) if record["returncode"]
+                                 else f"missing: the run printed no value at {point_words(corner, point)}")
+            lines.append(common | {"corner": point_words(corner, point), "row": row.name, "figure": row.figure,
+                                   "value": "", "error": one_line(reason)})
     return lines
 
 
@@ -359,14 +466,22 @@ def write_results(path, old, new):
     return every
 
 
-def baseline_lines(paths, rows, benches):
-    """wire_scale 1 lines for the given benches from signoff values.csv files; a row given by two files raises."""
+def baseline_lines(paths, rows, benches, corners, commit_of=None):
+    """wire_scale 1 lines for the given benches from signoff values.csv files of one commit, with an error line
+    for every corner of a row that they lack; a row given by two files, or files of two commits, raise."""
     by_name = {row.name: row for row in rows}
     seen = {}
     lines = []
     if len(set(map(str, paths))) != len(paths):
         raise SweepError("a baseline file is given twice")
+    commit_of = commit_of or run_commit
+    commits = {str(path): commit_of(ROOT / path) for path in paths}
+    if len(set(commits.values())) > 1:
+        raise SweepError("the baseline files come from different commits: "
+                         + ", ".join(f"{path} at {name}" for path, name in commits.items()))
+    found = {}
     for path in paths:
+        common = {"case": BASELINE, "run": str(path), "commit": commits[str(path)], "wall_s": "", "cpu_s": ""}
         for name, where, value in read_values(ROOT / path):
             row = by_name.get(name)
             if row is None or row.bench not in benches:
@@ -375,9 +490,18 @@ def baseline_lines(paths, rows, benches):
                 raise SweepError(f"row {name} is in both {seen[name]} and {path}")
             if plain_corner(where) != where and not re.search(r"\bwire_scale=1(\.0*)?\b", where):
                 raise SweepError(f"{path}: {name} at {where} was not run with wire_scale 1")
-            lines.append({"bench": row.bench, "case": BASELINE, "corner": plain_corner(where), "row": name,
-                          "figure": row.figure, "value": f"{value:.6g}", "error": "", "run": str(path),
-                          "commit": "", "wall_s": "", "cpu_s": ""})
+            found.setdefault(name, []).append((where, value))
+            lines.append(common | {"bench": row.bench, "corner": plain_corner(where), "row": name,
+                                   "figure": row.figure, "value": f"{value:.6g}", "error": ""})
+    source = ", ".join(map(str, paths))
+    for row in rows:
+        if row.bench not in benches:
+            continue
+        for corner, point in missing_points(row, found.get(row.name, []), corners):
+            where = point_words(corner, point)
+            lines.append({"bench": row.bench, "case": BASELINE, "corner": where, "row": row.name,
+                          "figure": row.figure, "value": "", "error": f"missing: {source} has no value at {where}",
+                          "run": source, "commit": next(iter(commits.values()), ""), "wall_s": "", "cpu_s": ""})
     return lines
 
 
@@ -428,42 +552,50 @@ def number(value):
 
 def crossings_table(config, results):
     rows = rows_of(config)
-    by_name = {row.name: row for row in rows}
-    benches = benches_of(config)
+    held = block_benches(config)
+    picked = crossing_benches(config)
     cases = crossing_cases(config["corner"])
     found = {}
     for line in results:
         found.setdefault((line["bench"], line["case"], line["row"]), []).append(line)
 
     # blocks
-    out = ["| block | shortest bench | state |", "|---|---|---|"]
-    for block, bench in SHORTEST.items():
-        ran = sorted({case for name, case, _ in found if name == bench})
-        if bench not in benches:
-            state = "not run: the configuration has no such bench yet"
-        elif not ran:
-            state = "not run yet"
-        else:
-            failed, missed = set(), set()
-            for (name, case, row), group in found.items():
-                row = by_name.get(row)
-                if name != bench or row is None:
+    out = ["| block | shortest bench | its rows there | state |", "|---|---|---|---|"]
+    for block in blocks_of(config):
+        bench = picked.get(block)
+        if not held[block]:
+            out.append(f"| {block} | none | | not run: no row of the specification names this block |")
+            continue
+        if bench is None:
+            out.append(f"| {block} | none | | not run: the configuration has no bench {', '.join(held[block])} yet |")
+            continue
+        own = [row for row in rows if row.cell == block and row.bench == bench]
+        ran, failed, missed = set(), set(), set()
+        for row in own:
+            for case in cases:
+                group = found.get((bench, case, row.name))
+                if not group:
                     continue
+                ran.add(case)
                 if any(line["error"] for line in group):
                     failed.add(case)
                 elif not row.stretch and judge(row, [float(line["value"]) for line in group]) == "miss":
                     missed.add(case)
+        if not ran:
+            state = "not run yet"
+        else:
             failed = "; ".join(words for case, (_, _, words) in cases.items() if case in failed)
             missed = "; ".join(words for case, (_, _, words) in cases.items() if case in missed)
             state = f"{len(ran)} of {len(cases)} crossings run"
             state += f", failed to run at {failed}" * bool(failed) + f", missed at {missed}" * bool(missed)
-        out.append(f"| {block} | {bench} | {state} |")
+        out.append(f"| {block} | {bench} | {', '.join(row.name for row in own)} | {state} |")
 
-    # figures
+    # figures of the credited rows
     out += ["", "| bench | crossing | figure | value | limit | result | run | commit |", "|---" * 8 + "|"]
-    for bench in dict.fromkeys(SHORTEST.values()):
+    credited = [row for row in rows if row.cell and picked.get(row.cell) == row.bench]
+    for bench in dict.fromkeys(picked.values()):
         for case, (_, _, words) in cases.items():
-            for row in [row for row in rows if row.bench == bench]:
+            for row in [row for row in credited if row.bench == bench]:
                 group = found.get((bench, case, row.name))
                 if not group:
                     continue
@@ -508,8 +640,10 @@ def wires_table(config, results):
             by_corner.setdefault(line["corner"], []).append(float(line["value"]))
         corner = worst_corner(row, by_corner)
         after = worst(row, by_corner[corner])
-        before_values = [float(line["value"]) for line in results if line["row"] == row.name
-                         and line["case"] == BASELINE and line["corner"] == corner and line["value"]]
+        run_commit_name = doubled[0]["commit"]
+        baseline = [line for line in results if line["row"] == row.name and line["case"] == BASELINE]
+        before_values = [float(line["value"]) for line in baseline if line["corner"] == corner and line["value"]
+                         and same_commit(line["commit"], run_commit_name)]
         limit = f"{row.limit} {row.unit}".strip()
         cells = [row.name, row.figure, corner, "", number(after), limit, "", number(row.margin(after)), "", ""]
         if before_values:
@@ -517,6 +651,8 @@ def wires_table(config, results):
             moved, share = margin_moved(row, before, after)
             cells[3], cells[6], cells[8] = number(before), number(row.margin(before)), f"{moved:+.3g}"
             cells[9] = f"{share * 100:+.1f}%" if share is not None else "no share (limit 0)"
+        elif baseline and not any(same_commit(line["commit"], run_commit_name) for line in baseline):
+            cells[3] = f"only from {baseline[0]['commit'] or 'an unknown commit'}, not {run_commit_name}"
         else:
             cells[3] = "missing"
         result = judge(row, by_corner[corner]) + " (stretch)" * row.stretch
@@ -541,19 +677,21 @@ def draw(config):
 
 def crossings(config, only, jobs, collect=False):
     rows = rows_of(config)
-    benches = benches_of(config)
     cases = crossing_cases(config["corner"])
-    wanted = [bench for bench in dict.fromkeys(SHORTEST.values()) if not only or bench in only]
-    for bench in wanted:
-        if bench not in benches:
-            print(f"{bench}: not run, signoff/capvane.toml has no such bench")
+    picked = crossing_benches(config)
+    for block in blocks_of(config):
+        if block not in picked:
+            print(f"{block}: not run, no configured bench holds a row of it")
+    wanted = [bench for bench in dict.fromkeys(picked.values()) if not only or bench in only]
     plan = [(bench, case, OUT / "crossings" / f"{bench}.{case}", corner, at)
-            for bench in wanted if bench in benches for case, (corner, at, _) in cases.items()]
+            for bench in wanted for case, (corner, at, _) in cases.items()]
     records = run_all(jobs, [(bench, out, corner, at) for bench, _, out, corner, at in plan], collect)
     lines = []
-    for (bench, case, out, _, _), record in zip(plan, records):
+    for (bench, case, out, corner, _), record in zip(plan, records):
         if record:
-            lines += lines_of_run(record, out, [row for row in rows if row.bench == bench], case)
+            # --corner runs a row at that corner whatever corners it is held at
+            own = [dataclasses.replace(row, corners=(corner,)) for row in rows if row.bench == bench]
+            lines += lines_of_run(record, out, own, case, [corner])
     write_results(CROSSINGS_CSV, read_results(CROSSINGS_CSV), lines)
     return lines
 
@@ -561,22 +699,35 @@ def crossings(config, only, jobs, collect=False):
 def wires(config, only, jobs, baselines, collect=False):
     rows = rows_of(config)
     benches = benches_of(config)
+    corners = [corner["name"] for corner in config["corner"]]
     wanted = [name for name in benches if not only or name in only]
     for name in wanted:
         if benches[name].get("no_corners"):
             print(f"{name}: not run, {benches[name]['no_corners']}")
     wanted = [name for name in wanted if not benches[name].get("no_corners")]
-    baseline = baseline_lines(baselines, rows, set(wanted))
+    if not baselines:
+        raise SweepError("no baseline values.csv is given")
+    baseline = baseline_lines(baselines, rows, set(wanted), corners)
+    base = run_commit(ROOT / baselines[0])
+    if not collect and not same_commit(commit(), base):
+        raise SweepError(f"the baseline is from {base} and the tree is at {commit()}, so they cannot be compared; "
+                         "run the whole sign-off at this commit first")
     plan = [(name, OUT / "wires" / name, None, {"wire_scale": 2.0}) for name in wanted]
     records = run_all(jobs, plan, collect)
     lines = []
     for (name, out, _, _), record in zip(plan, records):
-        if record:
-            lines += lines_of_run(record, out, [row for row in rows if row.bench == name], DOUBLED)
+        if not record:
+            continue
+        own = [row for row in rows if row.bench == name]
+        found = lines_of_run(record, out, own, DOUBLED, corners)
+        if not same_commit(record["commit"], base):
+            reason = f"run at {record['commit']}, the baseline at {base}"
+            found = [line | {"value": "", "error": reason} for line in found]
+        lines += found
     ran = {line["bench"] for line in lines}
     baseline = [line for line in baseline if line["bench"] in ran]
     write_results(WIRES_CSV, read_results(WIRES_CSV), baseline + lines)
-    return lines
+    return [line for line in baseline if line["error"]] + lines
 
 
 def main(argv=None):

@@ -164,64 +164,44 @@ it ran.
 ### Crossings
 
 <!-- crossings -->
-| block | shortest bench | state |
-|---|---|---|
-| dll_vwin | window | 4 of 4 crossings run |
-| dll_bias | window | 4 of 4 crossings run |
-| dll_cp | pump | 4 of 4 crossings run |
-| dll_ldo | pump | 4 of 4 crossings run |
-| dll_stage | pump | 4 of 4 crossings run |
-| dll_falselock | falselock | 4 of 4 crossings run |
-| dll_inbuf | line | 4 of 4 crossings run, failed to run at ss_hot with R and C at 0.8; ff_cold with R and C at 1.2 |
-| dll_tapbuf | line | 4 of 4 crossings run, failed to run at ss_hot with R and C at 0.8; ff_cold with R and C at 1.2 |
-| dll_div8 | pairing | 4 of 4 crossings run, failed to run at ss, 0.665 V, -40 °C |
-| dll_pfd | pfd | 4 of 4 crossings run |
-| dll_earlylate | earlylate | 4 of 4 crossings run |
-| dll_interp | interp | not run yet |
-| dll_outbuf | interp | not run yet |
+| block | shortest bench | its rows there | state |
+|---|---|---|---|
+| dll_inbuf | none | | not run: no row of the specification names this block |
+| dll_stage | model | jitter, below_range | not run yet |
+| dll_tapbuf | tapskew | detector_tap_skew | not run yet |
+| dll_ldo | regulator | regulator_bandwidth, regulator_phase_margin | not run yet |
+| dll_cp | pump | pump_mismatch | 4 of 4 crossings run |
+| dll_pfd | pfd | pfd_overlap | 4 of 4 crossings run |
+| dll_falselock | falselock | falselock_threshold | 4 of 4 crossings run |
+| dll_div8 | none | | not run: no row of the specification names this block |
+| dll_earlylate | earlylate | earlylate_offset | 4 of 4 crossings run |
+| dll_interp | interp | interp_dnl_3g, interp_dnl_4g, interp_monotonic | not run yet |
+| dll_outbuf | none | | not run: no row of the specification names this block |
+| dll_bias | none | | not run: no row of the specification names this block |
+| dll_vwin | window | window_threshold | 4 of 4 crossings run |
 
 | bench | crossing | figure | value | limit | result | run | commit |
 |---|---|---|---|---|---|---|---|
-| window | ss, 0.665 V, -40 °C | window.offset_mv | 0.05 mV | at most 20 | pass | build/sweeps/crossings/window.ss_cold | 899abf9-dirty |
-| window | ff, 0.665 V, 125 °C | window.offset_mv | 0.251 mV | at most 20 | pass | build/sweeps/crossings/window.ff_hot | 899abf9-dirty |
-| window | ss_hot with R and C at 0.8 | window.offset_mv | 0.15 mV | at most 20 | pass | build/sweeps/crossings/window.ss_rc_low | 899abf9-dirty |
-| window | ff_cold with R and C at 1.2 | window.offset_mv | 0.05 mV | at most 20 | pass | build/sweeps/crossings/window.ff_rc_high | 899abf9-dirty |
 | pump | ss, 0.665 V, -40 °C | pump.mismatch_pct | 0.056 % | at most 10 | pass | build/sweeps/crossings/pump.ss_cold | a5bc548-dirty |
 | pump | ff, 0.665 V, 125 °C | pump.mismatch_pct | 0.661 % | at most 10 | pass | build/sweeps/crossings/pump.ff_hot | a5bc548-dirty |
 | pump | ss_hot with R and C at 0.8 | pump.mismatch_pct | 0.782 % | at most 10 | pass | build/sweeps/crossings/pump.ss_rc_low | a5bc548-dirty |
 | pump | ff_cold with R and C at 1.2 | pump.mismatch_pct | 0.047 % | at most 10 | pass | build/sweeps/crossings/pump.ff_rc_high | a5bc548-dirty |
-| falselock | ss, 0.665 V, -40 °C | falselock.threshold_periods | 1.389 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ss_cold | 899abf9-dirty |
-| falselock | ff, 0.665 V, 125 °C | falselock.threshold_periods | 1.377 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ff_hot | 899abf9-dirty |
-| falselock | ss_hot with R and C at 0.8 | falselock.threshold_periods | 1.389 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ss_rc_low | 899abf9-dirty |
-| falselock | ff_cold with R and C at 1.2 | falselock.threshold_periods | 1.369 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ff_rc_high | 899abf9-dirty |
-| line | ss, 0.665 V, -40 °C | line.delay_min_ps | 183 ps | at most 250 | pass | build/sweeps/crossings/line.ss_cold | a5bc548-dirty |
-| line | ss, 0.665 V, -40 °C | line.delay_max_ps | 620.2 ps | at least 333 | pass | build/sweeps/crossings/line.ss_cold | a5bc548-dirty |
-| line | ss, 0.665 V, -40 °C | line.band_overlap_pct | 78.2 % | at least 10 | pass | build/sweeps/crossings/line.ss_cold | a5bc548-dirty |
-| line | ss, 0.665 V, -40 °C | line.delay_floor_ps | 183 ps | at least 125 | pass | build/sweeps/crossings/line.ss_cold | a5bc548-dirty |
-| line | ff, 0.665 V, 125 °C | line.delay_min_ps | 187.2 ps | at most 250 | pass | build/sweeps/crossings/line.ff_hot | a5bc548-dirty |
-| line | ff, 0.665 V, 125 °C | line.delay_max_ps | 404.4 ps | at least 333 | pass | build/sweeps/crossings/line.ff_hot | a5bc548-dirty |
-| line | ff, 0.665 V, 125 °C | line.band_overlap_pct | 70.37 % | at least 10 | pass | build/sweeps/crossings/line.ff_hot | a5bc548-dirty |
-| line | ff, 0.665 V, 125 °C | line.delay_floor_ps | 187.2 ps | at least 125 | pass | build/sweeps/crossings/line.ff_hot | a5bc548-dirty |
-| line | ss_hot with R and C at 0.8 | line.delay_min_ps |  | at most 250 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
-| line | ss_hot with R and C at 0.8 | line.delay_max_ps |  | at least 333 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
-| line | ss_hot with R and C at 0.8 | line.band_overlap_pct |  | at least 10 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
-| line | ss_hot with R and C at 0.8 | line.delay_floor_ps |  | at least 125 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ss_rc_low | 899abf9-dirty |
-| line | ff_cold with R and C at 1.2 | line.delay_min_ps |  | at most 250 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
-| line | ff_cold with R and C at 1.2 | line.delay_max_ps |  | at least 333 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
-| line | ff_cold with R and C at 1.2 | line.band_overlap_pct |  | at least 10 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
-| line | ff_cold with R and C at 1.2 | line.delay_floor_ps |  | at least 125 | failed to run: stopped by hand before it finished, to leave the machine to the sign-off run | build/sweeps/crossings/line.ff_rc_high | 899abf9-dirty |
-| pairing | ss, 0.665 V, -40 °C | pairing.wrong_direction |  | at most 0 | failed to run: Error: pairing_slow_curve_p5_op0: Error: Transient op failed, timestep too small (run before the operating-point retry with a 10 Gohm shunt) | build/sweeps/crossings/pairing.ss_cold | 899abf9-dirty |
-| pairing | ff, 0.665 V, 125 °C | pairing.wrong_direction | 0 | at most 0 | pass | build/sweeps/crossings/pairing.ff_hot | e564959-dirty |
-| pairing | ss_hot with R and C at 0.8 | pairing.wrong_direction | 0 | at most 0 | pass | build/sweeps/crossings/pairing.ss_rc_low | e564959-dirty |
-| pairing | ff_cold with R and C at 1.2 | pairing.wrong_direction | 0 | at most 0 | pass | build/sweeps/crossings/pairing.ff_rc_high | e564959-dirty |
 | pfd | ss, 0.665 V, -40 °C | pfd.overlap_ps | 9.89 ps | at most 10 | pass | build/sweeps/crossings/pfd.ss_cold | 899abf9-dirty |
 | pfd | ff, 0.665 V, 125 °C | pfd.overlap_ps | 6.684 ps | at most 10 | pass | build/sweeps/crossings/pfd.ff_hot | 899abf9-dirty |
 | pfd | ss_hot with R and C at 0.8 | pfd.overlap_ps | 9.743 ps | at most 10 | pass | build/sweeps/crossings/pfd.ss_rc_low | 899abf9-dirty |
 | pfd | ff_cold with R and C at 1.2 | pfd.overlap_ps | 6.422 ps | at most 10 | pass | build/sweeps/crossings/pfd.ff_rc_high | 899abf9-dirty |
+| falselock | ss, 0.665 V, -40 °C | falselock.threshold_periods | 1.389 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ss_cold | 899abf9-dirty |
+| falselock | ff, 0.665 V, 125 °C | falselock.threshold_periods | 1.377 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ff_hot | 899abf9-dirty |
+| falselock | ss_hot with R and C at 0.8 | falselock.threshold_periods | 1.389 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ss_rc_low | 899abf9-dirty |
+| falselock | ff_cold with R and C at 1.2 | falselock.threshold_periods | 1.369 T | 1.25 to 1.5 | pass | build/sweeps/crossings/falselock.ff_rc_high | 899abf9-dirty |
 | earlylate | ss, 0.665 V, -40 °C | earlylate.offset_ps | 1.311 ps | at most 2 | pass | build/sweeps/crossings/earlylate.ss_cold | 899abf9-dirty |
 | earlylate | ff, 0.665 V, 125 °C | earlylate.offset_ps | 0.677 ps | at most 2 | pass | build/sweeps/crossings/earlylate.ff_hot | 899abf9-dirty |
 | earlylate | ss_hot with R and C at 0.8 | earlylate.offset_ps | 0.699 ps | at most 2 | pass | build/sweeps/crossings/earlylate.ss_rc_low | 899abf9-dirty |
 | earlylate | ff_cold with R and C at 1.2 | earlylate.offset_ps | 0.886 ps | at most 2 | pass | build/sweeps/crossings/earlylate.ff_rc_high | 899abf9-dirty |
+| window | ss, 0.665 V, -40 °C | window.offset_mv | 0.05 mV | at most 20 | pass | build/sweeps/crossings/window.ss_cold | 899abf9-dirty |
+| window | ff, 0.665 V, 125 °C | window.offset_mv | 0.251 mV | at most 20 | pass | build/sweeps/crossings/window.ff_hot | 899abf9-dirty |
+| window | ss_hot with R and C at 0.8 | window.offset_mv | 0.15 mV | at most 20 | pass | build/sweeps/crossings/window.ss_rc_low | 899abf9-dirty |
+| window | ff_cold with R and C at 1.2 | window.offset_mv | 0.05 mV | at most 20 | pass | build/sweeps/crossings/window.ff_rc_high | 899abf9-dirty |
 <!-- /crossings -->
 
 ### Doubled wire loads
@@ -229,8 +209,8 @@ it ran.
 <!-- wires -->
 | row | figure | worst corner | wire_scale 1 | wire_scale 2 | limit | margin 1 | margin 2 | moved | share of limit | result at 2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| falselock_threshold | falselock.threshold_periods | ss_hot | 1.389 | 1.393 | 1.25 to 1.5 T | 0.1113 | 0.1074 | -0.0039 | -0.3% | pass |
-| window_threshold | window.offset_mv | ss_hot | 0.251 | 0.251 | at most 20 mV | 19.75 | 19.75 | +0 | +0.0% | pass |
+| falselock_threshold | falselock.threshold_periods | ss_hot | only from an unknown commit, not 899abf9-dirty | 1.393 | 1.25 to 1.5 T |  | 0.1074 |  |  | pass |
+| window_threshold | window.offset_mv | ss_hot | only from an unknown commit, not 899abf9-dirty | 0.251 | at most 20 mV |  | 19.75 |  |  | pass |
 
 The wire_scale 1 values come from `build/signoff/capvane.sim.falselock/spec/values.csv`, `build/signoff/capvane.sim.window/spec/values.csv`.
 
