@@ -7,14 +7,16 @@ import re
 import numpy as np
 
 import measure
-from spicerun import Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench
+from pfd import lock_swing
+from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench
 
 DECK = pathlib.Path(__file__).resolve().parent / "earlylate.sp"
 DRIVERS = ["BUFx2_ASAP7_75t_R"]
 
 # The deck wires these ports by position, so a cell whose ports change must stop the bench.
 PORTS = {"dll_pfd": "ref fb en refen fu up upb dn dnb vdd vss", "dll_earlylate": "t0 t8 q vdd vss",
-         "dll_tapbuf": "inp inn out vreg vdd vss"}
+         "dll_tapbuf": "inp inn out vreg vdd vss", "dll_flop_routes": "d0 d8 e0 e8 vss"}
+LINE = ROOT / "cells/dll_line.sp"
 
 PERIOD = 250e-12
 START = 100e-12
@@ -164,15 +166,17 @@ def pfd_zero(results, decide=None, bracket=ZERO_BRACKET, steps=ZERO_STEPS):
 def main():
     corner = Corner()
     before = child_cpu_seconds()
-    check_ports(corner.netlist.read_text())
+    check_ports(corner.netlist.read_text() + "\n" + LINE.read_text())
+    swing, _, _ = lock_swing(corner, PERIOD)
+    print(f"vline_v = {swing:.4f}")
     results = []
 
     def decide(skew):
         folder = corner.folder / f"run{len(results)}"
         output = folder / "earlylate.txt"
         output.unlink(missing_ok=True)
-        deck = plain_deck(DECK, corner, params={"skew": skew, "period": PERIOD, "start": START, "cycles": CYCLES},
-                          schematics=DRIVERS)
+        params = {"skew": skew, "period": PERIOD, "start": START, "cycles": CYCLES, "vline": swing}
+        deck = plain_deck(DECK, corner, params=params, schematics=DRIVERS, parent="dll_line")
         run(deck, folder, "earlylate")
         result = comparison(read_table(output), corner.vdd) | {"source": skew}
         results.append(result)

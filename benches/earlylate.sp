@@ -8,9 +8,8 @@ Early/late flop and PFD on the same detector taps
 .param edge=15p
 .param cycles=4
 
-* The restorers' inputs swing to a fixed level that stands in for vreg at lock (0.46 to 0.57 V over the
-* corners). Both restorers see the same swing, so its value shifts d0 and d8 alike.
-.param vline={0.7*vdd}
+* the restorers' inputs swing to vline, vreg at the corner's lock point, which the script sets
+.param vline=0.5
 
 .csparam tstop={start+(cycles-1)*period+0.7*period}
 
@@ -41,9 +40,10 @@ xenbuf 0 vbench en_src en BUFx2_ASAP7_75t_R_sch
 xrefenbuf 0 vbench refen_src refen BUFx2_ASAP7_75t_R_sch
 xfubuf 0 vbench fu_src fu BUFx2_ASAP7_75t_R_sch
 
-* the two detectors on d0 and d8
+* the PFD on d0 and d8, and the flop at the far ends of its own routes from dll_line.sp
 xpfd d0 d8 en refen fu up upb dn dnb vdd 0 dll_pfd
-xel d0 d8 early_late vdd 0 dll_earlylate
+xflr d0 d8 e0 e8 0 dll_flop_routes
+xel e0 e8 early_late vdd 0 dll_earlylate
 
 * pump steering gates, as in dll_cp
 Nlup vdd upb vdd vdd pmos_slvt l=20n nfin=16 $ 16 fins: the pump's source switch to the filter
@@ -54,7 +54,7 @@ Nldi 0 dnb 0 0 nmos_slvt l=20n nfin=12 $ 12 fins: the pump's sink switch to the 
 * logic input on early_late
 xlogic 0 vdd early_late logic_in BUFx2_ASAP7_75t_R_sch
 
-* wire loads, as in the macro
+* wire loads, as in the macro and dll_line
 Cwtap0p tap0p 0 {0.15f*wire_scale}
 Cwtap0n tap0n 0 {0.15f*wire_scale}
 Cwtap8p tap8p 0 {0.15f*wire_scale}

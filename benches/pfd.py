@@ -5,8 +5,10 @@ import os
 
 import numpy as np
 
+import linechar
 import measure
-from spicerun import ROOT, Corner, child_cpu_seconds, plain_deck, read_table, run, run_bench
+import startup
+from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench
 
 DECK = ROOT / "benches/pfd.sp"
 DRIVERS = ["BUFx2_ASAP7_75t_R"]
@@ -25,6 +27,11 @@ ANSWER_SHARE = 0.5
 
 # An open cycle is counted from the first reference edge after refen rises while ref is high.
 FIRST_OPEN_CYCLE = 2
+
+# The restorers' inputs swing to vreg where the line through the regulator delays one input period. Its line
+# runs are short, two cycles to settle and five measured.
+LINE_SETTLE = 2
+LINE_CYCLES = 7
 
 
 def pulses(time, wave, level, windows):
@@ -145,8 +152,93 @@ def dead_zone(errors, differences, offset, sign):
     return float(magnitudes[bad[-1] + 1] if bad else magnitudes[0])
 
 
+def nearest_band(delays, period):
+    """The band whose delay at vmid lies nearest the period, from {band: delay}; a band without one is skipped."""
+    found = {band: abs(delay - period) for band, delay in delays.items() if np.isfinite(delay)}
+    if not found:
+        raise measure.MeasurementError("the line runs in no band at vmid")
+    return min(found, key=lambda band: (found[band], band))
+
+
+def pick_band(run_bands, period):
+    """The band nearest one period at vmid, running bands 1 and 2 first and band 0 or 3 only when needed.
+
+    Band 0 is the fastest, so a band 1 slower than the period leaves only band 0 to try and a band 2 faster
+    than it only band 3. run_bands(bands) returns their delays, and a band without one makes all four run.
+    """
+    delays = dict(zip((1, 2), run_bands([1, 2])))
+    if not all(np.isfinite(delay) for delay in delays.values()):
+        delays |= dict(zip((0, 3), run_bands([0, 3])))
+    elif delays[1] > period:
+        delays[0] = run_bands([0])[0]
+    elif delays[2] < period:
+        delays[3] = run_bands([3])[0]
+    return nearest_band(delays, period), delays
+
+
+def bracket(points, period):
+    """The two (vctrl, delay) points nearest each other in vctrl whose delays lie either side of the period.
+
+    The line is faster at a higher vctrl, so the delay must fall across the pair. A point without a delay is
+    left out, and a period outside every pair raises.
+    """
+    found = sorted((vctrl, delay) for vctrl, delay in points if np.isfinite(delay))
+    pairs = [(low, high) for low, high in zip(found, found[1:]) if high[1] <= period <= low[1]]
+    if not pairs:
+        raise measure.MeasurementError(f"no two line runs put one period ({period * 1e12:g} ps) between their "
+                                       f"delays: " + ", ".join(f"{delay * 1e12:.1f} ps at {vctrl:.3f} V"
+                                                               for vctrl, delay in found))
+    return min(pairs, key=lambda pair: pair[1][0] - pair[0][0])
+
+
+def crossing(pair, period):
+    """vctrl at which the straight line through a bracketing pair delays one period."""
+    (low, slow), (high, fast) = pair
+    if slow == fast:
+        return low
+    return low + (slow - period) / (slow - fast) * (high - low)
+
+
+def line_runs(corner, period, points, name):
+    """[(vctrl, delay)] of short line runs at (band, vctrl) points."""
+    found = linechar.characterise(corner, period, points, name, settle=LINE_SETTLE, cycles=LINE_CYCLES)
+    return [(vctrl, delay) for (_, vctrl), (delay, _) in zip(points, found)]
+
+
+def lock_swing(corner, period):
+    """vreg at the corner's lock point for an input period, and the band and vctrl of that point.
+
+    Two to four line runs at vmid pick the band, one at vlo or vhi brackets one period, and one more at the straight
+    line's estimate narrows the bracket. vreg is then the bias and regulator's operating point under the
+    line's load at the vctrl interpolated in that bracket.
+    """
+    nodes = startup.operating_point(corner, 0.3, 0, "lock_bias")
+    missing = [name for name in ("vlo", "vmid", "vhi") if name not in nodes]
+    if missing:
+        raise SimulationError("the bias operating point has no " + ", ".join(missing))
+    vlo, vmid, vhi = nodes["vlo"], nodes["vmid"], nodes["vhi"]
+
+    def run_bands(bands):
+        name = "lock_band" + "".join(map(str, bands))
+        return [delay for _, delay in line_runs(corner, period, [(band, vmid) for band in bands], name)]
+
+    band, delays = pick_band(run_bands, period)
+    points = [(vmid, delays[band])]
+    end = vhi if points[0][1] > period else vlo
+    points += line_runs(corner, period, [(band, end)], "lock_end")
+    estimate = crossing(bracket(points, period), period)
+    points += line_runs(corner, period, [(band, estimate)], "lock_estimate")
+    vctrl = crossing(bracket(points, period), period)
+    for level, delay in sorted(points):
+        print(f"* lock point: band {band} at {level:.4f} V delays {delay * 1e12:.2f} ps")
+
+    vreg = startup.operating_point(corner, vctrl, band, "lock_regulator")["vreg"]
+    print(f"* lock point: band {band}, vctrl {vctrl:.4f} V, vreg {vreg:.4f} V")
+    return vreg, band, vctrl
+
+
 def simulate(corner, name, params):
-    deck = plain_deck(DECK, corner, params=params, schematics=DRIVERS)
+    deck = plain_deck(DECK, corner, params=params, schematics=DRIVERS, parent="dll_line")
     output = corner.folder / "pfd.txt"
     output.unlink(missing_ok=True)
     run(deck, corner.folder, name)
@@ -155,16 +247,17 @@ def simulate(corner, name, params):
     return read_table(kept)
 
 
-def fixed(corner, period, error, name):
-    params = {"fin": 1 / period, "err": error, "step": 0, "cycles": FIRST_OPEN_CYCLE + SKIPPED + FIXED_CYCLES}
+def fixed(corner, period, error, name, swing):
+    params = {"fin": 1 / period, "err": error, "step": 0, "cycles": FIRST_OPEN_CYCLE + SKIPPED + FIXED_CYCLES,
+              "vline": swing}
     return compared(cycles(simulate(corner, name, params), corner.vdd, period))
 
 
-def sweep(corner, period):
+def sweep(corner, period, swing):
     count = int(round(2 * SWEEP_SPAN / SWEEP_STEP)) + 1
     first = FIRST_OPEN_CYCLE + SKIPPED
     params = {"fin": 1 / period, "err": -SWEEP_SPAN - first * SWEEP_STEP, "step": SWEEP_STEP,
-              "cycles": first + count}
+              "cycles": first + count, "vline": swing}
     return compared(cycles(simulate(corner, "pfd_sweep", params), corner.vdd, period))
 
 
@@ -184,7 +277,10 @@ def main():
     corner = Corner()
     period = 1 / corner.param("fin_ghz", 4.0) / 1e9
 
-    zero = fixed(corner, period, 0.0, "pfd_zero")
+    swing, _, _ = lock_swing(corner, period)
+    print(f"vline_v = {swing:.4f}")
+
+    zero = fixed(corner, period, 0.0, "pfd_zero", swing)
     print(f"overlap_ps = {worst_overlap(zero) * 1e12:.3f}")
     offset = float(np.mean([width(cycle["up"]) - width(cycle["dn"]) for cycle in zero]))
     print(f"up_width_ps_0 = {mean_width(zero, 'up') * 1e12:.3f}")
@@ -192,7 +288,7 @@ def main():
     print(f"offset_ps = {offset * 1e12:.3f}")
 
     for label, error in (("p5", 5e-12), ("m5", -5e-12)):
-        found = fixed(corner, period, error, f"pfd_{label}")
+        found = fixed(corner, period, error, f"pfd_{label}", swing)
         print(f"error_ps_{label} = {np.mean([cycle['error'] for cycle in found]) * 1e12:.3f}")
         print(f"up_width_ps_{label} = {mean_width(found, 'up') * 1e12:.3f}")
         print(f"dn_width_ps_{label} = {mean_width(found, 'dn') * 1e12:.3f}")
@@ -201,7 +297,7 @@ def main():
             raise measure.MeasurementError(f"the longer pulse ({longer.upper()}) did not reach vdd/2 at {label}")
 
     # dead zone: the error below which UP minus DN width no longer answers the error
-    swept = sweep(corner, period)
+    swept = sweep(corner, period, swing)
     errors = [cycle["error"] for cycle in swept]
     differences = [width(cycle["up"]) - width(cycle["dn"]) for cycle in swept]
     for error, difference in zip(errors, differences):

@@ -6,6 +6,8 @@
 .param err=0
 .param step=0
 .param cycles=8
+
+* the restorers' inputs swing to vline, vreg at the corner's lock point, which the script sets
 .param vline=0.5
 .param vchannel=0.33
 .param per={1/fin} t0=100p
@@ -27,10 +29,11 @@ xrefn 0 vline refn_src tap0n BUFx2_ASAP7_75t_R_sch
 xfbp 0 vline fbp_src tap8p BUFx2_ASAP7_75t_R_sch
 xfbn 0 vline fbn_src tap8n BUFx2_ASAP7_75t_R_sch
 
-* detector restorers d0 and d8, and the early/late flop beside the PFD
+* detector restorers d0 and d8, and the early/late flop behind its own routes from dll_line.sp
 xd0 tap0p tap0n ref vline vdd 0 dll_tapbuf
 xd8 tap8p tap8n fb vline vdd 0 dll_tapbuf
-xel ref fb early_late vdd 0 dll_earlylate
+xflr ref fb e0 e8 0 dll_flop_routes
+xel e0 e8 early_late vdd 0 dll_earlylate
 Cwd0 ref 0 {1f*wire_scale}
 Cwd8 fb 0 {1f*wire_scale}
 Cel early_late 0 1f

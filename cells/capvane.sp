@@ -19,7 +19,8 @@ xcp up upb dn dnb vctrl icp band0 band1 nbias vpre pre_en vdd vss dll_cp
 * detectors
 xpfd d0 d8 pfd_en refen fu up upb dn dnb vdd vss dll_pfd
 xfl f0 f6 line_en fu_en fl_active fu vdd vss dll_falselock
-xel d0 d8 early_late vdd vss dll_earlylate
+xflr d0 d8 e0 e8 vss dll_flop_routes
+xel e0 e8 early_late vdd vss dll_earlylate
 xwin vctrl vlo vhi nbias vc_low vc_high vdd vss dll_vwin
 
 * phase output

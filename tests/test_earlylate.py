@@ -166,3 +166,26 @@ def test_ports_must_match_the_deck():
         earlylate.check_ports(netlist.replace("ref fb en", "fb ref en"))
     with pytest.raises(spicerun.SimulationError):
         earlylate.check_ports(netlist.replace(".subckt dll_earlylate", ".subckt dll_other"))
+    with pytest.raises(spicerun.SimulationError):
+        earlylate.check_ports(netlist.replace("d0 d8 e0 e8 vss", "d0 e0 d8 e8 vss"))
+
+
+def test_flop_routes_are_read_from_the_line_cell():
+    # the deck calls the routes and never defines them, so a patch of dll_line.sp reaches the bench
+    deck = earlylate.DECK.read_text()
+    assert "xflr d0 d8 e0 e8 0 dll_flop_routes" in deck and "xel e0 e8 early_late" in deck
+    assert ".subckt" not in deck.lower() and "Rw8" not in deck
+    earlylate.check_ports(earlylate.LINE.read_text() + "\n" + "\n".join(
+        f".subckt {cell} {ports}\n.ends {cell}" for cell, ports in earlylate.PORTS.items() if cell != "dll_flop_routes"))
+
+
+def test_deck_includes_the_line_cell(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param wire_scale=1\n")
+    netlist.write_text("* cells\n")
+    corner = spicerun.Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                              "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7"})
+    monkeypatch.setattr(spicerun, "kit_schematic", lambda cell: f".subckt {cell}_sch a b c d\n.ends")
+    deck = spicerun.plain_deck(earlylate.DECK, corner, params={"vline": 0.512}, parent="dll_line")
+    assert f".include {spicerun.ROOT / 'cells/dll_line.sp'}" in deck
+    assert ".param vline=0.512" in deck

@@ -10,7 +10,8 @@ import measure  # noqa: E402
 import pfd  # noqa: E402
 import spicerun  # noqa: E402
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
 PERIOD = 250e-12
 VDD = 0.7
 STEP = 0.05e-12
@@ -130,3 +131,133 @@ def test_garbled_or_missing_wrdata_fails(tmp_path):
         spicerun.read_table(tmp_path / "pfd.txt")
     with pytest.raises(measure.MeasurementError):
         pfd.cycles(spicerun.read_table(CASES / "pfd_no_dn.txt"), VDD, PERIOD)
+
+
+# lock point
+
+def line_delay(band, vctrl):
+    """A known line: band 0 fastest, 60 ps a band, 250 ps less for every volt of vctrl above 0.35 V."""
+    return 200e-12 + 60e-12 * band - 250e-12 * (vctrl - 0.35)
+
+
+def test_nearest_band_in_both_orders():
+    assert pfd.nearest_band({0: 200e-12, 1: 260e-12, 2: 320e-12, 3: 380e-12}, PERIOD) == 1
+    assert pfd.nearest_band({3: 380e-12, 2: 320e-12, 1: 260e-12, 0: 200e-12}, PERIOD) == 1
+    assert pfd.nearest_band({0: np.nan, 1: 300e-12, 2: np.nan, 3: 245e-12}, PERIOD) == 3
+    for delays in ({0: np.nan, 1: np.nan}, {}):
+        with pytest.raises(measure.MeasurementError):
+            pfd.nearest_band(delays, PERIOD)
+
+
+@pytest.mark.parametrize("vctrl, band, runs", [(0.35, 1, [[1, 2], [0]]), (0.4, 1, [[1, 2]]), (0.6, 2, [[1, 2]]),
+                                               (0.05, 0, [[1, 2], [0]]), (0.9, 3, [[1, 2], [3]])])
+def test_pick_band_runs_the_outer_bands_only_when_needed(vctrl, band, runs):
+    asked = []
+
+    def run_bands(bands):
+        asked.append(bands)
+        return [line_delay(band, vctrl) for band in bands]
+
+    assert pfd.pick_band(run_bands, PERIOD)[0] == band
+    assert asked == runs
+
+
+def test_pick_band_runs_all_bands_when_one_fails():
+    asked = []
+
+    def run_bands(bands):
+        asked.append(bands)
+        return [np.nan if band == 1 else line_delay(band, 0.35) for band in bands]
+
+    band, delays = pfd.pick_band(run_bands, PERIOD)
+    assert band == 0 and asked == [[1, 2], [0, 3]] and sorted(delays) == [0, 1, 2, 3]
+
+
+def test_bracket_and_crossing_known_line():
+    points = [(0.35, line_delay(1, 0.35)), (0.5, line_delay(1, 0.5))]
+    for order in (points, points[::-1]):
+        pair = pfd.bracket(order, PERIOD)
+        assert pair == (points[0], points[1])
+        assert pfd.crossing(pair, PERIOD) == pytest.approx(0.39)
+
+    # the nearest bracketing pair wins over a wider one
+    points.append((0.4, line_delay(1, 0.4) + 1e-12))
+    assert pfd.bracket(points, PERIOD) == ((0.35, line_delay(1, 0.35)), (0.4, line_delay(1, 0.4) + 1e-12))
+    assert pfd.crossing(pfd.bracket(points[::-1], PERIOD), PERIOD) == pytest.approx(0.35 + 0.05 * 10 / 11.5)
+
+
+def test_bracket_refuses_a_missed_period_or_a_line_that_slows_with_vctrl():
+    with pytest.raises(measure.MeasurementError):
+        pfd.bracket([(0.35, 300e-12), (0.5, 270e-12)], PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        pfd.bracket([(0.35, 230e-12), (0.5, 270e-12)], PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        pfd.bracket([(0.35, 260e-12), (0.5, np.nan)], PERIOD)
+
+
+class FakeCorner:
+    folder = pathlib.Path("/nonexistent")
+
+
+def fake_line(calls):
+    def characterise(corner, period, points, name, settle=4, edges=None, max_step=None, cycles=10):
+        calls.append((name, points))
+        return [(line_delay(band, vctrl), 0.5) for band, vctrl in points]
+    return characterise
+
+
+def fake_operating_point(seen):
+    def operating_point(corner, vctrl, band, name):
+        seen.append((name, band, vctrl))
+        return {"vlo": 0.2, "vmid": 0.35, "vhi": 0.5, "vreg": 0.1 + vctrl, "nbias": 0.3, "icp": 0.4}
+    return operating_point
+
+
+def test_lock_swing_reads_vreg_at_the_interpolated_vctrl(monkeypatch):
+    calls, seen = [], []
+    monkeypatch.setattr(pfd.linechar, "characterise", fake_line(calls))
+    monkeypatch.setattr(pfd.startup, "operating_point", fake_operating_point(seen))
+    vreg, band, vctrl = pfd.lock_swing(FakeCorner(), PERIOD)
+    assert band == 1 and vctrl == pytest.approx(0.39) and vreg == pytest.approx(0.49)
+    assert seen[-1][1:] == (1, pytest.approx(0.39))
+    assert calls[0][1] == [(1, 0.35), (2, 0.35)] and calls[1][1] == [(0, 0.35)]
+
+    # band 1 is slower than a period at vmid, so the bracket lies towards vhi
+    assert calls[2][1] == [(1, 0.5)]
+    assert calls[3][1] == [(1, pytest.approx(0.39))]
+    assert len(calls) == 4
+
+
+def test_lock_swing_fails_without_a_lock_point(monkeypatch):
+    calls, seen = [], []
+    monkeypatch.setattr(pfd.linechar, "characterise",
+                        lambda *args, **kwargs: [(np.nan, 0.5) for _ in args[2]])
+    monkeypatch.setattr(pfd.startup, "operating_point", fake_operating_point(seen))
+    with pytest.raises(measure.MeasurementError):
+        pfd.lock_swing(FakeCorner(), PERIOD)
+
+    # a line that never gets down to one period in its nearest band
+    monkeypatch.setattr(pfd.linechar, "characterise",
+                        lambda corner, period, points, *args, **kwargs: [(400e-12, 0.5) for _ in points])
+    with pytest.raises(measure.MeasurementError):
+        pfd.lock_swing(FakeCorner(), PERIOD)
+
+
+def test_lock_swing_fails_without_vreg(monkeypatch):
+    calls = []
+    monkeypatch.setattr(pfd.linechar, "characterise", fake_line(calls))
+
+    def operating_point(corner, vctrl, band, name):
+        raise spicerun.SimulationError(f"{name}: the operating point has no vreg")
+
+    monkeypatch.setattr(pfd.startup, "operating_point", operating_point)
+    with pytest.raises(spicerun.SimulationError):
+        pfd.lock_swing(FakeCorner(), PERIOD)
+
+
+def test_flop_routes_come_from_the_line_cell():
+    deck = (ROOT / "benches/pfd.sp").read_text()
+    assert "xflr ref fb e0 e8 0 dll_flop_routes" in deck and "xel e0 e8 " in deck
+    assert ".subckt" not in deck.lower()
+    line = (ROOT / "cells/dll_line.sp").read_text()
+    assert ".subckt dll_flop_routes d0 d8 e0 e8 vss" in line
