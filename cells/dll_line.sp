@@ -126,13 +126,14 @@ Cwd8 d8 vss {1f*wire_scale}
 * routes from the detector restorers to the early/late flop
 * Each restorer reaches the flop over a wire of its own beside its route to the PFD, so the flop reads e0 and
 * e8 behind their own resistance and a slip on one route moves the flop's zero and not the PFD's. The flop
-* sits past the PFD, about 8 um of M2 from either restorer (46 ohm and 0.185 fF per um, the M2 figures of
-* the OpenROAD flow's ASAP7 platform), drawn as a pi of 368 ohm and twice 0.74 fF.
+* sits beside the PFD, so each route is as long as the restorer's route to the PFD, 1 fF or about 5.4 um of
+* M2 (46 ohm and 0.185 fF per um, the M2 figures of the OpenROAD flow's ASAP7 platform), drawn as a pi of
+* 248 ohm and twice 0.5 fF.
 .subckt dll_flop_routes d0 d8 e0 e8 vss
-Rw0 d0 e0 {368*res_scale*wire_scale}
-Cw0a d0 vss {0.74f*wire_scale}
-Cw0b e0 vss {0.74f*wire_scale}
-Rw8 d8 e8 {368*res_scale*wire_scale}
-Cw8a d8 vss {0.74f*wire_scale}
-Cw8b e8 vss {0.74f*wire_scale}
+Rw0 d0 e0 {248*res_scale*wire_scale}
+Cw0a d0 vss {0.5f*wire_scale}
+Cw0b e0 vss {0.5f*wire_scale}
+Rw8 d8 e8 {248*res_scale*wire_scale}
+Cw8a d8 vss {0.5f*wire_scale}
+Cw8b e8 vss {0.5f*wire_scale}
 .ends dll_flop_routes
