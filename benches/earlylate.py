@@ -22,7 +22,8 @@ PERIOD = 250e-12
 START = 100e-12
 CYCLES = 4
 
-# Skew is d8 minus d0. Nine halvings of 32 ps leave a bracket of 0.0625 ps.
+# Skew is d8 minus d0. Nine halvings of 32 ps leave a bracket of 0.0625 ps. The bracket is centred on the
+# source skew that lines d8 up with d0, so a restorer slowed by its own load still lands inside it.
 SPAN = 16e-12
 STEPS = 9
 RESOLUTION = 0.1e-12
@@ -113,6 +114,15 @@ def bisect(decide, low, high, steps):
     return below, above
 
 
+def centred_span(aligned, span=SPAN):
+    """Source skews span either side of the one at which d8 meets d0, from a run at zero source skew."""
+    offset = aligned["skew"] - aligned["source"]
+    if not np.isfinite(offset) or abs(offset) > span:
+        raise measure.MeasurementError(f"d8 lags d0 by {offset * 1e12:.2f} ps at equal sources, more than "
+                                       f"{span * 1e12:g} ps")
+    return -offset - span, -offset + span
+
+
 def threshold(below, above, resolution=RESOLUTION):
     """Skew midway between the bracketing runs, as measured on d0 and d8."""
     width = above["skew"] - below["skew"]
@@ -185,7 +195,7 @@ def main():
               f"DN {result['dn'] * 1e12:.3f} ps")
         return result
 
-    below, above = bisect(decide, -SPAN, SPAN, STEPS)
+    below, above = bisect(decide, *centred_span(decide(0.0)), STEPS)
     flop = threshold(below, above)
     zero = pfd_zero(results, decide)
     print(f"threshold_ps = {flop * 1e12:.3f}")

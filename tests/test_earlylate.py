@@ -189,3 +189,13 @@ def test_deck_includes_the_line_cell(tmp_path, monkeypatch):
     deck = spicerun.plain_deck(earlylate.DECK, corner, params={"vline": 0.512}, parent="dll_line")
     assert f".include {spicerun.ROOT / 'cells/dll_line.sp'}" in deck
     assert ".param vline=0.512" in deck
+
+
+def test_span_is_centred_where_d8_meets_d0():
+    low, high = earlylate.centred_span({"skew": 14e-12, "source": 0.0}, span=16e-12)
+    assert low == pytest.approx(-30e-12) and high == pytest.approx(2e-12)
+    low, high = earlylate.centred_span({"skew": -1.5e-12, "source": 0.0}, span=16e-12)
+    assert low == pytest.approx(-14.5e-12) and high == pytest.approx(17.5e-12)
+    for skew in (np.nan, 20e-12, -20e-12):
+        with pytest.raises(measure.MeasurementError):
+            earlylate.centred_span({"skew": skew, "source": 0.0}, span=16e-12)
