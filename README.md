@@ -148,12 +148,23 @@ and capacitor at 0.8 of nominal, ff_cold at 1.2). Each run is one `signoff sim` 
 header does not carry the conditions asked for counts as failed. A row is judged by its worst value in each
 run, and a bench that the sign-off configuration does not hold yet is listed as not run.
 
+A block's shortest bench is the one with the fewest `minutes` in `signoff/capvane.toml` among the benches that
+hold a row of that block (the row's `cell`, with the bench named by its figure's prefix). A block credits only
+its own rows there, so the pump bench speaks for `dll_cp` and not for `dll_ldo`, whose rows are the
+regulator bench's. A block that no row names is listed as such.
+
 `make wires` runs every bench at every corner with `--at wire_scale=2`. Each row is shown at the corner where
 its margin under doubled wires is least, beside that corner's value from the whole sign-off run
 (`build/signoff/capvane/spec/values.csv`, since `report.json` keeps only the worst value of a row and not its
 corner). The margin is the distance inside the nearer limit, in the row's unit. "Moved" is the margin at
 wire_scale 2 less the margin at 1, so a negative figure is margin lost, and the share is that change over the
 nearer limit.
+
+The whole run is compared only when it comes from the same clean commit as the doubled runs. The commit is
+taken from the work tree that holds its `values.csv`, which must be newer than that commit and have no
+changes in `cells/`, `benches/` or `signoff/`, and `make wires` refuses to start otherwise. Every row and
+corner (and every `at` value) that either run did not print is written as an error line, so a corner that
+did not finish is never left out of the worst.
 
 Both studies keep their results, failures included, in `doc/crossings.csv` and `doc/wires.csv`, one line for
 each printed value with its run folder, commit, and the run's wall and CPU seconds. The tables below are drawn
