@@ -158,7 +158,7 @@ def crossing_benches(config):
 def expected_points(row, corners):
     """(corner, {condition: value}) at which a run must print the row: each of its corners, or each given,
     times every combination of its `at` values."""
-    names = [name for name in (row.corners or corners)]
+    names = list(row.corners or corners)
     points = [{}]
     for name, values in row.at:
         points = [point | {name: value} for point in points for value in values]
