@@ -47,3 +47,29 @@ limit"), with light inverters for the loop and larger slvt outputs. On the same 
 | tt | +0.30 | +1.14 | 0.84 |
 | ss_hot | +0.44 | +1.13 | 0.70 |
 | ff_cold | +0.28 | +1.17 | 0.89 |
+
+## Own routes to the flop, and the restorers at the lock point's swing
+
+The flop no longer hangs on `d0` and `d8` themselves. Each detector restorer now reaches it over a wire of its
+own (`dll_flop_routes` in `dll_line.sp`, 248 ohm and 1 fF a route), so the flop reads `e0` and `e8` behind
+their own resistance, while the PFD still reads `d0` and `d8`. Both benches also stopped holding the restorers'
+inputs at a fixed swing (0.5 V in the PFD bench, 0.7 VDD here). They now take `vreg` where the line through the
+regulator delays one 4 GHz period, from short line runs and an operating point of the bias and regulator at
+that `vctrl`.
+
+| corner | lock band, vctrl (V) | swing (V) | flop threshold (ps) | PFD's zero (ps) | offset (ps) | PFD overlap (ps) |
+|---|---|---|---|---|---|---|
+| tt | 1, 0.338 | 0.506 | +0.40 | +1.14 | 0.74 | 8.05 |
+| ss_hot | 0, 0.380 | 0.528 | +0.53 | +1.14 | 0.61 | 9.71 |
+| ff_cold | 3, 0.324 | 0.501 | +0.34 | +1.17 | 0.83 | 6.41 |
+
+These are schematic figures from `signoff sim ... earlylate` and `... pfd`, one run a corner. The same runs
+before the change (d79f50f) gave offsets of 0.84, 0.70 and 0.89 ps and overlaps of 8.08, 9.74 and 6.42 ps. The lock-point search costs about 55 s of CPU in each bench at each corner, so the
+benches now take about 100 to 120 s of CPU a corner instead of 46 to 66 s.
+
+A route four times longer on tap 8 only (the planted fault `flop_route_d8_long`) first ended the bench with
+"the flop reads late at -16.00 ps and late at 16.00 ps". The heavier route slows the tap 8 restorer itself by
+about 14 ps, so equal source edges no longer give equal `d0` and `d8`, and the bisection's ±16 ps at the
+sources missed the threshold. The bisection is now centred on the source skew at which `d8` meets `d0`, found
+by one run at zero source skew. With the patch in a scratch copy the row then reads a threshold of -7.80 ps
+against a zero of -0.64 ps, an offset of 7.17 ps at tt (limit 2 ps).
