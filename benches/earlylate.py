@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Early/late bench: dll_earlylate's threshold against dll_pfd's zero, both on the same d0 and d8."""
+"""Early/late bench: dll_earlylate's threshold, behind its own routes, against dll_pfd's zero on the same d0 and d8."""
 
 import pathlib
 import re
