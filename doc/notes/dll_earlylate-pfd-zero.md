@@ -72,4 +72,5 @@ A route four times longer on tap 8 only (the planted fault `flop_route_d8_long`)
 about 14 ps, so equal source edges no longer give equal `d0` and `d8`, and the bisection's ±16 ps at the
 sources missed the threshold. The bisection is now centred on the source skew at which `d8` meets `d0`, found
 by one run at zero source skew. With the patch in a scratch copy the row then reads a threshold of -7.80 ps
-against a zero of -0.64 ps, an offset of 7.17 ps at tt (limit 2 ps).
+against a zero of -0.64 ps at tt, an offset of 7.17 ps, and 5.19 ps at ff_cold (limit 2 ps). It was not run
+at ss_hot.
