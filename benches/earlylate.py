@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Early/late bench: dll_earlylate's threshold against dll_pfd's zero, both on the same d0 and d8."""
+"""Early/late bench: dll_earlylate's threshold, behind its own routes, against dll_pfd's zero on the same d0 and d8."""
 
 import pathlib
 import re
@@ -7,20 +7,23 @@ import re
 import numpy as np
 
 import measure
-from spicerun import Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench
+from pfd import lock_swing
+from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench
 
 DECK = pathlib.Path(__file__).resolve().parent / "earlylate.sp"
 DRIVERS = ["BUFx2_ASAP7_75t_R"]
 
 # The deck wires these ports by position, so a cell whose ports change must stop the bench.
 PORTS = {"dll_pfd": "ref fb en refen fu up upb dn dnb vdd vss", "dll_earlylate": "t0 t8 q vdd vss",
-         "dll_tapbuf": "inp inn out vreg vdd vss"}
+         "dll_tapbuf": "inp inn out vreg vdd vss", "dll_flop_routes": "d0 d8 e0 e8 vss"}
+LINE = ROOT / "cells/dll_line.sp"
 
 PERIOD = 250e-12
 START = 100e-12
 CYCLES = 4
 
-# Skew is d8 minus d0. Nine halvings of 32 ps leave a bracket of 0.0625 ps.
+# Skew is d8 minus d0. Nine halvings of 32 ps leave a bracket of 0.0625 ps. The bracket is centred on the
+# source skew that lines d8 up with d0, so a restorer slowed by its own load still lands inside it.
 SPAN = 16e-12
 STEPS = 9
 RESOLUTION = 0.1e-12
@@ -111,6 +114,15 @@ def bisect(decide, low, high, steps):
     return below, above
 
 
+def centred_span(aligned, span=SPAN):
+    """Source skews span either side of the one at which d8 meets d0, from a run at zero source skew."""
+    offset = aligned["skew"] - aligned["source"]
+    if not np.isfinite(offset) or abs(offset) > span:
+        raise measure.MeasurementError(f"d8 lags d0 by {offset * 1e12:.2f} ps at equal sources, more than "
+                                       f"{span * 1e12:g} ps")
+    return -offset - span, -offset + span
+
+
 def threshold(below, above, resolution=RESOLUTION):
     """Skew midway between the bracketing runs, as measured on d0 and d8."""
     width = above["skew"] - below["skew"]
@@ -164,15 +176,17 @@ def pfd_zero(results, decide=None, bracket=ZERO_BRACKET, steps=ZERO_STEPS):
 def main():
     corner = Corner()
     before = child_cpu_seconds()
-    check_ports(corner.netlist.read_text())
+    check_ports(corner.netlist.read_text() + "\n" + LINE.read_text())
+    swing, _, _ = lock_swing(corner, PERIOD)
+    print(f"vline_v = {swing:.4f}")
     results = []
 
     def decide(skew):
         folder = corner.folder / f"run{len(results)}"
         output = folder / "earlylate.txt"
         output.unlink(missing_ok=True)
-        deck = plain_deck(DECK, corner, params={"skew": skew, "period": PERIOD, "start": START, "cycles": CYCLES},
-                          schematics=DRIVERS)
+        params = {"skew": skew, "period": PERIOD, "start": START, "cycles": CYCLES, "vline": swing}
+        deck = plain_deck(DECK, corner, params=params, schematics=DRIVERS, parent="dll_line")
         run(deck, folder, "earlylate")
         result = comparison(read_table(output), corner.vdd) | {"source": skew}
         results.append(result)
@@ -181,7 +195,7 @@ def main():
               f"DN {result['dn'] * 1e12:.3f} ps")
         return result
 
-    below, above = bisect(decide, -SPAN, SPAN, STEPS)
+    below, above = bisect(decide, *centred_span(decide(0.0)), STEPS)
     flop = threshold(below, above)
     zero = pfd_zero(results, decide)
     print(f"threshold_ps = {flop * 1e12:.3f}")
