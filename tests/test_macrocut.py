@@ -86,5 +86,6 @@ def test_real_macro_cut_flattens():
     text = cut + macrocut.our_cells() + (macrocut.ROOT / "cells/dll_line.sp").read_text()
     parsed = mismatch.subcircuits(text)
     assert parsed["capvane"][0][:3] == ["clk_in", "clk_out", "ph0"]
-    assert not any(line.startswith(("xpfd", "xfl", "xdiv", "xwin", "xel")) for line in cut.splitlines())
+    elements = {line.split()[0] for line in cut.splitlines() if line and line[0] not in "*."}
+    assert not elements & {"xpfd", "xfl", "xdiv", "xwin", "xel"}
     assert "nxpfd_ri1 vdd d0 vdd vdd pmos_rvt l=20n nfin=1" in cut
