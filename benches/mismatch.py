@@ -1,5 +1,6 @@
 """Flattened netlists with a random threshold offset on every transistor instance."""
 
+import hashlib
 import re
 
 import numpy as np
@@ -131,9 +132,14 @@ def flatten(text, top, name=None):
 
 
 def offsets(devices, sigma, seed):
-    """{device: threshold offset in volts}, drawn in the order of the device list."""
-    draws = np.random.default_rng(seed).normal(0.0, sigma, len(devices))
-    return dict(zip(devices, (float(value) for value in draws)))
+    """{device: threshold offset in volts}, each drawn from the seed and the device's own flattened name."""
+    return {name: float(np.random.default_rng([seed, name_key(name)]).normal(0.0, sigma)) for name in devices}
+
+
+# Each device is seeded by its name rather than its place in the list, so adding or splitting one device
+# leaves every other draw alone. Python's own hash() is salted per process, so the key comes from SHA-256.
+def name_key(name):
+    return int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "little")
 
 
 def apply_offsets(flat, shifts):

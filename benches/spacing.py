@@ -5,6 +5,7 @@ import argparse
 import copy
 import os
 import re
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -18,6 +19,9 @@ from spicerun import (ROOT, Corner, SimulationError, child_cpu_seconds, kit_cell
                       run_bench)
 
 PERIOD = 1 / 4e9
+
+# 50 steps a cycle, which ASAP7 needs for a delay
+MAX_STEP = PERIOD / 50
 DECK = ROOT / "benches/spacing.sp"
 OPERATING_DECK = ROOT / "benches/spacing_op.sp"
 JOBS = int(os.environ.get("CAPVANE_SPACING_JOBS", "2"))
@@ -43,20 +47,22 @@ LINE_LOAD_OHM = startup.LINE_LOAD_OHM
 LINE_SETTLE = 2
 LINE_CYCLES = 7
 
-# Each seed is taken to its own lock by secant steps on the held vctrl and its spacings are interpolated to
-# where d8 - d0 is one period. Offsets in the regulator move vreg by up to 0.2 V at a fixed vctrl at tt, so
-# the first run of a seed is placed where the seed's own regulator gives the vreg of the nominal lock, read
-# from an operating point of the regulator and bias alone. That run lands within about 10 ps of lock.
+# Each seed is started at its own lock estimate, the vctrl at which its own regulator gives the vreg that puts
+# the nominal line at one period. The estimate is refined by a few operating points of the seed's regulator,
+# which cost far less than a line run, so that the first run misses lock only by the line's own mismatch.
 STEP = -0.02
+REGULATOR_STEPS = 3
+VREG_TOLERANCE = 0.5e-3
 
-# Seed 1102 at ss_hot locks below 0.13 V, where the delay flattens, and was still 3.7 ps short after three.
+# A run within TOLERANCE of lock is moved onto it along the nominal line's own sensitivity of each spacing to
+# the detector delay. Any run further off gets a second run, and the spacings are then interpolated between
+# the two runs nearest lock where they bracket it or both lie within LOCK_LIMIT.
+TOLERANCE = 2e-12
+LOCK_LIMIT = 3e-12
 MAX_RUNS = 4
 
-# Held vctrl stays within the window widened by this much. At tt seed 1110's regulator gives 0.31 V at the
-# nominal lock against 0.51 V without mismatch, and its line reaches one period only at 0.565 V.
-WIDENING = 0.2
-CLOSE_ENOUGH = 2e-12
-LOCK_LIMIT = 3e-12
+# a run this close to a window end counts as a run at that end
+EDGE = 1e-6
 
 PINS = [f"v(ph{index})" for index in range(8)]
 DETECTORS = ["v(xdut.d0)", "v(xdut.d8)"]
@@ -225,16 +231,17 @@ def bias_levels(corner):
 
 
 def operating_point(corner):
-    """Band and vctrl that put the line's delay nearest one period, from short line runs at vlo, vmid and vhi."""
+    """Band and vctrl that put the line's delay nearest one period, from short line runs at vlo, vmid and vhi,
+    with the window and the line bench's delays: every band at vmid, and the chosen band at its three levels."""
     vlo, vmid, vhi = bias_levels(corner)
     middle = linechar.characterise(corner, PERIOD, [(band, vmid) for band in range(4)], "spacing_bands",
-                                   settle=LINE_SETTLE, cycles=LINE_CYCLES)
+                                   settle=LINE_SETTLE, cycles=LINE_CYCLES, max_step=MAX_STEP)
     errors = np.array([abs(delay - PERIOD) for delay, _ in middle])
     if np.all(np.isnan(errors)):
         raise measure.MeasurementError("the line runs in no band at vmid")
     band = int(np.nanargmin(errors))
     ends = linechar.characterise(corner, PERIOD, [(band, vlo), (band, vhi)], "spacing_curve",
-                                 settle=LINE_SETTLE, cycles=LINE_CYCLES)
+                                 settle=LINE_SETTLE, cycles=LINE_CYCLES, max_step=MAX_STEP)
     curve = [(vlo, ends[0][0]), (vmid, middle[band][0]), (vhi, ends[1][0])]
     found = [(level, delay) for level, delay in curve if np.isfinite(delay)]
     if len(found) < 2:
@@ -245,7 +252,8 @@ def operating_point(corner):
     else:
         vctrl = min(found, key=lambda item: abs(item[1] - PERIOD))[0]
         print(f"* band {band} does not reach one period between vlo and vhi, vctrl held at {vctrl:.3f} V")
-    return band, vctrl, (vlo, vhi)
+    line = {"vmid": vmid, "middle": [delay for delay, _ in middle], "curve": found}
+    return band, vctrl, (vlo, vhi), line
 
 
 def regulator_point(corner, circuits, shifts, band, vhold, name):
@@ -275,15 +283,16 @@ def deck_node(node):
     return node if node.startswith("xdut.") else "xdut." + node
 
 
-def simulate(corner, circuits, shifts, band, vhold, name):
+def simulate(corner, circuits, shifts, band, vhold, name, nodes=None):
     """(spacings, detector delay) of one run of the line and its loads with the given offsets, started from the
-    regulator's own operating point at that vctrl."""
+    regulator's own operating point at that vctrl (run here unless given as nodes)."""
     own = copy.copy(corner)
     own.folder = corner.folder / name
     stop = RELEASE + (SETTLE_CYCLES + MEASURED_CYCLES + TAIL_CYCLES) * PERIOD
     params = {"period": PERIOD, "release": RELEASE, "vhold": vhold, "b0": band & 1, "b1": (band >> 1) & 1,
-              "tstop": stop, "tmax": linechar.MAX_STEP}
-    nodes = regulator_point(corner, circuits, shifts, band, vhold, name)
+              "tstop": stop, "tmax": MAX_STEP}
+    if nodes is None:
+        nodes = regulator_point(corner, circuits, shifts, band, vhold, name)
     start = startup.initial_conditions(nodes, deck_node, skip=BENCH_NODES)
     core = mismatch.apply_offsets(circuits.core, restrict(shifts, circuits.core_devices))
     text = plain_deck(DECK, own, params=params, schematics=STIMULUS_CELLS, lines=[core, start])
@@ -293,13 +302,45 @@ def simulate(corner, circuits, shifts, band, vhold, name):
     return measure_run(read_table(output), PERIOD, own.vdd, RELEASE)
 
 
-def first_guess(nominal, seed_vreg, gain, limits):
-    """vctrl at which a seed's regulator gives the nominal lock's vreg, from the nominal (vctrl, vreg), the
-    seed's vreg at that vctrl and the nominal dvreg/dvctrl, limited to the widened window."""
+def regulator_step(points, target, gain, limits):
+    """The next vctrl towards a seed's vreg target from its own regulator points [(vctrl, vreg)]: a secant
+    through its last two points where vreg rises between them, else a step along the nominal dvreg/dvctrl.
+    Limited to the window."""
+    vctrl, vreg = points[-1]
+    if len(points) >= 2 and points[-1][0] != points[-2][0]:
+        local = (vreg - points[-2][1]) / (vctrl - points[-2][0])
+        if local > 0:
+            gain = local
     if not gain > 0:
         raise measure.MeasurementError(f"vreg does not rise with vctrl ({gain:.3f} V/V)")
-    vctrl, vreg = nominal
-    return float(np.clip(vctrl - (seed_vreg - vreg) / gain, limits[0] - WIDENING, limits[1] + WIDENING))
+    return float(np.clip(vctrl + (target - vreg) / gain, *limits))
+
+
+class Reference:
+    """Where a band's nominal line is one period long: the vreg target, the vctrl to start the regulator
+    search from, dvreg/dvctrl there, and the line's d(delay)/d(vctrl)."""
+
+    def __init__(self, vctrl, target, gain, slope):
+        self.vctrl = vctrl
+        self.target = target
+        self.gain = gain
+        self.slope = slope
+
+
+def lock_estimate(regulator, reference, limits):
+    """(vctrl, points) where a seed's own regulator, regulator(vctrl) -> vreg, gives the reference's vreg
+    target, from at most REGULATOR_STEPS operating points after the first, limited to the window."""
+    points = [(reference.vctrl, regulator(reference.vctrl))]
+    for _ in range(REGULATOR_STEPS):
+        if abs(points[-1][1] - reference.target) <= VREG_TOLERANCE:
+            break
+        vctrl = regulator_step(points, reference.target, reference.gain, limits)
+        # pinned at a window end
+        if any(abs(vctrl - item[0]) < EDGE for item in points):
+            break
+        points.append((vctrl, regulator(vctrl)))
+    best = min(points, key=lambda item: abs(item[1] - reference.target))
+    return best[0], points
 
 
 # The second run of a seed stays at least this far from its first, so that a first run close to lock does
@@ -310,7 +351,7 @@ SMALLEST_STEP = 0.01
 def next_vctrl(runs, slope, limits):
     """The held vctrl for the next run of one seed, from its runs [(vctrl, spacings, delay)] so far: a secant
     step, or a step along the nominal slope of at least SMALLEST_STEP after the first run. Limited to the
-    widened window."""
+    window."""
     if len(runs) == 1 or runs[-1][2] == runs[-2][2]:
         step = (PERIOD - runs[-1][2]) / slope
         if len(runs) == 1 and abs(step) < SMALLEST_STEP:
@@ -319,12 +360,7 @@ def next_vctrl(runs, slope, limits):
     else:
         (v_a, _, d_a), (v_b, _, d_b) = runs[-2], runs[-1]
         vctrl = v_b + (PERIOD - d_b) * (v_b - v_a) / (d_b - d_a)
-    return float(np.clip(vctrl, limits[0] - WIDENING, limits[1] + WIDENING))
-
-
-def new_points(jobs, runs):
-    """The (seed, vctrl) jobs whose vctrl that seed has not run yet."""
-    return [(seed, vctrl) for seed, vctrl in jobs if all(abs(vctrl - item[0]) > 1e-6 for item in runs[seed])]
+    return float(np.clip(vctrl, *limits))
 
 
 def lock_spacings(runs):
@@ -340,6 +376,97 @@ def lock_spacings(runs):
     share = (PERIOD - nearest[0][2]) / (nearest[1][2] - nearest[0][2])
     vctrl = nearest[0][0] + share * (nearest[1][0] - nearest[0][0])
     return spacings, vctrl
+
+
+def one_run_lock(run, slope, sensitivity):
+    """Spacings and vctrl at lock from a single run (vctrl, spacings, delay) near it, moved along the nominal
+    slope and the nominal sensitivity of each spacing to the detector delay."""
+    vctrl, spacings, delay = run
+    miss = PERIOD - delay
+    return np.asarray(spacings) + miss * np.asarray(sensitivity), vctrl + miss / slope
+
+
+def paired(runs):
+    """Whether the two runs nearest lock bracket it or both lie within LOCK_LIMIT of it."""
+    if len(runs) < 2:
+        return False
+    first, second = (item[2] - PERIOD for item in sorted(runs, key=lambda item: abs(item[2] - PERIOD))[:2])
+    return (first * second <= 0 and first != second) or max(abs(first), abs(second)) <= LOCK_LIMIT
+
+
+def verdict(runs, limits, slope, sensitivity):
+    """What one seed's runs [(vctrl, spacings, delay)] in one band say: ("locked", spacings, vctrl),
+    ("faster", ...) or ("slower", ...) where a run at vhi is still too slow or one at vlo already too fast,
+    or ("run", None, vctrl) for its next run."""
+    low, high = limits
+    if any(vctrl >= high - EDGE and delay > PERIOD for vctrl, _, delay in runs):
+        return "faster", None, None
+    if any(vctrl <= low + EDGE and delay < PERIOD for vctrl, _, delay in runs):
+        return "slower", None, None
+
+    nearest = min(runs, key=lambda item: abs(item[2] - PERIOD))
+    if paired(runs):
+        spacings, vctrl = lock_spacings(runs)
+    elif abs(nearest[2] - PERIOD) <= TOLERANCE:
+        spacings, vctrl = one_run_lock(nearest, slope, sensitivity)
+    else:
+        spacings, vctrl = None, next_vctrl(runs, slope, limits)
+    if spacings is not None:
+        if low - EDGE <= vctrl <= high + EDGE:
+            return "locked", spacings, vctrl
+        # a lock just beyond a window end is judged by a run at that end
+        vctrl = high if vctrl > high else low
+
+    if len(runs) >= MAX_RUNS:
+        raise measure.MeasurementError(f"no lock after {len(runs)} runs (nearest detector delay "
+                                       f"{nearest[2] * 1e12:.2f} ps at {nearest[0]:.4f} V)")
+    if any(abs(vctrl - item[0]) < EDGE for item in runs):
+        raise measure.MeasurementError(f"the next run at {vctrl:.4f} V repeats one, so the delay is not "
+                                       f"monotonic in vctrl")
+    return "run", None, vctrl
+
+
+def next_band(band, direction, tried):
+    """The band the window comparator moves to, or None where there is none or it was tried already."""
+    band = band - 1 if direction == "faster" else band + 1
+    if not 0 <= band <= 3 or band in tried:
+        return None
+    return band
+
+
+def seek(band, estimate, line, limits, slopes, sensitivity):
+    """One seed walked to its lock as the window comparator would move it: estimate(band) gives its first
+    vctrl in a band, line(band, vctrl) a run's (spacings, detector delay), slopes(band) the nominal slope.
+    Returns ("locked", spacings, vctrl, band) or ("unlocked", reason), and the runs {band: [...]}."""
+    tried = {band}
+    runs = {}
+    vctrl = estimate(band)
+    while True:
+        runs.setdefault(band, []).append((vctrl, *line(band, vctrl)))
+        kind, spacings, value = verdict(runs[band], limits, slopes(band), sensitivity)
+        if kind == "locked":
+            return ("locked", spacings, value, band), runs
+        if kind == "run":
+            vctrl = value
+            continue
+        end = "vhi" if kind == "faster" else "vlo"
+        moved = next_band(band, kind, tried)
+        if moved is None:
+            state = "slow" if kind == "faster" else "fast"
+            return ("unlocked", f"band {band} is too {state} at {end}, and no untried band is {kind}"), runs
+        band = moved
+        tried.add(band)
+        vctrl = estimate(band)
+
+
+def interval_sigma(spacings, period):
+    """Standard deviation of every interval's error over a list of eight-spacing arrays."""
+    if not spacings:
+        raise measure.MeasurementError("no spacings to take a sigma over")
+    errors = np.concatenate([np.asarray(item, dtype=float) - period / 8 for item in spacings])
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("no spacings to take a sigma over")
+    return float(np.std(errors, ddof=1))
 
 
 # known answer: every device of stage 3 made 50 mV slower must delay ph3 and every later phase alike
@@ -364,8 +491,8 @@ def known_answer(corner, circuits, band, vhold):
         raise measure.MeasurementError("a slower stage 3 did not delay ph3 alone")
 
 
-def label(seed, vctrl):
-    return ("spacing_nominal" if seed is None else f"spacing_seed{seed}") + f"_{vctrl * 1e4:.0f}"
+def label(seed, band, vctrl):
+    return ("spacing_nominal" if seed is None else f"spacing_seed{seed}") + f"_b{band}_{vctrl * 1e5:.0f}"
 
 
 def main():
@@ -377,7 +504,7 @@ def main():
     before = child_cpu_seconds()
     sigma = corner.param("vt_sigma")
 
-    band, vhold, limits = operating_point(corner)
+    band, vhold, limits, line = operating_point(corner)
     circuits = Circuits(corner)
     if arguments.known_answer:
         known_answer(corner, circuits, band, vhold)
@@ -386,90 +513,130 @@ def main():
     chosen = SEEDS if arguments.seeds is None else arguments.seeds
     seeds = [None] + chosen
     shifts = {seed: circuits.offsets(sigma, seed) for seed in seeds}
-    runs = {seed: [] for seed in seeds}
+    runs = {seed: {} for seed in seeds}
+    operating = {}
 
-    def one(job):
-        seed, vctrl = job
-        return simulate(corner, circuits, shifts[seed], band, vctrl, label(seed, vctrl))
+    def regulator(seed, code):
+        def vreg(vctrl):
+            name = label(seed, code, vctrl)
+            nodes = regulator_point(corner, circuits, shifts[seed], code, vctrl, name)
+            operating[name] = nodes
+            return nodes["vreg"]
+        return vreg
 
-    def regulator(job):
-        seed, vctrl = job
-        return regulator_point(corner, circuits, shifts[seed], band, vctrl, label(seed, vctrl) + "_guess")["vreg"]
+    def line_run(job):
+        seed, code, vctrl = job
+        name = label(seed, code, vctrl)
+        return simulate(corner, circuits, shifts[seed], code, vctrl, name, operating.get(name))
 
     with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
-        # nominal line at its lock and one step off, for the slope
-        jobs = [(None, vhold), (None, vhold + STEP)]
-        for (seed, vctrl), result in zip(jobs, pool.map(one, jobs)):
-            runs[seed].append((vctrl, *result))
-        slope = (runs[None][1][2] - runs[None][0][2]) / STEP
-        if not slope < 0:
-            raise measure.MeasurementError(f"the line delay rises with vctrl ({slope * 1e12:.1f} ps/V)")
+        # nominal line at its lock and one step off, for the slope and each spacing's sensitivity
+        jobs = [(None, band, vhold), (None, band, vhold + STEP)]
+        levels = list(pool.map(regulator(None, band), [vhold, vhold + STEP]))
+        runs[None][band] = [(vctrl, *result) for (_, _, vctrl), result in zip(jobs, pool.map(line_run, jobs))]
+    (v_a, s_a, d_a), (v_b, s_b, d_b) = runs[None][band]
+    slope = (d_b - d_a) / (v_b - v_a)
+    if not slope < 0:
+        raise measure.MeasurementError(f"the line delay rises with vctrl ({slope * 1e12:.1f} ps/V)")
+    sensitivity = (np.asarray(s_b) - np.asarray(s_a)) / (d_b - d_a)
+    gain = (levels[1] - levels[0]) / STEP
+    references = {band: Reference(vhold, levels[0] + gain * (PERIOD - d_a) / slope, gain, slope)}
 
-        # each seed's vreg at the nominal lock, against the vreg at which the nominal line is one period long
-        jobs += [(seed, vhold) for seed in chosen]
-        levels = list(pool.map(regulator, jobs))
-        gain = (levels[1] - levels[0]) / STEP
-        target = levels[0] + gain * (PERIOD - runs[None][0][2]) / slope
-        levels = dict(zip(chosen, levels[2:]))
-        guesses = {seed: first_guess((vhold, target), levels[seed], gain, limits) for seed in chosen}
+    while True:
+        kind, spacings, value = verdict(runs[None][band], limits, slope, sensitivity)
+        if kind == "locked":
+            outcomes = {None: ("locked", spacings, value, band)}
+            break
+        if kind != "run":
+            raise measure.MeasurementError(f"the nominal line locks outside the window in band {band}")
+        runs[None][band].append((value, *line_run((None, band, value))))
 
-        # first run of each seed where its regulator gives that vreg
-        jobs = [(seed, guesses[seed]) for seed in chosen]
-        for (seed, vctrl), result in zip(jobs, pool.map(one, jobs)):
-            runs[seed].append((vctrl, *result))
+    # The detector pair of the spacing deck against the line bench's taps, so that another band's delay at
+    # vmid from the line bench places that band's vreg target.
+    levels_run, delays_run = zip(*line["curve"])
+    offset = d_a - float(np.interp(vhold, levels_run, delays_run))
+    guard = threading.Lock()
 
-        # Secant steps towards each seed's own lock. A seed whose next step is a vctrl it has run already
-        # stands at the edge of the widened window and gets no more runs.
-        while True:
-            jobs = [(seed, next_vctrl(runs[seed], slope, limits)) for seed in seeds
-                    if len(runs[seed]) < MAX_RUNS
-                    and (len(runs[seed]) < 2 or min(abs(item[2] - PERIOD) for item in runs[seed]) > CLOSE_ENOUGH)]
-            jobs = new_points(jobs, runs)
-            if not jobs:
-                break
-            for (seed, vctrl), result in zip(jobs, pool.map(one, jobs)):
-                runs[seed].append((vctrl, *result))
+    def reference(code):
+        with guard:
+            if code not in references:
+                delay = line["middle"][code] + offset
+                if not np.isfinite(delay):
+                    raise measure.MeasurementError(f"the line does not run in band {code} at vmid")
+                own_slope = slope * line["middle"][code] / line["middle"][band]
+                nominal = [regulator(None, code)(level) for level in (line["vmid"], line["vmid"] + STEP)]
+                own_gain = (nominal[1] - nominal[0]) / STEP
+                target = nominal[0] + own_gain * (PERIOD - delay) / own_slope
+                references[code] = Reference(line["vmid"], target, own_gain, own_slope)
+            return references[code]
 
-    errors = {}
-    outside = 0
+    regulator_points = {seed: 0 for seed in chosen}
+
+    def one_seed(seed):
+        def estimate(code):
+            vctrl, points = lock_estimate(regulator(seed, code), reference(code), limits)
+            regulator_points[seed] += len(points)
+            return vctrl
+
+        def line(code, vctrl):
+            return line_run((seed, code, vctrl))
+
+        outcome, runs[seed] = seek(band, estimate, line, limits, lambda code: reference(code).slope, sensitivity)
+        return outcome
+
+    # Each seed runs its own sequence, two seeds side by side.
+    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+        outcomes.update(zip(chosen, pool.map(one_seed, chosen)))
+
+    locked = {}
     unlocked = []
+    checks = []
     for seed in seeds:
-        try:
-            locked, vctrl = lock_spacings(runs[seed])
-        except measure.MeasurementError as failure:
-            nearest = min(runs[seed], key=lambda item: abs(item[2] - PERIOD))
-            print(f"Error: seed {seed} does not lock in band {band}: {failure}; nearest run "
-                  f"{nearest[2] * 1e12:.2f} ps at {nearest[0]:.4f} V")
+        outcome = outcomes[seed]
+        count = sum(len(item) for item in runs[seed].values())
+        if outcome[0] != "locked":
+            print(f"* seed {seed} is held inside the window by no band: {outcome[1]}")
             unlocked.append(seed)
             continue
-        error, index, _ = spacing_error(locked, PERIOD)
-        outside += seed is not None and not limits[0] <= vctrl <= limits[1]
-        print(f"* seed {seed}: detector pair {runs[seed][0][2] * 1e12:.2f} ps at {runs[seed][0][0]:.4f} V, lock at "
-              f"{vctrl:.4f} V after {len(runs[seed])} runs, spacings "
-              + " ".join(f"{value * 1e12:.2f}" for value in locked))
+        _, spacings, vctrl, code = outcome
+        error, index, _ = spacing_error(spacings, PERIOD)
+        first = runs[seed][code][0]
+        print(f"* seed {seed}: band {code}, first run {first[2] * 1e12:.2f} ps at {first[0]:.4f} V, lock at "
+              f"{vctrl:.4f} V after {count} runs, spacings " + " ".join(f"{value * 1e12:.2f}" for value in spacings))
+        own = runs[seed][code]
+        if paired(own):
+            near = min(own, key=lambda item: abs(item[2] - PERIOD))
+            if abs(near[2] - PERIOD) <= TOLERANCE:
+                single, _ = one_run_lock(near, references[code].slope, sensitivity)
+                checks.append(float(np.max(np.abs(single - spacings))))
         if seed is not None:
             print(f"error_ps_s{seed} = {error * 1e12:.3f}")
-        errors[seed] = (error, index)
-    if unlocked:
-        worst, (error, _) = worst_seed({seed: value for seed, value in errors.items() if seed is not None})
-        print(f"seeds_unlocked = {len(unlocked)}")
-        print(f"error_ps_locked_seeds = {error * 1e12:.3f}")
-        print(f"worst_locked_seed = {worst}")
-        print(f"cpu_s = {child_cpu_seconds() - before:.1f}")
-        raise measure.MeasurementError(f"{len(unlocked)} of {len(seeds)} runs do not lock, so the spacing is "
-                                       f"not measured")
-    nominal = errors.pop(None)
-    seed, (error, index) = worst_seed(errors)
+        locked[seed] = (error, index, spacings, code)
+
+    nominal = locked.pop(None)
+    if not locked:
+        raise measure.MeasurementError(f"none of the {len(chosen)} seeds locks, so the spacing is not measured")
+    seed, (error, index) = worst_seed({key: value[:2] for key, value in locked.items()})
+    if checks:
+        print(f"* a single run moved along the nominal sensitivity is within {max(checks) * 1e12:.3f} ps of the "
+              f"interpolated spacings on the {len(checks)} seeds that have both")
+    counts = [sum(len(item) for item in runs[seed].values()) for seed in chosen]
 
     print(f"band = {band}")
     print(f"vctrl_v = {vhold:.4f}")
+    # over the seeds that lock, while seeds_unlocked counts the others
     print(f"error_ps = {error * 1e12:.3f}")
     print(f"worst_seed = {seed}")
     print(f"worst_interval = {index}")
+    print(f"sigma_ps = {interval_sigma([value[2] for value in locked.values()], PERIOD) * 1e12:.3f}")
+    print(f"seeds_locked = {len(locked)}")
+    print(f"seeds_unlocked = {len(unlocked)}")
+    print(f"seeds_moved = {sum(value[3] != band for value in locked.values())}")
     print(f"nominal_error_ps = {nominal[0] * 1e12:.3f}")
-    print(f"line_delay_ps = {np.mean([runs[seed][0][2] for seed in chosen]) * 1e12:.2f}")
-    print(f"seeds_outside_window = {outside}")
-    print(f"runs = {sum(len(item) for item in runs.values())}")
+    print(f"runs = {sum(len(item) for seed in seeds for item in runs[seed].values())}")
+    print(f"runs_per_seed = {np.mean(counts):.2f}")
+    print(f"runs_per_seed_max = {max(counts)}")
+    print(f"regulator_points = {sum(regulator_points.values())}")
     print(f"cpu_s = {child_cpu_seconds() - before:.1f}")
 
 

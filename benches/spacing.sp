@@ -7,10 +7,11 @@
 .param b0=0
 .param b1=0
 .param tstop=1.5n
-.param tmax=2.5p
+.param tmax=5p
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 .options method=trap
+.options klu
 
 * Every part of the macro that sets a phase edge or loads one is kept, under the macro's own instance
 * names, so each device keeps its offset from the seed's draw over the whole macro. The pump, PFD,

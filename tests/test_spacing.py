@@ -199,12 +199,38 @@ def test_port_count_mismatch_fails():
 def test_seeds_repeat_and_differ():
     _, devices = mismatch.flatten(HIERARCHY, "top")
     first = mismatch.offsets(devices, 0.01, 7)
-    assert first == mismatch.offsets(devices, 0.01, 7)
+    assert first == mismatch.offsets(list(reversed(devices)), 0.01, 7)
     other = mismatch.offsets(devices, 0.01, 8)
     assert all(first[name] != other[name] for name in devices)
     assert len(set(first.values())) == len(devices)
-    spread = np.std(list(mismatch.offsets([f"n{index}" for index in range(4000)], 0.01, 3).values()))
-    assert spread == pytest.approx(0.01, rel=0.05)
+
+
+def test_added_device_leaves_every_other_draw():
+    _, devices = mismatch.flatten(HIERARCHY, "top")
+    _, split = mismatch.flatten(HIERARCHY.replace("Nn2 b mid vss vss nmos_slvt l=20n",
+                                                  "Nn2 b mid vss vss nmos_slvt l=20n nfin=1\nNn2b b mid vss vss "
+                                                  "nmos_slvt l=20n"), "top")
+    assert len(split) == len(devices) + 4
+    before = mismatch.offsets(devices, 0.01, 1113)
+    after = mismatch.offsets(split, 0.01, 1113)
+    assert all(after[name] == before[name] for name in devices)
+
+
+def test_draw_follows_the_name_not_the_process():
+    # the same name and seed in a fresh interpreter, whose str hash is salted differently
+    script = ("import sys; sys.path.insert(0, 'benches'); import mismatch; "
+              "print(repr(mismatch.offsets(['nxline_xb6_nna'], 0.01, 1113)['nxline_xb6_nna']))")
+    results = {subprocess.run([sys.executable, "-c", script], cwd=spacing.ROOT, capture_output=True, text=True,
+                              env={**os.environ, "PYTHONHASHSEED": salt}).stdout.strip() for salt in ("1", "2")}
+    assert results == {repr(mismatch.offsets(["nxline_xb6_nna"], 0.01, 1113)["nxline_xb6_nna"])}
+
+
+def test_draws_have_the_sigma_asked_for():
+    names = [f"n{index}" for index in range(4000)]
+    draws = np.array(list(mismatch.offsets(names, 0.01, 3).values()))
+    assert np.std(draws) == pytest.approx(0.01, rel=0.05)
+    assert abs(np.mean(draws)) < 0.01 * 4 / np.sqrt(draws.size)
+    assert np.std(list(mismatch.offsets(names, 0.02, 3).values())) == pytest.approx(0.02, rel=0.05)
 
 
 def test_offsets_reach_every_device_with_sign():
@@ -253,8 +279,9 @@ def test_secant_steps_towards_lock():
     # then the seed's own slope: a line four times less steep needs four times the step
     runs.append((0.32, even, 242.5e-12))
     assert spacing.next_vctrl(runs, -500e-12, (0.2, 0.45)) == pytest.approx(0.26)
-    # never further than the widening beyond the window
-    assert spacing.next_vctrl([(0.34, even, 30e-12)], -500e-12, (0.2, 0.45)) == pytest.approx(0.2 - spacing.WIDENING)
+    # never beyond the window
+    assert spacing.next_vctrl([(0.34, even, 30e-12)], -500e-12, (0.2, 0.45)) == pytest.approx(0.2)
+    assert spacing.next_vctrl([(0.34, even, 450e-12)], -500e-12, (0.2, 0.45)) == pytest.approx(0.45)
 
 
 def test_lock_from_the_two_nearest_runs():
@@ -293,11 +320,28 @@ def test_no_phase_edge_after_release_fails():
 
 def test_first_guess_moves_against_the_regulator_offset():
     # a seed whose vreg sits 40 mV high at the nominal lock needs 40 mV / 0.8 less vctrl
-    assert spacing.first_guess((0.34, 0.50), 0.54, 0.8, (0.2, 0.45)) == pytest.approx(0.29)
-    assert spacing.first_guess((0.34, 0.50), 0.46, 0.8, (0.2, 0.45)) == pytest.approx(0.39)
-    assert spacing.first_guess((0.34, 0.50), 0.90, 0.8, (0.2, 0.45)) == pytest.approx(0.2 - spacing.WIDENING)
+    assert spacing.regulator_step([(0.34, 0.54)], 0.50, 0.8, (0.2, 0.45)) == pytest.approx(0.29)
+    assert spacing.regulator_step([(0.34, 0.46)], 0.50, 0.8, (0.2, 0.45)) == pytest.approx(0.39)
+    assert spacing.regulator_step([(0.34, 0.90)], 0.50, 0.8, (0.2, 0.45)) == pytest.approx(0.2)
+    assert spacing.regulator_step([(0.34, 0.10)], 0.50, 0.8, (0.2, 0.45)) == pytest.approx(0.45)
     with pytest.raises(measure.MeasurementError):
-        spacing.first_guess((0.34, 0.50), 0.54, -0.8, (0.2, 0.45))
+        spacing.regulator_step([(0.34, 0.54)], 0.50, -0.8, (0.2, 0.45))
+    # with two points of its own the seed's own gain takes over
+    assert spacing.regulator_step([(0.34, 0.54), (0.29, 0.52)], 0.50, 0.8, (0.2, 0.45)) == pytest.approx(0.24)
+
+
+def test_lock_estimate_follows_a_bent_regulator():
+    # vreg flattens above 0.3 V, so the nominal gain alone overshoots
+    def regulator(vctrl):
+        return 0.2 + 0.8 * vctrl - 1.5 * max(vctrl - 0.3, 0) ** 2
+    reference = spacing.Reference(0.34, 0.49, 0.8, -500e-12)
+    vctrl, points = spacing.lock_estimate(regulator, reference, (0.2, 0.45))
+    assert regulator(vctrl) == pytest.approx(0.49, abs=spacing.VREG_TOLERANCE)
+    assert 3 <= len(points) <= spacing.REGULATOR_STEPS + 1
+    # a target beyond the window stops at its end after one point there
+    vctrl, points = spacing.lock_estimate(regulator, spacing.Reference(0.34, 0.60, 0.8, -500e-12), (0.2, 0.45))
+    assert vctrl == pytest.approx(0.45)
+    assert [item[0] for item in points].count(0.45) == 1
 
 
 def test_second_run_keeps_its_distance():
@@ -338,14 +382,131 @@ def test_light_deck_draws_the_macro_offsets(tmp_path):
     assert len(spacing.restrict(shifts, circuits.regulator_devices)) == len(circuits.regulator_devices)
 
 
-def test_a_seed_held_at_the_window_edge_gets_no_repeat_run():
-    even = np.full(8, PERIOD / 8)
-    limits = (0.2, 0.45)
-    top = limits[1] + spacing.WIDENING
-    runs = {1110: [(top, even, 252e-12)], 1111: [(0.30, even, 255e-12)]}
-    jobs = [(seed, spacing.next_vctrl(runs[seed], -500e-12, limits)) for seed in runs]
-    assert jobs[0][1] == pytest.approx(top)
-    assert spacing.new_points(jobs, runs) == [jobs[1]]
-    # and a seed with no lock inside the runs it has fails
+# A seed's line: delay falls 500 ps/V from 250 ps at its lock, every band a further 60 ps slower, and
+# spacings as even as possible with ph3 2 ps late. The sensitivity of each spacing to the line delay is 1/8
+# inside the line and -7/8 for the wrap.
+SLOPE = -500e-12
+SENSITIVITY = np.array([1 / 8] * 7 + [-7 / 8])
+LIMITS = (0.2, 0.45)
+
+
+def line_of(locks, late=2e-12, curve=0.0):
+    """line(band, vctrl) for a seed whose band b locks at locks[b] volts (None: the band is never one period
+    inside the range tried), and a log of the runs."""
+    log = []
+
+    def line(band, vctrl):
+        lock = locks[band] if locks[band] is not None else 2.0
+        delay = PERIOD + SLOPE * (vctrl - lock) + curve * (vctrl - lock) ** 2
+        spacings = np.full(8, delay / 8)
+        spacings[7] = PERIOD - 7 * delay / 8
+        spacings[2] += late
+        spacings[3] -= late
+        log.append((band, vctrl))
+        return spacings, delay
+    return line, log
+
+
+def expected_lock(late=2e-12):
+    spacings = np.full(8, PERIOD / 8)
+    spacings[2] += late
+    spacings[3] -= late
+    return spacings
+
+
+def test_seed_near_its_estimate_takes_one_run():
+    line, log = line_of({1: 0.3406})
+    outcome, runs = spacing.seek(1, lambda band: 0.34, line, LIMITS, lambda band: SLOPE, SENSITIVITY)
+    assert outcome[0] == "locked" and outcome[3] == 1
+    assert log == [(1, 0.34)]
+    assert np.allclose(outcome[1], expected_lock(), atol=0.01e-12)
+    assert outcome[2] == pytest.approx(0.3406)
+
+
+def test_seed_far_from_its_estimate_takes_a_second_run():
+    # 8 ps off at the estimate, and a bent delay curve, so the lock comes from two runs
+    line, log = line_of({1: 0.356}, curve=2e-9)
+    outcome, runs = spacing.seek(1, lambda band: 0.34, line, LIMITS, lambda band: SLOPE, SENSITIVITY)
+    assert outcome[0] == "locked"
+    assert len(log) == 2
+    assert np.allclose(outcome[1], expected_lock(), atol=0.05e-12)
+    assert spacing.spacing_error(outcome[1], PERIOD)[0] == pytest.approx(2e-12, abs=0.05e-12)
+
+
+def test_seed_above_vhi_moves_one_band_faster_and_is_measured():
+    # band 1 would lock at 0.565 V, above vhi; band 0 holds it at 0.32 V
+    line, log = line_of({0: 0.32, 1: 0.565, 2: None})
+    estimates = {0: 0.321, 1: 0.565, 2: 0.6}
+    outcome, runs = spacing.seek(1, lambda band: min(estimates[band], 0.45), line, LIMITS, lambda band: SLOPE,
+                                 SENSITIVITY)
+    assert outcome[0] == "locked" and outcome[3] == 0
+    assert log[0] == (1, 0.45)
+    assert [band for band, _ in log] == [1, 0]
+    assert np.allclose(outcome[1], expected_lock(), atol=0.01e-12)
+    assert outcome[2] == pytest.approx(0.32)
+
+
+def test_seed_below_vlo_moves_one_band_slower():
+    line, log = line_of({1: 0.145, 2: 0.30})
+    outcome, runs = spacing.seek(1, lambda band: {1: 0.2, 2: 0.30}[band], line, LIMITS, lambda band: SLOPE,
+                                 SENSITIVITY)
+    assert outcome[0] == "locked" and outcome[3] == 2
+    assert [band for band, _ in log] == [1, 2]
+
+
+def test_seed_that_no_band_holds_is_counted_not_raised():
+    # fastest band still too slow at vhi
+    line, log = line_of({0: 0.62})
+    outcome, runs = spacing.seek(0, lambda band: 0.45, line, LIMITS, lambda band: SLOPE, SENSITIVITY)
+    assert outcome[0] == "unlocked"
+    assert log == [(0, 0.45)]
+    # band 1 too slow at vhi and band 0 too fast at vlo: the comparator would move it back, so no band holds it
+    line, log = line_of({0: 0.15, 1: 0.50})
+    outcome, runs = spacing.seek(1, lambda band: {0: 0.2, 1: 0.45}[band], line, LIMITS, lambda band: SLOPE,
+                                 SENSITIVITY)
+    assert outcome[0] == "unlocked"
+    assert [band for band, _ in log] == [1, 0]
+    assert sorted(runs) == [0, 1]
+
+
+def test_lock_just_beyond_vhi_is_judged_by_a_run_there():
+    # a run 1 mV inside vhi lands 1 ps short of lock, whose lock lies 1 mV beyond vhi
+    line, log = line_of({1: 0.451, 0: 0.30})
+    outcome, _ = spacing.seek(1, lambda band: {1: 0.449, 0: 0.30}[band], line, LIMITS, lambda band: SLOPE,
+                              SENSITIVITY)
+    assert [item for item in log][:2] == [(1, 0.449), (1, 0.45)]
+    assert outcome[3] == 0
+
+
+def test_next_band_follows_the_sequencer():
+    assert spacing.next_band(1, "faster", {1}) == 0
+    assert spacing.next_band(1, "slower", {1}) == 2
+    assert spacing.next_band(0, "faster", {0}) is None
+    assert spacing.next_band(3, "slower", {3}) is None
+    assert spacing.next_band(0, "slower", {0, 1}) is None
+
+
+def test_runs_that_never_reach_lock_fail():
+    # a line that does not respond to vctrl cannot be brought to lock
+    def line(band, vctrl):
+        return np.full(8, PERIOD / 8), PERIOD + 20e-12 + 1e-12 * vctrl
     with pytest.raises(measure.MeasurementError):
-        spacing.lock_spacings(runs[1110] * 2)
+        spacing.seek(1, lambda band: 0.3, line, LIMITS, lambda band: SLOPE, SENSITIVITY)
+
+
+def test_one_run_lock_moves_along_the_sensitivity():
+    even = np.full(8, PERIOD / 8)
+    run = (0.34, even + 1.5e-12 * SENSITIVITY, PERIOD + 1.5e-12)
+    spacings, vctrl = spacing.one_run_lock(run, SLOPE, SENSITIVITY)
+    assert np.allclose(spacings, even, atol=1e-16)
+    assert vctrl == pytest.approx(0.34 + 0.003)
+
+
+def test_interval_sigma():
+    even = np.full(8, PERIOD / 8)
+    spread = even + 1e-12 * np.array([1, -1, 1, -1, 1, -1, 1, -1])
+    assert spacing.interval_sigma([spread, spread], PERIOD) == pytest.approx(1e-12 * np.sqrt(16 / 15))
+    assert spacing.interval_sigma([even + 2e-12 * (spread - even) / 1e-12], PERIOD) == pytest.approx(
+        2e-12 * np.sqrt(8 / 7))
+    with pytest.raises(measure.MeasurementError):
+        spacing.interval_sigma([], PERIOD)
