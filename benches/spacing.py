@@ -56,8 +56,9 @@ VREG_TOLERANCE = 0.5e-3
 
 # A run within TOLERANCE of lock is moved onto it along the nominal line's own sensitivity of each spacing to
 # the detector delay. Any run further off gets a second run, and the spacings are then interpolated between
-# the two runs nearest lock where they bracket it or both lie within LOCK_LIMIT.
-TOLERANCE = 2e-12
+# the two runs nearest lock where they bracket it or both lie within LOCK_LIMIT. At tt a single run moved by
+# up to 2 ps came within 0.17 ps of the interpolation, so the single run is trusted for 1 ps only.
+TOLERANCE = 1e-12
 LOCK_LIMIT = 3e-12
 MAX_RUNS = 4
 
