@@ -453,8 +453,10 @@ def seek(band, estimate, line, limits, slopes, sensitivity):
         end = "vhi" if kind == "faster" else "vlo"
         moved = next_band(band, kind, tried)
         if moved is None:
-            state = "slow" if kind == "faster" else "fast"
-            return ("unlocked", f"band {band} is too {state} at {end}, and no untried band is {kind}"), runs
+            level = limits[1] if kind == "faster" else limits[0]
+            delay = next(item[2] for item in runs[band] if abs(item[0] - level) < EDGE)
+            return ("unlocked", f"band {band} gives {delay * 1e12:.2f} ps at {end}, and no untried band is "
+                                f"{kind}"), runs
         band = moved
         tried.add(band)
         vctrl = estimate(band)
