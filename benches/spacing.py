@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import linechar
+import macrocut
 import measure
 import mismatch
 import startup
@@ -72,6 +73,10 @@ DETECTORS = ["v(xdut.d0)", "v(xdut.d8)"]
 PARENTS = ["dll_line", "capvane"]
 MACRO_KIT = ["BUFx2_ASAP7_75t_R"]
 
+# Blocks cut from the macro for the spacing deck. None of them sets a phase edge, and the cut keeps their
+# input devices, which load the taps, restorers and bias nets as in the macro.
+REMOVED = ["xdiv", "xcp", "xpfd", "xfl", "xwin", "xint", "xout"]
+
 # nodes of the regulator's operating point that are bench nodes in the spacing deck
 BENCH_NODES = ("0", "vdd", "vctrl", "band0", "band1")
 
@@ -84,14 +89,14 @@ def macro_netlist(corner):
 
 
 class Circuits:
-    """The whole macro's device list, in the order the seeds draw from, and the two flattened parts the bench
-    simulates: the line with its loads and the regulator with its bias."""
+    """The whole macro's devices, and the two flattened parts the bench simulates: the macro cut to what sets
+    or loads a phase edge, and the regulator with its bias."""
 
     def __init__(self, corner):
         macro = macro_netlist(corner)
         _, self.devices = mismatch.flatten(macro, "capvane")
-        self.core, core_devices = mismatch.flatten(macro + "\n" + DECK.read_text(), "spacing_core",
-                                                   name="spacing_flat")
+        cut = macrocut.cut_macro(REMOVED, cells_text=corner.netlist.read_text(), name="spacing_cut")
+        self.core, core_devices = mismatch.flatten(macro + "\n" + cut, "spacing_cut", name="spacing_flat")
         self.regulator, regulator_devices = mismatch.flatten(macro + "\n" + OPERATING_DECK.read_text(),
                                                              "spacing_regulator", name="spacing_flat")
         self.core_devices = set(core_devices)

@@ -373,10 +373,17 @@ def test_light_deck_draws_the_macro_offsets(tmp_path):
     corner = spicerun.Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
                               "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7"})
     circuits = spacing.Circuits(corner)
-    assert len(circuits.core_devices) < 0.7 * len(circuits.devices)
+    assert len(circuits.core_devices) < 0.85 * len(circuits.devices)
     assert any(name.startswith("nxline_xb6_") for name in circuits.core_devices)
     assert "nxcp_refd" in circuits.core_devices and "nxpfd_ri1" in circuits.core_devices
-    assert not any(name.startswith(("nxint_", "nxcp_n", "nxfl_", "nxdiv_")) for name in circuits.core_devices)
+    # a cut block keeps only devices on its own ports, and none of its inner nodes
+    nodes = {node for line in circuits.core.splitlines()[1:-1] for node in line.split()[1:5]}
+    assert not any(node.startswith(tuple(f"{block}." for block in spacing.REMOVED)) for node in nodes)
+    assert any(name.startswith("nxint_") for name in circuits.core_devices)
+    assert all(block not in line.split()[0] for line in circuits.core.splitlines() if line.startswith("x")
+               for block in spacing.REMOVED)
+    # the deck itself holds no device of the macro
+    assert not [line for line in spacing.DECK.read_text().splitlines() if line[:1] in ("N", "n", "M", "m")]
     shifts = circuits.offsets(0.01, 1102)
     assert shifts == mismatch.offsets(circuits.devices, 0.01, 1102)
     assert len(spacing.restrict(shifts, circuits.regulator_devices)) == len(circuits.regulator_devices)
