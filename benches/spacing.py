@@ -21,8 +21,8 @@ from spicerun import (ROOT, Corner, SimulationError, child_cpu_seconds, kit_cell
 
 PERIOD = 1 / 4e9
 
-# 50 steps a cycle, which ASAP7 needs for a delay
-MAX_STEP = PERIOD / 50
+# 100 steps a cycle. At 50 (and at 4 ps) every run at ff_cold collapsed on clk_in and was repeated at 1 ps.
+MAX_STEP = 2.5e-12
 DECK = ROOT / "benches/spacing.sp"
 OPERATING_DECK = ROOT / "benches/spacing_op.sp"
 JOBS = int(os.environ.get("CAPVANE_SPACING_JOBS", "2"))
@@ -88,6 +88,17 @@ def macro_netlist(corner):
     return "\n".join([text, *parents, kit_cells(MACRO_KIT)])
 
 
+def pump_loads(cells):
+    """Subcircuit spacing_pump_loads, with dll_cp's ports: the pump's devices that the cut keeps."""
+    library = mismatch.subcircuits(cells)
+    if "dll_cp" not in library:
+        raise SimulationError("the netlist has no dll_cp")
+    ports = library["dll_cp"][0]
+    # The cut names them after the macro's instance, which the operating deck's own xcp adds again.
+    body = [re.sub(r"^nxcp_", "n", line) for line in macrocut.input_loads("xcp", "dll_cp", ports, library)]
+    return "\n".join([f".subckt spacing_pump_loads {' '.join(ports)}", *body, ".ends spacing_pump_loads"])
+
+
 class Circuits:
     """The whole macro's devices, and the two flattened parts the bench simulates: the macro cut to what sets
     or loads a phase edge, and the regulator with its bias."""
@@ -97,8 +108,8 @@ class Circuits:
         _, self.devices = mismatch.flatten(macro, "capvane")
         cut = macrocut.cut_macro(REMOVED, cells_text=corner.netlist.read_text(), name="spacing_cut")
         self.core, core_devices = mismatch.flatten(macro + "\n" + cut, "spacing_cut", name="spacing_flat")
-        self.regulator, regulator_devices = mismatch.flatten(macro + "\n" + OPERATING_DECK.read_text(),
-                                                             "spacing_regulator", name="spacing_flat")
+        regulator = "\n".join([macro, pump_loads(corner.netlist.read_text()), OPERATING_DECK.read_text()])
+        self.regulator, regulator_devices = mismatch.flatten(regulator, "spacing_regulator", name="spacing_flat")
         self.core_devices = set(core_devices)
         self.regulator_devices = set(regulator_devices)
         for part in (self.core_devices, self.regulator_devices):

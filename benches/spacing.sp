@@ -7,7 +7,7 @@
 .param b0=0
 .param b1=0
 .param tstop=1.5n
-.param tmax=5p
+.param tmax=2.5p
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 .options method=trap

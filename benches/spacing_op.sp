@@ -6,19 +6,13 @@
 .param b1=0
 .param line_load=3300
 
-* Instance names follow the macro, so each device draws the offset it has in the macro.
+* Instance names follow the macro, so each device draws the offset it has in the macro. The pump is idle,
+* and spacing_pump_loads holds the devices that the spacing deck's cut leaves of it.
 .subckt spacing_regulator vctrl vreg icp nbias band0 band1 vdd vss
 xldo vctrl vreg icp band0 band1 nbias vdd vss dll_ldo
 xbias nbias vlo vmid vhi vpre vss vss vdd vss dll_bias
-xcp icp vdd spacing_pump_diode
-Cwvreg vreg vss {2f*wire_scale}
-Cwicp icp vss {0.5f*wire_scale}
-Cwnbias nbias vss {2f*wire_scale}
+xcp vss vdd vss vdd vctrl icp band0 band1 nbias vpre vss vdd vss spacing_pump_loads
 .ends spacing_regulator
-
-.subckt spacing_pump_diode icp vdd
-Nrefd icp icp vdd vdd pmos_lvt l=40n nfin=12 $ 12 fins: the pump's reference diode, 4 units of 3 fins
-.ends spacing_pump_diode
 
 Vdd vdd 0 {vdd}
 Vband0 band0 0 {b0*vdd}
