@@ -5,17 +5,26 @@ Each phase pin is made from its own tap through its own output restorer (`dll_ta
 to one period and leaves every other restorer and buffer where its devices put it. Without mismatch the
 spacing bench finds 0.5 to 0.6 ps of spacing error, so the line itself is even.
 
-With a 10 mV threshold offset on every device, the worst of the 20 seeds misses the specification's 4 ps:
+With a 10 mV threshold offset on every device, the worst of the 20 seeds misses the specification's 4 ps.
+The figures are from the spacing bench (signoff sim, one corner at a time) with each device's offset drawn
+from the seed and its own name, and the deck cut from the macro:
 
-| corner | worst error (ps) | seed | interval | without mismatch (ps) |
-|---|---|---|---|---|
-| tt | 8.95 | 1113 | ph6 to ph7 | 0.48 |
-| ss_hot | 7.20 over the 18 seeds that lock (1102 and 1110 do not) | 1113 | ph6 to ph7 | 0.48 |
-| ff_cold | 11.03 | 1113 | ph6 to ph7 | 0.61 |
+| corner | worst error (ps) | seed | interval | sigma of one interval (ps) | without mismatch (ps) |
+|---|---|---|---|---|---|
+| tt | 6.95 | 1103 | ph3 to ph4 | 2.25 | 0.47 |
+| ss_hot | 5.28 over the 14 seeds that lock | 1105 | ph6 to ph7 | 1.93 | 0.46 |
+| ff_cold | 8.85 | 1103 | ph3 to ph4 | 2.78 | 0.61 |
 
-At every corner seed 1113 puts ph6 late and ph7 early, and at tt the interval between them is 22.3 ps
-instead of 31.25 ps.
-Its draws on those two paths all push the same way:
+Seed 1103 puts ph4 late at every corner. At tt the interval from ph3 to ph4 is 38.20 ps and the next one
+27.26 ps, against 31.25 ps. The sigma of one interval is 2 to 2.8 ps, so the worst of 20 seeds and eight
+intervals lands near three sigma, as the architecture's budget assumes, and one interval's sigma must come
+down to about 1.3 ps.
+
+Before the draws were keyed to device names, they were taken in netlist order, and the worst seed was 1113
+at every corner (8.95 ps at tt, 7.20 ps at ss_hot and 11.03 ps at ff_cold, ph6 to ph7). The draws of that
+seed no longer exist, so those figures are not comparable with the table above. That seed put ph6 late and
+ph7 early, and at tt the interval between them was 22.3 ps instead of 31.25 ps. Its draws on those two paths
+all pushed the same way:
 
 | device | role | offset (mV) |
 |---|---|---|

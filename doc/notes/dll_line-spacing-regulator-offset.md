@@ -23,5 +23,26 @@ started every seed from the operating point without mismatch and measured after 
 was still moving towards the seed's own level (0.425 to 0.641 V on the first ten seeds). Its figures were
 taken off an unsettled line and are not comparable with the ones in the mismatch note.
 
+The seed numbers above come from draws taken in netlist order. Each device's offset is now drawn from the
+seed and the device's own name, so the same seed numbers give other draws and the cases above are gone.
+
+## Seeds outside the window
+
+The window comparator moves the band when `vctrl` leaves the pump window, so the spacing bench no longer
+widens the window. A seed is searched inside `vlo` to `vhi` only. A run at `vhi` that is still longer than
+one period moves the seed one band faster, and a run at `vlo` that is already shorter moves it one band
+slower. A seed that the last possible band, or a band it has already left, cannot hold is counted in
+`spacing.seeds_unlocked`, and the spacing error is taken over the other seeds.
+
+| corner | seeds no band holds | seeds moved a band | from |
+|---|---|---|---|
+| tt | 0 | 1 (1107 to band 0, lock at 0.443 V) | spacing bench, signoff sim |
+| ss_hot | 6 (1101, 1102, 1107, 1115, 1119, 1120) | 0 | spacing bench, signoff sim |
+| ff_cold | 0 | 1 (1107 to band 2, lock at 0.452 V) | spacing bench, signoff sim |
+
+At ss_hot the nominal line locks in band 0, the fastest band, and the six seeds are 1.95 to 92.19 ps longer
+than one period at `vhi` (seed 1107 gives 342.19 ps there). These dies would not lock at 4 GHz, which the
+row `spacing_seeds_locked` now reports.
+
 A smaller offset would need the reference diode and the amplifier's input pair and mirrors built from several
 parallel instances, each with its own draw. Nothing has been changed yet.
