@@ -22,7 +22,9 @@ three runs, because the other band's `vreg` target comes from the line bench's d
 At 50 steps a cycle (5 ps) every transient at ff_cold collapsed on `clk_in` about 90 ps after its start and
 was repeated at 1 ps, so the corner took 875 s. A run at 4 ps collapsed too, and one at 2.5 ps did not. At tt,
 where nothing collapsed, the 5 ps runs moved single seeds' errors by up to 0.35 ps against 2.5 ps (seed 1117,
-5.70 against 6.06 ps), so the bench keeps the 2.5 ps limit. With it, one ff_cold line run took 8.8 s of CPU
+5.70 against 6.06 ps), so the bench keeps the 2.5 ps limit. Against a 1 ps limit on seeds 1103, 1108 and
+1117 at tt (a development run of the same script), the 2.5 ps errors were within 0.06 ps and the nominal
+error within 0.02 ps. With it, one ff_cold line run took 8.8 s of CPU
 with KLU and 9.4 s with the default sparse solver.
 
 ## Deck cut from the macro
