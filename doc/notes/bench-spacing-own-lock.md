@@ -9,9 +9,9 @@ first runs in the nominal band came 0.08 to 5.2 ps from one period, with a media
 
 A run within 1 ps of one period is moved onto lock along the nominal line's sensitivity of each spacing to
 the detector delay, and any run further off gets a second run, with the spacings interpolated between the
-two. The single run is trusted for 1 ps only because, with a 2 ps allowance, the moved spacings came within
-0.17 ps of the interpolated ones on the six seeds at tt that had both, and seed 1108 moved by 0.24 ps when
-the allowance went down to 1 ps.
+two. The single run is trusted for 1 ps only. In runs at tt with a 5 ps step and a 2 ps allowance, the
+moved spacings came within 0.17 ps of the interpolated ones on the six seeds that had both, and seed 1108's
+error moved by 0.24 ps when the allowance went down to 1 ps.
 
 We now see 1.65 runs a seed at tt, 1.50 at ss_hot and 1.70 at ff_cold. A seed moved to another band costs
 three runs, because the other band's `vreg` target comes from the line bench's delay at `vmid` and lands
