@@ -24,8 +24,8 @@ was repeated at 1 ps, so the corner took 875 s. A run at 4 ps collapsed too, and
 where nothing collapsed, the 5 ps runs moved single seeds' errors by up to 0.35 ps against 2.5 ps (seed 1117,
 5.70 against 6.06 ps), so the bench keeps the 2.5 ps limit. Against a 1 ps limit on seeds 1103, 1108 and
 1117 at tt (a development run of the same script), the 2.5 ps errors were within 0.06 ps and the nominal
-error within 0.02 ps. With it, one ff_cold line run took 8.8 s of CPU
-with KLU and 9.4 s with the default sparse solver.
+error within 0.02 ps. At 2.5 ps, one ff_cold line run took 8.8 s of CPU with KLU and 9.4 s with the
+default sparse solver.
 
 ## Deck cut from the macro
 
