@@ -247,19 +247,40 @@ def bias_levels(corner):
     return nodes["vlo"], nodes["vmid"], nodes["vhi"]
 
 
+def middle_delays(corner, bands, vmid):
+    """{band: line delay at vmid} from the line bench's deck, each band in a run of its own."""
+    found = linechar.characterise(corner, PERIOD, [(band, vmid) for band in bands],
+                                  "spacing_bands_" + "".join(str(band) for band in bands), settle=LINE_SETTLE,
+                                  cycles=LINE_CYCLES, max_step=MAX_STEP)
+    return {band: delay for band, (delay, _) in zip(bands, found)}
+
+
+def more_bands(delays, period):
+    """Bands still to run at vmid before the one nearest a period is known, from {band: delay} of bands 1
+    and 2. The delay grows with the band code, so only band 0 can beat band 1 and only band 3 band 2."""
+    if not all(np.isfinite(delays[band]) for band in (1, 2)):
+        return [0, 3]
+    if delays[1] >= delays[2]:
+        raise measure.MeasurementError(f"band 2 at vmid ({delays[2] * 1e12:.1f} ps) is not slower than band 1 "
+                                       f"({delays[1] * 1e12:.1f} ps)")
+    return [0] if period <= delays[1] else [3] if period >= delays[2] else []
+
+
 def operating_point(corner):
     """Band and vctrl that put the line's delay nearest one period, from short line runs at vlo, vmid and vhi,
-    with the window and the line bench's delays: every band at vmid, and the chosen band at its three levels."""
+    with the window and the line bench's delays: bands at vmid, and the chosen band at its three levels."""
     vlo, vmid, vhi = bias_levels(corner)
-    middle = linechar.characterise(corner, PERIOD, [(band, vmid) for band in range(4)], "spacing_bands",
-                                   settle=LINE_SETTLE, cycles=LINE_CYCLES, max_step=MAX_STEP)
-    errors = np.array([abs(delay - PERIOD) for delay, _ in middle])
-    if np.all(np.isnan(errors)):
+    middle = middle_delays(corner, [1, 2], vmid)
+    extra = more_bands(middle, PERIOD)
+    if extra:
+        middle.update(middle_delays(corner, extra, vmid))
+    running = {band: abs(delay - PERIOD) for band, delay in middle.items() if np.isfinite(delay)}
+    if not running:
         raise measure.MeasurementError("the line runs in no band at vmid")
-    band = int(np.nanargmin(errors))
+    band = min(running, key=running.get)
     ends = linechar.characterise(corner, PERIOD, [(band, vlo), (band, vhi)], "spacing_curve",
                                  settle=LINE_SETTLE, cycles=LINE_CYCLES, max_step=MAX_STEP)
-    curve = [(vlo, ends[0][0]), (vmid, middle[band][0]), (vhi, ends[1][0])]
+    curve = [(vlo, ends[0][0]), (vmid, middle[band]), (vhi, ends[1][0])]
     found = [(level, delay) for level, delay in curve if np.isfinite(delay)]
     if len(found) < 2:
         raise measure.MeasurementError(f"band {band} runs at fewer than two bias levels")
@@ -269,7 +290,7 @@ def operating_point(corner):
     else:
         vctrl = min(found, key=lambda item: abs(item[1] - PERIOD))[0]
         print(f"* band {band} does not reach one period between vlo and vhi, vctrl held at {vctrl:.3f} V")
-    line = {"vmid": vmid, "middle": [delay for delay, _ in middle], "curve": found}
+    line = {"vmid": vmid, "middle": middle, "curve": found}
     return band, vctrl, (vlo, vhi), line
 
 
@@ -579,6 +600,8 @@ def main():
     def reference(code):
         with guard:
             if code not in references:
+                if code not in line["middle"]:
+                    line["middle"].update(middle_delays(corner, [code], line["vmid"]))
                 delay = line["middle"][code] + offset
                 if not np.isfinite(delay):
                     raise measure.MeasurementError(f"the line does not run in band {code} at vmid")

@@ -517,3 +517,15 @@ def test_interval_sigma():
         2e-12 * np.sqrt(8 / 7))
     with pytest.raises(measure.MeasurementError):
         spacing.interval_sigma([], PERIOD)
+
+
+def test_bands_run_at_vmid_until_the_nearest_is_known():
+    # delays at vmid grow with the band code
+    assert spacing.more_bands({1: 260e-12, 2: 300e-12}, PERIOD) == [0]
+    assert spacing.more_bands({1: 200e-12, 2: 240e-12}, PERIOD) == [3]
+    assert spacing.more_bands({1: 240e-12, 2: 280e-12}, PERIOD) == []
+    # a band whose line does not run leaves the choice to all four
+    assert spacing.more_bands({1: float("nan"), 2: 280e-12}, PERIOD) == [0, 3]
+    # bands in the wrong order fail
+    with pytest.raises(measure.MeasurementError):
+        spacing.more_bands({1: 280e-12, 2: 240e-12}, PERIOD)
