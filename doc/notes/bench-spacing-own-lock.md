@@ -38,10 +38,12 @@ carries the band 0 diode in every band.
 
 ## CPU
 
-| corner | CPU before (s) | CPU now (s) | line runs | regulator points |
-|---|---|---|---|---|
-| tt | 513.4 | 435.9 | 35 | 52 |
-| ss_hot | not run | 417.1 | 32 | 48 |
-| ff_cold | not run | 505.9 | 36 | 52 |
+| corner | before (s) | now, first run (s) | now, second run (s) | line runs | regulator points |
+|---|---|---|---|---|---|
+| tt | 513.4 | 435.9 | 588.5 | 35 | 52 |
+| ss_hot | not run | 417.1 | 496.7 | 32 | 48 |
+| ff_cold | not run | 505.9 | 640.8 | 36 | 52 |
 
-All from `signoff sim` of the spacing bench, one corner at a time.
+All are from `signoff sim` of the spacing bench, one corner at a time, on the shared 8-core machine. The
+second run had one line bench run fewer at `vmid` a corner and gave exactly the same figures, so the spread
+between the two runs is the machine's load (a load average near 8 during the second), not the bench.
