@@ -205,3 +205,122 @@ single-block runs at ss_hot to confirm each case.
      - The preset search covers the whole window in every band and starts 20 ps on the side that the band
        leaves room for.
      - ``lock_corners`` and ``static_phase_error`` at ff_cold and 3 GHz.
+
+Review after the logic and the model
+------------------------------------
+
+The cells, the benches and a whole run of a clean clone were read again as at a design review, with a DC
+run of the regulator over 40 seeds and a loop run with a step on VDD. Rows 17 to 25 come from that reading and
+rows 26 to 30 from a second reading of the plan as it changed. Rows 17 to 19 and 25 to 28 change circuits, and
+their covering rows are built here where they are measurements (``spacing_seeds_locked``,
+``interp_first_edge``) and listed in ``signoff/pending`` until the circuit changes land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The tap restorers are ratioed shifters whose output flips on the difference of two nearly equal
+       currents, so under 10 mV of threshold offset one interval's sigma is 2 to 2.4 ps and the worst of 20
+       seeds is 7 to 11 ps. The detector restorers' offset is static error that the loop bench never sees.
+     - serious
+     - Restorers timed by the crossing of ``inp`` and ``inn``, matched devices as repeated one-fin instances,
+       stage edge devices as one-fin instances, phase buffers repeated. Not built yet.
+     - ``spacing`` bench at every corner (row ``phase_spacing``, wrap interval included), pending until the
+       restorers change.
+   * - 18
+     - The regulator doubles its own offset and its matched devices are single instances, so ``vreg`` at the
+       nominal lock has a worst of 116 to 134 mV over 40 seeds, and some seeds cannot lock in the window.
+     - serious
+     - Repeated instances on the devices that set the offset, at most 30 mV worst of 20 seeds, and the range
+       held with 40 mV of ``vctrl`` taken off each end. Not built yet.
+     - ``spacing`` bench row ``spacing_seeds_locked`` (6 of 20 seeds at ss_hot, pending). The regulator offset
+       bench and the offset line rows are not built yet.
+   * - 19
+     - The top code bit switches the last mux level at once while the lower bits pass two levels, so the first
+       edge after a change of ``c5`` comes 1 to 1.7 LSB early at ss_hot, and code 0 was judged on an edge that
+       follows no change.
+     - serious
+     - Every code is judged on a held cycle and the first edge after each change is a row of its own. The
+       interpolator's phase selection changes with row 26.
+     - ``interp`` bench (rows ``interp_monotonic`` and ``interp_first_edge``) and ``tests/test_interp.py``, whose
+       synthetic wrap edge 1.5 LSB early must be caught.
+   * - 20
+     - The spacing bench widened the pump window by 0.2 V and counted a seed locked above ``vhi`` as locked.
+     - serious
+     - A seed outside the window runs in the band the logic would pick, and a seed that no band holds inside the
+       window is counted as not locked.
+     - ``spacing`` bench (``spacing.seeds_unlocked``, row ``spacing_seeds_locked``) and the seed tests in
+       ``tests/test_spacing.py`` (above ``vhi``, below ``vlo``, no band).
+   * - 21
+     - The model met ``model_agreement`` by one point at ff_cold on a fit whose line slope came from the wrong
+       end of a short step, whose regulator fit sat on its search bound, and whose PFD gain was an average over
+       errors larger than those near lock.
+     - serious
+     - Line points span the step's path, the regulator pole is fitted under the running line and a fit on a
+       bound fails, the PFD gain is fitted against the error's size, and the three corners' parameters are
+       regenerated with the cells' fingerprint.
+     - ``compare`` bench (row ``model_agreement``, with the area time constant and the cycle-by-cycle difference
+       beside it) and ``tests/test_model.py``.
+   * - 22
+     - The whole sign-off took 73 minutes and 7.3 CPU-hours before the spacing and interpolator benches, and
+       the planted faults reran the model and interpolator benches at every corner.
+     - serious
+     - Faults on short benches, a short model bench, loop cycles to settling only, tap skew from the
+       interpolator's own runs, reduced decks cut from the macro, KLU for transients and process counts from
+       the machine.
+     - ``.ci/run`` wall and CPU time, with each bench's CPU against its allowance, in the README.
+   * - 23
+     - Mismatch offsets were drawn in netlist order, so splitting one device redrew every later one.
+     - minor
+     - Each device's draw is seeded from the seed and a SHA-256 of its flattened name.
+     - ``tests/test_spacing.py`` (an added device leaves every other draw unchanged, the draw does not follow
+       the process's hash salt).
+   * - 24
+     - The interpolator bench held the line off one period, ``make crossings`` credited blocks with benches
+       that hold no row of theirs, and ``make wires`` built rows from whichever corners finished.
+     - minor
+     - The line is held where ``d8 - d0`` is one period within 0.5 ps, each block's crossing bench is the
+       shortest one that holds a row of that block, and a missing row and corner is written as an error.
+     - ``interp`` bench (held delay printed, a miss fails), ``tests/test_interp.py`` and ``tests/test_sweep.py``.
+   * - 25
+     - The filter's gate capacitance is tied to VDD, so a 35 mV VDD step moved the locked line by 24 ps.
+     - serious
+     - The coupling is cancelled, keeping the capacitance shape that the loop factor needs. Not built yet.
+     - Loop bench with a VDD step (row ``supply_step``), not built yet.
+   * - 26
+     - Switching the top code bit after the lower ones still shows the interpolator a phase half a period
+       away, and in the chip the code changes at a fixed phase of ``clk_div``.
+     - serious
+     - One mux for the even phases and one for the odd. The bench changes the code at the logic's own timing
+       at several offsets across the cycle, with 31 to 32 and 63 to 0 as named cases. The mux change is not built
+       yet.
+     - ``interp`` bench (rows ``interp_first_edge`` and ``interp_monotonic``).
+   * - 27
+     - A gate capacitor referenced to ground has the wrong shape and lets the bandwidth at 3 GHz pass a tenth of
+       the input at ff_cold.
+     - serious
+     - The PMOS gate capacitor stays, with its channel on a quiet rail fed through a resistor. Not built yet.
+     - Loop bench ``supply_step`` and the model's bandwidth rows.
+   * - 28
+     - The 40 mV regulator allowance is larger than the room at both ends of the range.
+     - serious
+     - Each end sized for the allowance at the local gain, the new loads and doubled wires. Not built yet.
+     - Line bench offset rows and the regulator offset bench, not built yet.
+   * - 29
+     - Repeated instances along the line's path slow every deck that carries it, and a held cycle per
+       interpolator code doubles that bench.
+     - serious
+     - A CPU allowance per bench that adds up to the budget, and spacing seeds started at their own lock.
+     - ``.ci/run`` CPU by bench in the README, and the spacing bench's runs per seed.
+   * - 30
+     - The spacing budget left out the wrap interval, which also carries the two detector restorers.
+     - minor
+     - The wrap interval is budgeted at 1.3 ps, 0.55 ps per restorer.
+     - ``spacing`` bench, which judges the wrap from ``ph7`` to the next ``ph0`` (``tests/test_spacing.py``,
+       wrap interval case).
