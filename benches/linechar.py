@@ -10,11 +10,11 @@ import numpy as np
 import measure
 import startup
 from macro import STIMULUS_CELLS, stimulus_cells
-from spicerun import OPTIONS, ROOT, SimulationError, plain_deck, read_table, run, transient
+from spicerun import MOST_JOBS, OPTIONS, ROOT, SimulationError, plain_deck, read_table, run, transient, workers
 
-# Each line point runs as its own one-thread ngspice process, this many side by side. The sign-off runs eight
-# benches at once on eight cores, so two a bench keep the cores busy without crowding them.
-JOBS = int(os.environ.get("CAPVANE_LINE_JOBS", "2"))
+# Each line point runs as its own one-thread ngspice process, as many side by side as spicerun.workers allows
+# and at most JOBS. A bench that runs its own line runs side by side sets JOBS to 1 meanwhile.
+JOBS = MOST_JOBS
 
 # Large decks of latches and keepers have no reliable operating point in ngspice, so every transient starts
 # from the analog core's own operating point with the other nodes clamped (spicerun.run), and the line is
@@ -197,5 +197,5 @@ def characterise(corner, period, points, name, settle=4, edges=None, max_step=MA
         os.replace(output, own.folder / f"{label}.txt")
         return delays(read_table(own.folder / f"{label}.txt"), 1, release, settle, edges)[0]
 
-    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(JOBS, workers(len(points))))) as pool:
         return list(pool.map(one, range(len(points))))

@@ -9,10 +9,17 @@ import measure
 import startup
 from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run, run_bench, transient
 
-# At ss_hot and 4 GHz the loop locks near vhi, where the regulator's gain is halved, and its last 0.5 ps
-# creeps on for about 30 cycles, so the run lasts 64 cycles.
-CYCLES = 64
+CYCLES = 32
 START_ERROR = 20e-12
+
+# A run whose line delay still moves by SETTLE_MOVE or more over its last SETTLE_CYCLES cycles fails, so a
+# run too short for its corner never passes unsettled.
+SETTLE_CYCLES = 8
+SETTLE_MOVE = 0.05e-12
+
+# Delay and lock need 50 time steps a cycle (5 ps at 4 GHz, 6.7 ps at 3 GHz), for the loop run and the
+# line runs of the preset alike. A run whose step collapses is repeated at 1 ps by spicerun.run.
+STEPS_A_CYCLE = 50
 
 # The loop runs at the interpolator code that loads the detector taps worst.
 ICODE = 12
@@ -38,6 +45,19 @@ def choose_start(spans, period, error=START_ERROR):
     if low <= period - error:
         return band, -1
     raise measure.MeasurementError(f"band {band} has no room for a {error * 1e12:.0f} ps start on either side")
+
+
+def max_step(period):
+    return period / STEPS_A_CYCLE
+
+
+def settled(delays, cycles=SETTLE_CYCLES, limit=SETTLE_MOVE):
+    """The move of the last cycles' line delay, which must stay below limit."""
+    move = measure.settle_move(delays, cycles)
+    if not move < limit:
+        raise measure.MeasurementError(f"the line delay still moves {move * 1e12:.3f} ps over its last {cycles} "
+                                       f"cycles, {limit * 1e12:.2f} ps allowed, so the run is too short to settle")
+    return move
 
 
 def band_curves(points, result):
@@ -68,13 +88,14 @@ def preset(corner, period):
     """
     window = linechar.window_levels(corner, "preset_levels")
     points = [(band, level) for band in range(4) for level in (window["vlo"], window["vhi"])]
-    curves = band_curves(points, linechar.characterise(corner, period, points, "preset_window"))
+    curves = band_curves(points, linechar.characterise(corner, period, points, "preset_window",
+                                                                 max_step=max_step(period)))
 
     # a band that loses edges at one end gets a point at vmid as well
     short = [band for band in range(4) if len(curves.get(band, [])) < 2]
     if short:
         points = [(band, window["vmid"]) for band in short]
-        middle = linechar.characterise(corner, period, points, "preset_middle")
+        middle = linechar.characterise(corner, period, points, "preset_middle", max_step=max_step(period))
         for band, curve in band_curves(points, middle).items():
             curves[band] = sorted(curves.get(band, []) + curve)
         for band in short:
@@ -88,7 +109,7 @@ def preset(corner, period):
     estimate = level_for(curves[band], target)
     extra = [min(max(estimate + offset, window["vlo"] + 1e-3), window["vhi"] - 1e-3) for offset in (-REFINE_STEP, REFINE_STEP)]
     points = [(band, level) for level in sorted(set(extra))]
-    fine = band_curves(points, linechar.characterise(corner, period, points, "preset_fine"))
+    fine = band_curves(points, linechar.characterise(corner, period, points, "preset_fine", max_step=max_step(period)))
     curves[band] = sorted(curves[band] + fine.get(band, []))
     return band, level_for(curves[band], target), side
 
@@ -120,7 +141,7 @@ def loop_deck(corner, period, band, vctrl):
         macro.drivers(period, levels, rising={"line_en": release, "pfd_en": release}),
         f".ic v(xdut.vctrl)={vctrl:.6f}",
         startup.initial_conditions(startup.operating_point(corner, vctrl, band, "core_op"), lambda node: "xdut." + node),
-        transient(saves, period / 50, stop, linechar.MAX_STEP, "loop.txt"),
+        transient(saves, period / STEPS_A_CYCLE, stop, max_step(period), "loop.txt"),
     ])
     return text, release
 
@@ -178,7 +199,12 @@ def main():
     print(f"preset_cpu_s = {preset_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     with open(corner.folder / "delays.txt", "w") as stream:
-        stream.write("\n".join(f"{value * 1e12:.3f}" for value in delays))
+        stream.write("\n".join(f"{value * 1e12:.4f}" for value in delays))
+
+    # judged last, so that an unsettled run still leaves its figures and delays
+    move = measure.settle_move(delays[:CYCLES], SETTLE_CYCLES)
+    print(f"settle_move_ps = {move * 1e12:.4f}")
+    settled(delays[:CYCLES])
 
 
 if __name__ == "__main__":

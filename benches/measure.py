@@ -56,6 +56,16 @@ def lock_figures(delays, period, window=16, tolerance=5e-12, drift=0.5e-12):
     return {"locked": int(locked), "static_error": abs(last), "error": last, "moved": abs(last - before)}
 
 
+def settle_move(delays, cycles=8):
+    """How far the line delay moves over the last `cycles` cycles: the largest less the smallest of them."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < cycles or cycles < 2:
+        raise MeasurementError(f"{delays.size} cycles measured, {cycles} needed to judge settling")
+    if not np.all(np.isfinite(delays[-cycles:])):
+        raise MeasurementError("a delay of the last cycles is not a number")
+    return float(np.ptp(delays[-cycles:]))
+
+
 def mean_power(time, current, voltage, start, stop):
     """Mean of voltage times current over [start, stop] by the trapezoid rule."""
     time = np.asarray(time, dtype=float)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Regulator bench: vctrl-to-vreg bandwidth and phase margin under the running line's load, against the loop."""
 
-import concurrent.futures
 import copy
 import os
 import re
@@ -13,7 +12,8 @@ import measure
 import pumpchar
 import startup
 from macro import STIMULUS_CELLS
-from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds, figures, plain_deck, read_table, run, run_bench
+from spicerun import (ROOT, Corner, SimulationError, child_cpu_seconds, figures, plain_deck, read_table, run, run_bench,
+                      side_by_side)
 
 FREQUENCY = 4e9
 POINTS = ("vlo", "vmid", "vhi")
@@ -297,8 +297,7 @@ def own_folder(corner, name):
 
 
 def parallel(function, jobs):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, linechar.JOBS)) as pool:
-        return list(pool.map(lambda job: function(*job), jobs))
+    return side_by_side(lambda job: function(*job), jobs)
 
 
 def line_levels(levels):

@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -20,6 +21,18 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # The kit's extracted buffers can stall the operating point on a node that sits at a few hundred microvolts.
 # A 1 Tohm shunt on every node (0.7 pA at most) lets it converge and is far below every leakage we measure.
 OPTIONS = ".options rshunt=1e12"
+
+# Transients solve with KLU, which gave the same waveforms to 1e-8 V as the default Sparse solver on a 4 ns
+# slice of the tt loop deck, for 7% less CPU. KLU breaks .noise, so a deck with a noise or pole-zero analysis,
+# and every deck without a transient, keeps Sparse.
+KLU = ".options klu"
+ANALYSIS = re.compile(r"^\s*\.?(tran|noise|pz)\b", re.MULTILINE | re.IGNORECASE)
+
+# A bench's ngspice processes: one, or two where it has independent runs and the machine a spare core for the
+# second. The sign-off already runs one bench a core, so two a bench would crowd a busy machine, and one on
+# an idle one leaves a core unused. CAPVANE_JOBS, where set, overrides the choice.
+JOBS_VARIABLE = "CAPVANE_JOBS"
+MOST_JOBS = 2
 
 # Lines in an ngspice log that void a run. ASAP7 runs can abort and still exit 0.
 FATAL = re.compile(
@@ -59,6 +72,52 @@ class Corner:
                 raise SimulationError(f"parameter {name} is not set for this run")
             return default
         return float(value)
+
+
+def workers(runs, environ=None, cores=None, busy=None):
+    """How many ngspice processes a bench starts side by side for `runs` independent runs.
+
+    cores defaults to the cores this process may use, and busy to the machine's load: the larger of the
+    one-minute load average and the processes running now, less this one.
+    """
+    environ = os.environ if environ is None else environ
+    given = environ.get(JOBS_VARIABLE, "").strip()
+    if given:
+        if not given.isdigit() or int(given) < 1:
+            raise SimulationError(f"{JOBS_VARIABLE}={given!r} is not a whole number of processes")
+        return max(1, min(int(given), runs))
+    if runs < 2:
+        return 1
+    cores = len(os.sched_getaffinity(0)) if cores is None else cores
+    busy = machine_load() if busy is None else busy
+    spare = cores - busy
+    return MOST_JOBS if spare >= MOST_JOBS else 1
+
+
+def machine_load():
+    """Busy cores: the one-minute load average or the processes running now, whichever is larger."""
+    try:
+        fields = pathlib.Path("/proc/loadavg").read_text().split()
+        running = int(fields[3].split("/")[0]) - 1
+    except (OSError, IndexError, ValueError):
+        running = 0
+    return max(os.getloadavg()[0], running)
+
+
+def side_by_side(function, items):
+    """[function(item) for item in items], with workers() runs at a time."""
+    items = list(items)
+    with ThreadPoolExecutor(max_workers=workers(len(items))) as pool:
+        return list(pool.map(function, items))
+
+
+def solver(deck):
+    """The deck with KLU where it runs a transient and no noise or pole-zero analysis."""
+    analyses = {name.lower() for name in ANALYSIS.findall(deck)}
+    if "tran" not in analyses or analyses & {"noise", "pz"}:
+        return deck
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n{KLU}\n{rest}"
 
 
 def kit_cells(names, defined=""):
@@ -156,7 +215,7 @@ def ngspice(deck, folder, name, minutes):
     init.write_text(f"osdi {OSDI}\nset num_threads=1\n")
     os.replace(init, folder / ".spiceinit")
     path = folder / f"{name}.sp"
-    path.write_text(deck)
+    path.write_text(solver(deck))
     log = folder / f"{name}.log"
     try:
         result = subprocess.run(
