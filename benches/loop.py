@@ -9,7 +9,11 @@ import measure
 import startup
 from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run, run_bench, transient
 
-CYCLES = 32
+# The slowest corner is ff_cold at 4 GHz, whose last 0.8 ps creeps in with a time constant of about 8 cycles.
+# Its line delay moves less than 0.05 ps over 8 cycles from 42 cycles on, but the lock verdict, which compares
+# the last two 16-cycle windows, needs them 0.5 ps apart at most, and they are 0.48 ps apart at 44 cycles and
+# 0.38 ps at 46. The run lasts 46 cycles, so that a small change of the cells does not turn it unlocked.
+CYCLES = 46
 START_ERROR = 20e-12
 
 # A run whose line delay still moves by SETTLE_MOVE or more over its last SETTLE_CYCLES cycles fails, so a
@@ -17,9 +21,10 @@ START_ERROR = 20e-12
 SETTLE_CYCLES = 8
 SETTLE_MOVE = 0.05e-12
 
-# Delay and lock need 50 time steps a cycle (5 ps at 4 GHz, 6.7 ps at 3 GHz), for the loop run and the
-# line runs of the preset alike. A run whose step collapses is repeated at 1 ps by spicerun.run.
-STEPS_A_CYCLE = 50
+# The loop and its preset keep linechar's 2.5 ps step limit, finer than the 50 steps a cycle that delay needs.
+# At ff_cold the loop run collapsed at the clock driver with 5 ps at 4 GHz and 6.7 ps at 3 GHz, and so did
+# line runs with 4 and 5 ps, and spicerun.run then repeats them at 1 ps.
+MAX_STEP = linechar.MAX_STEP
 
 # The loop runs at the interpolator code that loads the detector taps worst.
 ICODE = 12
@@ -45,10 +50,6 @@ def choose_start(spans, period, error=START_ERROR):
     if low <= period - error:
         return band, -1
     raise measure.MeasurementError(f"band {band} has no room for a {error * 1e12:.0f} ps start on either side")
-
-
-def max_step(period):
-    return period / STEPS_A_CYCLE
 
 
 def settled(delays, cycles=SETTLE_CYCLES, limit=SETTLE_MOVE):
@@ -88,14 +89,13 @@ def preset(corner, period):
     """
     window = linechar.window_levels(corner, "preset_levels")
     points = [(band, level) for band in range(4) for level in (window["vlo"], window["vhi"])]
-    curves = band_curves(points, linechar.characterise(corner, period, points, "preset_window",
-                                                                 max_step=max_step(period)))
+    curves = band_curves(points, linechar.characterise(corner, period, points, "preset_window"))
 
     # a band that loses edges at one end gets a point at vmid as well
     short = [band for band in range(4) if len(curves.get(band, [])) < 2]
     if short:
         points = [(band, window["vmid"]) for band in short]
-        middle = linechar.characterise(corner, period, points, "preset_middle", max_step=max_step(period))
+        middle = linechar.characterise(corner, period, points, "preset_middle")
         for band, curve in band_curves(points, middle).items():
             curves[band] = sorted(curves.get(band, []) + curve)
         for band in short:
@@ -109,7 +109,7 @@ def preset(corner, period):
     estimate = level_for(curves[band], target)
     extra = [min(max(estimate + offset, window["vlo"] + 1e-3), window["vhi"] - 1e-3) for offset in (-REFINE_STEP, REFINE_STEP)]
     points = [(band, level) for level in sorted(set(extra))]
-    fine = band_curves(points, linechar.characterise(corner, period, points, "preset_fine", max_step=max_step(period)))
+    fine = band_curves(points, linechar.characterise(corner, period, points, "preset_fine"))
     curves[band] = sorted(curves[band] + fine.get(band, []))
     return band, level_for(curves[band], target), side
 
@@ -141,7 +141,7 @@ def loop_deck(corner, period, band, vctrl):
         macro.drivers(period, levels, rising={"line_en": release, "pfd_en": release}),
         f".ic v(xdut.vctrl)={vctrl:.6f}",
         startup.initial_conditions(startup.operating_point(corner, vctrl, band, "core_op"), lambda node: "xdut." + node),
-        transient(saves, period / STEPS_A_CYCLE, stop, max_step(period), "loop.txt"),
+        transient(saves, period / 50, stop, MAX_STEP, "loop.txt"),
     ])
     return text, release
 

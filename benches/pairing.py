@@ -7,7 +7,7 @@ import linechar
 import macro
 import measure
 import startup
-from spicerun import Corner, SimulationError, read_table, run, run_bench, transient
+from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run, run_bench, transient
 
 # Each start: line delay wanted in periods, the candidate (band, vctrl) points, and the sign that the filter
 # must move in. The nearest running point is taken, and its start ratio is printed.
@@ -79,6 +79,7 @@ def main():
         print(f"vctrl_move_mv_{name} = {moved * 1e3:.3f}")
         wrong += wrong_way(moved, sign)
     print(f"wrong_direction = {wrong}")
+    print(f"cpu_s = {child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 import linechar
 import measure
 import pumpchar
-from spicerun import Corner, SimulationError
+from spicerun import Corner, SimulationError, child_cpu_seconds
 
 
 def mismatch_pct(i_up, i_dn):
@@ -32,6 +32,7 @@ def main():
     name, value = measure.worst(mismatch)
     print(f"mismatch_pct = {value:.3f}")
     print(f"* worst mismatch at {name}")
+    print(f"cpu_s = {child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -60,8 +60,3 @@ def test_settling_check_refuses_short_or_garbled_input():
 def test_power_window_fits_the_run():
     assert loop.CYCLES >= 2 * 16
     assert loop.CYCLES >= loop.SETTLE_CYCLES
-
-
-def test_step_is_fifty_a_cycle():
-    assert loop.max_step(250e-12) == pytest.approx(5e-12)
-    assert loop.max_step(1 / 3e9) == pytest.approx(6.667e-12, rel=1e-3)
