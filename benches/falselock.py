@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """False-lock bench: the line delay, in periods, at which dll_falselock sets fl."""
 
+import copy
 import os
 import re
 
@@ -8,7 +9,7 @@ import numpy as np
 
 import measure
 from macro import STIMULUS_CELLS
-from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench
+from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench, side_by_side
 
 # One detector a case, side by side in every deck: (input frequency, input duty cycle).
 CASES = {"d40": (4e9, 0.4), "d50": (4e9, 0.5), "d60": (4e9, 0.6), "3g_d50": (3e9, 0.5)}
@@ -26,6 +27,9 @@ PORTS = ["t0", "t6", "line_en", "fu_en", "fl", "fu", "vdd", "vss"]
 FIRST_EDGE = 250e-12
 EDGE = 15e-12
 
+# The threshold is a line delay, so 50 steps of the 4 GHz cycle do.
+MAX_STEP = 5e-12
+
 # fl is read just before tap 0 edges 4 and 6, so a sample taken on edges 2 and 4 near the threshold has
 # most of two periods to resolve
 READS = (3.85, 5.85)
@@ -42,7 +46,8 @@ def cell_ports(netlist_text, cell="dll_falselock"):
 def parameters(ratios):
     """The deck's parameters with every case at its own line delay in periods."""
     stop = FIRST_EDGE + max(READS[-1] / frequency for frequency, _ in CASES.values()) + 50e-12
-    values = {"first_edge": f"{FIRST_EDGE:.6e}", "edge": f"{EDGE:.4e}", "stop": f"{stop:.6e}"}
+    values = {"first_edge": f"{FIRST_EDGE:.6e}", "edge": f"{EDGE:.4e}", "stop": f"{stop:.6e}",
+              "max_step": f"{MAX_STEP:.4e}"}
     for case, (frequency, duty) in CASES.items():
         period = 1 / frequency
         values |= {f"period_{case}": f"{period:.6e}", f"high_{case}": f"{duty * period - EDGE:.6e}",
@@ -78,7 +83,9 @@ def decision(time, fl, fu, reads, vdd):
 
 
 def simulate(corner, ratios, name):
-    """{case: fl} with every case at its own line delay in periods."""
+    """{case: fl} with every case at its own line delay in periods, run in a folder of its own."""
+    corner = copy.copy(corner)
+    corner.folder = corner.folder / name
     output = corner.folder / "falselock.txt"
     output.unlink(missing_ok=True)
     run(deck(corner, ratios), corner.folder, name)
@@ -134,7 +141,11 @@ def main():
     corner = Corner()
     before = child_cpu_seconds()
 
-    grid = {ratio: simulate(corner, dict.fromkeys(CASES, ratio), f"falselock_grid_{ratio:g}") for ratio in GRID}
+    # the grid's runs are independent, the bisection's are not
+    def at_ratio(ratio):
+        return simulate(corner, dict.fromkeys(CASES, ratio), f"falselock_grid_{ratio:g}")
+
+    grid = dict(zip(GRID, side_by_side(at_ratio, GRID)))
     thresholds = bisect(lambda ratios, step: simulate(corner, ratios, f"falselock_step{step}"),
                         bracket(grid), STEPS)
     for case in CASES:

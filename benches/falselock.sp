@@ -77,14 +77,16 @@ Cfl_3g_d50 fl_3g_d50 0 {1f*cap_scale}
 Cfu_3g_d50 fu_3g_d50 0 {1f*cap_scale}
 
 .param stop=2.25n
+.param max_step=5p
 .csparam tstop={stop}
+.csparam tmax={max_step}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fl_d40) v(fu_d40) v(fl_d50) v(fu_d50) v(fl_d60) v(fu_d60) v(fl_3g_d50) v(fu_3g_d50)
-tran 0.5e-12 $&tstop 0 1e-12 uic
+tran 0.5e-12 $&tstop 0 $&tmax uic
 wrdata falselock.txt v(fl_d40) v(fu_d40) v(fl_d50) v(fu_d50) v(fl_d60) v(fu_d60) v(fl_3g_d50) v(fu_3g_d50)
 .endc
 .end
