@@ -27,8 +27,10 @@ PORTS = ["t0", "t6", "line_en", "fu_en", "fl", "fu", "vdd", "vss"]
 FIRST_EDGE = 250e-12
 EDGE = 15e-12
 
-# The threshold is a line delay, so 50 steps of the 4 GHz cycle do.
-MAX_STEP = 5e-12
+# The bench keeps a 1 ps step limit. Near the threshold the detector's decision depends on the step: with
+# 2.5 ps fl changed between its two reads in the last bisection step at tt, and with 5 ps the threshold at tt
+# read 1.3730 T against 1.3809 T.
+MAX_STEP = 1e-12
 
 # fl is read just before tap 0 edges 4 and 6, so a sample taken on edges 2 and 4 near the threshold has
 # most of two periods to resolve

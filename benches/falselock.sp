@@ -77,7 +77,7 @@ Cfl_3g_d50 fl_3g_d50 0 {1f*cap_scale}
 Cfu_3g_d50 fu_3g_d50 0 {1f*cap_scale}
 
 .param stop=2.25n
-.param max_step=5p
+.param max_step=1p
 .csparam tstop={stop}
 .csparam tmax={max_step}
 

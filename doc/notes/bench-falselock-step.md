@@ -1,0 +1,16 @@
+# Benches: the false-lock threshold depends on the step limit
+
+The false-lock bench runs at a 1 ps step limit, and its threshold lies about 30 ps inside the row's limits, so
+we tried 50 steps of the 4 GHz cycle (5 ps) and then 2.5 ps to save run time. Each was one `signoff sim` of the
+whole grid and bisection.
+
+| step limit | tt (T, 4 / 3 GHz) | ss_hot | ff_cold | CPU at tt (s) |
+|---|---|---|---|---|
+| 1 ps | 1.3809 / 1.3691 | | | 141.6 |
+| 2.5 ps | stops: fl changed between its two reads in the last bisection step | 1.3887 / 1.3770 | 1.3691 / 1.3613 | |
+| 5 ps | 1.3730 / 1.3652 | 1.3887 / 1.3770 | 1.3652 / 1.3613 | 66.5 |
+
+With 5 ps the threshold at tt moved by 2 ps at 4 GHz, twice the bisection's last interval, and with 2.5 ps the
+detector gave two answers at one line delay near its threshold. The detector decides on the timing of its
+toggle flops against each other, and near the threshold that timing is finer than a coarse step resolves.
+The bench therefore keeps 1 ps, and its grid's five runs now go side by side, which saves wall time only.
