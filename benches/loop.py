@@ -9,10 +9,22 @@ import measure
 import startup
 from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run, run_bench, transient
 
-# At ss_hot and 4 GHz the loop locks near vhi, where the regulator's gain is halved, and its last 0.5 ps
-# creeps on for about 30 cycles, so the run lasts 64 cycles.
-CYCLES = 64
+# The slowest corner is ff_cold at 4 GHz, whose last 0.8 ps creeps in with a time constant of about 8 cycles.
+# Its line delay moves less than 0.05 ps over 8 cycles from 42 cycles on, but the lock verdict, which compares
+# the last two 16-cycle windows, needs them 0.5 ps apart at most, and they are 0.48 ps apart at 44 cycles and
+# 0.38 ps at 46. The run lasts 46 cycles, so that a small change of the cells does not turn it unlocked.
+CYCLES = 46
 START_ERROR = 20e-12
+
+# A run whose line delay still moves by SETTLE_MOVE or more over its last SETTLE_CYCLES cycles fails, so a
+# run too short for its corner never passes unsettled.
+SETTLE_CYCLES = 8
+SETTLE_MOVE = 0.05e-12
+
+# The loop and its preset keep linechar's 2.5 ps step limit, finer than the 50 steps a cycle that delay needs.
+# At ff_cold the loop run collapsed at the clock driver with 5 ps at 4 GHz and 6.7 ps at 3 GHz, and so did
+# line runs with 4 and 5 ps, and spicerun.run then repeats them at 1 ps.
+MAX_STEP = linechar.MAX_STEP
 
 # The loop runs at the interpolator code that loads the detector taps worst.
 ICODE = 12
@@ -38,6 +50,15 @@ def choose_start(spans, period, error=START_ERROR):
     if low <= period - error:
         return band, -1
     raise measure.MeasurementError(f"band {band} has no room for a {error * 1e12:.0f} ps start on either side")
+
+
+def settled(delays, cycles=SETTLE_CYCLES, limit=SETTLE_MOVE):
+    """The move of the last cycles' line delay, which must stay below limit."""
+    move = measure.settle_move(delays, cycles)
+    if not move < limit:
+        raise measure.MeasurementError(f"the line delay still moves {move * 1e12:.3f} ps over its last {cycles} "
+                                       f"cycles, {limit * 1e12:.2f} ps allowed, so the run is too short to settle")
+    return move
 
 
 def band_curves(points, result):
@@ -120,7 +141,7 @@ def loop_deck(corner, period, band, vctrl):
         macro.drivers(period, levels, rising={"line_en": release, "pfd_en": release}),
         f".ic v(xdut.vctrl)={vctrl:.6f}",
         startup.initial_conditions(startup.operating_point(corner, vctrl, band, "core_op"), lambda node: "xdut." + node),
-        transient(saves, period / 50, stop, linechar.MAX_STEP, "loop.txt"),
+        transient(saves, period / 50, stop, MAX_STEP, "loop.txt"),
     ])
     return text, release
 
@@ -178,7 +199,12 @@ def main():
     print(f"preset_cpu_s = {preset_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     with open(corner.folder / "delays.txt", "w") as stream:
-        stream.write("\n".join(f"{value * 1e12:.3f}" for value in delays))
+        stream.write("\n".join(f"{value * 1e12:.4f}" for value in delays))
+
+    # judged last, so that an unsettled run still leaves its figures and delays
+    move = measure.settle_move(delays[:CYCLES], SETTLE_CYCLES)
+    print(f"settle_move_ps = {move * 1e12:.4f}")
+    settled(delays[:CYCLES])
 
 
 if __name__ == "__main__":
