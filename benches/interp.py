@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Interpolator DNL and monotonicity over all 64 codes at 3 and 4 GHz, the line held at one period."""
+"""Interpolator linearity, first edges after code changes and detector tap skew at 3 and 4 GHz, line in lock."""
 
 import copy
 import os
@@ -11,9 +11,8 @@ import numpy as np
 import linechar
 import measure
 import startup
-import tapskew
 from macro import STIMULUS_CELLS
-from spicerun import Corner, child_cpu_seconds, plain_deck, read_table, run, run_bench
+from spicerun import Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench
 
 DECK = pathlib.Path(__file__).resolve().parent / "interp.sp"
 FREQUENCIES = {"3g": 3e9, "4g": 4e9}
@@ -22,118 +21,279 @@ CODES = 64
 # The two frequencies run side by side, one ngspice process each.
 JOBS = int(os.environ.get("CAPVANE_INTERP_JOBS", "2"))
 
-# A code is held this many input cycles and its last cycle is measured. With one, the first edge after a
-# change of icode5 (codes 32 and 0) is measured, and at ss_hot and 4 GHz that edge comes 1 to 1.7 LSB early
-# (repeat_*_lsb compares code 0 after the wrap with code 0 held since the start). With 2 or more the bench
-# also prints how far the first cycle after a change lies from the last one (settle_*_lsb).
-CYCLES_PER_CODE = int(os.environ.get("CAPVANE_INTERP_CYCLES", "1"))
+# Every code is held two input cycles and judged on its last one, so the first edge after a change never
+# counts towards the linearity.
+CYCLES_PER_CODE = 2
 
-START_CYCLES = 8
+# cycles at code 0 between the line's release and the first window
+START_CYCLES = 6
+
+# Step limit, as in the line and loop benches. The trap steps stay at the limit through the edges, and in a
+# short run at tt and 4 GHz a 5 ps limit (50 steps a cycle) moved d8 - d0 by 1.0 ps and clk_out by 1.1 ps
+# against 2.5 ps, more than the line is held to.
 MAX_STEP = 2.5e-12
 
-# Each code window is a 64th of a period longer than its cycles, so the code change moves with the selected
-# phase pair and sits at the same place in every window. It lands CHANGE_PHASE of a period after the rise of
-# the lower phase of the new code, where every phase the codes on either side select is low. The buffered
-# phases are high for 53 to 57% of a period (ff_cold to ss_hot at 4 GHz), so the change sits midway between
-# the last fall of those phases at ss_hot and the next rise. The edge measured before the change then left its
-# lower phase at least 195 ps before (at 4 GHz), which is past the summing node's crossing even at ss_hot, and
-# the tails have about 27 ps before the next launching edge.
+# In the sweep each window is a 64th of a period longer than its cycles, so the code change moves with the
+# selected phase pair and sits at the same place in every window. It lands CHANGE_PHASE of a period after the
+# rise of the lower phase of the new code, where every phase the codes on either side select is low. The
+# buffered phases are high for 53 to 57% of a period (ff_cold to ss_hot at 4 GHz), so the change sits midway
+# between the last fall of those phases at ss_hot and the next rise.
 CHANGE_PHASE = 0.78
 
-# The buffered tap 0 (ip0) follows the clock source by TAP_SCALE times the line deck's tap 0 delay, within
-# 5 ps at tt, ss_hot and ff_cold. The icode pins follow their sources by about PIN_DELAY.
-TAP_SCALE = 1.52
+# The icode pins follow their sources by about PIN_DELAY.
 PIN_DELAY = 10e-12
 
-# A code change at the icode pins must lie this far from every edge of the phases it selects between, or the
-# window's edge is not trusted.
+# A sweep change at the icode pins must lie this far from every edge of the phases it selects between.
 CLEARANCE = 10e-12
 
+# Named cases: the code steps back and forth between these pairs at 2 * NAMED_OFFSETS changes, each window
+# 1/(2 * NAMED_OFFSETS) of a period longer than its cycles, so each direction lands at NAMED_OFFSETS offsets
+# spread evenly across the input cycle. The logic changes icode on a fixed phase of clk_div, and where that
+# falls against the selected phases depends on the code and the corner, so every offset can occur.
+NAMED = {"31_32": (31, 32), "63_0": (63, 0)}
+NAMED_OFFSETS = 8
 
-def deck_cycles(period, lag, per_code=CYCLES_PER_CODE):
-    """(periods to the line's release, periods to the start of window 0, periods a code) for the deck.
+# Lock: the held vctrl is corrected by secant steps in short runs of the same deck at code 0, until d8 - d0
+# is within LOCK_AIM of one period. The measurement run must then hold it within HELD_LIMIT.
+LOCK_AIM = 0.2e-12
+HELD_LIMIT = 0.5e-12
+LOCK_RUNS = 4
+LOCK_CYCLES = 4
 
-    LAG is the delay of ip0 after the clock source's rising edge, which comes at half a period.
+# Held vctrl may leave the bias window by this much while the lock is sought.
+WIDENING = 0.1
+
+# dll_bias does not depend on the filter voltage, so any vctrl serves for its levels.
+BIAS_VCTRL = 0.3
+
+WAVES = (["time", "v(clk_in)", "v(clk_out)", "v(xdut.iout)"] + [f"v(xdut.ip{index})" for index in range(8)]
+         + [f"v(icode{bit})" for bit in range(6)]
+         + ["v(xdut.xline.tap0p)", "v(xdut.xline.tap8p)", "v(xdut.vreg)", "v(xdut.d0)", "v(xdut.d8)"])
+
+
+def wrap(value, period):
+    """value taken modulo the period into [-T/2, T/2)."""
+    return np.mod(np.asarray(value, dtype=float) + period / 2, period) - period / 2
+
+
+# code schedule
+
+def release_cycles(period):
+    return round(linechar.SETTLE / period)
+
+
+def schedule(period, lag):
+    """Code changes [(source time, old code, new code, case)] and the run's end, for ip0 rising LAG after the
+    clock source's edges (which come at half a period and every period after).
+
+    The sweep counts up from code 0 to 63 and back to 0, two cycles and a 64th of a period a code. The named
+    cases are placed inside it: after code 31 the code steps between 31 and 32, and after the wrap between 0
+    and 63. Each named segment lasts a whole number of periods, so the sweep resumes at its own placement.
     """
-    release = round(linechar.SETTLE / period)
     offset = np.mod(0.5 + CHANGE_PHASE + (lag - PIN_DELAY) / period, 1.0)
-    return release, release + START_CYCLES + 1 + round(float(offset), 6), per_code
+    start = (release_cycles(period) + START_CYCLES + 1 + round(float(offset), 6)) * period
+    step = CYCLES_PER_CODE * period + period / CODES
+    named_step = CYCLES_PER_CODE * period + period / (2 * NAMED_OFFSETS)
+
+    changes = []
+    moment = start
+
+    def named(low, high, first):
+        nonlocal moment
+        codes = (low, high) if first == low else (high, low)
+        for index in range(2 * NAMED_OFFSETS):
+            old, new = codes[index % 2], codes[(index + 1) % 2]
+            changes.append((moment + index * named_step, old, new, f"{old}_{new}"))
+        moment += 2 * NAMED_OFFSETS * named_step
+
+    for code in range(1, CODES + 1):
+        moment += step
+        if code == 32:
+            named(31, 32, 31)
+        changes.append((moment, code - 1, code % CODES, "sweep"))
+    moment += step
+    named(63, 0, 0)
+    return changes, moment + period / 4
 
 
-def timing(period, lag, per_code=CYCLES_PER_CODE):
-    """(release, start of window 0, window length) in seconds."""
-    release, first, per_code = deck_cycles(period, lag, per_code)
-    return release * period, first * period, per_code * period + period / CODES
+def code_sources(changes, edge=10e-12):
+    """icode.inc: PWL sources for icode0 to icode5, code 0 at the start and each change the middle of an edge."""
+    lines = []
+    for bit in range(6):
+        points = [(0.0, 0)]
+        for moment, old, new, _ in changes:
+            before, after = (old >> bit) & 1, (new >> bit) & 1
+            if before != points[-1][1]:
+                raise SimulationError(f"icode{bit}: the changes do not follow one another")
+            if after != before:
+                points += [(moment - edge / 2, before), (moment + edge / 2, after)]
+        if len(points) == 1:
+            lines.append(f"Vicode{bit} icode{bit}_src 0 0")
+            continue
+        pairs = " ".join(f"{moment:.7e} {'{vdd}' if level else '0'}" for moment, level in points)
+        lines.append(f"Vicode{bit} icode{bit}_src 0 PWL({pairs})")
+    return "\n".join(lines) + "\n"
 
+
+# waveform measurements
 
 def rises(time, value, level):
     return measure.crossings(time, value, level, "rise")
 
 
-def change_times(time, pins, vdd, starts, period):
-    """Time of the last icode pin crossing that belongs to each window start after the first."""
+def pin_changes(time, pins, vdd, changes, period):
+    """(earliest, latest) icode pin crossing of each change, searched from its source time on."""
     crossings = np.sort(np.concatenate([measure.crossings(time, pin, vdd / 2, edge)
                                         for pin in pins for edge in ("rise", "fall")]))
-    result = []
-    for start in starts[1:]:
-        near = crossings[np.abs(crossings - start) < period / 8]
+    earliest, latest = [], []
+    for moment, old, new, _ in changes:
+        near = crossings[(crossings > moment - PIN_DELAY) & (crossings < moment + period / 8)]
         if near.size == 0:
-            raise measure.MeasurementError(f"no icode pin changes near {start * 1e9:.4f} ns")
-        result.append(float(near.max()))
-    return np.array(result)
+            raise measure.MeasurementError(f"no icode pin changes near {moment * 1e9:.4f} ns ({old} to {new})")
+        earliest.append(float(near.min()))
+        latest.append(float(near.max()))
+    return np.array(earliest), np.array(latest)
 
 
-def change_clearance(time, phases, changes, codes, vdd):
-    """Least distance from each code change to an edge of the phases that the codes on either side select.
-
-    Every selected phase must also sit at the same level at the change. Returns the least distance in
-    seconds; a change between phases at different levels raises.
-    """
+def change_clearance(time, phases, changes, vdd):
+    """Least distance from each change, given as (pin time, old code, new code), to an edge of the phases
+    that the codes on either side select. Every selected phase must also sit at one level at the change."""
     edges = [np.sort(np.concatenate([measure.crossings(time, phase, vdd / 2, edge) for edge in ("rise", "fall")]))
              for phase in phases]
     least = np.inf
-    for change, before, after in zip(changes, codes[:-1], codes[1:]):
+    for moment, before, after in changes:
         chosen = {before >> 3, ((before >> 3) + 1) % 8, after >> 3, ((after >> 3) + 1) % 8}
-        levels = {bool(np.interp(change, time, phases[index]) > vdd / 2) for index in chosen}
+        levels = {bool(np.interp(moment, time, phases[index]) > vdd / 2) for index in chosen}
         if len(levels) != 1:
             raise measure.MeasurementError(f"the change from code {before} to {after} lands while its phases differ")
         for index in chosen:
             if edges[index].size:
-                least = min(least, float(np.min(np.abs(edges[index] - change))))
+                least = min(least, float(np.min(np.abs(edges[index] - moment))))
     return least
 
 
-def window_delays(time, clk_in, clk_out, phases, starts, codes, period, vdd, cycles):
-    """Delay of clk_out after the preceding clk_in rise, for each window's first and last cycle.
+def edge_after(output, moment, period, what):
+    """The first clk_out rise after moment, which must come within a period."""
+    following = output[output > moment]
+    if following.size == 0 or following[0] > moment + period:
+        raise measure.MeasurementError(f"clk_out missed {what}")
+    return float(following[0])
 
-    The edge of a cycle is the first clk_out rise after a rise of the window's lower phase, which launches it.
+
+def delay_of(edge, reference, what):
+    """Delay of a clk_out edge after the clk_in rise before it."""
+    before = reference[reference <= edge]
+    if before.size == 0:
+        raise measure.MeasurementError(f"no clk_in edge before {what}")
+    return float(edge - before[-1])
+
+
+def code_edges(table, period, vdd, changes, stop):
+    """Held delay of every code and the edges after every change, from one run's waveforms.
+
+    Returns ({code: held delay}, [(old, new, case, first delay, in-flight delay or None)], [(code, start,
+    end)] of the sweep windows, least clearance of a sweep change). A code's window runs from its change at
+    the pins to the next one. The edge of a cycle is the first clk_out rise after a rise of the code's lower
+    phase, which launches it. A sweep code is held on its last cycle, whose decision (iout rising) must come
+    before the next change. The edge launched by the old code's last launch before the change is in flight
+    when it reaches clk_out after the change. The first edge after the change is the first one launched after
+    it, unless that is the same edge as the one in flight, in which case it is the next.
     """
-    reference = rises(time, clk_in, vdd / 2)
-    output = rises(time, clk_out, vdd / 2)
-    if reference.size == 0 or output.size == 0:
-        raise measure.MeasurementError("clk_in or clk_out never rises")
+    missing = [name for name in WAVES if name not in table]
+    if missing:
+        raise measure.MeasurementError("missing from the waveforms: " + ", ".join(missing))
+    time = table["time"]
+    if time[-1] < stop - period / 8:
+        raise measure.MeasurementError("the run stops before the last window is measured")
+    phases = [table[f"v(xdut.ip{index})"] for index in range(8)]
+    pins = [table[f"v(icode{bit})"] for bit in range(6)]
+    reference = rises(time, table["v(clk_in)"], vdd / 2)
+    output = rises(time, table["v(clk_out)"], vdd / 2)
+    decisions = rises(time, table["v(xdut.iout)"], vdd / 2)
+    if reference.size == 0 or output.size == 0 or decisions.size == 0:
+        raise measure.MeasurementError("clk_in, iout or clk_out never rises")
     launches = [rises(time, phase, vdd / 2) for phase in phases]
-    ends = list(starts[1:]) + [starts[-1] + cycles * period + period / CODES]
-    first, last = [], []
-    for index, (start, end, code) in enumerate(zip(starts, ends, codes)):
-        lower = launches[code >> 3]
-        inside = lower[(lower > start) & (lower < end)]
-        if inside.size != cycles:
-            raise measure.MeasurementError(f"window {index} (code {code}) holds {inside.size} launching edges, "
-                                           f"{cycles} expected")
-        delays = []
-        for launch in inside[[0, -1]]:
-            following = output[output > launch]
-            if following.size == 0 or following[0] > launch + period:
-                raise measure.MeasurementError(f"clk_out missed the edge of code {code}")
-            edge = following[0]
-            before = reference[reference <= edge]
-            if before.size == 0:
-                raise measure.MeasurementError(f"no clk_in edge before the clk_out edge of code {code}")
-            delays.append(edge - before[-1])
-        first.append(delays[0])
-        last.append(delays[1])
-    return np.array(first), np.array(last)
+
+    earliest, latest = pin_changes(time, pins, vdd, changes, period)
+    ends = list(earliest[1:]) + [stop]
+    sweep = [index for index, change in enumerate(changes) if change[3] == "sweep"]
+    clearance = change_clearance(time, phases, [(pin, changes[index][1], changes[index][2])
+                                                for index in sweep for pin in (earliest[index], latest[index])], vdd)
+
+    held, records, windows = {}, [], []
+    for index, ((_, old, new, case), start, end) in enumerate(zip(changes, earliest, ends)):
+        lower = launches[new >> 3]
+        inside = lower[(lower >= start) & (lower < end)]
+        if inside.size == 0:
+            raise measure.MeasurementError(f"window {index} (code {new}) holds no launching edge")
+        earlier = launches[old >> 3][launches[old >> 3] < start]
+        in_flight = None
+        if earlier.size:
+            edge = edge_after(output, earlier[-1], period, f"the last edge of code {old} before window {index}")
+            in_flight = edge if edge > start else None
+        first = edge_after(output, inside[0], period, f"the first edge of code {new} in window {index}")
+        if in_flight is not None and abs(first - in_flight) < period / 4:
+            # the edge launched first after the change left with the old code's launch, so the next one is
+            # the first that the new code launches alone
+            if inside.size < 2:
+                raise measure.MeasurementError(f"window {index} (code {new}) ends before its first own edge")
+            first = edge_after(output, inside[1], period, f"the second edge of code {new} in window {index}")
+        records.append((old, new, case, delay_of(first, reference, "an edge"),
+                        None if in_flight is None else delay_of(in_flight, reference, "an edge")))
+        if case != "sweep":
+            continue
+        if inside.size != CYCLES_PER_CODE:
+            raise measure.MeasurementError(f"window {index} (code {new}) holds {inside.size} launching edges, "
+                                           f"{CYCLES_PER_CODE} expected")
+        last = edge_after(output, inside[-1], period, f"the held edge of code {new}")
+        if last <= first:
+            raise measure.MeasurementError(f"code {new} has no held edge after its first edge")
+        decided = decisions[decisions < last]
+        if decided.size == 0 or decided[-1] < last - period / 2:
+            raise measure.MeasurementError(f"iout did not rise before the held edge of code {new}")
+        if decided[-1] >= end:
+            raise measure.MeasurementError(f"the held edge of code {new} was still in the interpolator at the "
+                                           f"next change")
+        if new in held:
+            raise measure.MeasurementError(f"code {new} is held twice in the sweep")
+        held[new] = delay_of(last, reference, f"the held edge of code {new}")
+        windows.append((new, float(start), float(end)))
+    if sorted(held) != list(range(CODES)):
+        raise measure.MeasurementError(f"the sweep held {len(held)} of the {CODES} codes")
+    return held, records, windows, clearance
+
+
+def first_edge_errors(records, held, period):
+    """Distance in LSB of the edges after each change, one value a change.
+
+    The first edge launched after a change is judged against the new code's held edge. An edge already in
+    flight may lie anywhere between the old and the new code's held edges, so it is judged by how far it
+    falls outside that span.
+    """
+    lsb = period / CODES
+    errors = []
+    for old, new, _, first, in_flight in records:
+        if old not in held or new not in held:
+            raise measure.MeasurementError(f"no held edge for the change from {old} to {new}")
+        error = abs(float(wrap(first - held[new], period)))
+        if in_flight is not None:
+            moved = float(wrap(in_flight - held[new], period))
+            span = float(wrap(held[old] - held[new], period))
+            error = max(error, min(0.0, span) - moved, moved - max(0.0, span))
+        errors.append(error / lsb)
+    return np.array(errors)
+
+
+def first_edge_figures(records, errors):
+    """{case: (worst error in LSB, old code, new code)} over the changes of each case, and 'all'."""
+    if len(records) != len(errors) or not len(records):
+        raise measure.MeasurementError("no first edges to judge")
+    result = {}
+    for (old, new, case, _, _), error in zip(records, errors):
+        for key in (case, "all"):
+            if key not in result or error > result[key][0]:
+                result[key] = (float(error), old, new)
+    return result
 
 
 def steps(delays, period):
@@ -177,42 +337,70 @@ def summary(delays, period):
     }
 
 
-def measure_table(table, period, vdd, first, step, cycles=CYCLES_PER_CODE):
-    """Per-code delays and checks of one deck's waveforms."""
-    names = ["time", "v(clk_in)", "v(clk_out)"] + [f"v(xdut.ip{index})" for index in range(8)]
-    names += [f"v(icode{bit})" for bit in range(6)]
-    missing = [name for name in names if name not in table]
-    if missing:
-        raise measure.MeasurementError("missing from the waveforms: " + ", ".join(missing))
+# detector restorers
+
+def restorer_delays(time, tap, tap_level, out, out_level, period):
+    """(tap crossing, delay to the restorer's next rising crossing) for every rising edge of the tap."""
+    starts = measure.crossings(time, np.asarray(tap) - tap_level, 0, "rise")
+    stops = measure.crossings(time, np.asarray(out) - out_level, 0, "rise")
+    if starts.size == 0 or stops.size == 0:
+        raise measure.MeasurementError("a tap or its restorer never rises")
+    starts = starts[starts < stops[-1]]
+    following = stops[np.searchsorted(stops, starts, side="right")]
+    delays = following - starts
+    if np.any(delays > period / 2):
+        raise measure.MeasurementError("a restorer output missed a tap edge")
+    return starts, delays
+
+
+def tap_skews(table, windows, period, vdd):
+    """{code: mean d8 restorer delay minus mean d0 restorer delay} over the tap edges inside each window.
+
+    Every tap edge in the window counts, also the ones close to the change, because the loop sees them all.
+    """
+    for name in ("time", "v(xdut.xline.tap0p)", "v(xdut.xline.tap8p)", "v(xdut.d0)", "v(xdut.d8)",
+                 "v(xdut.vreg)"):
+        if name not in table:
+            raise measure.MeasurementError(f"{name} is missing from the waveforms")
     time = table["time"]
-    phases = [table[f"v(xdut.ip{index})"] for index in range(8)]
-    pins = [table[f"v(icode{bit})"] for bit in range(6)]
-
-    # windows 0 to 63, then code 0 once more after the wrap
-    codes = [index % CODES for index in range(CODES + 1)]
-    starts = first + step * np.arange(CODES + 1)
-    if time[-1] < starts[-1] + cycles * period + period:
-        raise measure.MeasurementError("the run stops before the last window is measured")
-    changes = change_times(time, pins, vdd, starts, period)
-    clearance = change_clearance(time, phases, changes, codes, vdd)
-    if clearance < CLEARANCE:
-        raise measure.MeasurementError(f"a code change lies {clearance * 1e12:.1f} ps from a phase edge")
-    early, late = window_delays(time, table["v(clk_in)"], table["v(clk_out)"], phases, starts, codes, period,
-                                vdd, cycles)
-    settle = np.mod(late - early + period / 2, period) - period / 2
-    repeat = np.mod(late[CODES] - late[0] + period / 2, period) - period / 2
-    return {"delays": late[:CODES], "settle": float(np.max(np.abs(settle))), "repeat": float(repeat),
-            "clearance": clearance}
+    half_vreg = table["v(xdut.vreg)"] / 2
+    early = restorer_delays(time, table["v(xdut.xline.tap0p)"], half_vreg, table["v(xdut.d0)"], vdd / 2, period)
+    late = restorer_delays(time, table["v(xdut.xline.tap8p)"], half_vreg, table["v(xdut.d8)"], vdd / 2, period)
+    skews = {}
+    for code, start, end in windows:
+        means = []
+        for starts, delays in (late, early):
+            inside = (starts >= start) & (starts < end)
+            if not inside.any():
+                raise measure.MeasurementError(f"no tap edge in the window of code {code}")
+            means.append(float(np.mean(delays[inside])))
+        skews[code] = means[0] - means[1]
+    return skews
 
 
-def measured_lag(table, period, vdd, release):
-    """Delay of ip0's rising edges after the clock source's in the measurement deck."""
-    return tap_lag(table["time"], table["v(xdut.ip0)"], np.full(table["time"].shape, vdd), period, release)
+def skew_figures(skews):
+    """(largest |skew| in seconds, its code) from {code: skew}."""
+    code, value = measure.worst(skews)
+    return abs(value), code
 
 
-def line_delay(table, release):
-    return float(np.mean(linechar.edge_delays(table["time"], table["v(xdut.xline.tap0p)"],
-                                              table["v(xdut.xline.tap8p)"], table["v(xdut.vreg)"], release)))
+def detector_delays(time, d0, d8, vdd, period, after):
+    """Delay from each d0 rise after `after` to the d8 rise of the same input edge, about one period later."""
+    start = rises(time, d0, vdd / 2)
+    stop = rises(time, d8, vdd / 2)
+    start = start[start > after]
+    delays = []
+    for moment in start:
+        later = stop[stop > moment + period / 2]
+        if later.size == 0:
+            break
+        delays.append(later[0] - moment)
+    delays = np.array(delays)
+    if delays.size == 0:
+        raise measure.MeasurementError("no d0 edge is followed by a d8 edge")
+    if np.any(np.abs(delays - period) > period / 2):
+        raise measure.MeasurementError("a detector delay is more than half a period from one period")
+    return delays
 
 
 def tap_lag(time, tap0, vreg, period, release, settle=4):
@@ -228,71 +416,67 @@ def tap_lag(time, tap0, vreg, period, release, settle=4):
     return float(np.mean(lags))
 
 
-def line_points(corner, period, points, name):
-    """[(line delay, tap 0 lag)] of each (band, vctrl) point, each in a line deck of its own folder."""
+# operating point
 
-    def one(index):
-        label = f"{name}_p{index}"
-        own = copy.copy(corner)
-        own.folder = corner.folder / name / f"p{index}"
-        text, release = linechar.deck(own, period, [points[index]], label)
-        output = own.folder / "linechar.txt"
-        output.unlink(missing_ok=True)
-        run(text, own.folder, label)
-        os.replace(output, own.folder / f"{label}.txt")
-        table = read_table(own.folder / f"{label}.txt")
-        delay = linechar.delays(table, 1, release)[0][0]
-        if not np.isfinite(delay):
-            return delay, float("nan")
-        return delay, tap_lag(table["time"], table["v(xline0.tap0p)"], table["v(vreg0)"], period, release)
-
-    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
-        return list(pool.map(one, range(len(points))))
+def bias_levels(corner):
+    """vlo, vmid and vhi of dll_bias at this corner, from the analog core's operating point."""
+    nodes = startup.operating_point(corner, BIAS_VCTRL, 0, "interp_bias")
+    missing = [name for name in ("vlo", "vmid", "vhi") if name not in nodes]
+    if missing:
+        raise SimulationError("the bias operating point has no " + ", ".join(missing))
+    return nodes["vlo"], nodes["vmid"], nodes["vhi"]
 
 
-def pick_point(levels, curve, period):
-    """(vctrl, tap 0 lag) that put the line at one period, from (level, delay, lag) points of one band."""
-    found = sorted((level, delay, lag) for level, (delay, lag) in zip(levels, curve) if np.isfinite(delay))
+def pick_point(levels, delays, period):
+    """(vctrl, slope of delay over vctrl) that put the line at one period on the straight line between the two
+    levels around it, from line delays at the given levels (NaN where the line does not run)."""
+    found = sorted((level, delay) for level, delay in zip(levels, delays) if np.isfinite(delay))
     if len(found) < 2:
         raise measure.MeasurementError("the band runs at fewer than two bias levels")
-    found_levels, delays, lags = (np.array(column) for column in zip(*found))
-    if delays.min() <= period <= delays.max():
-        vctrl = measure.interpolate_crossing(found_levels, delays, period)
+    found_levels, found_delays = (np.array(column) for column in zip(*found))
+    if np.any(np.diff(found_delays) == 0):
+        raise measure.MeasurementError("the delay is flat between two bias levels")
+    slopes = np.diff(found_delays) / np.diff(found_levels)
+    if found_delays.min() <= period <= found_delays.max():
+        vctrl = measure.interpolate_crossing(found_levels, found_delays, period)
+        index = int(np.clip(np.searchsorted(found_levels, vctrl) - 1, 0, slopes.size - 1))
     else:
-        vctrl = float(found_levels[np.argmin(np.abs(delays - period))])
-        print(f"* the band does not reach one period between its levels, vctrl held at {vctrl:.3f} V")
-    return vctrl, float(np.interp(vctrl, found_levels, lags))
+        index = int(np.argmin(np.abs(found_delays - period)))
+        vctrl = float(found_levels[index])
+        index = min(index, slopes.size - 1)
+        print(f"* the band does not reach one period between its levels, the lock is sought from {vctrl:.3f} V")
+    return vctrl, float(slopes[index])
 
 
 def operating_points(corner):
-    """{label: (band, vctrl, tap 0 lag)} that hold the line at one period at each frequency.
+    """{label: (band, vctrl, slope, (vlo, vhi))} that put the line near one period at each frequency.
 
     The line delay moves by less than 1 ps between 3 and 4 GHz inputs, so the four bands run once at vmid
     with a 4 GHz input. The line is slower at lower vctrl, so each frequency then needs only the bias level
     on its own side of vmid, and the other one as well only when the first misses the period.
     """
-    levels = tapskew.bias_levels(corner)
+    levels = bias_levels(corner)
     vmid = levels[1]
-    middle = line_points(corner, 1 / FREQUENCIES["4g"], [(band, vmid) for band in range(4)], "bands")
-    errors = {label: np.array([abs(delay - 1 / frequency) for delay, _ in middle])
+    middle = [delay for delay, _ in linechar.characterise(corner, 1 / FREQUENCIES["4g"],
+                                                            [(band, vmid) for band in range(4)], "bands")]
+    errors = {label: np.array([abs(delay - 1 / frequency) for delay in middle])
               for label, frequency in FREQUENCIES.items()}
     if all(np.all(np.isnan(error)) for error in errors.values()):
         raise measure.MeasurementError("the line runs in no band at vmid")
     bands = {label: int(np.nanargmin(error)) for label, error in errors.items()}
-    sides = {label: levels[2] if middle[bands[label]][0] > 1 / frequency else levels[0]
+    sides = {label: levels[2] if middle[bands[label]] > 1 / frequency else levels[0]
              for label, frequency in FREQUENCIES.items()}
     runs = [(label, bands[label], sides[label]) for label in FREQUENCIES]
-    curves = {label: [(vmid, *middle[bands[label]])] for label in FREQUENCIES}
+    curves = {label: [(vmid, middle[bands[label]])] for label in FREQUENCIES}
 
     for attempt in range(2):
-        with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
-            jobs = [pool.submit(line_points, corner, 1 / FREQUENCIES[label], [(band, level)],
-                                f"{label}_{'vhi' if level == levels[2] else 'vlo'}") for label, band, level in runs]
-            for (label, _, level), job in zip(runs, jobs):
-                curves[label].append((level, *job.result()[0]))
+        found = linechar.characterise(corner, 1 / FREQUENCIES["4g"], [(band, level) for _, band, level in runs],
+                                      f"sides{attempt}")
+        for (label, _, level), (delay, _) in zip(runs, found):
+            curves[label].append((level, delay))
         runs = []
         for label, frequency in FREQUENCIES.items():
-            delays = [delay for _, delay, _ in curves[label] if np.isfinite(delay)]
+            delays = [delay for _, delay in curves[label] if np.isfinite(delay)]
             if attempt == 0 and not (delays and min(delays) <= 1 / frequency <= max(delays)):
                 other = levels[0] if sides[label] == levels[2] else levels[2]
                 runs.append((label, bands[label], other))
@@ -302,35 +486,97 @@ def operating_points(corner):
     points = {}
     for label, frequency in FREQUENCIES.items():
         curve = sorted(curves[label])
-        vctrl, lag = pick_point([level for level, _, _ in curve], [(delay, lag) for _, delay, lag in curve],
-                                1 / frequency)
-        points[label] = (bands[label], vctrl, lag)
+        vctrl, slope = pick_point([level for level, _ in curve], [delay for _, delay in curve], 1 / frequency)
+        points[label] = (bands[label], vctrl, slope, (levels[0], levels[2]))
     return points
 
 
-def run_frequency(corner, label, frequency, band, vctrl, tap):
-    period = 1 / frequency
-    lag = TAP_SCALE * tap
-    release, first, step = timing(period, lag)
-    own = copy.copy(corner)
-    own.folder = corner.folder / f"interp_{label}"
-    name = f"interp_{label}"
-    nodes = startup.operating_point(own, vctrl, band, f"{name}_op")
-    release_cycles, first_cycles, per_code = deck_cycles(period, lag)
+def next_vctrl(runs, slope, period, limits):
+    """The held vctrl for the next lock run from the runs [(vctrl, d8 - d0)] so far: a secant step through the
+    last two, or a step along the line curve's slope after the first. Kept within the widened window."""
+    if len(runs) >= 2 and runs[-1][1] != runs[-2][1] and runs[-1][0] != runs[-2][0]:
+        (first_vctrl, first_delay), (last_vctrl, last_delay) = runs[-2], runs[-1]
+        slope = (last_delay - first_delay) / (last_vctrl - first_vctrl)
+    if not slope < 0:
+        raise measure.MeasurementError(f"the line does not get faster with vctrl ({slope * 1e12 / 1e3:.3f} ps/mV)")
+    vctrl, delay = runs[-1]
+    return float(np.clip(vctrl + (period - delay) / slope, limits[0] - WIDENING, limits[1] + WIDENING))
+
+
+# runs
+
+def deck_text(corner, period, vctrl, band, changes, stop):
+    folder = corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "icode.inc").write_text(code_sources(changes))
+    nodes = startup.operating_point(corner, vctrl, band, f"{folder.name}_op")
     params = {"period": f"{period:.17g}", "vctrl": vctrl, "bit0": band & 1, "bit1": (band >> 1) & 1,
-              "release_cycles": release_cycles, "first_cycles": first_cycles, "code_cycles": per_code,
-              "tstop": first + (CODES + 1) * step + 2 * period, "tmax": MAX_STEP}
-    text = plain_deck(DECK, own, params=params, parent="capvane", kit=["BUFx2_ASAP7_75t_R"],
+              "release_cycles": release_cycles(period), "tstop": stop, "tmax": MAX_STEP}
+    return plain_deck(DECK, corner, params=params, parent="capvane", kit=["BUFx2_ASAP7_75t_R"],
                       schematics=STIMULUS_CELLS,
                       lines=[startup.initial_conditions(nodes, lambda node: "xdut." + node)])
+
+
+def simulate(corner, name, period, vctrl, band, changes, stop):
+    own = copy.copy(corner)
+    own.folder = corner.folder / name
+    text = deck_text(own, period, vctrl, band, changes, stop)
     output = own.folder / "interp.txt"
     output.unlink(missing_ok=True)
-    run(text, own.folder, name, minutes=60)
-    table = read_table(output)
-    result = measure_table(table, period, own.vdd, first, step)
-    result["line_delay"] = line_delay(table, release)
-    result["lag"] = measured_lag(table, period, own.vdd, release)
-    return result
+    run(text, own.folder, name, minutes=80)
+    return read_table(output)
+
+
+def lock_run(corner, label, index, period, vctrl, band):
+    """(d8 - d0, ip0 lag) of a short run at code 0."""
+    release = release_cycles(period) * period
+    stop = release + (START_CYCLES + LOCK_CYCLES + 0.5) * period
+    table = simulate(corner, f"interp_{label}_lock{index}", period, vctrl, band, [], stop)
+    for name in ("time", "v(xdut.d0)", "v(xdut.d8)", "v(xdut.ip0)"):
+        if name not in table:
+            raise measure.MeasurementError(f"{name} is missing from the lock run's waveforms")
+    time = table["time"]
+    delays = detector_delays(time, table["v(xdut.d0)"], table["v(xdut.d8)"], corner.vdd, period,
+                             stop - (LOCK_CYCLES + 1.5) * period)
+    lag = tap_lag(time, table["v(xdut.ip0)"], np.full(time.shape, corner.vdd), period, release)
+    return float(np.mean(delays)), lag
+
+
+def hold_line(corner, label, period, band, vctrl, slope, limits):
+    """(vctrl, ip0 lag, [(vctrl, d8 - d0)]) with d8 - d0 within LOCK_AIM of one period, at most LOCK_RUNS runs."""
+    runs, lags = [], []
+    for index in range(LOCK_RUNS):
+        if index:
+            vctrl = next_vctrl(runs, slope, period, limits)
+        delay, lag = lock_run(corner, label, index, period, vctrl, band)
+        runs.append((vctrl, delay))
+        lags.append(lag)
+        if abs(delay - period) <= LOCK_AIM:
+            return vctrl, lag, runs
+    best = int(np.argmin([abs(delay - period) for _, delay in runs]))
+    if abs(runs[best][1] - period) > HELD_LIMIT:
+        raise measure.MeasurementError(f"{label}: d8 - d0 came no closer than "
+                                       f"{(runs[best][1] - period) * 1e12:+.2f} ps to one period in {LOCK_RUNS} runs")
+    return runs[best][0], lags[best], runs
+
+
+def run_frequency(corner, label, frequency, band, vctrl, slope, limits):
+    period = 1 / frequency
+    vctrl, lag, lock = hold_line(corner, label, period, band, vctrl, slope, limits)
+    changes, stop = schedule(period, lag)
+    table = simulate(corner, f"interp_{label}", period, vctrl, band, changes, stop)
+    held, records, windows, clearance = code_edges(table, period, corner.vdd, changes, stop)
+    if clearance < CLEARANCE:
+        raise measure.MeasurementError(f"{label}: a sweep change lies {clearance * 1e12:.1f} ps from a phase edge")
+    detector = detector_delays(table["time"], table["v(xdut.d0)"], table["v(xdut.d8)"], corner.vdd, period,
+                               windows[0][1])
+    held_delay = float(np.mean(detector))
+    if abs(held_delay - period) > HELD_LIMIT:
+        raise measure.MeasurementError(f"{label}: d8 - d0 is {held_delay * 1e12:.2f} ps in the measurement run, "
+                                       f"more than {HELD_LIMIT * 1e12:g} ps from one period")
+    return {"vctrl": vctrl, "lag": lag, "lock": lock, "held": held, "records": records,
+            "errors": first_edge_errors(records, held, period), "skews": tap_skews(table, windows, period, corner.vdd),
+            "held_delay": held_delay, "clearance": clearance}
 
 
 def main():
@@ -347,18 +593,23 @@ def main():
         results = {label: job.result() for label, job in jobs.items()}
 
     reversals = 0
+    first_worst = (-1.0, 0, 0, "")
+    skew_worst = (-1.0, 0, "")
     for label, frequency in FREQUENCIES.items():
         period = 1 / frequency
-        lsb = period / CODES
         result = results[label]
-        figures = summary(result["delays"], period)
+        delays = np.array([result["held"][code] for code in range(CODES)])
+        figures = summary(delays, period)
         reversals += figures["reversals"]
         print(f"band_{label} = {points[label][0]}")
-        print(f"vctrl_{label}_v = {points[label][1]:.4f}")
-        print(f"line_delay_{label}_ps = {result['line_delay'] * 1e12:.2f}")
-        print(f"ip0_lag_planned_{label}_ps = {TAP_SCALE * points[label][2] * 1e12:.1f}")
+        print(f"vctrl_line_{label}_v = {points[label][1]:.4f}")
+        print(f"vctrl_{label}_v = {result['vctrl']:.4f}")
+        print(f"lock_runs_{label} = {len(result['lock'])}")
+        for index, (vctrl, delay) in enumerate(result["lock"]):
+            print(f"lock_{label}_run{index}_ps = {delay * 1e12:.3f}")
+        print(f"held_delay_{label}_ps = {result['held_delay'] * 1e12:.3f}")
         print(f"ip0_lag_{label}_ps = {result['lag'] * 1e12:.1f}")
-        for code, delay in enumerate(result["delays"]):
+        for code, delay in enumerate(delays):
             print(f"delay_{label}_ps_c{code} = {delay * 1e12:.3f}")
         print(f"dnl_{label}_lsb = {figures['dnl_lsb']:.4f}")
         print(f"dnl_{label}_signed_lsb = {figures['dnl_signed_lsb']:.4f}")
@@ -366,11 +617,30 @@ def main():
         print(f"reversals_{label} = {figures['reversals']}")
         print(f"inl_{label}_lsb = {figures['inl_lsb']:.4f}")
         print(f"inl_worst_code_{label} = {figures['inl_worst_code']}")
-        print(f"repeat_{label}_lsb = {result['repeat'] / lsb:.4f}")
-        if CYCLES_PER_CODE > 1:
-            print(f"settle_{label}_lsb = {result['settle'] / lsb:.4f}")
         print(f"change_clearance_{label}_ps = {result['clearance'] * 1e12:.1f}")
+
+        first = first_edge_figures(result["records"], result["errors"])
+        for case, (error, old, new) in sorted(first.items()):
+            print(f"first_edge_{case}_{label}_lsb = {error:.4f}")
+        error, old, new = first["all"]
+        print(f"first_edge_worst_{label}_from = {old}")
+        print(f"first_edge_worst_{label}_to = {new}")
+        if error > first_worst[0]:
+            first_worst = (error, old, new, label)
+
+        skew, code = skew_figures(result["skews"])
+        for each in range(CODES):
+            print(f"tap_skew_{label}_ps_c{each} = {result['skews'][each] * 1e12:.3f}")
+        print(f"tap_skew_{label}_ps = {skew * 1e12:.3f}")
+        print(f"tap_skew_worst_code_{label} = {code}")
+        if skew > skew_worst[0]:
+            skew_worst = (skew, code, label)
+
     print(f"reversals = {reversals}")
+    print(f"first_edge_lsb = {first_worst[0]:.4f}")
+    print(f"* the worst first edge follows the change from {first_worst[1]} to {first_worst[2]} at {first_worst[3]}")
+    print(f"tap_skew_ps = {skew_worst[0] * 1e12:.3f}")
+    print(f"* the largest tap skew is at code {skew_worst[1]} at {skew_worst[2]}")
     print(f"cpu_s = {child_cpu_seconds() - before:.1f}")
 
 

@@ -1,22 +1,19 @@
-* interpolator phase over all 64 codes, line held near one period
+* interpolator phase over all 64 codes, line held in lock
 .include corner.inc
 .options method=trap
+.options klu
 
-* Set by benches/interp.py: the input period, the filter voltage and band that hold the line at one period,
-* and the run's end. The line's release, the start of the first code window and the length of a window are
-* counted in periods, so that no two source breakpoints miss each other by a rounding error.
+* Set by benches/interp.py: the input period, the filter voltage and band that hold d8 - d0 at one period,
+* the step limit and the run's end. The line's release is counted in periods of the deck's own period, so
+* that it falls exactly on a clock source edge.
 .param period=250p
 .param vctrl=0.35
 .param bit0=0
 .param bit1=0
 .param release_cycles=2
-.param first_cycles=11.22
-.param code_cycles=1
 .param tstop=20n
-.param tmax=2.5p
+.param tmax=5p
 .param release={release_cycles*period}
-.param first={first_cycles*period}
-.param step={code_cycles*period+period/64}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 
@@ -50,19 +47,15 @@ xpsel1buf 0 vbench psel1_src psel1 BUFx2_ASAP7_75t_R_sch
 Vbypass bypass_src 0 0
 xbypassbuf 0 vbench bypass_src bypass BUFx2_ASAP7_75t_R_sch
 
-* interpolator code, counting up one code a window from 0 at the start of window 0
-* Bit b toggles every 2^b windows, and each change is the middle of a 10 ps edge.
-Vicode0 icode0_src 0 PULSE(0 {vdd} {first+1*step-5p} 10p 10p {1*step-10p} {2*step})
+* interpolator code
+* The six sources come from the script as PWL, since the code changes at a different offset of the input
+* cycle in different parts of the run. Each change is the middle of a 10 ps edge.
+.include icode.inc
 xicode0buf 0 vbench icode0_src icode0 BUFx2_ASAP7_75t_R_sch
-Vicode1 icode1_src 0 PULSE(0 {vdd} {first+2*step-5p} 10p 10p {2*step-10p} {4*step})
 xicode1buf 0 vbench icode1_src icode1 BUFx2_ASAP7_75t_R_sch
-Vicode2 icode2_src 0 PULSE(0 {vdd} {first+4*step-5p} 10p 10p {4*step-10p} {8*step})
 xicode2buf 0 vbench icode2_src icode2 BUFx2_ASAP7_75t_R_sch
-Vicode3 icode3_src 0 PULSE(0 {vdd} {first+8*step-5p} 10p 10p {8*step-10p} {16*step})
 xicode3buf 0 vbench icode3_src icode3 BUFx2_ASAP7_75t_R_sch
-Vicode4 icode4_src 0 PULSE(0 {vdd} {first+16*step-5p} 10p 10p {16*step-10p} {32*step})
 xicode4buf 0 vbench icode4_src icode4 BUFx2_ASAP7_75t_R_sch
-Vicode5 icode5_src 0 PULSE(0 {vdd} {first+32*step-5p} 10p 10p {32*step-10p} {64*step})
 xicode5buf 0 vbench icode5_src icode5 BUFx2_ASAP7_75t_R_sch
 
 * macro and its loads
@@ -91,8 +84,8 @@ Vhold xdut.vctrl 0 {vctrl}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk_in) v(clk_out) v(xdut.ip0) v(xdut.ip1) v(xdut.ip2) v(xdut.ip3) v(xdut.ip4) v(xdut.ip5) v(xdut.ip6) v(xdut.ip7) v(icode0) v(icode1) v(icode2) v(icode3) v(icode4) v(icode5) v(xdut.xline.tap0p) v(xdut.xline.tap8p) v(xdut.vreg)
+save v(clk_in) v(clk_out) v(xdut.iout) v(xdut.ip0) v(xdut.ip1) v(xdut.ip2) v(xdut.ip3) v(xdut.ip4) v(xdut.ip5) v(xdut.ip6) v(xdut.ip7) v(icode0) v(icode1) v(icode2) v(icode3) v(icode4) v(icode5) v(xdut.xline.tap0p) v(xdut.xline.tap8p) v(xdut.vreg) v(xdut.d0) v(xdut.d8)
 tran 0.5p $&tstop 0 $&tmax uic
-wrdata interp.txt v(clk_in) v(clk_out) v(xdut.ip0) v(xdut.ip1) v(xdut.ip2) v(xdut.ip3) v(xdut.ip4) v(xdut.ip5) v(xdut.ip6) v(xdut.ip7) v(icode0) v(icode1) v(icode2) v(icode3) v(icode4) v(icode5) v(xdut.xline.tap0p) v(xdut.xline.tap8p) v(xdut.vreg)
+wrdata interp.txt v(clk_in) v(clk_out) v(xdut.iout) v(xdut.ip0) v(xdut.ip1) v(xdut.ip2) v(xdut.ip3) v(xdut.ip4) v(xdut.ip5) v(xdut.ip6) v(xdut.ip7) v(icode0) v(icode1) v(icode2) v(icode3) v(icode4) v(icode5) v(xdut.xline.tap0p) v(xdut.xline.tap8p) v(xdut.vreg) v(xdut.d0) v(xdut.d8)
 .endc
 .end

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -14,10 +15,16 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PERIOD = 250e-12
 LSB = PERIOD / 64
 VDD = 0.7
+VREG = 0.5
 
-# buffered tap 0 after the clock source edge, and clk_out after the launching phase at weight 0
+# buffered tap 0 after the clock source edge, clk_out after the launching phase at weight 0, iout ahead of
+# clk_out, and how long before its clk_out edge the code at the pins still sets it
 TAP_PHASE = 150e-12
 OUTPUT_DELAY = 70e-12
+BUFFER_DELAY = 20e-12
+DECISION = 40e-12
+PIN_LAG = 12e-12
+CLK_IN_LAG = 20e-12
 
 
 def ideal(offset=40e-12, period=PERIOD):
@@ -122,13 +129,17 @@ def test_wrong_number_of_delays_fails():
         interp.summary(delays, PERIOD)
 
 
-# operating point and code change placement
+# operating point and lock
 
 def square(time, rises, high, width, edge=8e-12):
-    value = np.zeros_like(time)
+    """Trapezoid pulses from 0 to high, each crossing high/2 at a time in rises and falling width later."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    points = [(-1.0, 0.0)]
     for rise in rises:
-        value += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - width) / edge + 0.5, 0, 1)
-    return high * value
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, high), (rise + width - edge / 2, high),
+                   (rise + width + edge / 2, 0.0)]
+    moments, values = zip(*points)
+    return np.interp(time, moments, values)
 
 
 def test_tap_lag_of_a_known_edge():
@@ -162,118 +173,389 @@ def test_tap_lag_of_a_drifting_edge_fails():
 
 @pytest.mark.parametrize("order", [[0, 1], [1, 0]])
 def test_pick_point_interpolates_in_either_order(order):
-    # line slower at lower vctrl: 300 ps at 0.3 V, 200 ps at 0.4 V; tap lag 120 ps to 100 ps
-    levels = np.array([0.3, 0.4])[order]
-    curve = [[(300e-12, 120e-12), (200e-12, 100e-12)][index] for index in order]
-    vctrl, lag = interp.pick_point(list(levels), curve, 250e-12)
+    # line slower at lower vctrl: 300 ps at 0.3 V, 200 ps at 0.4 V
+    levels = list(np.array([0.3, 0.4])[order])
+    delays = list(np.array([300e-12, 200e-12])[order])
+    vctrl, slope = interp.pick_point(levels, delays, 250e-12)
     assert vctrl == pytest.approx(0.35)
-    assert lag == pytest.approx(110e-12)
+    assert slope == pytest.approx(-1e-9)
+
+
+def test_pick_point_takes_the_slope_of_its_own_interval():
+    vctrl, slope = interp.pick_point([0.2, 0.3, 0.4], [400e-12, 300e-12, 280e-12], 290e-12)
+    assert vctrl == pytest.approx(0.35)
+    assert slope == pytest.approx(-0.2e-9)
+    vctrl, slope = interp.pick_point([0.2, 0.3, 0.4], [400e-12, 300e-12, 280e-12], 350e-12)
+    assert vctrl == pytest.approx(0.25)
+    assert slope == pytest.approx(-1e-9)
 
 
 def test_pick_point_skips_a_level_without_a_line():
-    vctrl, _ = interp.pick_point([0.2, 0.3, 0.4], [(float("nan"), float("nan")), (300e-12, 120e-12),
-                                                   (200e-12, 100e-12)], 275e-12)
+    vctrl, _ = interp.pick_point([0.2, 0.3, 0.4], [float("nan"), 300e-12, 200e-12], 275e-12)
     assert vctrl == pytest.approx(0.325)
 
 
 def test_pick_point_with_one_level_fails():
     with pytest.raises(measure.MeasurementError):
-        interp.pick_point([0.3, 0.4], [(300e-12, 120e-12), (float("nan"), float("nan"))], 250e-12)
+        interp.pick_point([0.3, 0.4], [300e-12, float("nan")], 250e-12)
+
+
+def test_secant_step_lands_on_a_straight_curve():
+    # d8 - d0 = 250 ps at 0.35 V, falling 0.8 ps a mV
+    def curve(vctrl):
+        return 250e-12 - 0.8e-9 * (vctrl - 0.35)
+
+    runs = [(0.33, curve(0.33))]
+    vctrl = interp.next_vctrl(runs, -2e-9, PERIOD, (0.2, 0.45))
+    runs.append((vctrl, curve(vctrl)))
+    assert interp.next_vctrl(runs, -2e-9, PERIOD, (0.2, 0.45)) == pytest.approx(0.35, abs=1e-9)
+
+
+def test_first_lock_step_follows_the_slope():
+    assert interp.next_vctrl([(0.30, 254e-12)], -1e-9, PERIOD, (0.2, 0.45)) == pytest.approx(0.304)
+    assert interp.next_vctrl([(0.30, 246e-12)], -1e-9, PERIOD, (0.2, 0.45)) == pytest.approx(0.296)
+
+
+def test_lock_step_stays_near_the_window():
+    assert interp.next_vctrl([(0.30, 600e-12)], -1e-9, PERIOD, (0.2, 0.45)) == pytest.approx(0.45 + interp.WIDENING)
+
+
+def test_lock_step_on_a_curve_of_the_wrong_sign_fails():
+    with pytest.raises(measure.MeasurementError):
+        interp.next_vctrl([(0.30, 254e-12)], 1e-9, PERIOD, (0.2, 0.45))
+
+
+def test_detector_delay_of_a_known_pair():
+    time = np.arange(0, 3e-9, 0.25e-12)
+    d0 = square(time, 0.4e-9 + np.arange(10) * PERIOD, VDD, PERIOD / 2)
+    d8 = square(time, 0.4e-9 + PERIOD + 0.3e-12 + np.arange(10) * PERIOD, VDD, PERIOD / 2)
+    delays = interp.detector_delays(time, d0, d8, VDD, PERIOD, 0.0)
+    assert np.allclose(delays, PERIOD + 0.3e-12, atol=0.01e-12)
+    swapped = interp.detector_delays(time, d8, d0, VDD, PERIOD, 0.0)
+    assert np.allclose(swapped, PERIOD - 0.3e-12, atol=0.01e-12)
+
+
+def test_detector_delay_without_d8_fails():
+    time = np.arange(0, 3e-9, 0.25e-12)
+    d0 = square(time, 0.4e-9 + np.arange(10) * PERIOD, VDD, PERIOD / 2)
+    with pytest.raises(measure.MeasurementError):
+        interp.detector_delays(time, d0, np.zeros_like(time), VDD, PERIOD, 0.0)
+
+
+# code schedule
+
+def sweep_changes(changes):
+    return [change for change in changes if change[3] == "sweep"]
+
+
+def test_sweep_enters_every_code_once_and_wraps():
+    changes, stop = interp.schedule(PERIOD, TAP_PHASE)
+    sweep = sweep_changes(changes)
+    assert [new for _, _, new, _ in sweep] == list(range(1, 64)) + [0]
+    assert all(new == (old + 1) % 64 for _, old, new, _ in sweep)
+    moments = [moment for moment, _, _, _ in changes]
+    assert np.all(np.diff(moments) >= interp.CYCLES_PER_CODE * PERIOD)
+    assert stop > moments[-1] + interp.CYCLES_PER_CODE * PERIOD
 
 
 @pytest.mark.parametrize("lag", [140e-12, 180e-12, 240e-12])
-def test_code_change_lands_after_the_lower_phase(lag):
-    _, first, step = interp.timing(PERIOD, lag)
-    for code in (0, 7, 8, 63):
-        pins = first + code * step + interp.PIN_DELAY
+def test_sweep_change_lands_after_the_lower_phase(lag):
+    changes, _ = interp.schedule(PERIOD, lag)
+    for moment, _, code, _ in sweep_changes(changes):
+        pins = moment + interp.PIN_DELAY
         lower = PERIOD / 2 + lag + (code >> 3) * PERIOD / 8
         after = np.mod(pins - lower, PERIOD)
         assert after == pytest.approx(interp.CHANGE_PHASE * PERIOD + (code & 7) * LSB, abs=1e-15)
 
 
+@pytest.mark.parametrize("case", ["31_32", "32_31", "63_0", "0_63"])
+def test_named_cases_cover_the_whole_cycle(case):
+    changes, _ = interp.schedule(PERIOD, TAP_PHASE)
+    offsets = np.sort([np.mod(moment, PERIOD) for moment, _, _, name in changes if name == case])
+    assert offsets.size == interp.NAMED_OFFSETS
+    gaps = np.diff(np.concatenate([offsets, [offsets[0] + PERIOD]]))
+    assert np.allclose(gaps, PERIOD / interp.NAMED_OFFSETS, atol=1e-16)
+
+
+def pwl_level(text, bit, moment):
+    match = re.search(rf"^Vicode{bit} icode{bit}_src 0 (.*)$", text, re.MULTILINE)
+    value = match.group(1)
+    if not value.startswith("PWL"):
+        return 0
+    numbers = value[4:-1].replace("{vdd}", "1").split()
+    moments = np.array(numbers[0::2], dtype=float)
+    levels = np.array(numbers[1::2], dtype=float)
+    return float(np.interp(moment, moments, levels))
+
+
+def test_code_sources_follow_the_schedule():
+    changes, stop = interp.schedule(PERIOD, TAP_PHASE)
+    text = interp.code_sources(changes)
+    code = 0
+    probes = [1e-9]
+    for moment, _, new, _ in changes:
+        probes.append(moment + 20e-12)
+    for probe in probes:
+        before = [new for moment, _, new, _ in changes if moment < probe]
+        code = before[-1] if before else 0
+        assert sum(int(pwl_level(text, bit, probe)) << bit for bit in range(6)) == code
+
+
+def test_code_sources_of_a_held_code_are_static():
+    assert interp.code_sources([]).count("PWL") == 0
+
+
+def test_code_sources_out_of_sequence_fail():
+    with pytest.raises(spicerun.SimulationError):
+        interp.code_sources([(1e-9, 0, 5, "sweep"), (2e-9, 7, 8, "sweep")])
+
+
 # waveforms of a whole run
 
-def waveforms(error=lambda code: 0.0, drop=None):
-    """A run's waveforms at PERIOD: clk_out follows the window's lower phase by OUTPUT_DELAY, plus a 64th of
-    a period per weight step, plus error(code)."""
-    release, first, step = interp.timing(PERIOD, TAP_PHASE)
-    starts = first + step * np.arange(65)
-    stop = starts[-1] + step + 2 * PERIOD
-    time = np.arange(0, stop, 0.25e-12)
-    cycles = np.arange(int(stop / PERIOD) + 1) * PERIOD
-    table = {"time": time, "v(clk_in)": square(time, PERIOD / 2 + 20e-12 + cycles, VDD, PERIOD / 2)}
+def code_at(changes, moment):
+    """Code at the icode pins at a moment."""
+    code = 0
+    for change, _, new, _ in changes:
+        if change + PIN_LAG <= moment:
+            code = new
+    return code
+
+
+def waveforms(first_error=None, held_error=None, in_flight_error=None, late_decision=None, skew=None,
+              period=PERIOD):
+    """A run's waveforms. clk_out follows the lower phase of its code by OUTPUT_DELAY plus a 64th of a period
+    per weight step, and its code is the one at the pins DECISION before the edge. first_error(index) moves
+    the first edge launched after change `index`, held_error(code) every other edge of the code,
+    in_flight_error(index) an edge in flight at change `index`, and skew(code) adds to d8's delay."""
+    lsb = period / 64
+    changes, stop = interp.schedule(period, TAP_PHASE)
+    time = np.arange(0, stop + period, 0.5e-12)
+    cycles = np.arange(int(stop / period) + 2) * period
+    table = {"time": time, "v(clk_in)": square(time, period / 2 + CLK_IN_LAG + cycles, VDD, period / 2)}
     for index in range(8):
-        launches = PERIOD / 2 + TAP_PHASE + index * PERIOD / 8 + cycles
-        table[f"v(xdut.ip{index})"] = square(time, launches, VDD, PERIOD / 2)
-
-    # code at every moment, and the icode pins 15 ps after each change
-    def code_at(moment):
-        return int(np.searchsorted(starts, moment, side="right") - 1) % 64 if moment >= starts[0] else 0
-
+        table[f"v(xdut.ip{index})"] = square(time, period / 2 + TAP_PHASE + index * period / 8 + cycles, VDD,
+                                             period / 2)
+    pin_times = [moment + PIN_LAG for moment, _, _, _ in changes]
     for bit in range(6):
-        pin = np.zeros_like(time)
-        for index in range(1, 65):
-            before, after = ((index - 1) % 64 >> bit) & 1, (index % 64 >> bit) & 1
+        points = [(-1.0, 0.0)]
+        for moment, (_, old, new, _) in zip(pin_times, changes):
+            before, after = (old >> bit) & 1, (new >> bit) & 1
             if before != after:
-                pin += (after - before) * np.clip((time - starts[index] - 15e-12) / 8e-12 + 0.5, 0, 1)
-        table[f"v(icode{bit})"] = VDD * pin
+                points += [(moment - 4e-12, VDD * before), (moment + 4e-12, VDD * after)]
+        moments, values = zip(*points)
+        table[f"v(icode{bit})"] = np.interp(time, moments, values)
 
+    # every edge each code would make, kept where its code is at the pins at its decision
     edges = []
-    for moment in PERIOD / 2 + TAP_PHASE + cycles:
-        for index in range(8):
-            launch = moment + index * PERIOD / 8
-            code = code_at(launch)
-            if code >> 3 == index:
-                edges.append(launch + OUTPUT_DELAY + (code & 7) * LSB + error(code))
-    if drop is not None:
-        edges = [edge for edge in edges if abs(edge - drop) > PERIOD / 4]
-    table["v(clk_out)"] = square(time, edges, VDD, PERIOD / 2)
-    return table, first, step
+    bounds = [0.0] + pin_times + [stop + period]
+    codes = [0] + [new for _, _, new, _ in changes]
+    for code, start, end in zip(codes, bounds[:-1], bounds[1:]):
+        lattice = period / 2 + TAP_PHASE + (code >> 3) * period / 8 + OUTPUT_DELAY + (code & 7) * lsb + cycles
+        for edge in lattice[(lattice - DECISION >= start) & (lattice - DECISION < end)]:
+            error = held_error(code) if held_error else 0.0
+            edges.append([edge, error])
+    edges.sort()
+    kept = []
+    for edge in edges:
+        if kept and edge[0] - kept[-1][0] < period / 2:
+            continue
+        if kept and edge[0] - kept[-1][0] > 1.5 * period:
+            kept.append([kept[-1][0] + period, 0.0])
+        kept.append(edge)
+
+    # moved edges: the first launched after a change, or one in flight at it
+    for index, pin in enumerate(pin_times):
+        old, new = changes[index][1], changes[index][2]
+        launches = period / 2 + TAP_PHASE + (new >> 3) * period / 8 + cycles
+        launches = launches[launches >= pin]
+        earlier = period / 2 + TAP_PHASE + (old >> 3) * period / 8 + cycles
+        earlier = earlier[earlier < pin][-1]
+        flight = next(edge for edge in kept if edge[0] > earlier)
+        if flight[0] <= pin:
+            flight = None
+        if in_flight_error and flight is not None:
+            flight[1] += in_flight_error(index)
+        if first_error:
+            for launch in launches[:2]:
+                edge = next(edge for edge in kept if edge[0] > launch)
+                if edge is not flight:
+                    edge[1] += first_error(index)
+                    break
+
+    moments = np.array([edge + error for edge, error in kept])
+    table["v(clk_out)"] = square(time, moments, VDD, period / 2)
+    decisions = moments - BUFFER_DELAY
+    if late_decision is not None:
+        decisions = np.where(np.abs(moments - late_decision) < period / 4, moments + 1e-12, decisions)
+    table["v(xdut.iout)"] = square(time, decisions, VDD, period / 2)
+
+    # taps: d0 25 ps after tap 0, d8 25 ps plus skew(code) after tap 8, one period later
+    tap0 = period / 2 + TAP_PHASE - 40e-12 + cycles
+    tap8 = tap0 + period + 0.2e-12
+    d8 = [edge + 25e-12 + (skew(code_at(changes, edge)) if skew else 0.0) for edge in tap8]
+    table["v(xdut.xline.tap0p)"] = square(time, tap0, VREG, period / 2)
+    table["v(xdut.xline.tap8p)"] = square(time, tap8, VREG, period / 2)
+    table["v(xdut.d0)"] = square(time, tap0 + 25e-12, VDD, period / 2)
+    table["v(xdut.d8)"] = square(time, d8, VDD, period / 2)
+    table["v(xdut.vreg)"] = np.full_like(time, VREG)
+    return table, changes, stop
 
 
-def test_run_of_known_delays_is_measured_per_code():
-    table, first, step = waveforms(lambda code: 0.6 * LSB if code == 45 else 0.0)
-    result = interp.measure_table(table, PERIOD, VDD, first, step)
-    # clk_in rises 20 ps after the clock source
-    expected = np.mod(TAP_PHASE + OUTPUT_DELAY - 20e-12 + np.arange(64) * LSB, PERIOD)
+@pytest.fixture(scope="module")
+def ideal_run():
+    table, changes, stop = waveforms()
+    return table, changes, stop, interp.code_edges(table, PERIOD, VDD, changes, stop)
+
+
+def expected_delays():
+    return np.mod(TAP_PHASE + OUTPUT_DELAY - CLK_IN_LAG + np.arange(64) * LSB, PERIOD)
+
+
+def test_held_delays_of_an_ideal_run(ideal_run):
+    _, _, _, (held, records, windows, clearance) = ideal_run
+    assert np.allclose([held[code] for code in range(64)], expected_delays(), atol=0.02e-12)
+    assert clearance > interp.CLEARANCE
+    assert len(records) == 96
+    assert [code for code, _, _ in windows] == list(range(1, 64)) + [0]
+
+
+def test_ideal_run_has_no_first_edge_error(ideal_run):
+    _, _, _, (held, records, _, _) = ideal_run
+    errors = interp.first_edge_errors(records, held, PERIOD)
+    assert np.max(errors) < 0.01
+    # some changes of the named cases land while an edge is in flight
+    assert any(record[4] is not None for record in records if record[2] != "sweep")
+
+
+def test_one_late_code_is_measured_on_its_held_cycle():
+    table, changes, stop = waveforms(held_error=lambda code: 0.6 * LSB if code == 45 else 0.0)
+    held, _, _, _ = interp.code_edges(table, PERIOD, VDD, changes, stop)
+    expected = expected_delays()
     expected[45] += 0.6 * LSB
-    assert np.allclose(result["delays"], expected, atol=0.02e-12)
-    assert abs(result["repeat"]) < 0.02e-12
-    assert result["clearance"] > interp.CLEARANCE
-    figures = interp.summary(result["delays"], PERIOD)
+    assert np.allclose([held[code] for code in range(64)], expected, atol=0.02e-12)
+    figures = interp.summary(np.array([held[code] for code in range(64)]), PERIOD)
     assert figures["dnl_lsb"] == pytest.approx(0.6, abs=0.01)
     assert figures["inl_worst_code"] == 45
 
 
-def test_missed_output_edge_fails():
-    _, first, step = interp.timing(PERIOD, TAP_PHASE)
-    table, _, _ = waveforms(drop=first + 30 * step + PERIOD / 2)
+def change_index(changes, old, new, case):
+    return next(index for index, change in enumerate(changes) if change[1:] == (old, new, case))
+
+
+def test_early_first_edge_after_the_wrap_is_caught():
+    changes, _ = interp.schedule(PERIOD, TAP_PHASE)
+    wrap_index = change_index(changes, 63, 0, "sweep")
+    table, changes, stop = waveforms(first_error=lambda index: -1.5 * LSB if index == wrap_index else 0.0)
+    held, records, _, _ = interp.code_edges(table, PERIOD, VDD, changes, stop)
+    # the held edges are untouched, so code 0 is not judged on its first edge
+    assert held[0] == pytest.approx(expected_delays()[0], abs=0.02e-12)
+    errors = interp.first_edge_errors(records, held, PERIOD)
+    assert errors[wrap_index] == pytest.approx(1.5, abs=0.01)
+    assert np.max(np.delete(errors, wrap_index)) < 0.01
+    figures = interp.first_edge_figures(records, errors)
+    assert figures["all"] == pytest.approx((1.5, 63, 0), abs=0.01)
+    assert interp.summary(np.array([held[code] for code in range(64)]), PERIOD)["reversals"] == 0
+
+
+@pytest.mark.parametrize("larger", ["31_32", "63_0"])
+def test_worst_first_edge_is_the_larger_in_either_order(larger):
+    changes, _ = interp.schedule(PERIOD, TAP_PHASE)
+    named = {case: [index for index, change in enumerate(changes) if change[3] == case][3]
+             for case in ("31_32", "63_0")}
+    sizes = {case: (1.3 if case == larger else 0.8) * LSB for case in named}
+    moves = {named[case]: sizes[case] for case in named}
+    table, changes, stop = waveforms(first_error=lambda index: moves.get(index, 0.0))
+    held, records, _, _ = interp.code_edges(table, PERIOD, VDD, changes, stop)
+    figures = interp.first_edge_figures(records, interp.first_edge_errors(records, held, PERIOD))
+    assert figures["all"][0] == pytest.approx(1.3, abs=0.01)
+    assert figures[larger][0] == pytest.approx(1.3, abs=0.01)
+    other = "63_0" if larger == "31_32" else "31_32"
+    assert figures[other][0] == pytest.approx(0.8, abs=0.01)
+
+
+def test_edge_in_flight_outside_the_old_and_new_edges_is_caught(ideal_run):
+    _, changes, _, (_, records, _, _) = ideal_run
+    flying = next(index for index, record in enumerate(records) if record[4] is not None and record[2] == "31_32")
+    table, changes, stop = waveforms(in_flight_error=lambda index: -2.2 * LSB if index == flying else 0.0)
+    held, records, _, _ = interp.code_edges(table, PERIOD, VDD, changes, stop)
+    errors = interp.first_edge_errors(records, held, PERIOD)
+    assert errors[flying] > 1.1
+    assert np.max(np.delete(errors, flying)) < 0.01
+
+
+def test_edge_in_flight_between_the_old_and_new_edges_passes():
+    records = [(31, 32, "31_32", 100e-12, 100e-12 - 0.5 * LSB)]
+    held = {31: 100e-12 - LSB, 32: 100e-12}
+    assert interp.first_edge_errors(records, held, PERIOD)[0] == pytest.approx(0.0)
+    records = [(32, 31, "32_31", 100e-12 - LSB, 100e-12 + 0.25 * LSB)]
+    assert interp.first_edge_errors(records, held, PERIOD)[0] == pytest.approx(0.25)
+
+
+def test_first_edge_without_a_held_code_fails():
     with pytest.raises(measure.MeasurementError):
-        interp.measure_table(table, PERIOD, VDD, first, step)
-
-
-def test_missing_column_fails():
-    table, first, step = waveforms()
-    del table["v(clk_out)"]
+        interp.first_edge_errors([(31, 32, "31_32", 0.0, None)], {31: 0.0}, PERIOD)
     with pytest.raises(measure.MeasurementError):
-        interp.measure_table(table, PERIOD, VDD, first, step)
+        interp.first_edge_figures([], np.array([]))
 
 
-def test_short_run_fails():
-    table, first, step = waveforms()
+def test_held_edge_decided_after_the_next_change_fails(ideal_run):
+    table, changes, stop, (_, _, windows, _) = ideal_run
+    _, _, end = windows[20]
+    time = table["time"]
+    outputs = interp.rises(time, table["v(clk_out)"], VDD / 2)
+    decisions = interp.rises(time, table["v(xdut.iout)"], VDD / 2)
+    held = decisions[decisions < end][-1]
+    # the held edge decided 2 ps after the next change
+    decisions = np.where(decisions == held, end + 2e-12, decisions)
+    outputs = np.where(np.abs(outputs - held - BUFFER_DELAY) < 1e-12, end + 2e-12 + BUFFER_DELAY, outputs)
+    table = dict(table)
+    table["v(xdut.iout)"] = square(time, decisions, VDD, PERIOD / 2)
+    table["v(clk_out)"] = square(time, outputs, VDD, PERIOD / 2)
+    with pytest.raises(measure.MeasurementError):
+        interp.code_edges(table, PERIOD, VDD, changes, stop)
+
+
+def test_held_edge_without_its_decision_fails(ideal_run):
+    table, changes, stop, (_, _, windows, _) = ideal_run
+    _, _, end = windows[20]
+    time = table["time"]
+    decisions = interp.rises(time, table["v(xdut.iout)"], VDD / 2)
+    held = decisions[decisions < end][-1]
+    table = dict(table)
+    table["v(xdut.iout)"] = square(time, decisions[decisions != held], VDD, PERIOD / 2)
+    with pytest.raises(measure.MeasurementError):
+        interp.code_edges(table, PERIOD, VDD, changes, stop)
+
+
+def test_missed_output_edge_fails(ideal_run):
+    table, changes, stop, (_, _, windows, _) = ideal_run
+    _, start, end = windows[30]
+    table = dict(table)
+    table["v(clk_out)"] = np.where((table["time"] > start) & (table["time"] < end), 0.0, table["v(clk_out)"])
+    with pytest.raises(measure.MeasurementError):
+        interp.code_edges(table, PERIOD, VDD, changes, stop)
+
+
+def test_missing_column_fails(ideal_run):
+    table, changes, stop, _ = ideal_run
+    table = {name: values for name, values in table.items() if name != "v(xdut.iout)"}
+    with pytest.raises(measure.MeasurementError):
+        interp.code_edges(table, PERIOD, VDD, changes, stop)
+
+
+def test_short_run_fails(ideal_run):
+    table, changes, stop, _ = ideal_run
     short = {name: values[: values.size // 2] for name, values in table.items()}
     with pytest.raises(measure.MeasurementError):
-        interp.measure_table(short, PERIOD, VDD, first, step)
+        interp.code_edges(short, PERIOD, VDD, changes, stop)
 
 
-def test_change_on_a_phase_edge_fails():
-    table, first, step = waveforms()
-    # move the pins a quarter period, so the changes land while the selected phases differ
-    shift = int(PERIOD / 4 / 0.25e-12)
-    for bit in range(6):
-        table[f"v(icode{bit})"] = np.concatenate([np.zeros(shift), table[f"v(icode{bit})"][:-shift]])
+def test_sweep_change_on_a_phase_edge_fails(ideal_run):
+    table, changes, stop, _ = ideal_run
+    # the sources a quarter period later put the sweep changes while the selected phases differ
+    moved = [(moment + PERIOD / 4, old, new, case) for moment, old, new, case in changes]
     with pytest.raises(measure.MeasurementError):
-        interp.measure_table(table, PERIOD, VDD, first, step)
+        interp.code_edges(table, PERIOD, VDD, moved, stop)
 
 
 def test_garbled_wrdata_fails():
@@ -284,3 +566,63 @@ def test_garbled_wrdata_fails():
 def test_missing_wrdata_fails():
     with pytest.raises(spicerun.SimulationError):
         spicerun.read_table(CASES / "interp_missing.txt")
+
+
+# detector tap skew over the codes
+
+def test_known_tap_skew_per_code():
+    table, changes, stop = waveforms(skew=lambda code: 0.01e-12 * code - 0.2e-12)
+    _, _, windows, _ = interp.code_edges(table, PERIOD, VDD, changes, stop)
+    skews = interp.tap_skews(table, windows, PERIOD, VDD)
+    assert sorted(skews) == list(range(64))
+    for code in range(64):
+        assert skews[code] == pytest.approx(0.01e-12 * code - 0.2e-12, abs=0.02e-12)
+    value, code = interp.skew_figures(skews)
+    assert code == 63
+    assert value == pytest.approx(0.43e-12, abs=0.02e-12)
+
+
+def test_swapped_detectors_change_sign(ideal_run):
+    table, changes, stop, (_, _, windows, _) = ideal_run
+    skews = interp.tap_skews(table, windows, PERIOD, VDD)
+    assert all(abs(value) < 0.01e-12 for value in skews.values())
+    table = waveforms(skew=lambda code: 0.4e-12)[0]
+    table["v(xdut.d0)"], table["v(xdut.d8)"] = table["v(xdut.d8)"], table["v(xdut.d0)"]
+    table["v(xdut.xline.tap0p)"], table["v(xdut.xline.tap8p)"] = (table["v(xdut.xline.tap8p)"],
+                                                                  table["v(xdut.xline.tap0p)"])
+    skews = interp.tap_skews(table, windows, PERIOD, VDD)
+    assert all(value == pytest.approx(-0.4e-12, abs=0.02e-12) for value in skews.values())
+
+
+@pytest.mark.parametrize("skews", [{3: -0.3e-12, 9: 0.2e-12}, {3: 0.2e-12, 9: -0.3e-12}])
+def test_worst_tap_skew_by_magnitude_in_either_order(skews):
+    value, code = interp.skew_figures(skews)
+    assert code == min(skews, key=lambda item: skews[item])
+    assert value == pytest.approx(0.3e-12)
+
+
+def test_missing_restorer_edges_fail(ideal_run):
+    table, _, _, (_, _, windows, _) = ideal_run
+    code, start, end = windows[10]
+    table = dict(table)
+    table["v(xdut.d8)"] = np.where((table["time"] > start - PERIOD) & (table["time"] < end + PERIOD), 0.0,
+                                   table["v(xdut.d8)"])
+    with pytest.raises(measure.MeasurementError):
+        interp.tap_skews(table, windows, PERIOD, VDD)
+
+
+def test_tap_skew_without_a_detector_column_fails(ideal_run):
+    table, _, _, (_, _, windows, _) = ideal_run
+    table = {name: values for name, values in table.items() if name != "v(xdut.d8)"}
+    with pytest.raises(measure.MeasurementError):
+        interp.tap_skews(table, windows, PERIOD, VDD)
+
+
+def test_no_tap_skews_fail():
+    with pytest.raises(measure.MeasurementError):
+        interp.skew_figures({})
+
+
+def test_garbled_tap_waveforms_fail():
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.read_table(CASES / "interp_taps_garbled.txt")
