@@ -50,8 +50,11 @@ CLEARANCE = 10e-12
 # 1/(2 * NAMED_OFFSETS) of a period longer than its cycles, so each direction lands at NAMED_OFFSETS offsets
 # spread evenly across the input cycle. The logic changes icode on a fixed phase of clk_div, and where that
 # falls against the selected phases depends on the code and the corner, so every offset can occur.
-NAMED = {"31_32": (31, 32), "63_0": (63, 0)}
 NAMED_OFFSETS = 8
+
+# The named cases run at 4 GHz, where an edge is in flight for the largest share of the cycle. At 3 GHz the
+# sweep's changes alone are judged.
+NAMED_AT = ("4g",)
 
 # Lock: the held vctrl is corrected by secant steps in short runs of the same deck at code 0, until d8 - d0
 # is within LOCK_AIM of one period. The measurement run must then hold it within HELD_LIMIT.
@@ -82,7 +85,7 @@ def release_cycles(period):
     return round(linechar.SETTLE / period)
 
 
-def schedule(period, lag):
+def schedule(period, lag, named=True):
     """Code changes [(source time, old code, new code, case)] and the run's end, for ip0 rising LAG after the
     clock source's edges (which come at half a period and every period after).
 
@@ -98,8 +101,10 @@ def schedule(period, lag):
     changes = []
     moment = start
 
-    def named(low, high, first):
+    def segment(low, high, first):
         nonlocal moment
+        if not named:
+            return
         codes = (low, high) if first == low else (high, low)
         for index in range(2 * NAMED_OFFSETS):
             old, new = codes[index % 2], codes[(index + 1) % 2]
@@ -109,10 +114,10 @@ def schedule(period, lag):
     for code in range(1, CODES + 1):
         moment += step
         if code == 32:
-            named(31, 32, 31)
+            segment(31, 32, 31)
         changes.append((moment, code - 1, code % CODES, "sweep"))
     moment += step
-    named(63, 0, 0)
+    segment(63, 0, 0)
     return changes, moment + period / 4
 
 
@@ -563,7 +568,7 @@ def hold_line(corner, label, period, band, vctrl, slope, limits):
 def run_frequency(corner, label, frequency, band, vctrl, slope, limits):
     period = 1 / frequency
     vctrl, lag, lock = hold_line(corner, label, period, band, vctrl, slope, limits)
-    changes, stop = schedule(period, lag)
+    changes, stop = schedule(period, lag, label in NAMED_AT)
     table = simulate(corner, f"interp_{label}", period, vctrl, band, changes, stop)
     held, records, windows, clearance = code_edges(table, period, corner.vdd, changes, stop)
     if clearance < CLEARANCE:

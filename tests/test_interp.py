@@ -301,6 +301,14 @@ def test_code_sources_follow_the_schedule():
         assert sum(int(pwl_level(text, bit, probe)) << bit for bit in range(6)) == code
 
 
+def test_sweep_alone_has_no_named_cases():
+    changes, stop = interp.schedule(PERIOD, TAP_PHASE, named=False)
+    assert changes == sweep_changes(changes)
+    assert len(changes) == 64
+    full, _ = interp.schedule(PERIOD, TAP_PHASE)
+    assert stop < full[-1][0]
+
+
 def test_code_sources_of_a_held_code_are_static():
     assert interp.code_sources([]).count("PWL") == 0
 
