@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import linechar
+import macrocut
 import measure
 import startup
 from macro import STIMULUS_CELLS
@@ -65,6 +66,11 @@ LOCK_CYCLES = 4
 
 # Held vctrl may leave the bias window by this much while the lock is sought.
 WIDENING = 0.1
+
+# Blocks whose outputs the bench never reads, cut from the macro. Their input devices stay behind as loads,
+# so d0, d8 and the other nets they share keep their load. The pump goes with the PFD, whose outputs drive
+# it, and vctrl is held by a source anyway.
+CUT = ["xdiv", "xpfd", "xcp", "xfl", "xel", "xwin"]
 
 # dll_bias does not depend on the filter voltage, so any vctrl serves for its levels.
 BIAS_VCTRL = 0.3
@@ -510,6 +516,11 @@ def next_vctrl(runs, slope, period, limits):
 
 # runs
 
+def start_nodes(nodes):
+    """The operating point's nodes that the cut macro still has."""
+    return {node: value for node, value in nodes.items() if node.split(".")[0] not in CUT}
+
+
 def deck_text(corner, period, vctrl, band, changes, stop):
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
@@ -517,9 +528,9 @@ def deck_text(corner, period, vctrl, band, changes, stop):
     nodes = startup.operating_point(corner, vctrl, band, f"{folder.name}_op")
     params = {"period": f"{period:.17g}", "vctrl": vctrl, "bit0": band & 1, "bit1": (band >> 1) & 1,
               "release_cycles": release_cycles(period), "tstop": stop, "tmax": MAX_STEP}
-    return plain_deck(DECK, corner, params=params, parent="capvane", kit=["BUFx2_ASAP7_75t_R"],
+    return plain_deck(DECK, corner, params=params, parent="dll_line", kit=["BUFx2_ASAP7_75t_R"],
                       schematics=STIMULUS_CELLS,
-                      lines=[startup.initial_conditions(nodes, lambda node: "xdut." + node)])
+                      lines=[macrocut.cut_macro(CUT), startup.initial_conditions(start_nodes(nodes), lambda node: "xdut." + node)])
 
 
 def simulate(corner, name, period, vctrl, band, changes, stop):

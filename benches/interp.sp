@@ -59,6 +59,7 @@ xicode4buf 0 vbench icode4_src icode4 BUFx2_ASAP7_75t_R_sch
 xicode5buf 0 vbench icode5_src icode5 BUFx2_ASAP7_75t_R_sch
 
 * macro and its loads
+* capvane is the macro as the script cuts it, without the blocks whose outputs the bench never reads.
 xdut clk_in clk_out ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div band0 band1 line_en pfd_en fu_en pre_en
 + psel0 psel1 icode0 icode1 icode2 icode3 icode4 icode5 bypass fl_active early_late vc_low vc_high vdd 0 capvane
 Cclk_out clk_out 0 10f

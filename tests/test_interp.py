@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 import interp  # noqa: E402
+import macrocut  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -240,6 +241,23 @@ def test_detector_delay_without_d8_fails():
     d0 = square(time, 0.4e-9 + np.arange(10) * PERIOD, VDD, PERIOD / 2)
     with pytest.raises(measure.MeasurementError):
         interp.detector_delays(time, d0, np.zeros_like(time), VDD, PERIOD, 0.0)
+
+
+# deck
+
+def test_cut_macro_keeps_the_detector_loads():
+    text = macrocut.cut_macro(interp.CUT)
+    instances = {line.split()[0].lower() for line in text.splitlines() if line[:1].lower() == "x"}
+    assert not instances & set(interp.CUT)
+    assert {"xline", "xint", "xout", "xldo", "xbias", "xin"} <= instances
+    loads = [line.split() for line in text.splitlines() if line.lower().startswith(("nxpfd_", "nxel_"))]
+    assert any("d0" in line[1:4] for line in loads)
+    assert any("d8" in line[1:4] for line in loads)
+
+
+def test_start_leaves_out_the_cut_blocks():
+    nodes = {"vreg": 0.5, "icp": 0.4, "xcp.idle": 0.3, "xldo.fb": 0.2, "vpre": 0.35}
+    assert interp.start_nodes(nodes) == {"vreg": 0.5, "icp": 0.4, "xldo.fb": 0.2, "vpre": 0.35}
 
 
 # code schedule
