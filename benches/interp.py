@@ -92,8 +92,8 @@ def release_cycles(period):
 
 
 def schedule(period, lag, named=True):
-    """Code changes [(source time, old code, new code, case)] and the run's end, for ip0 rising LAG after the
-    clock source's edges (which come at half a period and every period after).
+    """Code changes [(source time, old code, new code, case)] and the end of the last window at the pins, for
+    ip0 rising LAG after the clock source's edges (which come at half a period and every period after).
 
     The sweep counts up from code 0 to 63 and back to 0, two cycles and a 64th of a period a code. The named
     cases are placed inside it: after code 31 the code steps between 31 and 32, and after the wrap between 0
@@ -124,7 +124,7 @@ def schedule(period, lag, named=True):
         changes.append((moment, code - 1, code % CODES, "sweep"))
     moment += step
     segment(63, 0, 0)
-    return changes, moment + period / 4
+    return changes, moment + PIN_DELAY
 
 
 def code_sources(changes, edge=10e-12):
@@ -199,7 +199,7 @@ def delay_of(edge, reference, what):
     return float(edge - before[-1])
 
 
-def code_edges(table, period, vdd, changes, stop):
+def code_edges(table, period, vdd, changes, end):
     """Held delay of every code and the edges after every change, from one run's waveforms.
 
     Returns ({code: held delay}, [(old, new, case, first delay, in-flight delay or None)], [(code, start,
@@ -214,7 +214,7 @@ def code_edges(table, period, vdd, changes, stop):
     if missing:
         raise measure.MeasurementError("missing from the waveforms: " + ", ".join(missing))
     time = table["time"]
-    if time[-1] < stop - period / 8:
+    if time[-1] < end + 0.99 * period:
         raise measure.MeasurementError("the run stops before the last window is measured")
     phases = [table[f"v(xdut.ip{index})"] for index in range(8)]
     pins = [table[f"v(icode{bit})"] for bit in range(6)]
@@ -226,15 +226,15 @@ def code_edges(table, period, vdd, changes, stop):
     launches = [rises(time, phase, vdd / 2) for phase in phases]
 
     earliest, latest = pin_changes(time, pins, vdd, changes, period)
-    ends = list(earliest[1:]) + [stop]
+    ends = list(earliest[1:]) + [end]
     sweep = [index for index, change in enumerate(changes) if change[3] == "sweep"]
     clearance = change_clearance(time, phases, [(pin, changes[index][1], changes[index][2])
                                                 for index in sweep for pin in (earliest[index], latest[index])], vdd)
 
     held, records, windows = {}, [], []
-    for index, ((_, old, new, case), start, end) in enumerate(zip(changes, earliest, ends)):
+    for index, ((_, old, new, case), start, finish) in enumerate(zip(changes, earliest, ends)):
         lower = launches[new >> 3]
-        inside = lower[(lower >= start) & (lower < end)]
+        inside = lower[(lower >= start) & (lower < finish)]
         if inside.size == 0:
             raise measure.MeasurementError(f"window {index} (code {new}) holds no launching edge")
         earlier = launches[old >> 3][launches[old >> 3] < start]
@@ -262,13 +262,13 @@ def code_edges(table, period, vdd, changes, stop):
         decided = decisions[decisions < last]
         if decided.size == 0 or decided[-1] < last - period / 2:
             raise measure.MeasurementError(f"iout did not rise before the held edge of code {new}")
-        if decided[-1] >= end:
+        if decided[-1] >= finish:
             raise measure.MeasurementError(f"the held edge of code {new} was still in the interpolator at the "
                                            f"next change")
         if new in held:
             raise measure.MeasurementError(f"code {new} is held twice in the sweep")
         held[new] = delay_of(last, reference, f"the held edge of code {new}")
-        windows.append((new, float(start), float(end)))
+        windows.append((new, float(start), float(finish)))
     if sorted(held) != list(range(CODES)):
         raise measure.MeasurementError(f"the sweep held {len(held)} of the {CODES} codes")
     return held, records, windows, clearance
@@ -576,23 +576,26 @@ def hold_line(corner, label, period, band, vctrl, slope, limits):
     return runs[best][0], lags[best], runs
 
 
-def run_frequency(corner, label, frequency, band, vctrl, slope, limits):
-    period = 1 / frequency
-    vctrl, lag, lock = hold_line(corner, label, period, band, vctrl, slope, limits)
-    changes, stop = schedule(period, lag, label in NAMED_AT)
-    table = simulate(corner, f"interp_{label}", period, vctrl, band, changes, stop)
-    held, records, windows, clearance = code_edges(table, period, corner.vdd, changes, stop)
+def measure_run(table, period, vdd, changes, end, label):
+    """Every figure of one frequency's measurement run."""
+    held, records, windows, clearance = code_edges(table, period, vdd, changes, end)
     if clearance < CLEARANCE:
         raise measure.MeasurementError(f"{label}: a sweep change lies {clearance * 1e12:.1f} ps from a phase edge")
-    detector = detector_delays(table["time"], table["v(xdut.d0)"], table["v(xdut.d8)"], corner.vdd, period,
-                               windows[0][1])
+    detector = detector_delays(table["time"], table["v(xdut.d0)"], table["v(xdut.d8)"], vdd, period, windows[0][1])
     held_delay = float(np.mean(detector))
     if abs(held_delay - period) > HELD_LIMIT:
         raise measure.MeasurementError(f"{label}: d8 - d0 is {held_delay * 1e12:.2f} ps in the measurement run, "
                                        f"more than {HELD_LIMIT * 1e12:g} ps from one period")
-    return {"vctrl": vctrl, "lag": lag, "lock": lock, "held": held, "records": records,
-            "errors": first_edge_errors(records, held, period), "skews": tap_skews(table, windows, period, corner.vdd),
-            "held_delay": held_delay, "clearance": clearance}
+    return {"held": held, "records": records, "errors": first_edge_errors(records, held, period),
+            "skews": tap_skews(table, windows, period, vdd), "held_delay": held_delay, "clearance": clearance}
+
+
+def run_frequency(corner, label, frequency, band, vctrl, slope, limits):
+    period = 1 / frequency
+    vctrl, lag, lock = hold_line(corner, label, period, band, vctrl, slope, limits)
+    changes, end = schedule(period, lag, label in NAMED_AT)
+    table = simulate(corner, f"interp_{label}", period, vctrl, band, changes, end + period)
+    return {"vctrl": vctrl, "lag": lag, "lock": lock, **measure_run(table, period, corner.vdd, changes, end, label)}
 
 
 def main():

@@ -347,14 +347,13 @@ def code_at(changes, moment):
     return code
 
 
-def waveforms(first_error=None, held_error=None, in_flight_error=None, late_decision=None, skew=None,
-              period=PERIOD):
+def waveforms(first_error=None, held_error=None, in_flight_error=None, skew=None, period=PERIOD, named=True):
     """A run's waveforms. clk_out follows the lower phase of its code by OUTPUT_DELAY plus a 64th of a period
     per weight step, and its code is the one at the pins DECISION before the edge. first_error(index) moves
     the first edge launched after change `index`, held_error(code) every other edge of the code,
     in_flight_error(index) an edge in flight at change `index`, and skew(code) adds to d8's delay."""
     lsb = period / 64
-    changes, stop = interp.schedule(period, TAP_PHASE)
+    changes, stop = interp.schedule(period, TAP_PHASE, named)
     time = np.arange(0, stop + period, 0.5e-12)
     cycles = np.arange(int(stop / period) + 2) * period
     table = {"time": time, "v(clk_in)": square(time, period / 2 + CLK_IN_LAG + cycles, VDD, period / 2)}
@@ -411,8 +410,6 @@ def waveforms(first_error=None, held_error=None, in_flight_error=None, late_deci
     moments = np.array([edge + error for edge, error in kept])
     table["v(clk_out)"] = square(time, moments, VDD, period / 2)
     decisions = moments - BUFFER_DELAY
-    if late_decision is not None:
-        decisions = np.where(np.abs(moments - late_decision) < period / 4, moments + 1e-12, decisions)
     table["v(xdut.iout)"] = square(time, decisions, VDD, period / 2)
 
     # taps: d0 25 ps after tap 0, d8 25 ps plus skew(code) after tap 8, one period later
@@ -443,6 +440,14 @@ def test_held_delays_of_an_ideal_run(ideal_run):
     assert clearance > interp.CLEARANCE
     assert len(records) == 96
     assert [code for code, _, _ in windows] == list(range(1, 64)) + [0]
+
+
+def test_sweep_alone_is_measured_to_its_last_window():
+    table, changes, stop = waveforms(named=False, period=1 / 3e9)
+    held, records, windows, _ = interp.code_edges(table, 1 / 3e9, VDD, changes, stop)
+    assert len(records) == 64
+    assert windows[-1][0] == 0
+    assert np.max(interp.first_edge_errors(records, held, 1 / 3e9)) < 0.01
 
 
 def test_ideal_run_has_no_first_edge_error(ideal_run):
