@@ -67,10 +67,11 @@ LOCK_CYCLES = 4
 # Held vctrl may leave the bias window by this much while the lock is sought.
 WIDENING = 0.1
 
-# Blocks whose outputs the bench never reads, cut from the macro. Their input devices stay behind as loads,
-# so d0, d8 and the other nets they share keep their load. The pump goes with the PFD, whose outputs drive
-# it, and vctrl is held by a source anyway.
-CUT = ["xdiv", "xpfd", "xcp", "xfl", "xel", "xwin"]
+# Blocks whose outputs the bench never reads, cut from the macro with their input devices left as loads.
+# The PFD and the early/late flop stay whole, because their input devices alone are not the load that d0 and
+# d8 see: with them cut too the tap skew read 0.362 ps at tt and 4 GHz against 0.286 ps on the whole macro.
+# The pump's outputs go only to vctrl, which a source holds.
+CUT = ["xdiv", "xcp", "xfl", "xwin"]
 
 # dll_bias does not depend on the filter voltage, so any vctrl serves for its levels.
 BIAS_VCTRL = 0.3

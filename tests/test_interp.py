@@ -249,10 +249,9 @@ def test_cut_macro_keeps_the_detector_loads():
     text = macrocut.cut_macro(interp.CUT)
     instances = {line.split()[0].lower() for line in text.splitlines() if line[:1].lower() == "x"}
     assert not instances & set(interp.CUT)
-    assert {"xline", "xint", "xout", "xldo", "xbias", "xin"} <= instances
-    loads = [line.split() for line in text.splitlines() if line.lower().startswith(("nxpfd_", "nxel_"))]
-    assert any("d0" in line[1:4] for line in loads)
-    assert any("d8" in line[1:4] for line in loads)
+    assert {"xline", "xint", "xout", "xldo", "xbias", "xin", "xpfd", "xel"} <= instances
+    loads = [line.split() for line in text.splitlines() if line.lower().startswith("nxcp_")]
+    assert any("icp" in line[1:4] for line in loads)
 
 
 def test_start_leaves_out_the_cut_blocks():
