@@ -642,9 +642,12 @@ def main():
         first = first_edge_figures(result["records"], result["errors"])
         for case, (error, old, new) in sorted(first.items()):
             print(f"first_edge_{case}_{label}_lsb = {error:.4f}")
-        error, old, new = first["all"]
-        print(f"first_edge_worst_{label}_from = {old}")
-        print(f"first_edge_worst_{label}_to = {new}")
+        for case in ("sweep", "all"):
+            _, old, new = first[case]
+            name = "first_edge_worst_sweep" if case == "sweep" else "first_edge_worst"
+            print(f"{name}_{label}_from = {old}")
+            print(f"{name}_{label}_to = {new}")
+        error = first["all"][0]
         if error > first_worst[0]:
             first_worst = (error, old, new, label)
 
