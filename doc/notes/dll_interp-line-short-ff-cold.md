@@ -7,5 +7,9 @@ of 250 ps), so the gap from ip7 to the next ip0 is about 8 ps wider than an eigh
 finds vctrl by a straight line between two bias levels (vlo and vmid here), and the line delay bends strongly
 between them, so the error comes from the bench's operating point and not from the interpolator.
 
-The fix is to run one more line deck at the interpolated vctrl and correct it once by the secant, which adds
-about 50 s of CPU a frequency. It has not been run yet, so the ff_cold DNL figures are not yet trusted.
+The bench now takes the straight-line vctrl only as a start. It runs its own deck at code 0 for a few cycles,
+reads d8 - d0 as the loop would, and corrects vctrl by secant steps until d8 - d0 is within 0.2 ps of one
+period, and the run fails when the measurement run holds it more than 0.5 ps away. At ff_cold the first short
+run read 324.24 ps at 3 GHz and 246.33 ps at 4 GHz, and the third 333.27 and 250.00 ps. The measurement run
+then held 333.26 and 249.99 ps, and the DNL is 0.48 LSB at 3 GHz (code 50) and 0.31 LSB at 4 GHz (code 17),
+with no reversal (interpolator bench, schematic, `signoff sim` at ff_cold).

@@ -17,3 +17,8 @@ A static-code run does not show this, and the bench holds each code for one cycl
 bench can hold every code for two cycles and measure the second (CAPVANE_INTERP_CYCLES=2, about twice the
 CPU), which gives the static DNL and the settle figure for the first edge. The cell can also switch the mux
 glitch-free, for example by retiming c5 after c3 and c4, if on-the-fly code changes must not move an edge.
+
+The bench now judges every code on the second of two held cycles and the first edge after a change on a row
+of its own. The ss_hot run reads no reversal and a DNL of 0.75 LSB at 4 GHz (code 56), and the first edge
+after the sweep's changes lies up to 2.0 LSB from its held edge (note "dll_interp: an edge in flight at a
+pair-crossing code change moves by several LSB").
