@@ -2,7 +2,6 @@
 """Interpolator linearity, first edges after code changes and detector tap skew at 3 and 4 GHz, line in lock."""
 
 import copy
-import os
 import pathlib
 from concurrent.futures import ThreadPoolExecutor
 
@@ -13,14 +12,13 @@ import macrocut
 import measure
 import startup
 from macro import STIMULUS_CELLS
-from spicerun import Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench
+from spicerun import Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench, workers
 
 DECK = pathlib.Path(__file__).resolve().parent / "interp.sp"
 FREQUENCIES = {"3g": 3e9, "4g": 4e9}
 CODES = 64
 
 # The two frequencies run side by side, one ngspice process each.
-JOBS = int(os.environ.get("CAPVANE_INTERP_JOBS", "2"))
 
 # Every code is held two input cycles and judged on its last one, so the first edge after a change never
 # counts towards the linearity.
@@ -607,7 +605,7 @@ def main():
     own.folder = corner.folder / "op"
     points = operating_points(own)
 
-    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+    with ThreadPoolExecutor(max_workers=workers(len(FREQUENCIES))) as pool:
         jobs = {label: pool.submit(run_frequency, corner, label, FREQUENCIES[label], *points[label])
                 for label in FREQUENCIES}
         results = {label: job.result() for label, job in jobs.items()}

@@ -3,7 +3,6 @@
 
 import argparse
 import copy
-import os
 import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -17,7 +16,7 @@ import mismatch
 import startup
 from macro import STIMULUS_CELLS
 from spicerun import (ROOT, Corner, SimulationError, child_cpu_seconds, kit_cells, plain_deck, read_table, run,
-                      run_bench)
+                      run_bench, workers)
 
 PERIOD = 1 / 4e9
 
@@ -25,7 +24,6 @@ PERIOD = 1 / 4e9
 MAX_STEP = 2.5e-12
 DECK = ROOT / "benches/spacing.sp"
 OPERATING_DECK = ROOT / "benches/spacing_op.sp"
-JOBS = int(os.environ.get("CAPVANE_SPACING_JOBS", "2"))
 
 SEEDS = [1101, 1102, 1103, 1104, 1105, 1106, 1107, 1108, 1109, 1110,
          1111, 1112, 1113, 1114, 1115, 1116, 1117, 1118, 1119, 1120]
@@ -520,7 +518,7 @@ def known_answer(corner, circuits, band, vhold):
     if not slow:
         raise SimulationError(f"the flattened macro has no devices {KNOWN_STAGE}*")
     jobs = [("spacing_nominal", {}), ("spacing_stage3", slow)]
-    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+    with ThreadPoolExecutor(max_workers=workers(len(jobs))) as pool:
         runs = list(pool.map(lambda job: simulate(corner, circuits, job[1], band, vhold, job[0]), jobs))
     shift = runs[1][0] - runs[0][0]
     for index, value in enumerate(shift):
@@ -569,7 +567,7 @@ def main():
         name = label(seed, code, vctrl)
         return simulate(corner, circuits, shifts[seed], code, vctrl, name, operating.get(name))
 
-    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+    with ThreadPoolExecutor(max_workers=workers(2)) as pool:
         # nominal line at its lock and one step off, for the slope and each spacing's sensitivity
         jobs = [(None, band, vhold), (None, band, vhold + STEP)]
         levels = list(pool.map(regulator(None, band), [vhold, vhold + STEP]))
@@ -626,8 +624,8 @@ def main():
         outcome, runs[seed] = seek(band, estimate, line, limits, lambda code: reference(code).slope, sensitivity)
         return outcome
 
-    # Each seed runs its own sequence, two seeds side by side.
-    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+    # Each seed runs its own sequence, seeds side by side.
+    with ThreadPoolExecutor(max_workers=workers(len(chosen))) as pool:
         outcomes.update(zip(chosen, pool.map(one_seed, chosen)))
 
     locked = {}

@@ -317,7 +317,7 @@ def run_bench(bench, out, corner=None, at=None, inner_jobs=2):
         command += ["--at", f"{name}={value:g}"]
 
     # Benches that start two ngspice processes take one each when two runs share the machine.
-    environ = os.environ | {"CAPVANE_LINE_JOBS": str(inner_jobs), "CAPVANE_MODEL_JOBS": str(inner_jobs)}
+    environ = os.environ | {"CAPVANE_JOBS": str(inner_jobs)}
     record = {"bench": bench, "command": command, "commit": commit()}
     started = time.monotonic()
     with open(ROOT / f"{out}.log", "w") as log:
