@@ -6,9 +6,11 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import cellhash
 import linechar
 import macro
 import measure
@@ -23,7 +25,6 @@ SOURCES = [ROOT / "model/capvane_model.sv", ROOT / "model/capvane_tb.sv", ROOT /
 TOP = "capvane_tb"
 
 FREQUENCIES = {"3g": 3e9, "4g": 4e9}
-LINE_LEVELS = 4
 BANDWIDTH_STEP_PS = 1.0
 RELOCK_TOLERANCE_PS = 5.0
 BELOW_RANGE_FACTOR = 1.2
@@ -149,6 +150,67 @@ def settled_before(delays, index, count=4, spread=COMPARE_SETTLED_PS):
         listed = " ".join(f"{value:.2f}" for value in before)
         raise measure.MeasurementError(f"the loop had not settled before the step: its last {count} delays are "
                                        f"{listed} ps")
+
+
+def area_cycles(values, first=1, tail=4):
+    """Time constant in cycles from the area under values[n] from index `first` on, over its amplitude there.
+
+    The final value is the mean of the last `tail` cycles. For values[n] = a*r**n + c the area over the
+    amplitude is (1 - r**N)/(1 - r) for N cycles, which is solved for r, so an exact exponential gives its
+    own time constant.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.size < first + 3 * tail or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("too few cycles, or a gap, to take the area under the response")
+    final = values[-tail:].mean()
+    error = values[first:] - final
+    if abs(error[0]) < 1e-9 or np.ptp(values[-tail:]) > 0.05 * abs(error[0]):
+        raise measure.MeasurementError("the response has not settled, or does not move, after the step")
+    area = float(np.sum(error) / error[0])
+    count = error.size
+    if not 1 < area < count:
+        raise measure.MeasurementError(f"the area under the response is {area:.2f} times its first cycle, so it "
+                                       f"is no decay")
+    low, high = 1e-9, 1 - 1e-12
+    for _ in range(200):
+        ratio = (low + high) / 2
+        if (1 - ratio ** count) / (1 - ratio) < area:
+            low = ratio
+        else:
+            high = ratio
+    return -1 / math.log((low + high) / 2)
+
+
+def rms_difference(first, second, first_index, second_index, before=4):
+    """Root mean square, cycle by cycle, of the difference between two step responses, each taken as its move
+    from the mean of its `before` cycles before the step and aligned at the step."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if min(first_index, second_index) < before:
+        raise measure.MeasurementError(f"fewer than {before} cycles before a step")
+    moved = [values[index:] - values[index - before:index].mean()
+             for values, index in ((first, first_index), (second, second_index))]
+    count = min(moved[0].size, moved[1].size)
+    if count < 8:
+        raise measure.MeasurementError(f"{count} cycles after the step to compare, 8 needed")
+    difference = moved[0][:count] - moved[1][:count]
+    if not np.all(np.isfinite(difference)):
+        raise measure.MeasurementError("a response holds a gap")
+    return float(np.sqrt(np.mean(difference ** 2)))
+
+
+def path_slopes(curve, level, span):
+    """Slope of the line's delay (s/V, positive) at `level` and over the path from level - span to level, and
+    the slope's rise per volt down that path, from a quadratic through the curve's points around it."""
+    levels = np.array([point for point, _ in curve], dtype=float)
+    delays = np.array([delay for _, delay in curve], dtype=float)
+    near = (levels >= level - span - 0.015) & (levels <= level + 0.015)
+    if near.sum() < 4:
+        raise measure.MeasurementError(f"fewer than four line points around the step's path at {level:.4f} V")
+    fit = np.polyfit(levels[near] - level, delays[near], 2)
+    at_lock = -fit[1]
+    mean = -(np.polyval(fit, 0.0) - np.polyval(fit, -span)) / span
+    return float(at_lock), float(mean), float(2 * fit[0] / at_lock)
 
 
 def step_index(period, step_ps):
@@ -283,14 +345,24 @@ def lock_claimed(table):
     return bool(np.any(lock > 0.5))
 
 
-def every_band(corner, levels):
-    points = [(band, level) for band in range(4) for level in modelfit.line_levels(levels, LINE_LEVELS)]
-    return modelfit.line_curves(corner, points), (0, levels["vmid"])
+def every_band(corner, levels, results):
+    """Every band's curve from stairs across the window, and the block runs under band 0's line at vmid."""
+    steps = [levels["vlo"], (levels["vlo"] + levels["vmid"]) / 2, levels["vmid"], (levels["vmid"] + levels["vhi"]) / 2,
+             levels["vhi"]]
+    stairs = modelfit.line_stairs(corner, [(band, steps) for band in range(4)], reach=2)
+    curves = {}
+    for band, points in stairs.items():
+        try:
+            curves[band] = modelfit.stair_curve(points)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"band {band}: {error}") from None
+    modelfit.fit_line_blocks(corner, results, 0, levels["vmid"], stairs[0], JOBS)
+    return curves, ()
 
 
-def compare_band(corner, levels):
-    """The band whose delay at vmid is nearest one period, with points towards the window's end on the side
-    where that band reaches one period.
+def compare_band(corner, levels, results):
+    """The band whose delay at vmid is nearest one period, its curve towards the window's end on the side where
+    it reaches one period, and closely spaced points along the step's path from its lock point.
 
     At ss_hot band 0 reaches 250 ps only close to vhi, so the points must not be centred on vmid.
     """
@@ -300,25 +372,54 @@ def compare_band(corner, levels):
         raise measure.MeasurementError("no band keeps its edges at vmid")
     band = min(middle, key=lambda known: abs(middle[known][0][1] - COMPARE_PERIOD))
     end = levels["vhi"] if middle[band][0][1] > COMPARE_PERIOD else levels["vlo"]
-    towards = [(levels["vmid"] + end) / 2, end]
-    curve = sorted(modelfit.line_curves(corner, [(band, level) for level in towards], "compare_curve", least=0)[band]
-                   + middle[band])
-    return {band: curve}, (band, lock_point({band: curve}, COMPARE_PERIOD)[1])
+    wide = sorted([levels["vmid"], (levels["vmid"] + end) / 2, end])
+    stairs = modelfit.line_stairs(corner, [(band, wide)], "compare_wide", reach=2)[band]
+    _, vctrl = lock_point({band: modelfit.stair_curve(stairs)}, COMPARE_PERIOD)
+
+    # path stairs beside the regulator, PFD and step runs at the lock point
+    path = list(vctrl + np.arange(-modelfit.PATH_BELOW, modelfit.PATH_ABOVE + modelfit.PATH_STEP / 2,
+                                  modelfit.PATH_STEP))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = linechar.JOBS
+        linechar.JOBS = 1
+        try:
+            along = pool.submit(modelfit.line_stairs, corner, [(band, path)], "compare_path")
+            blocks = pool.submit(modelfit.fit_line_blocks, corner, results, band, vctrl, stairs, 1)
+            along = along.result()[band]
+            blocks.result()
+        finally:
+            linechar.JOBS = jobs
+    inside = modelfit.stair_curve(along, least=4)
+    outside = [point for point in modelfit.stair_curve(stairs)
+               if not path[0] - modelfit.PATH_STEP < point[0] < path[-1] + modelfit.PATH_STEP]
+    return {band: sorted(inside + outside)}, (band,)
 
 
-def fitted_parameters(corner, title, plan, local=False):
-    """Fit every block, the line at the points that plan(corner, levels) runs, and write the parameter file.
-
-    With local set, the step band's curve takes the step run's slope at its level.
-    """
+def fitted_parameters(corner, title, plan):
+    """Fit every block, the line at the points that plan(corner, levels, results) runs, and write the parameter
+    file with the cells' fingerprint."""
     levels, results = modelfit.fit_blocks(corner, JOBS)
-    curves, (band, level) = plan(corner, levels)
-    results["step"] = modelfit.line_step(corner, band, level, modelfit.fall_rate(results, level))
-    results["step"] |= {"band": band, "level": level, "local": local}
-    values = modelfit.parameters(corner, levels, curves, results)
+    curves, measured = plan(corner, levels, results)
+    values = modelfit.parameters(corner, levels, curves, results, measured)
     params = corner.folder / "params.txt"
-    modelfit.write_parameters(params, values, title)
+    modelfit.write_parameters(params, values, title, cellhash.header_line())
     return params, levels, curves, results
+
+
+def print_blocks(results):
+    """The fitted figures of the regulator, the step run and the PFD."""
+    step = results["step"]
+    print(f"regulator_step_pole_mhz = {1e-6 / (2 * math.pi * step['tau']):.1f}")
+    print(f"regulator_lag_ps = {step['lag'] * 1e12:.1f}")
+    print(f"regulator_pole_min_mhz = {min(entry[1] for entry in results['regulator']) * 1e-6:.1f}")
+    print(f"regulator_fall_mv_per_ns = {modelfit.fall_rate(results, step['level']) * 1e-6:.2f}")
+    print(f"line_current_ua = {np.interp(step['level'], *zip(*[(v, i) for v, _, i in results['line_load']])) * 1e6:.1f}")
+    print(f"line_step_gain_ps_per_v = {-step['gain'] * 1e12:.1f}")
+    print(f"lead_share = {step['lead_share']:.3f}")
+    print(f"pfd_overlap_ps = {results['pfd']['overlap']:.2f}")
+    print(f"pfd_delay_ps = {results['pfd']['delay']:.2f}")
+    for error, gain in modelfit.pfd_gains(results):
+        print(f"pfd_gain_{error:g}ps = {gain:.3f}")
 
 
 def loop_factors(corner, curves, results):
@@ -340,20 +441,13 @@ def loop_factors(corner, curves, results):
 
 
 def model_bench(corner):
-    title = (f"fitted at {corner.name} by benches/model.py; regenerate with: signoff sim signoff/capvane.toml model "
-             f"--corner {corner.name} and copy params.txt from its run folder")
+    title = (f"generated by benches/model.py at {corner.name}: make model CORNER={corner.name}, then copy params.txt "
+             f"from its run folder")
     params, levels, curves, results = fitted_parameters(corner, title, every_band)
     for band, beta in loop_factors(corner, curves, results).items():
         print(f"beta_vmid_b{band} = {beta:.4f}")
     print(f"filter_ff = {modelfit.filter_at(results, levels['vmid']) * 1e15:.1f}")
-    print(f"pfd_overlap_ps = {results['pfd'][0]:.2f}")
-    print(f"pfd_gain_ratio = {modelfit.pfd_gain_ratio(results):.3f}")
-    print(f"pfd_delay_ps = {results['pfd'][2]:.2f}")
-    print(f"regulator_step_pole_mhz = {1e-6 / (2 * math.pi * results['step']['tau']):.1f}")
-    print(f"line_step_gain_ps_per_v = {-results['step']['gain'] * 1e12:.1f}")
-    print(f"lead_share = {results['step']['lead_share']:.3f}")
-    print(f"regulator_lag_ps = {results['step']['lag'] * 1e12:.1f}")
-    print(f"regulator_pole_min_mhz = {min(entry[1] for entry in results['regulator']) * 1e-6:.1f}")
+    print_blocks(results)
     print(f"preset_tau_ns = {results['preset']:.3f}")
     leak, hold, hold_cycles = hold_figures(curves, results["leak"], min(cap for _, cap in results["cap"]))
     print(f"filter_leak_na = {leak * 1e9:.4f}")
@@ -468,15 +562,16 @@ def model_step(corner, params, band, vctrl):
 
 
 def compare_bench(corner):
-    title = f"fitted at {corner.name} by benches/model.py --compare"
-    params, levels, curves, results = fitted_parameters(corner, title, compare_band, local=True)
+    title = f"generated by benches/model.py --compare at {corner.name} (the compare bench)"
+    params, levels, curves, results = fitted_parameters(corner, title, compare_band)
     band, vctrl = lock_point(curves, COMPARE_PERIOD)
     print(f"compare_band = {band}")
     print(f"compare_vctrl_v = {vctrl:.4f}")
-    print(f"regulator_step_pole_mhz = {1e-6 / (2 * math.pi * results['step']['tau']):.1f}")
-    print(f"line_step_gain_ps_per_v = {-results['step']['gain'] * 1e12:.1f}")
-    print(f"lead_share = {results['step']['lead_share']:.3f}")
-    print(f"regulator_lag_ps = {results['step']['lag'] * 1e12:.1f}")
+    print_blocks(results)
+    at_lock, along, rise = path_slopes(curves[band], vctrl, 0.02)
+    print(f"line_path_gain_ps_per_v = {at_lock * 1e12:.1f}")
+    print(f"line_path_mean_gain_ps_per_v = {along * 1e12:.1f}")
+    print(f"line_path_gain_rise_pct_per_mv = {rise * 0.1:.3f}")
 
     delays, index = transistor_step(corner, band, vctrl)
     with open(corner.folder / "compare_delays.txt", "w") as stream:
@@ -487,8 +582,9 @@ def compare_bench(corner):
     delays_model, index_model = model_step(corner, params, band, vctrl)
     print(f"model_move_ps = {delays_model[-4:].mean() - delays_model[index_model - 4:index_model].mean():.3f}")
 
-    # Both fits are tried before either failure is raised, so the log shows every figure the corner gives.
+    # Every fit is tried before any failure is raised, so the log shows every figure the corner gives.
     taus = {}
+    areas = {}
     failures = []
     try:
         settled_before(delays, index)
@@ -500,9 +596,20 @@ def compare_bench(corner):
             print(f"tau_cycles_{name} = {taus[name]:.3f}")
         except measure.MeasurementError as error:
             failures.append(f"{name} step: {error}")
+        try:
+            areas[name] = area_cycles(sequence)
+            print(f"area_tau_cycles_{name} = {areas[name]:.3f}")
+        except measure.MeasurementError as error:
+            failures.append(f"{name} step, area: {error}")
+    try:
+        rms = rms_difference(delays_model, delays, index_model, index)
+    except measure.MeasurementError as error:
+        failures.append(f"cycle by cycle: {error}")
     if failures:
         raise measure.MeasurementError("; ".join(failures))
     print(f"step_error_pct = {abs(taus['model'] - taus['transistor']) / taus['transistor'] * 100:.2f}")
+    print(f"area_tau_error_pct = {abs(areas['model'] - areas['transistor']) / areas['transistor'] * 100:.2f}")
+    print(f"rms_difference_ps = {rms:.3f}")
 
 
 def main():

@@ -1,6 +1,8 @@
 """Block runs at one corner that give the loop model its parameters, and the parameter file they make."""
 
+import copy
 import math
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 
@@ -17,23 +19,32 @@ FIT_PERIOD = 250e-12
 # The regulator's time constant comes from a step of vctrl under the running line, as the pump makes it in the
 # loop: STEP_V after STEP_AT settled cycles, watched for the rest of STEP_CYCLES.
 STEP_V = -0.01
-STEP_AT = 9
-STEP_CYCLES = 16
+STEP_AT = 6
+STEP_CYCLES = 13
 
 # The regulator's input follower and amplifier delay vreg's first move after a vctrl step, so the step fit
-# searches a lag up to LAG_MAX in LAG_STEP steps beside the pole.
+# searches a lag up to LAG_MAX in LAG_STEP steps beside the pole, and the time constant between TAU_MIN and
+# TAU_MAX. A fit that ends on the largest lag or on either end of the time constant's range has no answer
+# inside it and fails.
 LAG_STEP = 5e-12
 LAG_MAX = 40e-12
+TAU_MIN = 5e-12
+TAU_MAX = 5e-9
 
-# phase error of the two outer PFD copies
-PFD_ERROR = 8e-12
+# Phase errors of the PFD copies, each run early and late. Near lock the PFD and pump give more charge per
+# picosecond than at 8 ps, so the model takes the gain against the error's size. Every cycle of a copy is
+# alike once the PFD is enabled, so the charge is averaged over PFD_CYCLES after PFD_SETTLE.
+PFD_SETTLE = 2
+PFD_CYCLES = 2
+PFD_ERRORS = (1e-12, 3e-12, 8e-12)
 
 # The pump's sweep is cheap, so the model gets its currents at this many levels across the window.
 PUMP_POINTS = 7
 
-# The line's delay is curved, so the model's table holds this many points per band, read off a monotone
-# cubic through the measured ones.
-TABLE_POINTS = 8
+# The line's delay is curved and the model reads its table on straight lines, so a band's table holds this many
+# points, read off a monotone cubic through the measured ones. A band whose points are already this close
+# (the compare step's path) goes in as measured.
+TABLE_POINTS = 16
 
 # Line points run at a 2.5 ps step, as the line bench does at 4 GHz. The regulator starts from an operating
 # point about 20 mV above its running output and can only let the line's own current pull vreg down, which
@@ -41,6 +52,29 @@ TABLE_POINTS = 8
 LINE_CYCLES = 13
 LINE_SETTLE = 8
 LINE_STEP = 2.5e-12
+
+# A band's points run in one transient, vctrl raised in stairs. The first stair waits FIRST_SETTLE cycles for
+# the regulator to leave its operating point, and each later rise is quicker, because the regulator's pass
+# device sources it. An edge counts when it launches STAIR_SETTLE cycles after its stair's rise and reaches
+# tap 8 before the next one, and each stair holds STAIR_EDGES such edges of a line up to `reach` periods long.
+FIRST_SETTLE = 4
+STAIR_SETTLE = 2
+STAIR_EDGES = 3
+
+# At ss_hot the regulator still closes about half of the remaining gap every cycle after a 60 mV rise, so a
+# stair whose last edges still move by a steady ratio below SETTLING_RATIO is taken at the end of that
+# geometric settling. Edges that move less than SETTLED, or more erratically, are averaged instead (at
+# ff_cold vreg overshoots and creeps back at the line's own discharge rate). A spread beyond STAIR_SPREAD
+# of the delay is no settling at all and fails.
+SETTLING_RATIO = 0.75
+SETTLED = 0.02e-12
+STAIR_SPREAD = 0.03
+
+# The compare step moves vctrl about 20 mV down from the lock point, so its path is covered in PATH_STEP
+# stairs from PATH_BELOW under the lock point to PATH_ABOVE over it.
+PATH_STEP = 0.005
+PATH_BELOW = 0.030
+PATH_ABOVE = 0.005
 
 # The early/late flop and the false-lock circuit decide by symmetry, so their design values stand in the
 # model until a bench measures them.
@@ -74,15 +108,43 @@ def capacitance(corner, cell, name):
     return value * (corner.param("cap_scale") if match.group(3) else 1.0)
 
 
-def filter_capacitance(corner, levels, name="model_filter"):
-    """[(vctrl, farads)] of the filter node at each level, from pumpchar's AC run with the pump idle.
+def filter_capacitance(corner, levels, name="model_filter", frequency=10e6):
+    """[(vctrl, farads)] of the filter node at each level, from AC runs of band 0 with the pump idle.
 
     The filter is measured rather than read from the netlist, so the model stays right if part of it is
-    gate capacitance, which changes across the window.
+    gate capacitance, which changes across the window. One deck sweeps every level, each from its own
+    operating point.
     """
-    points = {f"level{index}": level for index, level in enumerate(levels)}
-    measured = pumpchar.filter_capacitance(corner, [0], name, levels=points)[0]
-    return [(level, measured[f"level{index}"]) for index, level in enumerate(levels)]
+    lines = pumpchar.bench_header(corner, "* filter node capacitance across the window") + [
+        f"Vsweep sweep 0 DC {levels[0]:.6f} AC 1",
+        "Vmeter sweep vctrl 0",
+        "xbias nbias vlo vmid vhi vpre low low vdd 0 dll_bias",
+        "xldo vctrl vreg icp low low nbias vdd 0 dll_ldo",
+        "xcp low high low high vctrl icp low low nbias vpre low vdd 0 dll_cp",
+    ]
+    lines += [".control", "set num_threads=1"]
+    for level in levels:
+        lines += [f"alter Vsweep dc = {level:.6f}", f"ac lin 1 {frequency:g} {frequency:g}",
+                  f"let filter_cap = imag(i(vmeter))/(2*pi*{frequency:g})", "print filter_cap", "destroy all"]
+    lines += [".endc", ".end"]
+    log = run("\n".join(lines), corner.folder, name)
+    values = []
+    for line in log.splitlines():
+        match = re.match(r"^\s*filter_cap\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            values.append(float(match.group(1)))
+    return read_filter(values, levels, name)
+
+
+def read_filter(values, levels, name="filter"):
+    """[(vctrl, farads)] from the printed AC values, one a level; a missing or non-positive one fails."""
+    if len(values) != len(levels):
+        raise SimulationError(f"{name}: {len(values)} capacitances printed, {len(levels)} expected")
+    result = list(zip(levels, values))
+    for level, value in result:
+        if not value > 0:
+            raise measure.MeasurementError(f"{name}: the filter reads {value:.3e} F at {level:.4f} V")
+    return result
 
 
 def filter_at(results, level):
@@ -135,6 +197,136 @@ def line_curves(corner, points, name="model_line", least=2):
     return curves
 
 
+def stair_bounds(release, count, reach=1, period=FIT_PERIOD):
+    """Start of each stair, the first at the release, and the end of the last."""
+    first = FIRST_SETTLE + STAIR_EDGES + reach
+    length = STAIR_SETTLE + STAIR_EDGES + reach
+    return [release] + [release + (first + index * length) * period for index in range(count)]
+
+
+def stair_deck(corner, band, levels, name, reach=1):
+    """The line deck at one band with vctrl raised through `levels`, its line current metered, and its release."""
+    count = len(levels)
+    if count < 1 or np.any(np.diff(levels) <= 0):
+        raise measure.MeasurementError("the stairs' levels must rise")
+    text, release = linechar.deck(corner, FIT_PERIOD, [(band, levels[0])], name, cycles=1, max_step=LINE_STEP)
+    bounds = stair_bounds(release, count, reach)
+    text, found = re.subn(r"^(\.param\s+stop\s*=\s*)\S+\s*$", lambda match: f"{match.group(1)}{bounds[-1]:.6e}", text,
+                          flags=re.MULTILINE)
+    if found != 1:
+        raise SimulationError(f"{name}: the line deck has no single stop parameter")
+    points = [f"0 {levels[0]:.6f}"]
+    for rise, before, after in zip(bounds[1:-1], levels, levels[1:]):
+        points += [f"{rise:.6e} {before:.6f}", f"{rise + 5e-12:.6e} {after:.6f}"]
+    text, found = re.subn(r"^Vctrl0 vctrl0 0 \S+$", f"Vctrl0 vctrl0 0 PWL({' '.join(points)})", text,
+                          flags=re.MULTILINE)
+    if found != 1:
+        raise SimulationError(f"{name}: the line deck's vctrl source was not found")
+
+    # ammeter between the regulator and the line
+    text, found = re.subn(r"^(xline0 .*) vreg0 (vdd 0 dll_line)$", r"\1 supply0 \2\nVsense0 vreg0 supply0 0", text,
+                          flags=re.MULTILINE)
+    if found == 0:
+        raise SimulationError(f"{name}: the line deck has no xline0 on vreg0")
+    for command in ("save", "wrdata"):
+        text, found = re.subn(rf"^({command} .*v\(vreg0\))$", r"\1 i(vsense0)", text, flags=re.MULTILINE)
+        if found != 1:
+            raise SimulationError(f"{name}: the line deck has no single {command} line that ends at v(vreg0)")
+    return text, release
+
+
+def stair_points(table, release, levels, reach=1, period=FIT_PERIOD):
+    """[(vctrl, delay, mean vreg, mean line current)] of each stair. A stair with fewer than two whole edges
+    gets a delay of NaN, and so does every stair when the line lost an edge."""
+    time = np.asarray(table["time"], dtype=float)
+    vreg = np.asarray(table["v(vreg0)"], dtype=float)
+    bounds = stair_bounds(release, len(levels), reach, period)
+    if time.size < 10 or time[-1] < bounds[-1] - period:
+        raise measure.MeasurementError("the stair run stops before its last stair")
+    start = measure.crossings(time, np.asarray(table["v(xline0.tap0p)"], dtype=float) - vreg / 2, 0, "rise")
+    stop = measure.crossings(time, np.asarray(table["v(xline0.tap8p)"], dtype=float) - vreg / 2, 0, "rise")
+    start = start[start > release]
+    stop = stop[stop > release]
+
+    # Edges pair by count, so one lost edge would pair every later edge with the next one's tap 8. Every edge
+    # launched a line's length before the end must have arrived.
+    arrived = np.sum(start + (reach + 0.25) * period <= time[-1])
+    try:
+        delays = measure.paired_delays(start, stop) if stop.size >= arrived else np.array([])
+    except measure.MeasurementError:
+        delays = np.array([])
+    launch = start[:delays.size]
+    result = []
+    for index, level in enumerate(levels):
+        settle = FIRST_SETTLE if index == 0 else STAIR_SETTLE
+        begin = bounds[index] + settle * period
+        end = bounds[index + 1]
+        current = measure.mean_power(time, table["i(vsense0)"], 1.0, begin, end)
+        mean_vreg = measure.mean_power(time, vreg, 1.0, begin, end)
+        chosen = delays[(launch >= begin) & (launch + delays <= end)]
+        if chosen.size < 2:
+            result.append((level, float("nan"), mean_vreg, current))
+            continue
+        if np.ptp(chosen) > STAIR_SPREAD * np.mean(chosen):
+            listed = " ".join(f"{value * 1e12:.2f}" for value in chosen)
+            raise measure.MeasurementError(f"the stair at {level:.4f} V has not settled: its edges take {listed} ps")
+        result.append((level, settled_delay(chosen), mean_vreg, current))
+    return result
+
+
+def settled_delay(edges):
+    """The delay a stair's edges settle to: the end of a geometric settling over its last three edges, or the
+    mean of its last two."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size >= 3:
+        first, second, third = edges[-3:]
+        if abs(second - first) > SETTLED:
+            ratio = (third - second) / (second - first)
+            if 0 < ratio < SETTLING_RATIO:
+                return float((third - ratio * second) / (1 - ratio))
+    return float(np.mean(edges[-2:]))
+
+
+def line_stairs(corner, runs, name="model_stairs", reach=1):
+    """{band: [(vctrl, delay, vreg, line current)]} for runs [(band, rising levels)], one transient each, of a
+    line up to `reach` periods long."""
+
+    # Each run has a folder of its own, because the line deck writes a fixed output file.
+    def one(index):
+        band, levels = runs[index]
+        own = copy.copy(corner)
+        own.folder = corner.folder / f"{name}{index}"
+        label = f"{name}{index}"
+        text, release = stair_deck(own, band, levels, label, reach)
+        output = own.folder / "linechar.txt"
+        output.unlink(missing_ok=True)
+        run(text, own.folder, label)
+        os.replace(output, own.folder / f"{label}.txt")
+        return band, stair_points(read_table(own.folder / f"{label}.txt"), release, levels, reach)
+
+    with ThreadPoolExecutor(max_workers=max(1, linechar.JOBS)) as pool:
+        found = list(pool.map(one, range(len(runs))))
+    result = {}
+    for band, points in found:
+        result.setdefault(band, []).extend(points)
+    for band in result:
+        result[band].sort()
+        for level, delay, _, _ in result[band]:
+            if not np.isfinite(delay):
+                print(f"* band {band} at vctrl {level:.3f} V lost edges and is left out of the fit")
+    return result
+
+
+def stair_curve(points, least=2):
+    """[(vctrl, delay)] of the stairs that kept their edges; the delay must fall as vctrl rises."""
+    curve = [(level, delay) for level, delay, _, _ in points if np.isfinite(delay)]
+    if len(curve) < least:
+        raise measure.MeasurementError(f"the line keeps its edges at fewer than {least} levels")
+    if np.any(np.diff([level for level, _ in curve]) <= 0) or np.any(np.diff([delay for _, delay in curve]) >= 0):
+        raise measure.MeasurementError(f"the delay does not fall as vctrl rises: {[delay for _, delay in curve]}")
+    return curve
+
+
 def pump_currents(corner, levels, count=PUMP_POINTS):
     points = {f"p{index}": level for index, level in enumerate(np.linspace(levels["vlo"], levels["vhi"], count))}
     points["vmid"] = levels["vmid"]
@@ -146,22 +338,30 @@ def pump_currents(corner, levels, count=PUMP_POINTS):
     return points, table
 
 
-def regulator_pole(corner, levels, name="model_regulator"):
-    """[(vctrl, -3 dB frequency, low-frequency gain, vreg)] of vreg against vctrl, with a resistor drawing the
-    running line's current."""
-    lines = pumpchar.bench_header(corner, "* regulator pole")
-    for index, level in enumerate(levels):
+def regulator_pole(corner, points, name="model_regulator"):
+    """[(vctrl, -3 dB frequency, low-frequency gain, vreg)] of vreg against vctrl under the running line.
+
+    points are [(vctrl, band, vreg, line current)] from line runs at 4 GHz. As in the regulator bench, the
+    switching line is a resistance vreg/I beside the capacitance that it switches, I/(vreg*f).
+    """
+    lines = pumpchar.bench_header(corner, "* regulator pole under the running line")
+    for index, (level, band, vreg, current) in enumerate(points):
+        if current <= 0 or vreg <= 0:
+            raise measure.MeasurementError(f"the line at {level:.4f} V draws {current:.3e} A at {vreg:.4f} V")
+        b0 = "high" if band & 1 else "low"
+        b1 = "high" if band & 2 else "low"
         lines += [
             f"Vctrl{index} vctrl{index} 0 DC {level:.6f} AC 1",
-            f"Rline{index} vreg{index} 0 {startup.LINE_LOAD_OHM}",
+            f"Rline{index} vreg{index} 0 {vreg / current:.1f}",
+            f"Cline{index} vreg{index} 0 {current / (vreg / FIT_PERIOD):.4e}",
             f"xbias{index} nbias{index} vlo{index} vmid{index} vhi{index} vpre{index} low low vdd 0 dll_bias",
-            f"xldo{index} vctrl{index} vreg{index} icp{index} low low nbias{index} vdd 0 dll_ldo",
+            f"xldo{index} vctrl{index} vreg{index} icp{index} {b0} {b1} nbias{index} vdd 0 dll_ldo",
             f"Cicp{index} icp{index} 0 1f",
         ]
-    gains = " ".join(f"gain{index}" for index in range(len(levels)))
+    gains = " ".join(f"gain{index}" for index in range(len(points)))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
-              "print " + " ".join(f"v(vreg{index})" for index in range(len(levels))), "ac dec 40 1e6 1e11"]
-    lines += [f"let gain{index} = abs(v(vreg{index}))" for index in range(len(levels))]
+              "print " + " ".join(f"v(vreg{index})" for index in range(len(points))), "ac dec 40 1e6 1e11"]
+    lines += [f"let gain{index} = abs(v(vreg{index}))" for index in range(len(points))]
     lines += [f"wrdata {name}.txt {gains}", ".endc", ".end"]
     output = corner.folder / f"{name}.txt"
     output.unlink(missing_ok=True)
@@ -175,10 +375,10 @@ def regulator_pole(corner, levels, name="model_regulator"):
         match = re.match(r"^\s*v\(vreg(\d+)\)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if match:
             vreg[int(match.group(1))] = float(match.group(2))
-    if sorted(vreg) != list(range(len(levels))):
+    if sorted(vreg) != list(range(len(points))):
         raise SimulationError(f"{name}: the operating point printed no vreg for some levels")
     return [(level, corner_frequency(frequency, table[f"gain{index}"]), float(table[f"gain{index}"][0]), vreg[index])
-            for index, level in enumerate(levels)]
+            for index, (level, *_) in enumerate(points)]
 
 
 def corner_frequency(frequency, gain):
@@ -196,42 +396,46 @@ def corner_frequency(frequency, gain):
     return float(10 ** (np.log10(frequency[k - 1]) + share * (np.log10(frequency[k]) - np.log10(frequency[k - 1]))))
 
 
-def pfd_figures(corner, levels, name="model_pfd"):
-    """Reset overlap in ps at zero phase error, the charge per second of phase error that PFD and pump
-    deliver, and the delay in ps from the reference edge to UP, all in band 0 at vmid.
+def pfd_figures(corner, band, level, load_ohm, name="model_pfd"):
+    """{"overlap": reset overlap in ps at zero phase error, "delay": ps from the reference edge to UP,
+    "errors": phase errors in s, "charge": charge per second of phase error at each}, at one band and level.
 
-    Three copies of PFD, pump, regulator and bias run with the feedback edge 0, +ERROR and -ERROR from the
-    reference edge, each into its own source holding vctrl. The charge comes from that source's current.
+    One copy of PFD, pump, regulator and bias runs at zero error and two at each of PFD_ERRORS, the feedback
+    edge late and early, each into its own source holding vctrl. The charge comes from that source's
+    current, and a late and an early copy together give the charge per second at that error's size.
     """
     period = FIT_PERIOD
-    start = 2 * period
-    error = PFD_ERROR
+    start = period
+    offsets = [0.0] + [sign * error for error in PFD_ERRORS for sign in (1, -1)]
+    b0 = "high" if band & 1 else "low"
+    b1 = "high" if band & 2 else "low"
     lines = pumpchar.bench_header(corner, "* PFD overlap and charge against phase error") + [
         f"Ven en_src 0 PULSE(0 {{vdd}} {start:.6e} 10p 10p 1 2)",
         "xenbuf 0 vbench en_src en BUFx2_ASAP7_75t_R_sch",
         f"Vref ref_src 0 PULSE(0 {{vdd}} {period / 2:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
     ]
-    for index, offset in enumerate((0.0, error, -error)):
+    for index, offset in enumerate(offsets):
         lines += [
             f"* copy {index}, feedback {offset * 1e12:+.0f} ps",
             f"Vfb{index} fb_src{index} 0 PULSE(0 {{vdd}} {period / 2 + offset:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
             f"xrefbuf{index} 0 vbench ref_src ref{index} BUFx4_ASAP7_75t_R_sch",
             f"xfbbuf{index} 0 vbench fb_src{index} fb{index} BUFx4_ASAP7_75t_R_sch",
-            f"Vctrl{index} vctrl{index} 0 {levels['vmid']:.6f}",
+            f"Vctrl{index} vctrl{index} 0 {level:.6f}",
             f"xbias{index} nbias{index} vlo{index} vmid{index} vhi{index} vpre{index} low low vdd 0 dll_bias",
-            f"xldo{index} vctrl{index} vreg{index} icp{index} low low nbias{index} vdd 0 dll_ldo",
-            f"Rline{index} vreg{index} 0 {startup.LINE_LOAD_OHM}",
+            f"xldo{index} vctrl{index} vreg{index} icp{index} {b0} {b1} nbias{index} vdd 0 dll_ldo",
+            f"Rline{index} vreg{index} 0 {load_ohm:.1f}",
             f"xpfd{index} ref{index} fb{index} en high low up{index} upb{index} dn{index} dnb{index} vdd 0 dll_pfd",
-            f"xcp{index} up{index} upb{index} dn{index} dnb{index} vctrl{index} icp{index} low low nbias{index} "
+            f"xcp{index} up{index} upb{index} dn{index} dnb{index} vctrl{index} icp{index} {b0} {b1} nbias{index} "
             f"vpre{index} low vdd 0 dll_cp",
         ]
     # The PFD's latches leave ngspice without an operating point at some corners, so the run starts with uic
     # from an operating point of bias, regulator and idle pump, as the line decks do.
-    nodes = startup.operating_point(corner, levels["vmid"], 0, f"{name}_op")
-    for index in range(3):
+    nodes = startup.operating_point(corner, level, band, f"{name}_op")
+    for index in range(len(offsets)):
         lines.append(startup.initial_conditions(nodes, lambda node, index=index: copy_node(node, index)))
-    stop = start + 9 * period
-    saves = "v(up0) v(dn0) v(ref1) v(up1) i(vctrl0) i(vctrl1) i(vctrl2)"
+    stop = start + (PFD_SETTLE + PFD_CYCLES + 0.5) * period
+    currents = " ".join(f"i(vctrl{index})" for index in range(len(offsets)))
+    saves = f"v(up0) v(dn0) v(ref1) v(up1) {currents}"
     lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save {saves}", f"tran 0.5p {stop:.6e} 0 1p uic", f"wrdata {name}.txt {saves}", ".endc", ".end"]
     output = corner.folder / f"{name}.txt"
@@ -239,16 +443,42 @@ def pfd_figures(corner, levels, name="model_pfd"):
     run("\n".join(lines), corner.folder, name)
     table = read_table(output)
     time = table["time"]
-    overlap = pulse_overlap(time, table["v(up0)"], table["v(dn0)"], corner.vdd / 2, start + 3 * period)
-    window = (start + 3 * period, start + 8 * period)
-    charge = [cycle_charge(time, table[f"i(vctrl{index})"], *window, period) for index in range(3)]
+    overlap = pulse_overlap(time, table["v(up0)"], table["v(dn0)"], corner.vdd / 2, start + PFD_SETTLE * period)
+    window = (start + PFD_SETTLE * period, start + (PFD_SETTLE + PFD_CYCLES) * period)
+    charge = [cycle_charge(time, table[f"i(vctrl{index})"], *window, period) for index in range(len(offsets))]
     reference = measure.crossings(time, table["v(ref1)"], corner.vdd / 2, "rise")
     up = measure.crossings(time, table["v(up1)"], corner.vdd / 2, "rise")
     reference = reference[reference > window[0]]
     if reference.size == 0 or not np.any(up > reference[0]):
         raise measure.MeasurementError("no UP pulse follows the reference edge")
     delay = float(up[up > reference[0]][0] - reference[0]) * 1e12
-    return overlap, (charge[1] - charge[2]) / (2 * error), delay
+    return {"overlap": overlap, "delay": delay, "errors": list(PFD_ERRORS),
+            "charge": charge_gain(offsets, charge)}
+
+
+def charge_gain(offsets, charge):
+    """Charge per second of phase error at each error size, from each copy's charge per cycle.
+
+    offsets holds the feedback edge's offset of each copy, as 0 and +e and -e for each size e. A late
+    feedback edge (+e) must give more charge than an early one, or the gain's sign is wrong.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if offsets.size != charge.size or not np.all(np.isfinite(charge)):
+        raise measure.MeasurementError("the PFD copies' charges are missing or not numbers")
+    gains = []
+    for size in sorted({abs(offset) for offset in offsets if offset != 0}):
+        late = np.nonzero(np.isclose(offsets, size, rtol=0, atol=1e-15))[0]
+        early = np.nonzero(np.isclose(offsets, -size, rtol=0, atol=1e-15))[0]
+        if late.size != 1 or early.size != 1:
+            raise measure.MeasurementError(f"the PFD run has no single late and early copy at {size * 1e12:g} ps")
+        gain = (charge[late[0]] - charge[early[0]]) / (2 * size)
+        if gain <= 0:
+            raise measure.MeasurementError(f"at {size * 1e12:g} ps the PFD's charge moves the wrong way")
+        gains.append(float(gain))
+    if not gains:
+        raise measure.MeasurementError("the PFD run has no copy off zero")
+    return gains
 
 
 def copy_node(node, index):
@@ -357,7 +587,7 @@ def settling_tau(time, value, start):
 
 
 def fit_blocks(corner, jobs):
-    """Window levels and every block figure except the line's, each block in its own deck, side by side."""
+    """Window levels, pump, filter, leakage and preset, each block in its own deck, side by side."""
     linechar.JOBS = jobs
     cap_out = capacitance(corner, "dll_ldo", "Cout")
     levels = window(corner)
@@ -365,29 +595,62 @@ def fit_blocks(corner, jobs):
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         cap = pool.submit(filter_capacitance, corner, list(np.linspace(levels["vlo"], levels["vhi"], PUMP_POINTS)))
         pump = pool.submit(pump_currents, corner, levels)
-        regulator = pool.submit(regulator_pole, corner, ends)
-        overlap = pool.submit(pfd_figures, corner, levels)
         leak = pool.submit(leakage, corner, ends)
         preset = pool.submit(preset_settling, corner, levels)
-        results = {"pump": pump.result(), "regulator": regulator.result(), "pfd": overlap.result(),
-                   "leak": leak.result(), "preset": preset.result(), "cap": cap.result(), "cap_out": cap_out}
+        results = {"pump": pump.result(), "leak": leak.result(), "preset": preset.result(), "cap": cap.result(),
+                   "cap_out": cap_out}
     return levels, results
 
 
-def pfd_gain_ratio(results):
-    """Charge per second of phase error over the pump's mean DC current, both in band 0 at vmid."""
-    _, pump = results["pump"]
-    current = sum(pump[0]["vmid"]) / 2
+def fit_line_blocks(corner, results, band, level, points, jobs):
+    """Regulator, PFD and the step run at the step's band and level, with the running line's own load.
+
+    points are the step band's stairs [(vctrl, delay, vreg, line current)]. The regulator runs at the
+    lowest and highest of them and at the one nearest the step's level.
+    """
+    running = [point for point in points if point[3] > 0]
+    if len(running) < 2:
+        raise measure.MeasurementError(f"band {band}: the line draws current at fewer than two levels")
+    nearest = min(running, key=lambda point: abs(point[0] - level))
+    chosen = sorted({running[0], nearest, running[-1]})
+    results["line_load"] = [(vctrl, vreg, current) for vctrl, _, vreg, current in chosen]
+    results["regulator"] = regulator_pole(corner, [(vctrl, band, vreg, current) for vctrl, _, vreg, current in chosen])
+    load_ohm = nearest[2] / nearest[3]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        pfd = pool.submit(pfd_figures, corner, band, level, load_ohm)
+        step = pool.submit(line_step, corner, band, level, fall_rate(results, level))
+        results["pfd"] = pfd.result()
+        results["step"] = step.result() | {"band": band, "level": level}
+    return results
+
+
+def pump_at(results, band, level):
+    """Mean of the pump's up and down currents in a band at a level, from the pump sweep."""
+    points, pump = results["pump"]
+    ordered = sorted((volts, point) for point, volts in points.items())
+    currents = [sum(pump[band][point]) / 2 for _, point in ordered]
+    return float(np.interp(level, [volts for volts, _ in ordered], currents))
+
+
+def pfd_gains(results):
+    """[(error in ps, charge per second over the pump's mean current)] at the PFD run's band and level."""
+    current = pump_at(results, results["step"]["band"], results["step"]["level"])
     if current <= 0:
-        raise measure.MeasurementError("no pump current at vmid")
-    return results["pfd"][1] / current
+        raise measure.MeasurementError("no pump current at the PFD run's level")
+    pfd = results["pfd"]
+    return [(error * 1e12, charge / current) for error, charge in zip(pfd["errors"], pfd["charge"])]
+
+
+def fall_limits(results):
+    """[(vctrl, fastest fall of vreg in V/s)]: the running line's current discharging the regulator's output
+    capacitor, at the regulator's levels."""
+    return [(vctrl, current / results["cap_out"]) for vctrl, _, current in results["line_load"]]
 
 
 def fall_rate(results, level):
-    """Fastest fall of vreg at a vctrl level, in volts of vctrl per second: the line's current, here the
-    operating point's stand-in resistor, discharging the regulator's output capacitor."""
-    table = sorted((entry[0], entry[3] / (startup.LINE_LOAD_OHM * results["cap_out"]) / entry[2])
-                   for entry in results["regulator"])
+    """Fastest fall of vreg at a vctrl level, in volts of vctrl per second."""
+    gains = {entry[0]: entry[2] for entry in results["regulator"]}
+    table = sorted((vctrl, fall / gains[vctrl]) for vctrl, fall in fall_limits(results))
     return float(np.interp(level, *zip(*table)))
 
 
@@ -414,7 +677,11 @@ def line_step(corner, band, level, fall, name="model_step"):
     output = corner.folder / f"{name}.txt"
     output.unlink(missing_ok=True)
     run(text, corner.folder, name)
-    table = read_table(output)
+    return step_figures(read_table(output), release, moment, fall)
+
+
+def step_figures(table, release, moment, fall):
+    """The step run's figures (see line_step) from its table of both copies' taps and vreg."""
     time = table["time"]
     copies = []
     for index in range(2):
@@ -489,7 +756,7 @@ def step_time_constant(start, delays, moved, moment, step, fall):
 
     best = None
     for lag in np.arange(0.0, LAG_MAX + LAG_STEP / 2, LAG_STEP):
-        low, high = 5e-12, 5e-9
+        low, high = TAU_MIN, TAU_MAX
         golden = (math.sqrt(5) - 1) / 2
         for _ in range(60):
             left = high - golden * (high - low)
@@ -502,7 +769,14 @@ def step_time_constant(start, delays, moved, moment, step, fall):
         error, final = fit(tau, lag)
         if best is None or error < best[0]:
             best = (error, tau, float(lag), final)
-    return best[1], best[3], best[2]
+    _, tau, lag, final = best
+    if tau < 1.02 * TAU_MIN or tau > 0.98 * TAU_MAX:
+        raise measure.MeasurementError(f"the step fit's regulator time constant ({tau * 1e12:.1f} ps) lies on its "
+                                       f"search bound, {TAU_MIN * 1e12:g} to {TAU_MAX * 1e12:g} ps")
+    if lag > LAG_MAX - LAG_STEP / 2:
+        raise measure.MeasurementError(f"the step fit's regulator lag lies on its search bound, "
+                                       f"{LAG_MAX * 1e12:g} ps")
+    return tau, final, lag
 
 
 def monotone_cubic(x, y, at):
@@ -530,31 +804,15 @@ def monotone_cubic(x, y, at):
             + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * h * slope[k + 1])
 
 
-def local_gain(curve, level, gain):
-    """The curve scaled about `level` so that its slope there is `gain` (s/V).
-
-    A monotone cubic through a few points across the window can miss the slope at one level, so the compare
-    bench takes the slope at its lock point from the step run there.
-    """
-    levels = [point for point, _ in curve]
-    delays = [delay for _, delay in curve]
-    if len(curve) < 2 or not levels[0] < level < levels[-1]:
-        raise measure.MeasurementError(f"the step level {level:.3f} V is not inside the fitted curve")
-    centre, low, high = monotone_cubic(levels, delays, [level, level - 1e-3, level + 1e-3])
-    factor = gain / ((high - low) / 2e-3)
-    if not 0.5 < factor < 2:
-        raise measure.MeasurementError(f"the step run's slope is {factor:.2f} times the curve's")
-    return [(point, centre + (delay - centre) * factor) for point, delay in curve]
-
-
 def resample(curve, count):
     levels = [level for level, _ in curve]
     fine = np.linspace(levels[0], levels[-1], count) if len(curve) > 2 else np.asarray(levels)
     return list(zip(fine, monotone_cubic(levels, [delay for _, delay in curve], fine)))
 
 
-def parameters(corner, levels, curves, results):
-    """The model's parameter file as (name, value) pairs; a band without a curve takes its neighbour's."""
+def parameters(corner, levels, curves, results, measured=()):
+    """The model's parameter file as (name, value) pairs; a band without a curve takes its neighbour's, and the
+    bands in `measured` keep their points as they are."""
     pump_points, pump = results["pump"]
     values = [("vdd_v", corner.vdd), ("filter_points", len(results["cap"]))]
     for index, (level, cap) in enumerate(results["cap"]):
@@ -563,9 +821,8 @@ def parameters(corner, levels, curves, results):
     step = results.get("step", {})
     for band in range(4):
         curve = curves.get(band) or curves[min(curves, key=lambda known: abs(known - band))]
-        if step.get("local") and band == step["band"]:
-            curve = local_gain(curve, step["level"], step["gain"])
-        curve = resample(curve, TABLE_POINTS)
+        if band not in measured or len(curve) > TABLE_POINTS:
+            curve = resample(curve, TABLE_POINTS)
         values.append((f"line_points_b{band}", len(curve)))
         for index, (level, delay) in enumerate(curve):
             values.append((f"line_vctrl_v_b{band}_{index}", level))
@@ -581,23 +838,23 @@ def parameters(corner, levels, curves, results):
     for index, (level, current) in enumerate(results["leak"]):
         values.append((f"leak_vctrl_v_{index}", level))
         values.append((f"leak_na_{index}", current * 1e9))
-    # The AC run gives the pole's shape across the window, and the step under the running line its scale.
-    scale = 1.0
-    if step:
-        shape = [(level, frequency) for level, frequency, _, _ in results["regulator"]]
-        at_step = np.interp(step["level"], *zip(*shape))
-        scale = 1 / (2 * math.pi * step["tau"]) / at_step
-    # The pass device only sources current, so vreg falls no faster than the line's current (the operating
-    # point's stand-in resistor) discharges the regulator's output capacitor.
+    # The AC run gives the pole's shape, and the step under the running line its scale.
+    shape = [(level, frequency) for level, frequency, _, _ in results["regulator"]]
+    scale = 1 / (2 * math.pi * step["tau"]) / np.interp(step["level"], *zip(*shape))
+    falls = dict(fall_limits(results))
     values.append(("regulator_points", len(results["regulator"])))
     for index, (level, frequency, gain, vreg) in enumerate(results["regulator"]):
         values.append((f"regulator_vctrl_v_{index}", level))
         values.append((f"regulator_pole_mhz_{index}", frequency * scale * 1e-6))
         values.append((f"regulator_gain_{index}", gain))
-        values.append((f"regulator_fall_mv_per_ns_{index}", vreg / (startup.LINE_LOAD_OHM * results["cap_out"]) * 1e-6))
+        values.append((f"regulator_fall_mv_per_ns_{index}", falls[level] * 1e-6))
+    gains = pfd_gains(results)
+    values.append(("pfd_points", len(gains)))
+    for index, (error, gain) in enumerate(gains):
+        values.append((f"pfd_error_ps_{index}", error))
+        values.append((f"pfd_gain_{index}", gain))
     values += [
-        ("pfd_overlap_ps", results["pfd"][0]),
-        ("pfd_gain_ratio", pfd_gain_ratio(results)),
+        ("pfd_overlap_ps", results["pfd"]["overlap"]),
         ("earlylate_offset_ps", EARLYLATE_OFFSET_PS),
         ("falselock_threshold_periods", FALSELOCK_THRESHOLD),
         ("window_low_v", levels["vlo"]),
@@ -606,7 +863,7 @@ def parameters(corner, levels, curves, results):
         ("preset_mid_v", levels["vmid"]),
         ("preset_high_v", levels["check_high"]),
         ("preset_tau_ns", results["preset"]),
-        ("charge_delay_ps", RESTORER_PS + results["pfd"][2]),
+        ("charge_delay_ps", RESTORER_PS + results["pfd"]["delay"]),
         ("lead_share", step["lead_share"]),
         ("regulator_lag_ps", step["lag"] * 1e12),
         ("insertion_ps", INSERTION_PS),
@@ -615,8 +872,9 @@ def parameters(corner, levels, curves, results):
     return values
 
 
-def write_parameters(path, values, first_line):
-    lines = [f"# {first_line}",
+def write_parameters(path, values, first_line, cells_line):
+    """The parameter file: a line on how it was made, the cells' fingerprint, then one `name value` a line."""
+    lines = [f"# {first_line}", cells_line,
              "# earlylate_offset_ps, falselock_threshold_periods, insertion_ps, output_ps and the restorer's share of "
              "charge_delay_ps are design values."]
     for name, value in values:

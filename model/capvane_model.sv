@@ -58,7 +58,9 @@ module capvane_model (
   localparam int POLE = 0, GAIN = 1, FALL = 2;
   real regulator[3][MAX_POINTS];
   real overlap_ps;
-  real pfd_gain;
+  int  pfd_points;
+  real pfd_error_ps[MAX_POINTS];
+  real pfd_gain[MAX_POINTS];
   real earlylate_offset_ps;
   real falselock_threshold;
   real window_low_v, window_high_v;
@@ -139,8 +141,14 @@ module capvane_model (
       regulator[GAIN][k] = param($sformatf("regulator_gain_%0d", k));
       regulator[FALL][k] = param($sformatf("regulator_fall_mv_per_ns_%0d", k));
     end
+    pfd_points = int'(param("pfd_points"));
+    if (pfd_points < 1 || pfd_points > MAX_POINTS)
+      $fatal(1, "capvane_model: %0d PFD points", pfd_points);
+    for (int k = 0; k < pfd_points; k++) begin
+      pfd_error_ps[k] = param($sformatf("pfd_error_ps_%0d", k));
+      pfd_gain[k] = param($sformatf("pfd_gain_%0d", k));
+    end
     overlap_ps = param("pfd_overlap_ps");
-    pfd_gain = param("pfd_gain_ratio");
     earlylate_offset_ps = param("earlylate_offset_ps");
     falselock_threshold = param("falselock_threshold_periods");
     window_low_v = param("window_low_v");
@@ -203,6 +211,17 @@ module capvane_model (
     for (int k = 1; k < leak_points; k++)
       if (v <= leak_vctrl[k]) return 1.0e-9 * between(v, leak_vctrl[k - 1], leak_na[k - 1], leak_vctrl[k], leak_na[k]);
     return 1.0e-9 * leak_na[leak_points - 1];
+  endfunction
+
+  // PFD and pump charge per ps of error over the pump current, against the error's size, held flat beyond
+  // the fitted points
+  function automatic real pfd_gain_at(input real error);
+    real size;
+    size = error < 0.0 ? -error : error;
+    if (pfd_points == 1 || size <= pfd_error_ps[0]) return pfd_gain[0];
+    for (int k = 1; k < pfd_points; k++)
+      if (size <= pfd_error_ps[k]) return between(size, pfd_error_ps[k - 1], pfd_gain[k - 1], pfd_error_ps[k], pfd_gain[k]);
+    return pfd_gain[pfd_points - 1];
   endfunction
 
   // regulator: its vctrl-to-vreg pole, and how fast vreg can fall
@@ -307,8 +326,8 @@ module capvane_model (
         error = lead_last + line_delay_last - period_ps - lead;
         if (error > period_ps) error = period_ps;
         if (error < -period_ps) error = -period_ps;
-        t_up = overlap_ps + pfd_gain * (error > 0.0 ? error : 0.0);
-        t_dn = overlap_ps + pfd_gain * (error < 0.0 ? -error : 0.0);
+        t_up = overlap_ps + pfd_gain_at(error) * (error > 0.0 ? error : 0.0);
+        t_dn = overlap_ps + pfd_gain_at(error) * (error < 0.0 ? -error : 0.0);
         i_up = pump_up_a(b, v);
         i_dn = pump_dn_a(b, v);
         v = v + volts(i_up * t_up - i_dn * t_dn, v);

@@ -201,25 +201,40 @@ def test_compare_band_brackets_one_period_towards_the_window_end(monkeypatch):
     # slow corner: band 0 reaches 250 ps only near vhi, band 1 never
     delay = {0: lambda v: 246e-12 + 330e-12 * (0.43 - v), 1: lambda v: 290e-12 + 400e-12 * (0.43 - v)}
     asked = []
+    stairs = []
 
     def line_curves(corner, points, name, least=2):
         asked.extend(points)
         return {band: [(level, delay[band](level)) for b, level in points if b == band]
                 for band in sorted({b for b, _ in points}) if band in delay}
 
+    def line_stairs(corner, runs, name, reach=1):
+        stairs.extend(runs)
+        return {band: [(level, delay[band](level), 0.5, 150e-6) for level in levels] for band, levels in runs}
+
     monkeypatch.setattr(modelfit, "line_curves", line_curves)
-    curves, (band, vctrl) = model.compare_band(None, levels)
-    assert band == 0
-    assert (0, 0.43) in asked and (0, pytest.approx(0.365)) in asked
-    assert vctrl == pytest.approx(0.43 - 4 / 330, abs=1e-3)
+    monkeypatch.setattr(modelfit, "line_stairs", line_stairs)
+    monkeypatch.setattr(modelfit, "fit_line_blocks", lambda *args: None)
+    curves, measured = model.compare_band(None, levels, {})
+    assert list(curves) == [0] and measured == (0,)
+    band, vctrl = model.lock_point(curves, 250e-12)
+    assert vctrl == pytest.approx(0.43 - 4 / 330, abs=1e-4)
+    assert stairs[0] == (0, [0.30, pytest.approx(0.365), 0.43])
+    # the path runs from 30 mV under the lock point to 5 mV over it, 5 mV apart
+    path = stairs[1][1]
+    assert path[0] == pytest.approx(vctrl - 0.030, abs=1e-4) and path[-1] == pytest.approx(vctrl + 0.005, abs=1e-4)
+    assert np.diff(path) == pytest.approx(np.full(len(path) - 1, 0.005))
+    # the wide points inside the path are left out, the ones beyond it kept
+    assert [level for level, _ in curves[0]] == pytest.approx([0.30, 0.365] + list(path) + [0.43])
 
     # fast corner: band 1 at vmid is below one period, so the points go towards vlo
     delay = {0: lambda v: 180e-12 + 300e-12 * (0.45 - v), 1: lambda v: 200e-12 + 300e-12 * (0.45 - v)}
-    asked.clear()
-    curves, (band, vctrl) = model.compare_band(None, levels)
+    stairs.clear()
+    curves, _ = model.compare_band(None, levels, {})
+    band, vctrl = model.lock_point(curves, 250e-12)
     assert band == 1
-    assert (1, 0.19) in asked
-    assert vctrl == pytest.approx(0.45 - 50 / 300, abs=2e-3)
+    assert stairs[0] == (1, [0.19, pytest.approx(0.245), 0.30])
+    assert vctrl == pytest.approx(0.45 - 50 / 300, abs=1e-4)
 
 
 def test_regulator_corner_frequency():
@@ -341,24 +356,6 @@ def test_step_time_constant_refuses_copies_that_differ_before_the_step():
         modelfit.step_time_constant(start, delays, moved, moment, -0.01, 0.0)
 
 
-def test_local_gain_sets_the_slope_at_the_level():
-    curve = [(0.30, 280e-12), (0.35, 255e-12), (0.40, 235e-12)]
-    # the curve falls about 450 ps/V at 0.36 V; the step run saw 540 ps/V
-    levels = [0.30, 0.35, 0.40]
-    delays = [delay for _, delay in curve]
-    before = modelfit.monotone_cubic(levels, delays, [0.359, 0.361])
-    steeper = modelfit.local_gain(curve, 0.36, -540e-12)
-    after = modelfit.monotone_cubic(levels, [delay for _, delay in steeper], [0.36, 0.359, 0.361])
-    assert (after[1] - after[2]) / 2e-3 == pytest.approx(540e-12, rel=1e-3)
-    # the delay at the level stays where it was
-    assert after[0] == pytest.approx(modelfit.monotone_cubic(levels, delays, [0.36])[0], rel=1e-9)
-    assert (before[0] - before[1]) / 2e-3 < 500e-12
-    with pytest.raises(measure.MeasurementError):
-        modelfit.local_gain(curve, 0.42, -540e-12)
-    with pytest.raises(measure.MeasurementError):
-        modelfit.local_gain(curve, 0.36, 540e-12)
-
-
 def test_lead_share():
     moved = np.array([0.0, 3e-12, 5e-12, 5e-12, 5e-12, 5e-12])
     assert modelfit.lead_share(0.2 * moved, moved) == pytest.approx(0.2)
@@ -382,3 +379,232 @@ def test_preset_cycles_come_from_the_logic():
     assert model.preset_after("module m #(\n    parameter int HOLD_CYCLES = 128,\n    parameter int X = 1\n);") == 128
     with pytest.raises(model.SimulationError):
         model.preset_after("module m #(parameter int SETTLE_CYCLES = 16);")
+
+
+# line stairs
+
+def stair_table(levels, delay_of, release=0.5e-9, period=250e-12, lose=None, reach=1):
+    """Line run with vctrl raised in stairs: tap 0 rises every period after the release and tap 8 a delay
+    later that depends on the stair the edge was launched in; `lose` drops that edge's tap 8."""
+    bounds = modelfit.stair_bounds(release, len(levels), reach, period)
+    time = np.arange(0, bounds[-1] + 1e-12, 0.5e-12)
+    tap0 = np.zeros(time.size)
+    tap8 = np.zeros(time.size)
+    launch = release + period / 2 + 30e-12
+    number = 0
+    while launch < time[-1]:
+        stair = max(index for index in range(len(levels)) if bounds[index] <= launch or index == 0)
+        stair = min(stair, len(levels) - 1)
+        delay = delay_of(levels[stair])
+        tap0[(time >= launch) & (time < launch + 60e-12)] = 0.5
+        if number != lose:
+            tap8[(time >= launch + delay) & (time < launch + delay + 60e-12)] = 0.5
+        launch += period
+        number += 1
+    return {"time": time, "v(xline0.tap0p)": tap0, "v(xline0.tap8p)": tap8, "v(vreg0)": np.full(time.size, 0.5),
+            "i(vsense0)": np.full(time.size, 150e-6)}, release
+
+
+def test_stairs_give_each_level_its_own_delay():
+    levels = [0.30, 0.33, 0.36, 0.39]
+    delay_of = lambda level: 260e-12 - 500e-12 * (level - 0.30)  # noqa: E731
+    table, release = stair_table(levels, delay_of)
+    points = modelfit.stair_points(table, release, levels)
+    assert [level for level, *_ in points] == levels
+    # 15 ps a stair: an edge taken from the wrong stair would be off by that much
+    assert [delay for _, delay, _, _ in points] == pytest.approx([delay_of(level) for level in levels], abs=0.6e-12)
+    assert all(current == pytest.approx(150e-6) for *_, current in points)
+    assert [delay for _, delay in modelfit.stair_curve(points)] == pytest.approx([delay_of(level) for level in levels],
+                                                                                 abs=0.6e-12)
+
+
+def test_stairs_longer_than_a_period_still_pair_by_count():
+    levels = [0.20, 0.25, 0.30]
+    delay_of = lambda level: 420e-12 - 400e-12 * (level - 0.20)  # noqa: E731
+    table, release = stair_table(levels, delay_of, reach=2)
+    points = modelfit.stair_points(table, release, levels, reach=2)
+    assert [delay for _, delay, _, _ in points] == pytest.approx([delay_of(level) for level in levels], abs=0.6e-12)
+
+
+def test_stairs_with_a_lost_edge_give_no_delay():
+    levels = [0.30, 0.33, 0.36]
+    table, release = stair_table(levels, lambda level: 250e-12, lose=3)
+    points = modelfit.stair_points(table, release, levels)
+    assert all(not np.isfinite(delay) for _, delay, _, _ in points)
+    with pytest.raises(measure.MeasurementError):
+        modelfit.stair_curve(points)
+
+
+def test_stairs_refuse_an_unsettled_stair_and_a_short_run():
+    levels = [0.30, 0.33, 0.36]
+    table, release = stair_table(levels, lambda level: 250e-12)
+    drifting = dict(table)
+    # tap 8 of every edge 5 ps later than the one before: no settling at all
+    time = table["time"]
+    tap8 = np.zeros(time.size)
+    edges = measure.crossings(time, table["v(xline0.tap8p)"], 0.25, "rise")
+    for number, edge in enumerate(edges):
+        moved = edge + number * 5e-12
+        tap8[(time >= moved) & (time < moved + 60e-12)] = 0.5
+    drifting["v(xline0.tap8p)"] = tap8
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        modelfit.stair_points(drifting, release, levels)
+    short = {name: values[: values.size // 2] for name, values in table.items()}
+    with pytest.raises(measure.MeasurementError):
+        modelfit.stair_points(short, release, levels)
+    with pytest.raises(measure.MeasurementError):
+        modelfit.stair_deck(None, 0, [0.33, 0.30], "stairs")
+
+
+def test_stair_takes_the_end_of_a_geometric_settling():
+    # half the remaining gap closes every cycle towards 300 ps
+    edges = 300e-12 + 8e-12 * 0.5 ** np.arange(2, 5)
+    assert modelfit.settled_delay(edges) == pytest.approx(300e-12, abs=1e-16)
+    assert modelfit.settled_delay(600e-12 - edges) == pytest.approx(300e-12, abs=1e-16)
+    # settled edges, and a slow creep that is no geometric settling, are averaged
+    assert modelfit.settled_delay([250.01e-12, 250.0e-12, 250.01e-12]) == pytest.approx(250.005e-12)
+    assert modelfit.settled_delay([277.23e-12, 277.34e-12, 277.43e-12]) == pytest.approx(277.385e-12)
+
+
+def test_stair_curve_refuses_a_delay_that_rises_with_vctrl():
+    points = [(0.30, 250e-12, 0.5, 1e-4), (0.35, 255e-12, 0.5, 1e-4)]
+    with pytest.raises(measure.MeasurementError):
+        modelfit.stair_curve(points)
+
+
+# PFD gain against the error's size
+
+def test_charge_gain_at_each_error_size():
+    offsets = [0.0, 1e-12, -1e-12, 8e-12, -8e-12]
+    # 1.4 at 1 ps and 1.2 at 8 ps, times 100 uA, around 0.3 fC of overlap charge a cycle
+    charge = [0.3e-15, 0.3e-15 + 1.4e-16, 0.3e-15 - 1.4e-16, 0.3e-15 + 9.6e-16, 0.3e-15 - 9.6e-16]
+    assert modelfit.charge_gain(offsets, charge) == pytest.approx([1.4e-4, 1.2e-4])
+    order = [0, 4, 3, 2, 1]
+    assert modelfit.charge_gain([offsets[k] for k in order], [charge[k] for k in order]) == pytest.approx([1.4e-4, 1.2e-4])
+
+
+def test_charge_gain_refuses_a_wrong_sign_or_a_missing_copy():
+    with pytest.raises(measure.MeasurementError, match="wrong way"):
+        modelfit.charge_gain([0.0, 2e-12, -2e-12], [0.0, -1e-16, 1e-16])
+    with pytest.raises(measure.MeasurementError):
+        modelfit.charge_gain([0.0, 2e-12, 3e-12], [0.0, 1e-16, 2e-16])
+    with pytest.raises(measure.MeasurementError):
+        modelfit.charge_gain([0.0, 2e-12, -2e-12], [0.0, float("nan"), 1e-16])
+    with pytest.raises(measure.MeasurementError):
+        modelfit.charge_gain([0.0], [0.0])
+
+
+def test_pfd_gains_over_the_pump_current_of_the_step_band():
+    results = {
+        "pump": ({"p0": 0.2, "p1": 0.4, "vmid": 0.3},
+                 {0: {"p0": (50e-6, 50e-6), "p1": (70e-6, 70e-6), "vmid": (60e-6, 60e-6)},
+                  2: {"p0": (90e-6, 110e-6), "p1": (130e-6, 150e-6), "vmid": (110e-6, 130e-6)}}),
+        "pfd": {"errors": [1e-12, 8e-12], "charge": [1.68e-4, 1.44e-4]},
+        "step": {"band": 2, "level": 0.35},
+    }
+    # band 2 at 0.35 V gives a mean current of 130 uA, not band 0's 65 uA
+    gains = modelfit.pfd_gains(results)
+    assert [error for error, _ in gains] == pytest.approx([1.0, 8.0])
+    assert [gain for _, gain in gains] == pytest.approx([1.68e-4 / 130e-6, 1.44e-4 / 130e-6])
+
+
+# regulator under the running line
+
+def test_fall_limit_is_the_line_current_over_the_output_capacitor():
+    results = {"cap_out": 10e-12, "line_load": [(0.2, 0.35, 100e-6), (0.4, 0.5, 200e-6)],
+               "regulator": [(0.2, 1e9, 0.8, 0.35), (0.4, 1e9, 1.0, 0.5)]}
+    assert [fall for _, fall in modelfit.fall_limits(results)] == pytest.approx([10e6, 20e6])
+    # in vctrl's terms the fall is divided by the regulator's gain
+    assert modelfit.fall_rate(results, 0.2) == pytest.approx(12.5e6)
+    assert modelfit.fall_rate(results, 0.3) == pytest.approx((12.5e6 + 20e6) / 2)
+
+
+def test_step_fit_fails_on_its_bounds():
+    # a regulator far faster than the shortest time constant searched
+    start, delays, moved, moment = step_run(0.5e-12)
+    with pytest.raises(measure.MeasurementError, match="bound"):
+        modelfit.step_time_constant(start, delays, moved, moment, -0.01, 0.0)
+    start, delays, moved, moment = step_run(100e-12, lag=60e-12)
+    with pytest.raises(measure.MeasurementError, match="bound"):
+        modelfit.step_time_constant(start, delays, moved, moment, -0.01, 0.0)
+
+
+def test_parameter_file_begins_with_its_maker_and_cells(tmp_path):
+    path = tmp_path / "params.txt"
+    modelfit.write_parameters(path, [("vdd_v", 0.7), ("pfd_points", 2)], "generated by benches/model.py at tt",
+                              "# cells_sha256 " + "0" * 64)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# generated by benches/model.py at tt"
+    assert lines[1] == "# cells_sha256 " + "0" * 64
+    assert lines[-2:] == ["vdd_v 0.7", "pfd_points 2"]
+
+
+# compare figures
+
+@pytest.mark.parametrize("ratio", [0.55, 0.80])
+def test_area_and_decay_give_the_same_known_time_constant(ratio):
+    cycles = np.arange(40)
+    delays = 260.0 - 10.0 * ratio ** cycles
+    delays[0] += 3.0
+    expected = -1 / math.log(ratio)
+    assert model.area_cycles(delays) == pytest.approx(expected, rel=0.01)
+    assert model.decay_cycles(delays) == pytest.approx(expected, rel=0.01)
+    assert model.area_cycles(520.0 - delays) == pytest.approx(expected, rel=0.01)
+
+
+def test_area_tells_two_time_constants_apart():
+    cycles = np.arange(40)
+    slow = model.area_cycles(250 + 3 * 0.85 ** cycles)
+    fast = model.area_cycles(250 + 3 * 0.70 ** cycles)
+    assert slow == pytest.approx(6.153, rel=0.02)
+    assert fast == pytest.approx(2.804, rel=0.02)
+
+
+def test_area_refuses_a_short_garbled_or_unsettled_response():
+    with pytest.raises(measure.MeasurementError):
+        model.area_cycles(250 + 3 * 0.7 ** np.arange(8))
+    gap = 250 + 3 * 0.7 ** np.arange(30)
+    gap[12] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        model.area_cycles(gap)
+    with pytest.raises(measure.MeasurementError):
+        model.area_cycles(250 + 0.5 * np.arange(30))
+    with pytest.raises(measure.MeasurementError):
+        model.area_cycles(np.full(30, 250.0))
+
+
+def test_rms_difference_of_two_responses():
+    before = np.full(6, 250.0)
+    transistor = np.concatenate([before, 260 - 10 * 0.6 ** np.arange(20)])
+    model_run = np.concatenate([np.full(4, 249.0), 259 - 10 * 0.6 ** np.arange(20)])
+    # the same move from a different level and step index: no difference
+    assert model.rms_difference(model_run, transistor, 4, 6) == pytest.approx(0.0, abs=1e-9)
+    slower = np.concatenate([before, 260 - 10 * 0.8 ** np.arange(20)])
+    expected = np.sqrt(np.mean((10 * 0.8 ** np.arange(20) - 10 * 0.6 ** np.arange(20)) ** 2))
+    assert model.rms_difference(slower, transistor, 6, 6) == pytest.approx(expected, rel=1e-9)
+    assert model.rms_difference(transistor, slower, 6, 6) == pytest.approx(expected, rel=1e-9)
+
+
+def test_rms_difference_refuses_short_or_garbled_responses():
+    response = np.concatenate([np.full(6, 250.0), 260 - 10 * 0.6 ** np.arange(20)])
+    with pytest.raises(measure.MeasurementError):
+        model.rms_difference(response[:10], response, 6, 6)
+    with pytest.raises(measure.MeasurementError):
+        model.rms_difference(response, response, 2, 6)
+    garbled = response.copy()
+    garbled[10] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        model.rms_difference(garbled, response, 6, 6)
+
+
+def test_path_slopes_of_a_known_curve():
+    # delay = 250 ps - 500 ps/V * x + 2000 ps/V^2 * x^2 around 0.36 V: 500 ps/V at the lock point, rising
+    # 0.8% per mV down the path
+    levels = 0.36 + np.arange(-0.035, 0.0101, 0.005)
+    curve = [(level, 250e-12 - 500e-12 * (level - 0.36) + 2000e-12 * (level - 0.36) ** 2) for level in levels]
+    at_lock, along, rise = model.path_slopes(curve, 0.36, 0.02)
+    assert at_lock == pytest.approx(500e-12, rel=1e-6)
+    assert along == pytest.approx(540e-12, rel=1e-6)
+    assert rise * 0.1 == pytest.approx(0.8, rel=1e-6)
+    with pytest.raises(measure.MeasurementError):
+        model.path_slopes(curve[:2], 0.36, 0.02)

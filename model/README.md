@@ -31,27 +31,54 @@ PFD. As in the circuit, a tap 8 edge that reaches an enabled PFD after the gate 
 ## Parameters
 
 The model reads `name value` lines from the file given by `+params=FILE` at time 0 and stops with `$fatal`
-when the file or a parameter is missing. Lines starting with `#` are comments. The model bench
-(`benches/model.py`) writes the file for its corner into its run folder. `params/tt.txt` is that file from
-a typical run, which the logic's bench uses.
+when the file or a parameter is missing. Lines starting with `#` are comments. Every figure comes from a
+simulation at the corner that the model bench (`benches/model.py`) runs itself, except the design values in
+the last row.
 
 | parameter | unit | source |
 |---|---|---|
-| `line_points_bB`, `line_vctrl_v_bB_K`, `line_delay_ps_bB_K` | V, ps | line runs at 4 GHz through the regulator, resampled on a monotone cubic; in the compare bench the step band's curve takes the step run's slope at its level |
-| `pump_points`, `pump_vctrl_v_K`, `pump_up_ua_bB_K`, `pump_dn_ua_bB_K` | V, µA | pump sweep across the window |
-| `regulator_points`, `regulator_vctrl_v_K`, `regulator_gain_K` | V, V/V | AC run of the regulator with a resistor drawing the line's current |
+| `line_points_bB`, `line_vctrl_v_bB_K`, `line_delay_ps_bB_K` | V, ps | line runs at 4 GHz through the regulator, read off a monotone cubic at 16 points; in the compare bench the step band holds its measured points |
+| `pump_points`, `pump_vctrl_v_K`, `pump_up_ua_bB_K`, `pump_dn_ua_bB_K` | V, µA | DC sweep of the pump across the window |
+| `filter_points`, `filter_vctrl_v_K`, `filter_ff_K` | V, fF | AC runs of the filter node with the pump idle, across the window |
+| `leak_points`, `leak_vctrl_v_K`, `leak_na_K` | V, nA | operating points with the pump idle, current into the filter |
+| `regulator_points`, `regulator_vctrl_v_K`, `regulator_gain_K` | V, V/V | AC run of the regulator under the running line's load |
 | `regulator_pole_mhz_K` | MHz | the AC run's shape, scaled to a 10 mV `vctrl` step under the running line |
 | `regulator_lag_ps` | ps | the same step run: how long after the step `vreg` starts to follow |
-| `lead_share` | | tap 0's move over the line's in the same step run |
-| `regulator_fall_mv_per_ns_K` | mV/ns | `vreg` over the stand-in resistor and the regulator's output capacitor |
-| `pfd_overlap_ps`, `pfd_gain_ratio` | ps, A/A | PFD with the pump as load at 0 and ±8 ps, charge per ps over the DC pump current |
-| `charge_delay_ps` | ps | tap 0 to the pump's charge: the PFD's delay, plus the detector restorer's design value |
-| `leak_points`, `leak_vctrl_v_K`, `leak_na_K` | V, nA | operating points with the pump idle, current into the filter |
+| `regulator_fall_mv_per_ns_K` | mV/ns | the running line's current over the regulator's output capacitor |
+| `lead_share` | | tap 0's move over the line's in the step run |
+| `pfd_points`, `pfd_error_ps_K`, `pfd_gain_K` | ps, A/A | PFD and pump at the step's band and level, charge per ps of error over the pump's DC current at 1, 3 and 8 ps |
+| `pfd_overlap_ps` | ps | the same run at zero error |
+| `charge_delay_ps` | ps | tap 0 to the pump's charge: the PFD's delay in the same run, plus the detector restorer's design value |
 | `preset_low_v`, `preset_mid_v`, `preset_high_v`, `preset_tau_ns` | V, ns | bias operating point and a preset transient |
 | `window_low_v`, `window_high_v` | V | bias operating point |
-| `filter_points`, `filter_vctrl_v_K`, `filter_ff_K` | V, fF | AC run of the filter node with the pump idle, across the window |
 | `vdd_v` | V | the corner's supply |
 | `earlylate_offset_ps`, `falselock_threshold_periods`, `insertion_ps`, `output_ps` | ps, periods | design values |
+
+The line is measured in stairs. One transient a band holds the line on its own regulator while `vctrl` rises
+through five levels from `vlo` to `vhi`, and every stair's delay is taken from three edges near its end. At
+ss_hot the regulator closes only about half of the remaining gap every cycle after a 60 mV rise, so where the
+three edges still close in by a steady ratio, the stair is taken at the end of that settling. The compare bench
+runs its step band the same way from `vmid` towards one period, and then along the step's path in 5 mV
+stairs from 30 mV under the lock point to 5 mV over it. The model reads its table on straight lines, so those
+path points go in as they are.
+
+The regulator's pole and fall rate take the line's own load. Each stair meters the current that the line draws
+from `vreg`, and the regulator's AC run loads `vreg` with that current's resistance and switched capacitance,
+as the regulator bench does. The same current over the regulator's output capacitor sets how fast `vreg` can
+fall. The step fit stops with an error when its time constant or its lag ends on the edge of its search range.
+
+Near lock the PFD and pump give more charge per picosecond of error than at 8 ps (1.38 against 1.32 at tt in
+the model bench's PFD run before this change), so the model takes the gain against the size of the error and
+holds it flat beyond the fitted points.
+
+## Parameter files
+
+The model bench writes `params.txt` into its run folder. Its first line names the generator and the command
+that made it, and its second line is the cells' fingerprint from `benches/cellhash.py` (`# cells_sha256` and
+the SHA-256 over every file in `cells/`), so a bench that reads the file can tell whether the cells have
+changed since. `params/tt.txt`, `params/ss_hot.txt` and `params/ff_cold.txt` are such files, copied
+unchanged from the model bench's run folder at each corner (`make model CORNER=ss_hot`, for example). The
+logic's bench uses `params/tt.txt`. Whenever a cell changes, the three files should be made again.
 
 ## Testbench
 
