@@ -409,7 +409,7 @@ def fitted_parameters(corner, title, plan):
 def print_blocks(results):
     """The fitted figures of the regulator, the step run and the PFD."""
     step = results["step"]
-    print(f"regulator_step_pole_mhz = {1e-6 / (2 * math.pi * step['tau']):.1f}")
+    print(f"regulator_pole_mhz = {1e-6 / (2 * math.pi * step['tau']):.1f}")
     print(f"regulator_lag_ps = {step['lag'] * 1e12:.1f}")
     print(f"regulator_pole_min_mhz = {min(entry[1] for entry in results['regulator']) * 1e-6:.1f}")
     print(f"regulator_fall_mv_per_ns = {modelfit.fall_rate(results, step['level']) * 1e-6:.2f}")

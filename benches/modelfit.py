@@ -22,14 +22,13 @@ STEP_V = -0.01
 STEP_AT = 6
 STEP_CYCLES = 13
 
-# The regulator's input follower and amplifier delay vreg's first move after a vctrl step, so the step fit
-# searches a lag up to LAG_MAX in LAG_STEP steps beside the pole, and the time constant between TAU_MIN and
-# TAU_MAX. A fit that ends on the largest lag or on either end of the time constant's range has no answer
-# inside it and fails.
-LAG_STEP = 5e-12
-LAG_MAX = 40e-12
-TAU_MIN = 5e-12
-TAU_MAX = 5e-9
+# The regulator's input follower and amplifier delay vreg's first move after a vctrl step. Its pole comes
+# from the AC run under the running line, and the step run fits the lag beside it, in LAG_STEP steps up to
+# LAG_MAX and then finer. A lag on either end of that range means the two disagree, and the fit fails.
+# (At ff_cold every edge after the step sees the whole move, so the step run alone cannot tell a pole from a
+# lag, and a fit of both ran onto the shortest time constant searched.)
+LAG_STEP = 1e-12
+LAG_MAX = 50e-12
 
 # Phase errors of the PFD copies, each run early and late. Near lock the PFD and pump give more charge per
 # picosecond than at 8 ps, so the model takes the gain against the error's size. Every cycle of a copy is
@@ -618,7 +617,7 @@ def fit_line_blocks(corner, results, band, level, points, jobs):
     load_ohm = nearest[2] / nearest[3]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         pfd = pool.submit(pfd_figures, corner, band, level, load_ohm)
-        step = pool.submit(line_step, corner, band, level, fall_rate(results, level))
+        step = pool.submit(line_step, corner, band, level, fall_rate(results, level), regulator_tau(results, level))
         results["pfd"] = pfd.result()
         results["step"] = step.result() | {"band": band, "level": level}
     return results
@@ -641,6 +640,12 @@ def pfd_gains(results):
     return [(error * 1e12, charge / current) for error, charge in zip(pfd["errors"], pfd["charge"])]
 
 
+def regulator_tau(results, level):
+    """Time constant (s) of the regulator's pole under the running line at a vctrl level, from its AC run."""
+    table = sorted((entry[0], entry[1]) for entry in results["regulator"])
+    return 1 / (2 * math.pi * float(np.interp(level, *zip(*table))))
+
+
 def fall_limits(results):
     """[(vctrl, fastest fall of vreg in V/s)]: the running line's current discharging the regulator's output
     capacitor, at the regulator's levels."""
@@ -654,10 +659,10 @@ def fall_rate(results, level):
     return float(np.interp(level, *zip(*table)))
 
 
-def line_step(corner, band, level, fall, name="model_step"):
-    """The line's response at (band, level) to a vctrl step of STEP_V: {"tau": regulator time constant in s,
-    "lag": regulator lag in s, "gain": delay move per volt of vctrl in s/V, "lead_share": tap 0's move as a
-    share of the line's}.
+def line_step(corner, band, level, fall, tau, name="model_step"):
+    """The line's response at (band, level) to a vctrl step of STEP_V, with a regulator of time constant tau:
+    {"tau": tau, "lag": regulator lag in s, "gain": delay move per volt of vctrl in s/V, "lead_share": tap 0's
+    move as a share of the line's}.
 
     Two copies of the line run on one clock, and only copy 0 is stepped. Both start from the same operating
     point and creep alike while the regulator settles, so their difference is the step's own response. Each
@@ -677,10 +682,10 @@ def line_step(corner, band, level, fall, name="model_step"):
     output = corner.folder / f"{name}.txt"
     output.unlink(missing_ok=True)
     run(text, corner.folder, name)
-    return step_figures(read_table(output), release, moment, fall)
+    return step_figures(read_table(output), release, moment, fall, tau)
 
 
-def step_figures(table, release, moment, fall):
+def step_figures(table, release, moment, fall, tau):
     """The step run's figures (see line_step) from its table of both copies' taps and vreg."""
     time = table["time"]
     copies = []
@@ -694,7 +699,7 @@ def step_figures(table, release, moment, fall):
     count = min(copies[0][1].size, copies[1][1].size)
     start = copies[0][0][:count]
     moved = copies[0][1][:count] - copies[1][1][:count]
-    tau, final, lag = step_time_constant(start, copies[0][1][:count], moved, moment, STEP_V, fall)
+    lag, final = step_lag(start, copies[0][1][:count], moved, moment, STEP_V, fall, tau)
     return {"tau": tau, "lag": lag, "gain": final / STEP_V,
             "lead_share": lead_share(copies[0][0][:count] - copies[1][0][:count], moved)}
 
@@ -728,13 +733,12 @@ def step_shares(tau, start, delays, moment, step, fall, samples=40, lag=0.0):
     return np.array(shares)
 
 
-def step_time_constant(start, delays, moved, moment, step, fall):
-    """Regulator time constant (s), lag (s) and final move (s) that best match a stepped line's move against
-    its unstepped copy.
+def step_lag(start, delays, moved, moment, step, fall, tau):
+    """Regulator lag (s) and final move (s) that best match a stepped line's move against its unstepped copy,
+    for a regulator of time constant `tau`.
 
-    The final move is fitted with the time constant, so the run need not have settled. For each time constant
-    the move is linear in the shares of the step that the edges see. The lag is searched in LAG_STEP steps,
-    and the time constant by golden section for each lag.
+    The final move is fitted with the lag, so the run need not have settled. For each lag the move is linear
+    in the shares of the step that the edges see.
     """
     start = np.asarray(start, dtype=float)
     delays = np.asarray(delays, dtype=float)
@@ -749,34 +753,29 @@ def step_time_constant(start, delays, moved, moment, step, fall):
     if np.max(np.abs(moved)) < 0.5e-12:
         raise measure.MeasurementError("the vctrl step did not move the line delay")
 
-    def fit(tau, lag):
-        shares = step_shares(tau, start[after], delays[after], moment, step, fall, lag=lag)
+    def fit(lag):
+        shares = step_shares(tau, start[after], delays[after], moment, step, fall, samples=400, lag=lag)
         scale = np.dot(shares, moved) / np.dot(shares, shares)
         return float(np.sum((moved - scale * shares) ** 2)), scale
 
-    best = None
-    for lag in np.arange(0.0, LAG_MAX + LAG_STEP / 2, LAG_STEP):
-        low, high = TAU_MIN, TAU_MAX
-        golden = (math.sqrt(5) - 1) / 2
-        for _ in range(60):
-            left = high - golden * (high - low)
-            right = low + golden * (high - low)
-            if fit(left, lag)[0] < fit(right, lag)[0]:
-                high = right
-            else:
-                low = left
-        tau = (low + high) / 2
-        error, final = fit(tau, lag)
-        if best is None or error < best[0]:
-            best = (error, tau, float(lag), final)
-    _, tau, lag, final = best
-    if tau < 1.02 * TAU_MIN or tau > 0.98 * TAU_MAX:
-        raise measure.MeasurementError(f"the step fit's regulator time constant ({tau * 1e12:.1f} ps) lies on its "
-                                       f"search bound, {TAU_MIN * 1e12:g} to {TAU_MAX * 1e12:g} ps")
-    if lag > LAG_MAX - LAG_STEP / 2:
-        raise measure.MeasurementError(f"the step fit's regulator lag lies on its search bound, "
-                                       f"{LAG_MAX * 1e12:g} ps")
-    return tau, final, lag
+    lags = np.arange(0.0, LAG_MAX + LAG_STEP / 2, LAG_STEP)
+    errors = [fit(lag)[0] for lag in lags]
+    best = int(np.argmin(errors))
+    if best == 0 or best == lags.size - 1:
+        raise measure.MeasurementError(f"the step fit's regulator lag ({lags[best] * 1e12:g} ps) lies on its search "
+                                       f"bound, 0 to {LAG_MAX * 1e12:g} ps, with a pole of "
+                                       f"{1e-6 / (2 * math.pi * tau):.0f} MHz")
+    low, high = lags[best - 1], lags[best + 1]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(30):
+        left = high - golden * (high - low)
+        right = low + golden * (high - low)
+        if fit(left)[0] < fit(right)[0]:
+            high = right
+        else:
+            low = left
+    lag = (low + high) / 2
+    return float(lag), fit(lag)[1]
 
 
 def monotone_cubic(x, y, at):
@@ -838,14 +837,11 @@ def parameters(corner, levels, curves, results, measured=()):
     for index, (level, current) in enumerate(results["leak"]):
         values.append((f"leak_vctrl_v_{index}", level))
         values.append((f"leak_na_{index}", current * 1e9))
-    # The AC run gives the pole's shape, and the step under the running line its scale.
-    shape = [(level, frequency) for level, frequency, _, _ in results["regulator"]]
-    scale = 1 / (2 * math.pi * step["tau"]) / np.interp(step["level"], *zip(*shape))
     falls = dict(fall_limits(results))
     values.append(("regulator_points", len(results["regulator"])))
     for index, (level, frequency, gain, vreg) in enumerate(results["regulator"]):
         values.append((f"regulator_vctrl_v_{index}", level))
-        values.append((f"regulator_pole_mhz_{index}", frequency * scale * 1e-6))
+        values.append((f"regulator_pole_mhz_{index}", frequency * 1e-6))
         values.append((f"regulator_gain_{index}", gain))
         values.append((f"regulator_fall_mv_per_ns_{index}", falls[level] * 1e-6))
     gains = pfd_gains(results)

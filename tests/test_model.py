@@ -299,61 +299,78 @@ def test_filter_is_interpolated_between_levels():
     assert modelfit.filter_at({"cap": cap}, 0.3875) == pytest.approx(149.462e-15, rel=1e-4)
 
 
-# regulator time constant and gain from a vctrl step under the running line
+# regulator lag and gain from a vctrl step under the running line
 
 def step_run(tau, fall=0.0, step=-0.01, gain=-500e-12, lag=0.0):
     """A stepped copy's edges and its move against the unstepped copy, for a known regulator and gain."""
     start = 1.6e-9 + 250e-12 * np.arange(16)
     transit = np.full(16, 250e-12)
     moment = start[9] - 125e-12
-    shares = modelfit.step_shares(tau, start, transit, moment, step, fall, lag=lag)
+    shares = modelfit.step_shares(tau, start, transit, moment, step, fall, samples=1000, lag=lag)
     return start, transit + gain * step * shares, gain * step * shares, moment
 
 
-@pytest.mark.parametrize("tau", [150e-12, 560e-12])
-def test_step_time_constant_is_recovered(tau):
-    start, delays, moved, moment = step_run(tau)
+@pytest.mark.parametrize("tau, lag", [(150e-12, 20e-12), (560e-12, 35e-12)])
+def test_step_lag_is_recovered(tau, lag):
+    start, delays, moved, moment = step_run(tau, lag=lag)
     # the slower regulator has not settled by the last edge, which the fit must allow for
-    found, final, lag = modelfit.step_time_constant(start, delays, moved, moment, -0.01, 0.0)
-    assert found == pytest.approx(tau, rel=0.05)
-    assert lag == 0
+    found, final = modelfit.step_lag(start, delays, moved, moment, -0.01, 0.0, tau)
+    assert found == pytest.approx(lag, abs=1e-12)
     assert final == pytest.approx(5e-12, rel=0.02)
 
 
 def test_step_lag_is_told_from_a_slower_pole():
     start, delays, moved, moment = step_run(100e-12, lag=20e-12)
-    found, _, lag = modelfit.step_time_constant(start, delays, moved, moment, -0.01, 0.0)
-    assert lag == pytest.approx(20e-12)
-    assert found == pytest.approx(100e-12, rel=0.05)
+    # the same response read with a pole twice as slow needs far less lag, and a fast one more
+    slow, _ = modelfit.step_lag(start, delays, moved, moment, -0.01, 0.0, 110e-12)
+    fast, _ = modelfit.step_lag(start, delays, moved, moment, -0.01, 0.0, 90e-12)
+    assert slow < 18e-12 and fast > 22e-12
 
 
 def test_step_gain_keeps_its_sign_and_size():
     # a rising step that shortens the line by 4 ps, not a falling one that lengthens it by 6 ps
-    start, delays, moved, moment = step_run(150e-12, step=0.01, gain=-400e-12)
-    _, final, _ = modelfit.step_time_constant(start, delays, moved, moment, 0.01, 0.0)
+    start, delays, moved, moment = step_run(150e-12, step=0.01, gain=-400e-12, lag=10e-12)
+    _, final = modelfit.step_lag(start, delays, moved, moment, 0.01, 0.0, 150e-12)
     assert final == pytest.approx(-4e-12, rel=0.02)
 
 
-def test_step_time_constant_allows_for_the_fall_limit():
-    start, delays, moved, moment = step_run(150e-12, fall=20e6)
-    found, _, _ = modelfit.step_time_constant(start, delays, moved, moment, -0.01, 20e6)
-    assert found == pytest.approx(150e-12, rel=0.05)
+def test_step_lag_allows_for_the_fall_limit():
+    start, delays, moved, moment = step_run(150e-12, fall=20e6, lag=15e-12)
+    found, _ = modelfit.step_lag(start, delays, moved, moment, -0.01, 20e6, 150e-12)
+    assert found == pytest.approx(15e-12, abs=1.5e-12)
 
 
-def test_step_time_constant_refuses_a_step_that_moved_nothing():
+def test_step_lag_refuses_a_step_that_moved_nothing():
     start = 1.6e-9 + 250e-12 * np.arange(16)
     flat = np.full(16, 250e-12)
     with pytest.raises(measure.MeasurementError):
-        modelfit.step_time_constant(start, flat, np.zeros(16), start[9] - 125e-12, -0.01, 0.0)
+        modelfit.step_lag(start, flat, np.zeros(16), start[9] - 125e-12, -0.01, 0.0, 100e-12)
     with pytest.raises(measure.MeasurementError):
-        modelfit.step_time_constant(start[:10], flat[:10], np.zeros(10), start[9] - 125e-12, -0.01, 0.0)
+        modelfit.step_lag(start[:10], flat[:10], np.zeros(10), start[9] - 125e-12, -0.01, 0.0, 100e-12)
 
 
-def test_step_time_constant_refuses_copies_that_differ_before_the_step():
-    start, delays, moved, moment = step_run(150e-12)
+def test_step_lag_refuses_copies_that_differ_before_the_step():
+    start, delays, moved, moment = step_run(150e-12, lag=20e-12)
     moved[3] = 1e-12
     with pytest.raises(measure.MeasurementError):
-        modelfit.step_time_constant(start, delays, moved, moment, -0.01, 0.0)
+        modelfit.step_lag(start, delays, moved, moment, -0.01, 0.0, 150e-12)
+
+
+def test_step_lag_fails_on_its_bounds():
+    # a regulator slower than its AC pole by more lag than is searched
+    start, delays, moved, moment = step_run(100e-12, lag=80e-12)
+    with pytest.raises(measure.MeasurementError, match="bound"):
+        modelfit.step_lag(start, delays, moved, moment, -0.01, 0.0, 100e-12)
+    # a regulator faster than its AC pole, which no lag can make up
+    start, delays, moved, moment = step_run(30e-12)
+    with pytest.raises(measure.MeasurementError, match="bound"):
+        modelfit.step_lag(start, delays, moved, moment, -0.01, 0.0, 200e-12)
+
+
+def test_regulator_time_constant_from_its_ac_run():
+    results = {"regulator": [(0.45, 2e9, 0.8, 0.6), (0.2, 1e9, 0.8, 0.4)]}
+    assert modelfit.regulator_tau(results, 0.2) == pytest.approx(1 / (2 * math.pi * 1e9))
+    assert modelfit.regulator_tau(results, 0.325) == pytest.approx(1 / (2 * math.pi * 1.5e9))
 
 
 def test_lead_share():
@@ -517,16 +534,6 @@ def test_fall_limit_is_the_line_current_over_the_output_capacitor():
     # in vctrl's terms the fall is divided by the regulator's gain
     assert modelfit.fall_rate(results, 0.2) == pytest.approx(12.5e6)
     assert modelfit.fall_rate(results, 0.3) == pytest.approx((12.5e6 + 20e6) / 2)
-
-
-def test_step_fit_fails_on_its_bounds():
-    # a regulator far faster than the shortest time constant searched
-    start, delays, moved, moment = step_run(0.5e-12)
-    with pytest.raises(measure.MeasurementError, match="bound"):
-        modelfit.step_time_constant(start, delays, moved, moment, -0.01, 0.0)
-    start, delays, moved, moment = step_run(100e-12, lag=60e-12)
-    with pytest.raises(measure.MeasurementError, match="bound"):
-        modelfit.step_time_constant(start, delays, moved, moment, -0.01, 0.0)
 
 
 def test_parameter_file_begins_with_its_maker_and_cells(tmp_path):

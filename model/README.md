@@ -67,9 +67,10 @@ from `vreg`, and the regulator's AC run loads `vreg` with that current's resista
 as the regulator bench does. The same current over the regulator's output capacitor sets how fast `vreg` can
 fall. The step fit stops with an error when its time constant or its lag ends on the edge of its search range.
 
-Near lock the PFD and pump give more charge per picosecond of error than at 8 ps (1.38 against 1.32 at tt in
-the model bench's PFD run before this change), so the model takes the gain against the size of the error and
-holds it flat beyond the fitted points.
+Near lock the PFD and pump give more charge per picosecond of error than further out. At tt in band 0 at
+`vmid` the model bench's PFD run gives 1.45, 1.50 and 1.32 times the pump current at 1, 3 and 8 ps (schematic,
+`signoff sim` of the model bench). The model therefore takes the gain against the size of the error, on straight
+lines between those points and flat beyond them.
 
 ## Parameter files
 
