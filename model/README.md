@@ -41,9 +41,8 @@ the last row.
 | `pump_points`, `pump_vctrl_v_K`, `pump_up_ua_bB_K`, `pump_dn_ua_bB_K` | V, µA | DC sweep of the pump across the window |
 | `filter_points`, `filter_vctrl_v_K`, `filter_ff_K` | V, fF | AC runs of the filter node with the pump idle, across the window |
 | `leak_points`, `leak_vctrl_v_K`, `leak_na_K` | V, nA | operating points with the pump idle, current into the filter |
-| `regulator_points`, `regulator_vctrl_v_K`, `regulator_gain_K` | V, V/V | AC run of the regulator under the running line's load |
-| `regulator_pole_mhz_K` | MHz | the AC run's shape, scaled to a 10 mV `vctrl` step under the running line |
-| `regulator_lag_ps` | ps | the same step run: how long after the step `vreg` starts to follow |
+| `regulator_points`, `regulator_vctrl_v_K`, `regulator_gain_K`, `regulator_pole_mhz_K` | V, V/V, MHz | AC run of the regulator under the running line's load |
+| `regulator_lag_ps` | ps | a 10 mV `vctrl` step under the running line, read with the AC run's pole: how long after the step `vreg` starts to follow |
 | `regulator_fall_mv_per_ns_K` | mV/ns | the running line's current over the regulator's output capacitor |
 | `lead_share` | | tap 0's move over the line's in the step run |
 | `pfd_points`, `pfd_error_ps_K`, `pfd_gain_K` | ps, A/A | PFD and pump at the step's band and level, charge per ps of error over the pump's DC current at 1, 3 and 8 ps |
@@ -65,7 +64,10 @@ path points go in as they are.
 The regulator's pole and fall rate take the line's own load. Each stair meters the current that the line draws
 from `vreg`, and the regulator's AC run loads `vreg` with that current's resistance and switched capacitance,
 as the regulator bench does. The same current over the regulator's output capacitor sets how fast `vreg` can
-fall. The step fit stops with an error when its time constant or its lag ends on the edge of its search range.
+fall. The step run then gives only the lag beside that pole, because at ff_cold every edge after the step
+already sees the whole move, and a step run alone cannot tell a fast pole from a short lag there. The fit stops
+with an error when the lag ends on either edge of its search range (0 to 50 ps), since the pole and the step
+run then disagree.
 
 Near lock the PFD and pump give more charge per picosecond of error than further out. At tt in band 0 at
 `vmid` the model bench's PFD run gives 1.45, 1.50 and 1.32 times the pump current at 1, 3 and 8 ps (schematic,

@@ -109,3 +109,49 @@ The line stage then lost its input pair's cross-couple (note "dll_stage: band 3 
 whole sign-off run on that cell gave 33.38% at tt (2.309 against 1.731 cycles), 5.80% at ss_hot (2.825
 against 2.999) and 41.81% at ff_cold (3.168 against 2.234). The faster stage moved tt away from the
 transistors again, so the row is missed at tt and ff_cold.
+
+## Fit along the step's path
+
+In the last clean-clone run of the present cells the row gave 9.5% at tt, 7.8% at ss_hot and 19.0% at ff_cold
+(model 3.975 against 3.342 cycles), on a fit with three defects. Each was confirmed on a run of the compare or
+model bench before it was mended.
+
+The line slope came from the 10 mV step run at the lock point and was set as the curve's slope at the lock
+point, while the chord of a falling 10 mV step belongs 5 mV below it, and the loop travels about 20 mV. The
+compare bench now runs the step band in 5 mV stairs of `vctrl` from 30 mV under the lock point to 5 mV over
+it, and those points go into the model's table as they are. At tt (band 1, 0.338 V) the step run's chord gives
+547.5 ps/V, the stairs 527.6 ps/V at the lock point and 558.9 ps/V over the 20 mV below it, and the slope rises
+0.59% per mV down that path. At ss_hot the same figures are 396.9, 385.6 and 407.1 ps/V (0.56% per mV), and at
+ff_cold 618.7, 587.7 and 627.0 ps/V (0.67% per mV).
+
+At ff_cold the regulator's step fit sat on its 5 ps bound. Refitting the ff_cold step run of the final compare
+bench with the old code lands on the bound (5.0 ps, lag 0) with the 3300 ohm stand-in's fall rate (89.7 mV/ns),
+and still lands there (lag 10 ps) with the running line's own 194.7 µA (115.1 mV/ns). Every edge after the
+step already sees the whole move, so one edge, the one in flight at the step, carries the whole response, and it
+cannot tell a pole from a lag. The pole now comes from an AC run of the regulator loaded as the running line
+loads it (6699 MHz at the lock point at ff_cold), and the step run fits only the lag beside it (10.8 ps). The
+lag fit fails when it lands on either end of its range. The AC pole agrees with a free fit of the step run at
+ss_hot (571 against 571 MHz) and is faster at tt (1966 against 1639 MHz).
+
+The PFD's gain was one figure at ±8 ps in band 0. It is now measured at 1, 3 and 8 ps in the step's own band and
+level, and the charge is divided by that band's pump current there. The gains are 1.444, 1.496 and 1.325 at
+tt, 1.591, 1.595 and 1.462 at ss_hot and 1.420, 1.473 and 1.272 at ff_cold, so near lock the loop's gain is
+about 9 to 13% above the ±8 ps figure.
+
+The compare bench also prints the time constant from the area under each response over its first corrected
+cycle (`area_tau_error_pct`, model against transistors) and the cycle-by-cycle rms difference of the two moves
+(`rms_difference_ps`). All runs below are `signoff sim` of the compare bench on the schematic.
+
+| corner | model (cycles) | transistors (cycles) | step_error_pct | area, model against transistors (cycles) | area_tau_error_pct | rms_difference_ps |
+|---|---|---|---|---|---|---|
+| tt | 2.567 | 2.651 | 3.17 | 2.532 against 2.569 | 1.45 | 0.199 |
+| ss_hot | 3.077 | 3.272 | 5.95 | 2.805 against 2.794 | 0.37 | 0.206 |
+| ff_cold | 3.388 | 3.332 | 1.68 | 3.372 against 3.195 | 5.54 | 0.168 |
+
+A run before the pole came from the AC run, with the pole and lag both fitted to the step run, gave 3.86% at
+tt and 5.85% at ss_hot and stopped at ff_cold with the time constant on its bound. The row is now met at every
+corner. At ff_cold the transistors give 3.332 cycles against 3.342 in the clean-clone run, so the move there
+comes from the model's fit. Both
+time constants of the model now lie within 6% of the transistors' at every corner, and the two responses differ
+by about 0.2 ps rms a cycle on a 10 ps step. The compare bench took 522, 535 and 515 s of CPU at tt, ss_hot and
+ff_cold in these runs.
