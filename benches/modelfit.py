@@ -16,11 +16,14 @@ from spicerun import SimulationError, read_table, run
 
 FIT_PERIOD = 250e-12
 
-# The regulator's time constant comes from a step of vctrl under the running line, as the pump makes it in the
-# loop: STEP_V after STEP_AT settled cycles, watched for the rest of STEP_CYCLES.
+# The regulator's lag comes from steps of vctrl under the running line, as the pump makes them in the loop:
+# STEP_V after STEP_AT settled cycles and again STEP_GAP cycles later, half a period later in the cycle, watched
+# for the rest of STEP_CYCLES. Only an edge in flight at a step tells the lag, and where the line is short
+# (band 0 at ff_cold) no edge is in flight at the first step for long enough.
 STEP_V = -0.01
 STEP_AT = 6
-STEP_CYCLES = 13
+STEP_GAP = 3.5
+STEP_CYCLES = 17
 
 # The regulator's input follower and amplifier delay vreg's first move after a vctrl step. Its pole comes
 # from the AC run under the running line, and the step run fits the lag beside it, in LAG_STEP steps up to
@@ -660,12 +663,12 @@ def fall_rate(results, level):
 
 
 def line_step(corner, band, level, fall, tau, name="model_step"):
-    """The line's response at (band, level) to a vctrl step of STEP_V, with a regulator of time constant tau:
+    """The line's response at (band, level) to two vctrl steps of STEP_V, with a regulator of time constant tau:
     {"tau": tau, "lag": regulator lag in s, "gain": delay move per volt of vctrl in s/V, "lead_share": tap 0's
     move as a share of the line's}.
 
     Two copies of the line run on one clock, and only copy 0 is stepped. Both start from the same operating
-    point and creep alike while the regulator settles, so their difference is the step's own response. Each
+    point and creep alike while the regulator settles, so their difference is the steps' own response. Each
     edge's share of the final move is matched to the share that a first-order regulator, limited to `fall`
     V/s on the way down, gives averaged over that edge's own transit from tap 0 to tap 8. The model treats
     every edge the same way.
@@ -673,19 +676,27 @@ def line_step(corner, band, level, fall, tau, name="model_step"):
     period = FIT_PERIOD
     text, release = linechar.deck(corner, period, [(band, level), (band, level)], name, cycles=STEP_CYCLES,
                                   max_step=LINE_STEP)
-    moment = release + STEP_AT * period + period / 2
-    source = (f"Vctrl0 vctrl0 0 PWL(0 {level:.6f} {moment:.6e} {level:.6f} {moment + 5e-12:.6e} "
-              f"{level + STEP_V:.6f})")
-    text, count = re.subn(r"^Vctrl0 vctrl0 0 \S+$", source, text, flags=re.MULTILINE)
+    moments = step_moments(release)
+    points = [f"0 {level:.6f}"]
+    for index, moment in enumerate(moments):
+        points += [f"{moment:.6e} {level + index * STEP_V:.6f}", f"{moment + 5e-12:.6e} {level + (index + 1) * STEP_V:.6f}"]
+    text, count = re.subn(r"^Vctrl0 vctrl0 0 \S+$", f"Vctrl0 vctrl0 0 PWL({' '.join(points)})", text,
+                          flags=re.MULTILINE)
     if count != 1:
         raise SimulationError(f"{name}: the line deck's vctrl source was not found")
     output = corner.folder / f"{name}.txt"
     output.unlink(missing_ok=True)
     run(text, corner.folder, name)
-    return step_figures(read_table(output), release, moment, fall, tau)
+    return step_figures(read_table(output), release, moments, fall, tau)
 
 
-def step_figures(table, release, moment, fall, tau):
+def step_moments(release, period=FIT_PERIOD):
+    """Times of the two vctrl steps: on a clock edge, and half a period off one."""
+    first = release + STEP_AT * period + period / 2
+    return [first, first + STEP_GAP * period]
+
+
+def step_figures(table, release, moments, fall, tau):
     """The step run's figures (see line_step) from its table of both copies' taps and vreg."""
     time = table["time"]
     copies = []
@@ -699,7 +710,7 @@ def step_figures(table, release, moment, fall, tau):
     count = min(copies[0][1].size, copies[1][1].size)
     start = copies[0][0][:count]
     moved = copies[0][1][:count] - copies[1][1][:count]
-    lag, final = step_lag(start, copies[0][1][:count], moved, moment, STEP_V, fall, tau)
+    lag, final = step_lag(start, copies[0][1][:count], moved, moments, STEP_V, fall, tau)
     return {"tau": tau, "lag": lag, "gain": final / STEP_V,
             "lead_share": lead_share(copies[0][0][:count] - copies[1][0][:count], moved)}
 
@@ -719,32 +730,34 @@ def lead_share(shift, moved, last=4):
     return share
 
 
-def step_shares(tau, start, delays, moment, step, fall, samples=40, lag=0.0):
-    """Share of a vctrl step that each edge launched at `start` sees, averaged over its transit, for a
-    regulator that starts to move `lag` after the step."""
+def step_shares(tau, start, delays, moments, step, fall, samples=40, lag=0.0):
+    """Steps of vctrl, one at each of `moments`, that each edge launched at `start` sees, averaged over its
+    transit, for a regulator that starts to move `lag` after each step."""
     shares = []
     for launch, delay in zip(start, delays):
-        t = np.linspace(launch, launch + delay, samples) - moment - lag
-        t = np.clip(t, 0, None)
-        moved = 1 - np.exp(-t / tau)
-        if step < 0 and fall > 0:
-            moved = np.minimum(moved, fall * t / abs(step))
-        shares.append(float(np.mean(moved)))
+        total = 0.0
+        for moment in moments:
+            t = np.clip(np.linspace(launch, launch + delay, samples) - moment - lag, 0, None)
+            moved = 1 - np.exp(-t / tau)
+            if step < 0 and fall > 0:
+                moved = np.minimum(moved, fall * t / abs(step))
+            total += float(np.mean(moved))
+        shares.append(total)
     return np.array(shares)
 
 
-def step_lag(start, delays, moved, moment, step, fall, tau):
-    """Regulator lag (s) and final move (s) that best match a stepped line's move against its unstepped copy,
-    for a regulator of time constant `tau`.
+def step_lag(start, delays, moved, moments, step, fall, tau):
+    """Regulator lag (s) and the final move of one step (s) that best match a stepped line's move against its
+    unstepped copy, for a regulator of time constant `tau` and steps at `moments`.
 
     The final move is fitted with the lag, so the run need not have settled. For each lag the move is linear
-    in the shares of the step that the edges see.
+    in the steps that the edges see.
     """
     start = np.asarray(start, dtype=float)
     delays = np.asarray(delays, dtype=float)
     moved = np.asarray(moved, dtype=float)
-    before = np.nonzero(start + delays < moment)[0]
-    after = np.nonzero(start + delays > moment)[0]
+    before = np.nonzero(start + delays < moments[0])[0]
+    after = np.nonzero(start + delays > moments[0])[0]
     if before.size < 2 or after.size < 5:
         raise measure.MeasurementError("the step run has too few edges on one side of the step")
     if np.max(np.abs(moved[before])) > 0.1e-12:
@@ -754,7 +767,7 @@ def step_lag(start, delays, moved, moment, step, fall, tau):
         raise measure.MeasurementError("the vctrl step did not move the line delay")
 
     def fit(lag):
-        shares = step_shares(tau, start[after], delays[after], moment, step, fall, samples=400, lag=lag)
+        shares = step_shares(tau, start[after], delays[after], moments, step, fall, samples=400, lag=lag)
         scale = np.dot(shares, moved) / np.dot(shares, shares)
         return float(np.sum((moved - scale * shares) ** 2)), scale
 

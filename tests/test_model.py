@@ -302,69 +302,76 @@ def test_filter_is_interpolated_between_levels():
 # regulator lag and gain from a vctrl step under the running line
 
 def step_run(tau, fall=0.0, step=-0.01, gain=-500e-12, lag=0.0):
-    """A stepped copy's edges and its move against the unstepped copy, for a known regulator and gain."""
-    start = 1.6e-9 + 250e-12 * np.arange(16)
-    transit = np.full(16, 250e-12)
-    moment = start[9] - 125e-12
-    shares = modelfit.step_shares(tau, start, transit, moment, step, fall, samples=1000, lag=lag)
-    return start, transit + gain * step * shares, gain * step * shares, moment
+    """A stepped copy's edges and its move against the unstepped copy, for a known regulator and gain, with
+    steps on a clock edge and three and a half periods later."""
+    start = 1.6e-9 + 250e-12 * np.arange(20)
+    transit = np.full(20, 250e-12)
+    moments = [start[7] - 125e-12, start[7] + 750e-12]
+    # each edge's share depends on its own transit, which the move lengthens
+    delays = transit
+    for _ in range(5):
+        shares = modelfit.step_shares(tau, start, delays, moments, step, fall, samples=1000, lag=lag)
+        delays = transit + gain * step * shares
+    return start, delays, gain * step * shares, moments
 
 
 @pytest.mark.parametrize("tau, lag", [(150e-12, 20e-12), (560e-12, 35e-12)])
 def test_step_lag_is_recovered(tau, lag):
-    start, delays, moved, moment = step_run(tau, lag=lag)
+    start, delays, moved, moments = step_run(tau, lag=lag)
     # the slower regulator has not settled by the last edge, which the fit must allow for
-    found, final = modelfit.step_lag(start, delays, moved, moment, -0.01, 0.0, tau)
-    assert found == pytest.approx(lag, abs=1e-12)
+    found, final = modelfit.step_lag(start, delays, moved, moments, -0.01, 0.0, tau)
+    assert found == pytest.approx(lag, abs=0.5e-12)
+    # the move of one step, not of both
     assert final == pytest.approx(5e-12, rel=0.02)
 
 
 def test_step_lag_is_told_from_a_slower_pole():
-    start, delays, moved, moment = step_run(100e-12, lag=20e-12)
+    start, delays, moved, moments = step_run(100e-12, lag=20e-12)
     # the same response read with a pole twice as slow needs far less lag, and a fast one more
-    slow, _ = modelfit.step_lag(start, delays, moved, moment, -0.01, 0.0, 110e-12)
-    fast, _ = modelfit.step_lag(start, delays, moved, moment, -0.01, 0.0, 90e-12)
+    slow, _ = modelfit.step_lag(start, delays, moved, moments, -0.01, 0.0, 110e-12)
+    fast, _ = modelfit.step_lag(start, delays, moved, moments, -0.01, 0.0, 90e-12)
     assert slow < 18e-12 and fast > 22e-12
 
 
 def test_step_gain_keeps_its_sign_and_size():
     # a rising step that shortens the line by 4 ps, not a falling one that lengthens it by 6 ps
-    start, delays, moved, moment = step_run(150e-12, step=0.01, gain=-400e-12, lag=10e-12)
-    _, final = modelfit.step_lag(start, delays, moved, moment, 0.01, 0.0, 150e-12)
+    start, delays, moved, moments = step_run(150e-12, step=0.01, gain=-400e-12, lag=10e-12)
+    _, final = modelfit.step_lag(start, delays, moved, moments, 0.01, 0.0, 150e-12)
     assert final == pytest.approx(-4e-12, rel=0.02)
 
 
 def test_step_lag_allows_for_the_fall_limit():
-    start, delays, moved, moment = step_run(150e-12, fall=20e6, lag=15e-12)
-    found, _ = modelfit.step_lag(start, delays, moved, moment, -0.01, 20e6, 150e-12)
-    assert found == pytest.approx(15e-12, abs=1.5e-12)
+    start, delays, moved, moments = step_run(150e-12, fall=20e6, lag=15e-12)
+    found, _ = modelfit.step_lag(start, delays, moved, moments, -0.01, 20e6, 150e-12)
+    assert found == pytest.approx(15e-12, abs=0.5e-12)
 
 
 def test_step_lag_refuses_a_step_that_moved_nothing():
-    start = 1.6e-9 + 250e-12 * np.arange(16)
-    flat = np.full(16, 250e-12)
+    start = 1.6e-9 + 250e-12 * np.arange(20)
+    flat = np.full(20, 250e-12)
+    moments = [start[7] - 125e-12, start[7] + 750e-12]
     with pytest.raises(measure.MeasurementError):
-        modelfit.step_lag(start, flat, np.zeros(16), start[9] - 125e-12, -0.01, 0.0, 100e-12)
+        modelfit.step_lag(start, flat, np.zeros(20), moments, -0.01, 0.0, 100e-12)
     with pytest.raises(measure.MeasurementError):
-        modelfit.step_lag(start[:10], flat[:10], np.zeros(10), start[9] - 125e-12, -0.01, 0.0, 100e-12)
+        modelfit.step_lag(start[:10], flat[:10], np.zeros(10), moments, -0.01, 0.0, 100e-12)
 
 
 def test_step_lag_refuses_copies_that_differ_before_the_step():
-    start, delays, moved, moment = step_run(150e-12, lag=20e-12)
+    start, delays, moved, moments = step_run(150e-12, lag=20e-12)
     moved[3] = 1e-12
     with pytest.raises(measure.MeasurementError):
-        modelfit.step_lag(start, delays, moved, moment, -0.01, 0.0, 150e-12)
+        modelfit.step_lag(start, delays, moved, moments, -0.01, 0.0, 150e-12)
 
 
 def test_step_lag_fails_on_its_bounds():
     # a regulator slower than its AC pole by more lag than is searched
-    start, delays, moved, moment = step_run(100e-12, lag=80e-12)
+    start, delays, moved, moments = step_run(100e-12, lag=80e-12)
     with pytest.raises(measure.MeasurementError, match="bound"):
-        modelfit.step_lag(start, delays, moved, moment, -0.01, 0.0, 100e-12)
+        modelfit.step_lag(start, delays, moved, moments, -0.01, 0.0, 100e-12)
     # a regulator faster than its AC pole, which no lag can make up
-    start, delays, moved, moment = step_run(30e-12)
+    start, delays, moved, moments = step_run(30e-12)
     with pytest.raises(measure.MeasurementError, match="bound"):
-        modelfit.step_lag(start, delays, moved, moment, -0.01, 0.0, 200e-12)
+        modelfit.step_lag(start, delays, moved, moments, -0.01, 0.0, 200e-12)
 
 
 def test_regulator_time_constant_from_its_ac_run():
