@@ -110,6 +110,22 @@ def capacitance(corner, cell, name):
     return value * (corner.param("cap_scale") if match.group(3) else 1.0)
 
 
+def resistance(corner, cell, name):
+    """A resistor of a cell in ohms, as the corner's netlist has it, times res_scale where it is scaled."""
+    if not corner.netlist.is_file():
+        raise SimulationError(f"{corner.netlist} is missing")
+    body = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", corner.netlist.read_text(),
+                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise SimulationError(f"{cell} is not in the netlist")
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{?\s*([0-9.]+)(meg|[kmu]?)\s*(\*\s*res_scale)?\s*\}}?",
+                      body.group(1), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"no resistor {name} in {cell}")
+    scale = {"": 1.0, "k": 1e3, "meg": 1e6, "m": 1e-3, "u": 1e-6}[match.group(2).lower()]
+    return float(match.group(1)) * scale * (corner.param("res_scale") if match.group(3) else 1.0)
+
+
 def filter_capacitance(corner, levels, name="model_filter", frequency=10e6):
     """[(vctrl, farads)] of the filter node at each level, from AC runs of band 0 with the pump idle.
 
@@ -592,6 +608,7 @@ def fit_blocks(corner, jobs):
     """Window levels, pump, filter, leakage and preset, each block in its own deck, side by side."""
     linechar.JOBS = jobs
     cap_out = capacitance(corner, "dll_ldo", "Cout")
+    esr = resistance(corner, "dll_ldo", "Resr")
     levels = window(corner)
     ends = [levels["vlo"], levels["vmid"], levels["vhi"]]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -600,7 +617,7 @@ def fit_blocks(corner, jobs):
         leak = pool.submit(leakage, corner, ends)
         preset = pool.submit(preset_settling, corner, levels)
         results = {"pump": pump.result(), "leak": leak.result(), "preset": preset.result(), "cap": cap.result(),
-                   "cap_out": cap_out}
+                   "cap_out": cap_out, "esr": esr}
     return levels, results
 
 
@@ -620,7 +637,7 @@ def fit_line_blocks(corner, results, band, level, points, jobs):
     load_ohm = nearest[2] / nearest[3]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         pfd = pool.submit(pfd_figures, corner, band, level, load_ohm)
-        step = pool.submit(line_step, corner, band, level, fall_rate(results, level), regulator_tau(results, level))
+        step = pool.submit(line_step, corner, band, level, *fall_rate(results, level), regulator_tau(results, level))
         results["pfd"] = pfd.result()
         results["step"] = step.result() | {"band": band, "level": level}
     return results
@@ -650,27 +667,35 @@ def regulator_tau(results, level):
 
 
 def fall_limits(results):
-    """[(vctrl, fastest fall of vreg in V/s)]: the running line's current discharging the regulator's output
-    capacitor, at the regulator's levels."""
-    return [(vctrl, current / results["cap_out"]) for vctrl, _, current in results["line_load"]]
+    """[(vctrl, fastest fall of vreg in V/s, its drop at once in V)] at the regulator's levels.
+
+    Once the pass device is off, the running line's current discharges the regulator's output capacitor, and
+    since that capacitor sits behind its series resistor, vreg first drops by the current times that
+    resistor (about 10 mV at every corner, as much as a 10 mV step of vctrl moves vreg).
+    """
+    return [(vctrl, current / results["cap_out"], current * results["esr"]) for vctrl, _, current in
+            results["line_load"]]
 
 
 def fall_rate(results, level):
-    """Fastest fall of vreg at a vctrl level, in volts of vctrl per second."""
+    """Fastest fall of vreg at a vctrl level and its drop at once, in volts of vctrl per second and volts."""
     gains = {entry[0]: entry[2] for entry in results["regulator"]}
-    table = sorted((vctrl, fall / gains[vctrl]) for vctrl, fall in fall_limits(results))
-    return float(np.interp(level, *zip(*table)))
+    limits = sorted(fall_limits(results))
+    levels = [vctrl for vctrl, _, _ in limits]
+    rate = np.interp(level, levels, [fall / gains[vctrl] for vctrl, fall, _ in limits])
+    drop = np.interp(level, levels, [drop / gains[vctrl] for vctrl, _, drop in limits])
+    return float(rate), float(drop)
 
 
-def line_step(corner, band, level, fall, tau, name="model_step"):
+def line_step(corner, band, level, fall, drop, tau, name="model_step"):
     """The line's response at (band, level) to two vctrl steps of STEP_V, with a regulator of time constant tau:
     {"tau": tau, "lag": regulator lag in s, "gain": delay move per volt of vctrl in s/V, "lead_share": tap 0's
     move as a share of the line's}.
 
     Two copies of the line run on one clock, and only copy 0 is stepped. Both start from the same operating
     point and creep alike while the regulator settles, so their difference is the steps' own response. Each
-    edge's share of the final move is matched to the share that a first-order regulator, limited to `fall`
-    V/s on the way down, gives averaged over that edge's own transit from tap 0 to tap 8. The model treats
+    edge's share of the final move is matched to the share that a first-order regulator, limited on the way
+    down to a drop of `drop` and then `fall` V/s, gives averaged over that edge's own transit from tap 0 to tap 8. The model treats
     every edge the same way.
     """
     period = FIT_PERIOD
@@ -687,7 +712,7 @@ def line_step(corner, band, level, fall, tau, name="model_step"):
     output = corner.folder / f"{name}.txt"
     output.unlink(missing_ok=True)
     run(text, corner.folder, name)
-    return step_figures(read_table(output), release, moments, fall, tau)
+    return step_figures(read_table(output), release, moments, fall, drop, tau)
 
 
 def step_moments(release, period=FIT_PERIOD):
@@ -696,7 +721,7 @@ def step_moments(release, period=FIT_PERIOD):
     return [first, first + STEP_GAP * period]
 
 
-def step_figures(table, release, moments, fall, tau):
+def step_figures(table, release, moments, fall, drop, tau):
     """The step run's figures (see line_step) from its table of both copies' taps and vreg."""
     time = table["time"]
     copies = []
@@ -710,7 +735,7 @@ def step_figures(table, release, moments, fall, tau):
     count = min(copies[0][1].size, copies[1][1].size)
     start = copies[0][0][:count]
     moved = copies[0][1][:count] - copies[1][1][:count]
-    lag, final = step_lag(start, copies[0][1][:count], moved, moments, STEP_V, fall, tau)
+    lag, final = step_lag(start, copies[0][1][:count], moved, moments, STEP_V, fall, tau, drop)
     return {"tau": tau, "lag": lag, "gain": final / STEP_V,
             "lead_share": lead_share(copies[0][0][:count] - copies[1][0][:count], moved)}
 
@@ -730,9 +755,10 @@ def lead_share(shift, moved, last=4):
     return share
 
 
-def step_shares(tau, start, delays, moments, step, fall, samples=40, lag=0.0):
+def step_shares(tau, start, delays, moments, step, fall, samples=40, lag=0.0, drop=0.0):
     """Steps of vctrl, one at each of `moments`, that each edge launched at `start` sees, averaged over its
-    transit, for a regulator that starts to move `lag` after each step."""
+    transit, for a regulator that starts to move `lag` after each step and falls by at most `drop` at once
+    and then `fall` V/s."""
     shares = []
     for launch, delay in zip(start, delays):
         total = 0.0
@@ -740,13 +766,13 @@ def step_shares(tau, start, delays, moments, step, fall, samples=40, lag=0.0):
             t = np.clip(np.linspace(launch, launch + delay, samples) - moment - lag, 0, None)
             moved = 1 - np.exp(-t / tau)
             if step < 0 and fall > 0:
-                moved = np.minimum(moved, fall * t / abs(step))
+                moved = np.minimum(moved, np.where(t > 0, drop + fall * t, 0.0) / abs(step))
             total += float(np.mean(moved))
         shares.append(total)
     return np.array(shares)
 
 
-def step_lag(start, delays, moved, moments, step, fall, tau):
+def step_lag(start, delays, moved, moments, step, fall, tau, drop=0.0):
     """Regulator lag (s) and the final move of one step (s) that best match a stepped line's move against its
     unstepped copy, for a regulator of time constant `tau` and steps at `moments`.
 
@@ -767,7 +793,7 @@ def step_lag(start, delays, moved, moments, step, fall, tau):
         raise measure.MeasurementError("the vctrl step did not move the line delay")
 
     def fit(lag):
-        shares = step_shares(tau, start[after], delays[after], moments, step, fall, samples=400, lag=lag)
+        shares = step_shares(tau, start[after], delays[after], moments, step, fall, samples=400, lag=lag, drop=drop)
         scale = np.dot(shares, moved) / np.dot(shares, shares)
         return float(np.sum((moved - scale * shares) ** 2)), scale
 
@@ -850,13 +876,14 @@ def parameters(corner, levels, curves, results, measured=()):
     for index, (level, current) in enumerate(results["leak"]):
         values.append((f"leak_vctrl_v_{index}", level))
         values.append((f"leak_na_{index}", current * 1e9))
-    falls = dict(fall_limits(results))
+    falls = {vctrl: (fall, drop) for vctrl, fall, drop in fall_limits(results)}
     values.append(("regulator_points", len(results["regulator"])))
     for index, (level, frequency, gain, vreg) in enumerate(results["regulator"]):
         values.append((f"regulator_vctrl_v_{index}", level))
         values.append((f"regulator_pole_mhz_{index}", frequency * 1e-6))
         values.append((f"regulator_gain_{index}", gain))
-        values.append((f"regulator_fall_mv_per_ns_{index}", falls[level] * 1e-6))
+        values.append((f"regulator_fall_mv_per_ns_{index}", falls[level][0] * 1e-6))
+        values.append((f"regulator_drop_mv_{index}", falls[level][1] * 1e3))
     gains = pfd_gains(results)
     values.append(("pfd_points", len(gains)))
     for index, (error, gain) in enumerate(gains):

@@ -55,8 +55,8 @@ module capvane_model (
   real leak_na[MAX_POINTS];
   int  regulator_points;
   real regulator_vctrl[MAX_POINTS];
-  localparam int POLE = 0, GAIN = 1, FALL = 2;
-  real regulator[3][MAX_POINTS];
+  localparam int POLE = 0, GAIN = 1, FALL = 2, DROP = 3;
+  real regulator[4][MAX_POINTS];
   real overlap_ps;
   int  pfd_points;
   real pfd_error_ps[MAX_POINTS];
@@ -140,6 +140,7 @@ module capvane_model (
       regulator[POLE][k] = param($sformatf("regulator_pole_mhz_%0d", k));
       regulator[GAIN][k] = param($sformatf("regulator_gain_%0d", k));
       regulator[FALL][k] = param($sformatf("regulator_fall_mv_per_ns_%0d", k));
+      regulator[DROP][k] = param($sformatf("regulator_drop_mv_%0d", k));
     end
     pfd_points = int'(param("pfd_points"));
     if (pfd_points < 1 || pfd_points > MAX_POINTS)
@@ -245,6 +246,11 @@ module capvane_model (
     return regulator_at(FALL, v) * 1.0e-6 / regulator_at(GAIN, v);
   endfunction
 
+  // Cout sits behind its series resistor, so vreg first drops by the line's current times that resistor.
+  function automatic real regulator_drop_v(input real v);
+    return regulator_at(DROP, v) * 1.0e-3 / regulator_at(GAIN, v);
+  endfunction
+
   // filter, measured across the window and held flat beyond the fitted points
   function automatic real filter_f(input real v);
     if (filter_points == 1 || v <= filter_vctrl[0]) return 1.0e-15 * filter_ff[0];
@@ -296,6 +302,7 @@ module capvane_model (
   // one sample per input edge
   always @(posedge clk_in) begin
     real now, error, t_up, t_dn, v, i_up, i_dn, decay, lead, line, veff, sample, tap0, tap8, position, tau, fall, late;
+    real drop, lowest;
     int b;
 
     now = $realtime;
@@ -306,7 +313,7 @@ module capvane_model (
     if (period_ps > 0.0) begin
       // regulator over the cycle just ended
       v = vctrl + (vline - vctrl) * $exp(-period_ps / regulator_tau_ps(vctrl));
-      fall = regulator_fall_v_per_ps(vline) * period_ps;
+      fall = regulator_drop_v(vline) + regulator_fall_v_per_ps(vline) * period_ps;
       vline = v < vline - fall ? vline - fall : v;
 
       // filter over the cycle: leakage, a held pump, preset
@@ -349,12 +356,14 @@ module capvane_model (
       line = line_delay_ps(b, vline);
       tau = regulator_tau_ps(vctrl);
       fall = regulator_fall_v_per_ps(vline);
+      drop = regulator_drop_v(vline);
       for (int pass = 0; pass < 2; pass++) begin
         late = line - charge_delay_ps - regulator_lag_ps;
         if (late < 0.0) late = 0.0;
         decay = 1.0 - (late - tau * (1.0 - $exp(-late / tau))) / line;
         veff = vctrl + (vline - vctrl) * decay;
-        if (veff < vline - fall * late * late / (2.0 * line)) veff = vline - fall * late * late / (2.0 * line);
+        lowest = vline - (drop * late + fall * late * late / 2.0) / line;
+        if (veff < lowest) veff = lowest;
         line = line_delay_ps(b, veff);
       end
       lead = line_delay_ps(b, vline) * lead_share;

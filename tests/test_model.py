@@ -301,7 +301,7 @@ def test_filter_is_interpolated_between_levels():
 
 # regulator lag and gain from a vctrl step under the running line
 
-def step_run(tau, fall=0.0, step=-0.01, gain=-500e-12, lag=0.0):
+def step_run(tau, fall=0.0, step=-0.01, gain=-500e-12, lag=0.0, drop=0.0):
     """A stepped copy's edges and its move against the unstepped copy, for a known regulator and gain, with
     steps on a clock edge and three and a half periods later."""
     start = 1.6e-9 + 250e-12 * np.arange(20)
@@ -310,7 +310,7 @@ def step_run(tau, fall=0.0, step=-0.01, gain=-500e-12, lag=0.0):
     # each edge's share depends on its own transit, which the move lengthens
     delays = transit
     for _ in range(5):
-        shares = modelfit.step_shares(tau, start, delays, moments, step, fall, samples=1000, lag=lag)
+        shares = modelfit.step_shares(tau, start, delays, moments, step, fall, samples=1000, lag=lag, drop=drop)
         delays = transit + gain * step * shares
     return start, delays, gain * step * shares, moments
 
@@ -535,12 +535,39 @@ def test_pfd_gains_over_the_pump_current_of_the_step_band():
 # regulator under the running line
 
 def test_fall_limit_is_the_line_current_over_the_output_capacitor():
-    results = {"cap_out": 10e-12, "line_load": [(0.2, 0.35, 100e-6), (0.4, 0.5, 200e-6)],
+    results = {"cap_out": 10e-12, "esr": 50.0, "line_load": [(0.2, 0.35, 100e-6), (0.4, 0.5, 200e-6)],
                "regulator": [(0.2, 1e9, 0.8, 0.35), (0.4, 1e9, 1.0, 0.5)]}
-    assert [fall for _, fall in modelfit.fall_limits(results)] == pytest.approx([10e6, 20e6])
-    # in vctrl's terms the fall is divided by the regulator's gain
-    assert modelfit.fall_rate(results, 0.2) == pytest.approx(12.5e6)
-    assert modelfit.fall_rate(results, 0.3) == pytest.approx((12.5e6 + 20e6) / 2)
+    assert [fall for _, fall, _ in modelfit.fall_limits(results)] == pytest.approx([10e6, 20e6])
+    # 100 uA through 50 ohm drops vreg by 5 mV at once
+    assert [drop for _, _, drop in modelfit.fall_limits(results)] == pytest.approx([5e-3, 10e-3])
+    # in vctrl's terms both are divided by the regulator's gain
+    assert modelfit.fall_rate(results, 0.2) == pytest.approx((12.5e6, 6.25e-3))
+    assert modelfit.fall_rate(results, 0.3) == pytest.approx(((12.5e6 + 20e6) / 2, (6.25e-3 + 10e-3) / 2))
+
+
+def test_step_lag_allows_for_the_drop_behind_the_series_resistor():
+    start, delays, moved, moments = step_run(150e-12, fall=20e6, lag=15e-12)
+    with_drop = step_run(150e-12, fall=20e6, lag=15e-12, drop=0.004)
+    shares = modelfit.step_shares(150e-12, start, delays, moments, -0.01, 20e6, lag=15e-12, drop=0.004)
+    assert np.all(shares >= modelfit.step_shares(150e-12, start, delays, moments, -0.01, 20e6, lag=15e-12) - 1e-12)
+    # a 4 mV drop at once lets an edge in flight see more of the step than the ramp alone
+    assert np.max(shares - modelfit.step_shares(150e-12, start, delays, moments, -0.01, 20e6, lag=15e-12)) > 0.05
+    found, _ = modelfit.step_lag(*with_drop, -0.01, 20e6, 150e-12, 0.004)
+    assert found == pytest.approx(15e-12, abs=0.5e-12)
+    # read without the drop, the same run wants a lag below zero
+    with pytest.raises(measure.MeasurementError, match="bound"):
+        modelfit.step_lag(*with_drop, -0.01, 20e6, 150e-12)
+
+
+def test_series_resistor_is_read_from_its_cell():
+    corner = NetlistCorner("model_netlist_ldo.sp", 1.2)
+    corner.param = lambda name: {"res_scale": 0.8, "cap_scale": 1.2}[name]
+    assert modelfit.resistance(corner, "dll_ldo", "Resr") == pytest.approx(56.0)
+    assert modelfit.resistance(corner, "dll_ldo", "Rfix") == pytest.approx(12e3)
+    with pytest.raises(SimulationError):
+        modelfit.resistance(corner, "dll_ldo", "Rnone")
+    with pytest.raises(SimulationError):
+        modelfit.resistance(NetlistCorner("no_such_netlist.sp", 1.0), "dll_ldo", "Resr")
 
 
 def test_parameter_file_begins_with_its_maker_and_cells(tmp_path):

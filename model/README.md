@@ -42,8 +42,8 @@ the last row.
 | `filter_points`, `filter_vctrl_v_K`, `filter_ff_K` | V, fF | AC runs of the filter node with the pump idle, across the window |
 | `leak_points`, `leak_vctrl_v_K`, `leak_na_K` | V, nA | operating points with the pump idle, current into the filter |
 | `regulator_points`, `regulator_vctrl_v_K`, `regulator_gain_K`, `regulator_pole_mhz_K` | V, V/V, MHz | AC run of the regulator under the running line's load |
-| `regulator_lag_ps` | ps | a 10 mV `vctrl` step under the running line, read with the AC run's pole: how long after the step `vreg` starts to follow |
-| `regulator_fall_mv_per_ns_K` | mV/ns | the running line's current over the regulator's output capacitor |
+| `regulator_lag_ps` | ps | two 10 mV `vctrl` steps under the running line, read with the AC run's pole: how long after a step `vreg` starts to follow |
+| `regulator_fall_mv_per_ns_K`, `regulator_drop_mv_K` | mV/ns, mV | the running line's current over the regulator's output capacitor, and times that capacitor's series resistor |
 | `lead_share` | | tap 0's move over the line's in the step run |
 | `pfd_points`, `pfd_error_ps_K`, `pfd_gain_K` | ps, A/A | PFD and pump at the step's band and level, charge per ps of error over the pump's DC current at 1, 3 and 8 ps |
 | `pfd_overlap_ps` | ps | the same run at zero error |
@@ -63,11 +63,14 @@ path points go in as they are.
 
 The regulator's pole and fall rate take the line's own load. Each stair meters the current that the line draws
 from `vreg`, and the regulator's AC run loads `vreg` with that current's resistance and switched capacitance,
-as the regulator bench does. The same current over the regulator's output capacitor sets how fast `vreg` can
-fall. The step run then gives only the lag beside that pole, because at ff_cold every edge after the step
-already sees the whole move, and a step run alone cannot tell a fast pole from a short lag there. The fit stops
-with an error when the lag ends on either edge of its search range (0 to 50 ps), since the pole and the step
-run then disagree.
+as the regulator bench does. The same current sets how fast `vreg` can fall once the pass device is off.
+The output capacitor sits behind its series resistor, so `vreg` first drops by the current times that resistor
+(about 10 mV at every corner) and then falls at the current over the capacitor. The step run then gives only the lag beside that pole, because at ff_cold every edge after a step
+already sees the whole move, and a step run alone cannot tell a fast pole from a short lag there. Only the edge
+in flight at a step carries the lag, so the run steps `vctrl` twice, once on a clock edge and once half a period
+later, and one of the two always lands inside an edge's transit (in band 0 at ff_cold the line is short enough
+to miss the first). The fit stops with an error when the lag ends on either edge of its search range (0 to
+50 ps), since the pole and the step run then disagree.
 
 Near lock the PFD and pump give more charge per picosecond of error than further out. At tt in band 0 at
 `vmid` the model bench's PFD run gives 1.45, 1.50 and 1.32 times the pump current at 1, 3 and 8 ps (schematic,
