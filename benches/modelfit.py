@@ -173,10 +173,6 @@ def window(corner):
     return linechar.window_levels(corner, "model_levels")
 
 
-def line_levels(levels, count):
-    return list(np.linspace(levels["vlo"], levels["vhi"], count))
-
-
 def line_curves(corner, points, name="model_line", least=2):
     """{band: [(vctrl, delay)]} at 4 GHz for (band, vctrl) points, leaving out points where the line lost edges."""
     points = sorted(points)

@@ -119,24 +119,30 @@ model bench before it was mended.
 The line slope came from the 10 mV step run at the lock point and was set as the curve's slope at the lock
 point, while the chord of a falling 10 mV step belongs 5 mV below it, and the loop travels about 20 mV. The
 compare bench now runs the step band in 5 mV stairs of `vctrl` from 30 mV under the lock point to 5 mV over
-it, and those points go into the model's table as they are. At tt (band 1, 0.338 V) the step run's chord gives
-547.5 ps/V, the stairs 527.6 ps/V at the lock point and 558.9 ps/V over the 20 mV below it, and the slope rises
-0.59% per mV down that path. At ss_hot the same figures are 396.9, 385.6 and 407.1 ps/V (0.56% per mV), and at
-ff_cold 618.7, 587.7 and 627.0 ps/V (0.67% per mV).
+it, and those points go into the model's table as they are. At tt (band 1, 0.338 V) a 10 mV step run's chord
+gave 547.5 ps/V, while the stairs give 527.6 ps/V at the lock point and 558.9 ps/V over the 20 mV below it, and
+the slope rises 0.59% per mV down that path. At ss_hot the same figures are 396.9, 385.6 and 407.1 ps/V (0.56%
+per mV), and at ff_cold 618.7, 587.7 and 627.0 ps/V (0.67% per mV). The chords come from the compare runs with
+one step, and the stairs gave the same slopes in every run.
 
-At ff_cold the regulator's step fit sat on its 5 ps bound. Refitting the ff_cold step run of the final compare
-bench with the old code lands on the bound (5.0 ps, lag 0) with the 3300 ohm stand-in's fall rate (89.7 mV/ns),
-and still lands there (lag 10 ps) with the running line's own 194.7 µA (115.1 mV/ns). Every edge after the
-step already sees the whole move, so one edge, the one in flight at the step, carries the whole response, and it
-cannot tell a pole from a lag. The pole now comes from an AC run of the regulator loaded as the running line
-loads it (6699 MHz at the lock point at ff_cold), and the step run fits only the lag beside it (10.8 ps). The
-lag fit fails when it lands on either end of its range. The AC pole agrees with a free fit of the step run at
-ss_hot (571 against 571 MHz) and is faster at tt (1966 against 1639 MHz).
+At ff_cold the regulator's step fit sat on its 5 ps bound. Refitting the ff_cold step run of a compare run
+with the old code lands on the bound (5.0 ps, lag 0) with the 3300 ohm stand-in's fall rate (89.7 mV/ns), and
+still lands there (lag 10 ps) with the running line's own 194.7 µA (115.1 mV/ns). Two things hid the
+regulator. Every edge after the step already sees the whole move, so only the edge in flight at the step
+carries the response, and one edge cannot tell a pole from a lag. And the output capacitor sits behind its
+56 ohm series resistor, so once the pass device is off, `vreg` drops at once by the line's current times that
+resistor (about 10 mV at every corner) before it falls at the current over the capacitor. The pole now comes
+from an AC run of the regulator loaded as the running line loads it (6699 MHz at the lock point at ff_cold),
+the fall limit carries the drop, and the step run fits only the lag beside them. The run steps `vctrl` twice,
+on a clock edge and half a period later, because in band 0 at ff_cold the line is so short that no edge is in
+flight at the first step. The lag fit fails when it lands on either end of its range (0 to 50 ps). It did so in
+the model bench at ff_cold (band 0 at `vmid`) while the fall limit still lacked the drop. The AC pole agrees
+with a free fit of the step run at ss_hot (571 against 571 MHz) and is faster at tt (1966 against 1639 MHz).
 
 The PFD's gain was one figure at ±8 ps in band 0. It is now measured at 1, 3 and 8 ps in the step's own band and
 level, and the charge is divided by that band's pump current there. The gains are 1.444, 1.496 and 1.325 at
 tt, 1.591, 1.595 and 1.462 at ss_hot and 1.420, 1.473 and 1.272 at ff_cold, so near lock the loop's gain is
-about 9 to 13% above the ±8 ps figure.
+about 9 to 16% above the ±8 ps figure at 3 ps.
 
 The compare bench also prints the time constant from the area under each response over its first corrected
 cycle (`area_tau_error_pct`, model against transistors) and the cycle-by-cycle rms difference of the two moves
@@ -144,14 +150,14 @@ cycle (`area_tau_error_pct`, model against transistors) and the cycle-by-cycle r
 
 | corner | model (cycles) | transistors (cycles) | step_error_pct | area, model against transistors (cycles) | area_tau_error_pct | rms_difference_ps |
 |---|---|---|---|---|---|---|
-| tt | 2.567 | 2.651 | 3.17 | 2.532 against 2.569 | 1.45 | 0.199 |
-| ss_hot | 3.077 | 3.272 | 5.95 | 2.805 against 2.794 | 0.37 | 0.206 |
-| ff_cold | 3.388 | 3.332 | 1.68 | 3.372 against 3.195 | 5.54 | 0.168 |
+| tt | 2.537 | 2.651 | 4.31 | 2.498 against 2.569 | 2.77 | 0.184 |
+| ss_hot | 3.057 | 3.272 | 6.56 | 2.776 against 2.794 | 0.67 | 0.184 |
+| ff_cold | 3.315 | 3.332 | 0.53 | 3.295 against 3.195 | 3.12 | 0.127 |
 
-A run before the pole came from the AC run, with the pole and lag both fitted to the step run, gave 3.86% at
-tt and 5.85% at ss_hot and stopped at ff_cold with the time constant on its bound. The row is now met at every
-corner. At ff_cold the transistors give 3.332 cycles against 3.342 in the clean-clone run, so the move there
-comes from the model's fit. Both
-time constants of the model now lie within 6% of the transistors' at every corner, and the two responses differ
-by about 0.2 ps rms a cycle on a 10 ps step. The compare bench took 522, 535 and 515 s of CPU at tt, ss_hot and
-ff_cold in these runs.
+The runs on the way there gave, at tt, ss_hot and ff_cold: 3.86%, 5.85% and a stop on the time constant's bound
+with pole and lag both fitted to one step, and 3.17%, 5.95% and 1.68% with the AC pole and one step but no drop
+in the fall limit. The row is now met at every corner. At ff_cold the transistors give 3.332 cycles against
+3.342 in the clean-clone run, so the move there comes from the model's fit. Both time constants of the model lie
+within 7% of the transistors' at every corner, and the two responses differ by 0.13 to 0.18 ps rms a cycle on a
+10 ps step. The compare bench took 703, 596 and 730 s of CPU at tt, ss_hot and ff_cold in the final runs, with
+other benches sharing the machine.
