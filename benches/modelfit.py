@@ -43,10 +43,12 @@ PFD_ERRORS = (1e-12, 3e-12, 8e-12)
 # The pump's sweep is cheap, so the model gets its currents at this many levels across the window.
 PUMP_POINTS = 7
 
-# The line's delay is curved and the model reads its table on straight lines, so a band's table holds this many
-# points, read off a monotone cubic through the measured ones. A band whose points are already this close
-# (the compare step's path) goes in as measured.
-TABLE_POINTS = 16
+# The line's delay is curved, so a band's table holds TABLE_POINTS read off a monotone cubic through the
+# measured points. The logic's testbench reads the same file and takes at most that many. The compare step's
+# band goes in as measured, up to the model's own MEASURED_POINTS, because the model reads its table on
+# straight lines and the path's points are only 5 mV apart.
+TABLE_POINTS = 8
+MEASURED_POINTS = 16
 
 # Line points run at a 2.5 ps step, as the line bench does at 4 GHz. The regulator starts from an operating
 # point about 20 mV above its running output and can only let the line's own current pull vreg down, which
@@ -855,7 +857,7 @@ def parameters(corner, levels, curves, results, measured=()):
     step = results.get("step", {})
     for band in range(4):
         curve = curves.get(band) or curves[min(curves, key=lambda known: abs(known - band))]
-        if band not in measured or len(curve) > TABLE_POINTS:
+        if band not in measured or len(curve) > MEASURED_POINTS:
             curve = resample(curve, TABLE_POINTS)
         values.append((f"line_points_b{band}", len(curve)))
         for index, (level, delay) in enumerate(curve):

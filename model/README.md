@@ -37,7 +37,7 @@ the last row.
 
 | parameter | unit | source |
 |---|---|---|
-| `line_points_bB`, `line_vctrl_v_bB_K`, `line_delay_ps_bB_K` | V, ps | line runs at 4 GHz through the regulator, read off a monotone cubic at 16 points; in the compare bench the step band holds its measured points |
+| `line_points_bB`, `line_vctrl_v_bB_K`, `line_delay_ps_bB_K` | V, ps | line runs at 4 GHz through the regulator, read off a monotone cubic at 8 points (the logic's testbench reads at most 8); in the compare bench the step band holds its measured points |
 | `pump_points`, `pump_vctrl_v_K`, `pump_up_ua_bB_K`, `pump_dn_ua_bB_K` | V, µA | DC sweep of the pump across the window |
 | `filter_points`, `filter_vctrl_v_K`, `filter_ff_K` | V, fF | AC runs of the filter node with the pump idle, across the window |
 | `leak_points`, `leak_vctrl_v_K`, `leak_na_K` | V, nA | operating points with the pump idle, current into the filter |
