@@ -55,7 +55,8 @@ the last row.
 
 The line is measured in stairs. One transient a band holds the line on its own regulator while `vctrl` rises
 through five levels from `vlo` to `vhi`, and every stair's delay is taken from three edges near its end. At
-ss_hot the regulator closes only about half of the remaining gap every cycle after a 60 mV rise, so where the
+ss_hot the regulator closed only about half of the remaining gap every cycle after a 60 mV rise in a trial
+stair run, so where the
 three edges still close in by a steady ratio, the stair is taken at the end of that settling. The compare bench
 runs its step band the same way from `vmid` towards one period, and then along the step's path in 5 mV
 stairs from 30 mV under the lock point to 5 mV over it. The model reads its table on straight lines, so those
@@ -63,14 +64,15 @@ path points go in as they are.
 
 The regulator's pole and fall rate take the line's own load. Each stair meters the current that the line draws
 from `vreg`, and the regulator's AC run loads `vreg` with that current's resistance and switched capacitance,
-as the regulator bench does. The same current sets how fast `vreg` can fall once the pass device is off.
-The output capacitor sits behind its series resistor, so `vreg` first drops by the current times that resistor
-(about 10 mV at every corner) and then falls at the current over the capacitor. The step run then gives only the lag beside that pole, because at ff_cold every edge after a step
-already sees the whole move, and a step run alone cannot tell a fast pole from a short lag there. Only the edge
-in flight at a step carries the lag, so the run steps `vctrl` twice, once on a clock edge and once half a period
-later, and one of the two always lands inside an edge's transit (in band 0 at ff_cold the line is short enough
-to miss the first). The fit stops with an error when the lag ends on either edge of its search range (0 to
-50 ps), since the pole and the step run then disagree.
+as the regulator bench does. The same current sets how fast `vreg` can fall once the pass device is off. The
+output capacitor sits behind its series resistor, so `vreg` first drops by the current times that resistor
+(about 10 mV at every corner) and then falls at the current over the capacitor. The step run gives only the
+lag beside that pole, because at ff_cold every edge after a step already sees the whole move, and a step run
+alone cannot tell a fast pole from a short lag there. Only the edge in flight at a step carries the lag, so the
+run steps `vctrl` twice, once on a clock edge and once half a period later, and for any line longer than half a
+period one of the two lands inside an edge's transit (in band 0 at ff_cold the first one misses). The fit stops
+with an error when the lag ends on either edge of its search range (0 to 50 ps), since the pole and the step run
+then disagree.
 
 Near lock the PFD and pump give more charge per picosecond of error than further out. At tt in band 0 at
 `vmid` the model bench's PFD run gives 1.45, 1.50 and 1.32 times the pump current at 1, 3 and 8 ps (schematic,
