@@ -56,8 +56,8 @@ the last row.
 The line is measured in stairs. One transient a band holds the line on its own regulator while `vctrl` rises
 through five levels from `vlo` to `vhi`, and every stair's delay is taken from three edges near its end. At
 ss_hot the regulator closed only about half of the remaining gap every cycle after a 60 mV rise in a trial
-stair run, so where the
-three edges still close in by a steady ratio, the stair is taken at the end of that settling. The compare bench
+stair run, so where the three edges still close in by a steady ratio, the stair is taken at the end of that
+settling. The compare bench
 runs its step band the same way from `vmid` towards one period, and then along the step's path in 5 mV
 stairs from 30 mV under the lock point to 5 mV over it. The model reads its table on straight lines, so those
 path points go in as they are.
