@@ -55,10 +55,12 @@ module capvane_model (
   real leak_na[MAX_POINTS];
   int  regulator_points;
   real regulator_vctrl[MAX_POINTS];
-  localparam int POLE = 0, GAIN = 1, FALL = 2;
-  real regulator[3][MAX_POINTS];
+  localparam int POLE = 0, GAIN = 1, FALL = 2, DROP = 3;
+  real regulator[4][MAX_POINTS];
   real overlap_ps;
-  real pfd_gain;
+  int  pfd_points;
+  real pfd_error_ps[MAX_POINTS];
+  real pfd_gain[MAX_POINTS];
   real earlylate_offset_ps;
   real falselock_threshold;
   real window_low_v, window_high_v;
@@ -138,9 +140,16 @@ module capvane_model (
       regulator[POLE][k] = param($sformatf("regulator_pole_mhz_%0d", k));
       regulator[GAIN][k] = param($sformatf("regulator_gain_%0d", k));
       regulator[FALL][k] = param($sformatf("regulator_fall_mv_per_ns_%0d", k));
+      regulator[DROP][k] = param($sformatf("regulator_drop_mv_%0d", k));
+    end
+    pfd_points = int'(param("pfd_points"));
+    if (pfd_points < 1 || pfd_points > MAX_POINTS)
+      $fatal(1, "capvane_model: %0d PFD points", pfd_points);
+    for (int k = 0; k < pfd_points; k++) begin
+      pfd_error_ps[k] = param($sformatf("pfd_error_ps_%0d", k));
+      pfd_gain[k] = param($sformatf("pfd_gain_%0d", k));
     end
     overlap_ps = param("pfd_overlap_ps");
-    pfd_gain = param("pfd_gain_ratio");
     earlylate_offset_ps = param("earlylate_offset_ps");
     falselock_threshold = param("falselock_threshold_periods");
     window_low_v = param("window_low_v");
@@ -205,6 +214,17 @@ module capvane_model (
     return 1.0e-9 * leak_na[leak_points - 1];
   endfunction
 
+  // PFD and pump charge per ps of error over the pump current, against the error's size, held flat beyond
+  // the fitted points
+  function automatic real pfd_gain_at(input real error);
+    real size;
+    size = error < 0.0 ? -error : error;
+    if (pfd_points == 1 || size <= pfd_error_ps[0]) return pfd_gain[0];
+    for (int k = 1; k < pfd_points; k++)
+      if (size <= pfd_error_ps[k]) return between(size, pfd_error_ps[k - 1], pfd_gain[k - 1], pfd_error_ps[k], pfd_gain[k]);
+    return pfd_gain[pfd_points - 1];
+  endfunction
+
   // regulator: its vctrl-to-vreg pole, and how fast vreg can fall
   function automatic real regulator_at(input int which, input real v);
     int n;
@@ -224,6 +244,11 @@ module capvane_model (
   // regulator's output capacitor. The limit is kept in vctrl's terms, as volts per ps.
   function automatic real regulator_fall_v_per_ps(input real v);
     return regulator_at(FALL, v) * 1.0e-6 / regulator_at(GAIN, v);
+  endfunction
+
+  // Cout sits behind its series resistor, so vreg first drops by the line's current times that resistor.
+  function automatic real regulator_drop_v(input real v);
+    return regulator_at(DROP, v) * 1.0e-3 / regulator_at(GAIN, v);
   endfunction
 
   // filter, measured across the window and held flat beyond the fitted points
@@ -277,6 +302,7 @@ module capvane_model (
   // one sample per input edge
   always @(posedge clk_in) begin
     real now, error, t_up, t_dn, v, i_up, i_dn, decay, lead, line, veff, sample, tap0, tap8, position, tau, fall, late;
+    real drop, lowest;
     int b;
 
     now = $realtime;
@@ -287,7 +313,7 @@ module capvane_model (
     if (period_ps > 0.0) begin
       // regulator over the cycle just ended
       v = vctrl + (vline - vctrl) * $exp(-period_ps / regulator_tau_ps(vctrl));
-      fall = regulator_fall_v_per_ps(vline) * period_ps;
+      fall = regulator_drop_v(vline) + regulator_fall_v_per_ps(vline) * period_ps;
       vline = v < vline - fall ? vline - fall : v;
 
       // filter over the cycle: leakage, a held pump, preset
@@ -307,8 +333,8 @@ module capvane_model (
         error = lead_last + line_delay_last - period_ps - lead;
         if (error > period_ps) error = period_ps;
         if (error < -period_ps) error = -period_ps;
-        t_up = overlap_ps + pfd_gain * (error > 0.0 ? error : 0.0);
-        t_dn = overlap_ps + pfd_gain * (error < 0.0 ? -error : 0.0);
+        t_up = overlap_ps + pfd_gain_at(error) * (error > 0.0 ? error : 0.0);
+        t_dn = overlap_ps + pfd_gain_at(error) * (error < 0.0 ? -error : 0.0);
         i_up = pump_up_a(b, v);
         i_dn = pump_dn_a(b, v);
         v = v + volts(i_up * t_up - i_dn * t_dn, v);
@@ -330,12 +356,14 @@ module capvane_model (
       line = line_delay_ps(b, vline);
       tau = regulator_tau_ps(vctrl);
       fall = regulator_fall_v_per_ps(vline);
+      drop = regulator_drop_v(vline);
       for (int pass = 0; pass < 2; pass++) begin
         late = line - charge_delay_ps - regulator_lag_ps;
         if (late < 0.0) late = 0.0;
         decay = 1.0 - (late - tau * (1.0 - $exp(-late / tau))) / line;
         veff = vctrl + (vline - vctrl) * decay;
-        if (veff < vline - fall * late * late / (2.0 * line)) veff = vline - fall * late * late / (2.0 * line);
+        lowest = vline - (drop * late + fall * late * late / 2.0) / line;
+        if (veff < lowest) veff = lowest;
         line = line_delay_ps(b, veff);
       end
       lead = line_delay_ps(b, vline) * lead_share;
