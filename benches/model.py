@@ -2,7 +2,6 @@
 """Model bench: the loop model fitted at the corner and closed around the logic (--compare: against transistors)."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -16,10 +15,8 @@ import macro
 import measure
 import modelfit
 import startup
-from spicerun import FINEST_STEP, ROOT, Corner, SimulationError, child_cpu_seconds, read_table, run, transient
+from spicerun import FINEST_STEP, ROOT, Corner, SimulationError, child_cpu_seconds, read_table, run, transient, workers
 
-# one-thread ngspice processes side by side, two as for the line runs (see linechar.JOBS)
-JOBS = int(os.environ.get("CAPVANE_MODEL_JOBS", "2"))
 
 SOURCES = [ROOT / "model/capvane_model.sv", ROOT / "model/capvane_tb.sv", ROOT / "rtl/capvane_logic.sv"]
 TOP = "capvane_tb"
@@ -356,7 +353,7 @@ def every_band(corner, levels, results):
             curves[band] = modelfit.stair_curve(points)
         except measure.MeasurementError as error:
             raise measure.MeasurementError(f"band {band}: {error}") from None
-    modelfit.fit_line_blocks(corner, results, 0, levels["vmid"], stairs[0], JOBS)
+    modelfit.fit_line_blocks(corner, results, 0, levels["vmid"], stairs[0], workers(2))
     return curves, ()
 
 
@@ -379,7 +376,7 @@ def compare_band(corner, levels, results):
     # path stairs beside the regulator, PFD and step runs at the lock point
     path = list(vctrl + np.arange(-modelfit.PATH_BELOW, modelfit.PATH_ABOVE + modelfit.PATH_STEP / 2,
                                   modelfit.PATH_STEP))
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers(2)) as pool:
         jobs = linechar.JOBS
         linechar.JOBS = 1
         try:
@@ -398,7 +395,7 @@ def compare_band(corner, levels, results):
 def fitted_parameters(corner, title, plan):
     """Fit every block, the line at the points that plan(corner, levels, results) runs, and write the parameter
     file with the cells' fingerprint."""
-    levels, results = modelfit.fit_blocks(corner, JOBS)
+    levels, results = modelfit.fit_blocks(corner, workers(2))
     curves, measured = plan(corner, levels, results)
     values = modelfit.parameters(corner, levels, curves, results, measured)
     params = corner.folder / "params.txt"
