@@ -26,6 +26,10 @@ CYCLES = 4
 # source skew that lines d8 up with d0, so a restorer slowed by its own load still lands inside it.
 SPAN = 16e-12
 STEPS = 9
+
+# d8 may sit this far from d0 at equal sources. Beyond a quarter period the flop and the PFD start to pair
+# edges of different cycles, so the bench cannot judge them.
+MISALIGNED = PERIOD / 4
 RESOLUTION = 0.1e-12
 
 # The PFD's zero is interpolated between runs at most this far apart, with at most five extra runs
@@ -114,12 +118,12 @@ def bisect(decide, low, high, steps):
     return below, above
 
 
-def centred_span(aligned, span=SPAN):
+def centred_span(aligned, span=SPAN, limit=MISALIGNED):
     """Source skews span either side of the one at which d8 meets d0, from a run at zero source skew."""
     offset = aligned["skew"] - aligned["source"]
-    if not np.isfinite(offset) or abs(offset) > span:
+    if not np.isfinite(offset) or abs(offset) > limit:
         raise measure.MeasurementError(f"d8 lags d0 by {offset * 1e12:.2f} ps at equal sources, more than "
-                                       f"{span * 1e12:g} ps")
+                                       f"{limit * 1e12:g} ps")
     return -offset - span, -offset + span
 
 

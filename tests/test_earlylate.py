@@ -196,6 +196,8 @@ def test_span_is_centred_where_d8_meets_d0():
     assert low == pytest.approx(-30e-12) and high == pytest.approx(2e-12)
     low, high = earlylate.centred_span({"skew": -1.5e-12, "source": 0.0}, span=16e-12)
     assert low == pytest.approx(-14.5e-12) and high == pytest.approx(17.5e-12)
-    for skew in (np.nan, 20e-12, -20e-12):
+    low, high = earlylate.centred_span({"skew": 19.7e-12, "source": 0.0}, span=16e-12)
+    assert low == pytest.approx(-35.7e-12) and high == pytest.approx(-3.7e-12)
+    for skew in (np.nan, 63e-12, -63e-12):
         with pytest.raises(measure.MeasurementError):
             earlylate.centred_span({"skew": skew, "source": 0.0}, span=16e-12)
