@@ -58,87 +58,65 @@ block. It is described in `rtl/README.md`. It is closed around the loop model (`
 
 ## Results
 
-Every figure below names its bench and says whether it comes from the schematic (transistors, pre-layout,
-wire loads estimated) or the model (real-number, fitted at that corner by the model bench's own block runs).
-Nothing is extracted, because ASAP7 has no analog layout here. Each figure names its run. "CI run of X" is a
-whole `.ci/run` in a clean clone of commit X (8 cores). The run of c353201 was stopped after 30 minutes, once
-its loop runs had finished, because its interpolator bench could not read its line runs, and the run of 6dadbb6
-was still going when this table was written. The PFD and the filter changed after 0013636, so the rows from
-that run predate them. The loop bench runs at interpolator code 12. Every transient starts from an operating point with every node clamped, so a preset
-filter voltage holds on the gate capacitor (note "Benches: the uic start kicks the OSDI devices"). The line,
-loop, pairing and tap skew transients take a 2.5 ps step limit, and the compare bench's transistor loop and
-the false-lock bench keep 1 ps.
+Every figure names its bench and says whether it comes from the schematic (transistors, pre-layout, wire
+loads estimated) or the model (real-number, fitted at that corner by the model bench's own block runs). Nothing
+is extracted, because ASAP7 has no analog layout here. "CI run of 9e066f5" is a whole `.ci/run` in a clean
+clone of that commit (8 cores, empty HOME). Its logic bench stopped on a parameter file without the cells'
+fingerprint and its compare and model benches ran the fit of before the model change, so those rows come from
+the `signoff sim` runs named beside them, on the cells of 5b52d9b, which match 9e066f5's. The loop bench runs at
+interpolator code 12 and starts from an operating point with every node clamped (note "Benches: the uic start
+kicks the OSDI devices").
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
-| locked at 4 / 3 GHz | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, schematic, CI run of c353201 |
-| static phase error at 4 / 3 GHz (ps), stage outputs | at most 5 | 0.28 / 0.10 | 0.27 / 0.54 | 0.77 / 0.27 | loop, schematic, CI run of c353201 |
-| the same between the detector restorers (ps) |  | 0.67 / 0.33 | 0.72 / 0.81 | 1.07 / 0.29 | loop, schematic, CI run of c353201 |
-| analog power at 4 GHz (mW) | at most 3 | 0.863 | 0.719 | 1.168 | loop, schematic, CI run of c353201 |
-| shortest line delay (ps) | at most 250 | 175.8 | 233.4 | 139.0 | line, schematic, CI run of 6dadbb6 |
-| longest line delay (ps) | at least 333 | 472.7 | 556.2 | 352.3 | line, schematic, CI run of 6dadbb6 |
-| least band overlap (%) | at least 10 | 75.3 | 62.0 | 79.7 | line, schematic, CI run of 6dadbb6 |
-| delay floor, band 0 at vhi (ps) | at least 125 | 175.8 | 233.4 | 139.0 | line, schematic, CI run of 6dadbb6 |
-| loop factor beta, least to largest |  | 0.163 to 0.181 | 0.082 to 0.160 | 0.152 to 0.214 | line, schematic, CI run of 6dadbb6 |
-| adjacent-phase spacing error at 4 GHz, worst of 20 seeds (ps) | at most 4 | 8.95 | stops: seed 1110 does not lock | 11.03 | spacing, schematic, CI run of 6dadbb6 |
-| interpolator DNL at 3 / 4 GHz (LSB) | at most 0.5, tt | 0.30 / 0.31 | 0.36 / 1.22 | 0.88 / 0.60 | interp, schematic, `signoff sim` (tt before the PFD change, ss_hot and ff_cold before the last bench fix) |
-| interpolator reversals, 3 and 4 GHz | 0 | 0 | 1 | 0 | interp, schematic, the same runs |
-| PFD reset overlap at zero error (ps) | at most 10 | 8.08 | 9.74 | 6.42 | pfd, schematic, `signoff sim` of 027db64 |
-| early/late threshold against the PFD's zero (ps) | at most 2 | 0.84 | 0.70 | 0.89 | earlylate, schematic, `signoff sim` of 027db64 |
-| pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.60 | 0.07 | pump, schematic, CI run of 0013636 |
-| restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic, CI run of 0013636 |
-| regulator bandwidth over the loop's | at least 2 | 7.01 | 2.32 | 24.73 | regulator, schematic, CI run of 0013636 |
-| regulator phase margin (deg) | at least 45 | 68.7 | 97.8 | 52.1 | regulator, schematic, CI run of 0013636 |
-| detector tap skew over 64 codes (ps) | at most 0.5 | 0.237 | 0.377 | 0.050 | tapskew, schematic, CI run of 0013636 |
-| false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of 0013636 |
-| window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic, CI run of 0013636 |
-| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.050 / 0.080 | 0.059 / 0.046 | 0.043 / 0.047 | model, `signoff sim` with the 1.6 times filter |
-| relock after 1 us of standby (cycles) | at most 64 | 27 | 29 | 30 | model, the same runs |
-| filter hold beyond the logic's preset after 64 cycles (divided cycles) | at least 1 | 108 | 44 | 248 | model, the same runs |
+| locked at 4 / 3 GHz | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, schematic, CI run of 9e066f5 |
+| static phase error at 4 / 3 GHz (ps) | at most 5 | 0.25 / 0.40 | 0.32 / 0.48 | 0.05 / 0.06 | loop, schematic, CI run of 9e066f5 |
+| analog power at 4 GHz (mW) | at most 3, tt | 0.867 | | | loop, schematic, CI run of 9e066f5 |
+| shortest line delay (ps) | at most 250 | 175.8 | 233.4 | 139.0 | line, schematic, CI run of 9e066f5 |
+| longest line delay (ps) | at least 333 | 472.7 | 556.2 | 352.3 | line, schematic, CI run of 9e066f5 |
+| least band overlap (%) | at least 10 | 75.4 | 62.0 | 79.7 | line, schematic, CI run of 9e066f5 |
+| delay floor, band 0 at `vhi` (ps) | at least 125 | 175.8 | 233.4 | 139.0 | line, schematic, CI run of 9e066f5 |
+| adjacent-phase spacing error at 4 GHz, worst of 20 seeds (ps) | at most 4 | 6.98 | 5.25 (14 seeds) | 8.87 | spacing, schematic, CI run of 9e066f5 |
+| seeds that no band holds inside the window | at most 0 | 0 | 6 | 0 | spacing, schematic, CI run of 9e066f5 |
+| interpolator DNL at 3 / 4 GHz (LSB) | at most 0.5, tt | 0.15 / 0.38 | 0.49 / 0.75 | 0.48 / 0.31 | interp, schematic, CI run of 9e066f5 |
+| interpolator reversals, 3 and 4 GHz | 0 | 0 | 0 | 0 | interp, schematic, CI run of 9e066f5 |
+| first edge after a code change, from the held edge (LSB) | at most 1 | 5.23 | 5.90 | 4.23 | interp, schematic, CI run of 9e066f5 |
+| detector tap skew over 64 codes (ps) | at most 0.5 | 0.299 | 0.496 | 0.170 | interp, schematic, CI run of 9e066f5 |
+| PFD reset overlap at zero error (ps) | at most 10 | 8.05 | 9.71 | 6.41 | pfd, schematic, CI run of 9e066f5 |
+| early/late threshold against the PFD's zero (ps) | at most 2 | 0.74 | 0.61 | 0.83 | earlylate, schematic, CI run of 9e066f5 |
+| pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.59 | 0.07 | pump, schematic, CI run of 9e066f5 |
+| restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic, CI run of 9e066f5 |
+| regulator bandwidth over the loop's | at least 2 | 11.2 | 3.70 | 39.5 | regulator, schematic, CI run of 9e066f5 |
+| regulator phase margin (deg) | at least 45 | 68.7 | 97.8 | 52.1 | regulator, schematic, CI run of 9e066f5 |
+| false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of 9e066f5 |
+| window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic, CI run of 9e066f5 |
+| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.057 / 0.090 | 0.067 / 0.055 | 0.063 / 0.061 | model, `signoff sim` of the model bench on 5b52d9b |
+| relock after 1 us of standby (cycles) | at most 64 | 27 | 28 | 30 | model, the same runs |
+| filter hold beyond the logic's preset (divided cycles) | at least 1 | 95 | 29 | 221 | model, the same runs |
 | cold start, band search included (ns) | at most 2000, stretch | 511 | 511 | 511 | model, the same runs |
 | below-range input flagged | 1 | 1 | 1 | 1 | model, the same runs |
-| model against transistors, step time constant (%) | at most 20 | 33.4 | 5.8 | 41.8 | compare, CI run of 0013636, before the PFD and filter change |
-| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic (Icarus, model at tt) |
+| model against transistors, step time constant (%) | at most 20 | 2.77 | 5.54 | 1.93 | compare, schematic against model, `signoff sim` on 67a1fc9 |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 at every corner's fit | | | logic (Icarus, model fits of 5b52d9b), `signoff sim` |
 
-The PFD's reset loop now runs through light inverters of its own, so its outputs no longer slow the reset, and
-UP and DN overlap for 8.1, 9.7 and 6.4 ps at zero error at tt, ss_hot and ff_cold (it was 15.4 ps at tt). With
-the new output stages the static phase error fell to 0.3 ps or less at tt and ss_hot, and the early/late flop's
-threshold sits within 0.9 ps of the PFD's zero at every corner. Near lock the shorter pulses make the PFD and
-pump deliver about 1.3 times the charge per picosecond of error that the pump current gives (model bench's
-PFD run), so the filter grew 1.6 times to keep the loop's bandwidth below a tenth of the input. It is now
-96 fF beside 960 fins of PMOS gate. The loop factor in the line bench fell to 0.08 to 0.21 with it, and the
-model's bandwidth lies between 0.043 and 0.080 of the input.
-
-The loop settles from a start about 20 ps off one period within 46 cycles at every corner, so that its line
-delay moves by less than 0.05 ps over the last 8 (loop, schematic, `signoff sim` of the 46-cycle bench at tt,
-ss_hot and ff_cold). The filter leaks 4.2 nA at ss_hot, so it holds for 288 ns, and the logic's preset after 64 divided cycles leaves 44 cycles of
-margin there. The model's step response was slower than the transistors' at tt and ff_cold before the PFD
-change (note "Model: step response against the transistor loop"), and the compare bench has not been run since.
+The interpolator bench judges every code on a held cycle and measures the first edge after each code change
+separately, with changes made at the logic's own timing (eight offsets across the cycle, and 31 to 32 and 63 to
+0 as named cases). The held codes are monotonic at every corner, and the line is held within 0.5 ps of one
+period by its own detector taps. The first edge after a change of the top code bit comes 4 to 6 LSB away from
+the held edge, so the row `interp_first_edge` is pending until the phase selection changes (note "dll_interp:
+the first edge after a change while an edge is in flight").
 
 Adjacent phases at the `ph` pins miss their spacing under mismatch. Over 20 fixed seeds of 10 mV threshold
-offset on every device, the worst spacing error at 4 GHz is 8.9 ps at tt and 11.0 ps at ff_cold (limit 4 ps),
-against 0.5 ps without mismatch, and at ss_hot one seed's regulator is so far off that its line cannot reach one
-period in the fastest band. The loop holds only the delay between the detector restorers, so each phase keeps
-the offset of its own output restorer and buffer (notes "dll_line: phase spacing under mismatch" and
-"dll_line: regulator offset moves the lock point").
-
-The interpolator's DNL at tt is 0.30 LSB at 3 GHz and 0.31 LSB at 4 GHz, with no code stepping backwards. At
-ss_hot and 4 GHz the first edge after the top code bit changes comes about 1 LSB early, which counts as one
-reversal (note "dll_interp: first edge after an icode5 change comes early at ss_hot").
+offset, drawn per device from the seed and the device's name, one interval's sigma is about 2.2 ps at tt and
+the worst error 7.0 ps, against 0.5 ps without mismatch. At ss_hot six seeds' regulators are so far off that
+no band holds them inside the pump window, so they are counted as unlocked (notes "dll_line: phase spacing
+under mismatch" and "dll_line: regulator offset moves the lock point").
 
 ![Interpolator delay against code](doc/interp.png)
-
-The line's delay at a fixed band and `vctrl` moves by 45 to 61 ps (18 to 20%) from -40 to 125 °C at tt (line
-runs at 4 GHz through the regulator, schematic, before the stage change). Check levels moved inside the window
-by that drift left a gap between bands 0 and 1, so the band search still checks at the window's ends, and the
-drift rule stays open.
-
 ![Tuning curves](doc/tuning_tt.png)
 ![Lock transient](doc/lock_tt_4g.png)
 
-The tuning curves and the lock transient are drawn by `tools/plot_tuning.py` and `tools/plot_lock.py` from the
-line and loop runs at tt of the whole run of 0013636 (schematic), before the PFD and filter change. The
-interpolator plot is drawn by `tools/plot_interp.py` from the interpolator bench's run at tt (schematic).
+The plots are drawn by `tools/plot_tuning.py`, `tools/plot_lock.py` and `tools/plot_interp.py` from the line,
+loop (4 GHz) and interpolator benches at tt of the CI run of 9e066f5 (schematic).
 
 ## Crossings and doubled wires
 
@@ -180,14 +158,14 @@ it ran.
 |---|---|---|---|
 | dll_inbuf | none | | not run: no row of the specification names this block |
 | dll_stage | model | jitter, below_range | not run yet |
-| dll_tapbuf | tapskew | detector_tap_skew | not run yet |
+| dll_tapbuf | interp | detector_tap_skew | not run yet |
 | dll_ldo | regulator | regulator_bandwidth, regulator_phase_margin | not run yet |
 | dll_cp | pump | pump_mismatch | 4 of 4 crossings run |
 | dll_pfd | pfd | pfd_overlap | 4 of 4 crossings run |
 | dll_falselock | falselock | falselock_threshold | 4 of 4 crossings run |
 | dll_div8 | none | | not run: no row of the specification names this block |
 | dll_earlylate | earlylate | earlylate_offset | 4 of 4 crossings run |
-| dll_interp | interp | interp_dnl_3g, interp_dnl_4g, interp_monotonic | not run yet |
+| dll_interp | interp | interp_dnl_3g, interp_dnl_4g, interp_monotonic, interp_first_edge | not run yet |
 | dll_outbuf | none | | not run: no row of the specification names this block |
 | dll_bias | none | | not run: no row of the specification names this block |
 | dll_vwin | window | window_threshold | 4 of 4 crossings run |
@@ -226,72 +204,39 @@ it ran.
 
 The wire_scale 1 values come from `build/signoff/capvane.sim.falselock/spec/values.csv`, `build/signoff/capvane.sim.window/spec/values.csv`.
 
-Not run with wire_scale 2 yet: loop, compare, model, interp, spacing, tapskew, line, regulator, pairing, pump, earlylate, pfd.
+Not run with wire_scale 2 yet: loop, compare, model, interp, spacing, line, regulator, pairing, pump, earlylate, pfd.
 <!-- /wires -->
 
 ## Run time
 
-The last whole `.ci/run` that finished (clean clone of 0013636, empty HOME, 8 cores, `time bash .ci/run`)
-took 73 minutes of wall time and 7.3 hours of CPU time (435 minutes user, 2 minutes system). Its spec runs took
-50 minutes and its fault runs 22 minutes, most of them the model bench at three corners for the planted pump
-fault. Both figures are above the 40 minutes and 3 CPU-hours that the architecture allows, and a machine with 2 cores would need
-about 3.7 hours. The benches that print their CPU time added up to 5.8 hours then: the loop bench 5800 s over
-its six runs, the compare and model benches 3540 and 3040 s, the tap skew 2660 s, the line bench 2290 s, the
-regulator 2270 s and the false-lock bench 1360 s.
+The whole `.ci/run` must stay within 40 minutes of wall time and 3 hours of CPU time on 8 cores, so that a
+machine with 2 cores still finishes inside CI's 120 minutes. It does not yet. The last clean-clone run of the
+final commit FINAL_RUN_LINE
 
-The benches added since then put more on top. The spacing bench takes 1370 to 1440 s of CPU a corner (about 45
-line runs over 20 seeds), the interpolator bench 1500 to 1760 s a corner (two decks of 65 cycles and six line
-runs), the PFD bench about 190 s and the early/late bench about 150 s, and the layout fault runs the
-interpolator bench once more at tt. The loop's closed-loop runs got shorter with the new PFD (400 to 550 s
-each in the run of c353201). The whole run of 6dadbb6 had not finished when this was written, so its time is
-not recorded here.
+The CI run of 9e066f5 (clean clone, empty HOME, `time bash .ci/run`) took 45 minutes of wall time and 4.6 hours
+of CPU (273.8 minutes user, 1.4 system), while three model bench runs of ours shared the machine for its first
+25 minutes. Its spec section took 36 minutes and its faults 8. The table gives each bench's ngspice CPU as the
+bench prints it (`cpu_s`, and the loop's `preset_cpu_s`), all corners and the faults aimed at it, against the
+architecture's allowance. A bench's own Python adds a few seconds.
 
-Every line run now holds the line for 0.5 ns before its release instead of 1.5 ns, because the clamped start
-leaves the regulator settled. Against the 1.5 ns hold, the delays of band 0 at `vhi`, band 1 at `vmid` and
-band 3 at `vlo` moved by 0.03 ps at most at each corner. Against the whole run before it (81 minutes), the
-loop bench went from 7260 to 5800 s, the model bench from 3840 to 3040 s, the compare bench from 3930 to
-3540 s, the line bench from 3340 to 2290 s and the regulator from 2930 to 2270 s. The filter and the line
-stage changed between the two runs as well, so not all of that is the shorter hold. The sign-off lists the
-benches longest first, and the compare bench keeps its transistor loop at a 1 ps step.
+| bench | allowance (s) | CI run of 9e066f5 (s) | where it goes |
+|---|---|---|---|
+| loop, six runs | 1,800 | 2,168 | presets 1,109, closed loops 1,059 (46 cycles) |
+| interpolator with the tap skew | 2,400 | 4,272 | 1,424 / 1,354 / 1,494 a corner: two cycles a code at 3 and 4 GHz, 32 named first edges, the lock search |
+| spacing | 1,500 | 1,761 | 574 / 503 / 684, 1.5 to 1.7 line runs a seed |
+| compare | 1,200 | 1,507 | the fit of before the model change; with the stair fit, `signoff sim` on 67a1fc9 gave 570 / 535 / 576 s a corner |
+| model and its fault | 1,200 | 2,494 | 1,270 for the rows and 1,224 for `pump_reference_diode_oversized`, the fit of before the model change; with the stair fit the rows took 327 / 303 / 353 s a corner in `signoff sim` on 5b52d9b |
+| line | 1,000 | 991 | |
+| regulator | 750 | 961 | |
+| false-lock, PFD, early/late, pump, pairing, window | 850 | 2,146 | pairing 606, false-lock 453, PFD 410, early/late 346 and its fault 258, window 34, pump and its fault 39 |
+| total | 10,800 | 16,298 | |
 
-A bench now starts a second ngspice process only where it has independent runs and the machine has a core to
-spare beyond its present load (`spicerun.workers`), so eight benches on eight cores no longer start sixteen
-processes, and a bench alone on two cores still uses both. `CAPVANE_JOBS` sets the count by hand. Every
-transient solves with KLU, and decks with a noise or pole-zero analysis keep the Sparse solver. On a 3 ns
-slice of the loop deck at tt and 4 GHz, KLU took 38.4 and 40.1 s of CPU against 41.2 and 43.0 s for Sparse.
-On a line deck it made no difference we could measure (16.5 s against 16.2 s, the mean of five runs each).
-
-The loop bench runs 46 cycles after the release instead of 64, and it fails a run whose line delay still
-moves by 0.05 ps or more over its last 8 cycles. The slowest corner is ff_cold at 4 GHz, where that move fell
-below 0.05 ps after 42 cycles, and where the lock verdict's two 16-cycle windows lay 0.38 ps apart at 46
-cycles (0.5 ps allowed). Coarser steps than 2.5 ps were tried and dropped (notes "Benches: 50 steps a cycle
-collapse at ff_cold" and "Benches: the false-lock threshold depends on the step limit").
-
-The table compares each bench's CPU time at tt in one `signoff sim` of d79f50f with one of the changed benches
-(schematic). The machine was shared with other runs, and its load moves CPU time a good deal. The loop's preset
-at ff_cold and 4 GHz, the same line runs both times, took 134 s of CPU in one run and 186 s in another. Every
-figure of the window, pump, pairing, regulator and false-lock benches came out the same. In the line bench two
-`vreg` readings moved by 0.1 mV and one K times I_CP by 0.01 fF.
-
-| bench at tt | CPU before (s) | CPU after (s) | figures before | figures after |
-|---|---|---|---|---|
-| loop at 4 GHz, preset and closed loop | 147 and 189 | 130 and 125 | 0.284 ps static error, 0.668 ps at the detector, 0.8626 mW | 0.290 ps, 0.662 ps, 0.8626 mW |
-| loop at 3 GHz, preset and closed loop | 179 and 253 | 163 and 162 | 0.099 ps static error, 0.328 ps at the detector | 0.094 ps, 0.323 ps |
-| line | 307 | 338 | delays 175.83 to 472.69 ps | the same |
-| regulator | 314 | 321 | bandwidth ratio 11.205, 68.65 deg phase margin | the same |
-| false-lock | 142 | 152 | 1.3809 T | the same |
-| pairing | 165 (user time of the run) | 166 | 0 wrong directions | the same |
-| pump | 7 (user time of the run) | 6 | 0.139% | the same |
-| window | 9.9 | 10.1 | 0.05 mV | the same |
-
-With the changed loop bench its six runs took 1763 s of CPU, against the architecture's 1800 s (tt as above,
-ss_hot and ff_cold with 48 cycles at a lighter load, 581 and 602 s). At 46 cycles, ss_hot and ff_cold took 834
-and 838 s under a heavier load, so the loop's share cannot yet be called met. The line bench (338 s) and the
-regulator (321 s) stay above their thirds of 1000 and 750 s. The false-lock, pump, pairing and window benches
-together take 334 s a corner at tt, more than the 283 s that the allowance gives them together with the PFD
-and early/late benches. A line deck's run time is set by its edges, not by the step limit, KLU does not speed
-it up, and we found no cut for these benches that keeps every measurement. Other benches (interpolator,
-spacing, tap skew and the model bench) still choose their own process counts.
+The savings so far are the faults moved to short benches, a model bench fitted from stair runs, 46 loop cycles
+instead of 64, the tap skew read from the interpolator's runs, decks cut from the macro, KLU for transients and
+process counts from the machine (`spicerun.workers`). The new measurements took most of it back: a held cycle
+for every interpolator code and its first edges, a lock search for the interpolator, the PFD and the early/late
+benches, and own-lock starts for every spacing seed. The history of the earlier runs is in the note "CI: run
+time before the whole run was held to three CPU-hours".
 
 ## Getting started
 
@@ -304,10 +249,12 @@ installed by pip):
 | `make lock` | runs the closed loop on transistors at the typical corner and 4 GHz, and prints its figures |
 | `make test` | installs what the benches import, checks that every cell simulates, and runs the tests |
 
-`make loop`, `make line`, `make pump`, `make pairing`, `make regulator`, `make tapskew`, `make falselock`,
-`make window`, `make model`, `make compare` and `make logic` run one bench at one corner (`CORNER=ss_hot`,
-for example). `make signoff` runs the whole sign-off. The typical model parameters in `model/params/tt.txt`
-come from `make model` at tt: copy `params.txt` from its run folder.
+`make loop`, `make line`, `make pump`, `make pairing`, `make regulator`, `make falselock`,
+`make window`, `make model`, `make compare`, `make logic`, `make spacing`, `make interp`, `make pfd` and
+`make earlylate` run one bench at one corner (`CORNER=ss_hot`, for example). `make signoff` runs the whole
+sign-off. The model parameters in `model/params/` come from `make model` at each corner (copy `params.txt` from
+its run folder). Each file carries the fingerprint of the cells it was fitted to, and the logic bench refuses a
+file whose fingerprint differs from `cells/`, so every cell change is followed by a new fit at every corner.
 
 ## Sign-off
 
@@ -326,7 +273,7 @@ with its reason. `.ci/run` runs the tests and the whole sign-off and prints that
 | `benches/dev/` | the testbenches each block was designed with |
 | `rtl/` | the logic: sequencer, lock detector, register block |
 | `tb/` | the logic's closed-loop testbench and its reset test |
-| `model/` | the real-number loop model and its typical parameters |
+| `model/` | the real-number loop model and its parameters at each corner |
 | `tests/` | tests of the measurement code, planted faults in `tests/faults/`, inputs in `tests/cases/` |
 | `doc/` | the design review table and notes on design failures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

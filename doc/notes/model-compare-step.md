@@ -161,3 +161,8 @@ in the fall limit. The row is now met at every corner. At ff_cold the transistor
 within 7% of the transistors' at every corner, and the two responses differ by 0.13 to 0.18 ps rms a cycle on a
 10 ps step. The compare bench took 703, 596 and 730 s of CPU at tt, ss_hot and ff_cold in the final runs, with
 other benches sharing the machine.
+
+With the detector restorers' own routes to the early/late flop in the cells and the parameter files refitted
+to them, `signoff sim` of the compare bench on 67a1fc9 gave 2.77%, 5.54% and 1.93% at tt, ss_hot and ff_cold
+(area time constants 1.11%, 1.51% and 5.26% apart, rms differences 0.186, 0.199 and 0.127 ps), in 570, 535 and
+576 s of CPU.
