@@ -74,3 +74,9 @@ sources missed the threshold. The bisection is now centred on the source skew at
 by one run at zero source skew. With the patch in a scratch copy the row then reads a threshold of -7.80 ps
 against a zero of -0.64 ps at tt, an offset of 7.17 ps, and 5.19 ps at ff_cold (limit 2 ps). It was not run
 at ss_hot.
+
+In the CI run of 9e066f5 the fault stopped the bench at ss_hot, where `d8` lagged `d0` by 19.7 ps at equal
+sources and the bench refused any lag above 16 ps, so the row gave no figure there and the fault counted as not
+caught. The bench now accepts a lag of up to a quarter period, beyond which the flop and the PFD would pair
+edges of different cycles. With the patch in a scratch copy it then reads 11.21 ps at ss_hot (`signoff sim`,
+threshold -12.62 ps against a zero of -1.41 ps).
