@@ -60,43 +60,40 @@ block. It is described in `rtl/README.md`. It is closed around the loop model (`
 
 Every figure names its bench and says whether it comes from the schematic (transistors, pre-layout, wire
 loads estimated) or the model (real-number, fitted at that corner by the model bench's own block runs). Nothing
-is extracted, because ASAP7 has no analog layout here. "CI run of 9e066f5" is a whole `.ci/run` in a clean
-clone of that commit (8 cores, empty HOME). Its logic bench stopped on a parameter file without the cells'
-fingerprint and its compare and model benches ran the fit of before the model change, so those rows come from
-the `signoff sim` runs named beside them, on the cells of 5b52d9b, which match 9e066f5's. The loop bench runs at
-interpolator code 12 and starts from an operating point with every node clamped (note "Benches: the uic start
+is extracted, because ASAP7 has no analog layout here. "CI run of 865daf4" is a whole `.ci/run` in a clean
+clone of that commit (8 cores, empty HOME). The loop bench runs at interpolator code 12 and starts from an operating point with every node clamped (note "Benches: the uic start
 kicks the OSDI devices").
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
-| locked at 4 / 3 GHz | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, schematic, CI run of 9e066f5 |
-| static phase error at 4 / 3 GHz (ps) | at most 5 | 0.25 / 0.40 | 0.32 / 0.48 | 0.05 / 0.06 | loop, schematic, CI run of 9e066f5 |
-| analog power at 4 GHz (mW) | at most 3, tt | 0.867 | | | loop, schematic, CI run of 9e066f5 |
-| shortest line delay (ps) | at most 250 | 175.8 | 233.4 | 139.0 | line, schematic, CI run of 9e066f5 |
-| longest line delay (ps) | at least 333 | 472.7 | 556.2 | 352.3 | line, schematic, CI run of 9e066f5 |
-| least band overlap (%) | at least 10 | 75.4 | 62.0 | 79.7 | line, schematic, CI run of 9e066f5 |
-| delay floor, band 0 at `vhi` (ps) | at least 125 | 175.8 | 233.4 | 139.0 | line, schematic, CI run of 9e066f5 |
-| adjacent-phase spacing error at 4 GHz, worst of 20 seeds (ps) | at most 4 | 6.98 | 5.25 (14 seeds) | 8.87 | spacing, schematic, CI run of 9e066f5 |
-| seeds that no band holds inside the window | at most 0 | 0 | 6 | 0 | spacing, schematic, CI run of 9e066f5 |
-| interpolator DNL at 3 / 4 GHz (LSB) | at most 0.5, tt | 0.15 / 0.38 | 0.49 / 0.75 | 0.48 / 0.31 | interp, schematic, CI run of 9e066f5 |
-| interpolator reversals, 3 and 4 GHz | 0 | 0 | 0 | 0 | interp, schematic, CI run of 9e066f5 |
-| first edge after a code change, from the held edge (LSB) | at most 1 | 5.23 | 5.90 | 4.23 | interp, schematic, CI run of 9e066f5 |
-| detector tap skew over 64 codes (ps) | at most 0.5 | 0.299 | 0.496 | 0.170 | interp, schematic, CI run of 9e066f5 |
-| PFD reset overlap at zero error (ps) | at most 10 | 8.05 | 9.71 | 6.41 | pfd, schematic, CI run of 9e066f5 |
-| early/late threshold against the PFD's zero (ps) | at most 2 | 0.74 | 0.61 | 0.83 | earlylate, schematic, CI run of 9e066f5 |
-| pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.59 | 0.07 | pump, schematic, CI run of 9e066f5 |
-| restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic, CI run of 9e066f5 |
-| regulator bandwidth over the loop's | at least 2 | 11.2 | 3.70 | 39.5 | regulator, schematic, CI run of 9e066f5 |
-| regulator phase margin (deg) | at least 45 | 68.7 | 97.8 | 52.1 | regulator, schematic, CI run of 9e066f5 |
-| false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of 9e066f5 |
-| window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic, CI run of 9e066f5 |
-| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.057 / 0.090 | 0.067 / 0.055 | 0.063 / 0.061 | model, `signoff sim` of the model bench on 5b52d9b |
+| locked at 4 / 3 GHz | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, schematic, CI run of 865daf4 |
+| static phase error at 4 / 3 GHz (ps) | at most 5 | 0.25 / 0.40 | 0.32 / 0.48 | 0.05 / 0.06 | loop, schematic, CI run of 865daf4 |
+| analog power at 4 GHz (mW) | at most 3, tt | 0.867 | | | loop, schematic, CI run of 865daf4 |
+| shortest line delay (ps) | at most 250 | 175.8 | 233.4 | 139.0 | line, schematic, CI run of 865daf4 |
+| longest line delay (ps) | at least 333 | 472.7 | 556.2 | 352.3 | line, schematic, CI run of 865daf4 |
+| least band overlap (%) | at least 10 | 75.4 | 62.0 | 79.7 | line, schematic, CI run of 865daf4 |
+| delay floor, band 0 at `vhi` (ps) | at least 125 | 175.8 | 233.4 | 139.0 | line, schematic, CI run of 865daf4 |
+| adjacent-phase spacing error at 4 GHz, worst of 20 seeds (ps) | at most 4 | 6.98 | 5.25 (14 seeds) | 8.87 | spacing, schematic, CI run of 865daf4 |
+| seeds that no band holds inside the window | at most 0 | 0 | 6 | 0 | spacing, schematic, CI run of 865daf4 |
+| interpolator DNL at 3 / 4 GHz (LSB) | at most 0.5, tt | 0.15 / 0.38 | 0.49 / 0.75 | 0.48 / 0.31 | interp, schematic, CI run of 865daf4 |
+| interpolator reversals, 3 and 4 GHz | 0 | 0 | 0 | 0 | interp, schematic, CI run of 865daf4 |
+| first edge after a code change, from the held edge (LSB) | at most 1 | 5.23 | 5.90 | 4.23 | interp, schematic, CI run of 865daf4 |
+| detector tap skew over 64 codes (ps) | at most 0.5 | 0.299 | 0.496 | 0.170 | interp, schematic, CI run of 865daf4 |
+| PFD reset overlap at zero error (ps) | at most 10 | 8.05 | 9.71 | 6.41 | pfd, schematic, CI run of 865daf4 |
+| early/late threshold against the PFD's zero (ps) | at most 2 | 0.74 | 0.61 | 0.83 | earlylate, schematic, CI run of 865daf4 |
+| pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.59 | 0.07 | pump, schematic, CI run of 865daf4 |
+| restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic, CI run of 865daf4 |
+| regulator bandwidth over the loop's | at least 2 | 11.2 | 3.70 | 39.5 | regulator, schematic, CI run of 865daf4 |
+| regulator phase margin (deg) | at least 45 | 68.7 | 97.8 | 52.1 | regulator, schematic, CI run of 865daf4 |
+| false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of 865daf4 |
+| window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic, CI run of 865daf4 |
+| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.057 / 0.090 | 0.067 / 0.055 | 0.063 / 0.061 | model, CI run of 865daf4 |
 | relock after 1 us of standby (cycles) | at most 64 | 27 | 28 | 30 | model, the same runs |
 | filter hold beyond the logic's preset (divided cycles) | at least 1 | 95 | 29 | 221 | model, the same runs |
 | cold start, band search included (ns) | at most 2000, stretch | 511 | 511 | 511 | model, the same runs |
 | below-range input flagged | 1 | 1 | 1 | 1 | model, the same runs |
-| model against transistors, step time constant (%) | at most 20 | 2.77 | 5.54 | 1.93 | compare, schematic against model, `signoff sim` on 67a1fc9 |
-| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 at every corner's fit | | | logic (Icarus, model fits of 5b52d9b), `signoff sim` |
+| model against transistors, step time constant (%) | at most 20 | 2.77 | 5.54 | 1.93 | compare, schematic against model, CI run of 865daf4 |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 at every corner's fit | | | logic (Icarus, around the model fitted at each corner), CI run of 865daf4 |
 
 The interpolator bench judges every code on a held cycle and measures the first edge after each code change
 separately, with changes made at the logic's own timing (eight offsets across the cycle, and 31 to 32 and 63 to
@@ -116,7 +113,8 @@ under mismatch" and "dll_line: regulator offset moves the lock point").
 ![Lock transient](doc/lock_tt_4g.png)
 
 The plots are drawn by `tools/plot_tuning.py`, `tools/plot_lock.py` and `tools/plot_interp.py` from the line,
-loop (4 GHz) and interpolator benches at tt of the CI run of 9e066f5 (schematic).
+loop (4 GHz) and interpolator benches at tt of a clean-clone run of 9e066f5 (schematic), whose figures the CI
+run of 865daf4 repeats exactly.
 
 ## Crossings and doubled wires
 
@@ -210,26 +208,27 @@ Not run with wire_scale 2 yet: loop, compare, model, interp, spacing, line, regu
 ## Run time
 
 The whole `.ci/run` must stay within 40 minutes of wall time and 3 hours of CPU time on 8 cores, so that a
-machine with 2 cores still finishes inside CI's 120 minutes. It does not yet. The last clean-clone run of the
-final commit FINAL_RUN_LINE
+machine with 2 cores still finishes inside CI's 120 minutes. It does not yet. The CI run of 865daf4 (clean
+clone, empty HOME, 8 cores, `time bash .ci/run`, nothing else running) took 42.5 minutes of wall time and 4.9
+hours of CPU (291.6 minutes user, 1.4 system). Its spec section took 34 minutes and its faults 9, and it ended
+SIGNOFF OPEN with every failing row in `signoff/pending` and the four faults caught.
 
-The CI run of 9e066f5 (clean clone, empty HOME, `time bash .ci/run`) took 45 minutes of wall time and 4.6 hours
-of CPU (273.8 minutes user, 1.4 system), while three model bench runs of ours shared the machine for its first
-25 minutes. Its spec section took 36 minutes and its faults 8. The table gives each bench's ngspice CPU as the
-bench prints it (`cpu_s`, and the loop's `preset_cpu_s`), all corners and the faults aimed at it, against the
-architecture's allowance. A bench's own Python adds a few seconds.
+The table gives each bench's ngspice CPU in that run as the bench prints it (`cpu_s`, and the loop's
+`preset_cpu_s`), all corners and the faults aimed at it, against the architecture's allowance. A bench's own
+Python adds a few seconds, and the tests and set-up about a minute.
 
-| bench | allowance (s) | CI run of 9e066f5 (s) | where it goes |
+| bench | allowance (s) | CI run of 865daf4 (s) | where it goes |
 |---|---|---|---|
-| loop, six runs | 1,800 | 2,168 | presets 1,109, closed loops 1,059 (46 cycles) |
-| interpolator with the tap skew | 2,400 | 4,272 | 1,424 / 1,354 / 1,494 a corner: two cycles a code at 3 and 4 GHz, 32 named first edges, the lock search |
-| spacing | 1,500 | 1,761 | 574 / 503 / 684, 1.5 to 1.7 line runs a seed |
-| compare | 1,200 | 1,507 | the fit of before the model change; with the stair fit, `signoff sim` on 67a1fc9 gave 570 / 535 / 576 s a corner |
-| model and its fault | 1,200 | 2,494 | 1,270 for the rows and 1,224 for `pump_reference_diode_oversized`, the fit of before the model change; with the stair fit the rows took 327 / 303 / 353 s a corner in `signoff sim` on 5b52d9b |
-| line | 1,000 | 991 | |
-| regulator | 750 | 961 | |
-| false-lock, PFD, early/late, pump, pairing, window | 850 | 2,146 | pairing 606, false-lock 453, PFD 410, early/late 346 and its fault 258, window 34, pump and its fault 39 |
-| total | 10,800 | 16,298 | |
+| loop, six runs | 1,800 | 2,416 | presets 1,212, closed loops 1,204 (46 cycles) |
+| interpolator with the tap skew | 2,400 | 4,509 | 1,504 / 1,426 / 1,579 at tt / ss_hot / ff_cold: two cycles a code at 3 and 4 GHz, 32 named first edges, the lock search |
+| spacing | 1,500 | 1,761 | 567 / 499 / 696, 1.5 to 1.7 line runs a seed |
+| compare | 1,200 | 1,888 | 634 / 600 / 654 |
+| model and its fault | 1,200 | 2,249 | 1,065 for the rows and 1,184 for `pump_reference_diode_oversized` |
+| line | 1,000 | 965 | |
+| regulator | 750 | 1,005 | |
+| false-lock, PFD, early/late, pump, pairing, window | 850 | 2,509 | pairing 580, false-lock 539, early/late 418 and its fault 500, PFD 386, window 37, pump and its fault 49 |
+| logic | 100 | 135 | the bench 62 and its fault 73 |
+| total | 10,800 | 17,437 | |
 
 The savings so far are the faults moved to short benches, a model bench fitted from stair runs, 46 loop cycles
 instead of 64, the tap skew read from the interpolator's runs, decks cut from the macro, KLU for transients and
