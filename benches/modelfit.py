@@ -11,6 +11,7 @@ import numpy as np
 import linechar
 import measure
 import pumpchar
+import regulator
 import startup
 from spicerun import SimulationError, read_table, run
 
@@ -239,16 +240,8 @@ def stair_deck(corner, band, levels, name, reach=1):
     if found != 1:
         raise SimulationError(f"{name}: the line deck's vctrl source was not found")
 
-    # ammeter between the regulator and the line
-    text, found = re.subn(r"^(xline0 .*) vreg0 (vdd 0 dll_line)$", r"\1 supply0 \2\nVsense0 vreg0 supply0 0", text,
-                          flags=re.MULTILINE)
-    if found == 0:
-        raise SimulationError(f"{name}: the line deck has no xline0 on vreg0")
-    for command in ("save", "wrdata"):
-        text, found = re.subn(rf"^({command} .*v\(vreg0\))$", r"\1 i(vsense0)", text, flags=re.MULTILINE)
-        if found != 1:
-            raise SimulationError(f"{name}: the line deck has no single {command} line that ends at v(vreg0)")
-    return text, release
+    # ammeter between the regulator and the line, as the regulator bench places it
+    return regulator.metered(text, 0), release
 
 
 def stair_points(table, release, levels, reach=1, period=FIT_PERIOD):
@@ -277,7 +270,7 @@ def stair_points(table, release, levels, reach=1, period=FIT_PERIOD):
         settle = FIRST_SETTLE if index == 0 else STAIR_SETTLE
         begin = bounds[index] + settle * period
         end = bounds[index + 1]
-        current = measure.mean_power(time, table["i(vsense0)"], 1.0, begin, end)
+        current = measure.mean_power(time, table["i(vsense)"], 1.0, begin, end)
         mean_vreg = measure.mean_power(time, vreg, 1.0, begin, end)
         chosen = delays[(launch >= begin) & (launch + delays <= end)]
         if chosen.size < 2:

@@ -426,7 +426,7 @@ def stair_table(levels, delay_of, release=0.5e-9, period=250e-12, lose=None, rea
         launch += period
         number += 1
     return {"time": time, "v(xline0.tap0p)": tap0, "v(xline0.tap8p)": tap8, "v(vreg0)": np.full(time.size, 0.5),
-            "i(vsense0)": np.full(time.size, 150e-6)}, release
+            "i(vsense)": np.full(time.size, 150e-6)}, release
 
 
 def test_stairs_give_each_level_its_own_delay():
