@@ -11,14 +11,21 @@ import measure
 from macro import STIMULUS_CELLS
 from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench, side_by_side
 
-# One detector a case, side by side in every deck: (input frequency, input duty cycle).
+# One deck a case: (input frequency, input duty cycle).
 CASES = {"d40": (4e9, 0.4), "d50": (4e9, 0.5), "d60": (4e9, 0.6), "3g_d50": (3e9, 0.5)}
 ROW_CASES = ("d40", "d50", "d60")
 
-# Line delays in periods, each run for every case. fl must be low up to some point of the grid and high
-# from the next one on, and the threshold is then bisected between those two.
-GRID = (0.55, 1.0, 1.25, 1.5, 1.95)
-STEPS = 6
+# Line delays in periods where fl must be low, low and high. They lie far from the threshold, so they check
+# the detector's shape and are never part of the search.
+CHECKS = {0.55: 0, 1.0: 0, 1.95: 1}
+
+# The threshold is bisected from the middle half of the row's window (1.25 to 1.5 T), whose ends are taken
+# as fl low and high without a run. The detector is built to set at 4T/3 plus its sampler's own 12 ps or so.
+# An end of the last interval that was never run is run at the end, and where fl there is not as taken, the
+# search goes on out to the nearest check. The last interval is 0.25 T / 64 wide (1 ps at 4 GHz), on the same
+# points as a bisection over the whole window.
+LIMITS = (1.3125, 1.4375)
+WIDTH = 0.25 / 64
 
 DECK = ROOT / "benches/falselock.sp"
 PORTS = ["t0", "t6", "line_en", "fu_en", "fl", "fu", "vdd", "vss"]
@@ -27,10 +34,10 @@ PORTS = ["t0", "t6", "line_en", "fu_en", "fl", "fu", "vdd", "vss"]
 FIRST_EDGE = 250e-12
 EDGE = 15e-12
 
-# The bench keeps a 1 ps step limit. Near the threshold the detector's decision depends on the step: with
-# 2.5 ps fl changed between its two reads in the last bisection step at tt, and with 5 ps the threshold at tt
-# read 1.3730 T against 1.3809 T.
-MAX_STEP = 1e-12
+# 50 steps of the 4 GHz cycle. With one detector a deck the run time is set by the detector's own edges,
+# and a 5 ps limit costs about a third of a 1 ps one. The thresholds against 1 ps runs are in the note
+# "Benches: the false-lock threshold depends on the step limit".
+MAX_STEP = 5e-12
 
 # fl is read just before tap 0 edges 4 and 6, so a sample taken on edges 2 and 4 near the threshold has
 # most of two periods to resolve
@@ -45,24 +52,22 @@ def cell_ports(netlist_text, cell="dll_falselock"):
     return (match.group(1) + match.group(2).replace("\n+", " ")).split()
 
 
-def parameters(ratios):
-    """The deck's parameters with every case at its own line delay in periods."""
-    stop = FIRST_EDGE + max(READS[-1] / frequency for frequency, _ in CASES.values()) + 50e-12
-    values = {"first_edge": f"{FIRST_EDGE:.6e}", "edge": f"{EDGE:.4e}", "stop": f"{stop:.6e}",
-              "max_step": f"{MAX_STEP:.4e}"}
-    for case, (frequency, duty) in CASES.items():
-        period = 1 / frequency
-        values |= {f"period_{case}": f"{period:.6e}", f"high_{case}": f"{duty * period - EDGE:.6e}",
-                   f"tap6_{case}": f"{FIRST_EDGE + 6 * ratios[case] * period / 8:.6e}"}
-    return values
+def parameters(case, ratio):
+    """The deck's parameters for one case at a line delay of ratio periods."""
+    frequency, duty = CASES[case]
+    period = 1 / frequency
+    stop = FIRST_EDGE + READS[-1] * period + 50e-12
+    return {"first_edge": f"{FIRST_EDGE:.6e}", "edge": f"{EDGE:.4e}", "stop": f"{stop:.6e}",
+            "max_step": f"{MAX_STEP:.4e}", "period": f"{period:.6e}", "high": f"{duty * period - EDGE:.6e}",
+            "tap6": f"{FIRST_EDGE + 6 * ratio * period / 8:.6e}"}
 
 
-def deck(corner, ratios):
-    """Every case at its own line delay (in periods), taps 0 and 6 from sources through kit buffers."""
+def deck(corner, case, ratio):
+    """One case at a line delay of ratio periods, taps 0 and 6 from sources through kit buffers."""
     ports = cell_ports(corner.netlist.read_text())
     if ports != PORTS:
         raise SimulationError(f"dll_falselock has ports {' '.join(ports)}, the deck wires {' '.join(PORTS)}")
-    return plain_deck(DECK, corner, parameters(ratios), schematics=STIMULUS_CELLS)
+    return plain_deck(DECK, corner, parameters(case, ratio), schematics=STIMULUS_CELLS)
 
 
 def decision(time, fl, fu, reads, vdd):
@@ -84,72 +89,85 @@ def decision(time, fl, fu, reads, vdd):
     return bits.pop()
 
 
-def simulate(corner, ratios, name):
-    """{case: fl} with every case at its own line delay in periods, run in a folder of its own."""
+def simulate(corner, case, ratio):
+    """fl of one case at a line delay of ratio periods, run in a folder of its own."""
+    name = f"falselock_{case}_{ratio:.6f}"
     corner = copy.copy(corner)
     corner.folder = corner.folder / name
     output = corner.folder / "falselock.txt"
     output.unlink(missing_ok=True)
-    run(deck(corner, ratios), corner.folder, name)
+    run(deck(corner, case, ratio), corner.folder, name)
     os.replace(output, corner.folder / f"{name}.txt")
     table = read_table(corner.folder / f"{name}.txt")
-    result = {}
-    for case, (frequency, _) in CASES.items():
-        reads = [FIRST_EDGE + cycles / frequency for cycles in READS]
-        result[case] = decision(table["time"], table[f"v(fl_{case})"], table[f"v(fu_{case})"], reads, corner.vdd)
-    return result
+    frequency = CASES[case][0]
+    reads = [FIRST_EDGE + cycles / frequency for cycles in READS]
+    return decision(table["time"], table["v(fl)"], table["v(fu)"], reads, corner.vdd)
 
 
-def bracket(grid):
-    """Per case, the grid's last ratio with fl low and first with fl high.
+def check_shape(case, found):
+    """Fail unless fl was low and high at the checks as CHECKS asks."""
+    if any(found[ratio] != bit for ratio, bit in CHECKS.items()):
+        pattern = ", ".join(f"{ratio:g} T: {found[ratio]}" for ratio in sorted(CHECKS))
+        raise measure.MeasurementError(f"{case}: fl is not low then high over the checks ({pattern})")
 
-    grid maps a ratio to {case: fl}. Any case whose fl is not low below one point of the grid and high from
-    there on fails, because its threshold cannot be bisected.
+
+def threshold(decide, limits, outer, width):
+    """Line delay in periods at which fl sets, by bisection, and the ratios that were run.
+
+    decide maps a ratio to fl. limits are taken as fl low and high without a run, and outer gives a ratio
+    that was run with fl low and one with fl high, beyond them. The result is the middle of the last
+    interval, whose ends have both been run.
     """
-    ratios = sorted(grid)
-    found = {}
-    for case in CASES:
-        bits = [grid[ratio][case] for ratio in ratios]
-        if 1 not in bits or 0 not in bits or bits != sorted(bits):
-            pattern = ", ".join(f"{ratio:g} T: {bit}" for ratio, bit in zip(ratios, bits))
-            raise measure.MeasurementError(f"{case}: fl is not low then high over the grid ({pattern})")
-        first = bits.index(1)
-        found[case] = (ratios[first - 1], ratios[first])
-    return found
+    low, high = limits
+    below, above = outer
+    if not below < low < high < above:
+        raise measure.MeasurementError(f"search limits {low:g} to {high:g} do not lie inside {below:g} to {above:g}")
+    run_low = run_high = False
+    tried = []
 
+    def fl(ratio):
+        bit = decide(ratio)
+        if bit not in (0, 1):
+            raise measure.MeasurementError(f"fl at {ratio:g} T is {bit!r}, not 0 or 1")
+        tried.append(ratio)
+        return bit
 
-def bisect(decide, brackets, steps):
-    """Threshold of every case by bisection, all cases side by side in each step.
-
-    decide maps {case: ratio} to {case: fl}, and brackets gives each case a ratio with fl low and one with
-    fl high. The result is the middle of the last interval.
-    """
-    below = {case: low for case, (low, _) in brackets.items()}
-    above = {case: high for case, (_, high) in brackets.items()}
-    if any(not below[case] < above[case] for case in brackets):
-        raise measure.MeasurementError("a search interval is empty")
-    for step in range(steps):
-        middle = {case: (below[case] + above[case]) / 2 for case in brackets}
-        bits = decide(middle, step)
-        for case in brackets:
-            if bits[case]:
-                above[case] = middle[case]
+    while True:
+        while high - low > width:
+            middle = (low + high) / 2
+            if fl(middle):
+                high, run_high = middle, True
             else:
-                below[case] = middle[case]
-    return {case: (below[case] + above[case]) / 2 for case in brackets}
+                low, run_low = middle, True
+        if not run_low:
+            run_low = True
+            if fl(low):
+                low, high, run_high = below, low, True
+                continue
+        if not run_high:
+            run_high = True
+            if not fl(high):
+                low, high = high, above
+                continue
+        return (low + high) / 2, tried
+
+
+def search(corner, case):
+    """Threshold of one case in periods: the checks first, then the bisection."""
+    found = {ratio: simulate(corner, case, ratio) for ratio in CHECKS}
+    check_shape(case, found)
+    below = max(ratio for ratio, bit in CHECKS.items() if bit == 0)
+    above = min(ratio for ratio, bit in CHECKS.items() if bit == 1)
+    value, _ = threshold(lambda ratio: simulate(corner, case, ratio), LIMITS, (below, above), WIDTH)
+    return value
 
 
 def main():
     corner = Corner()
     before = child_cpu_seconds()
 
-    # the grid's runs are independent, the bisection's are not
-    def at_ratio(ratio):
-        return simulate(corner, dict.fromkeys(CASES, ratio), f"falselock_grid_{ratio:g}")
-
-    grid = dict(zip(GRID, side_by_side(at_ratio, GRID)))
-    thresholds = bisect(lambda ratios, step: simulate(corner, ratios, f"falselock_step{step}"),
-                        bracket(grid), STEPS)
+    # each case is its own search, so the cases run side by side
+    thresholds = dict(zip(CASES, side_by_side(lambda case: search(corner, case), CASES)))
     for case in CASES:
         print(f"threshold_periods_{case} = {thresholds[case]:.4f}")
     for case in ROW_CASES:

@@ -57,18 +57,21 @@ def test_window_decks(tmp_path):
 
 def test_falselock_deck(tmp_path):
     corner = fake_corner(tmp_path)
-    ratios = {"d40": 1.5, "d50": 1.0, "d60": 1.25, "3g_d50": 1.2}
-    text = falselock.deck(corner, ratios)
+    text = falselock.deck(corner, "d40", 1.5)
     filled(text, corner)
     # 40% of 250 ps high, 15 ps edges included, and tap 6 at 6/8 of 375 ps after tap 0
-    assert float(param(text, "high_d40")) == pytest.approx(85e-12)
-    assert float(param(text, "tap6_d40")) == pytest.approx(falselock.FIRST_EDGE + 281.25e-12)
-    assert param(text, "period_3g_d50") == "3.333333e-10"
-    assert float(param(text, "tap6_3g_d50")) == pytest.approx(falselock.FIRST_EDGE + 300e-12, abs=1e-16)
+    assert float(param(text, "high")) == pytest.approx(85e-12)
+    assert float(param(text, "tap6")) == pytest.approx(falselock.FIRST_EDGE + 281.25e-12)
     assert float(param(text, "first_edge")) == falselock.FIRST_EDGE
     assert float(param(text, "edge")) == falselock.EDGE
+    assert float(param(text, "max_step")) == falselock.MAX_STEP
+    assert float(param(text, "stop")) > falselock.FIRST_EDGE + falselock.READS[-1] / 4e9
 
-    # the last read of the 3 GHz case falls inside the run
+    text = falselock.deck(corner, "3g_d50", 1.2)
+    assert param(text, "period") == "3.333333e-10"
+    assert float(param(text, "tap6")) == pytest.approx(falselock.FIRST_EDGE + 300e-12, abs=1e-16)
+
+    # the last read of the 3 GHz case falls inside its run
     assert float(param(text, "stop")) > falselock.FIRST_EDGE + falselock.READS[-1] / 3e9
 
 
@@ -76,7 +79,7 @@ def test_falselock_deck_refuses_other_ports(tmp_path):
     corner = fake_corner(tmp_path)
     corner.netlist.write_text(".subckt dll_falselock t0 t3 t6 line_en fu_en fl fu vdd vss\n.ends\n")
     with pytest.raises(spicerun.SimulationError):
-        falselock.deck(corner, dict.fromkeys(falselock.CASES, 1.0))
+        falselock.deck(corner, "d50", 1.0)
 
 
 def test_pump_deck(tmp_path):

@@ -46,56 +46,82 @@ def test_decision_refuses_bad_levels():
         falselock.decision(time, fl, fl, [0.9e-9, 2.5e-9], VDD)
 
 
-def test_bracket_per_case():
-    grid = {
-        0.55: dict.fromkeys(falselock.CASES, 0),
-        1.0: dict.fromkeys(falselock.CASES, 0),
-        1.25: {"d40": 0, "d50": 1, "d60": 0, "3g_d50": 0},
-        1.5: dict.fromkeys(falselock.CASES, 1),
-        1.95: dict.fromkeys(falselock.CASES, 1),
-    }
-    found = falselock.bracket(grid)
-    assert found["d40"] == (1.25, 1.5)
-    assert found["d50"] == (1.0, 1.25)
+def test_checks_must_be_low_then_high():
+    falselock.check_shape("d50", {0.55: 0, 1.0: 0, 1.95: 1})
 
 
 @pytest.mark.parametrize("bits", [
-    (1, 0, 0, 1, 1),   # set at half a period
-    (1, 1, 1, 0, 0),   # polarity swapped
-    (0, 0, 0, 0, 0),   # never set
-    (0, 0, 1, 0, 1),   # set, cleared and set again
+    (1, 0, 1),   # set at half a period
+    (0, 1, 1),   # set in lock
+    (1, 1, 0),   # polarity swapped
+    (0, 0, 0),   # never set
 ])
-def test_bracket_refuses_a_grid_that_is_not_low_then_high(bits):
-    grid = {ratio: dict.fromkeys(falselock.CASES, 0) for ratio in falselock.GRID}
-    for ratio, bit in zip(falselock.GRID, bits):
-        grid[ratio]["d60"] = bit
+def test_checks_refuse_a_detector_that_is_not_low_then_high(bits):
     with pytest.raises(measure.MeasurementError):
-        falselock.bracket(grid)
+        falselock.check_shape("d60", dict(zip(sorted(falselock.CHECKS), bits)))
 
 
-def test_bisect_finds_each_threshold():
-    truth = {"d40": 1.3105, "d50": 1.4420, "d60": 1.2710, "3g_d50": 1.3333}
-    calls = []
+def detector(truth):
+    """A decide stand-in that sets fl above `truth` periods, and the ratios it was asked for."""
+    asked = []
 
-    def decide(ratios, step):
-        calls.append(step)
-        return {case: int(ratio > truth[case]) for case, ratio in ratios.items()}
+    def decide(ratio):
+        asked.append(ratio)
+        return int(ratio > truth)
+    return decide, asked
 
-    brackets = {case: (1.25, 1.5) if value > 1.25 else (1.0, 1.25) for case, value in truth.items()}
-    found = falselock.bisect(decide, brackets, 6)
-    assert calls == list(range(6))
-    for case, value in truth.items():
-        assert found[case] == pytest.approx(value, abs=0.25 / 2 ** 7 + 1e-9)
 
-    # the same thresholds given in the other order land on the same cases
-    swapped = dict(zip(truth, reversed(list(truth.values()))))
-    truth = swapped
-    found = falselock.bisect(decide, {case: (1.25, 1.5) for case in truth}, 6)
-    assert found["d40"] == pytest.approx(1.3333, abs=0.002)
-    assert found["3g_d50"] == pytest.approx(1.3105, abs=0.002)
+OUTER = (1.0, 1.95)
 
+
+@pytest.mark.parametrize("truth", [1.3809, 1.3691, 1.3613, 1.3887, 1.3340, 1.4200])
+def test_threshold_inside_the_limits(truth):
+    decide, asked = detector(truth)
+    value, tried = falselock.threshold(decide, falselock.LIMITS, OUTER, falselock.WIDTH)
+    assert value == pytest.approx(truth, abs=falselock.WIDTH / 2)
+    # five halvings of the middle half of the window, and the ends never run
+    assert len(asked) == 5 and tried == asked
+    assert not set(asked) & set(falselock.LIMITS)
+
+
+def test_threshold_lands_on_the_whole_window_points():
+    # the same last interval as a bisection over 1.25 to 1.5 T in six steps
+    decide, _ = detector(1.3809)
+    value, _ = falselock.threshold(decide, falselock.LIMITS, OUTER, falselock.WIDTH)
+    assert value == pytest.approx(1.25 + 0.25 * 33.5 / 64)
+
+
+@pytest.mark.parametrize("truth", [1.2, 1.3, 1.31, 1.44, 1.46, 1.7])
+def test_threshold_outside_the_limits_is_followed_out(truth):
+    decide, asked = detector(truth)
+    value, _ = falselock.threshold(decide, falselock.LIMITS, OUTER, falselock.WIDTH)
+    assert value == pytest.approx(truth, abs=falselock.WIDTH / 2)
+    # the limit next to the threshold was run, and found not as taken
+    limit = falselock.LIMITS[0] if truth < falselock.LIMITS[0] else falselock.LIMITS[1]
+    assert limit in asked
+
+
+def test_threshold_next_to_a_limit_runs_that_limit():
+    # a threshold just inside the low limit leaves the low end unrun until the end
+    low = falselock.LIMITS[0]
+    decide, asked = detector(low + falselock.WIDTH / 4)
+    value, _ = falselock.threshold(decide, falselock.LIMITS, OUTER, falselock.WIDTH)
+    assert asked[-1] == low
+    assert value == pytest.approx(low + falselock.WIDTH / 2)
+
+
+def test_threshold_refuses_bad_input():
+    decide, _ = detector(1.38)
     with pytest.raises(measure.MeasurementError):
-        falselock.bisect(decide, {case: (1.5, 1.25) for case in truth}, 6)
+        falselock.threshold(decide, (1.4375, 1.3125), OUTER, falselock.WIDTH)
+    with pytest.raises(measure.MeasurementError):
+        falselock.threshold(decide, falselock.LIMITS, (1.35, 1.95), falselock.WIDTH)
+
+    # fl that is neither low nor high
+    with pytest.raises(measure.MeasurementError):
+        falselock.threshold(lambda ratio: 0.5, falselock.LIMITS, OUTER, falselock.WIDTH)
+    with pytest.raises(measure.MeasurementError):
+        falselock.threshold(lambda ratio: None, falselock.LIMITS, OUTER, falselock.WIDTH)
 
 
 def test_ports():
@@ -130,21 +156,23 @@ def test_deck_places_the_taps(tmp_path):
     header.write_text("* tt\n.param vdd=0.7\n")
     netlist.write_text(".subckt dll_falselock t0 t6 line_en fu_en fl fu vdd vss\n.ends\n")
     corner = types.SimpleNamespace(header=header, netlist=netlist)
-    ratios = {"d40": 1.5, "d50": 1.0, "d60": 1.0, "3g_d50": 1.2}
-    text = falselock.deck(corner, ratios)
 
     # at 4 GHz and 1.5 T, tap 6 rises 6/8 of 375 ps after tap 0
-    start, high, period = pulse_times(text, "Vt6_d40")
+    text = falselock.deck(corner, "d40", 1.5)
+    start, high, period = pulse_times(text, "Vt6")
     assert start == pytest.approx(falselock.FIRST_EDGE + 281.25e-12, abs=1e-15)
-    assert pulse_times(text, "Vt0_d40")[0] == pytest.approx(falselock.FIRST_EDGE, abs=1e-15)
+    assert pulse_times(text, "Vt0")[0] == pytest.approx(falselock.FIRST_EDGE, abs=1e-15)
     assert period == pytest.approx(250e-12)
 
     # 40% duty: high for 100 ps, 15 ps edges included
     assert high + 15e-12 == pytest.approx(100e-12)
-    assert pulse_times(text, "Vt6_d60")[1] + 15e-12 == pytest.approx(150e-12)
+    assert pulse_times(falselock.deck(corner, "d60", 1.0), "Vt6")[1] + 15e-12 == pytest.approx(150e-12)
 
     # at 3 GHz and 1.2 T, tap 6 rises 300 ps after tap 0
-    assert pulse_times(text, "Vt6_3g_d50")[0] == pytest.approx(falselock.FIRST_EDGE + 300e-12, abs=1e-15)
+    text = falselock.deck(corner, "3g_d50", 1.2)
+    assert pulse_times(text, "Vt6")[0] == pytest.approx(falselock.FIRST_EDGE + 300e-12, abs=1e-15)
+    assert pulse_times(text, "Vt0")[2] == pytest.approx(1 / 3e9, rel=1e-6)
 
-    # only the taps that the detector takes are built
-    assert "Vt3_d40" not in text and "Vt0_d40" in text
+    # one detector a deck, and only the taps that the detector takes are built
+    assert text.count("dll_falselock") == 1
+    assert "Vt3" not in text and "Vt0" in text

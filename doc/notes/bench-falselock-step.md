@@ -14,3 +14,20 @@ With 5 ps the threshold at tt moved by 2 ps at 4 GHz, twice the bisection's last
 detector gave two answers at one line delay near its threshold. The detector decides on the timing of its
 toggle flops against each other, and near the threshold that timing is finer than a coarse step resolves.
 The bench therefore keeps 1 ps, and its grid's five runs now go side by side, which saves wall time only.
+
+## One detector a deck
+
+The four cases used to share one deck, so every edge of one detector cut the time step for all four. With
+one detector a deck, a run at the 5 ps limit takes under a second of CPU, against 5 to 8 s for the shared
+deck at 5 ps and 12 to 13 s at 1 ps. The threshold then no longer depends on the step at the 4 GHz cases.
+We ran the new bench (`signoff sim`, schematic, 4 GHz and 3 GHz at 50% duty) at both limits.
+
+| corner | 5 ps, 4 / 3 GHz (T) | 1 ps, 4 / 3 GHz (T) |
+|---|---|---|
+| tt | 1.3809 / 1.3691 | 1.3809 / 1.3691 (shared deck, the run before the change) |
+| ss_hot | 1.3887 / 1.3730 | 1.3887 / 1.3770 |
+| ff_cold | 1.3691 / 1.3613 | 1.3691 / 1.3613 |
+
+The 40% and 60% cases read the same as 50% at every corner. Only the 3 GHz case at ss_hot moved, by one last
+interval of the bisection (1.2 ps at 3 GHz), so the bench runs at 5 ps. No run of the new bench stopped on
+two different reads of fl.
