@@ -27,7 +27,10 @@ We ran the new bench (`signoff sim`, schematic, 4 GHz and 3 GHz at 50% duty) at 
 | tt | 1.3809 / 1.3691 | 1.3809 / 1.3691 (shared deck, the run before the change) |
 | ss_hot | 1.3887 / 1.3730 | 1.3887 / 1.3770 |
 | ff_cold | 1.3691 / 1.3613 | 1.3691 / 1.3613 |
+| ss, 0.665 V, -40 °C | 1.3848 / 1.3730 | 1.3887 / 1.3770 |
+| ff, 0.665 V, 125 °C | 1.3770 / 1.3652 | 1.377 at 4 GHz (crossings sweep, shared deck) |
 
-The 40% and 60% cases read the same as 50% at every corner. Only the 3 GHz case at ss_hot moved, by one last
-interval of the bisection (1.2 ps at 3 GHz), so the bench runs at 5 ps. No run of the new bench stopped on
+The 40% and 60% cases read the same as 50% at every corner. At the slow corners the 5 ps runs read one last
+interval of the bisection lower than the 1 ps runs (1 ps of line delay at 4 GHz, 1.2 ps at 3 GHz). That is
+small against the row's margin of about 27 ps, so the bench runs at 5 ps. No run of the new bench stopped on
 two different reads of fl.
