@@ -35,8 +35,9 @@ FIRST_EDGE = 250e-12
 EDGE = 15e-12
 
 # 50 steps of the 4 GHz cycle. With one detector a deck the run time is set by the detector's own edges,
-# and a 5 ps limit costs about a third of a 1 ps one. The thresholds against 1 ps runs are in the note
-# "Benches: the false-lock threshold depends on the step limit".
+# and a 5 ps limit costs about a third of a 1 ps one. Against 1 ps runs the threshold reads the same at tt and
+# ff_cold and one last interval (1 ps of line delay) lower at the slow corners, against a margin of about
+# 27 ps. The runs are in the note "Benches: the false-lock threshold depends on the step limit".
 MAX_STEP = 5e-12
 
 # fl is read just before tap 0 edges 4 and 6, so a sample taken on edges 2 and 4 near the threshold has
