@@ -31,3 +31,8 @@ A fast start must stay at least 0.1 T short of a period, more than twice the PFD
 A slow start must lie between 1.25 and 1.6 T, at least 0.25 T beyond a period and 0.4 T short of two, where
 the first pair would no longer be reference edge n+1 with tap 8 edge n. Force-up is held off in these runs, so
 the false-lock detector cannot move the filter at any slow start.
+
+At two crossed corners the prediction was checked as well (`signoff sim`, schematic). At ss, 0.665 V and
+-40 °C the fast start read 0.655 T and the first slow point, band 2 at 0.26 V, landed at 1.570 T. At ff,
+0.665 V and 125 °C the fast start read 0.671 T. The first slow point there, band 3 at 0.32 V, landed at
+1.220 T, so band 2 at 0.20 V was run next and landed at 1.382 T. Both corners had no wrong direction.
