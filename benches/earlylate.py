@@ -20,20 +20,31 @@ LINE = ROOT / "cells/dll_line.sp"
 
 PERIOD = 250e-12
 START = 100e-12
-CYCLES = 4
 
-# Skew is d8 minus d0. Nine halvings of 32 ps leave a bracket of 0.0625 ps. The bracket is centred on the
-# source skew that lines d8 up with d0, so a restorer slowed by its own load still lands inside it.
+# q is read after the second and third d0 edges. From the second edge on, the skew on d0 and d8 and the UP
+# and DN widths agree with those of the fourth to 0.001 ps at tt, so a fourth cycle adds nothing.
+CYCLES = 3
+
+# Skew is d8 minus d0. The flop's threshold is searched for within SPAN either side of the source skew that
+# lines d8 up with d0, so a restorer slowed by its own load still lands inside. From the run at equal sources
+# the source skew steps away on the side the flop points to, FIRST_STEP and then GROWTH times further each
+# time, until the decision turns. The bracket is then halved, at most STEPS times, until it is RESOLUTION
+# wide. Near the threshold at tt the flop then takes five runs where a bisection of the whole span took twelve.
 SPAN = 16e-12
-STEPS = 9
+FIRST_STEP = 0.5e-12
+GROWTH = 4
+STEPS = 12
 
 # d8 may sit this far from d0 at equal sources. Beyond a quarter period the flop and the PFD start to pair
 # edges of different cycles, so the bench cannot judge them.
 MISALIGNED = PERIOD / 4
 RESOLUTION = 0.1e-12
 
-# The PFD's zero is interpolated between runs at most this far apart, with at most five extra runs
+# The PFD's zero is interpolated between two runs at most ZERO_BRACKET apart that straddle it. Each extra run
+# is aimed by a secant through the runs nearest the zero and lands ZERO_NUDGE past its estimate, on the side
+# that still lacks a near run, so that one or two runs close the bracket. At most ZERO_STEPS are run.
 ZERO_BRACKET = 1e-12
+ZERO_NUDGE = 0.25e-12
 ZERO_STEPS = 5
 
 # q is read this far into the last two cycles, after the decision and before the next d0 edge
@@ -97,24 +108,41 @@ def comparison(table, vdd, period=PERIOD, start=START, cycles=CYCLES):
     return {"skew": skew, "late": decisions[-1], "up": widths["up"], "dn": widths["dn"]}
 
 
-def bisect(decide, low, high, steps):
-    """The two results that bracket the skew at which decide turns from early to late.
+def search(decide, start, low, high, first=FIRST_STEP, growth=GROWTH, resolution=RESOLUTION, steps=STEPS):
+    """The two results that bracket the skew at which the flop turns from early to late.
 
-    decide(skew) returns a mapping with "late" and the measured "skew". It must be early at low and late at
-    high, and the bracket is halved steps times.
+    decide(source skew) returns a mapping with "late", the measured "skew" and its "source". Where d8 lags or
+    leads d0 by more than first in the start run, the search starts instead from a run at the middle of low and
+    high, where they meet. From there, source skews step away on the side the decision points to, first and
+    then growth times further each time, but never past low or high, until the decision turns. The bracket is
+    then halved until the measured skews lie within resolution, at most steps times.
     """
-    below, above = decide(low), decide(high)
-    if below["late"] or not above["late"]:
-        raise measure.MeasurementError(f"the flop reads {'late' if below['late'] else 'early'} at "
-                                       f"{low * 1e12:.2f} ps and {'late' if above['late'] else 'early'} at "
-                                       f"{high * 1e12:.2f} ps, so its threshold is not between them")
+    if abs(start["skew"]) > first:
+        start = decide((low + high) / 2)
+    direction = -1.0 if start["late"] else 1.0
+    limit = low if start["late"] else high
+    last, distance = start, first
+    while True:
+        source = start["source"] + direction * distance
+        source = max(source, low) if direction < 0 else min(source, high)
+        result = decide(source)
+        if result["late"] != start["late"]:
+            break
+        if source == limit:
+            raise measure.MeasurementError(f"the flop reads {'late' if start['late'] else 'early'} from "
+                                           f"{start['source'] * 1e12:.2f} to {limit * 1e12:.2f} ps at the sources, "
+                                           "so its threshold is not within the span")
+        last, distance = result, distance * growth
+    below, above = (result, last) if start["late"] else (last, result)
+
     for _ in range(steps):
-        middle = (low + high) / 2
-        result = decide(middle)
-        if result["late"]:
-            high, above = middle, result
+        if above["skew"] - below["skew"] <= resolution:
+            break
+        middle = decide((below["source"] + above["source"]) / 2)
+        if middle["late"]:
+            above = middle
         else:
-            low, below = middle, result
+            below = middle
     return below, above
 
 
@@ -153,25 +181,65 @@ def zero_bracket(results):
     return results[order[index]], results[order[index + 1]]
 
 
+def zero_estimate(runs, nudge=ZERO_NUDGE):
+    """Skew d8 minus d0 at which the secant through the run nearest the PFD's zero (by UP minus DN) and the next
+    nearest at least nudge away from it crosses zero. UP must widen as d8 comes later."""
+    ordered = sorted(runs, key=lambda result: abs(result["up"] - result["dn"]))
+    nearest = ordered[0]
+    others = [result for result in ordered[1:] if abs(result["skew"] - nearest["skew"]) >= nudge]
+    other = others[0] if others else ordered[1]
+    rise = (other["up"] - other["dn"]) - (nearest["up"] - nearest["dn"])
+    run = other["skew"] - nearest["skew"]
+    if run == 0 or rise / run <= 0:
+        raise measure.MeasurementError("UP does not widen as d8 comes later, so UP and DN are swapped")
+    return nearest["skew"] - (nearest["up"] - nearest["dn"]) * run / rise
+
+
+def next_zero_run(runs, bracket=ZERO_BRACKET, nudge=ZERO_NUDGE):
+    """Source skew of the next run toward the PFD's zero, or None once two runs at most bracket apart straddle it."""
+    skews = np.array([result["skew"] for result in runs], dtype=float)
+    difference = np.array([result["up"] - result["dn"] for result in runs], dtype=float)
+    if skews.size < 2 or not np.all(np.isfinite(skews)) or not np.all(np.isfinite(difference)):
+        raise measure.MeasurementError("too few runs, or a run without figures, to find the PFD's zero")
+    late = [result for result in runs if result["up"] - result["dn"] >= 0]
+    early = [result for result in runs if result["up"] - result["dn"] < 0]
+    above = min(late, key=lambda result: result["skew"]) if late else None
+    below = max(early, key=lambda result: result["skew"]) if early else None
+    if above and below:
+        below, above = zero_bracket(runs)
+        if above["skew"] - below["skew"] <= bracket:
+            return None
+    estimate = zero_estimate(runs, nudge)
+    if above and below:
+        estimate = min(max(estimate, below["skew"]), above["skew"])
+        later = above["skew"] - estimate > estimate - below["skew"]
+    else:
+        later = above is None
+    target = estimate + nudge if later else estimate - nudge
+    nearest = min(runs, key=lambda result: abs(result["skew"] - target))
+    return target - (nearest["skew"] - nearest["source"])
+
+
 def pfd_zero(results, decide=None, bracket=ZERO_BRACKET, steps=ZERO_STEPS):
     """The PFD's zero: the skew d8 minus d0 at which its up and dn outputs, each under its pump switch gates,
     give pulses of equal width at VDD/2 in one comparison.
 
     This is the PFD's own balance point. It leaves out the pump, whose switches turn at their own thresholds
-    and whose filter side takes upb and dn. The runs of the flop's bisection are used first. Where the two
-    that bracket the zero lie more than bracket apart, decide(source skew) runs their midpoint, at most steps
-    times, and the zero is then interpolated linearly between the bracketing pair.
+    and whose filter side takes upb and dn. The runs of the flop's search are used first. Until two runs at
+    most bracket apart straddle the zero, decide(source skew) runs the point that next_zero_run aims at, at most
+    steps times. The zero is then interpolated linearly between the straddling pair.
     """
     runs = list(results)
+    if decide is not None:
+        for _ in range(steps):
+            source = next_zero_run(runs, bracket)
+            if source is None:
+                break
+            runs.append(decide(source))
+        if next_zero_run(runs, bracket) is not None:
+            raise measure.MeasurementError(f"the PFD's zero is not yet straddled by two runs within "
+                                           f"{bracket * 1e12:g} ps after {steps} extra runs")
     below, above = zero_bracket(runs)
-    for _ in range(steps):
-        if above["skew"] - below["skew"] <= bracket or decide is None:
-            break
-        runs.append(decide((below["source"] + above["source"]) / 2))
-        below, above = zero_bracket(runs)
-    if decide is not None and above["skew"] - below["skew"] > bracket:
-        width = (above["skew"] - below["skew"]) * 1e12
-        raise measure.MeasurementError(f"the PFD's zero is still bracketed by {width:.2f} ps")
     low = below["up"] - below["dn"]
     high = above["up"] - above["dn"]
     return float(below["skew"] + low / (low - high) * (above["skew"] - below["skew"]))
@@ -199,7 +267,8 @@ def main():
               f"DN {result['dn'] * 1e12:.3f} ps")
         return result
 
-    below, above = bisect(decide, *centred_span(decide(0.0)), STEPS)
+    aligned = decide(0.0)
+    below, above = search(decide, aligned, *centred_span(aligned))
     flop = threshold(below, above)
     zero = pfd_zero(results, decide)
     print(f"threshold_ps = {flop * 1e12:.3f}")

@@ -6,7 +6,7 @@ Early/late flop and PFD on the same detector taps
 .param skew=0
 .param start=100p
 .param edge=15p
-.param cycles=4
+.param cycles=3
 
 * the restorers' inputs swing to vline, vreg at the corner's lock point, which the script sets
 .param vline=0.5
@@ -68,13 +68,15 @@ Cwdnb dnb 0 {0.15f*wire_scale}
 Cwel early_late 0 {0.15f*wire_scale}
 Cwlogic logic_in 0 {0.15f*wire_scale}
 
+* A 1 ps step limit instead of 0.5 ps moved the skew on d0 and d8 by 0.002 ps, UP minus DN by 0.02 ps and
+* no decision of the flop at tt, and it saves 40% of the run.
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(d0) v(d8) v(up) v(dn) v(early_late)
-tran 0.1p $&tstop 0 0.5p uic
+tran 0.1p $&tstop 0 1p uic
 wrdata earlylate.txt v(d0) v(d8) v(up) v(dn) v(early_late)
 .endc
 .end

@@ -8,14 +8,17 @@ import numpy as np
 import linechar
 import measure
 import startup
-from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench
+from spicerun import ROOT, TRAN, Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench
 
 DECK = ROOT / "benches/pfd.sp"
 DRIVERS = ["BUFx2_ASAP7_75t_R"]
 
-# Cycles skipped after the reference opens: the first pair may start from a DN that fired alone.
+# Cycles skipped after the reference opens: the first pair may start from a DN that fired alone. A run at a
+# fixed error skips one more, because its overlap is still 0.02 ps short of the later cycles at tt. The
+# cycles after that agree to 0.0001 ps, so two of them are measured.
 SKIPPED = 1
-FIXED_CYCLES = 6
+FIXED_SKIPPED = 2
+FIXED_CYCLES = 2
 
 # The sweep moves fb by SWEEP_STEP a cycle from -SWEEP_SPAN to +SWEEP_SPAN.
 SWEEP_SPAN = 3e-12
@@ -28,10 +31,28 @@ ANSWER_SHARE = 0.5
 # An open cycle is counted from the first reference edge after refen rises while ref is high.
 FIRST_OPEN_CYCLE = 2
 
+# The zero-error run keeps a 0.5 ps step limit, because its overlap is the row and grew by 0.01 ps at 1 ps
+# (tt). The runs at 5 ps of error and the sweep take 1 ps, 250 steps a cycle, for half their CPU. Against
+# 0.5 ps that moved their widths by 0.02 ps, the gain by 0.005 and the longer pulse's peak by 0.3% of the
+# supply at tt, and every swept error still got its answer.
+ZERO_STEP = 0.5e-12
+STEP = 1e-12
+
 # The restorers' inputs swing to vreg where the line through the regulator delays one input period. Its line
-# runs are short, two cycles to settle and five measured.
-LINE_SETTLE = 2
-LINE_CYCLES = 7
+# runs are short, three edges measured from the release on. Their mean is 0.09 to 0.13 ps above the settled
+# delay near the tt lock point, nearly the same at both ends of the bracket, which moves vctrl by well under
+# 0.1 mV. Five cycles still give three delays up to about 500 ps.
+LINE_SETTLE = 0
+LINE_CYCLES = 5
+
+# The first step from vmid takes the delay to fall by LOCK_SLOPE of itself per volt of vctrl (2.1 near the tt
+# lock point) and goes LOCK_REACH times as far as that predicts, so that it usually ends past one period.
+# vctrl is then interpolated in a bracket no wider than LOCK_CHORD. Over 17.5 mV of band 1 at tt, the chord's
+# own error is about 0.1 ps of delay, 0.2 mV of vctrl and 0.15 mV of vreg.
+LOCK_SLOPE = 2.1
+LOCK_REACH = 1.3
+LOCK_CHORD = 0.02
+LOCK_STEPS = 4
 
 
 def pulses(time, wave, level, windows):
@@ -161,18 +182,20 @@ def nearest_band(delays, period):
 
 
 def pick_band(run_bands, period):
-    """The band nearest one period at vmid, running bands 1 and 2 first and band 0 or 3 only when needed.
+    """The band nearest one period at vmid, running band 1 first and a neighbour only on the side it points to.
 
-    Band 0 is the fastest, so a band 1 slower than the period leaves only band 0 to try and a band 2 faster
-    than it only band 3. run_bands(bands) returns their delays, and a band without one makes all four run.
+    Band 0 is the fastest, so a band 1 slower than the period leaves only band 0 to try, and a band 2 faster
+    than it only band 3. run_bands(bands) returns their delays, and a band 1 without one makes all four run.
     """
-    delays = dict(zip((1, 2), run_bands([1, 2])))
-    if not all(np.isfinite(delay) for delay in delays.values()):
-        delays |= dict(zip((0, 3), run_bands([0, 3])))
+    delays = dict(zip((1,), run_bands([1])))
+    if not np.isfinite(delays[1]):
+        delays |= dict(zip((0, 2, 3), run_bands([0, 2, 3])))
     elif delays[1] > period:
         delays[0] = run_bands([0])[0]
-    elif delays[2] < period:
-        delays[3] = run_bands([3])[0]
+    else:
+        delays[2] = run_bands([2])[0]
+        if not np.isfinite(delays[2]) or delays[2] < period:
+            delays[3] = run_bands([3])[0]
     return nearest_band(delays, period), delays
 
 
@@ -199,6 +222,37 @@ def crossing(pair, period):
     return low + (slow - period) / (slow - fast) * (high - low)
 
 
+def lock_bracket(points, period):
+    """The bracketing pair of bracket(), or None where every point lies on one side of the period."""
+    try:
+        return bracket(points, period)
+    except measure.MeasurementError:
+        return None
+
+
+def next_level(points, period, low, high, slope=LOCK_SLOPE, reach=LOCK_REACH):
+    """vctrl of the next line run toward one period, within [low, high].
+
+    With a bracket it is the straight line's crossing. Otherwise it steps from the point nearest the period,
+    reach times as far as a secant through the two nearest points predicts, or with one point as far as a delay
+    falling by slope of itself per volt would need.
+    """
+    found = sorted((vctrl, delay) for vctrl, delay in points if np.isfinite(delay))
+    if not found:
+        raise measure.MeasurementError("no line run has a delay to start the lock search from")
+    pair = lock_bracket(found, period)
+    if pair:
+        return crossing(pair, period)
+    nearest = sorted(found, key=lambda point: abs(point[1] - period))
+    vctrl, delay = nearest[0]
+    step = np.log(delay / period) / slope
+    if len(nearest) > 1 and nearest[1][1] != delay and nearest[1][0] != vctrl:
+        gradient = (nearest[1][1] - delay) / (nearest[1][0] - vctrl)
+        if gradient < 0:
+            step = (delay - period) / -gradient
+    return float(np.clip(vctrl + reach * step, low, high))
+
+
 def line_runs(corner, period, points, name):
     """[(vctrl, delay)] of short line runs at (band, vctrl) points."""
     found = linechar.characterise(corner, period, points, name, settle=LINE_SETTLE, cycles=LINE_CYCLES)
@@ -208,9 +262,9 @@ def line_runs(corner, period, points, name):
 def lock_swing(corner, period):
     """vreg at the corner's lock point for an input period, and the band and vctrl of that point.
 
-    Two to four line runs at vmid pick the band, one at vlo or vhi brackets one period, and one more at the straight
-    line's estimate narrows the bracket. vreg is then the bias and regulator's operating point under the
-    line's load at the vctrl interpolated in that bracket.
+    Two or three line runs at vmid pick the band. Runs in that band then step toward one period from vmid
+    (next_level) until two of them bracket it within LOCK_CHORD, usually one run. vreg is then the bias and
+    regulator's operating point under the line's load at the vctrl interpolated in that bracket.
     """
     nodes = startup.operating_point(corner, 0.3, 0, "lock_bias")
     missing = [name for name in ("vlo", "vmid", "vhi") if name not in nodes]
@@ -224,10 +278,14 @@ def lock_swing(corner, period):
 
     band, delays = pick_band(run_bands, period)
     points = [(vmid, delays[band])]
-    end = vhi if points[0][1] > period else vlo
-    points += line_runs(corner, period, [(band, end)], "lock_end")
-    estimate = crossing(bracket(points, period), period)
-    points += line_runs(corner, period, [(band, estimate)], "lock_estimate")
+    for step in range(LOCK_STEPS):
+        pair = lock_bracket(points, period)
+        if pair and pair[1][0] - pair[0][0] <= LOCK_CHORD:
+            break
+        level = next_level(points, period, vlo, vhi)
+        if any(abs(level - vctrl) < 1e-6 for vctrl, _ in points):
+            break
+        points += line_runs(corner, period, [(band, level)], f"lock_step{step}")
     vctrl = crossing(bracket(points, period), period)
     for level, delay in sorted(points):
         print(f"* lock point: band {band} at {level:.4f} V delays {delay * 1e12:.2f} ps")
@@ -237,8 +295,15 @@ def lock_swing(corner, period):
     return vreg, band, vctrl
 
 
-def simulate(corner, name, params):
-    deck = plain_deck(DECK, corner, params=params, schematics=DRIVERS, parent="dll_line")
+def step_limit(deck, max_step):
+    """The deck with its transient's step limit set to max_step."""
+    if len(TRAN.findall(deck)) != 1:
+        raise SimulationError("the PFD deck must hold exactly one uic transient")
+    return TRAN.sub(lambda match: match.group(1) + f"{max_step:.4e}" + match.group(3), deck)
+
+
+def simulate(corner, name, params, max_step):
+    deck = step_limit(plain_deck(DECK, corner, params=params, schematics=DRIVERS, parent="dll_line"), max_step)
     output = corner.folder / "pfd.txt"
     output.unlink(missing_ok=True)
     run(deck, corner.folder, name)
@@ -247,10 +312,10 @@ def simulate(corner, name, params):
     return read_table(kept)
 
 
-def fixed(corner, period, error, name, swing):
-    params = {"fin": 1 / period, "err": error, "step": 0, "cycles": FIRST_OPEN_CYCLE + SKIPPED + FIXED_CYCLES,
+def fixed(corner, period, error, name, swing, max_step=STEP):
+    params = {"fin": 1 / period, "err": error, "step": 0, "cycles": FIRST_OPEN_CYCLE + FIXED_SKIPPED + FIXED_CYCLES,
               "vline": swing}
-    return compared(cycles(simulate(corner, name, params), corner.vdd, period))
+    return compared(cycles(simulate(corner, name, params, max_step), corner.vdd, period), FIXED_SKIPPED)
 
 
 def sweep(corner, period, swing):
@@ -258,7 +323,7 @@ def sweep(corner, period, swing):
     first = FIRST_OPEN_CYCLE + SKIPPED
     params = {"fin": 1 / period, "err": -SWEEP_SPAN - first * SWEEP_STEP, "step": SWEEP_STEP,
               "cycles": first + count, "vline": swing}
-    return compared(cycles(simulate(corner, "pfd_sweep", params), corner.vdd, period))
+    return compared(cycles(simulate(corner, "pfd_sweep", params, STEP), corner.vdd, period))
 
 
 def longer_side(found, target, vdd):
@@ -280,7 +345,7 @@ def main():
     swing, _, _ = lock_swing(corner, period)
     print(f"vline_v = {swing:.4f}")
 
-    zero = fixed(corner, period, 0.0, "pfd_zero", swing)
+    zero = fixed(corner, period, 0.0, "pfd_zero", swing, ZERO_STEP)
     print(f"overlap_ps = {worst_overlap(zero) * 1e12:.3f}")
     offset = float(np.mean([width(cycle["up"]) - width(cycle["dn"]) for cycle in zero]))
     print(f"up_width_ps_0 = {mean_width(zero, 'up') * 1e12:.3f}")

@@ -83,29 +83,54 @@ def test_cut_or_garbled_output_fails():
         spicerun.read_table(CASES / "earlylate_missing.txt")
 
 
-def step_flop(threshold, shift=0.04e-12):
+def step_flop(threshold, shift=0.04e-12, calls=None):
     """A flop that reads late above threshold, with d0 and d8 skewed by shift against the sources."""
     def decide(skew):
-        return {"late": skew + shift > threshold, "skew": skew + shift}
+        if calls is not None:
+            calls.append(skew)
+        return {"late": skew + shift > threshold, "skew": skew + shift, "source": skew}
     return decide
 
 
-@pytest.mark.parametrize("known", [0.37e-12, -2.81e-12, 11.02e-12])
-def test_bisection_finds_threshold_and_sign(known):
-    below, above = earlylate.bisect(step_flop(known), -earlylate.SPAN, earlylate.SPAN, earlylate.STEPS)
+@pytest.mark.parametrize("known", [0.37e-12, -0.2e-12, -2.81e-12, 11.02e-12, -15.3e-12])
+def test_search_finds_threshold_and_sign(known):
+    calls = []
+    decide = step_flop(known, calls=calls)
+    aligned = decide(0.0)
+    below, above = earlylate.search(decide, aligned, *earlylate.centred_span(aligned))
     found = earlylate.threshold(below, above)
     assert found == pytest.approx(known, abs=0.05e-12)
     assert np.sign(found) == np.sign(known)
+    assert not below["late"] and above["late"]
+    # near zero skew the search takes five runs, far from it no more than a bisection of the whole span
+    assert len(calls) <= (5 if abs(known) < 0.5e-12 else 12)
 
 
-def test_bisection_refuses_threshold_outside_or_inverted_flop():
-    with pytest.raises(measure.MeasurementError):
-        earlylate.bisect(step_flop(20e-12), -earlylate.SPAN, earlylate.SPAN, earlylate.STEPS)
+def test_search_follows_a_restorer_that_lags():
+    # d8 lags d0 by 14 ps at equal sources, as with a long route on tap 8, and the flop turns at -7.8 ps
+    calls = []
+    decide = step_flop(-7.8e-12, shift=14e-12, calls=calls)
+    aligned = decide(0.0)
+    below, above = earlylate.search(decide, aligned, *earlylate.centred_span(aligned))
+    assert earlylate.threshold(below, above) == pytest.approx(-7.8e-12, abs=0.05e-12)
+    assert min(calls) >= -30e-12 - 1e-18
+    # the second run lines d8 up with d0, and the search goes on from there
+    assert calls[1] == pytest.approx(-14e-12)
+    assert len(calls) <= 12
+
+
+def test_search_refuses_threshold_outside_or_inverted_flop():
+    for known in (20e-12, -17e-12):
+        decide = step_flop(known)
+        aligned = decide(0.0)
+        with pytest.raises(measure.MeasurementError):
+            earlylate.search(decide, aligned, *earlylate.centred_span(aligned))
 
     def inverted(skew):
-        return {"late": skew < 1e-12, "skew": skew}
+        return {"late": skew < 1e-12, "skew": skew, "source": skew}
+    aligned = inverted(0.0)
     with pytest.raises(measure.MeasurementError):
-        earlylate.bisect(inverted, -earlylate.SPAN, earlylate.SPAN, earlylate.STEPS)
+        earlylate.search(inverted, aligned, -16e-12, 16e-12)
 
 
 def test_threshold_refuses_wide_or_reversed_bracket():
@@ -141,11 +166,47 @@ def test_pfd_zero_known_curves():
     assert abs(earlylate.pfd_zero(pfd_runs(-4.6e-12, order)) + 4.6e-12) > 0.2e-12
 
 
+def test_pfd_zero_from_runs_on_one_side():
+    # every run of the flop's search lies early of the zero, as at tt, so extra runs go past it
+    calls = []
+
+    def decide(skew):
+        calls.append(skew)
+        return pfd_runs(1.14e-12, [skew])[0]
+    runs = pfd_runs(1.14e-12, [0.06e-12, 0.56e-12, 0.31e-12, 0.43e-12, 0.37e-12])
+    assert earlylate.pfd_zero(runs, decide) == pytest.approx(1.14e-12, abs=0.01e-12)
+    assert 1 <= len(calls) <= 2 and max(calls) > 1.14e-12
+
+    # and all late of it, as with the route fault, where the zero lies below every run
+    calls.clear()
+
+    def lagging(skew):
+        calls.append(skew)
+        return pfd_runs(-0.64e-12, [skew])[0]
+    runs = pfd_runs(-0.64e-12, [3e-12, 2.5e-12, 1e-12])
+    assert earlylate.pfd_zero(runs, lagging) == pytest.approx(-0.64e-12, abs=0.02e-12)
+    assert min(calls) < -0.64e-12 and len(calls) <= earlylate.ZERO_STEPS
+
+
+def test_next_zero_run_stops_once_straddled():
+    runs = pfd_runs(1.0e-12, [0.6e-12, 1.5e-12])
+    assert earlylate.next_zero_run(runs) is None
+    runs = pfd_runs(1.0e-12, [-3e-12, 4e-12])
+    target = earlylate.next_zero_run(runs)
+    assert -3e-12 < target < 4e-12
+
+
 def test_pfd_zero_catches_swapped_up_and_dn():
     swapped = [{"skew": run["skew"], "up": run["dn"], "dn": run["up"]}
                for run in pfd_runs(1e-12, [-16e-12, 16e-12, 0.0, 2e-12])]
     with pytest.raises(measure.MeasurementError):
         earlylate.pfd_zero(swapped)
+
+    # swapped with every run on one side: the secant slopes the wrong way
+    swapped = [{"skew": run["skew"], "source": run["skew"], "up": run["dn"], "dn": run["up"]}
+               for run in pfd_runs(1e-12, [0.0, 0.5e-12])]
+    with pytest.raises(measure.MeasurementError):
+        earlylate.next_zero_run(swapped)
 
 
 def test_pfd_zero_refuses_missing_or_one_sided_runs():

@@ -117,6 +117,19 @@ def test_missing_pulse_at_zero_error_fails():
         pfd.worst_overlap(found)
 
 
+def test_fixed_runs_skip_the_second_opened_cycle():
+    # the second opened cycle overlaps 1 ps less than the settled ones and must not set the mean widths
+    widths = [11e-12, 11e-12, 10e-12, 12e-12, 12e-12]
+    found = pfd.compared(pfd.cycles(table([0.0] * 5, 20e-12, [14e-12] * 5, 20e-12, widths), VDD, PERIOD),
+                         pfd.FIXED_SKIPPED)
+    assert len(found) == 2
+    assert pfd.mean_width(found, "dn") == pytest.approx(12e-12, abs=0.05e-12)
+    assert pfd.worst_overlap(found) == pytest.approx(12e-12, abs=0.05e-12)
+    with pytest.raises(measure.MeasurementError):
+        pfd.compared(pfd.cycles(table([0.0] * 3, 20e-12, [14e-12] * 3, 20e-12, widths[:3]), VDD, PERIOD),
+                     pfd.FIXED_SKIPPED)
+
+
 def test_no_opened_cycle_fails():
     waves = table([0.0] * 4, 20e-12, [12e-12] * 4, 22e-12, [11e-12] * 4)
     waves["v(up)"] = np.zeros_like(waves["time"])
@@ -149,8 +162,8 @@ def test_nearest_band_in_both_orders():
             pfd.nearest_band(delays, PERIOD)
 
 
-@pytest.mark.parametrize("vctrl, band, runs", [(0.35, 1, [[1, 2], [0]]), (0.4, 1, [[1, 2]]), (0.6, 2, [[1, 2]]),
-                                               (0.05, 0, [[1, 2], [0]]), (0.9, 3, [[1, 2], [3]])])
+@pytest.mark.parametrize("vctrl, band, runs", [(0.35, 1, [[1], [0]]), (0.4, 1, [[1], [2]]), (0.6, 2, [[1], [2]]),
+                                               (0.05, 0, [[1], [0]]), (0.9, 3, [[1], [2], [3]])])
 def test_pick_band_runs_the_outer_bands_only_when_needed(vctrl, band, runs):
     asked = []
 
@@ -170,7 +183,17 @@ def test_pick_band_runs_all_bands_when_one_fails():
         return [np.nan if band == 1 else line_delay(band, 0.35) for band in bands]
 
     band, delays = pfd.pick_band(run_bands, PERIOD)
-    assert band == 0 and asked == [[1, 2], [0, 3]] and sorted(delays) == [0, 1, 2, 3]
+    assert band == 0 and asked == [[1], [0, 2, 3]] and sorted(delays) == [0, 1, 2, 3]
+
+    # band 2 lost at vmid, so band 3 runs as well and the nearest delay wins
+    asked.clear()
+
+    def without_band_2(bands):
+        asked.append(bands)
+        return [np.nan if band == 2 else line_delay(band, 0.86) for band in bands]
+
+    band, delays = pfd.pick_band(without_band_2, PERIOD)
+    assert asked == [[1], [2], [3]] and band == 3
 
 
 def test_bracket_and_crossing_known_line():
@@ -220,12 +243,39 @@ def test_lock_swing_reads_vreg_at_the_interpolated_vctrl(monkeypatch):
     vreg, band, vctrl = pfd.lock_swing(FakeCorner(), PERIOD)
     assert band == 1 and vctrl == pytest.approx(0.39) and vreg == pytest.approx(0.49)
     assert seen[-1][1:] == (1, pytest.approx(0.39))
-    assert calls[0][1] == [(1, 0.35), (2, 0.35)] and calls[1][1] == [(0, 0.35)]
+    assert calls[0][1] == [(1, 0.35)] and calls[1][1] == [(0, 0.35)]
 
-    # band 1 is slower than a period at vmid, so the bracket lies towards vhi
-    assert calls[2][1] == [(1, 0.5)]
-    assert calls[3][1] == [(1, pytest.approx(0.39))]
-    assert len(calls) == 4
+    # band 1 is slower than a period at vmid, so every step goes towards vhi and stays in band 1
+    first = 0.35 + pfd.LOCK_REACH * np.log(260 / 250) / pfd.LOCK_SLOPE
+    assert calls[2][1] == [(1, pytest.approx(first))]
+    assert all(point[0] == 1 and 0.35 < point[1] <= 0.5 for _, points in calls[2:] for point in points)
+    assert 3 <= len(calls) <= 2 + pfd.LOCK_STEPS
+
+
+def test_next_level_steps_past_the_period_then_interpolates():
+    # a line falling 2.1 of its delay per volt from 257 ps at vmid, as band 1 near the tt lock point
+    def delay(vctrl):
+        return 257e-12 * np.exp(-2.1 * (vctrl - 0.325))
+
+    points = [(0.325, delay(0.325))]
+    level = pfd.next_level(points, PERIOD, 0.2, 0.45)
+    assert delay(level) < PERIOD and level - 0.325 < pfd.LOCK_CHORD
+    points.append((level, delay(level)))
+    pair = pfd.lock_bracket(points, PERIOD)
+    assert pair is not None and pfd.crossing(pair, PERIOD) == pytest.approx(0.325 + np.log(257 / 250) / 2.1, abs=1e-4)
+
+    # too fast at vmid, so the step goes down, and a step past the window stops at its end
+    fast = [(0.325, 240e-12)]
+    assert pfd.next_level(fast, PERIOD, 0.2, 0.45) < 0.325
+    assert pfd.next_level([(0.325, 400e-12)], PERIOD, 0.2, 0.45) == pytest.approx(0.45)
+
+    # two points on one side: a secant, not the assumed slope
+    line = [(0.35, line_delay(1, 0.35)), (0.36, line_delay(1, 0.36))]
+    assert pfd.next_level(line, PERIOD, 0.2, 0.6) == pytest.approx(0.36 + pfd.LOCK_REACH * 0.03)
+    assert pfd.next_level(line[::-1], PERIOD, 0.2, 0.6) == pytest.approx(0.36 + pfd.LOCK_REACH * 0.03)
+
+    with pytest.raises(measure.MeasurementError):
+        pfd.next_level([(0.325, np.nan)], PERIOD, 0.2, 0.45)
 
 
 def test_lock_swing_fails_without_a_lock_point(monkeypatch):
@@ -261,3 +311,15 @@ def test_flop_routes_come_from_the_line_cell():
     assert ".subckt" not in deck.lower()
     line = (ROOT / "cells/dll_line.sp").read_text()
     assert ".subckt dll_flop_routes d0 d8 e0 e8 vss" in line
+
+
+def test_step_limit_sets_the_transient_only():
+    deck = (ROOT / "benches/pfd.sp").read_text()
+    assert "tran 0.1p $&tstop 0 5e-13 uic" in deck
+    coarse = pfd.step_limit(deck, 1e-12)
+    assert "tran 0.1p $&tstop 0 1.0000e-12 uic" in coarse and "5e-13" not in coarse
+    assert coarse.replace("1.0000e-12", "5e-13") == deck
+    # a limit this fine is never coarsened again when a step collapses
+    assert spicerun.finer_step(pfd.step_limit(deck, pfd.ZERO_STEP)) is None
+    with pytest.raises(spicerun.SimulationError):
+        pfd.step_limit(deck.replace(" uic", ""), 1e-12)
