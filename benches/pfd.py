@@ -32,9 +32,9 @@ ANSWER_SHARE = 0.5
 FIRST_OPEN_CYCLE = 2
 
 # The zero-error run keeps a 0.5 ps step limit, because its overlap is the row and grew by 0.01 ps at 1 ps
-# (tt). The runs at 5 ps of error and the sweep take 1 ps, 250 steps a cycle, for half their CPU. Against
-# 0.5 ps that moved their widths by 0.02 ps, the gain by 0.005 and the longer pulse's peak by 0.3% of the
-# supply at tt, and every swept error still got its answer.
+# (tt). The runs at 5 ps of error and the sweep take 1 ps, 250 steps a cycle, for about half their CPU.
+# Against 0.5 ps at tt that moved their widths by 0.04 ps at most, the gain by 0.004 and the longer pulse's
+# peak by 0.3% of the supply, and the sweep found no dead zone either way.
 ZERO_STEP = 0.5e-12
 STEP = 1e-12
 
@@ -48,10 +48,13 @@ LINE_CYCLES = 5
 # The first step from vmid takes the delay to fall by LOCK_SLOPE of itself per volt of vctrl (2.1 near the tt
 # lock point) and goes LOCK_REACH times as far as that predicts, so that it usually ends past one period.
 # vctrl is then interpolated in a bracket no wider than LOCK_CHORD. Over 17.5 mV of band 1 at tt, the chord's
-# own error is about 0.1 ps of delay, 0.2 mV of vctrl and 0.15 mV of vreg.
+# own error is about 0.1 ps of delay, 0.2 mV of vctrl and 0.15 mV of vreg. A wider bracket is narrowed by a
+# run LOCK_NUDGE past its crossing, on the side of its far end, because its near end alone would creep up on
+# one period from one side (four runs at ss_hot, where band 0 delays 281 ps at vmid).
 LOCK_SLOPE = 2.1
 LOCK_REACH = 1.3
 LOCK_CHORD = 0.02
+LOCK_NUDGE = 0.005
 LOCK_STEPS = 4
 
 
@@ -230,19 +233,22 @@ def lock_bracket(points, period):
         return None
 
 
-def next_level(points, period, low, high, slope=LOCK_SLOPE, reach=LOCK_REACH):
+def next_level(points, period, low, high, slope=LOCK_SLOPE, reach=LOCK_REACH, nudge=LOCK_NUDGE):
     """vctrl of the next line run toward one period, within [low, high].
 
-    With a bracket it is the straight line's crossing. Otherwise it steps from the point nearest the period,
-    reach times as far as a secant through the two nearest points predicts, or with one point as far as a delay
-    falling by slope of itself per volt would need.
+    With a bracket it is the straight line's crossing, moved by nudge toward the bracket's far end. Otherwise it
+    steps from the point nearest the period, reach times as far as a secant through the two nearest points
+    predicts, or with one point as far as a delay falling by slope of itself per volt would need.
     """
     found = sorted((vctrl, delay) for vctrl, delay in points if np.isfinite(delay))
     if not found:
         raise measure.MeasurementError("no line run has a delay to start the lock search from")
     pair = lock_bracket(found, period)
     if pair:
-        return crossing(pair, period)
+        (slow, _), (fast, _) = pair
+        level = crossing(pair, period)
+        level += -nudge if level - slow > fast - level else nudge
+        return float(np.clip(level, slow, fast))
     nearest = sorted(found, key=lambda point: abs(point[1] - period))
     vctrl, delay = nearest[0]
     step = np.log(delay / period) / slope

@@ -264,6 +264,14 @@ def test_next_level_steps_past_the_period_then_interpolates():
     pair = pfd.lock_bracket(points, PERIOD)
     assert pair is not None and pfd.crossing(pair, PERIOD) == pytest.approx(0.325 + np.log(257 / 250) / 2.1, abs=1e-4)
 
+    # a wide bracket whose near end sits close to one period: the next run goes past the crossing, away from it
+    wide = [(0.3087, 280.8e-12), (0.3807, 248.95e-12)]
+    estimate = pfd.crossing(pfd.bracket(wide, PERIOD), PERIOD)
+    assert pfd.next_level(wide, PERIOD, 0.2, 0.45) == pytest.approx(estimate - pfd.LOCK_NUDGE)
+    near_low = [(0.30, 251e-12), (0.37, 230e-12)]
+    estimate = pfd.crossing(pfd.bracket(near_low, PERIOD), PERIOD)
+    assert pfd.next_level(near_low, PERIOD, 0.2, 0.45) == pytest.approx(estimate + pfd.LOCK_NUDGE)
+
     # too fast at vmid, so the step goes down, and a step past the window stops at its end
     fast = [(0.325, 240e-12)]
     assert pfd.next_level(fast, PERIOD, 0.2, 0.45) < 0.325
