@@ -68,8 +68,8 @@ Cwdnb dnb 0 {0.15f*wire_scale}
 Cwel early_late 0 {0.15f*wire_scale}
 Cwlogic logic_in 0 {0.15f*wire_scale}
 
-* A 1 ps step limit instead of 0.5 ps moved the skew on d0 and d8 by 0.002 ps, UP minus DN by 0.02 ps and
-* no decision of the flop at tt, and it saves 40% of the run.
+* Against 0.5 ps, a 1 ps step limit moved the PFD's zero by 0.004 ps and the flop's threshold by less than
+* 0.001 ps at tt, for 40% less CPU a run.
 .options method=trap
 .control
 set num_threads=1

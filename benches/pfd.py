@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """PFD bench: reset overlap, pulse widths and dead zone of dll_pfd behind the detector restorers."""
 
+import copy
 import os
 
 import numpy as np
@@ -38,12 +39,14 @@ FIRST_OPEN_CYCLE = 2
 ZERO_STEP = 0.5e-12
 STEP = 1e-12
 
-# The restorers' inputs swing to vreg where the line through the regulator delays one input period. Its line
-# runs are short, three edges measured from the release on. Their mean is 0.09 to 0.13 ps above the settled
-# delay near the tt lock point, nearly the same at both ends of the bracket, which moves vctrl by well under
-# 0.1 mV. Five cycles still give three delays up to about 500 ps.
-LINE_SETTLE = 0
-LINE_CYCLES = 5
+# The restorers' inputs swing to vreg where the line through the regulator delays one input period. The lock
+# search's line runs are short. The line is released one period after the clamped start, which leaves the
+# regulator settled, and runs three cycles. Its delay is the second edge's where that arrives in time (up to
+# about 266 ps) and otherwise the first edge's, which is enough to pick the band. Near the tt lock point the
+# second edge lies 0.09 ps above the settled delay at both ends of the bracket, and within 0.01 ps of the
+# second edge after linechar's own 0.5 ns hold.
+LINE_RELEASE = 1
+LINE_CYCLES = 3
 
 # The first step from vmid takes the delay to fall by LOCK_SLOPE of itself per volt of vctrl (2.1 near the tt
 # lock point) and goes LOCK_REACH times as far as that predicts, so that it usually ends past one period.
@@ -259,10 +262,41 @@ def next_level(points, period, low, high, slope=LOCK_SLOPE, reach=LOCK_REACH, nu
     return float(np.clip(vctrl + reach * step, low, high))
 
 
+def edge_delay(table, release):
+    """Line delay of the second edge after release, or of the first where the second did not arrive; NaN where
+    none did or the taps lost or misordered an edge."""
+    for name in ("time", "v(xline0.tap0p)", "v(xline0.tap8p)", "v(vreg0)"):
+        if name not in table:
+            raise measure.MeasurementError(f"column {name} is missing from the line run")
+    try:
+        each = linechar.edge_delays(table["time"], table["v(xline0.tap0p)"], table["v(xline0.tap8p)"],
+                                    table["v(vreg0)"], release)
+    except measure.MeasurementError:
+        return float("nan")
+    return float(each[min(1, each.size - 1)])
+
+
+def line_run(corner, period, band, vctrl, name):
+    """Delay of a short run of receiver, line, regulator and bias at one point, in a folder of its own."""
+    own = copy.copy(corner)
+    own.folder = corner.folder / name
+    release = LINE_RELEASE * period
+    nodes = startup.operating_point(own, vctrl, band, f"{name}_op")
+    kept = {node: value for node, value in nodes.items() if linechar.copy_name(node, 0)}
+    conditions = startup.initial_conditions(kept, lambda node: linechar.copy_name(node, 0))
+    deck = linechar.filled(own, period, band, vctrl, release, LINE_CYCLES, linechar.MAX_STEP, conditions)
+    output = own.folder / "linechar.txt"
+    output.unlink(missing_ok=True)
+    run(deck, own.folder, name)
+    kept_output = own.folder / f"{name}.txt"
+    os.replace(output, kept_output)
+    return edge_delay(read_table(kept_output), release)
+
+
 def line_runs(corner, period, points, name):
     """[(vctrl, delay)] of short line runs at (band, vctrl) points."""
-    found = linechar.characterise(corner, period, points, name, settle=LINE_SETTLE, cycles=LINE_CYCLES)
-    return [(vctrl, delay) for (_, vctrl), (delay, _) in zip(points, found)]
+    return [(vctrl, line_run(corner, period, band, vctrl, f"{name}_{index}"))
+            for index, (band, vctrl) in enumerate(points)]
 
 
 def lock_swing(corner, period):

@@ -222,11 +222,11 @@ class FakeCorner:
     folder = pathlib.Path("/nonexistent")
 
 
-def fake_line(calls):
-    def characterise(corner, period, points, name, settle=4, edges=None, max_step=None, cycles=10):
-        calls.append((name, points))
-        return [(line_delay(band, vctrl), 0.5) for band, vctrl in points]
-    return characterise
+def fake_line(calls, delay=line_delay):
+    def line_run(corner, period, band, vctrl, name):
+        calls.append((name, [(band, vctrl)]))
+        return delay(band, vctrl)
+    return line_run
 
 
 def fake_operating_point(seen):
@@ -238,7 +238,7 @@ def fake_operating_point(seen):
 
 def test_lock_swing_reads_vreg_at_the_interpolated_vctrl(monkeypatch):
     calls, seen = [], []
-    monkeypatch.setattr(pfd.linechar, "characterise", fake_line(calls))
+    monkeypatch.setattr(pfd, "line_run", fake_line(calls))
     monkeypatch.setattr(pfd.startup, "operating_point", fake_operating_point(seen))
     vreg, band, vctrl = pfd.lock_swing(FakeCorner(), PERIOD)
     assert band == 1 and vctrl == pytest.approx(0.39) and vreg == pytest.approx(0.49)
@@ -288,22 +288,20 @@ def test_next_level_steps_past_the_period_then_interpolates():
 
 def test_lock_swing_fails_without_a_lock_point(monkeypatch):
     calls, seen = [], []
-    monkeypatch.setattr(pfd.linechar, "characterise",
-                        lambda *args, **kwargs: [(np.nan, 0.5) for _ in args[2]])
+    monkeypatch.setattr(pfd, "line_run", fake_line(calls, lambda band, vctrl: np.nan))
     monkeypatch.setattr(pfd.startup, "operating_point", fake_operating_point(seen))
     with pytest.raises(measure.MeasurementError):
         pfd.lock_swing(FakeCorner(), PERIOD)
 
     # a line that never gets down to one period in its nearest band
-    monkeypatch.setattr(pfd.linechar, "characterise",
-                        lambda corner, period, points, *args, **kwargs: [(400e-12, 0.5) for _ in points])
+    monkeypatch.setattr(pfd, "line_run", fake_line(calls, lambda band, vctrl: 400e-12))
     with pytest.raises(measure.MeasurementError):
         pfd.lock_swing(FakeCorner(), PERIOD)
 
 
 def test_lock_swing_fails_without_vreg(monkeypatch):
     calls = []
-    monkeypatch.setattr(pfd.linechar, "characterise", fake_line(calls))
+    monkeypatch.setattr(pfd, "line_run", fake_line(calls))
 
     def operating_point(corner, vctrl, band, name):
         raise spicerun.SimulationError(f"{name}: the operating point has no vreg")
@@ -331,3 +329,35 @@ def test_step_limit_sets_the_transient_only():
     assert spicerun.finer_step(pfd.step_limit(deck, pfd.ZERO_STEP)) is None
     with pytest.raises(spicerun.SimulationError):
         pfd.step_limit(deck.replace(" uic", ""), 1e-12)
+
+
+def line_table(delays, release=250e-12, vreg=0.5, count=3):
+    """tap0 rising every period from release + 234 ps and tap8 rising each given delay later, at vreg swing."""
+    time = np.arange(0, release + count * PERIOD, 0.1e-12)
+    starts = [release + 234e-12 + index * PERIOD for index in range(count)]
+    tap0 = np.zeros_like(time)
+    tap8 = np.zeros_like(time)
+    for start in starts:
+        tap0 += np.clip((time - start) / 10e-12 + 0.5, 0, 1) - np.clip((time - start - PERIOD / 2) / 10e-12 + 0.5, 0, 1)
+    for start, delay in zip(starts, delays):
+        tap8 += np.clip((time - start - delay) / 10e-12 + 0.5, 0, 1)
+        tap8 -= np.clip((time - start - delay - PERIOD / 2) / 10e-12 + 0.5, 0, 1)
+    return {"time": time, "v(xline0.tap0p)": vreg * tap0, "v(xline0.tap8p)": vreg * tap8,
+            "v(vreg0)": np.full_like(time, vreg)}
+
+
+def test_edge_delay_takes_the_second_edge_where_it_arrives():
+    assert pfd.edge_delay(line_table([257.3e-12, 257.2e-12]), 250e-12) == pytest.approx(257.2e-12, abs=0.01e-12)
+    assert pfd.edge_delay(line_table([247.9e-12, 247.8e-12]), 250e-12) == pytest.approx(247.8e-12, abs=0.01e-12)
+    # a slow line whose second edge is still on its way when the run ends
+    assert pfd.edge_delay(line_table([410e-12]), 250e-12) == pytest.approx(410e-12, abs=0.01e-12)
+
+
+def test_edge_delay_without_edges_or_columns():
+    assert np.isnan(pfd.edge_delay(line_table([]), 250e-12))
+    table = line_table([257e-12, 257e-12])
+    table["v(xline0.tap0p)"] = np.zeros_like(table["time"])
+    assert np.isnan(pfd.edge_delay(table, 250e-12))
+    del table["v(vreg0)"]
+    with pytest.raises(measure.MeasurementError):
+        pfd.edge_delay(table, 250e-12)
