@@ -42,9 +42,11 @@ STEP = 1e-12
 # The restorers' inputs swing to vreg where the line through the regulator delays one input period. The lock
 # search's line runs are short. The line is released one period after the clamped start, which leaves the
 # regulator settled, and runs three cycles. Its delay is the second edge's where that arrives in time (up to
-# about 266 ps) and otherwise the first edge's, which is enough to pick the band. Near the tt lock point the
-# second edge lies 0.09 ps above the settled delay at both ends of the bracket, and within 0.01 ps of the
-# second edge after linechar's own 0.5 ns hold.
+# about 266 ps) and otherwise the first edge's, which is enough to pick the band. The regulator is still
+# settling then. Near the lock point the second edge lies 0.09 ps above the settled delay at tt (within
+# 0.01 ps of the second edge after linechar's 0.5 ns hold) and 0.23 ps below it at ss_hot, where the delay
+# creeps up for ten cycles. That puts vreg within 0.5 mV of the settled lock point, which moves the overlap
+# and the early/late offset by about 0.001 ps.
 LINE_RELEASE = 1
 LINE_CYCLES = 3
 
