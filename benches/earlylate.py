@@ -21,8 +21,9 @@ LINE = ROOT / "cells/dll_line.sp"
 PERIOD = 250e-12
 START = 100e-12
 
-# q is read after the second and third d0 edges. From the second edge on, the skew on d0 and d8 and the UP
-# and DN widths agree with those of the fourth to 0.001 ps at tt, so a fourth cycle adds nothing.
+# q is read after the second and third d0 edges. The flop decided the same way after every edge at tt, and the
+# skew on d0 and d8 and the UP and DN widths of the third cycle agree with the fourth's to 0.001 ps, so a
+# fourth cycle adds nothing.
 CYCLES = 3
 
 # Skew is d8 minus d0. The flop's threshold is searched for within SPAN either side of the source skew that

@@ -16,7 +16,7 @@ DRIVERS = ["BUFx2_ASAP7_75t_R"]
 
 # Cycles skipped after the reference opens: the first pair may start from a DN that fired alone. A run at a
 # fixed error skips one more, because its overlap is still 0.02 ps short of the later cycles at tt. The
-# cycles after that agree to 0.0001 ps, so two of them are measured.
+# cycles after that agree to 0.0001 ps, so two of them (three where the last window fits) are measured.
 SKIPPED = 1
 FIXED_SKIPPED = 2
 FIXED_CYCLES = 2
