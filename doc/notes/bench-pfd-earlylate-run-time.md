@@ -47,29 +47,38 @@ supply at tt. The sweep keeps its 0.25 ps steps over ±3 ps and still finds no d
 ## Results
 
 All figures are from the schematic, one `signoff sim` per bench and corner, with `CAPVANE_JOBS=1` on a machine
-that ran about seven other ngspice processes throughout. The same PFD deck took 7.1 s of CPU in one run and
-13.1 s in another, so the CPU figures carry about ±30%.
+that ran about seven other ngspice processes throughout. "Before" is 078af6e and "after" is this change. The
+same PFD deck took 7.1 s of CPU in one run and 13.1 s in another, so the CPU figures carry about ±30%.
 
-| early/late | tt before | tt after | ss_hot after | ff_cold after |
-|---|---|---|---|---|
-| `vline_v` (V) | 0.5060 | 0.5061 | 0.5273 | 0.4986 |
-| `threshold_ps` | 0.403 | 0.405 | 0.539 | 0.333 |
-| `zero_ps` | 1.143 | 1.134 | 1.134 | 1.148 |
-| `offset_ps` (limit 2) | 0.739 | 0.729 | 0.594 | 0.814 |
-| `cpu_s` | 104.4 | 37.3 | 47.6 | 35.7 |
+| early/late | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| `vline_v` (V) | 0.5060 | 0.5061 | 0.5284 | 0.5273 | 0.5005 | 0.4986 |
+| `threshold_ps` | 0.403 | 0.405 | 0.528 | 0.539 | 0.341 | 0.333 |
+| `zero_ps` | 1.143 | 1.134 | 1.135 | 1.134 | 1.168 | 1.148 |
+| `offset_ps` (limit 2) | 0.739 | 0.729 | 0.607 | 0.594 | 0.827 | 0.814 |
+| `cpu_s` | 104.4 | 37.3 | 127.2 | 47.6 | 99.0 | 35.7 |
 
-| PFD | tt before | tt after | ss_hot after | ff_cold after |
-|---|---|---|---|---|
-| `vline_v` (V) | 0.5060 | 0.5061 | 0.5273 | 0.4986 |
-| `overlap_ps` (limit 10) | 8.052 | 8.052 | 9.706 | 6.404 |
-| `up_width_ps_0` / `dn_width_ps_0` | 8.049 / 8.866 | 8.051 / 8.871 | 9.706 / 11.059 | 6.404 / 7.009 |
-| `offset_ps` | -0.817 | -0.820 | -1.353 | -0.605 |
-| `error_ps_p5`, UP / DN width | 5.034, 13.582 / 7.567 | 5.039, 13.598 / 7.582 | 5.045, 15.186 / 9.123 | 5.027, 12.114 / 6.104 |
-| `error_ps_m5`, UP / DN width | -4.891, 6.743 / 14.508 | -4.897, 6.732 / 14.542 | -4.901, 7.606 / 16.606 | -4.897, 5.501 / 12.870 |
-| `dead_zone_ps` (late / early fb) | 0.312 (0.312 / 0.184) | 0.309 (0.309 / 0.182) | 0.319 (0.319 / 0.175) | 0.308 (0.308 / 0.201) |
-| `width_gain` | 1.381 | 1.385 | 1.514 | 1.336 |
-| `longer_swing_p2` / `_m2` | 0.969 / 0.966 | 0.966 / 0.964 | 0.915 / 0.926 | 0.977 / 0.971 |
-| `cpu_s` | 116.6 | 56.5 | 54.9 | 62.8 |
+| PFD | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| `vline_v` (V) | 0.5060 | 0.5061 | 0.5284 | 0.5273 | 0.5005 | 0.4986 |
+| `overlap_ps` (limit 10) | 8.052 | 8.052 | 9.707 | 9.706 | 6.407 | 6.404 |
+| `up_width_ps_0` / `dn_width_ps_0` | 8.049 / 8.866 | 8.051 / 8.871 | 9.701 / 11.052 | 9.706 / 11.059 | 6.406 / 7.006 | 6.404 / 7.009 |
+| `offset_ps` | -0.817 | -0.820 | -1.351 | -1.353 | -0.600 | -0.605 |
+| `error_ps_p5`, UP / DN width | 5.034, 13.582 / 7.567 | 5.039, 13.598 / 7.582 | 5.044, 15.166 / 9.131 | 5.045, 15.186 / 9.123 | 5.023, 12.100 / 6.097 | 5.027, 12.114 / 6.104 |
+| `error_ps_m5`, UP / DN width | -4.891, 6.743 / 14.508 | -4.897, 6.732 / 14.542 | -4.900, 7.627 / 16.587 | -4.901, 7.606 / 16.606 | -4.891, 5.518 / 12.828 | -4.897, 5.501 / 12.870 |
+| `dead_zone_ps` (late / early fb) | 0.312 / 0.184 | 0.309 / 0.182 | 0.321 / 0.175 | 0.319 / 0.175 | 0.301 / 0.192 | 0.308 / 0.201 |
+| `width_gain` | 1.381 | 1.385 | 1.508 | 1.514 | 1.334 | 1.336 |
+| `longer_swing_p2` / `_m2` | 0.969 / 0.966 | 0.966 / 0.964 | 0.917 / 0.928 | 0.915 / 0.926 | 0.982 / 0.972 | 0.977 / 0.971 |
+| `cpu_s` | 116.6 | 56.5 | 127.8 | 54.9 | 115.9 | 62.8 |
+
+The swing moved at ss_hot and ff_cold because the old search interpolated across wide brackets, 78 mV of
+`vctrl` at ss_hot and 118 mV at ff_cold, and the delay is curved over that much. It put `vctrl` about 2 mV high
+at both. The new brackets are 7 and 14 mV wide. At ss_hot the settled lock point lies between the two. The long
+run's settled delay (252.14 ps at 0.3738 V) and the local slope of about 390 ps/V put it near 0.3792 V of
+`vctrl`, against 0.3801 V before and 0.3787 V after. The early/late threshold is the middle of a bracket
+about 0.06 ps wide either way, so two searches can differ by a few hundredths of a picosecond (0.528 and
+0.539 ps at ss_hot, from brackets of 0.497 to 0.560 ps and 0.507 to 0.571 ps). The offset moved by 0.013 ps at
+most, about 1% of its margin, and the overlap by 0.003 ps.
 
 The dead zone is the smallest swept error on each side, because every swept error gets its answer, so it
 moves with the errors the sweep happens to measure.
