@@ -29,9 +29,9 @@ the search that averaged the first four edges (0.42 ps short) put `vreg` at 0.52
 0.5273 V of the kept one the PFD's overlap and the early/late offset moved by 0.001 ps.
 
 The early/late flop runs three cycles instead of four. The flop decided the same way after every d0 edge,
-and the skew and the widths of the third cycle agree with those of the fourth to 0.001 ps. Its threshold is searched outwards from the run at equal
-sources, 0.5 ps first and four times further each step, and then halved until the bracket is 0.1 ps wide, as
-before. Where d8 lags d0 by more than 0.5 ps at equal sources (the route fault), the search starts from a run
+and the skew and the widths of the third cycle agree with those of the fourth to 0.001 ps. Its threshold is
+searched outwards from the run at equal sources, 0.5 ps first and four times further each step, and the
+bracket is then halved until it is at most 0.1 ps wide, the same limit as before. Where d8 lags d0 by more than 0.5 ps at equal sources (the route fault), the search starts from a run
 where they meet. Near the threshold that is five runs instead of twelve. The PFD's zero takes a secant through
 the runs nearest it, and each extra run lands 0.25 ps past the estimate, so one or two runs straddle the zero
 within 1 ps. The deck's step limit is 1 ps instead of 0.5 ps. At tt that moved the zero by 0.004 ps and the
