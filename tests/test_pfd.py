@@ -117,6 +117,19 @@ def test_missing_pulse_at_zero_error_fails():
         pfd.worst_overlap(found)
 
 
+def test_fixed_runs_skip_the_second_opened_cycle():
+    # the second opened cycle overlaps 1 ps less than the settled ones and must not set the mean widths
+    widths = [11e-12, 11e-12, 10e-12, 12e-12, 12e-12]
+    found = pfd.compared(pfd.cycles(table([0.0] * 5, 20e-12, [14e-12] * 5, 20e-12, widths), VDD, PERIOD),
+                         pfd.FIXED_SKIPPED)
+    assert len(found) == 2
+    assert pfd.mean_width(found, "dn") == pytest.approx(12e-12, abs=0.05e-12)
+    assert pfd.worst_overlap(found) == pytest.approx(12e-12, abs=0.05e-12)
+    with pytest.raises(measure.MeasurementError):
+        pfd.compared(pfd.cycles(table([0.0] * 3, 20e-12, [14e-12] * 3, 20e-12, widths[:3]), VDD, PERIOD),
+                     pfd.FIXED_SKIPPED)
+
+
 def test_no_opened_cycle_fails():
     waves = table([0.0] * 4, 20e-12, [12e-12] * 4, 22e-12, [11e-12] * 4)
     waves["v(up)"] = np.zeros_like(waves["time"])
@@ -149,8 +162,8 @@ def test_nearest_band_in_both_orders():
             pfd.nearest_band(delays, PERIOD)
 
 
-@pytest.mark.parametrize("vctrl, band, runs", [(0.35, 1, [[1, 2], [0]]), (0.4, 1, [[1, 2]]), (0.6, 2, [[1, 2]]),
-                                               (0.05, 0, [[1, 2], [0]]), (0.9, 3, [[1, 2], [3]])])
+@pytest.mark.parametrize("vctrl, band, runs", [(0.35, 1, [[1], [0]]), (0.4, 1, [[1], [2]]), (0.6, 2, [[1], [2]]),
+                                               (0.05, 0, [[1], [0]]), (0.9, 3, [[1], [2], [3]])])
 def test_pick_band_runs_the_outer_bands_only_when_needed(vctrl, band, runs):
     asked = []
 
@@ -170,7 +183,17 @@ def test_pick_band_runs_all_bands_when_one_fails():
         return [np.nan if band == 1 else line_delay(band, 0.35) for band in bands]
 
     band, delays = pfd.pick_band(run_bands, PERIOD)
-    assert band == 0 and asked == [[1, 2], [0, 3]] and sorted(delays) == [0, 1, 2, 3]
+    assert band == 0 and asked == [[1], [0, 2, 3]] and sorted(delays) == [0, 1, 2, 3]
+
+    # band 2 lost at vmid, so band 3 runs as well and the nearest delay wins
+    asked.clear()
+
+    def without_band_2(bands):
+        asked.append(bands)
+        return [np.nan if band == 2 else line_delay(band, 0.86) for band in bands]
+
+    band, delays = pfd.pick_band(without_band_2, PERIOD)
+    assert asked == [[1], [2], [3]] and band == 3
 
 
 def test_bracket_and_crossing_known_line():
@@ -199,11 +222,11 @@ class FakeCorner:
     folder = pathlib.Path("/nonexistent")
 
 
-def fake_line(calls):
-    def characterise(corner, period, points, name, settle=4, edges=None, max_step=None, cycles=10):
-        calls.append((name, points))
-        return [(line_delay(band, vctrl), 0.5) for band, vctrl in points]
-    return characterise
+def fake_line(calls, delay=line_delay):
+    def line_run(corner, period, band, vctrl, name):
+        calls.append((name, [(band, vctrl)]))
+        return delay(band, vctrl)
+    return line_run
 
 
 def fake_operating_point(seen):
@@ -215,37 +238,70 @@ def fake_operating_point(seen):
 
 def test_lock_swing_reads_vreg_at_the_interpolated_vctrl(monkeypatch):
     calls, seen = [], []
-    monkeypatch.setattr(pfd.linechar, "characterise", fake_line(calls))
+    monkeypatch.setattr(pfd, "line_run", fake_line(calls))
     monkeypatch.setattr(pfd.startup, "operating_point", fake_operating_point(seen))
     vreg, band, vctrl = pfd.lock_swing(FakeCorner(), PERIOD)
     assert band == 1 and vctrl == pytest.approx(0.39) and vreg == pytest.approx(0.49)
     assert seen[-1][1:] == (1, pytest.approx(0.39))
-    assert calls[0][1] == [(1, 0.35), (2, 0.35)] and calls[1][1] == [(0, 0.35)]
+    assert calls[0][1] == [(1, 0.35)] and calls[1][1] == [(0, 0.35)]
 
-    # band 1 is slower than a period at vmid, so the bracket lies towards vhi
-    assert calls[2][1] == [(1, 0.5)]
-    assert calls[3][1] == [(1, pytest.approx(0.39))]
-    assert len(calls) == 4
+    # band 1 is slower than a period at vmid, so every step goes towards vhi and stays in band 1
+    first = 0.35 + pfd.LOCK_REACH * np.log(260 / 250) / pfd.LOCK_SLOPE
+    assert calls[2][1] == [(1, pytest.approx(first))]
+    assert all(point[0] == 1 and 0.35 < point[1] <= 0.5 for _, points in calls[2:] for point in points)
+    assert 3 <= len(calls) <= 2 + pfd.LOCK_STEPS
+
+
+def test_next_level_steps_past_the_period_then_interpolates():
+    # a line falling 2.1 of its delay per volt from 257 ps at vmid, as band 1 near the tt lock point
+    def delay(vctrl):
+        return 257e-12 * np.exp(-2.1 * (vctrl - 0.325))
+
+    points = [(0.325, delay(0.325))]
+    level = pfd.next_level(points, PERIOD, 0.2, 0.45)
+    assert delay(level) < PERIOD and level - 0.325 < pfd.LOCK_CHORD
+    points.append((level, delay(level)))
+    pair = pfd.lock_bracket(points, PERIOD)
+    assert pair is not None and pfd.crossing(pair, PERIOD) == pytest.approx(0.325 + np.log(257 / 250) / 2.1, abs=1e-4)
+
+    # a wide bracket whose near end sits close to one period: the next run goes past the crossing, away from it
+    wide = [(0.3087, 280.8e-12), (0.3807, 248.95e-12)]
+    estimate = pfd.crossing(pfd.bracket(wide, PERIOD), PERIOD)
+    assert pfd.next_level(wide, PERIOD, 0.2, 0.45) == pytest.approx(estimate - pfd.LOCK_NUDGE)
+    near_low = [(0.30, 251e-12), (0.37, 230e-12)]
+    estimate = pfd.crossing(pfd.bracket(near_low, PERIOD), PERIOD)
+    assert pfd.next_level(near_low, PERIOD, 0.2, 0.45) == pytest.approx(estimate + pfd.LOCK_NUDGE)
+
+    # too fast at vmid, so the step goes down, and a step past the window stops at its end
+    fast = [(0.325, 240e-12)]
+    assert pfd.next_level(fast, PERIOD, 0.2, 0.45) < 0.325
+    assert pfd.next_level([(0.325, 400e-12)], PERIOD, 0.2, 0.45) == pytest.approx(0.45)
+
+    # two points on one side: a secant, not the assumed slope
+    line = [(0.35, line_delay(1, 0.35)), (0.36, line_delay(1, 0.36))]
+    assert pfd.next_level(line, PERIOD, 0.2, 0.6) == pytest.approx(0.36 + pfd.LOCK_REACH * 0.03)
+    assert pfd.next_level(line[::-1], PERIOD, 0.2, 0.6) == pytest.approx(0.36 + pfd.LOCK_REACH * 0.03)
+
+    with pytest.raises(measure.MeasurementError):
+        pfd.next_level([(0.325, np.nan)], PERIOD, 0.2, 0.45)
 
 
 def test_lock_swing_fails_without_a_lock_point(monkeypatch):
     calls, seen = [], []
-    monkeypatch.setattr(pfd.linechar, "characterise",
-                        lambda *args, **kwargs: [(np.nan, 0.5) for _ in args[2]])
+    monkeypatch.setattr(pfd, "line_run", fake_line(calls, lambda band, vctrl: np.nan))
     monkeypatch.setattr(pfd.startup, "operating_point", fake_operating_point(seen))
     with pytest.raises(measure.MeasurementError):
         pfd.lock_swing(FakeCorner(), PERIOD)
 
     # a line that never gets down to one period in its nearest band
-    monkeypatch.setattr(pfd.linechar, "characterise",
-                        lambda corner, period, points, *args, **kwargs: [(400e-12, 0.5) for _ in points])
+    monkeypatch.setattr(pfd, "line_run", fake_line(calls, lambda band, vctrl: 400e-12))
     with pytest.raises(measure.MeasurementError):
         pfd.lock_swing(FakeCorner(), PERIOD)
 
 
 def test_lock_swing_fails_without_vreg(monkeypatch):
     calls = []
-    monkeypatch.setattr(pfd.linechar, "characterise", fake_line(calls))
+    monkeypatch.setattr(pfd, "line_run", fake_line(calls))
 
     def operating_point(corner, vctrl, band, name):
         raise spicerun.SimulationError(f"{name}: the operating point has no vreg")
@@ -261,3 +317,47 @@ def test_flop_routes_come_from_the_line_cell():
     assert ".subckt" not in deck.lower()
     line = (ROOT / "cells/dll_line.sp").read_text()
     assert ".subckt dll_flop_routes d0 d8 e0 e8 vss" in line
+
+
+def test_step_limit_sets_the_transient_only():
+    deck = (ROOT / "benches/pfd.sp").read_text()
+    assert "tran 0.1p $&tstop 0 5e-13 uic" in deck
+    coarse = pfd.step_limit(deck, 1e-12)
+    assert "tran 0.1p $&tstop 0 1.0000e-12 uic" in coarse and "5e-13" not in coarse
+    assert coarse.replace("1.0000e-12", "5e-13") == deck
+    # a limit this fine is never coarsened again when a step collapses
+    assert spicerun.finer_step(pfd.step_limit(deck, pfd.ZERO_STEP)) is None
+    with pytest.raises(spicerun.SimulationError):
+        pfd.step_limit(deck.replace(" uic", ""), 1e-12)
+
+
+def line_table(delays, release=250e-12, vreg=0.5, count=3):
+    """tap0 rising every period from release + 234 ps and tap8 rising each given delay later, at vreg swing."""
+    time = np.arange(0, release + count * PERIOD, 0.1e-12)
+    starts = [release + 234e-12 + index * PERIOD for index in range(count)]
+    tap0 = np.zeros_like(time)
+    tap8 = np.zeros_like(time)
+    for start in starts:
+        tap0 += np.clip((time - start) / 10e-12 + 0.5, 0, 1) - np.clip((time - start - PERIOD / 2) / 10e-12 + 0.5, 0, 1)
+    for start, delay in zip(starts, delays):
+        tap8 += np.clip((time - start - delay) / 10e-12 + 0.5, 0, 1)
+        tap8 -= np.clip((time - start - delay - PERIOD / 2) / 10e-12 + 0.5, 0, 1)
+    return {"time": time, "v(xline0.tap0p)": vreg * tap0, "v(xline0.tap8p)": vreg * tap8,
+            "v(vreg0)": np.full_like(time, vreg)}
+
+
+def test_edge_delay_takes_the_second_edge_where_it_arrives():
+    assert pfd.edge_delay(line_table([257.3e-12, 257.2e-12]), 250e-12) == pytest.approx(257.2e-12, abs=0.01e-12)
+    assert pfd.edge_delay(line_table([247.9e-12, 247.8e-12]), 250e-12) == pytest.approx(247.8e-12, abs=0.01e-12)
+    # a slow line whose second edge is still on its way when the run ends
+    assert pfd.edge_delay(line_table([410e-12]), 250e-12) == pytest.approx(410e-12, abs=0.01e-12)
+
+
+def test_edge_delay_without_edges_or_columns():
+    assert np.isnan(pfd.edge_delay(line_table([]), 250e-12))
+    table = line_table([257e-12, 257e-12])
+    table["v(xline0.tap0p)"] = np.zeros_like(table["time"])
+    assert np.isnan(pfd.edge_delay(table, 250e-12))
+    del table["v(vreg0)"]
+    with pytest.raises(measure.MeasurementError):
+        pfd.edge_delay(table, 250e-12)
