@@ -9,11 +9,12 @@ import measure
 import startup
 from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run, run_bench, transient
 
-# The slowest corner is ff_cold at 4 GHz, whose last 0.8 ps creeps in with a time constant of about 8 cycles.
-# Its line delay moves less than 0.05 ps over 8 cycles from 42 cycles on, but the lock verdict, which compares
-# the last two 16-cycle windows, needs them 0.5 ps apart at most, and they are 0.48 ps apart at 44 cycles and
-# 0.38 ps at 46. The run lasts 46 cycles, so that a small change of the cells does not turn it unlocked.
-CYCLES = 46
+# The run lasts as long as the lock verdict needs, which compares the last two 16-cycle windows and wants them
+# less than 0.5 ps apart. At 4 GHz from the 20 ps start, ss_hot rings back over 0.8 ps after the first
+# correction, and its windows lie 0.53 ps apart at 39 cycles, 0.22 ps at 40 and 0.08 ps at 42. ff_cold is at
+# 0.27 ps at 40 and 0.09 ps at 42. We run 42 cycles, so that every corner keeps a fifth of the limit or less
+# and a small change of the cells does not turn a run unlocked. The settle check passes from 35 cycles on.
+CYCLES = 42
 START_ERROR = 20e-12
 
 # A run whose line delay still moves by SETTLE_MOVE or more over its last SETTLE_CYCLES cycles fails, so a
@@ -21,16 +22,18 @@ START_ERROR = 20e-12
 SETTLE_CYCLES = 8
 SETTLE_MOVE = 0.05e-12
 
-# The loop and its preset keep linechar's 2.5 ps step limit, finer than the 50 steps a cycle that delay needs.
-# At ff_cold the loop run collapsed at the clock driver with 5 ps at 4 GHz and 6.7 ps at 3 GHz, and so did
-# line runs with 4 and 5 ps, and spicerun.run then repeats them at 1 ps.
+# The loop and its preset keep linechar's 2.5 ps step limit. The static error needs it. From the same start at
+# tt and 4 GHz it read 0.209 ps with a 1 ps limit, 0.248 ps with 2.5 ps, 0.347 ps with 3.3 ps and 1.009 ps
+# with 5 ps, and 3.3 ps saved only a sixth of the run. At ff_cold the loop run also collapsed at the clock
+# driver with 5 ps at 4 GHz and 6.7 ps at 3 GHz, and spicerun.run then repeats a run at 1 ps.
 MAX_STEP = linechar.MAX_STEP
 
 # The loop runs at the interpolator code that loads the detector taps worst.
 ICODE = 12
 
-# Half-width of the two extra points placed around the first estimate of the preset level
-REFINE_STEP = 0.01
+# The search starts in band 1. Any start gives the same choice, only the number of line runs differs.
+FIRST_BAND = 1
+BANDS = range(4)
 
 
 def choose_start(spans, period, error=START_ERROR):
@@ -40,7 +43,7 @@ def choose_start(spans, period, error=START_ERROR):
     that holds one period furthest from both of its ends is taken. The start is slow (+1) where the band
     reaches one period plus the error, and fast (-1) where only the short side has room.
     """
-    margins = {band: min(period - low, high - period) for band, (low, high) in spans.items() if low < high}
+    margins = margins_of(spans, period)
     if not margins or max(margins.values()) < 0:
         raise measure.MeasurementError(f"no band reaches {period * 1e12:.1f} ps inside the pump window")
     band = max(sorted(margins), key=lambda item: margins[item])
@@ -50,6 +53,10 @@ def choose_start(spans, period, error=START_ERROR):
     if low <= period - error:
         return band, -1
     raise measure.MeasurementError(f"band {band} has no room for a {error * 1e12:.0f} ps start on either side")
+
+
+def margins_of(spans, period):
+    return {band: min(period - low, high - period) for band, (low, high) in spans.items() if low < high}
 
 
 def settled(delays, cycles=SETTLE_CYCLES, limit=SETTLE_MOVE):
@@ -80,6 +87,105 @@ def level_for(curve, delay):
     return measure.interpolate_crossing(levels, 1 / np.asarray(delays), 1 / delay)
 
 
+def band_span(band, delays):
+    """(done, span) of a band from the window points run so far.
+
+    delays maps (band, level name) to the settled delay, NaN where the line lost its edges. A band is done
+    once vlo and vhi have run, and vmid too where one of them lost edges. Its span is the shortest and longest
+    delay over its good points, or None where fewer than two kept their edges.
+    """
+    ends = [delays.get((band, level)) for level in ("vlo", "vhi")]
+    if None in ends:
+        return False, None
+    good = [value for value in ends if np.isfinite(value)]
+    if len(good) < 2:
+        middle = delays.get((band, "vmid"))
+        if middle is None:
+            return False, None
+        if np.isfinite(middle):
+            good.append(middle)
+    return True, ((min(good), max(good)) if len(good) >= 2 else None)
+
+
+def margin_bound(band, delays, period):
+    """Largest margin that choose_start could still find for a band that is not done.
+
+    Each band bit adds load to every stage, so at any vctrl a higher band is slower. A band's shortest delay
+    is then no shorter than a lower band's delay at vhi, and its longest no longer than a higher band's at
+    vlo, and its own ends bound it the same way.
+    """
+    def good(other, level):
+        value = delays.get((other, level))
+        return value is not None and np.isfinite(value)
+
+    shortest = max((delays[(other, "vhi")] for other in BANDS if other <= band and good(other, "vhi")), default=0.0)
+    longest = min((delays[(other, "vlo")] for other in BANDS if other >= band and good(other, "vlo")),
+                  default=float("inf"))
+    return min(period - shortest, longest - period)
+
+
+def in_order(delays):
+    """Whether every level run so far has a longer delay in each higher band."""
+    for level in ("vlo", "vmid", "vhi"):
+        values = [delays[(band, level)] for band in BANDS
+                  if (band, level) in delays and np.isfinite(delays[(band, level)])]
+        if any(later <= earlier for earlier, later in zip(values, values[1:])):
+            return False
+    return True
+
+
+def next_points(band, delays, best):
+    """Window levels to run next for a band: the end that bounds it against the best band so far, both
+    ends at the start, and vmid once an end has lost its edges."""
+    missing = [level for level in ("vlo", "vhi") if (band, level) not in delays]
+    if not missing:
+        return ["vmid"]
+    if len(missing) == 2 and best is not None:
+        return ["vhi"] if band > best else ["vlo"]
+    return missing
+
+
+def search_spans(period, window, characterise):
+    """Spans of the bands that choose_start needs, with only as many window points run as it takes.
+
+    characterise(points, name) returns a (delay, vreg) pair for each (band, vctrl) point. A band is left out
+    once margin_bound shows that it cannot beat the best band done so far, so the choice is the one that
+    every band at vlo and vhi, and vmid where an end lost edges, would give.
+    """
+    delays = {}
+    while True:
+        spans = {}
+        open_bands = []
+        for band in BANDS:
+            done, span = band_span(band, delays)
+            if not done:
+                open_bands.append(band)
+            elif span is not None:
+                spans[band] = span
+        margins = margins_of(spans, period)
+        best = max(sorted(margins), key=lambda item: margins[item]) if margins else None
+
+        # The bounds hold only while the bands run in order, so out of order every band runs.
+        if in_order(delays):
+            bounds = {band: margin_bound(band, delays, period) for band in open_bands}
+        else:
+            bounds = {band: float("inf") for band in open_bands}
+        candidates = [band for band in open_bands if best is None or bounds[band] > margins[best]]
+        if not candidates:
+            return spans, delays
+
+        # highest bound first, and of equal bounds the band nearest the best one
+        pivot = FIRST_BAND if best is None else best
+        band = max(sorted(candidates, key=lambda item: (abs(item - pivot), item)), key=lambda item: bounds[item])
+        levels = next_points(band, delays, best)
+        points = [(band, window[level]) for level in levels]
+        result = characterise(points, f"preset_b{band}_{'_'.join(levels)}")
+        if len(result) != len(points):
+            raise measure.MeasurementError(f"{len(result)} line results for {len(points)} points")
+        for level, (delay, _) in zip(levels, result):
+            delays[(band, level)] = delay
+
+
 def preset(corner, period):
     """Band, filter voltage and start side that put the settled line delay START_ERROR away from one period.
 
@@ -88,30 +194,34 @@ def preset(corner, period):
     first edge, while band 3 does once settled, and the loop locks on the settled delay.
     """
     window = linechar.window_levels(corner, "preset_levels")
-    points = [(band, level) for band in range(4) for level in (window["vlo"], window["vhi"])]
-    curves = band_curves(points, linechar.characterise(corner, period, points, "preset_window"))
 
-    # a band that loses edges at one end gets a point at vmid as well
-    short = [band for band in range(4) if len(curves.get(band, [])) < 2]
-    if short:
-        points = [(band, window["vmid"]) for band in short]
-        middle = linechar.characterise(corner, period, points, "preset_middle")
-        for band, curve in band_curves(points, middle).items():
-            curves[band] = sorted(curves.get(band, []) + curve)
-        for band in short:
-            print(f"* band {band} loses edges at vlo or vhi, and runs at {len(curves.get(band, []))} of three levels")
-    spans = {band: (min(d for _, d in curve), max(d for _, d in curve)) for band, curve in curves.items()
-             if len(curve) >= 2}
+    def characterise(points, name):
+        return linechar.characterise(corner, period, points, name)
+
+    return choose_preset(period, window, characterise)
+
+
+def choose_preset(period, window, characterise):
+    """preset() on a given characterise(points, name), so that the search runs on a line model too."""
+    spans, delays = search_spans(period, window, characterise)
+    if not in_order(delays):
+        print("* the bands do not slow down in order of their code, so every band ran at both ends")
+    for band in BANDS:
+        lost = [level for level in ("vlo", "vhi") if not np.isfinite(delays.get((band, level), 0.0))]
+        if lost:
+            print(f"* band {band} loses edges at {' and '.join(lost)}")
     band, side = choose_start(spans, period)
     target = period + side * START_ERROR
+    curve = sorted((window[level], delay) for (other, level), delay in delays.items()
+                   if other == band and np.isfinite(delay))
 
-    # two more points around the first estimate, inside the window
-    estimate = level_for(curves[band], target)
-    extra = [min(max(estimate + offset, window["vlo"] + 1e-3), window["vhi"] - 1e-3) for offset in (-REFINE_STEP, REFINE_STEP)]
-    points = [(band, level) for level in sorted(set(extra))]
-    fine = band_curves(points, linechar.characterise(corner, period, points, "preset_fine"))
-    curves[band] = sorted(curves[band] + fine.get(band, []))
-    return band, level_for(curves[band], target), side
+    # one more point at the estimate, so that the final level is interpolated over a short stretch
+    estimate = level_for(curve, target)
+    estimate = min(max(estimate, window["vlo"] + 1e-3), window["vhi"] - 1e-3)
+    points = [(band, estimate)]
+    fine = band_curves(points, characterise(points, "preset_fine"))
+    curve = sorted(curve + fine.get(band, []))
+    return band, level_for(curve, target), side
 
 
 def detector_error(time, d0, d8, vdd, release, period, cycles=CYCLES):
