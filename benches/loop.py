@@ -9,12 +9,12 @@ import measure
 import startup
 from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run, run_bench, transient
 
-# The run lasts as long as the lock verdict needs, which compares the last two 16-cycle windows and wants them
-# less than 0.5 ps apart. At 4 GHz from the 20 ps start, ss_hot rings back over 0.8 ps after the first
-# correction, and its windows lie 0.53 ps apart at 39 cycles, 0.22 ps at 40 and 0.08 ps at 42. ff_cold is at
-# 0.27 ps at 40 and 0.09 ps at 42. We run 42 cycles, so that every corner keeps a fifth of the limit or less
-# and a small change of the cells does not turn a run unlocked. The settle check passes from 35 cycles on.
-CYCLES = 42
+# The run lasts as long as the lock verdict needs, which wants the last two 16-cycle windows less than 0.5 ps
+# apart and takes longer than the settle check below (35 cycles at ss_hot and 4 GHz). ss_hot at 4 GHz rings
+# back by 0.8 ps after its first correction and is still 0.53 ps apart at 39 cycles. At 40 every corner
+# locks, the worst being ff_cold at 4 GHz with 0.26 ps, and at 41 every corner is within 0.15 ps. We run 41,
+# one cycle more than the fewest at which every corner locks.
+CYCLES = 41
 START_ERROR = 20e-12
 
 # A run whose line delay still moves by SETTLE_MOVE or more over its last SETTLE_CYCLES cycles fails, so a
@@ -31,8 +31,9 @@ MAX_STEP = linechar.MAX_STEP
 # The loop runs at the interpolator code that loads the detector taps worst.
 ICODE = 12
 
-# The search starts in band 1. Any start gives the same choice, only the number of line runs differs.
-FIRST_BAND = 1
+# The preset search starts in band 1 below 300 ps and in band 2 above, where 4 and 3 GHz sat at every corner
+# run. Any start gives the same choice, and only the number of line runs differs.
+FIRST_BAND_SPLIT = 300e-12
 BANDS = range(4)
 
 
@@ -134,6 +135,10 @@ def in_order(delays):
     return True
 
 
+def first_band(period):
+    return 1 if period < FIRST_BAND_SPLIT else 2
+
+
 def next_points(band, delays, best):
     """Window levels to run next for a band: the end that bounds it against the best band so far, both
     ends at the start, and vmid once an end has lost its edges."""
@@ -175,7 +180,7 @@ def search_spans(period, window, characterise):
             return spans, delays
 
         # highest bound first, and of equal bounds the band nearest the best one
-        pivot = FIRST_BAND if best is None else best
+        pivot = first_band(period) if best is None else best
         band = max(sorted(candidates, key=lambda item: (abs(item - pivot), item)), key=lambda item: bounds[item])
         levels = next_points(band, delays, best)
         points = [(band, window[level]) for level in levels]

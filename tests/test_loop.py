@@ -101,7 +101,7 @@ def test_preset_search_picks_what_the_full_scan_picks(monkeypatch):
     assert full_scan(333e-12, model_line())[0] == 2
 
     for first in range(4):
-        monkeypatch.setattr(loop, "FIRST_BAND", first)
+        monkeypatch.setattr(loop, "first_band", lambda period, first=first: first)
         for period in np.arange(170e-12, 500e-12, 7e-12):
             for lost in ((), ((3, "vlo"),), ((0, "vhi"), (1, "vhi")), ((2, "vlo"), (2, "vhi"))):
                 scanned = []
@@ -127,6 +127,11 @@ def test_preset_level_known_answer():
 
     # band 1, then band 0 at each end, and one point at the estimate
     assert len(runs) == 5 and runs[-1][0] == 0
+
+    # at 3 GHz band 2, then band 3 at vhi only, and one point at the estimate
+    runs = []
+    assert loop.choose_preset(333e-12, WINDOW, model_line(runs=runs))[0] == 2
+    assert len(runs) == 4 and runs[2] == (3, WINDOW["vhi"])
 
     # a start 20 ps fast where band 3 cannot reach 20 ps slow
     assert loop.choose_start({3: (300e-12, 345e-12)}, 333e-12) == (3, -1)
@@ -158,13 +163,14 @@ def test_preset_search_refuses_garbled_line_results():
 
 
 def test_preset_search_runs_every_band_once_bands_are_out_of_order(monkeypatch):
-    # band 2 made faster than band 1, which the search sees when it steps up from band 1 at 3 GHz
+    # band 2 made faster than band 1, which the search sees when it steps up from band 1
     original = model_delay
 
     def swapped(band, vctrl):
         return original({1: 2, 2: 1}.get(band, band), vctrl)
 
     monkeypatch.setattr(sys.modules[__name__], "model_delay", swapped)
+    monkeypatch.setattr(loop, "first_band", lambda period: 1)
     runs = []
     band, _, side = loop.choose_preset(333e-12, WINDOW, model_line(runs=runs))
     assert (band, side) == full_scan(333e-12, model_line()) == (1, 1)

@@ -16,7 +16,7 @@ The search does not run every band at both ends. Each band bit adds load to ever
 higher band is slower. A band's shortest delay can then be no shorter than a lower band's delay at `vhi`, and
 its longest no longer than a higher band's delay at `vlo`. That bounds the margin a band could still reach
 before it has run, and a band whose bound is no better than the best band so far is left out. The search
-starts with both ends of band 1 and then runs one end at a time, so it makes the same choice as the full scan
+starts with both ends of band 1 at 4 GHz or band 2 at 3 GHz and then runs one end at a time, so it makes the same choice as the full scan
 of eight points in three to six line runs. One more run at the first estimate of the level follows, and the
 final level is interpolated between it and the nearest point on the other side of the target. It replaced
 the pair of runs 10 mV either side of the estimate. At tt and 4 GHz that gives 0.2326 V against 0.2326 V from
