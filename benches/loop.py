@@ -31,8 +31,8 @@ MAX_STEP = linechar.MAX_STEP
 # The loop runs at the interpolator code that loads the detector taps worst.
 ICODE = 12
 
-# The preset search starts in band 1 below 300 ps and in band 2 above, where 4 and 3 GHz sat at every corner
-# run. Any start gives the same choice, and only the number of line runs differs.
+# The preset search starts in band 1 below 300 ps (4 GHz) and in band 2 above (3 GHz), which took fewer line
+# runs over the six corner runs than either band alone. Any start gives the same choice.
 FIRST_BAND_SPLIT = 300e-12
 BANDS = range(4)
 
