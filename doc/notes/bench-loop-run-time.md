@@ -53,9 +53,11 @@ changed, ngspice run by hand on the bench's own deck.
 | 5 ps | 1.009 | 0.081 | 0.8677 | 109.1 |
 
 Against 1 ps, the 2.5 ps limit moves the static phase error by 0.04 ps and 3.3 ps by 0.14 ps, three times as
-much for a sixth of the run's CPU, and 3.3 ps moves the figure between d0 and d8 by 0.12 ps. The closed loop
-and the preset keep 2.5 ps. The 2.5 ps row is the bench's own run, and the CPU times were taken under
-different loads of the shared machine.
+much for a sixth of the run's CPU, and 3.3 ps moves the figure between d0 and d8 by 0.12 ps. Tightening the
+truncation error tolerance does not buy the accuracy back. With `trtol` at 1 and a 5 ps limit, or at 3 and 3.3
+ps, the runs gave the same time points and figures as with the default, so away from the source edges the
+limit alone sets the step. The closed loop and the preset keep 2.5 ps. The 2.5 ps row is the bench's own run,
+and the CPU times were taken under different loads of the shared machine.
 
 ## Results
 
