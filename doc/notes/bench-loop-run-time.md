@@ -95,7 +95,7 @@ off being the larger part of that. The row's limit is 5 ps.
 | ff_cold, 3 GHz | / 5 | / 89.6 | / 157.5 |
 
 One run of b91ae33 at each corner and frequency (tt from the runs before the side-by-side ones, 83.4 and
-147.6 s at 4 GHz, 77.4 and 187.0 s at 3 GHz) adds up to 520 s of presets and 889 s of closed loops, 1,409 s in
+147.6 s at 4 GHz, 77.4 and 187.0 s at 3 GHz) adds up to 520 s of presets and 895 s of closed loops, 1,415 s in
 all. The side-by-side runs at tt took 0.70 and 0.65 times the CPU of the old bench. Applied to the CI run's
 2,416 s, the presets' half and the closed loops' nine tenths give about 1,700 s, so the bench is not yet
 clearly within 1,400 s under CI's load.
