@@ -20,7 +20,8 @@ JOBS = MOST_JOBS
 # from the analog core's own operating point with the other nodes clamped (spicerun.run), and the line is
 # released after SETTLE. That start leaves the regulator settled, so a hold of 0.5 ns is enough. Against a
 # 1.5 ns hold, band 0 at vhi, band 1 at vmid and band 3 at vlo moved by 0.03 ps at most at tt, ss_hot and
-# ff_cold.
+# ff_cold. The line, regulator and spacing benches give a hold of one period instead, which saves little
+# because the line costs few iterations while it is held.
 SETTLE = 0.5e-9
 
 # Transients take a 2.5 ps step limit. Now and then a run's step collapses at the clock driver with it (at
@@ -76,15 +77,16 @@ def copy_name(node, index):
     return None
 
 
-def deck(corner, period, points, name, cycles=10, max_step=MAX_STEP):
+def deck(corner, period, points, name, cycles=10, max_step=MAX_STEP, hold=None):
     """Receiver, line, regulator and bias at one (band, vctrl) point on the input clock, and its release time.
 
-    With several points, one copy of the core runs for each on the same clock.
+    With several points, one copy of the core runs for each on the same clock. The line is released after
+    `hold` (SETTLE unless given), rounded to whole periods.
     """
     if len(points) != 1:
-        return copies_deck(corner, period, points, name, cycles, max_step)
+        return copies_deck(corner, period, points, name, cycles, max_step, hold)
     (band, vctrl), = points
-    release = period * round(SETTLE / period)
+    release = release_time(period, hold)
     nodes = startup.operating_point(corner, vctrl, band, f"{name}_op0")
     kept = {node: value for node, value in nodes.items() if copy_name(node, 0)}
     conditions = startup.initial_conditions(kept, lambda node: copy_name(node, 0))
@@ -101,9 +103,14 @@ def filled(corner, period, band, vctrl, release, cycles, max_step, conditions=""
     return plain_deck(DECK, corner, params, parent="dll_line", schematics=STIMULUS_CELLS, lines=[conditions])
 
 
-def copies_deck(corner, period, points, name, cycles, max_step):
+def release_time(period, hold=None):
+    """The release after `hold` (SETTLE unless given), rounded to a whole number of periods."""
+    return period * round((SETTLE if hold is None else hold) / period)
+
+
+def copies_deck(corner, period, points, name, cycles, max_step, hold=None):
     """One copy of receiver, line, regulator and bias for each (band, vctrl) point, all on one input clock."""
-    release = period * round(SETTLE / period)
+    release = release_time(period, hold)
     lines = [
         "* line delay against vctrl",
         f".include {corner.header}",
@@ -181,7 +188,7 @@ def delays(table, count, release, settle=4, edges=None):
     return result
 
 
-def characterise(corner, period, points, name, settle=4, edges=None, max_step=MAX_STEP, cycles=10):
+def characterise(corner, period, points, name, settle=4, edges=None, max_step=MAX_STEP, cycles=10, hold=None):
     """[(delay, mean vreg)] for each (band, vctrl) point, each point in its own deck NAME/pINDEX/NAME_pINDEX."""
 
     # Every point runs in a folder of its own, because each ngspice run rewrites .spiceinit in its folder
@@ -190,7 +197,7 @@ def characterise(corner, period, points, name, settle=4, edges=None, max_step=MA
         label = f"{name}_p{index}"
         own = copy.copy(corner)
         own.folder = corner.folder / name / f"p{index}"
-        text, release = deck(own, period, [points[index]], label, cycles=cycles, max_step=max_step)
+        text, release = deck(own, period, [points[index]], label, cycles=cycles, max_step=max_step, hold=hold)
         output = own.folder / "linechar.txt"
         output.unlink(missing_ok=True)
         run(text, own.folder, label)

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 import line  # noqa: E402
+import linechar  # noqa: E402
 import measure  # noqa: E402
 
 LEVELS = [0.20, 0.26, 0.32, 0.38, 0.44]
@@ -48,3 +49,13 @@ def test_overlap_of_adjacent_bands():
     assert line.overlap_pct((250e-12, 400e-12), (200e-12, 300e-12)) == pytest.approx(200.0)
     with pytest.raises(measure.MeasurementError):
         line.overlap_pct((300e-12, 200e-12), (250e-12, 400e-12))
+
+
+def test_release_on_whole_periods(monkeypatch):
+    period = 250e-12
+    assert linechar.release_time(period) == pytest.approx(500e-12)
+    assert linechar.release_time(period, hold=period) == pytest.approx(250e-12)
+    assert linechar.release_time(1 / 3e9) == pytest.approx(2 / 3e9)
+    # without a hold the module's SETTLE decides, as it did before the keyword
+    monkeypatch.setattr(linechar, "SETTLE", 1e-9)
+    assert linechar.release_time(period) == pytest.approx(1e-9)
