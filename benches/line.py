@@ -10,9 +10,14 @@ import measure
 import pumpchar
 from spicerun import Corner, SimulationError, child_cpu_seconds
 
-# The line bench runs at 4 GHz only, where a 2.5 ps step has not collapsed, and 1 ps would take it past
-# 30 minutes a corner.
-MAX_STEP = 2.5e-12
+# 80 steps a cycle, which takes 13 to 15% fewer Newton iterations than 100. In runs at tt it moved the delay
+# of band 3 at vlo by -0.20 ps and of band 0 at vhi by +0.25 ps. The cycles and the edges left out stay as
+# linechar has them, because band 3 at vlo at ss_hot still moves by 4 ps between its third and fifth edges.
+MAX_STEP = 3.125e-12
+
+# The line opens one period after the start instead of two, because the start already leaves the regulator
+# near its running point.
+HOLD = 1 / 4e9
 
 
 def sweep_levels(window):
@@ -66,7 +71,7 @@ def main():
     levels = sweep_levels(window)
 
     points = [(band, level) for band in range(4) for level in levels]
-    result = linechar.characterise(corner, period, points, "line", max_step=MAX_STEP)
+    result = linechar.characterise(corner, period, points, "line", max_step=MAX_STEP, hold=HOLD)
     curves = {band: [] for band in range(4)}
     lost = 0
     for (band, level), (delay, vreg) in zip(points, result):
