@@ -23,10 +23,19 @@ POINTS = ("vlo", "vmid", "vhi")
 # 20 mV apart around each level, at every level and corner.
 STEP = 0.02
 
-# Line runs: CYCLES input cycles after the release, of which the first SKIP are left out, at linechar's step
-# limit. A 5 ps limit cut the run time by a third but collapsed at the clock driver in one run of six at tt.
+# Line runs: CYCLES input cycles after the release, of which the first SKIP are left out. Band 3 at vlo gets
+# only one delay more than the five that linechar needs at tt, so CYCLES stays.
 CYCLES = 8
 SKIP = 2
+
+# 80 steps a cycle, which takes 13 to 15% fewer Newton iterations than 100. At tt it moved the delay of band 3
+# at vlo by -0.20 ps and of band 0 at vhi by +0.25 ps, and the line current by 0.1%. A 5 ps limit collapsed
+# at the clock driver in one run of six at tt.
+MAX_STEP = 3.125e-12
+
+# The line opens one period after the start instead of linechar's two, because the start already leaves the
+# regulator near its running point.
+HOLD = 1 / FREQUENCY
 
 # A line that is losing edges first drifts: at ss_hot band 3 at vlo the delay fell 5% over the measured edges
 # before any went missing, while every running point at the three corners stays within 1.0%. A larger spread
@@ -171,7 +180,8 @@ def line_point(corner, band, vctrl, name):
     corner = own_folder(corner, name)
     period = 1 / FREQUENCY
     output = corner.folder / "linechar.txt"
-    text, release = linechar.deck(corner, period, [(band, vctrl)], name, cycles=CYCLES)
+    text, release = linechar.deck(corner, period, [(band, vctrl)], name, cycles=CYCLES, max_step=MAX_STEP,
+                                  hold=HOLD)
     output.unlink(missing_ok=True)
     run(metered(text), corner.folder, name)
     os.replace(output, corner.folder / f"{name}.txt")
