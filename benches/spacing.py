@@ -20,31 +20,44 @@ from spicerun import (ROOT, Corner, SimulationError, child_cpu_seconds, kit_cell
 
 PERIOD = 1 / 4e9
 
-# 100 steps a cycle. At 50 (and at 4 ps) every run at ff_cold collapsed on clk_in and was repeated at 1 ps.
-MAX_STEP = 2.5e-12
+# 80 steps a cycle, which takes 15% fewer Newton iterations than 100. Against 100 at tt, every seed's spacings
+# at lock moved by 0.10 ps at most and its error by 0.09 ps at most, with the same runs, bands and worst
+# intervals. At 50 (and at 4 ps) every run at ff_cold collapsed on clk_in and was repeated at 1 ps.
+MAX_STEP = 3.125e-12
 DECK = ROOT / "benches/spacing.sp"
 OPERATING_DECK = ROOT / "benches/spacing_op.sp"
 
 SEEDS = [1101, 1102, 1103, 1104, 1105, 1106, 1107, 1108, 1109, 1110,
          1111, 1112, 1113, 1114, 1115, 1116, 1117, 1118, 1119, 1120]
 
-# Every run starts from its seed's own regulator point, so a short hold before the line opens is enough.
-RELEASE = PERIOD
+# Every run starts from its seed's own regulator point, so a short hold before the line opens is enough. The
+# clock and the line's enable start just after the clamped start's 30 ps listing run, so the enable is taken
+# on the first falling clock edge and the gate opens at the second rising one (OPENING), 85 ps earlier than
+# with the clock at half a period. The held time costs few iterations, so this saves only 4%, and the
+# spacings moved by 0.002 ps.
+CLOCK_DELAY = 40e-12
+RELEASE = 35e-12
+OPENING = CLOCK_DELAY + PERIOD
+
+# Phase edges are counted from OPENING, not from RELEASE. At ss_hot ph0 crosses vdd/2 about 36 ps after the
+# start as it leaves its clamped level, and that rise would otherwise count as the line's first edge.
 
 # Cycles skipped after the first ph0 edge, and cycles measured after them. Started from the seed's own
 # regulator point, the spacings of the third cycle were within 0.05 ps of those after ten at tt, against
-# 0.28 ps for the second. The gate opens about one period after the release, whatever the release time.
+# 0.28 ps for the second. A run stops SETTLE_CYCLES + MEASURED_CYCLES + TAIL_CYCLES periods after OPENING,
+# which leaves the d8 edge of a line 92 ps longer than a period (ss_hot, band 0 at vhi) 23 ps inside the run.
 SETTLE_CYCLES = 2
 MEASURED_CYCLES = 1
-TAIL_CYCLES = 1.75
+TAIL_CYCLES = 1.25
 
 # a resistor for the running line's load on vreg in the regulator's operating point, as in startup
 LINE_LOAD_OHM = startup.LINE_LOAD_OHM
 
-# line runs for the operating point, shorter than the line bench's, because the lock correction takes up
-# what a less exact vctrl leaves
+# line runs for the operating point, shorter than the line bench's and held one period, because the lock
+# correction takes up what a less exact vctrl leaves
 LINE_SETTLE = 2
 LINE_CYCLES = 7
+LINE_HOLD = PERIOD
 
 # Each seed is started at its own lock estimate, the vctrl at which its own regulator gives the vreg that puts
 # the nominal line at one period. The estimate is refined by a few operating points of the seed's regulator,
@@ -249,7 +262,7 @@ def middle_delays(corner, bands, vmid):
     """{band: line delay at vmid} from the line bench's deck, each band in a run of its own."""
     found = linechar.characterise(corner, PERIOD, [(band, vmid) for band in bands],
                                   "spacing_bands_" + "".join(str(band) for band in bands), settle=LINE_SETTLE,
-                                  cycles=LINE_CYCLES, max_step=MAX_STEP)
+                                  cycles=LINE_CYCLES, max_step=MAX_STEP, hold=LINE_HOLD)
     return {band: delay for band, (delay, _) in zip(bands, found)}
 
 
@@ -264,9 +277,21 @@ def more_bands(delays, period):
     return [0] if period <= delays[1] else [3] if period >= delays[2] else []
 
 
+def window_ends(delay, period, low, high):
+    """The window ends to run after vmid, nearest first: the end towards which the line at vmid must move
+    to be one period long (high where it is longer than a period), then the other."""
+    if not np.isfinite(delay):
+        raise measure.MeasurementError("the chosen band has no delay at vmid")
+    return [high, low] if delay > period else [low, high]
+
+
 def operating_point(corner):
     """Band and vctrl that put the line's delay nearest one period, from short line runs at vlo, vmid and vhi,
-    with the window and the line bench's delays: bands at vmid, and the chosen band at its three levels."""
+    with the window and the line bench's delays: bands at vmid, and the chosen band at its levels.
+
+    The vctrl is interpolated between vmid and the window end on the side of one period, so the other end is
+    run only where the line loses edges at that end.
+    """
     vlo, vmid, vhi = bias_levels(corner)
     middle = middle_delays(corner, [1, 2], vmid)
     extra = more_bands(middle, PERIOD)
@@ -276,10 +301,15 @@ def operating_point(corner):
     if not running:
         raise measure.MeasurementError("the line runs in no band at vmid")
     band = min(running, key=running.get)
-    ends = linechar.characterise(corner, PERIOD, [(band, vlo), (band, vhi)], "spacing_curve",
-                                 settle=LINE_SETTLE, cycles=LINE_CYCLES, max_step=MAX_STEP)
-    curve = [(vlo, ends[0][0]), (vmid, middle[band]), (vhi, ends[1][0])]
-    found = [(level, delay) for level, delay in curve if np.isfinite(delay)]
+    curve = [(vmid, middle[band])]
+    for index, level in enumerate(window_ends(middle[band], PERIOD, vlo, vhi)):
+        (delay, _), = linechar.characterise(corner, PERIOD, [(band, level)], f"spacing_curve_{index}",
+                                            settle=LINE_SETTLE, cycles=LINE_CYCLES, max_step=MAX_STEP,
+                                            hold=LINE_HOLD)
+        curve.append((level, delay))
+        if np.isfinite(delay):
+            break
+    found = sorted((level, delay) for level, delay in curve if np.isfinite(delay))
     if len(found) < 2:
         raise measure.MeasurementError(f"band {band} runs at fewer than two bias levels")
     delays = [delay for _, delay in found]
@@ -324,9 +354,9 @@ def simulate(corner, circuits, shifts, band, vhold, name, nodes=None):
     regulator's own operating point at that vctrl (run here unless given as nodes)."""
     own = copy.copy(corner)
     own.folder = corner.folder / name
-    stop = RELEASE + (SETTLE_CYCLES + MEASURED_CYCLES + TAIL_CYCLES) * PERIOD
-    params = {"period": PERIOD, "release": RELEASE, "vhold": vhold, "b0": band & 1, "b1": (band >> 1) & 1,
-              "tstop": stop, "tmax": MAX_STEP}
+    stop = OPENING + (SETTLE_CYCLES + MEASURED_CYCLES + TAIL_CYCLES) * PERIOD
+    params = {"period": PERIOD, "clock_delay": CLOCK_DELAY, "release": RELEASE, "vhold": vhold, "b0": band & 1,
+              "b1": (band >> 1) & 1, "tstop": stop, "tmax": MAX_STEP}
     if nodes is None:
         nodes = regulator_point(corner, circuits, shifts, band, vhold, name)
     start = startup.initial_conditions(nodes, deck_node, skip=BENCH_NODES)
@@ -335,7 +365,7 @@ def simulate(corner, circuits, shifts, band, vhold, name, nodes=None):
     output = own.folder / "spacing.txt"
     output.unlink(missing_ok=True)
     run(text, own.folder, name)
-    return measure_run(read_table(output), PERIOD, own.vdd, RELEASE)
+    return measure_run(read_table(output), PERIOD, own.vdd, OPENING)
 
 
 def regulator_step(points, target, gain, limits):

@@ -2,6 +2,7 @@
 .include corner.inc
 
 .param period=250p
+.param clock_delay=125p
 .param release=250p
 .param vhold=0.35
 .param b0=0
@@ -18,7 +19,7 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
 * input clock, 15 ps edges through a kit buffer
-Vclk clk_src 0 PULSE(0 {vdd} {period/2} 15p 15p {period/2-15p} {period})
+Vclk clk_src 0 PULSE(0 {vdd} {clock_delay} 15p 15p {period/2-15p} {period})
 xclkbuf 0 vbench clk_src clk_in BUFx4_ASAP7_75t_R_sch
 
 * band code

@@ -18,7 +18,8 @@ import spicerun  # noqa: E402
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PERIOD = 250e-12
 VDD = 0.7
-RELEASE = spacing.RELEASE
+# phase edges count from the gate's opening, as in spacing.simulate
+RELEASE = spacing.OPENING
 
 
 def pulses(time, rises, width=100e-12, edge=10e-12):
@@ -529,3 +530,70 @@ def test_bands_run_at_vmid_until_the_nearest_is_known():
     # bands in the wrong order fail
     with pytest.raises(measure.MeasurementError):
         spacing.more_bands({1: 280e-12, 2: 240e-12}, PERIOD)
+
+
+def test_window_end_towards_one_period_runs_first():
+    # a line longer than a period at vmid locks above vmid, so vhi runs first
+    assert spacing.window_ends(260e-12, PERIOD, 0.20, 0.45) == [0.45, 0.20]
+    assert spacing.window_ends(240e-12, PERIOD, 0.20, 0.45) == [0.20, 0.45]
+    with pytest.raises(measure.MeasurementError):
+        spacing.window_ends(float("nan"), PERIOD, 0.20, 0.45)
+
+
+def fake_operating_point(monkeypatch, curve):
+    """spacing.operating_point over a line whose delay in band 1 is curve {vctrl: delay}; returns its result
+    and the levels that ran beyond vmid."""
+    ran = []
+    monkeypatch.setattr(spacing, "bias_levels", lambda corner: (0.20, 0.325, 0.45))
+    monkeypatch.setattr(spacing, "middle_delays",
+                        lambda corner, bands, vmid: {band: curve[vmid] + (band - 1) * 40e-12 for band in bands})
+
+    def characterise(corner, period, points, name, **options):
+        ran.extend(level for _, level in points)
+        return [(curve[level], 0.5) for _, level in points]
+
+    monkeypatch.setattr(spacing.linechar, "characterise", characterise)
+    return spacing.operating_point(None), ran
+
+
+def test_operating_point_runs_one_end_and_matches_three_levels(monkeypatch):
+    for curve in ({0.20: 300e-12, 0.325: 262e-12, 0.45: 230e-12}, {0.20: 280e-12, 0.325: 238e-12, 0.45: 210e-12}):
+        (band, vctrl, limits, line), ran = fake_operating_point(monkeypatch, curve)
+        levels = sorted(curve)
+        expected = measure.interpolate_crossing(levels, [curve[level] for level in levels], PERIOD)
+        assert band == 1 and limits == (0.20, 0.45)
+        assert len(ran) == 1
+        assert vctrl == pytest.approx(expected, abs=1e-9)
+        # the curve that places the other bands' targets reads one period there too
+        assert np.interp(vctrl, *zip(*line["curve"])) == pytest.approx(PERIOD, abs=1e-18)
+
+
+def test_operating_point_runs_the_other_end_where_the_first_loses_edges(monkeypatch):
+    # faster than a period at vmid, and no delay at vlo: vhi runs as well and vctrl stays at vmid
+    curve = {0.20: float("nan"), 0.325: 240e-12, 0.45: 210e-12}
+    (_, vctrl, _, line), ran = fake_operating_point(monkeypatch, curve)
+    assert ran == [0.20, 0.45]
+    assert vctrl == pytest.approx(0.325)
+    assert [level for level, _ in line["curve"]] == [0.325, 0.45]
+
+
+def test_start_glitch_before_the_gate_is_not_the_first_edge():
+    # ph3 comes k ps late in cycle k, so the measured cycle shows in its spacing
+    time = np.arange(0, spacing.OPENING + 8 * PERIOD, 0.25e-12)
+    ph0 = spacing.OPENING + 160e-12 + PERIOD * np.arange(6)
+    table = {"time": time}
+    for pin in range(8):
+        late = 1e-12 * np.arange(6) if pin == 3 else np.zeros(6)
+        table[f"v(ph{pin})"] = pulses(time, ph0 + pin * PERIOD / 8 + late)
+    table["v(xdut.d0)"] = pulses(time, ph0 - 20e-12)
+    table["v(xdut.d8)"] = pulses(time, ph0 - 20e-12 + PERIOD)
+    spacings, _ = spacing.measure_run(table, PERIOD, VDD, spacing.OPENING)
+    assert spacings[2] == pytest.approx(PERIOD / 8 + 2e-12, abs=0.05e-12)
+
+    # ph0 leaving its clamped start level rises once just after the release
+    table["v(ph0)"] = table["v(ph0)"] + pulses(time, [spacing.RELEASE + 1e-12], width=100e-12)
+    spacings, _ = spacing.measure_run(table, PERIOD, VDD, spacing.OPENING)
+    assert spacings[2] == pytest.approx(PERIOD / 8 + 2e-12, abs=0.05e-12)
+    # counted from the release, that rise would take the place of the first edge and no cycle would settle
+    early, _ = spacing.measure_run(table, PERIOD, VDD, spacing.RELEASE)
+    assert early[2] == pytest.approx(PERIOD / 8, abs=0.05e-12)
