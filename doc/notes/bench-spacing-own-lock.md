@@ -27,6 +27,10 @@ where nothing collapsed, the 5 ps runs moved single seeds' errors by up to 0.35 
 error within 0.02 ps. At 2.5 ps, one ff_cold line run took 8.8 s of CPU with KLU and 9.4 s with the
 default sparse solver.
 
+The bench has since moved to 80 steps a cycle (3.125 ps), which ran at ff_cold without a collapse and moved
+no seed's error by more than 0.09 ps at tt (note "Benches: run time of the spacing, regulator and line
+benches").
+
 ## Deck cut from the macro
 
 The deck is now the macro with the divider, pump, PFD, false-lock circuit, window comparator, interpolator
