@@ -20,9 +20,10 @@ from spicerun import (ROOT, Corner, SimulationError, child_cpu_seconds, kit_cell
 
 PERIOD = 1 / 4e9
 
-# 80 steps a cycle, which takes 15% fewer Newton iterations than 100. Against 100 at tt, every seed's spacings
-# at lock moved by 0.10 ps at most and its error by 0.09 ps at most, with the same runs, bands and worst
-# intervals. At 50 (and at 4 ps) every run at ff_cold collapsed on clk_in and was repeated at 1 ps.
+# 80 steps a cycle, which takes 15% fewer Newton iterations than 100. Against 100, every seed kept its runs,
+# band and worst interval at tt, ss_hot and ff_cold. Its spacings at lock moved by 0.10, 0.05 and 0.21 ps at
+# most, and its error by 0.09, 0.04 and 0.17 ps. At 50 (and at 4 ps) every run at ff_cold collapsed on clk_in
+# and was repeated at 1 ps.
 MAX_STEP = 3.125e-12
 DECK = ROOT / "benches/spacing.sp"
 OPERATING_DECK = ROOT / "benches/spacing_op.sp"

@@ -18,17 +18,21 @@ settling: its delays were 596.7, 580.6, 563.3, 558.6 and 559.2 ps, so the longes
 against 556.2 ps in the CI run, and the lines of band 3 at higher levels still crept up by 0.1 ps an edge.
 Leaving out fewer edges would have read those lines before they settle, so the cycles and edges stay.
 
-| figure | tt before | tt after | ss_hot after |
-|---|---|---|---|
-| shortest delay, delay floor (ps) | 175.83 | 176.08 | 233.67 |
-| longest delay (ps) | 472.69 | 472.48 | 556.50 |
-| least band overlap (%) | 75.35 | 75.31 | 62.01 |
-| lost points | 0 | 0 | 0 |
-| largest move of a point's delay (ps) | | 0.27 | |
-| largest move of K | | -5.2 of 1377.5 ps/V (band 3 at `vlo`) | |
-| `cpu_s` | 372.8 | 232.2 | 201.1 |
+| figure | tt before | tt after | ss_hot after | ff_cold after |
+|---|---|---|---|---|
+| shortest delay, delay floor (ps) | 175.83 | 176.08 | 233.67 | 138.43 |
+| longest delay (ps) | 472.69 | 472.48 | 556.50 | 352.40 |
+| least band overlap (%) | 75.35 | 75.31 | 62.01 | 78.90 |
+| lost points | 0 | 0 | 0 | 0 |
+| largest move of a point's delay (ps) | | 0.27 | | |
+| largest move of K | | -5.2 of 1377.5 ps/V (band 3 at `vlo`) | | |
+| `cpu_s` | 372.8 | 232.2 | 201.1 | 300.7 |
 
-The CI run of 865daf4 gave 233.4, 556.2 and 62.0 at ss_hot.
+The CI run of 865daf4 gave 233.4, 556.2 and 62.0 at ss_hot and 139.0, 352.3 and 79.7 at ff_cold. At
+ff_cold one run of twenty, band 0 at `vhi`, collapsed at the clock driver 2.48 ns into the run and was
+repeated at 1 ps, which took most of that corner's extra time. Its delay of 138.43 ps lies 0.57 ps below
+the CI run's 2.5 ps value, which is how far the step moves the fastest line there, and the overlap fell
+with it. The delay floor keeps 13 ps of margin.
 
 ## Regulator bench
 
@@ -68,11 +72,12 @@ one run of band 1 at `vlo`).
 
 Every spacing run and every line run of its operating point now runs at 80 steps a cycle (3.125 ps), which
 took 15% fewer Newton iterations in the run of seed 1103. With this and the changes below, against the bench
-before them, every seed at tt and ss_hot took the same runs and bands and kept its worst interval. Its
-spacings at lock moved by 0.10 ps at most (0.05 ps at ss_hot), and its error by 0.09 ps at most (seed 1108
-at tt). In single runs of seeds 1101, 1103 and 1117, 70 steps a cycle took 23% fewer iterations but moved
-an interval at lock by up to 0.14 ps, so the bench stops at 80. No run collapsed at ff_cold, where 4 ps had
-collapsed every run.
+before them, every seed at tt, ss_hot and ff_cold took the same runs and bands and kept its worst interval.
+Its spacings at lock moved by 0.10 ps at most at tt, 0.05 ps at ss_hot and 0.21 ps at ff_cold, and its
+error by 0.09, 0.04 and 0.17 ps (seeds 1108, 1103 and 1109). The fast lines of ff_cold feel the step most,
+as in the line bench. In single runs of seeds 1101, 1103 and 1117 at tt, 70 steps a cycle took 23% fewer
+iterations but moved an interval at lock by up to 0.14 ps, so the bench stops at 80. No run collapsed at
+ff_cold, where 4 ps had collapsed every run.
 
 The deck's clock now starts 40 ps after the start and the line's enable 35 ps after it, just past the
 clamped start's 30 ps listing run, so the gate opens at the second rising clock edge, 85 ps earlier. In the
@@ -95,19 +100,19 @@ two runs, moving a single run onto lock along the nominal sensitivity was off by
 of miss (0.20 ps at 2.95 ps), and a sensitivity scaled by the seed's own spacings did only 30% better. A
 wider tolerance would have weakened the figure.
 
-| figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold after |
-|---|---|---|---|---|---|
-| `error_ps` | 6.983 | 6.997 | 5.247 (14 seeds) | 5.218 (14 seeds) | 8.798 |
-| worst seed and interval | 1103, 3 | 1103, 3 | 1105, 6 | 1105, 6 | 1103, 3 |
-| `sigma_ps` | 2.250 | 2.242 | 1.939 | 1.937 | 2.760 |
-| `seeds_unlocked` | 0 | 0 | 6 | 6 | 0 |
-| `nominal_error_ps` | 0.469 | 0.454 | 0.460 | 0.476 | 0.722 |
-| largest move of a seed's spacing (ps) | | 0.10 | | 0.05 | |
-| runs (per seed) | 35 (1.65) | 35 (1.65) | 32 (1.50) | 32 (1.50) | 36 (1.70) |
-| `cpu_s` | 502.2 | 444.4 | 495.9 | 356.0 | 408.0 |
+| figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| `error_ps` | 6.983 | 6.997 | 5.247 (14 seeds) | 5.218 (14 seeds) | 8.873 | 8.798 |
+| worst seed and interval | 1103, 3 | 1103, 3 | 1105, 6 | 1105, 6 | 1103, 3 | 1103, 3 |
+| `sigma_ps` | 2.250 | 2.242 | 1.939 | 1.937 | 2.780 | 2.760 |
+| `seeds_unlocked` | 0 | 0 | 6 | 6 | 0 | 0 |
+| `nominal_error_ps` | 0.469 | 0.454 | 0.460 | 0.476 | 0.602 | 0.722 |
+| largest move of a seed's spacing (ps) | | 0.10 | | 0.05 | | 0.21 |
+| runs (per seed) | 35 (1.65) | 35 (1.65) | 32 (1.50) | 32 (1.50) | 36 (1.70) | 36 (1.70) |
+| `cpu_s` | 502.2 | 444.4 | 495.9 | 356.0 | 613.5 | 408.0 |
 
-The ff_cold run counted edges from the release, before the change above. None of its runs, and none at tt,
-has a ph0 edge between the release and the gate's opening, so its figures stand.
+The ff_cold run after the changes counted edges from the release, before phase edges were counted from the
+gate's opening. None of its runs, and none at tt, has a ph0 edge between the two, so its figures stand.
 
 ## How the figures were made
 
