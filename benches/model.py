@@ -37,8 +37,8 @@ COMPARE_PERIOD = 250e-12
 COMPARE_STEP = 10e-12
 COMPARE_ICODE = 12
 
-# The PFD is enabled once the regulator has pulled vreg down from its start (see modelfit.LINE_SETTLE), then
-# the loop settles before the step.
+# The PFD is enabled once the regulator has pulled vreg down from its start, which takes about seven cycles at
+# tt, then the loop settles before the step.
 COMPARE_HOLD = 10
 COMPARE_SETTLE = 8
 COMPARE_AFTER = 24
@@ -113,16 +113,7 @@ def decay_cycles(values, first=1):
         solution, *_ = np.linalg.lstsq(basis, tail, rcond=None)
         return float(np.sum((basis @ solution - tail) ** 2)), solution
 
-    low, high = 0.01, 0.995
-    golden = (math.sqrt(5) - 1) / 2
-    for _ in range(100):
-        left = high - golden * (high - low)
-        right = low + golden * (high - low)
-        if residual(left)[0] < residual(right)[0]:
-            high = right
-        else:
-            low = left
-    ratio = (low + high) / 2
+    ratio = modelfit.golden_section(lambda value: residual(value)[0], 0.01, 0.995, 100)
     error, (amplitude, final) = residual(ratio)
     if abs(amplitude) < 1e-9 * max(1.0, abs(final)):
         raise measure.MeasurementError("the sequence does not decay")
@@ -363,12 +354,11 @@ def compare_band(corner, levels, results):
 
     At ss_hot band 0 reaches 250 ps only close to vhi, so the points must not be centred on vmid.
     """
-    middle = modelfit.line_curves(corner, [(band, levels["vmid"]) for band in range(4)], "compare_bands", least=0)
-    middle = {band: curve for band, curve in middle.items() if curve}
+    middle = modelfit.middle_delays(corner, range(4), levels["vmid"], "compare_bands")
     if not middle:
         raise measure.MeasurementError("no band keeps its edges at vmid")
-    band = min(middle, key=lambda known: abs(middle[known][0][1] - COMPARE_PERIOD))
-    end = levels["vhi"] if middle[band][0][1] > COMPARE_PERIOD else levels["vlo"]
+    band = min(middle, key=lambda known: abs(middle[known] - COMPARE_PERIOD))
+    end = levels["vhi"] if middle[band] > COMPARE_PERIOD else levels["vlo"]
     wide = sorted([levels["vmid"], (levels["vmid"] + end) / 2, end])
     stairs = modelfit.line_stairs(corner, [(band, wide)], "compare_wide", reach=2)[band]
     _, vctrl = lock_point({band: modelfit.stair_curve(stairs)}, COMPARE_PERIOD)

@@ -36,9 +36,12 @@ LAG_MAX = 50e-12
 
 # Phase errors of the PFD copies, each run early and late. Near lock the PFD and pump give more charge per
 # picosecond than at 8 ps, so the model takes the gain against the error's size. Every cycle of a copy is
-# alike once the PFD is enabled, so the charge is averaged over PFD_CYCLES after PFD_SETTLE.
-PFD_SETTLE = 2
-PFD_CYCLES = 2
+# alike once the PFD is enabled, so the charge is taken over PFD_CYCLES after PFD_SETTLE. At tt the second
+# cycle after the enable gave every gain within 0.07% of the third and fourth, and the overlap within 0.01 ps,
+# so one settling cycle and one measured cycle are enough. The run goes on for one more cycle, because the
+# overlap is the mean of two pulses.
+PFD_SETTLE = 1
+PFD_CYCLES = 1
 PFD_ERRORS = (1e-12, 3e-12, 8e-12)
 
 # The pump's sweep is cheap, so the model gets its currents at this many levels across the window.
@@ -51,17 +54,15 @@ PUMP_POINTS = 7
 TABLE_POINTS = 8
 MEASURED_POINTS = 16
 
-# Line points run at a 2.5 ps step, as the line bench does at 4 GHz. The regulator starts from an operating
-# point about 20 mV above its running output and can only let the line's own current pull vreg down, which
-# takes about seven cycles at tt, so only the edges after SETTLE are averaged.
-LINE_CYCLES = 13
-LINE_SETTLE = 8
+# Line runs take a 2.5 ps step, as the line bench does at 4 GHz. A 5 ps step moved the step run's gain by 1%
+# and its lag by 1.5 ps at tt, and its stair run collapsed at the clock driver.
 LINE_STEP = 2.5e-12
 
-# A band's points run in one transient, vctrl raised in stairs. The first stair waits FIRST_SETTLE cycles for
-# the regulator to leave its operating point, and each later rise is quicker, because the regulator's pass
-# device sources it. An edge counts when it launches STAIR_SETTLE cycles after its stair's rise and reaches
-# tap 8 before the next one, and each stair holds STAIR_EDGES such edges of a line up to `reach` periods long.
+# A band's points run in one transient, vctrl raised in stairs. The regulator starts from an operating point
+# about 20 mV above its running output and can only let the line's own current pull vreg down, so the first
+# stair waits FIRST_SETTLE cycles. Each later rise is quicker, because the regulator's pass device sources it.
+# An edge counts when it launches STAIR_SETTLE cycles after its stair's rise and reaches tap 8 before the next
+# one, and each stair holds STAIR_EDGES such edges of a line up to `reach` periods long.
 FIRST_SETTLE = 4
 STAIR_SETTLE = 2
 STAIR_EDGES = 3
@@ -176,42 +177,21 @@ def window(corner):
     return linechar.window_levels(corner, "model_levels")
 
 
-def line_curves(corner, points, name="model_line", least=2):
-    """{band: [(vctrl, delay)]} at 4 GHz for (band, vctrl) points, leaving out points where the line lost edges."""
-    points = sorted(points)
-    bands = sorted({band for band, _ in points})
+def middle_delays(corner, bands, level, name="model_bands", reach=2):
+    """{band: delay} at one vctrl level, from a run of one stair in each band. A band whose run cannot find its
+    start-up operating point, or that loses edges, is reported and left out."""
 
-    # A point whose start-up operating point ngspice cannot find is reported and left out like a point that
-    # lost edges; the band still needs `least` points.
-    def one(index):
+    def one(band):
         try:
-            return linechar.characterise(corner, FIT_PERIOD, [points[index]], f"{name}{index}", settle=LINE_SETTLE,
-                                         max_step=LINE_STEP, cycles=LINE_CYCLES)[0]
+            points = line_stairs(corner, [(band, [level])], f"{name}{band}", reach)
         except SimulationError as error:
-            return error
+            print(f"* band {band} at vctrl {level:.3f} V could not be simulated and is left out: {error}")
+            return None
+        return points[band][0][1]
 
-    jobs = linechar.JOBS
-    linechar.JOBS = 1
-    try:
-        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-            result = list(pool.map(one, range(len(points))))
-    finally:
-        linechar.JOBS = jobs
-    curves = {band: [] for band in bands}
-    for (band, level), outcome in zip(points, result):
-        if isinstance(outcome, SimulationError):
-            print(f"* band {band} at vctrl {level:.3f} V could not be simulated and is left out of the fit: {outcome}")
-        elif np.isfinite(outcome[0]):
-            curves[band].append((level, outcome[0]))
-        else:
-            print(f"* band {band} at vctrl {level:.3f} V lost edges and is left out of the fit")
-    for band, curve in curves.items():
-        if len(curve) < least:
-            raise measure.MeasurementError(f"band {band} keeps its edges at fewer than {least} levels")
-        delays = [delay for _, delay in curve]
-        if np.any(np.diff([level for level, _ in curve]) <= 0) or np.any(np.diff(delays) >= 0):
-            raise measure.MeasurementError(f"band {band}: the delay does not fall as vctrl rises: {delays}")
-    return curves
+    with ThreadPoolExecutor(max_workers=max(1, linechar.JOBS)) as pool:
+        found = list(pool.map(one, bands))
+    return {band: delay for band, delay in zip(bands, found) if delay is not None and np.isfinite(delay)}
 
 
 def stair_bounds(release, count, reach=1, period=FIT_PERIOD):
@@ -442,7 +422,7 @@ def pfd_figures(corner, band, level, load_ohm, name="model_pfd"):
     nodes = startup.operating_point(corner, level, band, f"{name}_op")
     for index in range(len(offsets)):
         lines.append(startup.initial_conditions(nodes, lambda node, index=index: copy_node(node, index)))
-    stop = start + (PFD_SETTLE + PFD_CYCLES + 0.5) * period
+    stop = start + (PFD_SETTLE + PFD_CYCLES + 1) * period
     currents = " ".join(f"i(vctrl{index})" for index in range(len(offsets)))
     saves = f"v(up0) v(dn0) v(ref1) v(up1) {currents}"
     lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -795,17 +775,22 @@ def step_lag(start, delays, moved, moments, step, fall, tau, drop=0.0):
         raise measure.MeasurementError(f"the step fit's regulator lag ({lags[best] * 1e12:g} ps) lies on its search "
                                        f"bound, 0 to {LAG_MAX * 1e12:g} ps, with a pole of "
                                        f"{1e-6 / (2 * math.pi * tau):.0f} MHz")
-    low, high = lags[best - 1], lags[best + 1]
+    lag = golden_section(lambda value: fit(value)[0], lags[best - 1], lags[best + 1], 30)
+    return float(lag), fit(lag)[1]
+
+
+def golden_section(cost, low, high, steps):
+    """The point of [low, high] where cost is least, for a cost with one minimum there, after `steps`
+    golden-section narrowings."""
     golden = (math.sqrt(5) - 1) / 2
-    for _ in range(30):
+    for _ in range(steps):
         left = high - golden * (high - low)
         right = low + golden * (high - low)
-        if fit(left)[0] < fit(right)[0]:
+        if cost(left) < cost(right):
             high = right
         else:
             low = left
-    lag = (low + high) / 2
-    return float(lag), fit(lag)[1]
+    return (low + high) / 2
 
 
 def monotone_cubic(x, y, at):

@@ -324,12 +324,11 @@ module capvane_model (
       if (pfd_en && fu_en && fl_active) v = v + volts(pump_up_a(b, v) * period_ps, v);
       if (preset_en) v = preset_level[preset_sel] + (v - preset_level[preset_sel]) * $exp(-period_ps / preset_tau_ps);
 
-      // The first and leading stages run on vreg too, so tap 0 of this edge moves with the line.
-      lead = line_delay_ps(b, vline) * lead_share;
-
       // PFD pair: tap 0 of this edge against tap 8 of the last one
       if (!pfd_en) reference_armed = 1'b0;
       if (reference_armed && launched_last && gate_open && !(fu_en && fl_active)) begin
+        // The first and leading stages run on vreg too, so tap 0 of this edge moves with the line.
+        lead = line_delay_ps(b, vline) * lead_share;
         error = lead_last + line_delay_last - period_ps - lead;
         if (error > period_ps) error = period_ps;
         if (error < -period_ps) error = -period_ps;

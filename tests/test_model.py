@@ -200,19 +200,15 @@ def test_compare_band_brackets_one_period_towards_the_window_end(monkeypatch):
     levels = {"vlo": 0.19, "vmid": 0.30, "vhi": 0.43}
     # slow corner: band 0 reaches 250 ps only near vhi, band 1 never
     delay = {0: lambda v: 246e-12 + 330e-12 * (0.43 - v), 1: lambda v: 290e-12 + 400e-12 * (0.43 - v)}
-    asked = []
     stairs = []
 
-    def line_curves(corner, points, name, least=2):
-        asked.extend(points)
-        return {band: [(level, delay[band](level)) for b, level in points if b == band]
-                for band in sorted({b for b, _ in points}) if band in delay}
-
+    # bands without a delay here lose their edges
     def line_stairs(corner, runs, name, reach=1):
-        stairs.extend(runs)
-        return {band: [(level, delay[band](level), 0.5, 150e-6) for level in levels] for band, levels in runs}
+        if not name.startswith("compare_bands"):
+            stairs.extend(runs)
+        return {band: [(level, delay[band](level) if band in delay else float("nan"), 0.5, 150e-6)
+                       for level in levels] for band, levels in runs}
 
-    monkeypatch.setattr(modelfit, "line_curves", line_curves)
     monkeypatch.setattr(modelfit, "line_stairs", line_stairs)
     monkeypatch.setattr(modelfit, "fit_line_blocks", lambda *args: None)
     curves, measured = model.compare_band(None, levels, {})
@@ -235,6 +231,33 @@ def test_compare_band_brackets_one_period_towards_the_window_end(monkeypatch):
     assert band == 1
     assert stairs[0] == (1, [0.19, pytest.approx(0.245), 0.30])
     assert vctrl == pytest.approx(0.45 - 50 / 300, abs=1e-4)
+
+
+def test_middle_delays_leave_out_bands_that_fail_or_lose_edges(monkeypatch, capsys):
+    asked = []
+
+    def line_stairs(corner, runs, name, reach=1):
+        asked.append((name, runs, reach))
+        (band, levels), = runs
+        if band == 1:
+            raise SimulationError("no operating point")
+        return {band: [(levels[0], float("nan") if band == 3 else (200 + 40 * band) * 1e-12, 0.5, 150e-6)]}
+
+    monkeypatch.setattr(modelfit, "line_stairs", line_stairs)
+    monkeypatch.setattr(modelfit.linechar, "JOBS", 2)
+    found = modelfit.middle_delays(None, range(4), 0.325, "bands")
+    assert found == {0: pytest.approx(200e-12), 2: pytest.approx(280e-12)}
+    # one stair a band, each in a run of its own, long enough for a line of two periods
+    assert sorted(asked) == [(f"bands{band}", [(band, [0.325])], 2) for band in range(4)]
+    assert "band 1 at vctrl 0.325 V could not be simulated" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("lowest", [0.3, 0.7])
+def test_golden_section_finds_a_minimum_on_either_side(lowest):
+    found = modelfit.golden_section(lambda value: (value - lowest) ** 2 + 1, 0.0, 1.0, 60)
+    assert found == pytest.approx(lowest, abs=1e-6)
+    # a cost that falls towards one end ends there
+    assert modelfit.golden_section(lambda value: -value, 0.0, 1.0, 60) == pytest.approx(1.0, abs=1e-9)
 
 
 def test_regulator_corner_frequency():
