@@ -348,19 +348,47 @@ def every_band(corner, levels, results):
     return curves, ()
 
 
+def bands_wanted(delays, tried, period, count=4):
+    """Bands still to run at vmid before the band nearest one period is known, from the delays of the bands
+    tried so far. The delay rises with the band, so once two adjacent bands bracket the period no other band
+    can be nearer. A tried band without a delay leaves that unknown, so every band not yet tried is wanted."""
+    if len(delays) < len(tried):
+        return [band for band in range(count) if band not in tried]
+    ordered = sorted(delays)
+    if any(delays[low] >= delays[high] for low, high in zip(ordered, ordered[1:])):
+        listed = ", ".join(f"band {band} {delays[band] * 1e12:.1f} ps" for band in ordered)
+        raise measure.MeasurementError(f"the delay at vmid does not rise with the band: {listed}")
+    above = [band for band in ordered if delays[band] >= period]
+    below = [band for band in ordered if delays[band] < period]
+    if above and below:
+        return []
+    nearer = min(above) - 1 if above else max(below) + 1
+    return [nearer] if 0 <= nearer < count and nearer not in tried else []
+
+
 def compare_band(corner, levels, results):
     """The band whose delay at vmid is nearest one period, its curve towards the window's end on the side where
     it reaches one period, and closely spaced points along the step's path from its lock point.
 
-    At ss_hot band 0 reaches 250 ps only close to vhi, so the points must not be centred on vmid.
+    At ss_hot band 0 reaches 250 ps only close to vhi, so the points must not be centred on vmid. Bands 1 and
+    2 run first, and a third only where both lie on one side of the period.
     """
-    middle = modelfit.middle_delays(corner, range(4), levels["vmid"], "compare_bands")
+    tried = [1, 2]
+    middle = modelfit.middle_points(corner, tried, levels["vmid"], "compare_bands")
+    wanted = bands_wanted({band: point[1] for band, point in middle.items()}, tried, COMPARE_PERIOD)
+    while wanted:
+        middle |= modelfit.middle_points(corner, wanted, levels["vmid"], "compare_bands")
+        tried += wanted
+        wanted = bands_wanted({band: point[1] for band, point in middle.items()}, tried, COMPARE_PERIOD)
     if not middle:
         raise measure.MeasurementError("no band keeps its edges at vmid")
-    band = min(middle, key=lambda known: abs(middle[known] - COMPARE_PERIOD))
-    end = levels["vhi"] if middle[band] > COMPARE_PERIOD else levels["vlo"]
-    wide = sorted([levels["vmid"], (levels["vmid"] + end) / 2, end])
+    band = min(middle, key=lambda known: abs(middle[known][1] - COMPARE_PERIOD))
+    end = levels["vhi"] if middle[band][1] > COMPARE_PERIOD else levels["vlo"]
+
+    # The vmid stair of the band's own run stands as the wide curve's middle point.
+    wide = sorted([(levels["vmid"] + end) / 2, end])
     stairs = modelfit.line_stairs(corner, [(band, wide)], "compare_wide", reach=2)[band]
+    stairs = sorted(stairs + [middle[band]])
     _, vctrl = lock_point({band: modelfit.stair_curve(stairs)}, COMPARE_PERIOD)
 
     # path stairs beside the regulator, PFD and step runs at the lock point

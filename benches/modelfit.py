@@ -36,11 +36,11 @@ LAG_MAX = 50e-12
 
 # Phase errors of the PFD copies, each run early and late. Near lock the PFD and pump give more charge per
 # picosecond than at 8 ps, so the model takes the gain against the error's size. Every cycle of a copy is
-# alike once the PFD is enabled, so the charge is taken over PFD_CYCLES after PFD_SETTLE. At tt the second
-# cycle after the enable gave every gain within 0.07% of the third and fourth, and the overlap within 0.01 ps,
-# so one settling cycle and one measured cycle are enough. The run goes on for one more cycle, because the
-# overlap is the mean of two pulses.
-PFD_SETTLE = 1
+# alike once the PFD is enabled, so the charge is taken over PFD_CYCLES after PFD_SETTLE. At tt the third cycle
+# after the enable gave every gain within 0.01% of the mean of the third and fourth, so one cycle is measured.
+# The overlap is the mean of two pulses, so it takes those of the cycle before the window and the window's own,
+# which gave the same overlap as the two later ones within 0.001 ps.
+PFD_SETTLE = 2
 PFD_CYCLES = 1
 PFD_ERRORS = (1e-12, 3e-12, 8e-12)
 
@@ -177,9 +177,9 @@ def window(corner):
     return linechar.window_levels(corner, "model_levels")
 
 
-def middle_delays(corner, bands, level, name="model_bands", reach=2):
-    """{band: delay} at one vctrl level, from a run of one stair in each band. A band whose run cannot find its
-    start-up operating point, or that loses edges, is reported and left out."""
+def middle_points(corner, bands, level, name="model_bands", reach=2):
+    """{band: (vctrl, delay, vreg, line current)} at one vctrl level, from a run of one stair in each band. A
+    band whose run cannot find its start-up operating point, or that loses edges, is reported and left out."""
 
     def one(band):
         try:
@@ -187,11 +187,11 @@ def middle_delays(corner, bands, level, name="model_bands", reach=2):
         except SimulationError as error:
             print(f"* band {band} at vctrl {level:.3f} V could not be simulated and is left out: {error}")
             return None
-        return points[band][0][1]
+        return points[band][0]
 
     with ThreadPoolExecutor(max_workers=max(1, linechar.JOBS)) as pool:
         found = list(pool.map(one, bands))
-    return {band: delay for band, delay in zip(bands, found) if delay is not None and np.isfinite(delay)}
+    return {band: point for band, point in zip(bands, found) if point is not None and np.isfinite(point[1])}
 
 
 def stair_bounds(release, count, reach=1, period=FIT_PERIOD):
@@ -422,7 +422,7 @@ def pfd_figures(corner, band, level, load_ohm, name="model_pfd"):
     nodes = startup.operating_point(corner, level, band, f"{name}_op")
     for index in range(len(offsets)):
         lines.append(startup.initial_conditions(nodes, lambda node, index=index: copy_node(node, index)))
-    stop = start + (PFD_SETTLE + PFD_CYCLES + 1) * period
+    stop = start + (PFD_SETTLE + PFD_CYCLES + 0.5) * period
     currents = " ".join(f"i(vctrl{index})" for index in range(len(offsets)))
     saves = f"v(up0) v(dn0) v(ref1) v(up1) {currents}"
     lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -432,7 +432,8 @@ def pfd_figures(corner, band, level, load_ohm, name="model_pfd"):
     run("\n".join(lines), corner.folder, name)
     table = read_table(output)
     time = table["time"]
-    overlap = pulse_overlap(time, table["v(up0)"], table["v(dn0)"], corner.vdd / 2, start + PFD_SETTLE * period)
+    overlap = pulse_overlap(time, table["v(up0)"], table["v(dn0)"], corner.vdd / 2,
+                            start + (PFD_SETTLE - 1) * period)
     window = (start + PFD_SETTLE * period, start + (PFD_SETTLE + PFD_CYCLES) * period)
     charge = [cycle_charge(time, table[f"i(vctrl{index})"], *window, period) for index in range(len(offsets))]
     reference = measure.crossings(time, table["v(ref1)"], corner.vdd / 2, "rise")

@@ -199,8 +199,10 @@ def test_lock_point_takes_the_band_with_most_room_in_either_order():
 def test_compare_band_brackets_one_period_towards_the_window_end(monkeypatch):
     levels = {"vlo": 0.19, "vmid": 0.30, "vhi": 0.43}
     # slow corner: band 0 reaches 250 ps only near vhi, band 1 never
-    delay = {0: lambda v: 246e-12 + 330e-12 * (0.43 - v), 1: lambda v: 290e-12 + 400e-12 * (0.43 - v)}
+    delay = {0: lambda v: 246e-12 + 330e-12 * (0.43 - v), 1: lambda v: 290e-12 + 400e-12 * (0.43 - v),
+             2: lambda v: 330e-12 + 450e-12 * (0.43 - v)}
     stairs = []
+    picks = []
 
     # bands without a delay here lose their edges
     def line_stairs(corner, runs, name, reach=1):
@@ -209,13 +211,22 @@ def test_compare_band_brackets_one_period_towards_the_window_end(monkeypatch):
         return {band: [(level, delay[band](level) if band in delay else float("nan"), 0.5, 150e-6)
                        for level in levels] for band, levels in runs}
 
+    def middle_points(corner, bands, level, name):
+        picks.append((name, [(band, [level]) for band in bands]))
+        return {band: line_stairs(corner, [(band, [level])], name)[band][0] for band in bands if band in delay}
+
     monkeypatch.setattr(modelfit, "line_stairs", line_stairs)
+    monkeypatch.setattr(modelfit, "middle_points", middle_points)
     monkeypatch.setattr(modelfit, "fit_line_blocks", lambda *args: None)
     curves, measured = model.compare_band(None, levels, {})
     assert list(curves) == [0] and measured == (0,)
     band, vctrl = model.lock_point(curves, 250e-12)
     assert vctrl == pytest.approx(0.43 - 4 / 330, abs=1e-4)
-    assert stairs[0] == (0, [0.30, pytest.approx(0.365), 0.43])
+    # bands 1 and 2 both lie above one period at vmid, so band 0 is run too and no other
+    assert [name for name, _ in picks] == ["compare_bands", "compare_bands"]
+    assert [runs for _, runs in picks] == [[(1, [0.30]), (2, [0.30])], [(0, [0.30])]]
+    # band 0's own vmid stair is the wide curve's middle point, so only the points towards vhi run again
+    assert stairs[0] == (0, [pytest.approx(0.365), 0.43])
     # the path runs from 30 mV under the lock point to 5 mV over it, 5 mV apart
     path = stairs[1][1]
     assert path[0] == pytest.approx(vctrl - 0.030, abs=1e-4) and path[-1] == pytest.approx(vctrl + 0.005, abs=1e-4)
@@ -226,14 +237,40 @@ def test_compare_band_brackets_one_period_towards_the_window_end(monkeypatch):
     # fast corner: band 1 at vmid is below one period, so the points go towards vlo
     delay = {0: lambda v: 180e-12 + 300e-12 * (0.45 - v), 1: lambda v: 200e-12 + 300e-12 * (0.45 - v)}
     stairs.clear()
+    picks.clear()
     curves, _ = model.compare_band(None, levels, {})
     band, vctrl = model.lock_point(curves, 250e-12)
     assert band == 1
-    assert stairs[0] == (1, [0.19, pytest.approx(0.245), 0.30])
+    # band 2 loses its edges, so bands 0 and 3 are run as well
+    assert [runs for _, runs in picks] == [[(1, [0.30]), (2, [0.30])], [(0, [0.30]), (3, [0.30])]]
+    assert stairs[0] == (1, [0.19, pytest.approx(0.245)])
+    assert [level for level, _ in curves[1]][-1] == pytest.approx(0.30)
     assert vctrl == pytest.approx(0.45 - 50 / 300, abs=1e-4)
 
 
-def test_middle_delays_leave_out_bands_that_fail_or_lose_edges(monkeypatch, capsys):
+def test_bands_wanted_until_two_adjacent_bands_bracket_the_period():
+    period = 250e-12
+    # both above: the next faster band, both below: the next slower one, bracketing: none
+    assert model.bands_wanted({1: 257e-12, 2: 288e-12}, [1, 2], period) == [0]
+    assert model.bands_wanted({1: 200e-12, 2: 230e-12}, [1, 2], period) == [3]
+    assert model.bands_wanted({1: 240e-12, 2: 270e-12}, [1, 2], period) == []
+    assert model.bands_wanted({0: 215e-12, 1: 257e-12, 2: 288e-12}, [1, 2, 0], period) == []
+    # no band beyond the ends
+    assert model.bands_wanted({0: 260e-12, 1: 300e-12, 2: 340e-12}, [1, 2, 0], period) == []
+    assert model.bands_wanted({1: 200e-12, 2: 220e-12, 3: 240e-12}, [1, 2, 3], period) == []
+    # a band without a delay: every band not tried yet
+    assert model.bands_wanted({1: 257e-12}, [1, 2], period) == [0, 3]
+    assert model.bands_wanted({1: 257e-12, 0: 215e-12, 3: 330e-12}, [1, 2, 0, 3], period) == []
+
+
+def test_bands_wanted_refuses_delays_that_fall_with_the_band():
+    with pytest.raises(measure.MeasurementError, match="rise with the band"):
+        model.bands_wanted({1: 288e-12, 2: 257e-12}, [1, 2], 250e-12)
+    with pytest.raises(measure.MeasurementError, match="rise with the band"):
+        model.bands_wanted({1: 257e-12, 2: 257e-12}, [1, 2], 250e-12)
+
+
+def test_middle_points_leave_out_bands_that_fail_or_lose_edges(monkeypatch, capsys):
     asked = []
 
     def line_stairs(corner, runs, name, reach=1):
@@ -245,8 +282,8 @@ def test_middle_delays_leave_out_bands_that_fail_or_lose_edges(monkeypatch, caps
 
     monkeypatch.setattr(modelfit, "line_stairs", line_stairs)
     monkeypatch.setattr(modelfit.linechar, "JOBS", 2)
-    found = modelfit.middle_delays(None, range(4), 0.325, "bands")
-    assert found == {0: pytest.approx(200e-12), 2: pytest.approx(280e-12)}
+    found = modelfit.middle_points(None, range(4), 0.325, "bands")
+    assert found == {0: (0.325, pytest.approx(200e-12), 0.5, 150e-6), 2: (0.325, pytest.approx(280e-12), 0.5, 150e-6)}
     # one stair a band, each in a run of its own, long enough for a line of two periods
     assert sorted(asked) == [(f"bands{band}", [(band, [0.325])], 2) for band in range(4)]
     assert "band 1 at vctrl 0.325 V could not be simulated" in capsys.readouterr().out
