@@ -374,21 +374,23 @@ def compare_band(corner, levels, results):
     2 run first, and a third only where both lie on one side of the period.
     """
     tried = [1, 2]
-    middle = modelfit.middle_points(corner, tried, levels["vmid"], "compare_bands")
-    wanted = bands_wanted({band: point[1] for band, point in middle.items()}, tried, COMPARE_PERIOD)
+    middle = modelfit.middle_delays(corner, tried, levels["vmid"], "compare_bands")
+    wanted = bands_wanted(middle, tried, COMPARE_PERIOD)
     while wanted:
-        middle |= modelfit.middle_points(corner, wanted, levels["vmid"], "compare_bands")
+        middle |= modelfit.middle_delays(corner, wanted, levels["vmid"], "compare_bands")
         tried += wanted
-        wanted = bands_wanted({band: point[1] for band, point in middle.items()}, tried, COMPARE_PERIOD)
+        wanted = bands_wanted(middle, tried, COMPARE_PERIOD)
     if not middle:
         raise measure.MeasurementError("no band keeps its edges at vmid")
-    band = min(middle, key=lambda known: abs(middle[known][1] - COMPARE_PERIOD))
-    end = levels["vhi"] if middle[band][1] > COMPARE_PERIOD else levels["vlo"]
+    band = min(middle, key=lambda known: abs(middle[known] - COMPARE_PERIOD))
+    end = levels["vhi"] if middle[band] > COMPARE_PERIOD else levels["vlo"]
 
-    # The vmid stair of the band's own run stands as the wide curve's middle point.
-    wide = sorted([(levels["vmid"] + end) / 2, end])
+    # The wide run starts at vmid again, although the band run measured it there. Each stair's mean vreg and
+    # line current feed the regulator's AC run, and they depend on how the stair was reached. With vmid left
+    # out, the middle stair started from the operating point instead of after a rise, and at ss_hot the
+    # fitted step gain moved by 0.6%.
+    wide = sorted([levels["vmid"], (levels["vmid"] + end) / 2, end])
     stairs = modelfit.line_stairs(corner, [(band, wide)], "compare_wide", reach=2)[band]
-    stairs = sorted(stairs + [middle[band]])
     _, vctrl = lock_point({band: modelfit.stair_curve(stairs)}, COMPARE_PERIOD)
 
     # path stairs beside the regulator, PFD and step runs at the lock point

@@ -177,9 +177,9 @@ def window(corner):
     return linechar.window_levels(corner, "model_levels")
 
 
-def middle_points(corner, bands, level, name="model_bands", reach=2):
-    """{band: (vctrl, delay, vreg, line current)} at one vctrl level, from a run of one stair in each band. A
-    band whose run cannot find its start-up operating point, or that loses edges, is reported and left out."""
+def middle_delays(corner, bands, level, name="model_bands", reach=2):
+    """{band: delay} at one vctrl level, from a run of one stair in each band. A band whose run cannot find its
+    start-up operating point, or that loses edges, is reported and left out."""
 
     def one(band):
         try:
@@ -187,11 +187,11 @@ def middle_points(corner, bands, level, name="model_bands", reach=2):
         except SimulationError as error:
             print(f"* band {band} at vctrl {level:.3f} V could not be simulated and is left out: {error}")
             return None
-        return points[band][0]
+        return points[band][0][1]
 
     with ThreadPoolExecutor(max_workers=max(1, linechar.JOBS)) as pool:
         found = list(pool.map(one, bands))
-    return {band: point for band, point in zip(bands, found) if point is not None and np.isfinite(point[1])}
+    return {band: delay for band, delay in zip(bands, found) if delay is not None and np.isfinite(delay)}
 
 
 def stair_bounds(release, count, reach=1, period=FIT_PERIOD):

@@ -211,12 +211,12 @@ def test_compare_band_brackets_one_period_towards_the_window_end(monkeypatch):
         return {band: [(level, delay[band](level) if band in delay else float("nan"), 0.5, 150e-6)
                        for level in levels] for band, levels in runs}
 
-    def middle_points(corner, bands, level, name):
+    def middle_delays(corner, bands, level, name):
         picks.append((name, [(band, [level]) for band in bands]))
-        return {band: line_stairs(corner, [(band, [level])], name)[band][0] for band in bands if band in delay}
+        return {band: delay[band](level) for band in bands if band in delay}
 
     monkeypatch.setattr(modelfit, "line_stairs", line_stairs)
-    monkeypatch.setattr(modelfit, "middle_points", middle_points)
+    monkeypatch.setattr(modelfit, "middle_delays", middle_delays)
     monkeypatch.setattr(modelfit, "fit_line_blocks", lambda *args: None)
     curves, measured = model.compare_band(None, levels, {})
     assert list(curves) == [0] and measured == (0,)
@@ -225,8 +225,7 @@ def test_compare_band_brackets_one_period_towards_the_window_end(monkeypatch):
     # bands 1 and 2 both lie above one period at vmid, so band 0 is run too and no other
     assert [name for name, _ in picks] == ["compare_bands", "compare_bands"]
     assert [runs for _, runs in picks] == [[(1, [0.30]), (2, [0.30])], [(0, [0.30])]]
-    # band 0's own vmid stair is the wide curve's middle point, so only the points towards vhi run again
-    assert stairs[0] == (0, [pytest.approx(0.365), 0.43])
+    assert stairs[0] == (0, [0.30, pytest.approx(0.365), 0.43])
     # the path runs from 30 mV under the lock point to 5 mV over it, 5 mV apart
     path = stairs[1][1]
     assert path[0] == pytest.approx(vctrl - 0.030, abs=1e-4) and path[-1] == pytest.approx(vctrl + 0.005, abs=1e-4)
@@ -243,8 +242,7 @@ def test_compare_band_brackets_one_period_towards_the_window_end(monkeypatch):
     assert band == 1
     # band 2 loses its edges, so bands 0 and 3 are run as well
     assert [runs for _, runs in picks] == [[(1, [0.30]), (2, [0.30])], [(0, [0.30]), (3, [0.30])]]
-    assert stairs[0] == (1, [0.19, pytest.approx(0.245)])
-    assert [level for level, _ in curves[1]][-1] == pytest.approx(0.30)
+    assert stairs[0] == (1, [0.19, pytest.approx(0.245), 0.30])
     assert vctrl == pytest.approx(0.45 - 50 / 300, abs=1e-4)
 
 
@@ -270,7 +268,7 @@ def test_bands_wanted_refuses_delays_that_fall_with_the_band():
         model.bands_wanted({1: 257e-12, 2: 257e-12}, [1, 2], 250e-12)
 
 
-def test_middle_points_leave_out_bands_that_fail_or_lose_edges(monkeypatch, capsys):
+def test_middle_delays_leave_out_bands_that_fail_or_lose_edges(monkeypatch, capsys):
     asked = []
 
     def line_stairs(corner, runs, name, reach=1):
@@ -282,8 +280,8 @@ def test_middle_points_leave_out_bands_that_fail_or_lose_edges(monkeypatch, caps
 
     monkeypatch.setattr(modelfit, "line_stairs", line_stairs)
     monkeypatch.setattr(modelfit.linechar, "JOBS", 2)
-    found = modelfit.middle_points(None, range(4), 0.325, "bands")
-    assert found == {0: (0.325, pytest.approx(200e-12), 0.5, 150e-6), 2: (0.325, pytest.approx(280e-12), 0.5, 150e-6)}
+    found = modelfit.middle_delays(None, range(4), 0.325, "bands")
+    assert found == {0: pytest.approx(200e-12), 2: pytest.approx(280e-12)}
     # one stair a band, each in a run of its own, long enough for a line of two periods
     assert sorted(asked) == [(f"bands{band}", [(band, [0.325])], 2) for band in range(4)]
     assert "band 1 at vctrl 0.325 V could not be simulated" in capsys.readouterr().out
