@@ -37,8 +37,8 @@ COMPARE_PERIOD = 250e-12
 COMPARE_STEP = 10e-12
 COMPARE_ICODE = 12
 
-# The PFD is enabled once the regulator has pulled vreg down from its start (see modelfit.LINE_SETTLE), then
-# the loop settles before the step.
+# The PFD is enabled once the regulator has pulled vreg down from its start, which takes about seven cycles at
+# tt, then the loop settles before the step.
 COMPARE_HOLD = 10
 COMPARE_SETTLE = 8
 COMPARE_AFTER = 24
@@ -113,16 +113,7 @@ def decay_cycles(values, first=1):
         solution, *_ = np.linalg.lstsq(basis, tail, rcond=None)
         return float(np.sum((basis @ solution - tail) ** 2)), solution
 
-    low, high = 0.01, 0.995
-    golden = (math.sqrt(5) - 1) / 2
-    for _ in range(100):
-        left = high - golden * (high - low)
-        right = low + golden * (high - low)
-        if residual(left)[0] < residual(right)[0]:
-            high = right
-        else:
-            low = left
-    ratio = (low + high) / 2
+    ratio = modelfit.golden_section(lambda value: residual(value)[0], 0.01, 0.995, 100)
     error, (amplitude, final) = residual(ratio)
     if abs(amplitude) < 1e-9 * max(1.0, abs(final)):
         raise measure.MeasurementError("the sequence does not decay")
@@ -357,18 +348,47 @@ def every_band(corner, levels, results):
     return curves, ()
 
 
+def bands_wanted(delays, tried, period, count=4):
+    """Bands still to run at vmid before the band nearest one period is known, from the delays of the bands
+    tried so far. The delay rises with the band, so once two adjacent bands bracket the period no other band
+    can be nearer. A tried band without a delay leaves that unknown, so every band not yet tried is wanted."""
+    if len(delays) < len(tried):
+        return [band for band in range(count) if band not in tried]
+    ordered = sorted(delays)
+    if any(delays[low] >= delays[high] for low, high in zip(ordered, ordered[1:])):
+        listed = ", ".join(f"band {band} {delays[band] * 1e12:.1f} ps" for band in ordered)
+        raise measure.MeasurementError(f"the delay at vmid does not rise with the band: {listed}")
+    above = [band for band in ordered if delays[band] >= period]
+    below = [band for band in ordered if delays[band] < period]
+    if above and below:
+        return []
+    nearer = min(above) - 1 if above else max(below) + 1
+    return [nearer] if 0 <= nearer < count and nearer not in tried else []
+
+
 def compare_band(corner, levels, results):
     """The band whose delay at vmid is nearest one period, its curve towards the window's end on the side where
     it reaches one period, and closely spaced points along the step's path from its lock point.
 
-    At ss_hot band 0 reaches 250 ps only close to vhi, so the points must not be centred on vmid.
+    At ss_hot band 0 reaches 250 ps only close to vhi, so the points must not be centred on vmid. Bands 1 and
+    2 run first, and a third only where both lie on one side of the period.
     """
-    middle = modelfit.line_curves(corner, [(band, levels["vmid"]) for band in range(4)], "compare_bands", least=0)
-    middle = {band: curve for band, curve in middle.items() if curve}
+    tried = [1, 2]
+    middle = modelfit.middle_delays(corner, tried, levels["vmid"], "compare_bands")
+    wanted = bands_wanted(middle, tried, COMPARE_PERIOD)
+    while wanted:
+        middle |= modelfit.middle_delays(corner, wanted, levels["vmid"], "compare_bands")
+        tried += wanted
+        wanted = bands_wanted(middle, tried, COMPARE_PERIOD)
     if not middle:
         raise measure.MeasurementError("no band keeps its edges at vmid")
-    band = min(middle, key=lambda known: abs(middle[known][0][1] - COMPARE_PERIOD))
-    end = levels["vhi"] if middle[band][0][1] > COMPARE_PERIOD else levels["vlo"]
+    band = min(middle, key=lambda known: abs(middle[known] - COMPARE_PERIOD))
+    end = levels["vhi"] if middle[band] > COMPARE_PERIOD else levels["vlo"]
+
+    # The wide run starts at vmid again, although the band run measured it there. Each stair's mean vreg and
+    # line current feed the regulator's AC run, and they depend on how the stair was reached. With vmid left
+    # out, the middle stair started from the operating point instead of after a rise, and at ss_hot the
+    # fitted step gain moved by 0.6%.
     wide = sorted([levels["vmid"], (levels["vmid"] + end) / 2, end])
     stairs = modelfit.line_stairs(corner, [(band, wide)], "compare_wide", reach=2)[band]
     _, vctrl = lock_point({band: modelfit.stair_curve(stairs)}, COMPARE_PERIOD)

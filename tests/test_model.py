@@ -199,26 +199,32 @@ def test_lock_point_takes_the_band_with_most_room_in_either_order():
 def test_compare_band_brackets_one_period_towards_the_window_end(monkeypatch):
     levels = {"vlo": 0.19, "vmid": 0.30, "vhi": 0.43}
     # slow corner: band 0 reaches 250 ps only near vhi, band 1 never
-    delay = {0: lambda v: 246e-12 + 330e-12 * (0.43 - v), 1: lambda v: 290e-12 + 400e-12 * (0.43 - v)}
-    asked = []
+    delay = {0: lambda v: 246e-12 + 330e-12 * (0.43 - v), 1: lambda v: 290e-12 + 400e-12 * (0.43 - v),
+             2: lambda v: 330e-12 + 450e-12 * (0.43 - v)}
     stairs = []
+    picks = []
 
-    def line_curves(corner, points, name, least=2):
-        asked.extend(points)
-        return {band: [(level, delay[band](level)) for b, level in points if b == band]
-                for band in sorted({b for b, _ in points}) if band in delay}
-
+    # bands without a delay here lose their edges
     def line_stairs(corner, runs, name, reach=1):
-        stairs.extend(runs)
-        return {band: [(level, delay[band](level), 0.5, 150e-6) for level in levels] for band, levels in runs}
+        if not name.startswith("compare_bands"):
+            stairs.extend(runs)
+        return {band: [(level, delay[band](level) if band in delay else float("nan"), 0.5, 150e-6)
+                       for level in levels] for band, levels in runs}
 
-    monkeypatch.setattr(modelfit, "line_curves", line_curves)
+    def middle_delays(corner, bands, level, name):
+        picks.append((name, [(band, [level]) for band in bands]))
+        return {band: delay[band](level) for band in bands if band in delay}
+
     monkeypatch.setattr(modelfit, "line_stairs", line_stairs)
+    monkeypatch.setattr(modelfit, "middle_delays", middle_delays)
     monkeypatch.setattr(modelfit, "fit_line_blocks", lambda *args: None)
     curves, measured = model.compare_band(None, levels, {})
     assert list(curves) == [0] and measured == (0,)
     band, vctrl = model.lock_point(curves, 250e-12)
     assert vctrl == pytest.approx(0.43 - 4 / 330, abs=1e-4)
+    # bands 1 and 2 both lie above one period at vmid, so band 0 is run too and no other
+    assert [name for name, _ in picks] == ["compare_bands", "compare_bands"]
+    assert [runs for _, runs in picks] == [[(1, [0.30]), (2, [0.30])], [(0, [0.30])]]
     assert stairs[0] == (0, [0.30, pytest.approx(0.365), 0.43])
     # the path runs from 30 mV under the lock point to 5 mV over it, 5 mV apart
     path = stairs[1][1]
@@ -230,11 +236,63 @@ def test_compare_band_brackets_one_period_towards_the_window_end(monkeypatch):
     # fast corner: band 1 at vmid is below one period, so the points go towards vlo
     delay = {0: lambda v: 180e-12 + 300e-12 * (0.45 - v), 1: lambda v: 200e-12 + 300e-12 * (0.45 - v)}
     stairs.clear()
+    picks.clear()
     curves, _ = model.compare_band(None, levels, {})
     band, vctrl = model.lock_point(curves, 250e-12)
     assert band == 1
+    # band 2 loses its edges, so bands 0 and 3 are run as well
+    assert [runs for _, runs in picks] == [[(1, [0.30]), (2, [0.30])], [(0, [0.30]), (3, [0.30])]]
     assert stairs[0] == (1, [0.19, pytest.approx(0.245), 0.30])
     assert vctrl == pytest.approx(0.45 - 50 / 300, abs=1e-4)
+
+
+def test_bands_wanted_until_two_adjacent_bands_bracket_the_period():
+    period = 250e-12
+    # both above: the next faster band, both below: the next slower one, bracketing: none
+    assert model.bands_wanted({1: 257e-12, 2: 288e-12}, [1, 2], period) == [0]
+    assert model.bands_wanted({1: 200e-12, 2: 230e-12}, [1, 2], period) == [3]
+    assert model.bands_wanted({1: 240e-12, 2: 270e-12}, [1, 2], period) == []
+    assert model.bands_wanted({0: 215e-12, 1: 257e-12, 2: 288e-12}, [1, 2, 0], period) == []
+    # no band beyond the ends
+    assert model.bands_wanted({0: 260e-12, 1: 300e-12, 2: 340e-12}, [1, 2, 0], period) == []
+    assert model.bands_wanted({1: 200e-12, 2: 220e-12, 3: 240e-12}, [1, 2, 3], period) == []
+    # a band without a delay: every band not tried yet
+    assert model.bands_wanted({1: 257e-12}, [1, 2], period) == [0, 3]
+    assert model.bands_wanted({1: 257e-12, 0: 215e-12, 3: 330e-12}, [1, 2, 0, 3], period) == []
+
+
+def test_bands_wanted_refuses_delays_that_fall_with_the_band():
+    with pytest.raises(measure.MeasurementError, match="rise with the band"):
+        model.bands_wanted({1: 288e-12, 2: 257e-12}, [1, 2], 250e-12)
+    with pytest.raises(measure.MeasurementError, match="rise with the band"):
+        model.bands_wanted({1: 257e-12, 2: 257e-12}, [1, 2], 250e-12)
+
+
+def test_middle_delays_leave_out_bands_that_fail_or_lose_edges(monkeypatch, capsys):
+    asked = []
+
+    def line_stairs(corner, runs, name, reach=1):
+        asked.append((name, runs, reach))
+        (band, levels), = runs
+        if band == 1:
+            raise SimulationError("no operating point")
+        return {band: [(levels[0], float("nan") if band == 3 else (200 + 40 * band) * 1e-12, 0.5, 150e-6)]}
+
+    monkeypatch.setattr(modelfit, "line_stairs", line_stairs)
+    monkeypatch.setattr(modelfit.linechar, "JOBS", 2)
+    found = modelfit.middle_delays(None, range(4), 0.325, "bands")
+    assert found == {0: pytest.approx(200e-12), 2: pytest.approx(280e-12)}
+    # one stair a band, each in a run of its own, long enough for a line of two periods
+    assert sorted(asked) == [(f"bands{band}", [(band, [0.325])], 2) for band in range(4)]
+    assert "band 1 at vctrl 0.325 V could not be simulated" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("lowest", [0.3, 0.7])
+def test_golden_section_finds_a_minimum_on_either_side(lowest):
+    found = modelfit.golden_section(lambda value: (value - lowest) ** 2 + 1, 0.0, 1.0, 60)
+    assert found == pytest.approx(lowest, abs=1e-6)
+    # a cost that falls towards one end ends there
+    assert modelfit.golden_section(lambda value: -value, 0.0, 1.0, 60) == pytest.approx(1.0, abs=1e-9)
 
 
 def test_regulator_corner_frequency():
