@@ -29,7 +29,9 @@ START_CYCLES = 6
 
 # Step limit, as in the line and loop benches. The trap steps stay at the limit through the edges, and in a
 # short run at tt and 4 GHz a 5 ps limit (50 steps a cycle) moved d8 - d0 by 1.0 ps and clk_out by 1.1 ps
-# against 2.5 ps, more than the line is held to.
+# against 2.5 ps, more than the line is held to. The 3 GHz run keeps 2.5 ps as well. Rerun at tt with the
+# same held vctrl, limits of 3.33 ps (100 steps a cycle) and 5 ps shifted its codes' held delays unequally,
+# by a spread of 0.9 and 1.6 ps, and moved its DNL from 0.15 to 0.27 and 0.31 LSB, for 16% and 30% less CPU.
 MAX_STEP = 2.5e-12
 
 # In the sweep each window is a 64th of a period longer than its cycles, so the code change moves with the
@@ -49,6 +51,8 @@ CLEARANCE = 10e-12
 # 1/(2 * NAMED_OFFSETS) of a period longer than its cycles, so each direction lands at NAMED_OFFSETS offsets
 # spread evenly across the input cycle. The logic changes icode on a fixed phase of clk_div, and where that
 # falls against the selected phases depends on the code and the corner, so every offset can occur.
+# The worst change of a case shows at one offset only (32 to 31 at tt read 5.23 LSB there and at most
+# 0.96 LSB at the other seven), so either half of the eight offsets misses the worst of one case.
 NAMED_OFFSETS = 8
 
 # The named cases run at 4 GHz, where an edge is in flight for the largest share of the cycle. At 3 GHz the
