@@ -64,13 +64,7 @@ NAMED_AT = ("4g",)
 LOCK_AIM = 0.2e-12
 HELD_LIMIT = 0.5e-12
 LOCK_RUNS = 4
-
-# A lock run stops LOCK_SETTLE + LOCK_CYCLES cycles after the release. It averages d8 - d0 over the last
-# LOCK_CYCLES + 1 input edges that reach d8 and reads the ip0 lag from LOCK_SETTLE cycles on. In lock runs
-# of ten cycles at tt, 3 and 4 GHz, the first edge after the release read about 0.5 ps short, the second up
-# to 0.03 ps, and the third to ninth agreed within 0.01 ps.
-LOCK_SETTLE = 4
-LOCK_CYCLES = 2
+LOCK_CYCLES = 4
 
 # Held vctrl may leave the bias window by this much while the lock is sought.
 WIDENING = 0.1
@@ -552,32 +546,19 @@ def simulate(corner, name, period, vctrl, band, changes, stop):
     return read_table(output)
 
 
-def lock_stop(period):
-    return (release_cycles(period) + LOCK_SETTLE + LOCK_CYCLES + 0.5) * period
-
-
-def lock_figures(table, period, vdd):
-    """(mean d8 - d0, ip0 lag) of a lock run's waveforms."""
+def lock_run(corner, label, index, period, vctrl, band):
+    """(d8 - d0, ip0 lag) of a short run at code 0."""
+    release = release_cycles(period) * period
+    stop = release + (START_CYCLES + LOCK_CYCLES + 0.5) * period
+    table = simulate(corner, f"interp_{label}_lock{index}", period, vctrl, band, [], stop)
     for name in ("time", "v(xdut.d0)", "v(xdut.d8)", "v(xdut.ip0)"):
         if name not in table:
             raise measure.MeasurementError(f"{name} is missing from the lock run's waveforms")
     time = table["time"]
-    release = release_cycles(period) * period
-    if time[-1] < lock_stop(period) - period / 4:
-        raise measure.MeasurementError("the lock run stops early")
-    delays = detector_delays(time, table["v(xdut.d0)"], table["v(xdut.d8)"], vdd, period,
-                             release + (LOCK_SETTLE - 1.5) * period)
-    if delays.size < LOCK_CYCLES + 1:
-        raise measure.MeasurementError(f"the lock run holds {delays.size} settled d8 - d0 delays, "
-                                       f"{LOCK_CYCLES + 1} expected")
-    lag = tap_lag(time, table["v(xdut.ip0)"], np.full(time.shape, vdd), period, release, settle=LOCK_SETTLE)
+    delays = detector_delays(time, table["v(xdut.d0)"], table["v(xdut.d8)"], corner.vdd, period,
+                             stop - (LOCK_CYCLES + 1.5) * period)
+    lag = tap_lag(time, table["v(xdut.ip0)"], np.full(time.shape, corner.vdd), period, release)
     return float(np.mean(delays)), lag
-
-
-def lock_run(corner, label, index, period, vctrl, band):
-    """(d8 - d0, ip0 lag) of a short run at code 0."""
-    table = simulate(corner, f"interp_{label}_lock{index}", period, vctrl, band, [], lock_stop(period))
-    return lock_figures(table, period, corner.vdd)
 
 
 def hold_line(corner, label, period, band, vctrl, slope, limits):

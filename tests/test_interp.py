@@ -243,45 +243,6 @@ def test_detector_delay_without_d8_fails():
         interp.detector_delays(time, d0, np.zeros_like(time), VDD, PERIOD, 0.0)
 
 
-def lock_table(phase, settled=0.3e-12, stop=None):
-    """Waveforms of a lock run: d8 - d0 reads 0.5 ps and 0.03 ps short on the first two edges after the
-    release and `settled` off one period from then on, and every edge comes `phase` of a period after a
-    whole cycle."""
-    release = interp.release_cycles(PERIOD) * PERIOD
-    stop = interp.lock_stop(PERIOD) if stop is None else stop
-    time = np.arange(0, stop, 0.25e-12)
-    starts = release + (np.arange(1, 12) + phase) * PERIOD
-    errors = np.full(starts.size, settled)
-    errors[:2] = [-0.5e-12, -0.03e-12]
-    return {"time": time, "v(xdut.d0)": square(time, starts, VDD, PERIOD / 2),
-            "v(xdut.d8)": square(time, starts + PERIOD + errors, VDD, PERIOD / 2),
-            "v(xdut.ip0)": square(time, starts + 37e-12, VDD, PERIOD / 2)}
-
-
-@pytest.mark.parametrize("phase", [-0.3, -0.01, 0.06, 0.3])
-def test_lock_run_reads_the_settled_edges_only(phase):
-    delay, lag = interp.lock_figures(lock_table(phase), PERIOD, VDD)
-    assert delay == pytest.approx(PERIOD + 0.3e-12, abs=0.005e-12)
-    assert lag == pytest.approx(np.mod(phase * PERIOD + 37e-12 - PERIOD / 2, PERIOD), abs=0.05e-12)
-
-
-def test_lock_run_keeps_the_sign_of_a_short_line():
-    delay, _ = interp.lock_figures(lock_table(0.06, settled=-0.4e-12), PERIOD, VDD)
-    assert delay == pytest.approx(PERIOD - 0.4e-12, abs=0.005e-12)
-
-
-def test_lock_run_that_stops_early_fails():
-    with pytest.raises(measure.MeasurementError):
-        interp.lock_figures(lock_table(0.06, stop=interp.lock_stop(PERIOD) - PERIOD), PERIOD, VDD)
-
-
-def test_lock_run_without_ip0_fails():
-    table = lock_table(0.06)
-    del table["v(xdut.ip0)"]
-    with pytest.raises(measure.MeasurementError):
-        interp.lock_figures(table, PERIOD, VDD)
-
-
 # deck
 
 def test_cut_macro_keeps_the_detector_loads():
