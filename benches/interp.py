@@ -75,14 +75,6 @@ WIDENING = 0.1
 # The pump's outputs go only to vctrl, which a source holds.
 CUT = ["xdiv", "xcp", "xfl", "xwin"]
 
-# The loads left for the cut blocks are dropped where every terminal sits on a rail or on a net that holds
-# still in this bench (the held vctrl, the control pins, the bias levels and the outputs of the idle PFD and of
-# the cut blocks). Rerun at tt and 4 GHz without those 56 devices, no held delay moved by more than 0.0002 ps
-# and the tap skew of no code by more than 0.0001 ps, for 5% less CPU. The loads on nbias stay, because
-# without them too the held delays moved by 0.13 ps on average and the DNL by 0.002 LSB.
-QUIET = {"vctrl", "band0", "band1", "icp", "pre_en", "vpre", "up", "upb", "dn", "dnb", "fu", "line_en", "fu_en",
-         "fl_active", "vlo", "vhi", "vc_low", "vc_high"}
-
 # dll_bias does not depend on the filter voltage, so any vctrl serves for its levels.
 BIAS_VCTRL = 0.3
 
@@ -527,22 +519,6 @@ def next_vctrl(runs, slope, period, limits):
 
 # runs
 
-def without_quiet_loads(text, cut=CUT, quiet=QUIET):
-    """The cut macro without the load devices of the cut blocks that touch only rails and quiet nets."""
-    prefixes = tuple(f"n{instance}_" for instance in cut)
-    still = set(quiet) | set(macrocut.SUPPLIES)
-    kept = []
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower().startswith(prefixes):
-            if len(fields) < 5:
-                raise SimulationError(f"load line without four terminals: {line}")
-            if set(fields[1:5]) <= still:
-                continue
-        kept.append(line)
-    return "\n".join(kept) + "\n"
-
-
 def start_nodes(nodes):
     """The operating point's nodes that the cut macro still has."""
     return {node: value for node, value in nodes.items() if node.split(".")[0] not in CUT}
@@ -557,7 +533,7 @@ def deck_text(corner, period, vctrl, band, changes, stop):
               "release_cycles": release_cycles(period), "tstop": stop, "tmax": MAX_STEP}
     return plain_deck(DECK, corner, params=params, parent="dll_line", kit=["BUFx2_ASAP7_75t_R"],
                       schematics=STIMULUS_CELLS,
-                      lines=[without_quiet_loads(macrocut.cut_macro(CUT)), startup.initial_conditions(start_nodes(nodes), lambda node: "xdut." + node)])
+                      lines=[macrocut.cut_macro(CUT), startup.initial_conditions(start_nodes(nodes), lambda node: "xdut." + node)])
 
 
 def simulate(corner, name, period, vctrl, band, changes, stop):

@@ -254,37 +254,6 @@ def test_cut_macro_keeps_the_detector_loads():
     assert any("icp" in line[1:4] for line in loads)
 
 
-def test_quiet_loads_go_and_the_others_stay():
-    full = macrocut.cut_macro(interp.CUT)
-    text = interp.without_quiet_loads(full)
-    names = {line.split()[0].lower() for line in text.splitlines() if line.strip()}
-    gone = {line.split()[0].lower() for line in full.splitlines() if line.strip()} - names
-    assert {"nxcp_b0n", "nxcp_cfa", "nxwin_h1", "nxfl_rsp"} <= gone
-    assert {"nxcp_pbn", "nxwin_lb", "nxfl_acp", "nxfl_bcn", "nxdiv_a2"} <= names
-    assert all(name.startswith(("nxcp_", "nxfl_", "nxwin_")) for name in gone)
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower().startswith(("nxcp_", "nxfl_", "nxwin_", "nxdiv_")):
-            assert set(fields[1:5]) - interp.QUIET - set(macrocut.SUPPLIES)
-    assert {"xline", "xint", "xpfd", "xel", "xldo", "xbias", "xin", "xout"} <= names
-
-
-def test_quiet_loads_keep_every_other_line():
-    text = ("* load of xcp (dll_cp)\n"
-            "nxcp_a vss band0 vss vss nmos_lvt l=20n nfin=1\n"
-            "nxcp_b vss nbias vss vss nmos_lvt l=20n nfin=1\n"
-            "nxfl_c vdd f0 vdd vdd pmos_rvt l=20n nfin=2\n"
-            "nxline_d vss band0 vss vss nmos_lvt l=20n nfin=1\n"
-            "xint ip0 icode0 vdd vss dll_interp\n")
-    kept = interp.without_quiet_loads(text).splitlines()
-    assert [line.split()[0] for line in kept] == ["*", "nxcp_b", "nxfl_c", "nxline_d", "xint"]
-
-
-def test_quiet_load_without_its_terminals_fails():
-    with pytest.raises(spicerun.SimulationError):
-        interp.without_quiet_loads("nxcp_a vss band0\n")
-
-
 def test_start_leaves_out_the_cut_blocks():
     nodes = {"vreg": 0.5, "icp": 0.4, "xcp.idle": 0.3, "xldo.fb": 0.2, "vpre": 0.35}
     assert interp.start_nodes(nodes) == {"vreg": 0.5, "icp": 0.4, "xldo.fb": 0.2, "vpre": 0.35}
