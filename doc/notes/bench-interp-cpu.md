@@ -39,13 +39,20 @@ still rising by 0.05 to 0.2 ps a cycle over those edges at both frequencies (3 G
 0.19 ps (3 GHz) and 0.16 ps (4 GHz) long, and the tap skew read 0.498 ps against 0.496 ps in the CI run.
 The lock runs keep their ten cycles.
 
+The cut macro keeps an input load for every block that the bench does not need, and 56 of those load devices
+touch only rails and nets that hold still here (the held vctrl, the control pins, the bias levels and the
+outputs of the idle PFD and of the cut blocks). Without them, every figure of the bench read the same at tt
+and at ss_hot except the 3 GHz DNL at tt (0.1541 against 0.1542 LSB), and no held delay moved by more than
+0.001 ps. The 4 GHz lock deck at tt took 39.3 and 37.8 s of CPU without them against 37.6 and 38.0 s with
+them, run side by side, so they stay. Dropping the six loads on nbias as well moved the held delays by 0.13 ps
+on average.
+
 The macro cut keeps the PFD and the early/late flop whole (see the comment on `CUT`), and the steps of the
-4 GHz run stay as they are, because the tap skew at ss_hot is 0.496 ps against a limit of 0.5 ps and any
-change of the waveforms moves it by a few thousandths of a picosecond.
+4 GHz run stay as they are, because the tap skew at ss_hot is 0.496 ps against a limit of 0.5 ps.
 
 ## What it leaves
 
 Scaled from the wall times to the run's CPU, the two measurement runs alone take about 950 s at tt (500 s at
 4 GHz and 450 s at 3 GHz), and their step limit, named offsets and deck are held by the figures above. Within
-the present plan the bench cannot come down to 650 s a corner. Getting there needs a change of the plan
-itself, such as fewer devices in the deck, which moves the tap skew and would need its own check at ss_hot.
+the present plan the bench cannot come down to 650 s a corner. It needs either a larger share of the run
+time or a change of the plan itself, and any such change would need its own check of the tap skew at ss_hot.
