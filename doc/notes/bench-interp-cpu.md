@@ -56,3 +56,20 @@ Scaled from the wall times to the run's CPU, the two measurement runs alone take
 4 GHz and 450 s at 3 GHz), and their step limit, named offsets and deck are held by the figures above. Within
 the present plan the bench cannot come down to 650 s a corner. It needs either a larger share of the run
 time or a change of the plan itself, and any such change would need its own check of the tap skew at ss_hot.
+
+## Integration method and a 1 ps reference
+
+The same 3 GHz measurement deck at tt was run once more with ngspice alone, CPU from `time`, to see whether
+another integration method would let the step grow. Gear took more CPU than trap at the same limit and moved
+the held delay by 0.7 ps. A 1 ps limit with trap shows that 2.5 ps is already close to the finer answer, and
+that the DNL drift at 3.33 ps is error, not noise.
+
+| method, step limit | CPU (s) | held d8 - d0 (ps) | DNL at 3 GHz (LSB) | tap skew at 3 GHz (ps) | first edge, sweep (LSB) |
+|---|---|---|---|---|---|
+| trap, 1 ps | 1147 | 333.120 | 0.148 | 0.104 | 0.105 |
+| trap, 2.5 ps (the bench) | about 500 | 333.357 | 0.154 | 0.118 | 0.148 |
+| trap, 3.33 ps | 383 | 333.574 | 0.272 | 0.135 | 0.172 |
+| gear, 2.5 ps | 619 | 334.032 | 0.227 | 0.156 | 0.179 |
+| gear, 3.33 ps | 544 | 334.686 | 0.256 | 0.212 | 0.224 |
+
+The bench keeps trap at 2.5 ps.
