@@ -54,9 +54,16 @@ PUMP_POINTS = 7
 TABLE_POINTS = 8
 MEASURED_POINTS = 16
 
-# Line runs take a 2.5 ps step, as the line bench does at 4 GHz. A 5 ps step moved the step run's gain by 1%
-# and its lag by 1.5 ps at tt, and its stair run collapsed at the clock driver.
-LINE_STEP = 2.5e-12
+# Line runs take 80 steps a cycle (3.125 ps), as the line bench does. Against 2.5 ps at tt the fitted step
+# gain moved by 0.4%, the lag by 0.9 ps and every bandwidth by 0.0002 at most, and relock, hold and cold
+# start stayed. A 5 ps step moved the gain by 1% and collapsed the stair run at the clock driver.
+LINE_STEP = FIT_PERIOD / 80
+
+# At ff_cold the band 0 stairs and the step run both collapsed at 3.125 ps and were repeated at 1 ps, which
+# doubled the bench's time there, so the fast corners keep 2.5 ps. So does the compare bench, whose step error
+# at ss_hot moved from 5.53 to 5.14% at 3.125 ps.
+FINE_LINE_STEP = 2.5e-12
+
 
 # A band's points run in one transient, vctrl raised in stairs. The regulator starts from an operating point
 # about 20 mV above its running output and can only let the line's own current pull vreg down, so the first
@@ -194,6 +201,14 @@ def middle_delays(corner, bands, level, name="model_bands", reach=2):
     return {band: delay for band, delay in zip(bands, found) if delay is not None and np.isfinite(delay)}
 
 
+def line_step_limit(corner):
+    """Step limit of the line runs: the corner's own `line_step` where a bench sets one, else by the corner."""
+    given = getattr(corner, "line_step", None)
+    if given:
+        return given
+    return FINE_LINE_STEP if corner.name.startswith("ff") else LINE_STEP
+
+
 def stair_bounds(release, count, reach=1, period=FIT_PERIOD):
     """Start of each stair, the first at the release, and the end of the last."""
     first = FIRST_SETTLE + STAIR_EDGES + reach
@@ -206,7 +221,8 @@ def stair_deck(corner, band, levels, name, reach=1):
     count = len(levels)
     if count < 1 or np.any(np.diff(levels) <= 0):
         raise measure.MeasurementError("the stairs' levels must rise")
-    text, release = linechar.deck(corner, FIT_PERIOD, [(band, levels[0])], name, cycles=1, max_step=LINE_STEP)
+    text, release = linechar.deck(corner, FIT_PERIOD, [(band, levels[0])], name, cycles=1,
+                                  max_step=line_step_limit(corner))
     bounds = stair_bounds(release, count, reach)
     text, found = re.subn(r"^(\.param\s+stop\s*=\s*)\S+\s*$", lambda match: f"{match.group(1)}{bounds[-1]:.6e}", text,
                           flags=re.MULTILINE)
@@ -672,7 +688,7 @@ def line_step(corner, band, level, fall, drop, tau, name="model_step"):
     """
     period = FIT_PERIOD
     text, release = linechar.deck(corner, period, [(band, level), (band, level)], name, cycles=STEP_CYCLES,
-                                  max_step=LINE_STEP)
+                                  max_step=line_step_limit(corner))
     moments = step_moments(release)
     points = [f"0 {level:.6f}"]
     for index, moment in enumerate(moments):

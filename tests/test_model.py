@@ -1,6 +1,7 @@
 import math
 import pathlib
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -485,6 +486,12 @@ def stair_table(levels, delay_of, release=0.5e-9, period=250e-12, lose=None, rea
         number += 1
     return {"time": time, "v(xline0.tap0p)": tap0, "v(xline0.tap8p)": tap8, "v(vreg0)": np.full(time.size, 0.5),
             "i(vsense)": np.full(time.size, 150e-6)}, release
+
+
+@pytest.mark.parametrize("name, limit", [("tt", 3.125e-12), ("ss_hot", 3.125e-12), ("ff_cold", 2.5e-12)])
+def test_line_runs_take_80_steps_a_cycle_except_at_the_fast_corner(name, limit):
+    assert modelfit.line_step_limit(types.SimpleNamespace(name=name)) == pytest.approx(limit, rel=1e-9)
+    assert modelfit.line_step_limit(types.SimpleNamespace(name=name, line_step=2.5e-12)) == pytest.approx(2.5e-12)
 
 
 def test_stairs_give_each_level_its_own_delay():
