@@ -37,9 +37,11 @@ COMPARE_PERIOD = 250e-12
 COMPARE_STEP = 10e-12
 COMPARE_ICODE = 12
 
-# The PFD is enabled once the regulator has pulled vreg down from its start, which takes about seven cycles at
-# tt, then the loop settles before the step.
-COMPARE_HOLD = 10
+# The PFD is enabled once the regulator has pulled vreg down from its start, then the loop settles before the
+# step. The line delay is flat from the third edge after the release at tt and within 0.01 ps from the sixth at
+# ss_hot. Against a hold of 10 cycles, 7 moved the step error from 2.76 to 2.77% at tt and from 5.53 to 5.55%
+# at ss_hot.
+COMPARE_HOLD = 7
 COMPARE_SETTLE = 8
 
 # The transistor delay still creeps by about 0.01 ps a cycle long after the step, and the fit follows it. The
