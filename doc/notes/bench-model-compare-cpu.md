@@ -115,8 +115,8 @@ runs, so the CPU times move more than the time points do.
 
 With the stairs, step run and PFD copies kept as they are, a model bench corner cannot drop much below
 280 s, and the bands would have to be fitted from fewer levels to reach 220 s. The compare bench spends
-about 240 s of CPU in its transistor step and 130 s in its line runs at tt, and neither can be cut further
-without moving the step error by more than 0.3 points.
+about 240 s of CPU in its transistor step and 130 s in its line runs at tt, and every other cut we tried on
+either moved the step error by more than 0.3 points.
 
 ## How the figures were made
 
