@@ -95,7 +95,9 @@ earlier. The transistor run writes 11661 time points instead of 12447.
 | `rms_difference_ps` | 0.186 | 0.186 | 0.200 | 0.189 |
 | `cpu_s` | 596.1 | 589.4 | 561.2 | 585.7 |
 
-The sign-off run before the change gave 5.53% at ss_hot. The machine's load changed a good deal between these
+The sign-off run before the change gave 5.53% at ss_hot. At ff_cold, with a hold of 7, the delay was flat
+from the second edge after the release, and the step error came out at 1.89% against 1.92% before (band 3,
+`vctrl` 0.3216 V, area figure 5.21%, 0.127 ps rms, 433.0 s). The machine's load changed a good deal between these
 runs, so the CPU times move more than the time points do.
 
 ## What was tried and left in the second pass
