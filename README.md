@@ -60,40 +60,40 @@ block. It is described in `rtl/README.md`. It is closed around the loop model (`
 
 Every figure names its bench and says whether it comes from the schematic (transistors, pre-layout, wire
 loads estimated) or the model (real-number, fitted at that corner by the model bench's own block runs). Nothing
-is extracted, because ASAP7 has no analog layout here. "CI run of 865daf4" is a whole `.ci/run` in a clean
+is extracted, because ASAP7 has no analog layout here. "CI run of f5214bf" is a whole `.ci/run` in a clean
 clone of that commit (8 cores, empty HOME). The loop bench runs at interpolator code 12 and starts from an operating point with every node clamped (note "Benches: the uic start
 kicks the OSDI devices").
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
-| locked at 4 / 3 GHz | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, schematic, CI run of 865daf4 |
-| static phase error at 4 / 3 GHz (ps) | at most 5 | 0.25 / 0.40 | 0.32 / 0.48 | 0.05 / 0.06 | loop, schematic, CI run of 865daf4 |
-| analog power at 4 GHz (mW) | at most 3, tt | 0.867 | | | loop, schematic, CI run of 865daf4 |
-| shortest line delay (ps) | at most 250 | 175.8 | 233.4 | 139.0 | line, schematic, CI run of 865daf4 |
-| longest line delay (ps) | at least 333 | 472.7 | 556.2 | 352.3 | line, schematic, CI run of 865daf4 |
-| least band overlap (%) | at least 10 | 75.4 | 62.0 | 79.7 | line, schematic, CI run of 865daf4 |
-| delay floor, band 0 at `vhi` (ps) | at least 125 | 175.8 | 233.4 | 139.0 | line, schematic, CI run of 865daf4 |
-| adjacent-phase spacing error at 4 GHz, worst of 20 seeds (ps) | at most 4 | 6.98 | 5.25 (14 seeds) | 8.87 | spacing, schematic, CI run of 865daf4 |
-| seeds that no band holds inside the window | at most 0 | 0 | 6 | 0 | spacing, schematic, CI run of 865daf4 |
-| interpolator DNL at 3 / 4 GHz (LSB) | at most 0.5, tt | 0.15 / 0.38 | 0.49 / 0.75 | 0.48 / 0.31 | interp, schematic, CI run of 865daf4 |
-| interpolator reversals, 3 and 4 GHz | 0 | 0 | 0 | 0 | interp, schematic, CI run of 865daf4 |
-| first edge after a code change, from the held edge (LSB) | at most 1 | 5.23 | 5.90 | 4.23 | interp, schematic, CI run of 865daf4 |
-| detector tap skew over 64 codes (ps) | at most 0.5 | 0.299 | 0.496 | 0.170 | interp, schematic, CI run of 865daf4 |
-| PFD reset overlap at zero error (ps) | at most 10 | 8.05 | 9.71 | 6.41 | pfd, schematic, CI run of 865daf4 |
-| early/late threshold against the PFD's zero (ps) | at most 2 | 0.74 | 0.61 | 0.83 | earlylate, schematic, CI run of 865daf4 |
-| pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.59 | 0.07 | pump, schematic, CI run of 865daf4 |
-| restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic, CI run of 865daf4 |
-| regulator bandwidth over the loop's | at least 2 | 11.2 | 3.70 | 39.5 | regulator, schematic, CI run of 865daf4 |
-| regulator phase margin (deg) | at least 45 | 68.7 | 97.8 | 52.1 | regulator, schematic, CI run of 865daf4 |
-| false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of 865daf4 |
-| window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic, CI run of 865daf4 |
-| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.057 / 0.090 | 0.067 / 0.055 | 0.063 / 0.061 | model, CI run of 865daf4 |
+| locked at 4 / 3 GHz | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, schematic, CI run of f5214bf |
+| static phase error at 4 / 3 GHz (ps) | at most 5 | 0.26 / 0.40 | 0.30 / 0.46 | 0.04 / 0.07 | loop, schematic, CI run of f5214bf |
+| analog power at 4 GHz (mW) | at most 3, tt | 0.867 | | | loop, schematic, CI run of f5214bf |
+| shortest line delay (ps) | at most 250 | 176.1 | 233.7 | 138.4 | line, schematic, CI run of f5214bf |
+| longest line delay (ps) | at least 333 | 472.5 | 556.5 | 352.4 | line, schematic, CI run of f5214bf |
+| least band overlap (%) | at least 10 | 75.3 | 62.0 | 78.9 | line, schematic, CI run of f5214bf |
+| delay floor, band 0 at `vhi` (ps) | at least 125 | 176.1 | 233.7 | 138.4 | line, schematic, CI run of f5214bf |
+| adjacent-phase spacing error at 4 GHz, worst of 20 seeds (ps) | at most 4 | 7.00 | 5.22 (14 seeds) | 8.80 | spacing, schematic, CI run of f5214bf |
+| seeds that no band holds inside the window | at most 0 | 0 | 6 | 0 | spacing, schematic, CI run of f5214bf |
+| interpolator DNL at 3 / 4 GHz (LSB) | at most 0.5, tt | 0.15 / 0.38 | 0.49 / 0.75 | 0.48 / 0.31 | interp, schematic, CI run of f5214bf |
+| interpolator reversals, 3 and 4 GHz | 0 | 0 | 0 | 0 | interp, schematic, CI run of f5214bf |
+| first edge after a code change, from the held edge (LSB) | at most 1 | 5.23 | 5.90 | 4.23 | interp, schematic, CI run of f5214bf |
+| detector tap skew over 64 codes (ps) | at most 0.5 | 0.299 | 0.496 | 0.170 | interp, schematic, CI run of f5214bf |
+| PFD reset overlap at zero error (ps) | at most 10 | 8.05 | 9.71 | 6.40 | pfd, schematic, CI run of f5214bf |
+| early/late threshold against the PFD's zero (ps) | at most 2 | 0.73 | 0.59 | 0.81 | earlylate, schematic, CI run of f5214bf |
+| pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.59 | 0.07 | pump, schematic, CI run of f5214bf |
+| restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic, CI run of f5214bf |
+| regulator bandwidth over the loop's | at least 2 | 11.2 | 3.70 | 39.4 | regulator, schematic, CI run of f5214bf |
+| regulator phase margin (deg) | at least 45 | 68.7 | 97.8 | 52.1 | regulator, schematic, CI run of f5214bf |
+| false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of f5214bf |
+| window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic, CI run of f5214bf |
+| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.057 / 0.090 | 0.067 / 0.055 | 0.063 / 0.061 | model, CI run of f5214bf |
 | relock after 1 us of standby (cycles) | at most 64 | 27 | 28 | 30 | model, the same runs |
 | filter hold beyond the logic's preset (divided cycles) | at least 1 | 95 | 29 | 221 | model, the same runs |
 | cold start, band search included (ns) | at most 2000, stretch | 511 | 511 | 511 | model, the same runs |
 | below-range input flagged | 1 | 1 | 1 | 1 | model, the same runs |
-| model against transistors, step time constant (%) | at most 20 | 2.77 | 5.54 | 1.93 | compare, schematic against model, CI run of 865daf4 |
-| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 at every corner's fit | | | logic (Icarus, around the model fitted at each corner), CI run of 865daf4 |
+| model against transistors, step time constant (%) | at most 20 | 2.77 | 5.55 | 1.89 | compare, schematic against model, CI run of f5214bf |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 at every corner's fit | | | logic (Icarus, around the model fitted at each corner), CI run of f5214bf |
 
 The interpolator bench judges every code on a held cycle and measures the first edge after each code change
 separately, with changes made at the logic's own timing (eight offsets across the cycle, and 31 to 32 and 63 to
@@ -113,8 +113,10 @@ under mismatch" and "dll_line: regulator offset moves the lock point").
 ![Lock transient](doc/lock_tt_4g.png)
 
 The plots are drawn by `tools/plot_tuning.py`, `tools/plot_lock.py` and `tools/plot_interp.py` from the line,
-loop (4 GHz) and interpolator benches at tt of a clean-clone run of 9e066f5 (schematic), whose figures the CI
-run of 865daf4 repeats exactly.
+loop (4 GHz) and interpolator benches at tt of a clean-clone run of 9e066f5 (schematic). The interpolator
+figures of the CI run of f5214bf repeat it exactly. The line bench has since moved to 80 steps a cycle, which
+moved its delays at tt by at most 0.3 ps, and the loop bench to a new preset and 41 cycles, which moved its
+start error at tt and 4 GHz from 20.14 to 20.16 ps.
 
 ## Crossings and doubled wires
 
@@ -208,34 +210,42 @@ Not run with wire_scale 2 yet: loop, compare, model, interp, spacing, line, regu
 ## Run time
 
 The whole `.ci/run` must stay within 40 minutes of wall time and 3 hours of CPU time on 8 cores, so that a
-machine with 2 cores still finishes inside CI's 120 minutes. It does not yet. The CI run of 865daf4 (clean
-clone, empty HOME, 8 cores, `time bash .ci/run`, nothing else running) took 42.5 minutes of wall time and 4.9
-hours of CPU (291.6 minutes user, 1.4 system). Its spec section took 34 minutes and its faults 9, and it ended
-SIGNOFF OPEN with every failing row in `signoff/pending` and the four faults caught.
+machine with 2 cores still finishes inside CI's 120 minutes. The CI run of f5214bf (clean clone, empty HOME, 8
+cores, `time bash .ci/run`, nothing else running) took 24.6 minutes of wall time and 2.60 hours of CPU (155.1
+minutes user, 0.8 system). Its spec section took 20 minutes and its faults 4, and it ended SIGNOFF OPEN with
+every failing row in `signoff/pending` and the four faults caught.
 
-The table gives each bench's ngspice CPU in that run as the bench prints it (`cpu_s`, and the loop's
-`preset_cpu_s`), all corners and the faults aimed at it, against the architecture's allowance. A bench's own
-Python adds a few seconds, and the tests and set-up about a minute.
+The table gives each bench's ngspice CPU as the bench prints it (`cpu_s`, and the loop's `preset_cpu_s`), all
+corners and the faults aimed at it, against the architecture's allowance. A bench's own Python adds a few
+seconds, and the tests and set-up about 20 s.
 
-| bench | allowance (s) | CI run of 865daf4 (s) | where it goes |
-|---|---|---|---|
-| loop, six runs | 1,800 | 2,416 | presets 1,212, closed loops 1,204 (46 cycles) |
-| interpolator with the tap skew | 2,400 | 4,509 | 1,504 / 1,426 / 1,579 at tt / ss_hot / ff_cold: two cycles a code at 3 and 4 GHz, 32 named first edges, the lock search |
-| spacing | 1,500 | 1,761 | 567 / 499 / 696, 1.5 to 1.7 line runs a seed |
-| compare | 1,200 | 1,888 | 634 / 600 / 654 |
-| model and its fault | 1,200 | 2,249 | 1,065 for the rows and 1,184 for `pump_reference_diode_oversized` |
-| line | 1,000 | 965 | |
-| regulator | 750 | 1,005 | |
-| false-lock, PFD, early/late, pump, pairing, window | 850 | 2,509 | pairing 580, false-lock 539, early/late 418 and its fault 500, PFD 386, window 37, pump and its fault 49 |
-| logic | 100 | 135 | the bench 62 and its fault 73 |
-| total | 10,800 | 17,437 | |
+| bench | allowance (s) | CI run of 865daf4 (s) | CI run of f5214bf (s) | where it goes now |
+|---|---|---|---|---|
+| loop, six runs | 1,800 | 2,416 | 1,077 | presets 414 (four to six line runs each), closed loops 664 (41 cycles) |
+| interpolator with the tap skew | 2,400 | 4,509 | 2,941 | 981 / 938 / 1,023 at tt / ss_hot / ff_cold: two cycles a code at 3 and 4 GHz, 32 named first edges, the lock search |
+| spacing | 1,500 | 1,761 | 951 | 319 / 285 / 347, 80 steps a cycle |
+| compare | 1,200 | 1,888 | 1,121 | 372 / 354 / 395, the largest run the whole macro's step at a 1 ps limit |
+| model and its fault | 1,200 | 2,249 | 1,309 | 649 for the rows and 660 for `pump_reference_diode_oversized` |
+| line | 1,000 | 965 | 637 | 80 steps a cycle, released after one period |
+| regulator | 750 | 1,005 | 574 | twenty line runs at 80 steps a cycle |
+| false-lock, PFD, early/late, pump, pairing, window | 850 | 2,509 | 563 | PFD 144, early/late 85 and its fault 120, pairing 86, false-lock 70, window 29, pump and its fault 29 |
+| logic | 100 | 135 | 91 | the bench 46 and its fault 45 |
+| total | 10,800 | 17,437 | 9,265 | |
 
-The savings so far are the faults moved to short benches, a model bench fitted from stair runs, 46 loop cycles
-instead of 64, the tap skew read from the interpolator's runs, decks cut from the macro, KLU for transients and
-process counts from the machine (`spicerun.workers`). The new measurements took most of it back: a held cycle
-for every interpolator code and its first edges, a lock search for the interpolator, the PFD and the early/late
-benches, and own-lock starts for every spacing seed. The history of the earlier runs is in the note "CI: run
-time before the whole run was held to three CPU-hours".
+Most of the saving since 865daf4 comes from fewer runs, not coarser ones. The loop preset skips bands that
+cannot win and the loop runs 41 cycles. The pairing bench predicts its slow start from its fast one. The
+false-lock bench runs one detector a deck, and the PFD and early/late benches use a shorter lock-point search
+and an outward search for the flop's threshold. The compare bench picks its band from two or three one-stair
+runs. Only where a run showed that a figure moved by a small part of its margin did the step grow, to 80
+steps a cycle in the line, regulator and spacing benches and in the model bench's line runs at tt and ss_hot.
+The notes "Benches: loop bench run time", "Benches: PFD and early/late run time", "Benches: run time of the
+spacing, regulator and line benches" and "Model and compare benches: where the CPU goes" give the runs.
+
+The interpolator bench and the model bench with its fault are still over their allowances. The interpolator ran
+the same decks in both runs and printed 35% less CPU in the second, so CPU seconds here also follow the load
+around a bench. Its step, named offsets and lock runs each hold a figure (note "Benches: where the
+interpolator bench spends its CPU"). The history of the earlier runs is in the note "CI: run time before the
+whole run was held to three CPU-hours".
 
 ## Getting started
 
