@@ -10,15 +10,11 @@ import measure
 import pumpchar
 from spicerun import Corner, SimulationError, child_cpu_seconds
 
-# 80 steps a cycle, which takes 13 to 15% fewer Newton iterations than 100. In runs at tt it moved the delay
-# of band 3 at vlo by -0.20 ps and of band 0 at vhi by +0.25 ps. At ff_cold one run of twenty collapsed at
-# the clock driver and was repeated at 1 ps. The cycles and the edges left out stay as linechar has them,
-# because band 3 at vlo at ss_hot still moves by 4 ps between its third and fifth edges.
-MAX_STEP = 3.125e-12
-
-# The line opens one period after the start instead of two, because the start already leaves the regulator
-# near its running point.
-HOLD = 1 / 4e9
+# At ff_cold one run of twenty collapsed at the clock driver with linechar.RUNNING_STEP and was repeated at
+# 1 ps. The cycles and the edges left out stay as linechar has them, because band 3 at vlo at ss_hot still
+# moves by 4 ps between its third and fifth edges.
+MAX_STEP = linechar.RUNNING_STEP
+HOLD = linechar.ONE_PERIOD_HOLD
 
 
 def sweep_levels(window):

@@ -28,6 +28,13 @@ SETTLE = 0.5e-9
 # 3 GHz, and once at ff_cold within 2 ps of the start), and spicerun.run then repeats that run at 1 ps.
 MAX_STEP = 2.5e-12
 
+# 80 steps of the 4 GHz cycle, for benches that hold whole line runs: 13 to 15% fewer Newton iterations than
+# 2.5 ps. At tt it moved the delay of band 3 at vlo by -0.20 ps and of band 0 at vhi by +0.25 ps. Its line
+# also opens one period after the start instead of two (ONE_PERIOD_HOLD), because the start already leaves
+# the regulator near its running point.
+RUNNING_STEP = 3.125e-12
+ONE_PERIOD_HOLD = 1 / 4e9
+
 
 DECK = ROOT / "benches/linechar.sp"
 LEVELS_DECK = ROOT / "benches/bias_levels.sp"

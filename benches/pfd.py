@@ -123,14 +123,16 @@ def width(pulse):
     return 0.0 if rise is None else fall - rise
 
 
-def compared(found, skipped=SKIPPED):
-    """The cycles in which the PFD compared both inputs, less the first `skipped` of them."""
+def compared(found, skipped=SKIPPED, least=1):
+    """The cycles in which the PFD compared both inputs, less the first `skipped` of them; fewer than `least`
+    left raises."""
     opened = [index for index, cycle in enumerate(found) if cycle["up"][0] is not None]
     if not opened:
         raise measure.MeasurementError("UP never reached vdd/2: the reference input never opened")
     kept = found[opened[0] + skipped:]
-    if not kept:
-        raise measure.MeasurementError("no compared cycle is left after the first")
+    if len(kept) < least:
+        raise measure.MeasurementError(f"{len(kept)} compared cycles are left after the first {skipped}, "
+                                       f"{least} wanted")
     return kept
 
 
@@ -265,8 +267,8 @@ def next_level(points, period, low, high, slope=LOCK_SLOPE, reach=LOCK_REACH, nu
 
 
 def edge_delay(table, release):
-    """Line delay of the second edge after release, or of the first where the second did not arrive; NaN where
-    none did or the taps lost or misordered an edge."""
+    """(delay, settled): the line delay of the second edge after release, or of the first where the second did
+    not arrive, and whether it is the second; NaN where none did or the taps lost or misordered an edge."""
     for name in ("time", "v(xline0.tap0p)", "v(xline0.tap8p)", "v(vreg0)"):
         if name not in table:
             raise measure.MeasurementError(f"column {name} is missing from the line run")
@@ -274,12 +276,13 @@ def edge_delay(table, release):
         each = linechar.edge_delays(table["time"], table["v(xline0.tap0p)"], table["v(xline0.tap8p)"],
                                     table["v(vreg0)"], release)
     except measure.MeasurementError:
-        return float("nan")
-    return float(each[min(1, each.size - 1)])
+        return float("nan"), False
+    return float(each[min(1, each.size - 1)]), each.size > 1
 
 
 def line_run(corner, period, band, vctrl, name):
-    """Delay of a short run of receiver, line, regulator and bias at one point, in a folder of its own."""
+    """(delay, settled) of a short run of receiver, line, regulator and bias at one point, in a folder of its
+    own (see edge_delay)."""
     own = copy.copy(corner)
     own.folder = corner.folder / name
     release = LINE_RELEASE * period
@@ -296,8 +299,8 @@ def line_run(corner, period, band, vctrl, name):
 
 
 def line_runs(corner, period, points, name):
-    """[(vctrl, delay)] of short line runs at (band, vctrl) points."""
-    return [(vctrl, line_run(corner, period, band, vctrl, f"{name}_{index}"))
+    """[(vctrl, delay, settled)] of short line runs at (band, vctrl) points."""
+    return [(vctrl, *line_run(corner, period, band, vctrl, f"{name}_{index}"))
             for index, (band, vctrl) in enumerate(points)]
 
 
@@ -316,21 +319,36 @@ def lock_swing(corner, period):
 
     def run_bands(bands):
         name = "lock_band" + "".join(map(str, bands))
-        return [delay for _, delay in line_runs(corner, period, [(band, vmid) for band in bands], name)]
+        found = line_runs(corner, period, [(band, vmid) for band in bands], name)
+        unsettled.update((band, vctrl) for band, (vctrl, _, settled) in zip(bands, found) if not settled)
+        return [delay for _, delay, _ in found]
 
+    # (band, vctrl) of runs read on their first edge only, which may pick a band but never end the lock bracket
+    unsettled = set()
     band, delays = pick_band(run_bands, period)
     points = [(vmid, delays[band])]
+
+    def closed(pair):
+        return (pair is not None and pair[1][0] - pair[0][0] <= LOCK_CHORD + 1e-9
+                and not any((band, vctrl) in unsettled for vctrl, _ in pair))
+
     for step in range(LOCK_STEPS):
-        pair = lock_bracket(points, period)
-        if pair and pair[1][0] - pair[0][0] <= LOCK_CHORD:
+        if closed(lock_bracket(points, period)):
             break
         level = next_level(points, period, vlo, vhi)
         if any(abs(level - vctrl) < 1e-6 for vctrl, _ in points):
             break
-        points += line_runs(corner, period, [(band, level)], f"lock_step{step}")
-    vctrl = crossing(bracket(points, period), period)
+        found = line_runs(corner, period, [(band, level)], f"lock_step{step}")
+        unsettled.update((band, vctrl) for vctrl, _, settled in found if not settled)
+        points += [(vctrl, delay) for vctrl, delay, _ in found]
     for level, delay in sorted(points):
         print(f"* lock point: band {band} at {level:.4f} V delays {delay * 1e12:.2f} ps")
+    pair = bracket(points, period)
+    if not closed(pair):
+        raise measure.MeasurementError(f"the lock point is bracketed by {(pair[1][0] - pair[0][0]) * 1e3:.1f} mV "
+                                       f"after {LOCK_STEPS} steps, or by a run read on its first edge only, so "
+                                       f"vreg there would be a guess")
+    vctrl = crossing(pair, period)
 
     vreg = startup.operating_point(corner, vctrl, band, "lock_regulator")["vreg"]
     print(f"* lock point: band {band}, vctrl {vctrl:.4f} V, vreg {vreg:.4f} V")
@@ -357,7 +375,8 @@ def simulate(corner, name, params, max_step):
 def fixed(corner, period, error, name, swing, max_step=STEP):
     params = {"fin": 1 / period, "err": error, "step": 0, "cycles": FIRST_OPEN_CYCLE + FIXED_SKIPPED + FIXED_CYCLES,
               "vline": swing}
-    return compared(cycles(simulate(corner, name, params, max_step), corner.vdd, period), FIXED_SKIPPED)
+    return compared(cycles(simulate(corner, name, params, max_step), corner.vdd, period), FIXED_SKIPPED,
+                    FIXED_CYCLES)
 
 
 def sweep(corner, period, swing):

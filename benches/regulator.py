@@ -28,14 +28,10 @@ STEP = 0.02
 CYCLES = 8
 SKIP = 2
 
-# 80 steps a cycle, which takes 13 to 15% fewer Newton iterations than 100. At tt it moved the delay of band 3
-# at vlo by -0.20 ps and of band 0 at vhi by +0.25 ps, and the line current by 0.1%. A 5 ps limit collapsed
-# at the clock driver in one run of six at tt.
-MAX_STEP = 3.125e-12
-
-# The line opens one period after the start instead of linechar's two, because the start already leaves the
-# regulator near its running point.
-HOLD = 1 / FREQUENCY
+# linechar.RUNNING_STEP moved the line current by 0.1% at tt. A 5 ps limit collapsed at the clock driver in
+# one run of six at tt.
+MAX_STEP = linechar.RUNNING_STEP
+HOLD = linechar.ONE_PERIOD_HOLD
 
 # A line that is losing edges first drifts: at ss_hot band 3 at vlo the delay fell 5% over the measured edges
 # before any went missing, while every running point at the three corners stays within 1.0%. A larger spread

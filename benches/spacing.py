@@ -24,7 +24,7 @@ PERIOD = 1 / 4e9
 # band and worst interval at tt, ss_hot and ff_cold. Its spacings at lock moved by 0.10, 0.05 and 0.21 ps at
 # most, and its error by 0.09, 0.04 and 0.17 ps. At 50 (and at 4 ps) every run at ff_cold collapsed on clk_in
 # and was repeated at 1 ps.
-MAX_STEP = 3.125e-12
+MAX_STEP = linechar.RUNNING_STEP
 DECK = ROOT / "benches/spacing.sp"
 OPERATING_DECK = ROOT / "benches/spacing_op.sp"
 

@@ -128,6 +128,10 @@ def test_fixed_runs_skip_the_second_opened_cycle():
     with pytest.raises(measure.MeasurementError):
         pfd.compared(pfd.cycles(table([0.0] * 3, 20e-12, [14e-12] * 3, 20e-12, widths[:3]), VDD, PERIOD),
                      pfd.FIXED_SKIPPED)
+    # one settled cycle where the fixed runs measure two
+    with pytest.raises(measure.MeasurementError, match="2 wanted"):
+        pfd.compared(pfd.cycles(table([0.0] * 4, 20e-12, [14e-12] * 4, 20e-12, widths[:4]), VDD, PERIOD),
+                     pfd.FIXED_SKIPPED, pfd.FIXED_CYCLES)
 
 
 def test_no_opened_cycle_fails():
@@ -222,10 +226,10 @@ class FakeCorner:
     folder = pathlib.Path("/nonexistent")
 
 
-def fake_line(calls, delay=line_delay):
+def fake_line(calls, delay=line_delay, settled=lambda band, vctrl: True):
     def line_run(corner, period, band, vctrl, name):
         calls.append((name, [(band, vctrl)]))
-        return delay(band, vctrl)
+        return delay(band, vctrl), settled(band, vctrl)
     return line_run
 
 
@@ -299,6 +303,31 @@ def test_lock_swing_fails_without_a_lock_point(monkeypatch):
         pfd.lock_swing(FakeCorner(), PERIOD)
 
 
+def test_lock_swing_never_ends_on_a_first_edge_or_a_wide_bracket(monkeypatch):
+    calls, seen = [], []
+    monkeypatch.setattr(pfd.startup, "operating_point", fake_operating_point(seen))
+
+    # every run of band 1 read on its first edge only: it may pick the band but never close the bracket
+    monkeypatch.setattr(pfd, "line_run", fake_line(calls, settled=lambda band, vctrl: band != 1))
+    with pytest.raises(measure.MeasurementError, match="first edge"):
+        pfd.lock_swing(FakeCorner(), PERIOD)
+
+    # only the vmid run of band 1 unsettled: the steps close the bracket between settled runs
+    calls.clear()
+    monkeypatch.setattr(pfd, "line_run", fake_line(calls, settled=lambda band, vctrl: vctrl != 0.35))
+    _, band, vctrl = pfd.lock_swing(FakeCorner(), PERIOD)
+    assert band == 1 and vctrl == pytest.approx(0.39)
+
+    # a line that jumps across one period, with one step allowed: the bracket stays wider than LOCK_CHORD
+    def jump(band, vctrl):
+        return 300e-12 if vctrl < 0.39 else 200e-12
+
+    monkeypatch.setattr(pfd, "LOCK_STEPS", 1)
+    monkeypatch.setattr(pfd, "line_run", fake_line(calls, jump))
+    with pytest.raises(measure.MeasurementError, match="bracketed"):
+        pfd.lock_swing(FakeCorner(), PERIOD)
+
+
 def test_lock_swing_fails_without_vreg(monkeypatch):
     calls = []
     monkeypatch.setattr(pfd, "line_run", fake_line(calls))
@@ -347,17 +376,20 @@ def line_table(delays, release=250e-12, vreg=0.5, count=3):
 
 
 def test_edge_delay_takes_the_second_edge_where_it_arrives():
-    assert pfd.edge_delay(line_table([257.3e-12, 257.2e-12]), 250e-12) == pytest.approx(257.2e-12, abs=0.01e-12)
-    assert pfd.edge_delay(line_table([247.9e-12, 247.8e-12]), 250e-12) == pytest.approx(247.8e-12, abs=0.01e-12)
+    delay, settled = pfd.edge_delay(line_table([257.3e-12, 257.2e-12]), 250e-12)
+    assert delay == pytest.approx(257.2e-12, abs=0.01e-12) and settled
+    delay, settled = pfd.edge_delay(line_table([247.9e-12, 247.8e-12]), 250e-12)
+    assert delay == pytest.approx(247.8e-12, abs=0.01e-12) and settled
     # a slow line whose second edge is still on its way when the run ends
-    assert pfd.edge_delay(line_table([410e-12]), 250e-12) == pytest.approx(410e-12, abs=0.01e-12)
+    delay, settled = pfd.edge_delay(line_table([410e-12]), 250e-12)
+    assert delay == pytest.approx(410e-12, abs=0.01e-12) and not settled
 
 
 def test_edge_delay_without_edges_or_columns():
-    assert np.isnan(pfd.edge_delay(line_table([]), 250e-12))
+    assert np.isnan(pfd.edge_delay(line_table([]), 250e-12)[0])
     table = line_table([257e-12, 257e-12])
     table["v(xline0.tap0p)"] = np.zeros_like(table["time"])
-    assert np.isnan(pfd.edge_delay(table, 250e-12))
+    assert np.isnan(pfd.edge_delay(table, 250e-12)[0])
     del table["v(vreg0)"]
     with pytest.raises(measure.MeasurementError):
         pfd.edge_delay(table, 250e-12)
