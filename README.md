@@ -85,6 +85,7 @@ kicks the OSDI devices").
 | restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic, CI run of f5214bf |
 | regulator bandwidth over the loop's | at least 2 | 11.2 | 3.70 | 39.4 | regulator, schematic, CI run of f5214bf |
 | regulator phase margin (deg) | at least 45 | 68.7 | 97.8 | 52.1 | regulator, schematic, CI run of f5214bf |
+| regulator offset over 20 seeds, worst (mV) | at most 30 | 149.3 | 167.0 | 141.4 | regoffset, schematic, signoff sim at each corner of the commit that adds the bench, pending |
 | false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of f5214bf |
 | window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic, CI run of f5214bf |
 | loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.057 / 0.090 | 0.067 / 0.055 | 0.063 / 0.061 | model, CI run of f5214bf |
@@ -227,7 +228,7 @@ seconds, and the tests and set-up about 20 s.
 | compare | 1,200 | 1,888 | 1,121 | 372 / 354 / 395, the largest run the whole macro's step at a 1 ps limit |
 | model and its fault | 1,200 | 2,249 | 1,309 | 649 for the rows and 660 for `pump_reference_diode_oversized` |
 | line | 1,000 | 965 | 637 | 80 steps a cycle, released after one period |
-| regulator | 750 | 1,005 | 574 | twenty line runs at 80 steps a cycle |
+| regulator | 750 | 1,005 | 574 | twenty line runs at 80 steps a cycle, and the regulator offset bench, 36 / 38 / 41 at tt / ss_hot / ff_cold from signoff sim, not yet in a CI run |
 | false-lock, PFD, early/late, pump, pairing, window | 850 | 2,509 | 563 | PFD 144, early/late 85 and its fault 120, pairing 86, false-lock 70, window 29, pump and its fault 29 |
 | logic | 100 | 135 | 91 | the bench 46 and its fault 45 |
 | total | 10,800 | 17,437 | 9,265 | |
