@@ -28,7 +28,8 @@ A short dev deck holds `vreg` fixed (0.50 V in band 1 at tt, 0.53 V in band 0 at
 at ff_cold, each about 31.2 ps a stage), drives ten line stages with every tap loaded by two restorers and
 the next stage, and puts the restorer under test on tap 3 with a phase buffer, two 1-fin inverters and 1 fF
 of wire behind it. Each device group gets +10 mV on one instance in turn, and the change in the delay from the
-tap crossing to the phase pin's rising edge is scaled by the root of the group's instance count.
+tap crossing to the phase pin's rising edge is scaled by the root of the group's instance count. The deck
+was a development script of our own and is not in the repository.
 
 | device group | tt (ps) | ss_hot (ps) | ff_cold (ps) |
 |---|---|---|---|
