@@ -28,17 +28,28 @@ xint ip0 ip1 ip2 ip3 ip4 ip5 ip6 ip7 icode0 icode1 icode2 icode3 icode4 icode5 n
 xout iout clk bypass clk_out vdd vss dll_outbuf
 
 * phase pins
+* Two kit buffers in parallel drive each pin. Each buffer's devices carry their own threshold offsets, so the
+* pair halves the variance that the buffers add to a phase interval, for 0.53 fF more on every restored tap.
 xph0 vss vdd r0 ph0 BUFx2_ASAP7_75t_R
+xph0b vss vdd r0 ph0 BUFx2_ASAP7_75t_R
 xph1 vss vdd r1 ph1 BUFx2_ASAP7_75t_R
+xph1b vss vdd r1 ph1 BUFx2_ASAP7_75t_R
 xph2 vss vdd r2 ph2 BUFx2_ASAP7_75t_R
+xph2b vss vdd r2 ph2 BUFx2_ASAP7_75t_R
 xph3 vss vdd r3 ph3 BUFx2_ASAP7_75t_R
+xph3b vss vdd r3 ph3 BUFx2_ASAP7_75t_R
 xph4 vss vdd r4 ph4 BUFx2_ASAP7_75t_R
+xph4b vss vdd r4 ph4 BUFx2_ASAP7_75t_R
 xph5 vss vdd r5 ph5 BUFx2_ASAP7_75t_R
+xph5b vss vdd r5 ph5 BUFx2_ASAP7_75t_R
 xph6 vss vdd r6 ph6 BUFx2_ASAP7_75t_R
+xph6b vss vdd r6 ph6 BUFx2_ASAP7_75t_R
 xph7 vss vdd r7 ph7 BUFx2_ASAP7_75t_R
+xph7b vss vdd r7 ph7 BUFx2_ASAP7_75t_R
 
-* Tap 8 drives no phase pin, so a buffer input stands in for one to keep its load equal to the others.
+* Tap 8 drives no phase pin, so buffer inputs stand in for a pair to keep its load equal to the others.
 xph8 vss vdd r8 ph8 BUFx2_ASAP7_75t_R
+xph8b vss vdd r8 ph8 BUFx2_ASAP7_75t_R
 
 * interpolator input buffers
 * Two inverters keep the phase muxes, whose load changes with the code, off the restorers. The copy on r8

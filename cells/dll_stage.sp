@@ -4,10 +4,16 @@
 * input pair
 * The stage is two inverter pairs with the second pair's inputs crossed, so it still inverts. Each edge then
 * takes half the stage delay and a 125 ps half period passes through line delays well above 420 ps.
-Npp midp inp vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: the LDO replica's pull-up is a 1-fin copy of this device
-Nnp midp inp vss vss nmos_slvt l=40n nfin=2 $ 2 fins: as Npp
-Npn midn inn vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: as Npp
-Nnn midn inn vss vss nmos_slvt l=40n nfin=2 $ 2 fins: as Nnp
+* Every edge device is built from one-fin instances, because the threshold offset is drawn per instance and
+* the stage delay then averages over them. A single 3-fin Nop moved ph6 by 0.91 ps for 10 mV at tt.
+Npp1 midp inp vreg vreg pmos_slvt l=40n nfin=1 $ 2 fins in all: the LDO replica's pull-up is a copy of one instance
+Npp2 midp inp vreg vreg pmos_slvt l=40n nfin=1 $ as Npp1
+Nnp1 midp inp vss vss nmos_slvt l=40n nfin=1 $ 2 fins in all, as Npp
+Nnp2 midp inp vss vss nmos_slvt l=40n nfin=1 $ as Nnp1
+Npn1 midn inn vreg vreg pmos_slvt l=40n nfin=1 $ as Npp1
+Npn2 midn inn vreg vreg pmos_slvt l=40n nfin=1 $ as Npp1
+Nnn1 midn inn vss vss nmos_slvt l=40n nfin=1 $ as Nnp1
+Nnn2 midn inn vss vss nmos_slvt l=40n nfin=1 $ as Nnp1
 
 * input pair load
 * An NMOS and a PMOS gate together, so the load is about the same near either rail. The NMOS gate alone
@@ -18,10 +24,16 @@ Ngmp vreg midp vreg vreg pmos_lvt l=40n nfin=3 $ 3 fins: matches Nfmp
 Ngmn vreg midn vreg vreg pmos_lvt l=40n nfin=3 $ 3 fins: as Ngmp
 
 * output pair, inputs crossed
-Nop outp midn vreg vreg pmos_slvt l=40n nfin=3 $ 3 fins: the PMOS must also beat Nxp, 2 fins left band 0 at 246 ps at ss_hot, vreg 0.6 V
-Non outp midn vss vss nmos_slvt l=40n nfin=2 $ 2 fins: as Nnp
-Nopn outn midp vreg vreg pmos_slvt l=40n nfin=3 $ 3 fins: as Nop
-Nonn outn midp vss vss nmos_slvt l=40n nfin=2 $ 2 fins: as Nnp
+Nop1 outp midn vreg vreg pmos_slvt l=40n nfin=1 $ 3 fins in all: the PMOS must also beat Nxp, 2 fins left band 0 at 246 ps at ss_hot, vreg 0.6 V
+Nop2 outp midn vreg vreg pmos_slvt l=40n nfin=1 $ as Nop1
+Nop3 outp midn vreg vreg pmos_slvt l=40n nfin=1 $ as Nop1
+Non1 outp midn vss vss nmos_slvt l=40n nfin=1 $ 2 fins in all, as Nnp
+Non2 outp midn vss vss nmos_slvt l=40n nfin=1 $ as Non1
+Nopn1 outn midp vreg vreg pmos_slvt l=40n nfin=1 $ as Nop1
+Nopn2 outn midp vreg vreg pmos_slvt l=40n nfin=1 $ as Nop1
+Nopn3 outn midp vreg vreg pmos_slvt l=40n nfin=1 $ as Nop1
+Nonn1 outn midp vss vss nmos_slvt l=40n nfin=1 $ as Non1
+Nonn2 outn midp vss vss nmos_slvt l=40n nfin=1 $ as Non1
 
 * output cross-couple
 * Only the output pair is cross-coupled. A second NMOS pair across midp and midn made each stage grow the
