@@ -28,28 +28,155 @@ xint ip0 ip1 ip2 ip3 ip4 ip5 ip6 ip7 icode0 icode1 icode2 icode3 icode4 icode5 n
 xout iout clk bypass clk_out vdd vss dll_outbuf
 
 * phase pins
-* Two kit buffers in parallel drive each pin. Each buffer's devices carry their own threshold offsets, so the
-* pair halves the variance that the buffers add to a phase interval, for 0.53 fF more on every restored tap.
-xph0 vss vdd r0 ph0 BUFx2_ASAP7_75t_R
-xph0b vss vdd r0 ph0 BUFx2_ASAP7_75t_R
-xph1 vss vdd r1 ph1 BUFx2_ASAP7_75t_R
-xph1b vss vdd r1 ph1 BUFx2_ASAP7_75t_R
-xph2 vss vdd r2 ph2 BUFx2_ASAP7_75t_R
-xph2b vss vdd r2 ph2 BUFx2_ASAP7_75t_R
-xph3 vss vdd r3 ph3 BUFx2_ASAP7_75t_R
-xph3b vss vdd r3 ph3 BUFx2_ASAP7_75t_R
-xph4 vss vdd r4 ph4 BUFx2_ASAP7_75t_R
-xph4b vss vdd r4 ph4 BUFx2_ASAP7_75t_R
-xph5 vss vdd r5 ph5 BUFx2_ASAP7_75t_R
-xph5b vss vdd r5 ph5 BUFx2_ASAP7_75t_R
-xph6 vss vdd r6 ph6 BUFx2_ASAP7_75t_R
-xph6b vss vdd r6 ph6 BUFx2_ASAP7_75t_R
-xph7 vss vdd r7 ph7 BUFx2_ASAP7_75t_R
-xph7b vss vdd r7 ph7 BUFx2_ASAP7_75t_R
+* Each pin has the kit BUFx2's devices and fins, built from one-fin instances. The threshold offset is drawn
+* per instance, so the pin's delay error averages over them, with the kit cell's load on the restored tap.
+* A single kit buffer's first NMOS moved ph6 by 0.55 ps for 10 mV at tt.
+Nph0an1 ph0b r0 vss vss nmos_rvt l=20n nfin=1 $ the kit cell's 2-fin input, one of two
+Nph0an2 ph0b r0 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph0ap1 ph0b r0 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph0ap2 ph0b r0 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph0bn1 ph0 ph0b vss vss nmos_rvt l=20n nfin=1 $ the kit cell's 6-fin output, one of six
+Nph0bn2 ph0 ph0b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph0bn3 ph0 ph0b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph0bn4 ph0 ph0b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph0bn5 ph0 ph0b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph0bn6 ph0 ph0b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph0bp1 ph0 ph0b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph0bp2 ph0 ph0b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph0bp3 ph0 ph0b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph0bp4 ph0 ph0b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph0bp5 ph0 ph0b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph0bp6 ph0 ph0b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph1an1 ph1b r1 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph1an2 ph1b r1 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph1ap1 ph1b r1 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph1ap2 ph1b r1 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph1bn1 ph1 ph1b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph1bn2 ph1 ph1b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph1bn3 ph1 ph1b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph1bn4 ph1 ph1b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph1bn5 ph1 ph1b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph1bn6 ph1 ph1b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph1bp1 ph1 ph1b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph1bp2 ph1 ph1b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph1bp3 ph1 ph1b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph1bp4 ph1 ph1b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph1bp5 ph1 ph1b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph1bp6 ph1 ph1b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph2an1 ph2b r2 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph2an2 ph2b r2 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph2ap1 ph2b r2 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph2ap2 ph2b r2 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph2bn1 ph2 ph2b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph2bn2 ph2 ph2b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph2bn3 ph2 ph2b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph2bn4 ph2 ph2b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph2bn5 ph2 ph2b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph2bn6 ph2 ph2b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph2bp1 ph2 ph2b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph2bp2 ph2 ph2b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph2bp3 ph2 ph2b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph2bp4 ph2 ph2b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph2bp5 ph2 ph2b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph2bp6 ph2 ph2b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph3an1 ph3b r3 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph3an2 ph3b r3 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph3ap1 ph3b r3 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph3ap2 ph3b r3 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph3bn1 ph3 ph3b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph3bn2 ph3 ph3b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph3bn3 ph3 ph3b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph3bn4 ph3 ph3b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph3bn5 ph3 ph3b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph3bn6 ph3 ph3b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph3bp1 ph3 ph3b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph3bp2 ph3 ph3b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph3bp3 ph3 ph3b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph3bp4 ph3 ph3b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph3bp5 ph3 ph3b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph3bp6 ph3 ph3b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph4an1 ph4b r4 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph4an2 ph4b r4 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph4ap1 ph4b r4 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph4ap2 ph4b r4 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph4bn1 ph4 ph4b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph4bn2 ph4 ph4b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph4bn3 ph4 ph4b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph4bn4 ph4 ph4b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph4bn5 ph4 ph4b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph4bn6 ph4 ph4b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph4bp1 ph4 ph4b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph4bp2 ph4 ph4b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph4bp3 ph4 ph4b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph4bp4 ph4 ph4b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph4bp5 ph4 ph4b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph4bp6 ph4 ph4b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph5an1 ph5b r5 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph5an2 ph5b r5 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph5ap1 ph5b r5 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph5ap2 ph5b r5 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph5bn1 ph5 ph5b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph5bn2 ph5 ph5b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph5bn3 ph5 ph5b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph5bn4 ph5 ph5b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph5bn5 ph5 ph5b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph5bn6 ph5 ph5b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph5bp1 ph5 ph5b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph5bp2 ph5 ph5b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph5bp3 ph5 ph5b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph5bp4 ph5 ph5b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph5bp5 ph5 ph5b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph5bp6 ph5 ph5b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph6an1 ph6b r6 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph6an2 ph6b r6 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph6ap1 ph6b r6 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph6ap2 ph6b r6 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph6bn1 ph6 ph6b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph6bn2 ph6 ph6b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph6bn3 ph6 ph6b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph6bn4 ph6 ph6b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph6bn5 ph6 ph6b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph6bn6 ph6 ph6b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph6bp1 ph6 ph6b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph6bp2 ph6 ph6b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph6bp3 ph6 ph6b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph6bp4 ph6 ph6b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph6bp5 ph6 ph6b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph6bp6 ph6 ph6b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph7an1 ph7b r7 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph7an2 ph7b r7 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph7ap1 ph7b r7 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph7ap2 ph7b r7 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph7bn1 ph7 ph7b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph7bn2 ph7 ph7b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph7bn3 ph7 ph7b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph7bn4 ph7 ph7b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph7bn5 ph7 ph7b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph7bn6 ph7 ph7b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph7bp1 ph7 ph7b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph7bp2 ph7 ph7b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph7bp3 ph7 ph7b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph7bp4 ph7 ph7b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph7bp5 ph7 ph7b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph7bp6 ph7 ph7b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
 
-* Tap 8 drives no phase pin, so buffer inputs stand in for a pair to keep its load equal to the others.
-xph8 vss vdd r8 ph8 BUFx2_ASAP7_75t_R
-xph8b vss vdd r8 ph8 BUFx2_ASAP7_75t_R
+* Tap 8 drives no phase pin, so a copy on r8 keeps its load equal to the others.
+Nph8an1 ph8b r8 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph8an2 ph8b r8 vss vss nmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph8ap1 ph8b r8 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph8ap2 ph8b r8 vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0an1
+Nph8bn1 ph8 ph8b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph8bn2 ph8 ph8b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph8bn3 ph8 ph8b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph8bn4 ph8 ph8b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph8bn5 ph8 ph8b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph8bn6 ph8 ph8b vss vss nmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph8bp1 ph8 ph8b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph8bp2 ph8 ph8b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph8bp3 ph8 ph8b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph8bp4 ph8 ph8b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph8bp5 ph8 ph8b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
+Nph8bp6 ph8 ph8b vdd vdd pmos_rvt l=20n nfin=1 $ as Nph0bn1
 
 * interpolator input buffers
 * Two inverters keep the phase muxes, whose load changes with the code, off the restorers. The copy on r8
@@ -130,6 +257,38 @@ Nfl8ap f8b r8 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: as Nfl8an
 Nfl8bn f8 f8b vss vss nmos_lvt l=20n nfin=2 $ 2 fins: a false-lock input and 1 fF of wire
 Nfl8bp f8 f8b vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Nfl8bn
 
+* phase buffer parasitics
+* The one-fin builds lack the kit cell's extracted parasitics. These stand-ins, with the 0.15 fF wire on the
+* inner node, were fitted at tt so that each build takes the kit BUFx2's input charge (0.53 fF) from its
+* restored tap and matches its delay and edges into 2 fF within 0.15 ps.
+Cpph0b ph0b vss {0.55f*wire_scale}
+Cpph0 ph0 vss {0.3f*wire_scale}
+Cpr0 r0 vss {0.31f*wire_scale}
+Cpph1b ph1b vss {0.55f*wire_scale}
+Cpph1 ph1 vss {0.3f*wire_scale}
+Cpr1 r1 vss {0.31f*wire_scale}
+Cpph2b ph2b vss {0.55f*wire_scale}
+Cpph2 ph2 vss {0.3f*wire_scale}
+Cpr2 r2 vss {0.31f*wire_scale}
+Cpph3b ph3b vss {0.55f*wire_scale}
+Cpph3 ph3 vss {0.3f*wire_scale}
+Cpr3 r3 vss {0.31f*wire_scale}
+Cpph4b ph4b vss {0.55f*wire_scale}
+Cpph4 ph4 vss {0.3f*wire_scale}
+Cpr4 r4 vss {0.31f*wire_scale}
+Cpph5b ph5b vss {0.55f*wire_scale}
+Cpph5 ph5 vss {0.3f*wire_scale}
+Cpr5 r5 vss {0.31f*wire_scale}
+Cpph6b ph6b vss {0.55f*wire_scale}
+Cpph6 ph6 vss {0.3f*wire_scale}
+Cpr6 r6 vss {0.31f*wire_scale}
+Cpph7b ph7b vss {0.55f*wire_scale}
+Cpph7 ph7 vss {0.3f*wire_scale}
+Cpr7 r7 vss {0.31f*wire_scale}
+Cpph8b ph8b vss {0.55f*wire_scale}
+Cpph8 ph8 vss {0.3f*wire_scale}
+Cpr8 r8 vss {0.31f*wire_scale}
+
 * wire loads
 Cwgp gp vss {0.5f*wire_scale}
 Cwgn gn vss {0.5f*wire_scale}
@@ -152,6 +311,15 @@ Cwiout iout vss {0.5f*wire_scale}
 Cwvclow vc_low vss {0.15f*wire_scale}
 Cwvchigh vc_high vss {0.15f*wire_scale}
 Cwph8 ph8 vss {0.15f*wire_scale}
+Cwph0b ph0b vss {0.15f*wire_scale}
+Cwph1b ph1b vss {0.15f*wire_scale}
+Cwph2b ph2b vss {0.15f*wire_scale}
+Cwph3b ph3b vss {0.15f*wire_scale}
+Cwph4b ph4b vss {0.15f*wire_scale}
+Cwph5b ph5b vss {0.15f*wire_scale}
+Cwph6b ph6b vss {0.15f*wire_scale}
+Cwph7b ph7b vss {0.15f*wire_scale}
+Cwph8b ph8b vss {0.15f*wire_scale}
 Cwip0b ip0b vss {0.15f*wire_scale}
 Cwip1b ip1b vss {0.15f*wire_scale}
 Cwip2b ip2b vss {0.15f*wire_scale}
