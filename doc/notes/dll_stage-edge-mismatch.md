@@ -1,0 +1,58 @@
+# dll_stage: edge devices under mismatch
+
+The threshold offset is drawn once per device instance, so a wide device carries one offset for all its fins.
+The eight edge devices of the stage (the input pairs `Npp`, `Nnp`, `Npn`, `Nnn` and the crossed output pairs
+`Nop`, `Non`, `Nopn`, `Nonn`) are therefore built from one-fin instances with the same total fins, type and
+length as before, and each stage's delay error averages over 18 offsets instead of 8. `Npp1` and `Npp2` are
+each an exact copy of the regulator's replica pull-up `Nrp` (pmos_slvt, l=40n, one fin), so the replica needs
+no change. The cross-couple `Nxp`/`Nxn`, the fixed loads and the band switches are unchanged.
+
+The stage grew from 30 to 40 transistors. The line holds eleven stages (the first, lead, eight line stages
+and the dummy), so it went from 330 to 440 stage transistors, and the whole macro from 1176 to 1376
+transistors together with the phase buffers (note "capvane: phase buffers under mismatch").
+
+## Delay range
+
+The split does not move the line. The line bench at tt gave the same band-end delays to 0.01 ps (commit
+4474283 against bd3d212, schematic):
+
+| figure | limit | before, tt | after, tt | after, ss_hot | after, ff_cold |
+|---|---|---|---|---|---|
+| shortest delay, band 0 at `vhi` (ps) | at most 250 | 176.08 | 176.08 | 233.67 | FFCOLD_MIN |
+| longest delay, band 3 at `vlo` (ps) | at least 333 | 472.48 | 472.48 | 556.50 | FFCOLD_MAX |
+| least band overlap (%) | at least 10 | 75.31 | 75.31 | 62.01 | FFCOLD_OVL |
+| beta, least to largest | | 0.1629 to 0.1812 | 0.1629 to 0.1812 | 0.0822 to 0.1603 | FFCOLD_BETA |
+
+The figures before at ss_hot and ff_cold are in the README (233.7 and 138.4 ps shortest, 556.5 and 352.4 ps
+longest, 62.0 and 78.9% overlap).
+
+## Share of the phase spacing
+
+To see each group's share, the spacing deck was run with the offsets of one group of devices only, drawn from
+the bench's own seeds 1101 to 1110 and device names, at the nominal lock of tt (band 1, `vctrl` 0.343 V), and
+each run was moved onto lock along the nominal line's sensitivity as the bench does for a single run. This
+check uses a development script outside the repository. Sigma of one interval, schematic, tt:
+
+| devices | before (bd3d212) | after (4474283) |
+|---|---|---|
+| every line stage device | 1.11 ps | 0.74 ps |
+| edge devices | | 0.71 ps |
+| cross-couple `Nxp`, `Nxn` | | 0.24 ps |
+| fixed loads `Nf*`, `Ng*` | | 0.10 ps |
+| band switches and code inverters | | 0.03 ps |
+| output restorers `xb0` to `xb8`, for scale | 1.81 ps | 1.82 ps |
+
+The loads and switches do not matter, so they stay single instances. The cross-couple carries about a tenth of
+the stage's variance. It cannot be split, because one fin is its smallest size and a larger one lets the taps
+drift apart at ss_hot (note in the cell), so it stays as it is.
+
+## Budget missed
+
+The stage's share of one interval is 0.74 ps against a budget of 0.6 ps. With the fins held, the split can
+only divide each device's variance by its fin count (2 or 3), which took the stage's variance from 1.23 to
+0.55 ps², and the edge devices alone still give 0.71 ps.
+
+The fix is more instances, which means more fins. Doubling every edge device, load and band capacitor of the
+stage should keep its delay and halve its variance, to about 0.52 ps by the table above (not run). It doubles
+the stage current, so the regulator's replica (now half of `Npp`) and the pump current mirrored from it must be
+rescaled with it, and it adds another 200 transistors to every whole-macro transient.
