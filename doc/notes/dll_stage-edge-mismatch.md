@@ -13,18 +13,19 @@ transistors together with the phase buffers (note "capvane: phase buffers under 
 
 ## Delay range
 
-The split does not move the line. The line bench at tt gave the same band-end delays to 0.01 ps (commit
-4474283 against bd3d212, schematic):
+The split leaves the line where it was. The line bench (schematic) ran on bd3d212 before, and after on
+4474283 at tt and on 53cd135 at ss_hot and ff_cold, which have the same stage:
 
-| figure | limit | before, tt | after, tt | after, ss_hot | after, ff_cold |
-|---|---|---|---|---|---|
-| shortest delay, band 0 at `vhi` (ps) | at most 250 | 176.08 | 176.08 | 233.67 | FFCOLD_MIN |
-| longest delay, band 3 at `vlo` (ps) | at least 333 | 472.48 | 472.48 | 556.50 | FFCOLD_MAX |
-| least band overlap (%) | at least 10 | 75.31 | 75.31 | 62.01 | FFCOLD_OVL |
-| beta, least to largest | | 0.1629 to 0.1812 | 0.1629 to 0.1812 | 0.0822 to 0.1603 | FFCOLD_BETA |
+| figure | limit | tt before / after | ss_hot before / after | ff_cold before / after |
+|---|---|---|---|---|
+| shortest delay, band 0 at `vhi` (ps) | at most 250 | 176.08 / 176.08 | 233.67 / 233.67 | 138.43 / 138.43 |
+| longest delay, band 3 at `vlo` (ps) | at least 333 | 472.48 / 472.48 | 556.50 / 556.50 | 352.40 / 352.05 |
+| least band overlap (%) | at least 10 | 75.31 / 75.31 | 62.01 / 62.01 | 78.90 / 78.90 |
+| beta, least to largest | | 0.1629 to 0.1812, both | 0.0822 to 0.1603, both | 0.1520 to 0.2241, both |
 
-The figures before at ss_hot and ff_cold are in the README (233.7 and 138.4 ps shortest, 556.5 and 352.4 ps
-longest, 62.0 and 78.9% overlap).
+The only figures that moved are at ff_cold in band 3 at `vlo`, where the delay fell by 0.35 ps and beta from
+0.1552 to 0.1544, still 19 ps above the limit. The model evidently does not treat two one-fin instances
+exactly as one 2-fin device, and the slowest point shows it most.
 
 ## Share of the phase spacing
 
@@ -45,6 +46,21 @@ check uses a development script outside the repository. Sigma of one interval, s
 The loads and switches do not matter, so they stay single instances. The cross-couple carries about a tenth of
 the stage's variance. It cannot be split, because one fin is its smallest size and a larger one lets the taps
 drift apart at ss_hot (note in the cell), so it stays as it is.
+
+## Spacing bench
+
+With the stage split and the phase buffers rebuilt (53cd135), against bd3d212, schematic, 20 seeds:
+
+| corner | error before / after (ps) | sigma of one interval before / after (ps) | seeds locked after |
+|---|---|---|---|
+| tt | 7.00 / 6.15 | 2.24 / 2.18 | 20 |
+| ss_hot | 5.22 / 4.58 | 1.93 / 1.88 | 14 |
+| ff_cold | 8.80 / 6.45 | 2.76 / 2.69 | 20 |
+
+The ss_hot figures before are from the README (error) and the earlier note "dll_line: phase spacing under
+mismatch" (sigma), the others from runs of both commits here. The six seeds that no band holds at ss_hot are
+the regulator's offset and did not change. The restorers still carry most of the variance (1.81 ps of it at
+tt), so the limit of 4 ps is still missed at every corner.
 
 ## Budget missed
 
