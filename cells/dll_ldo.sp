@@ -5,55 +5,72 @@
 Nbn pbias nbias vss vss nmos_lvt l=40n nfin=2 $ one 10 uA unit
 Nbp pbias pbias vdd vdd pmos_lvt l=40n nfin=4 $ diode for the 10 uA unit, mirrored below
 
-* offset reference
-* A copy of the bias diode at the same current, so vzero sits where the ZTC keeps it within
-* about 10 mV over the corners.
-Nzs vzero pbias vdd vdd pmos_lvt l=40n nfin=4 $ 1:1 copy of the unit
-Nzd vzero vzero vss vss nmos_lvt l=40n nfin=2 $ same as the bias diode, about 0.37 V
-
 * vctrl buffer
-* Unity follower, so vctrl sees only the gate of Nbi1. Its output drives megohm resistors only.
+* Unity follower, so vctrl sees only gates. Every matched device is a set of repeated instances,
+* because each instance draws its own threshold offset and the buffer reaches vreg at 0.8 V/V.
 Nbt btail pbias vdd vdd pmos_lvt l=40n nfin=4 $ one unit tail
-Nbi1 bd vctrl btail vdd pmos_slvt l=20n nfin=8 $ weak inversion, keeps the tail out of triode at vhi
-Nbi2 vbuf vbuf btail vdd pmos_slvt l=20n nfin=8 $ matched to Nbi1
-Nbl1 bd bd vss vss nmos_slvt l=40n nfin=2 $ 5 uA mirror load, slvt so its Vds matches vbuf near vlo
-Nbl2 vbuf bd vss vss nmos_slvt l=40n nfin=2 $ 5 uA mirror load
+Nbi1a bd vctrl btail vdd pmos_slvt l=20n nfin=2 $ input, one of four; weak inversion keeps the tail out of triode at vhi
+Nbi1b bd vctrl btail vdd pmos_slvt l=20n nfin=2 $ input, two of four
+Nbi1c bd vctrl btail vdd pmos_slvt l=20n nfin=2 $ input, three of four
+Nbi1d bd vctrl btail vdd pmos_slvt l=20n nfin=2 $ input, four of four
+Nbi2a vbuf vbuf btail vdd pmos_slvt l=20n nfin=2 $ matched to Nbi1a
+Nbi2b vbuf vbuf btail vdd pmos_slvt l=20n nfin=2 $ matched to Nbi1b
+Nbi2c vbuf vbuf btail vdd pmos_slvt l=20n nfin=2 $ matched to Nbi1c
+Nbi2d vbuf vbuf btail vdd pmos_slvt l=20n nfin=2 $ matched to Nbi1d
+Nbl1a bd bd bs1 vss nmos_slvt l=40n nfin=1 $ 5 uA mirror load in two halves, slvt so its Vds matches vbuf near vlo
+Nbl1b bd bd bs1 vss nmos_slvt l=40n nfin=1 $ second half
+Nbl2a vbuf bd bs2 vss nmos_slvt l=40n nfin=1 $ mirror output, first half
+Nbl2b vbuf bd bs2 vss nmos_slvt l=40n nfin=1 $ mirror output, second half
+Rbs1 bs1 vss {10k*res_scale} $ 50 mV: cuts the loads' share of the offset about 2.4 times and leaves 0.14 V of Vds at vlo
+Rbs2 bs2 vss {10k*res_scale} $ as Rbs1
 
-* reference and feedback dividers
-* vref = 0.426*vbuf + 0.303*vzero and vfb = vreg/2, so G = 0.8 with the buffer gain of 0.94
-* and V0 = 0.24 V. Under the running line's load over the bias window this holds at tt and ff_cold.
-* At ss_hot the buffer's gain falls to 0.74 near vlo, and G is 0.75 with V0 = 0.25 V.
-* G is Rsum/Rbuf/Kfb and V0 is Rsum/Rzero/Kfb*vzero, with Rsum the three legs in parallel.
-Rbuf vbuf vref {782k*res_scale} $ sets G
-Rzero vzero vref {1100k*res_scale} $ sets V0
-Rgnd vref vss {1227k*res_scale} $ keeps the input common mode near 0.25 V
+* reference divider
+* vref = 0.70*vbuf + 0.037*nbias. The level shift below adds about 0.24 V to vref and has a
+* slope of about 0.85, which sets G = 0.8 and V0 = 0.23 V at tt, as before.
+Rtop vbuf vref {300k*res_scale} $ sets G
+Rbot vref vss {800k*res_scale} $ sets G with Rtop
+Rnb nbias vref {5.7Meg*res_scale} $ lifts V0 by 17 mV; 30 nA from nbias
+Ctop vbuf vref {4f*cap_scale} $ 1.2 ns with Rtop
+Cbot vref vss {1.1f*cap_scale} $ with the pair's gates and the wire, keeps vref flat above the divider's pole
 
-* The three legs meet at a 330k node, whose input gate and wire made a pole near 0.5 GHz in the vctrl path.
-* A capacitor across each leg, all at the same time constant, keeps vref flat to a few GHz.
-Cbuf vbuf vref {4f*cap_scale} $ 3.1 ns with Rbuf
-Czero vzero vref {2.84f*cap_scale} $ 3.1 ns with Rzero
-Cgnd vref vss {2f*cap_scale} $ 3.1 ns with Rgnd, counting the input gate and the wire
-Rfb1 vreg vfb {200k*res_scale} $ Kfb = 0.5
-Rfb2 vfb vss {200k*res_scale} $ Kfb = 0.5, 1.5 uA at vreg 0.6 V
-Cff vreg vfb {0.7f*cap_scale} $ about balances the input gate on vfb; 2 fF cut the closed-loop gain to 60% above 300 MHz at ss_hot
+* level shift
+* The amplifier compares vref with vreg less one Vgs, so its offset reaches vreg about 1.2 times
+* instead of twice through a divider, and its inputs sit at 0.15 to 0.32 V. The four followers
+* run near 2.5 uA a fin, where an slvt Vgs moves little over the corners. Their source resistor
+* has no offset of its own, unlike a mirrored sink.
+Nfa vdd vreg vfb vss nmos_slvt l=40n nfin=1 $ follower, one of four
+Nfb vdd vreg vfb vss nmos_slvt l=40n nfin=1 $ follower, two of four
+Nfc vdd vreg vfb vss nmos_slvt l=40n nfin=1 $ follower, three of four
+Nfd vdd vreg vfb vss nmos_slvt l=40n nfin=1 $ follower, four of four
+Rfs vfb vss {24k*res_scale} $ 5 to 13 uA over the window
 
-* error amplifier, symmetrical OTA with PMOS inputs
+* error amplifier, five-transistor OTA with PMOS inputs
 Nat tail pbias vdd vdd pmos_lvt l=40n nfin=8 $ two units, 20 uA tail
-Nai1 a1 vfb tail vdd pmos_lvt l=40n nfin=4 $ input pair at 0.2 to 0.3 V common mode
-Nai2 a2 vref tail vdd pmos_lvt l=40n nfin=4 $ input pair at 0.2 to 0.3 V common mode
-Nad1 a1 a1 vss vss nmos_lvt l=80n nfin=2 $ 10 uA diode, l=80n like the output pair it mirrors into
-Nad2 a2 a2 vss vss nmos_lvt l=80n nfin=2 $ 10 uA diode, as Nad1
-Nam1 m1 a1 vss vss nmos_lvt l=80n nfin=2 $ 1:1 from a1
-Namp m1 m1 vdd vdd pmos_lvt l=80n nfin=4 $ 10 uA diode
-Naup x m1 vdd vdd pmos_lvt l=80n nfin=4 $ output pull-up, follows vfb side, l=80n for a gain near 20 at tt
-Nadn x a2 vss vss nmos_lvt l=80n nfin=2 $ output pull-down, follows vref side, l=80n as Naup
+Nara xd vref tail vdd pmos_slvt l=40n nfin=2 $ reference input, one of four
+Narb xd vref tail vdd pmos_slvt l=40n nfin=2 $ reference input, two of four
+Narc xd vref tail vdd pmos_slvt l=40n nfin=2 $ reference input, three of four
+Nard xd vref tail vdd pmos_slvt l=40n nfin=2 $ reference input, four of four
+Nafa x vfb tail vdd pmos_slvt l=40n nfin=2 $ feedback input, matched to Nara; l=40n for gain at vlo
+Nafb x vfb tail vdd pmos_slvt l=40n nfin=2 $ matched to Narb
+Nafc x vfb tail vdd pmos_slvt l=40n nfin=2 $ matched to Narc
+Nafd x vfb tail vdd pmos_slvt l=40n nfin=2 $ matched to Nard
+Nala xd xd ls1 vss nmos_slvt l=40n nfin=2 $ 10 uA diode load, one of four
+Nalb xd xd ls1 vss nmos_slvt l=40n nfin=2 $ diode load, two of four
+Nalc xd xd ls1 vss nmos_slvt l=40n nfin=2 $ diode load, three of four
+Nald xd xd ls1 vss nmos_slvt l=40n nfin=2 $ diode load, four of four
+Nama x xd ls2 vss nmos_slvt l=40n nfin=2 $ mirror output, matched to Nala
+Namb x xd ls2 vss nmos_slvt l=40n nfin=2 $ matched to Nalb
+Namc x xd ls2 vss nmos_slvt l=40n nfin=2 $ matched to Nalc
+Namd x xd ls2 vss nmos_slvt l=40n nfin=2 $ matched to Nald
+Rls1 ls1 vss {5k*res_scale} $ 50 mV: halves the loads' share of the offset, x stays 0.1 V below the tail at vlo
+Rls2 ls2 vss {5k*res_scale} $ as Rls1
 
 * gate driver
 * The pass gate is the diode end of a 1:10 mirror, so it is a low-impedance node and the
 * decoupling on vreg is the dominant pole at every load. Rg carries a standing 25 to 40 uA of
 * driver current, which raises the driver's gain at light load and takes the driver's leakage
 * at ss_hot away from the diode.
-Ndrv gate x vss vss nmos_slvt l=40n nfin=8 $ 8 fins: 25 to 70 uA near weak inversion, slvt keeps x inside the OTA's range at ss_hot
+Ndrv gate x vss vss nmos_slvt l=40n nfin=16 $ 16 fins: 25 to 70 uA with x near the load diodes, 0.25 to 0.29 V
 Ngd gate gate vdd vdd pmos_rvt l=20n nfin=12 $ one tenth of the pass
 Rg vdd gate {10k*res_scale} $ gate pole near 400 MHz at no load
 
@@ -82,16 +99,17 @@ Nicp icp rs vss vss nmos_lvt l=40n nfin=4 $ 1:1, about 25 uA at vctrl 0.32 V
 
 * wire loads
 Cwpbias pbias vss {0.15f*wire_scale}
-Cwvzero vzero vss {0.15f*wire_scale}
 Cwbtail btail vss {0.15f*wire_scale}
 Cwbd bd vss {0.15f*wire_scale}
 Cwvbuf vbuf vss {0.15f*wire_scale}
 Cwvref vref vss {0.15f*wire_scale}
 Cwvfb vfb vss {0.15f*wire_scale}
 Cwtail tail vss {0.15f*wire_scale}
-Cwa1 a1 vss {0.15f*wire_scale}
-Cwa2 a2 vss {0.15f*wire_scale}
-Cwm1 m1 vss {0.15f*wire_scale}
+Cwxd xd vss {0.15f*wire_scale}
+Cwls1 ls1 vss {0.15f*wire_scale}
+Cwls2 ls2 vss {0.15f*wire_scale}
+Cwbs1 bs1 vss {0.15f*wire_scale}
+Cwbs2 bs2 vss {0.15f*wire_scale}
 Cwx x vss {0.15f*wire_scale}
 Cwgate gate vss {0.15f*wire_scale}
 Cwrn rn vss {0.15f*wire_scale}
