@@ -2,19 +2,24 @@
 """Line bench: delay against the filter voltage in every band through the regulator, and K times I_CP."""
 
 import sys
+import tomllib
 
 import numpy as np
 
 import linechar
 import measure
 import pumpchar
-from spicerun import Corner, SimulationError, child_cpu_seconds
+from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds
 
 # At ff_cold one run of twenty collapsed at the clock driver with linechar.RUNNING_STEP and was repeated at
 # 1 ps. The cycles and the edges left out stay as linechar has them, because band 3 at vlo at ss_hot still
 # moves by 4 ps between its third and fifth edges.
 MAX_STEP = linechar.RUNNING_STEP
 HOLD = linechar.ONE_PERIOD_HOLD
+
+# The offset rows take the regulator offset row's limit off each end of the window, referred to vctrl.
+CONFIG = ROOT / "signoff/capvane.toml"
+OFFSET_ROW = "regulator_offset"
 
 
 def sweep_levels(window):
@@ -59,6 +64,50 @@ def slopes(levels, delays):
     return {point: at(index) for point, index in point_index(levels.size).items()}
 
 
+def spec_rows(path):
+    """Every [[spec]] row of a sign-off configuration and of the files it includes."""
+    try:
+        config = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise measure.MeasurementError(f"{path.name} is unreadable: {error}") from error
+    rows = list(config.get("spec", []))
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows += spec_rows(ROOT / name)
+    return rows
+
+
+def offset_limit(rows, name=OFFSET_ROW):
+    """The upper limit of row `name` in volts; the row must be given in mV."""
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1:
+        raise measure.MeasurementError(f"{len(found)} rows named {name}")
+    limit = found[0].get("max")
+    if found[0].get("unit") != "mV" or isinstance(limit, bool) or not isinstance(limit, (int, float)) or not 0 < limit < 1e3:
+        raise measure.MeasurementError(f"row {name} has no upper limit in mV")
+    return limit * 1e-3
+
+
+def regulator_gain(levels, vregs, end):
+    """d vreg / d vctrl of one band over the sweep's outermost interval at `end` (vlo or vhi)."""
+    levels = np.asarray(levels, dtype=float)
+    vregs = np.asarray(vregs, dtype=float)
+    if levels.size < 2 or levels.shape != vregs.shape or np.any(np.diff(levels) <= 0):
+        raise measure.MeasurementError("the gain needs at least two rising levels, each with a vreg")
+    low, high = {"vlo": (0, 1), "vhi": (-2, -1)}[end]
+    gain = (vregs[high] - vregs[low]) / (levels[high] - levels[low])
+    if not np.isfinite(gain) or gain <= 0:
+        raise measure.MeasurementError(f"vreg does not rise with vctrl at {end}")
+    return float(gain)
+
+
+def allowance(limit, gain):
+    """The vctrl that moves vreg by `limit` through the regulator's `gain`."""
+    if not np.isfinite(limit) or limit <= 0 or not np.isfinite(gain) or gain <= 0:
+        raise measure.MeasurementError(f"no allowance from a limit of {limit} V and a gain of {gain}")
+    return limit / gain
+
+
 def main():
     corner = Corner()
     period = 1 / 4e9
@@ -81,6 +130,31 @@ def main():
             lost += 1
             print(f"* band {band} at vctrl {level:.4f} V: the line lost edges, no delay")
     print(f"lost_points = {lost}")
+
+    # offset allowance at each end
+    # The allowance is the regulator offset limit over the gain of the band that the row reads, measured under
+    # the running line over the sweep's outermost interval. vreg_shift_mv is what the allowance moves vreg by.
+    limit = offset_limit(spec_rows(CONFIG))
+    vregs = {band: [vreg for (point_band, _), (_, vreg) in zip(points, result) if point_band == band] for band in range(4)}
+    offset_ends = {"vhi": (0, -1), "vlo": (3, 1)}
+    shifted = []
+    for end, (band, sign) in offset_ends.items():
+        gain = regulator_gain(levels, vregs[band], end)
+        step = allowance(limit, gain)
+        print(f"regulator_gain_b{band}_{end} = {gain:.4f}")
+        print(f"allowance_mv_{end} = {step * 1e3:.2f}")
+        shifted.append((band, window[end] + sign * step))
+    offsets = linechar.characterise(corner, period, shifted, "line_offset", max_step=MAX_STEP, hold=HOLD)
+    names = {"vhi": "delay_min_offset_ps", "vlo": "delay_max_offset_ps"}
+    for end, (band, level), (delay, vreg) in zip(offset_ends, shifted, offsets):
+        index = point_index(levels.size)[end]
+        print(f"level_v_offset_{end} = {level:.4f}")
+        print(f"vreg_v_offset_{end} = {vreg:.4f}")
+        print(f"vreg_shift_mv_{end} = {abs(vreg - vregs[band][index]) * 1e3:.2f}")
+        if np.isfinite(delay):
+            print(f"{names[end]} = {delay * 1e12:.2f}")
+        else:
+            print(f"* band {band} at vctrl {level:.4f} V: the line lost edges, no {names[end]}")
 
     valid = {band: [delay for delay in curve if np.isfinite(delay)] for band, curve in curves.items()}
     every = [delay for curve in valid.values() for delay in curve]
