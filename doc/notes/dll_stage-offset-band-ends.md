@@ -63,20 +63,30 @@ shrink. Out1 is not applied alone, since it moves the missed row further off.
 
 ## Check levels inside the window
 
-The note "dll_bias: check levels against the line's temperature drift" puts the check levels 141 mV below
-`vhi` and 47.5 mV above `vlo` at tt. Scaled to each corner's window and added to the offset allowance, they
-would ask for the following (estimated from the line bench curves above, not run):
+We repeated the drift runs of the note "dll_bias: check levels against the line's temperature drift" on the
+present cell (tt process, 0.7 V, the same trial deck with `.temp` set, f2248fe, schematic). From -40 to 125 °C
+the line slows by 40.9, 46.4, 49.8 and 55.4 ps at `vmid` in bands 0 to 3, by 41.5 to 59.9 ps at `vhi` and by
+-1.7 to 8.9 ps at `vlo`. Band 0 sets both check levels. The high one is where band 0 at -40 °C is as slow as
+at `vhi` and 125 °C (0.315 V, 135 mV below `vhi`), and the low one is where band 0 at 125 °C is as fast as at
+`vlo` and -40 °C (0.216 V, 16 mV above `vlo`). With both checks there, each band accepts these delays:
 
-- Fast end at ss_hot: band 0 at about 0.255 V gives about 314 ps, so band 0 would have to be 20% faster.
-  That is 2.27 times the ff_cold floor (2.10 without the allowance), which no load sizing brings to 2.0.
-- Slow end at ff_cold: band 3 at about 0.297 V gives about 268 ps and needs 24% more delay to reach 333 ps, with band 3 at
-  ss_hot already at its longest running line.
-- Overlap: at 125 °C bands 0 and 1 leave a gap of 16.8 ps and bands 2 and 3 touch with 0.7 ps. The band
-  0 to 1 step at `vmid` must fall from 46.6 ps (18.8%) to at most 29.8 ps (12%), which at tt raises the
-  overlap of bands 0 and 1 from 75% to about 88%. With every step at 12%, four bands span 1.40 where they
-  span 1.58 now, and covering the slow end as well needs about seven bands, so a third band bit.
+| search at | band 0 (ps) | band 1 (ps) | band 2 (ps) | band 3 (ps) | gap 0/1, 1/2, 2/3 (ps) |
+|---|---|---|---|---|---|
+| -40 °C | 199.4 to 269.1 | 239.7 to 330.2 | 269.4 to 373.8 | 308.2 to 431.9 | 29.4, 60.9, 65.6 |
+| 25 °C | 219.9 to 283.8 | 263.1 to 345.6 | 294.4 to 389.6 | 336.6 to 447.5 | 20.7, 51.2, 53.0 |
+| 125 °C | 239.7 to 286.9 | 285.0 to 345.9 | 318.2 to 388.2 | 362.1 to 442.8 | 1.9, 27.7, 26.1 |
 
-Fixed check levels therefore fail at both ends whatever the overlap. Since at 125 °C the line can only get
-faster and at -40 °C only slower, a high check that moves towards `vhi` as the die heats and a low check that
-moves towards `vlo` as it cools would leave the corners with the allowance alone. Such levels and the overlap
-they need at 25 °C have not been run.
+A positive gap is an overlap. At tt the present bands just cover the drift, with 1.9 ps between bands 0 and 1
+at 125 °C, so the overlap of bands 0 and 1 must grow by the margin wanted at the other processes. The range
+ends fail first. With the checks at the same fraction of each corner's window, band 0 at the high check at
+ss_hot runs at 287.02 ps, and 310.01 ps with the offset allowance taken off as well, which is 2.07 and 2.24
+times the ff_cold floor against the 2.0 that 250 ps and 125 ps allow. Band 3 at the low check at ff_cold runs
+at 330.77 ps, and 291.23 ps with the allowance, which needs 14% more delay at the slow end that already loses
+edges at ss_hot. No overlap or load size makes fixed check levels work at both ends.
+
+A lock found at 125 °C can only get faster as the die cools, and one found at -40 °C only slower. A high check
+that moves inside in proportion to 125 °C less the temperature, and a low check that moves inside in proportion
+to the temperature above -40 °C, leave `vhi` at ss_hot and `vlo` at ff_cold to the offset allowance alone. At
+25 °C such checks sit at 0.368 V and 0.206 V, and the gaps at tt become 47.1, 83.5 and 91.2 ps at -40 °C,
+57.0, 93.7 and 103.5 ps at 25 °C and 53.5, 86.5 and 95.0 ps at 125 °C with the present bands. The bias would
+need a temperature-dependent check level for this, which has not been designed.
