@@ -80,7 +80,8 @@ BIAS_VCTRL = 0.3
 
 WAVES = (["time", "v(clk_in)", "v(clk_out)", "v(xdut.iout)"] + [f"v(xdut.ip{index})" for index in range(8)]
          + [f"v(icode{bit})" for bit in range(6)]
-         + ["v(xdut.xline.tap0p)", "v(xdut.xline.tap8p)", "v(xdut.vreg)", "v(xdut.d0)", "v(xdut.d8)"])
+         + ["v(xdut.xline.tap0p)", "v(xdut.xline.tap0n)", "v(xdut.xline.tap8p)", "v(xdut.xline.tap8n)",
+            "v(xdut.vreg)", "v(xdut.d0)", "v(xdut.d8)"])
 
 
 def wrap(value, period):
@@ -370,16 +371,21 @@ def restorer_delays(time, tap, tap_level, out, out_level, period):
 def tap_skews(table, windows, period, vdd):
     """{code: mean d8 restorer delay minus mean d0 restorer delay} over the tap edges inside each window.
 
+    A tap's edge is where its two halves cross, the point the restorer's input pair switches on. One half at
+    vreg/2 leads the crossing by an amount that settles along the line, so it differs between taps 0 and 8.
     Every tap edge in the window counts, also the ones close to the change, because the loop sees them all.
     """
-    for name in ("time", "v(xdut.xline.tap0p)", "v(xdut.xline.tap8p)", "v(xdut.d0)", "v(xdut.d8)",
-                 "v(xdut.vreg)"):
+    for name in ("time", "v(xdut.xline.tap0p)", "v(xdut.xline.tap0n)", "v(xdut.xline.tap8p)",
+                 "v(xdut.xline.tap8n)", "v(xdut.d0)", "v(xdut.d8)"):
         if name not in table:
             raise measure.MeasurementError(f"{name} is missing from the waveforms")
     time = table["time"]
-    half_vreg = table["v(xdut.vreg)"] / 2
-    early = restorer_delays(time, table["v(xdut.xline.tap0p)"], half_vreg, table["v(xdut.d0)"], vdd / 2, period)
-    late = restorer_delays(time, table["v(xdut.xline.tap8p)"], half_vreg, table["v(xdut.d8)"], vdd / 2, period)
+
+    def tap(index):
+        return np.asarray(table[f"v(xdut.xline.tap{index}p)"]) - np.asarray(table[f"v(xdut.xline.tap{index}n)"])
+
+    early = restorer_delays(time, tap(0), 0.0, table["v(xdut.d0)"], vdd / 2, period)
+    late = restorer_delays(time, tap(8), 0.0, table["v(xdut.d8)"], vdd / 2, period)
     skews = {}
     for code, start, end in windows:
         means = []

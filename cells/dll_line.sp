@@ -28,16 +28,15 @@ xs8 tap7p tap7n tap8p tap8n b0 b1 vreg vss dll_stage
 xdummy tap8p tap8n dump dumn b0 b1 vreg vss dll_stage
 
 * dummy output load
-* The dummy's outputs see a stage input and two restorer inputs, as every tap does, so its Miller load on
-* tap 8 matches the load that stage 1 puts on tap 0.
+* The dummy's outputs see a stage input and two whole restorers, as every tap does, so its Miller load on
+* tap 8 matches the load that stage 1 puts on tap 0. Bare gates of the input devices do not, because the
+* restorer's input pair sees its tail and drains move with the tap.
+xldum dump dumn dld vreg vdd vss dll_tapbuf
+xlbum dump dumn dlb vreg vdd vss dll_tapbuf
 Nlpp dlop dump vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
 Nlnp dlop dump vss vss nmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
-Nlbp dlop dump vss vss nmos_slvt l=20n nfin=2 $ 2 fins: the output restorer's input device
-Nldp dlop dump vss vss nmos_slvt l=20n nfin=2 $ 2 fins: the detector restorer's input device
 Nlpn dlon dumn vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
 Nlnn dlon dumn vss vss nmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
-Nlbn dlon dumn vss vss nmos_slvt l=20n nfin=2 $ 2 fins: the output restorer's input device
-Nldn dlon dumn vss vss nmos_slvt l=20n nfin=2 $ 2 fins: the detector restorer's input device
 
 * detector restorers
 * Taps 0 and 8 feed the PFD and the early/late flop through their own restorers, which nothing else loads.

@@ -416,7 +416,9 @@ def waveforms(first_error=None, held_error=None, in_flight_error=None, skew=None
     tap8 = tap0 + period + 0.2e-12
     d8 = [edge + 25e-12 + (skew(code_at(changes, edge)) if skew else 0.0) for edge in tap8]
     table["v(xdut.xline.tap0p)"] = square(time, tap0, VREG, period / 2)
+    table["v(xdut.xline.tap0n)"] = VREG - table["v(xdut.xline.tap0p)"]
     table["v(xdut.xline.tap8p)"] = square(time, tap8, VREG, period / 2)
+    table["v(xdut.xline.tap8n)"] = VREG - table["v(xdut.xline.tap8p)"]
     table["v(xdut.d0)"] = square(time, tap0 + 25e-12, VDD, period / 2)
     table["v(xdut.d8)"] = square(time, d8, VDD, period / 2)
     table["v(xdut.vreg)"] = np.full_like(time, VREG)
@@ -618,10 +620,30 @@ def test_swapped_detectors_change_sign(ideal_run):
     assert all(abs(value) < 0.01e-12 for value in skews.values())
     table = waveforms(skew=lambda code: 0.4e-12)[0]
     table["v(xdut.d0)"], table["v(xdut.d8)"] = table["v(xdut.d8)"], table["v(xdut.d0)"]
-    table["v(xdut.xline.tap0p)"], table["v(xdut.xline.tap8p)"] = (table["v(xdut.xline.tap8p)"],
-                                                                  table["v(xdut.xline.tap0p)"])
+    for half in "pn":
+        table[f"v(xdut.xline.tap0{half})"], table[f"v(xdut.xline.tap8{half})"] = (
+            table[f"v(xdut.xline.tap8{half})"], table[f"v(xdut.xline.tap0{half})"])
     skews = interp.tap_skews(table, windows, PERIOD, VDD)
     assert all(value == pytest.approx(-0.4e-12, abs=0.02e-12) for value in skews.values())
+
+
+def test_tap_skew_follows_the_crossing_of_the_halves(ideal_run):
+    table, _, _, (_, _, windows, _) = ideal_run
+    table = dict(table)
+    time = table["time"]
+
+    # tap 8's falling half 2 ps late moves its crossing 1 ps later, so d8 is 1 ps nearer its tap
+    late_half = np.interp(time - 2e-12, time, table["v(xdut.xline.tap8n)"])
+    table["v(xdut.xline.tap8n)"] = late_half
+    skews = interp.tap_skews(table, windows, PERIOD, VDD)
+    assert all(value == pytest.approx(-1e-12, abs=0.05e-12) for value in skews.values())
+
+
+def test_tap_skew_without_a_tap_half_fails(ideal_run):
+    table, _, _, (_, _, windows, _) = ideal_run
+    table = {name: values for name, values in table.items() if name != "v(xdut.xline.tap0n)"}
+    with pytest.raises(measure.MeasurementError):
+        interp.tap_skews(table, windows, PERIOD, VDD)
 
 
 @pytest.mark.parametrize("skews", [{3: -0.3e-12, 9: 0.2e-12}, {3: 0.2e-12, 9: -0.3e-12}])
