@@ -54,12 +54,11 @@ With the stage split and the phase buffers rebuilt (53cd135), against bd3d212, s
 | corner | error before / after (ps) | sigma of one interval before / after (ps) | seeds locked after |
 |---|---|---|---|
 | tt | 7.00 / 6.15 | 2.24 / 2.18 | 20 |
-| ss_hot | 5.22 / 4.58 | 1.93 / 1.88 | 14 |
+| ss_hot | 5.22 / 4.58 | 1.94 / 1.88 | 14 |
 | ff_cold | 8.80 / 6.45 | 2.76 / 2.69 | 20 |
 
-The ss_hot figures before are from the README (error) and the earlier note "dll_line: phase spacing under
-mismatch" (sigma), the others from runs of both commits here. The six seeds that no band holds at ss_hot are
-the regulator's offset and did not change. The restorers still carry most of the variance (1.81 ps of it at
+At ss_hot the same six seeds (1101, 1102, 1107, 1115, 1119 and 1120) are held by no band before and after,
+which is the regulator's offset. The restorers still carry most of the variance (1.81 ps of it at
 tt), so the limit of 4 ps is still missed at every corner.
 
 ## Budget missed
