@@ -71,3 +71,21 @@ The fix is more instances, which means more fins. Doubling every edge device, lo
 stage should keep its delay and halve its variance, to about 0.52 ps by the table above (not run). It doubles
 the stage current, so the regulator's replica (now half of `Npp`) and the pump current mirrored from it must be
 rescaled with it, and it adds another 200 transistors to every whole-macro transient.
+
+## Run time
+
+The flattened macro went from 1176 to 1376 transistors, but from 3014 to 1972 elements, because the rebuilt
+phase buffers drop the kit cells' extraction networks. The nominal tt run of the spacing deck takes the same
+2031 to 2036 Newton iterations over 518 time points on both commits. The benches' own CPU seconds, taken while
+other work shared the machine, moved both ways and say little:
+
+| bench, corner | bd3d212 (s) | 53cd135 (s) |
+|---|---|---|
+| spacing, tt | 426.5 | 681.8 (521.0 on 4474283) |
+| spacing, ss_hot | 625.7 | 452.6 |
+| spacing, ff_cold | 591.2 | 658.5 |
+| line, tt | 248.0 | 306.8 on 4474283 |
+| line, ss_hot | 335.5 | 251.0 |
+| line, ff_cold | 413.5 | 358.8 |
+
+A quiet machine is needed to put a figure on the cost. Every transistor evaluation grows by about 17%.
