@@ -88,4 +88,4 @@ other work shared the machine, moved both ways and say little:
 | line, ss_hot | 335.5 | 251.0 |
 | line, ff_cold | 413.5 | 358.8 |
 
-A quiet machine is needed to put a figure on the cost. Every transistor evaluation grows by about 17%.
+A quiet machine is needed to put a figure on the cost. The transistor count, which sets most of it, grew by 17%.
