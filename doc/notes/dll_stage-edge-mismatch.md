@@ -54,12 +54,11 @@ With the stage split and the phase buffers rebuilt (53cd135), against bd3d212, s
 | corner | error before / after (ps) | sigma of one interval before / after (ps) | seeds locked after |
 |---|---|---|---|
 | tt | 7.00 / 6.15 | 2.24 / 2.18 | 20 |
-| ss_hot | 5.22 / 4.58 | 1.93 / 1.88 | 14 |
+| ss_hot | 5.22 / 4.58 | 1.94 / 1.88 | 14 |
 | ff_cold | 8.80 / 6.45 | 2.76 / 2.69 | 20 |
 
-The ss_hot figures before are from the README (error) and the earlier note "dll_line: phase spacing under
-mismatch" (sigma), the others from runs of both commits here. The six seeds that no band holds at ss_hot are
-the regulator's offset and did not change. The restorers still carry most of the variance (1.81 ps of it at
+At ss_hot the same six seeds (1101, 1102, 1107, 1115, 1119 and 1120) are held by no band before and after,
+which is the regulator's offset. The restorers still carry most of the variance (1.81 ps of it at
 tt), so the limit of 4 ps is still missed at every corner.
 
 ## Budget missed
@@ -72,3 +71,21 @@ The fix is more instances, which means more fins. Doubling every edge device, lo
 stage should keep its delay and halve its variance, to about 0.52 ps by the table above (not run). It doubles
 the stage current, so the regulator's replica (now half of `Npp`) and the pump current mirrored from it must be
 rescaled with it, and it adds another 200 transistors to every whole-macro transient.
+
+## Run time
+
+The flattened macro went from 1176 to 1376 transistors, but from 3014 to 1972 elements, because the rebuilt
+phase buffers drop the kit cells' extraction networks. The nominal tt run of the spacing deck takes the same
+2031 to 2036 Newton iterations over 518 time points on both commits. The benches' own CPU seconds, taken while
+other work shared the machine, moved both ways and say little:
+
+| bench, corner | bd3d212 (s) | 53cd135 (s) |
+|---|---|---|
+| spacing, tt | 426.5 | 681.8 (521.0 on 4474283) |
+| spacing, ss_hot | 625.7 | 452.6 |
+| spacing, ff_cold | 591.2 | 658.5 |
+| line, tt | 248.0 | 306.8 on 4474283 |
+| line, ss_hot | 335.5 | 251.0 |
+| line, ff_cold | 413.5 | 358.8 |
+
+A quiet machine is needed to put a figure on the cost. The transistor count, which sets most of it, grew by 17%.
