@@ -25,24 +25,24 @@ Rbs1 bs1 vss {10k*res_scale} $ 50 mV: cuts the loads' share of the offset about 
 Rbs2 bs2 vss {10k*res_scale} $ as Rbs1
 
 * reference divider
-* vref = 0.70*vbuf + 0.037*nbias. The level shift below adds about 0.24 V to vref and has a
-* slope of about 0.85, which sets G = 0.8 and V0 = 0.23 V at tt, as before.
-Rtop vbuf vref {300k*res_scale} $ sets G
-Rbot vref vss {800k*res_scale} $ sets G with Rtop
-Rnb nbias vref {5.7Meg*res_scale} $ lifts V0 by 17 mV; 30 nA from nbias
-Ctop vbuf vref {4f*cap_scale} $ 1.2 ns with Rtop
-Cbot vref vss {1.1f*cap_scale} $ with the pair's gates and the wire, keeps vref flat above the divider's pole
+* vref = 0.68*vbuf. The level shift below adds about 0.25 V to vref with a slope of about 0.8,
+* which sets G = 0.83 and V0 = 0.23 V at tt.
+Rtop vbuf vref {330k*res_scale} $ sets G
+Rbot vref vss {690k*res_scale} $ sets G with Rtop
+Ctop vbuf vref {4f*cap_scale} $ 1.3 ns with Rtop
+Cbot vref vss {1.3f*cap_scale} $ with the pair's gates and the wire, keeps vref flat above the divider's pole
 
 * level shift
 * The amplifier compares vref with vreg less one Vgs, so its offset reaches vreg about 1.2 times
-* instead of twice through a divider, and its inputs sit at 0.15 to 0.32 V. The four followers
-* run near 2.5 uA a fin, where an slvt Vgs moves little over the corners. Their source resistor
-* has no offset of its own, unlike a mirrored sink.
+* instead of twice through a divider, and its inputs sit at 0.14 to 0.32 V. The four followers
+* run at 3 to 7 uA a fin, a little above the slvt ZTC point, so that their Vgs rises at ss_hot
+* against the smaller current there. Their source resistor has no offset of its own, unlike a
+* mirrored sink.
 Nfa vdd vreg vfb vss nmos_slvt l=40n nfin=1 $ follower, one of four
 Nfb vdd vreg vfb vss nmos_slvt l=40n nfin=1 $ follower, two of four
 Nfc vdd vreg vfb vss nmos_slvt l=40n nfin=1 $ follower, three of four
 Nfd vdd vreg vfb vss nmos_slvt l=40n nfin=1 $ follower, four of four
-Rfs vfb vss {24k*res_scale} $ 5 to 13 uA over the window
+Rfs vfb vss {14k*res_scale} $ 10 to 23 uA over the window
 
 * error amplifier, five-transistor OTA with PMOS inputs
 Nat tail pbias vdd vdd pmos_lvt l=40n nfin=8 $ two units, 20 uA tail
@@ -81,8 +81,8 @@ Npass vreg gate vdd vdd pmos_rvt l=20n nfin=120 $ 120 fins: 250 uA at vreg 0.57 
 * Cout is the dominant pole, and the zero of Resr (0.6 GHz at ss_hot, 1.4 GHz at ff_cold) cancels the pole
 * at x, which falls to about 0.7 GHz at ff_cold, where the amplifier gain reaches 35. A bare 10 pF held the
 * loop near 110 MHz at ss_hot, inside the DLL's own bandwidth.
-Cout vesr vss {2.6p*cap_scale} $ 2.6 pF: 370 MHz at ss_hot, light load
-Resr vreg vesr {70*res_scale} $ 70 ohm: 52 degrees or more at ff_cold, and at most 13 mV of ripple from the running line
+Cout vesr vss {4.4p*cap_scale} $ 4.4 pF: the level shift feeds back 0.8 of vreg instead of half, so the loop gain grew 1.7 times
+Resr vreg vesr {41*res_scale} $ 41 ohm: the zero of 70 ohm and 2.6 pF kept in place
 
 * minimum load
 * With the line stopped at ss_hot the pass leakage would lift vreg out of regulation without it.
