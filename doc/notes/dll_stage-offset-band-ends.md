@@ -37,11 +37,20 @@ capacitors by that much.
 | out1, caps +100% | | | 378.60 | |
 | out1, caps +50%, band switches doubled | 241.66 | 135.44 | 354.30 | tap 8 lost |
 | out1, extra lvt gate loads behind the switches (2 and 4 fins a node) | | | 343.29 | tap 8 lost |
+| out1, band capacitors replaced by lvt gate loads, 4 + 4 fins on the unit nodes and 8 + 8 on the double ones (out1gate8) | 234.79 | 131.20 | 337.19 | 550.81 ps |
+| out1, as out1gate8 with 5 + 5 and 10 + 10 fins | | | 358.26 | tap 8 lost |
 
-The whole line bench with out1 (run by hand with the signoff header of the corner) gave at ss_hot 234.78 ps
-at the fast end, overlap 60.42% (62.01% before) and beta from 0.096 to 0.157, and at ff_cold a floor of
-132.06 ps, overlap 78.62% (78.90%), beta from 0.150 to 0.207 and 299.12 ps at the slow end. Every point ran at
-both corners.
+The whole line bench with out1 and with out1gate8 (run by hand with the signoff header of the corner, all
+points running) gave:
+
+| figure | limit | ss_hot, unchanged | ss_hot, out1 | ss_hot, out1gate8 | ff_cold, unchanged | ff_cold, out1 | ff_cold, out1gate8 |
+|---|---|---|---|---|---|---|---|
+| band 0 at `vhi` less the allowance (ps) | at most 250 | 246.58 | 234.78 | 234.79 | 145.42 | 138.00 | 138.05 |
+| band 3 at `vlo` plus the allowance (ps) | at least 333 | 526.35 | 517.68 | 517.51 | 307.07 | 299.12 | 337.52 |
+| delay floor (ps) | at least 125 | 233.67 | 222.33 | 222.35 | 138.43 | 132.06 | 131.20 |
+| band 3 at `vlo` (ps) | | 556.50 | 554.38 | 550.81 | 352.40 | 344.00 | 378.98 |
+| band overlap (%) | at least 10 | 62.01 | 60.42 | 56.31 | 78.90 | 78.62 | 65.74 |
+| beta, least to largest | | 0.082 to 0.160 | 0.096 to 0.157 | 0.086 to 0.151 | 0.152 to 0.224 | 0.150 to 0.207 | 0.146 to 0.221 |
 
 ## Fast end
 
@@ -53,13 +62,33 @@ fast end. It costs 8 ps at the slow end.
 ## Slow end
 
 More band capacitance reaches 333 ps at ff_cold only at about +70% (with out1), and every trial that added
-band 3 delay lost tap 8 edges in band 3 at `vlo` at ss_hot. That point is the longest line that still runs
-(556.5 ps, tap 8 at 71% duty, note "dll_stage: band 3 at vlo at ss_hot"). The rows need band 3 at `vlo` at
-ss_hot over band 3 at `vlo` plus the allowance at ff_cold to stay below 556.5 / 333 = 1.67, and it is 1.81
-today (1.85 with out1). Ideal band capacitors move with `cap_scale` (1.2 against 0.8), and gate loads behind
-the switches also lost edges. The slow end can be met only after the stage keeps its duty at ss_hot for a longer
-line (the duty error grows about 1.27 times a stage there), or when the regulator offset and its allowance
-shrink. Out1 is not applied alone, since it moves the missed row further off.
+band 3 delay through capacitors or stronger switches lost tap 8 edges in band 3 at `vlo` at ss_hot. That point
+is the longest line that still runs (556.5 ps, tap 8 at 71% duty, note "dll_stage: band 3 at vlo at ss_hot").
+The rows need band 3 at `vlo` at ss_hot over band 3 at `vlo` plus the allowance at ff_cold to stay below about
+556.5 / 333 = 1.67, and it is 1.81 today (1.85 with out1). Ideal band capacitors move with `cap_scale`, 1.2 at
+ss_hot against 0.8 at ff_cold, which is most of that spread.
+
+Gate loads in place of the band capacitors do not follow `cap_scale`. With out1gate8 the spread falls to 1.63,
+and both ends and every point of the line bench hold at ss_hot and ff_cold, with 4.5 ps at the slow end and
+15.2 ps at the fast end. At tt it gives 176.28 ps at the fast end, 427.41 ps at the slow end, a floor of
+167.59 ps, 66.90% overlap and beta from 0.145 to 0.181. The margin is thin both ways, since 25% more gate fins
+lost tap 8 at ss_hot again.
+
+Out1gate8 is not in the cell yet, for three reasons:
+
+- It has 8 more transistors and 4 fewer capacitors in each stage, so 88 more transistors in the line's 11
+  stages, and their threshold mismatch adds to the spacing error of the slower bands. The spacing and model
+  benches have not run with it.
+- K no longer follows `cap_scale` as the filter does, so beta falls by about 10% in the slower bands at
+  ss_hot (0.1332 against 0.1487 in band 3 at `vmid`).
+- The gate loads are slow to simulate. The band 3 line run at `vlo` at tt took 19.9 and 24.6 s of CPU against
+  12.0 and 15.0 s for the unchanged cell (two runs each, one after the other), and band 0 at `vhi` took 18.0
+  and 18.9 s against 17.4 and 16.2 s. The line bench by hand took 489 s at tt against 252 s from signoff,
+  under other load, so every bench that carries the line would grow by a third or more.
+
+A stage that keeps its duty for a longer line at ss_hot (the duty error grows about 1.27 times a stage there),
+or a smaller regulator offset, would give this end more room without these costs. Out1 alone is not applied,
+since it moves the missed row further off.
 
 ## Check levels inside the window
 
