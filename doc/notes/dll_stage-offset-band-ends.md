@@ -37,7 +37,7 @@ capacitors by that much.
 | out1, caps +100% | | | 378.60 | |
 | out1, caps +50%, band switches doubled | 241.66 | 135.44 | 354.30 | tap 8 lost |
 | out1, extra lvt gate loads behind the switches (2 and 4 fins a node) | | | 343.29 | tap 8 lost |
-| out1, band capacitors replaced by lvt gate loads, 4 + 4 fins on the unit nodes and 8 + 8 on the double ones (out1gate8) | 234.79 | 131.20 | 337.19 | 550.81 ps |
+| out1, band capacitors replaced by lvt gate loads, 4 + 4 fins on the unit nodes and 8 + 8 on the double ones (out1gate8) | | | 337.19 | 550.81 ps |
 | out1, as out1gate8 with 5 + 5 and 10 + 10 fins | | | 358.26 | tap 8 lost |
 
 The whole line bench with out1 and with out1gate8 (run by hand with the signoff header of the corner, all
@@ -54,7 +54,7 @@ points running) gave:
 
 ## Fast end
 
-The fixed loads only scale band 0. Band 0 at `vhi` less the allowance at ss_hot stays 1.78 times the floor at
+The fixed loads slow band 0 by the same share at every corner. Band 0 at `vhi` less the allowance at ss_hot stays 1.78 times the floor at
 ff_cold in every trial, against the 2.0 that 250 ps and 125 ps allow, so the spare can be split. Out1 leaves
 15.2 ps at the fast end and 7.1 ps on the floor, which keeps room for heavier restorer inputs and wires at the
 fast end. It costs 8 ps at the slow end.
