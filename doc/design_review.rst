@@ -229,18 +229,20 @@ their covering rows are built here where they are measurements (``spacing_seeds_
        currents, so under 10 mV of threshold offset one interval's sigma is 2 to 2.4 ps and the worst of 20
        seeds is 7 to 11 ps. The detector restorers' offset is static error that the loop bench never sees.
      - serious
-     - Restorers timed by the crossing of ``inp`` and ``inn``, matched devices as repeated one-fin instances,
-       stage edge devices as one-fin instances, phase buffers repeated. Not built yet.
-     - ``spacing`` bench at every corner (row ``phase_spacing``, wrap interval included), pending until the
-       restorers change.
+     - A PMOS input pair with its own tail and resistor loads, so the restorer switches where ``inp`` crosses
+       ``inn``, with its matched devices as repeated one-fin instances. The stage's edge devices are one-fin
+       instances, and each phase pin has the kit buffer's devices built from one-fin instances.
+     - ``spacing`` bench at every corner (row ``phase_spacing``, wrap interval included). The detector tap skew
+       is timed from each tap's crossing of its halves (``interp`` bench, ``tests/test_interp.py``).
    * - 18
      - The regulator doubles its own offset and its matched devices are single instances, so ``vreg`` at the
        nominal lock has a worst of 116 to 134 mV over 40 seeds, and some seeds cannot lock in the window.
      - serious
-     - Repeated instances on the devices that set the offset, at most 30 mV worst of 20 seeds, and the range
-       held with 40 mV of ``vctrl`` taken off each end. Not built yet.
-     - ``spacing`` bench row ``spacing_seeds_locked`` (6 of 20 seeds at ss_hot, pending). The regulator offset
-       bench and the offset line rows are not built yet.
+     - The amplifier compares the reference with ``vreg`` less a follower's Vgs, so its offset reaches ``vreg``
+       about 1.2 times instead of twice, and it is a five-transistor amplifier whose matched devices are
+       repeated instances. The range is held with the row's 30 mV referred to ``vctrl`` off each end.
+     - ``regoffset`` bench (row ``regulator_offset``) and ``spacing`` bench (row ``spacing_seeds_locked``) at
+       every corner.
    * - 19
      - The top code bit switches the last mux level at once while the lower bits pass two levels, so the first
        edge after a change of ``c5`` comes 1 to 1.7 LSB early at ss_hot, and code 0 was judged on an edge that
@@ -310,8 +312,11 @@ their covering rows are built here where they are measurements (``spacing_seeds_
    * - 28
      - The 40 mV regulator allowance is larger than the room at both ends of the range.
      - serious
-     - Each end sized for the allowance at the local gain, the new loads and doubled wires. Not built yet.
-     - Line bench offset rows and the regulator offset bench, not built yet.
+     - The allowance is the ``regulator_offset`` limit over the regulator's gain measured under the running
+       line. The fast end holds it. The slow end at ff_cold does not yet, and more band capacitance loses edges
+       at ss_hot first (note "dll_stage: band ends for the regulator offset allowance").
+     - ``line`` bench rows ``line_delay_min_offset`` and ``line_delay_max_offset``, the second pending at
+       ff_cold.
    * - 29
      - Repeated instances along the line's path slow every deck that carries it, and a held cycle per
        interpolator code doubles that bench.
