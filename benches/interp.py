@@ -354,9 +354,11 @@ def summary(delays, period):
 
 # detector restorers
 
-def restorer_delays(time, tap, tap_level, out, out_level, period):
-    """(tap crossing, delay to the restorer's next rising crossing) for every rising edge of the tap."""
+def restorer_delays(time, tap, tap_level, out, out_level, period, after=None):
+    """(tap crossing, delay to the restorer's next rising crossing) for every rising edge of the tap after `after`."""
     starts = measure.crossings(time, np.asarray(tap) - tap_level, 0, "rise")
+    if after is not None:
+        starts = starts[starts >= after]
     stops = measure.crossings(time, np.asarray(out) - out_level, 0, "rise")
     if starts.size == 0 or stops.size == 0:
         raise measure.MeasurementError("a tap or its restorer never rises")
@@ -384,8 +386,12 @@ def tap_skews(table, windows, period, vdd):
     def tap(index):
         return np.asarray(table[f"v(xdut.xline.tap{index}p)"]) - np.asarray(table[f"v(xdut.xline.tap{index}n)"])
 
-    early = restorer_delays(time, tap(0), 0.0, table["v(xdut.d0)"], vdd / 2, period)
-    late = restorer_delays(time, tap(8), 0.0, table["v(xdut.d8)"], vdd / 2, period)
+    # Before the line starts, the two halves of tap 8 sit together and their difference crosses zero on noise.
+    if not windows:
+        raise measure.MeasurementError("no code windows to judge the tap skew in")
+    after = min(start for _, start, _ in windows) - period
+    early = restorer_delays(time, tap(0), 0.0, table["v(xdut.d0)"], vdd / 2, period, after)
+    late = restorer_delays(time, tap(8), 0.0, table["v(xdut.d8)"], vdd / 2, period, after)
     skews = {}
     for code, start, end in windows:
         means = []

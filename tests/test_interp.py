@@ -639,6 +639,21 @@ def test_tap_skew_follows_the_crossing_of_the_halves(ideal_run):
     assert all(value == pytest.approx(-1e-12, abs=0.05e-12) for value in skews.values())
 
 
+def test_tap_halves_together_before_the_windows_are_ignored(ideal_run):
+    table, _, _, (_, _, windows, _) = ideal_run
+    table = dict(table)
+    time = table["time"]
+
+    # tap 8's halves ring about each other before the first window, with no restorer edge
+    before = time < windows[0][1] - 2 * PERIOD
+    ringing = 0.02 * np.sin(2 * np.pi * time / 30e-12)
+    table["v(xdut.xline.tap8p)"] = np.where(before, VREG / 2 + ringing, table["v(xdut.xline.tap8p)"])
+    table["v(xdut.xline.tap8n)"] = np.where(before, VREG / 2 - ringing, table["v(xdut.xline.tap8n)"])
+    table["v(xdut.d8)"] = np.where(before, 0.0, table["v(xdut.d8)"])
+    skews = interp.tap_skews(table, windows, PERIOD, VDD)
+    assert all(abs(value) < 0.02e-12 for value in skews.values())
+
+
 def test_tap_skew_without_a_tap_half_fails(ideal_run):
     table, _, _, (_, _, windows, _) = ideal_run
     table = {name: values for name, values in table.items() if name != "v(xdut.xline.tap0n)"}
