@@ -85,10 +85,11 @@ Ctrim vtrim vss {300f*cap_scale}
 * steepest, and it does not follow cap_scale, so beta stays within about 1.6 times over the window and corners.
 * It is sized for the PFD's charge gain near lock, which is about 1.3 times the pump current (model bench).
 Cfilt vctrl vss {96f*cap_scale} $ the part that follows cap_scale, kept small so beta spreads little over corners
-Ncfa vdd vctrl vdd vdd pmos_lvt l=100n nfin=240 $ 240 fins, four of them: about 48 fF each at vlo, long gate for capacitance per fin
+Ncfa vdd vctrl vdd vdd pmos_lvt l=100n nfin=240 $ 240 fins, five of them: about 48 fF each at vlo, long gate for capacitance per fin
 Ncfb vdd vctrl vdd vdd pmos_lvt l=100n nfin=240 $ same as Ncfa
 Ncfc vdd vctrl vdd vdd pmos_lvt l=100n nfin=240 $ same as Ncfa
 Ncfd vdd vctrl vdd vdd pmos_lvt l=100n nfin=240 $ same as Ncfa
+Ncfe vdd vctrl vdd vdd pmos_lvt l=100n nfin=240 $ fifth: the faster regulator left the loop at 0.105 to 0.109 of the input at 4 GHz at tt
 Cidle idle vss {20f*cap_scale}
 
 * preset gate

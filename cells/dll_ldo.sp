@@ -81,8 +81,8 @@ Npass vreg gate vdd vdd pmos_rvt l=20n nfin=120 $ 120 fins: 250 uA at vreg 0.57 
 * Cout is the dominant pole, and the zero of Resr (0.6 GHz at ss_hot, 1.4 GHz at ff_cold) cancels the pole
 * at x, which falls to about 0.7 GHz at ff_cold. A bare 10 pF held the
 * loop near 110 MHz at ss_hot, inside the DLL's own bandwidth.
-Cout vesr vss {3.4p*cap_scale} $ 3.4 pF: the level shift feeds back 0.8 of vreg instead of half, so the loop gain grew 1.7 times; 4.4 pF left 1.64 of bandwidth ratio at ss_hot
-Resr vreg vesr {54*res_scale} $ 54 ohm: the zero of 70 ohm and 2.6 pF kept in place
+Cout vesr vss {3.1p*cap_scale} $ 3.1 pF: the level shift feeds back 0.8 of vreg instead of half, so the loop gain grew 1.7 times; 3.4 pF left 1.95 of bandwidth ratio at ss_hot under the new restorers, 3.0 pF 41.5 degrees at ff_cold
+Resr vreg vesr {59*res_scale} $ 59 ohm: the zero of 70 ohm and 2.6 pF kept in place
 
 * minimum load
 * With the line stopped at ss_hot the pass leakage would lift vreg out of regulation without it.

@@ -1,11 +1,15 @@
 * dll_line
 .subckt dll_line gp gn b0 b1 r0 r1 r2 r3 r4 r5 r6 r7 r8 d0 d8 vreg vdd vss
 
-* first stage
-* The gate's VDD edges drive this stage, and it crosses into the leading stage, so tap 0 is made from vreg
-* edges as tap 8 is. With the gate on the leading stage itself, tap 0 rose 1.7 ps slower than tap 8 and its
-* detector restorer lagged by 0.6 ps at tt.
-xfirst gp gn firstp firstn b0 b1 vreg vss dll_stage
+* first stages
+* The gate's VDD edges drive a stage of their own, so the stage that makes tap 0's input is fed by vreg edges
+* as the one that makes tap 8 is. With the gate on the leading stage itself, tap 0 rose 1.7 ps slower than tap
+* 8, and with it on the first stage the restorers that time from the tap crossing left d0 0.52 ps behind d8
+* at ss_hot.
+xpre gp gn prep pren b0 b1 vreg vss dll_stage
+xzpre prep pren zpre vreg vdd vss dll_tapbuf
+xbpre prep pren bpre vreg vdd vss dll_tapbuf
+xfirst pren prep firstp firstn b0 b1 vreg vss dll_stage
 
 * restorer stand-ins, as on tap 7
 xzfirst firstp firstn zfirst vreg vdd vss dll_tapbuf
@@ -74,6 +78,10 @@ Cwb0 b0 vss {0.15f*wire_scale}
 Cwb1 b1 vss {0.15f*wire_scale}
 Cwvreg vreg vss {0.15f*wire_scale}
 Cwvdd vdd vss {0.15f*wire_scale}
+Cwprep prep vss {0.15f*wire_scale}
+Cwpren pren vss {0.15f*wire_scale}
+Cwzpre zpre vss {0.15f*wire_scale}
+Cwbpre bpre vss {1f*wire_scale}
 Cwfirstp firstp vss {0.15f*wire_scale}
 Cwfirstn firstn vss {0.15f*wire_scale}
 Cwzfirst zfirst vss {0.15f*wire_scale}

@@ -26,3 +26,19 @@ Both met the offset row (regoffset bench, worst of 20 seeds): 19.77, 19.88 and 1
 ## Fix
 
 The capacitor sits between the two: 3.4 pF with 54 ohm keeps the same zero. A lower loop gain from a smaller amplifier tail was tried in DC and lost regulation at ss_hot `vlo`, where the load diodes then sit 60 mV below the level the gate driver needs.
+
+## With the new line loads
+
+The new restorers and stages load the line more, and with them 3.4 pF and 54 ohm left 1.948 of bandwidth ratio at
+ss_hot (`signoff sim signoff/capvane.toml regulator --corner ss_hot`, schematic, the cells of 32e6059). Two
+smaller capacitors were run at ss_hot and ff_cold on copies of those cells:
+
+| output network | ss_hot ratio | ss_hot phase margin (deg) | ff_cold ratio | ff_cold phase margin (deg) |
+|---|---|---|---|---|
+| 3.4 pF, 54 ohm | 1.948 | 89.44 | 47.31 | 50.59 |
+| 3.0 pF, 75 ohm | 2.130 | 88.61 | 64.49 | 41.53 |
+| 3.1 pF, 59 ohm | 2.124 | 88.16 | 51.98 | 48.01 |
+
+The larger resistor costs phase at ff_cold, so the cell keeps the zero of 70 ohm and 2.6 pF and takes 3.1 pF with
+59 ohm. Both ends are now within 10% of their limits, so a further load on the line needs a faster amplifier
+at ss_hot `vlo` rather than another capacitor.

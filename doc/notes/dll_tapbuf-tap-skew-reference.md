@@ -31,3 +31,19 @@ The fix is in the benches and in `dll_line`, not in this cell. The interpolator 
 each tap at the crossing of its two halves, the reference every restorer now uses, and the dummy stage's
 stand-ins should become the new input devices (two 1-fin slvt PMOS gates a restorer). Until both are done
 the row stays missed.
+
+## Fix
+
+The interpolator bench now times taps 0 and 8 at the crossing of their halves (`tests/test_interp.py` has a
+known answer where one half is late), and the dummy stage is loaded by two whole restorers. Read from the
+crossing, the interpolator run at tt of 32e6059 gave a skew of -0.34 ps at 4 GHz and -0.43 ps at 3 GHz, and the
+run at ss_hot 0.521 ps, still over 0.5. The rest came from the first stage, which the gate's VDD edges drove, so
+tap 0's input was not shaped as tap 8's is. A stage of its own now takes the gate's edges, with tap loads on
+its output, and tap 0 is three stages from the gate. The interpolator bench then gave 0.196 ps at tt and
+0.245 ps at ss_hot (`signoff sim signoff/capvane.toml interp --corner C`, schematic, the cells of the commit
+that adds the stage).
+
+Before the line starts, the two halves of tap 8 sit together and their difference crosses zero on noise, so
+the bench counts tap edges only from one period before the first code window. The loop bench still times the
+line by one half at `vreg`/2, so its static phase error reads about 1.7 ps against 0.4 to 0.6 ps at the
+detector outputs, which it prints beside it.
