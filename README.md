@@ -14,7 +14,7 @@ idle node at the filter voltage, so no charge is shared at a switching edge.
 
 ```
              +-----------+  gp/gn  +---------------------------------------------------+
- clk_in ---->| dll_inbuf |-------->| first | lead | stage 1 ... stage 8 | dummy        |  dll_line (on vreg)
+ clk_in ---->| dll_inbuf |-------->| pre, first | lead | stage 1 .. 8 | dummy      |  dll_line (on vreg)
              | rx, gate  |         +---------+--+------+-----------+---------------------+
              +--+-----+--+                   | tap0 | tap1..7   | tap8
                 |     | refen      detector restorers d0, d8      output restorers r0..r8 (equal fan-out)
@@ -73,19 +73,21 @@ kicks the OSDI devices").
 | longest line delay (ps) | at least 333 | 472.5 | 556.5 | 352.4 | line, schematic, CI run of f5214bf |
 | least band overlap (%) | at least 10 | 75.3 | 62.0 | 78.9 | line, schematic, CI run of f5214bf |
 | delay floor, band 0 at `vhi` (ps) | at least 125 | 176.1 | 233.7 | 138.4 | line, schematic, CI run of f5214bf |
-| adjacent-phase spacing error at 4 GHz, worst of 20 seeds (ps) | at most 4 | 7.00 | 5.22 (14 seeds) | 8.80 | spacing, schematic, CI run of f5214bf |
-| seeds that no band holds inside the window | at most 0 | 0 | 6 | 0 | spacing, schematic, CI run of f5214bf |
+| band 0 at `vhi` less the offset allowance (ps) | at most 250 | 181.9 | 242.3 | 144.3 | line, schematic, CI run of 668552e |
+| band 3 at `vlo` plus the offset allowance (ps) | at least 333 | 421.6 | 535.0 | 312.1, pending | line, schematic, CI run of 668552e |
+| adjacent-phase spacing error at 4 GHz, worst of 20 seeds (ps) | at most 4 | 2.47 | 2.95 | 2.09 | spacing, schematic, CI run of 668552e |
+| seeds that no band holds inside the window | at most 0 | 0 | 0 | 0 | spacing, schematic, CI run of 668552e |
 | interpolator DNL at 3 / 4 GHz (LSB) | at most 0.5, tt | 0.15 / 0.38 | 0.49 / 0.75 | 0.48 / 0.31 | interp, schematic, CI run of f5214bf |
 | interpolator reversals, 3 and 4 GHz | 0 | 0 | 0 | 0 | interp, schematic, CI run of f5214bf |
 | first edge after a code change, from the held edge (LSB) | at most 1 | 5.23 | 5.90 | 4.23 | interp, schematic, CI run of f5214bf |
-| detector tap skew over 64 codes (ps) | at most 0.5 | 0.299 | 0.496 | 0.170 | interp, schematic, CI run of f5214bf |
+| detector tap skew over 64 codes, from the tap crossing (ps) | at most 0.5 | 0.196 | 0.245 | TSFF | interp, schematic, CI run of 668552e |
 | PFD reset overlap at zero error (ps) | at most 10 | 8.05 | 9.71 | 6.40 | pfd, schematic, CI run of f5214bf |
 | early/late threshold against the PFD's zero (ps) | at most 2 | 0.73 | 0.59 | 0.81 | earlylate, schematic, CI run of f5214bf |
 | pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.59 | 0.07 | pump, schematic, CI run of f5214bf |
 | restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic, CI run of f5214bf |
 | regulator bandwidth over the loop's | at least 2 | 11.2 | 3.70 | 39.4 | regulator, schematic, CI run of f5214bf |
 | regulator phase margin (deg) | at least 45 | 68.7 | 97.8 | 52.1 | regulator, schematic, CI run of f5214bf |
-| regulator offset over 20 seeds, worst (mV) | at most 30 | 149.3 | 167.0 | 141.4 | regoffset, schematic, signoff sim at each corner of the commit that adds the bench, pending |
+| regulator offset over 20 seeds, worst (mV) | at most 30 | 20.5 | 21.3 | 20.1 | regoffset, schematic, CI run of 668552e |
 | false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of f5214bf |
 | window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic, CI run of f5214bf |
 | loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.057 / 0.090 | 0.067 / 0.055 | 0.063 / 0.061 | model, CI run of f5214bf |
@@ -103,11 +105,15 @@ period by its own detector taps. The first edge after a change of the top code b
 the held edge, so the row `interp_first_edge` is pending until the phase selection changes (note "dll_interp:
 the first edge after a change while an edge is in flight").
 
-Adjacent phases at the `ph` pins miss their spacing under mismatch. Over 20 fixed seeds of 10 mV threshold
-offset, drawn per device from the seed and the device's name, one interval's sigma is about 2.2 ps at tt and
-the worst error 7.0 ps, against 0.5 ps without mismatch. At ss_hot six seeds' regulators are so far off that
-no band holds them inside the pump window, so they are counted as unlocked (notes "dll_line: phase spacing
-under mismatch" and "dll_line: regulator offset moves the lock point").
+Adjacent phases at the `ph` pins hold their spacing under mismatch. Over 20 fixed seeds of 10 mV threshold
+offset, drawn per device from the seed and the device's name, one interval's sigma is 0.9 to 1.2 ps and every
+seed locks inside the pump window at every corner. The restorers switch where the two halves of a tap cross,
+and their matched devices, the stage's edge devices and the phase pins' buffers are built from repeated
+one-fin instances. The regulator compares its reference with `vreg` less a follower's Vgs, so its offset
+reaches `vreg` about 1.2 times instead of twice (notes "dll_tapbuf: the restorer follows the tap crossing",
+"dll_stage: edge devices under mismatch" and "dll_ldo: offset through a level shift"). The slow
+end of the range does not yet hold the regulator's offset allowance at ff_cold, so `line_delay_max_offset` is
+pending (note "dll_stage: band ends for the regulator offset allowance").
 
 ![Interpolator delay against code](doc/interp.png)
 ![Tuning curves](doc/tuning_tt.png)
@@ -232,6 +238,14 @@ seconds, and the tests and set-up about 20 s.
 | false-lock, PFD, early/late, pump, pairing, window | 850 | 2,509 | 563 | PFD 144, early/late 85 and its fault 120, pairing 86, false-lock 70, window 29, pump and its fault 29 |
 | logic | 100 | 135 | 91 | the bench 46 and its fault 45 |
 | total | 10,800 | 17,437 | 9,265 | |
+
+The mismatch work took the macro from 1,176 to 1,655 transistors: the line from 498 to 868 (one-fin stage
+edge devices, restorers of 16 transistors, and a first stage of its own), the phase pins from 54 kit transistors
+with their extraction networks to 144, the regulator from 28 to 46, and the filter by one gate. The CI run of
+668552e on these cells took WALL minutes and CPUH CPU-hours, over both budgets. Its spacing bench alone printed
+3,399 s (1,075 / 586 / 1,738 at tt / ss_hot / ff_cold) against 1,500, and the line bench 1,921 s against 1,000.
+The per-bench table above is still the run of f5214bf. A cut that brings the whole run back within 3 CPU-hours
+and 40 minutes is not made yet.
 
 Most of the saving since 865daf4 comes from fewer runs, not coarser ones. The loop preset skips bands that
 cannot win and the loop runs 41 cycles. The pairing bench predicts its slow start from its fast one. The

@@ -17,7 +17,7 @@ follows the tap crossing" (tt, `vreg` 0.5 V, ten stages driven by kit buffers), 
 |---|---|---|---|---|---|---|---|
 | `p` at `vreg`/2 ahead of the crossing (ps) | 3.31 | 2.45 | 2.07 | 1.89 | 1.80 | 1.74 | 1.72 |
 
-The lead settles over the first few stages after the driver. In the macro, tap 0 is two stages after the
+This head start settles over the first few stages after the driver. In the macro, tap 0 was two stages after the
 line gate and tap 8 ten, so the single-ended reference puts tap 0 later against its crossing than tap 8, and
 d8 looks faster from its tap than d0. The dev deck gives about 0.7 ps for that. The rest of the 1.86 ps has
 not been split between the gate's VDD edges on the first stage and the dummy stage's stand-in loads, which
