@@ -14,7 +14,7 @@ idle node at the filter voltage, so no charge is shared at a switching edge.
 
 ```
              +-----------+  gp/gn  +---------------------------------------------------+
- clk_in ---->| dll_inbuf |-------->| pre, first | lead | stage 1 .. 8 | dummy      |  dll_line (on vreg)
+ clk_in ---->| dll_inbuf |-------->| pre, first | lead | stage 1 .. 8 | dummy          |  dll_line (on vreg)
              | rx, gate  |         +---------+--+------+-----------+---------------------+
              +--+-----+--+                   | tap0 | tap1..7   | tap8
                 |     | refen      detector restorers d0, d8      output restorers r0..r8 (equal fan-out)
