@@ -80,7 +80,7 @@ kicks the OSDI devices").
 | interpolator DNL at 3 / 4 GHz (LSB) | at most 0.5, tt | 0.15 / 0.38 | 0.49 / 0.75 | 0.48 / 0.31 | interp, schematic, CI run of f5214bf |
 | interpolator reversals, 3 and 4 GHz | 0 | 0 | 0 | 0 | interp, schematic, CI run of f5214bf |
 | first edge after a code change, from the held edge (LSB) | at most 1 | 5.23 | 5.90 | 4.23 | interp, schematic, CI run of f5214bf |
-| detector tap skew over 64 codes, from the tap crossing (ps) | at most 0.5 | 0.196 | 0.245 | not yet read | interp, schematic, CI run of 668552e |
+| detector tap skew over 64 codes, from the tap crossing (ps) | at most 0.5 | 0.196 | 0.245 | 0.269 | interp, schematic, CI run of 668552e |
 | PFD reset overlap at zero error (ps) | at most 10 | 8.05 | 9.71 | 6.40 | pfd, schematic, CI run of f5214bf |
 | early/late threshold against the PFD's zero (ps) | at most 2 | 0.73 | 0.59 | 0.81 | earlylate, schematic, CI run of f5214bf |
 | pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.59 | 0.07 | pump, schematic, CI run of f5214bf |
@@ -242,10 +242,12 @@ seconds, and the tests and set-up about 20 s.
 The mismatch work took the macro from 1,176 to 1,655 transistors: the line from 498 to 868 (one-fin stage
 edge devices, restorers of 16 transistors, and a first stage of its own), the phase pins from 54 kit transistors
 with their extraction networks to 144, the regulator from 28 to 46, and the filter by one gate. The CI run of
-668552e on these cells was still running after 57 minutes, over both budgets. Its spacing bench alone printed
+668552e on these cells took 66 minutes for its spec section alone, over both budgets. Its spacing bench printed
 3,399 s (1,075 / 586 / 1,738 at tt / ss_hot / ff_cold) against 1,500, and the line bench 1,921 s against 1,000.
 The per-bench table above is still the run of f5214bf. A cut that brings the whole run back within 3 CPU-hours
-and 40 minutes is not made yet.
+and 40 minutes is not made yet. That run also ended its spec section in ERROR: the PFD and early/late benches'
+lock-point search and the compare bench's settling span, sized on the old line and filter, gave no value for
+`pfd_overlap`, `earlylate_offset` and `model_agreement`, so the design is not signed off on these cells yet.
 
 Most of the saving since 865daf4 comes from fewer runs, not coarser ones. The loop preset skips bands that
 cannot win and the loop runs 41 cycles. The pairing bench predicts its slow start from its fast one. The
