@@ -41,14 +41,16 @@ STEP = 1e-12
 
 # The restorers' inputs swing to vreg where the line through the regulator delays one input period. The lock
 # search's line runs are short. The line is released one period after the clamped start, which leaves the
-# regulator settled, and runs three cycles. Its delay is the second edge's where that arrives in time (up to
-# about 266 ps) and otherwise the first edge's, which is enough to pick the band. The regulator is still
+# regulator settled, and runs three and a quarter cycles. Its delay is the second edge's where that arrives in
+# time (up to about 300 ps at tt: tap 0 follows the input by about 135 ps through the receiver and the first
+# stages, so three whole cycles end 10 ps short of the second edge at one period) and otherwise the first
+# edge's, which is enough to pick the band. The regulator is still
 # settling then. Near the lock point the second edge lies 0.09 ps above the settled delay at tt (within
 # 0.01 ps of the second edge after linechar's 0.5 ns hold) and 0.23 ps below it at ss_hot, where the delay
 # creeps up for ten cycles. That puts vreg within 0.5 mV of the settled lock point, which moves the overlap
 # and the early/late offset by about 0.001 ps.
 LINE_RELEASE = 1
-LINE_CYCLES = 3
+LINE_CYCLES = 3.25
 
 # The first step from vmid takes the delay to fall by LOCK_SLOPE of itself per volt of vctrl (2.1 near the tt
 # lock point) and goes LOCK_REACH times as far as that predicts, so that it usually ends past one period.
