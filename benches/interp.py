@@ -12,7 +12,8 @@ import macrocut
 import measure
 import startup
 from macro import STIMULUS_CELLS
-from spicerun import Corner, SimulationError, child_cpu_seconds, plain_deck, read_table, run, run_bench, workers
+from spicerun import (ROOT, Corner, SimulationError, child_cpu_seconds, merged_parallel, plain_deck, read_table, run,
+                      run_bench, workers)
 
 DECK = pathlib.Path(__file__).resolve().parent / "interp.sp"
 FREQUENCIES = {"3g": 3e9, "4g": 4e9}
@@ -543,9 +544,11 @@ def deck_text(corner, period, vctrl, band, changes, stop):
     nodes = startup.operating_point(corner, vctrl, band, f"{folder.name}_op")
     params = {"period": f"{period:.17g}", "vctrl": vctrl, "bit0": band & 1, "bit1": (band >> 1) & 1,
               "release_cycles": release_cycles(period), "tstop": stop, "tmax": MAX_STEP}
+    cut = macrocut.cut_macro(CUT, macro_text=merged_parallel((ROOT / "cells/capvane.sp").read_text()),
+                             cells_text=merged_parallel(macrocut.our_cells()))
     return plain_deck(DECK, corner, params=params, parent="dll_line", kit=["BUFx2_ASAP7_75t_R"],
                       schematics=STIMULUS_CELLS,
-                      lines=[macrocut.cut_macro(CUT), startup.initial_conditions(start_nodes(nodes), lambda node: "xdut." + node)])
+                      lines=[cut, startup.initial_conditions(start_nodes(nodes), lambda node: "xdut." + node)])
 
 
 def simulate(corner, name, period, vctrl, band, changes, stop):

@@ -10,7 +10,7 @@ import numpy as np
 import measure
 import startup
 from macro import STIMULUS_CELLS, stimulus_cells
-from spicerun import MOST_JOBS, OPTIONS, ROOT, SimulationError, plain_deck, read_table, run, transient, workers
+from spicerun import MOST_JOBS, OPTIONS, ROOT, SimulationError, nominal, plain_deck, read_table, run, transient, workers
 
 # Each line point runs as its own one-thread ngspice process, as many side by side as spicerun.workers allows
 # and at most JOBS. A bench that runs its own line runs side by side sets JOBS to 1 meanwhile.
@@ -121,8 +121,8 @@ def copies_deck(corner, period, points, name, cycles, max_step, hold=None):
     lines = [
         "* line delay against vctrl",
         f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT / 'cells/dll_line.sp'}",
+        f".include {nominal(corner, corner.netlist)}",
+        f".include {nominal(corner, ROOT / 'cells/dll_line.sp')}",
         stimulus_cells(),
         ".options method=trap",
         OPTIONS,

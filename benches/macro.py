@@ -2,7 +2,7 @@
 
 import pathlib
 
-from spicerun import OPTIONS, ROOT, kit_cells, kit_schematic
+from spicerun import OPTIONS, ROOT, kit_cells, kit_schematic, nominal
 
 STIMULUS_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 
@@ -23,9 +23,9 @@ def preamble(corner, title):
     return "\n".join([
         title,
         f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT / 'cells/dll_line.sp'}",
-        f".include {ROOT / 'cells/capvane.sp'}",
+        f".include {nominal(corner, corner.netlist)}",
+        f".include {nominal(corner, ROOT / 'cells/dll_line.sp')}",
+        f".include {nominal(corner, ROOT / 'cells/capvane.sp')}",
         kit_cells(["BUFx2_ASAP7_75t_R"], netlist),
         stimulus_cells(),
         ".options method=trap",

@@ -6,7 +6,7 @@ import numpy as np
 
 import linechar
 from macro import STIMULUS_CELLS, stimulus_cells
-from spicerun import OPTIONS, ROOT, figures, plain_deck, read_table, run
+from spicerun import OPTIONS, ROOT, figures, nominal, plain_deck, read_table, run
 
 POINTS = ("vlo", "vmid", "vhi")
 
@@ -19,7 +19,7 @@ def bench_header(corner, title):
     return [
         title,
         f".include {corner.header}",
-        f".include {corner.netlist}",
+        f".include {nominal(corner, corner.netlist)}",
         stimulus_cells(),
         OPTIONS,
         "Vdd vdd 0 {vdd}",

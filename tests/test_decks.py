@@ -33,7 +33,9 @@ def param(text, name):
 
 def filled(text, corner):
     assert "corner.inc" not in text
-    assert f".include {corner.header}" in text and f".include {corner.netlist}" in text
+    merged = corner.folder / "nominal" / corner.netlist.name
+    assert f".include {corner.header}" in text and f".include {merged}" in text
+    assert merged.read_text().endswith(corner.netlist.read_text())
     assert not text.splitlines()[0].startswith((".", "*"))
 
 

@@ -248,7 +248,9 @@ def test_deck_includes_the_line_cell(tmp_path, monkeypatch):
                               "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7"})
     monkeypatch.setattr(spicerun, "kit_schematic", lambda cell: f".subckt {cell}_sch a b c d\n.ends")
     deck = spicerun.plain_deck(earlylate.DECK, corner, params={"vline": 0.512}, parent="dll_line")
-    assert f".include {spicerun.ROOT / 'cells/dll_line.sp'}" in deck
+    line = tmp_path / "nominal" / "dll_line.sp"
+    assert f".include {line}" in deck
+    assert "xs8 tap7p tap7n tap8p tap8n" in line.read_text()
     assert ".param vline=0.512" in deck
 
 

@@ -155,7 +155,7 @@ def test_deck_places_the_taps(tmp_path):
     netlist = tmp_path / "cells.sp"
     header.write_text("* tt\n.param vdd=0.7\n")
     netlist.write_text(".subckt dll_falselock t0 t6 line_en fu_en fl fu vdd vss\n.ends\n")
-    corner = types.SimpleNamespace(header=header, netlist=netlist)
+    corner = types.SimpleNamespace(header=header, netlist=netlist, folder=tmp_path)
 
     # at 4 GHz and 1.5 T, tap 6 rises 6/8 of 375 ps after tap 0
     text = falselock.deck(corner, "d40", 1.5)

@@ -459,7 +459,8 @@ def test_plain_deck_sets_parameters_and_includes(tmp_path):
     text = spicerun.plain_deck(deck, corner, {"period": 333e-12, "vctrl": "0.4125"}, parent="capvane",
                                lines=[".ic v(a)=0.1"])
     assert ".param period=3.33e-10" in text and ".param vctrl=0.4125" in text
-    assert f".include {corner.header}" in text and f".include {corner.netlist}" in text
+    assert f".include {corner.header}" in text and f".include {tmp_path / 'nominal' / 'cells.spice'}" in text
+    assert f".include {tmp_path / 'nominal' / 'capvane.sp'}" in text
     assert text.index("dll_line.sp") < text.index("capvane.sp") < text.index(".ic v(a)=0.1")
     assert "corner.inc" not in text and text.startswith("Spacing bench\n")
 
@@ -520,3 +521,53 @@ def test_failed_operating_point_is_repeated_once_with_the_larger_shunt(tmp_path,
     with pytest.raises(spicerun.SimulationError):
         spicerun.run("* always\n.control\nop\n.endc\n.end", tmp_path, "bare")
     assert len(decks) == 1
+
+
+def test_merged_parallel_adds_the_fins_of_parallel_instances_only():
+    text = """* cell
+.subckt cell a b c vdd vss
+N1 a b vss vss nmos_slvt l=20n nfin=1 $ one of three
+N2 a b vss vss nmos_slvt l=20n nfin=1
+N3 vss b a vss nmos_slvt l=20n nfin=2
+N4 a b vss vss nmos_lvt l=20n nfin=1
+N5 a b vss vss nmos_slvt l=40n nfin=1
+N6 a c vss vss nmos_slvt l=20n nfin=1
+N7 a b vdd vdd pmos_slvt l=20n nfin=1
+R1 a b 20k
+.ends cell
+.subckt other a b vss
+N1 a b vss vss nmos_slvt l=20n nfin=1
+.ends other
+"""
+    merged = spicerun.merged_parallel(text)
+    devices = [line for line in merged.splitlines() if line.startswith("N")]
+    assert devices[0] == "N1 a b vss vss nmos_slvt l=20n nfin=4"
+    assert [line.split()[0] for line in devices] == ["N1", "N4", "N5", "N6", "N7", "N1"]
+    assert devices[-1].endswith("nfin=1") and "R1 a b 20k" in merged
+    assert merged.index("R1") > merged.index("N7")
+
+
+def test_merged_parallel_leaves_continued_and_parametric_devices():
+    text = """.subckt cell a b vss
+N1 a b vss vss nmos_slvt l=20n nfin=1
+N2 a b vss vss nmos_slvt l=20n
++ nfin=1
+N3 a b vss vss nmos_slvt l=20n nfin={fins}
+N4 a b vss vss nmos_slvt l=20n nfin=2
+.ends cell
+"""
+    merged = spicerun.merged_parallel(text)
+    assert "N1 a b vss vss nmos_slvt l=20n nfin=3" in merged
+    assert "N2 a b vss vss nmos_slvt l=20n\n+ nfin=1" in merged and "nfin={fins}" in merged
+    assert "N4" not in merged
+
+
+def test_nominal_copy_is_written_once_and_missing_input_fails(tmp_path):
+    corner = fake_corner(tmp_path)
+    corner.netlist.write_text(".subckt c a vss\nN1 a a vss vss nmos_lvt l=20n nfin=1\n"
+                              "N2 vss a a vss nmos_lvt l=20n nfin=1\n.ends c\n")
+    path = spicerun.nominal(corner, corner.netlist)
+    assert path == tmp_path / "nominal" / "cells.spice"
+    assert "nfin=2" in path.read_text() and "N2" not in path.read_text()
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.nominal(corner, tmp_path / "missing.sp")

@@ -36,7 +36,7 @@ def test_capacitance_deck_steers_the_pump_idle(tmp_path):
     netlist = tmp_path / "cells.spice"
     header.write_text("* tt\n.param vdd=0.7\n")
     netlist.write_text("* cells\n")
-    corner = types.SimpleNamespace(header=header, netlist=netlist)
+    corner = types.SimpleNamespace(header=header, netlist=netlist, folder=tmp_path)
 
     deck = pumpchar.capacitance_deck(corner, 0.45)
     pumps = [line for line in deck.splitlines() if line.startswith("xcp")]
