@@ -44,6 +44,13 @@ COMPARE_ICODE = 12
 COMPARE_HOLD = 7
 COMPARE_SETTLE = 8
 
+# pfd_en must reach the PFD inside restored tap 0's high phase. The PFD arms DN as soon as pfd_en rises but UP
+# only after tap 0's next fall, so with the line running in lock an enable just ahead of a tap 8 edge lets that
+# edge set DN a whole period before its reference. Released on the input's fall, the enable reached the PFD 23 ps
+# before tap 8 at tt and gave a 264 ps DN pulse that moved the line by 38 ps. Released 75 ps later it reaches
+# the PFD 29 to 66 ps after the tap 8 edge, and refen settles 51 to 79 ps before tap 0 falls, at all three corners.
+COMPARE_ENABLE_DELAY = 75e-12
+
 # The transistor delay still creeps by about 0.01 ps a cycle long after the step, and the fit follows it. The
 # same run at tt cut to 20, 18 and 16 cycles after the step gave a step error of 3.57, 4.35 and 5.62% instead
 # of 2.76%, so the run keeps all 24.
@@ -533,6 +540,14 @@ def clock_source(period, step, step_edge, edges, edge=15e-12):
     return "Vclk clk_src 0 PWL(" + " ".join(points) + ")", times
 
 
+def enable_time(release, period=COMPARE_PERIOD):
+    """When the compare run's pfd_en source rises, for a line released on the input's fall at `release`."""
+    cycles = release / period
+    if abs(cycles - round(cycles)) > 1e-6:
+        raise SimulationError(f"the release at {release * 1e12:.1f} ps is not on the input's fall")
+    return release + COMPARE_HOLD * period + COMPARE_ENABLE_DELAY
+
+
 def transistor_step(corner, band, vctrl):
     """Line delay of each edge after the release, and the index of the first edge after the step."""
     period = COMPARE_PERIOD
@@ -541,7 +556,7 @@ def transistor_step(corner, band, vctrl):
     edges = step_edge + COMPARE_AFTER + 2
     source, times = clock_source(period, COMPARE_STEP, step_edge, edges)
     levels = macro.band_levels(band) | {"psel0": 1} | {f"icode{bit}": (COMPARE_ICODE >> bit) & 1 for bit in range(6)}
-    enable = release + COMPARE_HOLD * period
+    enable = enable_time(release, period)
     drivers = macro.drivers(period, levels, rising={"line_en": release, "pfd_en": enable})
     drivers, count = re.subn(r"^Vclk clk_src 0 PULSE\(.*\)$", source, drivers, flags=re.MULTILINE)
     if count != 1:

@@ -31,8 +31,11 @@ STEP_CYCLES = 17
 # LAG_MAX and then finer. A lag on either end of that range means the two disagree, and the fit fails.
 # (At ff_cold every edge after the step sees the whole move, so the step run alone cannot tell a pole from a
 # lag, and a fit of both ran onto the shortest time constant searched.)
+# The level-shift regulator is slower than its AC pole shows near the top of the window at ss_hot. With band 0
+# at 0.372 V (pole 1.57 GHz), vreg alone under the line's stand-in load reaches 10% of a 10 mV step after 52 ps
+# and fits a lag of 49 ps beside that pole, and the stepped line fits 54 ps, so the search goes to 100 ps.
 LAG_STEP = 1e-12
-LAG_MAX = 50e-12
+LAG_MAX = 100e-12
 
 # Phase errors of the PFD copies, each run early and late. Near lock the PFD and pump give more charge per
 # picosecond than at 8 ps, so the model takes the gain against the error's size. Every cycle of a copy is

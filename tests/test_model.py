@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 import sys
 import types
 
@@ -153,6 +154,36 @@ def test_below_range_fails_on_an_unknown_lock_after_reset():
     released["event"][:] = 0
     with pytest.raises(measure.MeasurementError):
         model.lock_claimed(released)
+
+
+def test_pfd_enable_comes_after_the_hold_and_past_the_input_fall():
+    # 7 cycles after a release at 500 ps, then 75 ps on
+    assert model.enable_time(500e-12, 250e-12) == pytest.approx(2325e-12, abs=1e-15)
+    assert model.enable_time(1000e-12, 250e-12) == pytest.approx(2825e-12, abs=1e-15)
+    with pytest.raises(SimulationError, match="fall"):
+        model.enable_time(520e-12, 250e-12)
+
+
+def test_transistor_step_releases_the_pfd_at_its_enable_time(monkeypatch, tmp_path):
+    decks = []
+
+    def stop(text, folder, name, minutes=None):
+        decks.append(text)
+        raise SimulationError("stopped")
+
+    monkeypatch.setattr(model.macro, "preamble", lambda corner, title: title)
+    monkeypatch.setattr(model.startup, "operating_point", lambda *args: {})
+    monkeypatch.setattr(model.startup, "initial_conditions", lambda nodes, rename: "")
+    monkeypatch.setattr(model, "run", stop)
+    corner = types.SimpleNamespace(folder=tmp_path)
+    with pytest.raises(SimulationError, match="stopped"):
+        model.transistor_step(corner, 1, 0.33)
+    release = model.COMPARE_PERIOD * round(model.linechar.SETTLE / model.COMPARE_PERIOD)
+    enable = re.search(r"^Vpfd_en pfd_en_src 0 PULSE\(0 \{vdd\} (\S+) ", decks[0], re.MULTILINE)
+    line = re.search(r"^Vline_en line_en_src 0 PULSE\(0 \{vdd\} (\S+) ", decks[0], re.MULTILINE)
+    assert float(line.group(1)) == pytest.approx(release, abs=1e-15)
+    assert float(enable.group(1)) == pytest.approx(model.enable_time(release), abs=1e-15)
+    assert float(enable.group(1)) - float(line.group(1)) == pytest.approx(7 * 250e-12 + 75e-12, abs=1e-15)
 
 
 def test_step_needs_a_settled_loop_before_it():
@@ -422,9 +453,17 @@ def test_step_lag_refuses_copies_that_differ_before_the_step():
         modelfit.step_lag(start, delays, moved, moments, -0.01, 0.0, 150e-12)
 
 
+def test_step_lag_reaches_the_level_shift_regulator_at_ss_hot():
+    # 54 ps beside a 1.57 GHz pole, as the stepped line fitted near the top of the window
+    start, delays, moved, moments = step_run(101e-12, lag=54e-12)
+    found, final = modelfit.step_lag(start, delays, moved, moments, -0.01, 0.0, 101e-12)
+    assert found == pytest.approx(54e-12, abs=0.5e-12)
+    assert final == pytest.approx(5e-12, rel=0.02)
+
+
 def test_step_lag_fails_on_its_bounds():
     # a regulator slower than its AC pole by more lag than is searched
-    start, delays, moved, moments = step_run(100e-12, lag=80e-12)
+    start, delays, moved, moments = step_run(100e-12, lag=130e-12)
     with pytest.raises(measure.MeasurementError, match="bound"):
         modelfit.step_lag(start, delays, moved, moments, -0.01, 0.0, 100e-12)
     # a regulator faster than its AC pole, which no lag can make up
