@@ -38,9 +38,9 @@ COMPARE_STEP = 10e-12
 COMPARE_ICODE = 12
 
 # The PFD is enabled once the regulator has pulled vreg down from its start, then the loop settles before the
-# step. The line delay is flat from the third edge after the release at tt and within 0.01 ps from the sixth at
-# ss_hot. Against a hold of 10 cycles, 7 moved the step error from 2.76 to 2.77% at tt and from 5.53 to 5.55%
-# at ss_hot.
+# step. On the cells of 668552e the line delay is flat within 0.05 ps from the second edge after the release at
+# tt and from the third at ss_hot and ff_cold, and the last four delays before the step lie within 0.13 ps at tt
+# and 0.10 ps at ss_hot. On older cells a hold of 10 cycles instead of 7 moved the step error by 0.02 points.
 COMPARE_HOLD = 7
 COMPARE_SETTLE = 8
 
