@@ -9,14 +9,13 @@ and at ss_hot the regulator lag fit stopped on its bound. The two causes are unr
 ## The PFD release at tt
 
 In that run the line sat at 249.85 ps for six edges, and from the edge after the enable the delay climbed by
-38 ps (254, 266, 277, 288 ps) and was still 9 ps long when the step came. We cut the bench's own deck after
-six cycles past the enable and saved the detector nodes (schematic, commit 95de21c, tt, band 1, `vctrl`
-0.3337 V). The enable then reaches the PFD (`pfd_en` at the macro pin) at 2264.8 ps, 23 ps before restored tap 8
-rises at 2287.7 ps. DN is armed by `en` at once, so that tap 8 edge sets DN at
-2312.4 ps. UP is armed only through the enable flop, and `refen` (2287.4 ps) rises together with restored tap
-0, so the flop's output rises only after tap 0's next fall (2456.7 ps). UP then comes on the following
-reference edge at 2566.2 ps. The DN pulse lasts 264 ps, a whole period, and `vctrl` drops from 0.3337 V to
-0.2712 V by 2.8 ns.
+38 ps (254, 266, 277, 288 ps) and was still 9 ps long when the step came. We cut the bench's own deck after six
+cycles past the enable and saved the detector nodes (schematic, commit 95de21c, tt, band 1, `vctrl` 0.3337 V).
+The enable then reaches the PFD (`pfd_en` at the macro pin) at 2264.8 ps, 23 ps before restored tap 8 rises at
+2287.7 ps. DN is armed by `en` at once, so that tap 8 edge sets DN at 2312.4 ps. UP is armed only through the
+enable flop, and `refen` (2287.4 ps) rises together with restored tap 0, so the flop's output rises only after
+tap 0's next fall (2456.7 ps). UP then comes on the following reference edge at 2566.2 ps. The DN pulse lasts
+264 ps, a whole period, and `vctrl` drops from 0.3337 V to 0.2712 V by 2.8 ns.
 
 At ff_cold the same enable reached the PFD about 8 ps before tap 8 but after the arming window had closed, so DN
 waited for the next tap 8 edge and the release was clean. Both corners sit on the edge of the same race.
@@ -47,17 +46,18 @@ every other rule of the bench are unchanged.
 
 The sequencer raises `pfd_en` one divided cycle after `line_en`, so in the chip the PFD is also released on a
 running line, at a phase set by the logic's clock-to-output timing rather than by the line. By the circuit
-above, roughly half of the cycle then gives the one-period DN pulse, about 38 ps of line delay at tt and 4 GHz.
-In the clean-clone run it had decayed only to 8.8 ps six cycles after its peak. The architecture says every release starts from an empty line,
-and the pairing bench releases `pfd_en` together with `line_en`, so neither sees this. We left the cells and
-the logic as they are here. Raising `pfd_en` with `line_en`, or retiming the PFD's `en` to restored tap 0 in
-`dll_inbuf`, would close it, and either needs the PFD, pairing and logic benches again.
+above, roughly half of the cycle then gives the one-period DN pulse, about 38 ps of line delay at tt and
+4 GHz. In the clean-clone run that kick had decayed only to 8.8 ps six cycles after its peak. The architecture
+says every release starts from an empty line, and the pairing bench releases `pfd_en` together with
+`line_en`, so neither sees this. We left the cells and the logic as they are here. Raising `pfd_en` with
+`line_en`, or retiming the PFD's `en` to restored tap 0 in `dll_inbuf`, would close it, and either needs the
+PFD, pairing and logic benches again.
 
 ## Regulator lag at ss_hot
 
 At ss_hot the compare band is band 0 near the top of the window (0.3717 V), where the regulator's AC run under
 the running line puts its pole at 1569 MHz. Refitting the stepped line of the clean-clone run with the search
-widened puts the least error at about 54 ps of lag (0.202 ps² at 50 ps, 0.208 ps² at 60 ps), just past the
+widened puts the least squared miss at about 54 ps of lag (0.202 ps² at 50 ps, 0.208 ps² at 60 ps), past the
 old 50 ps bound, and the fitted gain hardly moves with it (474 against 466 ps/V at no lag).
 
 The regulator alone shows the same lag. We stepped `vctrl` of one `dll_ldo` down by 10 mV, loaded as the
@@ -68,10 +68,10 @@ regulator's AC run loads it (the line's resistance and switched capacitance), an
 | ss_hot, band 0 at 0.3717 V | 1569 MHz | 52 ps | 121 ps | 154 ps | 340 ps | 510 ps | 49 ps | 36 ps, 126 ps |
 | tt, band 1 at 0.3351 V | 5844 MHz | 31 ps | 60 ps | 71 ps | 101 ps | 110 ps | 37 ps | 34 ps, 30 ps |
 
-At ss_hot the response has a long tail from the output capacitor and its series resistor, and its first move
-comes later than the AC pole suggests, so the fit needs more lag there. The model bench's point at ss_hot
-(band 0 at `vmid`, pole 875 MHz) fitted 29.8 ps, so the lag grows towards `vhi`. The AC run and the step run
-do agree at this point, so the search now reaches 100 ps (`LAG_MAX` in `benches/modelfit.py`), about twice
+At ss_hot the response starts later than the AC pole suggests and then settles slowly, as the series
+resistor's zero near 0.6 GHz would make it, so the fit needs more lag there. The model bench's point at ss_hot
+(band 0 at `vmid`, pole 875 MHz) fitted 29.8 ps, so the lag grows towards `vhi`. The regulator's own step and the
+stepped line agree on the lag, so the search now reaches 100 ps (`LAG_MAX` in `benches/modelfit.py`), about twice
 what we measured. A lag on either end still fails the fit, and the test of that rule now uses 130 ps.
 
 ## Results
