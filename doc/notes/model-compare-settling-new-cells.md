@@ -77,9 +77,9 @@ what we measured. A lag on either end still fails the fit, and the test of that 
 ## Results
 
 All figures come from `signoff sim signoff/capvane.toml compare --corner CORNER` on the schematic, with
-`CAPVANE_JOBS=2`, at commit ab3488e. The ff_cold column is the clean-clone run of 668552e, before the fix.
+`CAPVANE_JOBS=2`, at commit ab3488e, one corner at a time on the shared machine.
 
-| figure | tt | ss_hot | ff_cold, 668552e |
+| figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | `compare_band`, `compare_vctrl_v` | 1, 0.3337 | 0, 0.3726 | 3, 0.3207 |
 | `regulator_pole_mhz`, `regulator_lag_ps` | 5843.8, 29.6 | 1569.1, 54.1 | 11464.4, 0.8 |
@@ -89,8 +89,9 @@ All figures come from `signoff sim signoff/capvane.toml compare --corner CORNER`
 | `step_error_pct` | 2.00 | 3.04 | 4.37 |
 | `area_tau_error_pct` | 3.80 | 5.70 | 1.41 |
 | `rms_difference_ps` | 0.058 | 0.158 | 0.080 |
-| `cpu_s` | 777.5 | 718.5 | 1375.3 |
+| `cpu_s` | 777.5 | 718.5 | 1220.8 |
 
 The last four delays before the step were 249.682, 249.673, 249.669 and 249.556 ps at tt and 249.957, 249.947,
-249.940 and 249.857 ps at ss_hot, with no move at the enable. The clean-clone run took 824.1 s of CPU at tt and
-stopped after 392.0 s at ss_hot, before its transistor step.
+249.940 and 249.857 ps at ss_hot, with no move at the enable. At ff_cold, where the old release was already
+clean, every figure but `cpu_s` is the clean-clone run's to the last digit. The clean-clone run took 824.1 s of CPU at tt
+and 1375.3 s at ff_cold, and stopped after 392.0 s at ss_hot, before its transistor step.
