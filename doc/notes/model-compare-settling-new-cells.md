@@ -93,5 +93,5 @@ All figures come from `signoff sim signoff/capvane.toml compare --corner CORNER`
 
 The last four delays before the step were 249.682, 249.673, 249.669 and 249.556 ps at tt and 249.957, 249.947,
 249.940 and 249.857 ps at ss_hot, with no move at the enable. At ff_cold, where the old release was already
-clean, every figure but `cpu_s` is the clean-clone run's to the last digit. The clean-clone run took 824.1 s of CPU at tt
-and 1375.3 s at ff_cold, and stopped after 392.0 s at ss_hot, before its transistor step.
+clean, every figure but `cpu_s` is the clean-clone run's to the last digit. The clean-clone run took 824.1 s of
+CPU at tt and 1375.3 s at ff_cold, and stopped after 392.0 s at ss_hot, before its transistor step.
