@@ -45,13 +45,11 @@ every other rule of the bench are unchanged.
 ## The same release in the chip
 
 The sequencer raises `pfd_en` one divided cycle after `line_en`, so in the chip the PFD is also released on a
-running line, at a phase set by the logic's clock-to-output timing rather than by the line. By the circuit
-above, roughly half of the cycle then gives the one-period DN pulse, about 38 ps of line delay at tt and
-4 GHz. In the clean-clone run that kick had decayed only to 8.8 ps six cycles after its peak. The architecture
-says every release starts from an empty line, and the pairing bench releases `pfd_en` together with
-`line_en`, so neither sees this. We left the cells and the logic as they are here. Raising `pfd_en` with
-`line_en`, or retiming the PFD's `en` to restored tap 0 in `dll_inbuf`, would close it, and either needs the
-PFD, pairing and logic benches again.
+running line, at a phase set by the logic's clock-to-output timing rather than by the line. It does so only in
+its restart and force-up states, with `fu_en` held, and force-up holds DN low, so the one-period DN pulse above
+cannot reach the pump there. What we have not run on transistors is the release of force-up after such an
+enable. The pairing bench releases `pfd_en` together with `line_en`, and the loop bench starts from a preset
+with the PFD already enabled, so neither covers it. It stays listed in `signoff/pending`.
 
 ## Regulator lag at ss_hot
 
