@@ -102,9 +102,9 @@ collapsed.
 | spacing, ff_cold | 1,738.4 | 631.3 | 31 of 35 lock runs, 3 of 3 band runs |
 | spacing, tt | 1,074.6 | 615.7 | 13 of 37 lock runs |
 
-Every figure of a run that did not collapse in CI reads the same to its last printed digit, which again
-shows that the wire load moves nothing. In the line bench the 14 points that had run at 1 ps now read 0.37 to
-0.89 ps longer, the step's own offset. The rows moved as follows.
+In the line bench, the six points that had not collapsed in CI read the same delay and `vreg` to the last
+printed digit, which again shows that the wire load moves nothing. The 14 points that had run at 1 ps now
+read 0.37 to 0.89 ps longer, the step's own offset. The rows moved as follows.
 
 | row at ff_cold | CI run of 668552e | ab8a20b | limit |
 |---|---|---|---|
@@ -130,6 +130,12 @@ ps. Single seeds moved by -0.24 to +0.24 ps, and all 20 seeds locked in band 3 a
 load put the nominal run's phase edges within 0.001 ps of its bare run at 1 ps, these moves are the 3.125 ps
 step's, not the load's. At tt, where 13 of 37 runs had collapsed, the worst error went from 2.471 to 2.440 ps
 (seed 1118, interval 5, as before), the sigma from 0.925 to 0.928 ps, and no seed moved by more than 0.09 ps.
+
+The PFD and early/late benches at ff_cold (`build/cl-pfd`, `build/cl-el`, same commit) ran without a
+collapse in 89.1 s and 61.3 s and read `pfd_overlap` 6.406 ps (at most 10) and `earlylate_offset` 0.881 ps (at
+most 2). In the CI run both had stopped with an error from their lock-point search after three collapsed line
+runs each. This branch also carries the longer search runs of 95de21c, so that error is not cured by the wire
+load alone.
 
 ## Keeping it away
 
