@@ -7,13 +7,13 @@
 * 8, and with it on the first stage the restorers that time from the tap crossing left d0 0.52 ps behind d8
 * at ss_hot.
 xpre gp gn prep pren b0 b1 vreg vss dll_stage
-xzpre prep pren zpre vreg vdd vss dll_tapbuf
-xbpre prep pren bpre vreg vdd vss dll_tapbuf
+xzpre prep pren vdd vss dll_tapload
+xbpre prep pren vdd vss dll_tapload
 xfirst pren prep firstp firstn b0 b1 vreg vss dll_stage
 
-* restorer stand-ins, as on tap 7
-xzfirst firstp firstn zfirst vreg vdd vss dll_tapbuf
-xbfirst firstp firstn bfirst vreg vdd vss dll_tapbuf
+* restorer loads, as on tap 7
+xzfirst firstp firstn vdd vss dll_tapload
+xbfirst firstp firstn vdd vss dll_tapload
 
 * lead stage
 xs0 firstn firstp tap0p tap0n b0 b1 vreg vss dll_stage
@@ -32,11 +32,11 @@ xs8 tap7p tap7n tap8p tap8n b0 b1 vreg vss dll_stage
 xdummy tap8p tap8n dump dumn b0 b1 vreg vss dll_stage
 
 * dummy output load
-* The dummy's outputs see a stage input and two whole restorers, as every tap does, so its Miller load on
+* The dummy's outputs see a stage input and two restorer inputs, as every tap does, so its Miller load on
 * tap 8 matches the load that stage 1 puts on tap 0. Bare gates of the input devices do not, because the
 * restorer's input pair sees its tail and drains move with the tap.
-xldum dump dumn dld vreg vdd vss dll_tapbuf
-xlbum dump dumn dlb vreg vdd vss dll_tapbuf
+xldum dump dumn vdd vss dll_tapload
+xlbum dump dumn vdd vss dll_tapload
 Nlpp dlop dump vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
 Nlnp dlop dump vss vss nmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
 Nlpn dlon dumn vreg vreg pmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input device
@@ -47,15 +47,16 @@ Nlnn dlon dumn vss vss nmos_slvt l=40n nfin=2 $ 2 fins: the next stage's input d
 xd0 tap0p tap0n d0 vreg vdd vss dll_tapbuf
 xd8 tap8p tap8n d8 vreg vdd vss dll_tapbuf
 
-* detector restorer stand-ins on taps 1 to 7
-* Whole restorers, not bare gates, because the input's Miller charge follows the swing of the DCVS drains.
-xz1 tap1n tap1p z1 vreg vdd vss dll_tapbuf
-xz2 tap2p tap2n z2 vreg vdd vss dll_tapbuf
-xz3 tap3n tap3p z3 vreg vdd vss dll_tapbuf
-xz4 tap4p tap4n z4 vreg vdd vss dll_tapbuf
-xz5 tap5n tap5p z5 vreg vdd vss dll_tapbuf
-xz6 tap6p tap6n z6 vreg vdd vss dll_tapbuf
-xz7 tap7n tap7p z7 vreg vdd vss dll_tapbuf
+* detector restorer loads on taps 1 to 7
+* The restorer's input half, not bare gates, because the input's Miller charge follows the swing of its drains.
+* It moved a tap crossing by 1.5 fs at most against a whole restorer, which moves it by 0.6 to 1.2 ps.
+xz1 tap1n tap1p vdd vss dll_tapload
+xz2 tap2p tap2n vdd vss dll_tapload
+xz3 tap3n tap3p vdd vss dll_tapload
+xz4 tap4p tap4n vdd vss dll_tapload
+xz5 tap5n tap5p vdd vss dll_tapload
+xz6 tap6p tap6n vdd vss dll_tapload
+xz7 tap7n tap7p vdd vss dll_tapload
 
 * output restorers
 * Odd stages invert, so their restorers take the complement and every restored tap rises k/8 of the
@@ -80,12 +81,8 @@ Cwvreg vreg vss {0.15f*wire_scale}
 Cwvdd vdd vss {0.15f*wire_scale}
 Cwprep prep vss {0.15f*wire_scale}
 Cwpren pren vss {0.15f*wire_scale}
-Cwzpre zpre vss {0.15f*wire_scale}
-Cwbpre bpre vss {1f*wire_scale}
 Cwfirstp firstp vss {0.15f*wire_scale}
 Cwfirstn firstn vss {0.15f*wire_scale}
-Cwzfirst zfirst vss {0.15f*wire_scale}
-Cwbfirst bfirst vss {1f*wire_scale}
 Cwtap0p tap0p vss {0.15f*wire_scale}
 Cwtap0n tap0n vss {0.15f*wire_scale}
 Cwtap1p tap1p vss {0.15f*wire_scale}
@@ -117,13 +114,6 @@ Cwr5 r5 vss {1f*wire_scale}
 Cwr6 r6 vss {1f*wire_scale}
 Cwr7 r7 vss {1f*wire_scale}
 Cwr8 r8 vss {1f*wire_scale}
-Cwz1 z1 vss {0.15f*wire_scale}
-Cwz2 z2 vss {0.15f*wire_scale}
-Cwz3 z3 vss {0.15f*wire_scale}
-Cwz4 z4 vss {0.15f*wire_scale}
-Cwz5 z5 vss {0.15f*wire_scale}
-Cwz6 z6 vss {0.15f*wire_scale}
-Cwz7 z7 vss {0.15f*wire_scale}
 
 * d0 and d8 cross to the PFD
 Cwd0 d0 vss {1f*wire_scale}

@@ -366,9 +366,9 @@ def test_light_deck_draws_the_macro_offsets(tmp_path):
     # every device of the spacing deck and of its regulator point exists in the macro under the same name
     netlist = tmp_path / "cells.spice"
     netlist.write_text("\n".join((spacing.ROOT / "cells" / f"{cell}.sp").read_text()
-                                 for cell in ("dll_inbuf", "dll_stage", "dll_tapbuf", "dll_ldo", "dll_cp", "dll_pfd",
-                                              "dll_falselock", "dll_div8", "dll_earlylate", "dll_interp",
-                                              "dll_outbuf", "dll_bias", "dll_vwin")))
+                                 for cell in ("dll_inbuf", "dll_stage", "dll_tapbuf", "dll_tapload", "dll_ldo",
+                                              "dll_cp", "dll_pfd", "dll_falselock", "dll_div8", "dll_earlylate",
+                                              "dll_interp", "dll_outbuf", "dll_bias", "dll_vwin")))
     header = tmp_path / "header.spice"
     header.write_text("* tt\n")
     corner = spicerun.Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),

@@ -4,6 +4,7 @@
 .include ../../cells/dll_bias.sp
 .include ../../cells/dll_stage.sp
 .include ../../cells/dll_tapbuf.sp
+.include ../../cells/dll_tapload.sp
 .include ../../cells/dll_line.sp
 .include ../../cells/dll_ldo.sp
 

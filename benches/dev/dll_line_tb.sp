@@ -4,6 +4,7 @@
 .include kit.sp
 .include ../../cells/dll_stage.sp
 .include ../../cells/dll_tapbuf.sp
+.include ../../cells/dll_tapload.sp
 .include ../../cells/dll_line.sp
 
 .param vreg=0.5 band0=0 band1=0 fin=4e9
