@@ -49,7 +49,8 @@ xd8 tap8p tap8n d8 vreg vdd vss dll_tapbuf
 
 * detector restorer loads on taps 1 to 7
 * The restorer's input half, not bare gates, because the input's Miller charge follows the swing of its drains.
-* It moved a tap crossing by 1.5 fs at most against a whole restorer, which moves it by 0.6 to 1.2 ps.
+* In place of a whole restorer it moved a tap crossing by 1.5 fs at most, where leaving the restorer out
+* moved it by 0.6 to 1.2 ps.
 xz1 tap1n tap1p vdd vss dll_tapload
 xz2 tap2p tap2n vdd vss dll_tapload
 xz3 tap3n tap3p vdd vss dll_tapload

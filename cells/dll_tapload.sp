@@ -1,9 +1,8 @@
 * dll_tapload
 .subckt dll_tapload inp inn vdd vss
 
-* The restorer's input half with its inverter gates as MOS capacitors. It loads a tap pair as dll_tapbuf does,
-* Miller charge of the swinging drains included, and has no output that switches. Device names follow
-* dll_tapbuf, so a mismatch seed gives the input pair and tail the same offsets as in the whole restorer.
+* The input half of dll_tapbuf, with its inverters' gates as MOS capacitors and no output. The tail and input
+* pair keep dll_tapbuf's device names, so a mismatch seed draws the same offsets for them.
 
 * tail
 Ntail1 tail vss vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin rvt: as in dll_tapbuf, so xa and xb swing the same 0.45 V
