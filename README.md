@@ -248,6 +248,8 @@ The per-bench table above is still the run of f5214bf. A cut that brings the who
 and 40 minutes is not made yet. That run also ended its spec section in ERROR: the PFD and early/late benches'
 lock-point search and the compare bench's settling span, sized on the old line and filter, gave no value for
 `pfd_overlap`, `earlylate_offset` and `model_agreement`, so the design is not signed off on these cells yet.
+Since that run, the line's 13 restorers that only load a tap have become the restorer's input half
+(`dll_tapload`, 10 transistors against 16), which takes the line to 790 transistors and the macro to 1,577.
 
 Most of the saving since 865daf4 comes from fewer runs, not coarser ones. The loop preset skips bands that
 cannot win and the loop runs 41 cycles. The pairing bench predicts its slow start from its fast one. The
