@@ -81,13 +81,13 @@ comparison below also gives the new deck rerun at 1 ps, so both sides use the sa
 | spacing tt, `error_ps` (seed 1118, interval 5 in both) | at most 4 | 2.471 | 2.444 | -0.027 |
 | spacing tt, `sigma_ps` / `nominal_error_ps` | | 0.925 / 0.076 | 0.928 / 0.072 | |
 | spacing tt, seeds locked | 20 | 20 | 20 | |
-| spacing tt, intervals of seeds 1102, 1103, 1117, 1118, new decks at 1 ps (ps) | | | | -0.03 to +0.02 |
+| spacing tt, intervals of seeds 1102, 1103, 1117, 1118, new decks at 1 ps (ps) | | | | -0.03 to +0.03 |
 | interp tt, `tap_skew_ps` (3 GHz) | at most 0.5 | 0.196 | 0.198 | +0.002 |
 | interp tt, tap skew of each code, 3 / 4 GHz (ps) | | | | -0.003 to +0.004 / -0.001 to 0 |
 | interp tt, `dnl_3g_lsb` | at most 0.5 | 0.1587 | 0.1581 | -0.0006 |
 | interp tt, `dnl_4g_lsb` (code 40 in both) | at most 0.5 | 0.4083 | 0.4285 | +0.0202 |
 
-The line's delay rises by about 0.04% at every point, as the stage shifts above predict. At the ff_cold points
+The line's delay rises by 0.03 to 0.07% at every point, as the stage shifts above predict. At the ff_cold points
 where the CI used 1 ps and the new run 3.125 ps, the bench's own figures differ by up to +0.96 ps and its K by
 up to 14 ps/V, which is the step and not the cell. With the decks at the CI's 1 ps the points moved by +0.04
 to +0.11 ps like the rest. The same holds for the spacing bench: its intervals moved by up to 0.16 ps and a
@@ -112,10 +112,10 @@ code 39 to 40 was the bench's worst step in both runs. It gives the `dnl_4g_lsb`
 | model, ff_cold | 1,231.8 | 473.5 | 5 / 0 |
 
 On this machine the line's deck at tt (point p0, same step) took 19.3 s before and 15.7 to 15.9 s now, so the
-cell itself saves about 17% of a line run. Most of the rest comes from decks that no longer collapse. The
-collapses were at the clock's kit buffer, not at a restorer, and this note does not show why they stopped, so
-another cell change could bring them back. The CI runs and these runs were on different loads of the machine,
-so the ratio is a guide, not a measurement.
+cell itself saves about 18% of a line run. Most of the rest comes from decks that no longer collapse. The
+collapses were at the bench's own drivers (`clk_in`, the clock's kit buffer, `band0`), not at a restorer, and
+this note does not show why they stopped, so another cell change could bring them back. The CI runs and these
+runs were made on differently loaded machines, so the ratios are a guide, not a measurement.
 
 ## What else was tried
 
