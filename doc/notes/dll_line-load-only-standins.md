@@ -42,7 +42,7 @@ cells of ce3f0de (schematic).
 | ff_cold, 0.55 V | -0.5 / +0.1 / -514 | +10.2 to +10.9 / -0.8 to 0.0 / -851 |
 
 The tap itself crosses within 1.5 fs of its time with a whole restorer. The stage after it is 9 to 24 fs
-slower, a few per cent of what the whole load is worth there. The capacitors lack the inverters' Miller
+slower, about 1% of what the whole load is worth there. The capacitors lack the inverters' Miller
 charge, so the tap's halves take a slightly different shape after the crossing, which the next stage's
 inverters see. The stage after that shows the same shift and adds nothing, so the effect does not build up
 beyond one stage.
@@ -111,11 +111,13 @@ code 39 to 40 was the bench's worst step in both runs. It gives the `dnl_4g_lsb`
 | model, ss_hot | 457.6 | 342.8 | 0 / 0 |
 | model, ff_cold | 1,231.8 | 473.5 | 5 / 0 |
 
-On this machine the line's deck at tt (point p0, same step) took 19.3 s before and 15.7 to 15.9 s now, so the
-cell itself saves about 18% of a line run. Most of the rest comes from decks that no longer collapse. The
-collapses were at the bench's own drivers (`clk_in`, the clock's kit buffer, `band0`), not at a restorer, and
-this note does not show why they stopped, so another cell change could bring them back. The CI runs and these
-runs were made on differently loaded machines, so the ratios are a guide, not a measurement.
+Run side by side on this machine, the line bench's deck of p0 at tt took 19.3 s of CPU with the whole
+restorers and 15.7 to 15.9 s with `dll_tapload`, about 18% less. The line bench at tt, where no deck collapsed
+in either run, printed only 4% less, and the interpolator and the model at ss_hot, also without collapses,
+23% and 25% less. The CI run and these runs saw different loads on the machine, so those ratios are a guide.
+Most of the rest comes from decks that no longer collapse. The collapses were at the benches' own drivers
+(`clk_in`, the clock's kit buffer, `band0`), not at a restorer, and we have not found why they stopped, so
+another cell change could bring them back.
 
 ## What else was tried
 
