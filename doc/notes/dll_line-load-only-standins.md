@@ -86,6 +86,8 @@ comparison below also gives the new deck rerun at 1 ps, so both sides use the sa
 | interp tt, tap skew of each code, 3 / 4 GHz (ps) | | | | -0.003 to +0.004 / -0.001 to 0 |
 | interp tt, `dnl_3g_lsb` | at most 0.5 | 0.1587 | 0.1581 | -0.0006 |
 | interp tt, `dnl_4g_lsb` (code 40 in both) | at most 0.5 | 0.4083 | 0.4285 | +0.0202 |
+| interp tt, `dnl_4g_lsb`, both 4 GHz decks at 1 ps | at most 0.5 | 0.3646 | 0.3645 | -0.0001 |
+| interp tt, every code's delay at 4 GHz, both decks at 1 ps (ps) | | | | +0.015 to +0.030 |
 
 The line's delay rises by 0.03 to 0.07% at every point, as the stage shifts above predict. At the ff_cold points
 where the CI used 1 ps and the new run 3.125 ps, the bench's own figures differ by up to +0.96 ps and its K by
@@ -95,9 +97,11 @@ seed's error by up to 0.084 ps on the seeds whose CI runs collapsed, and by 0.03
 decks ran at the same 1 ps.
 
 At 4 GHz every interpolator code moved by +0.013 to +0.031 ps, except codes 5, 6 and 37 to 40, which moved by
--0.166 to +0.218 ps in alternating directions from one code to the next. A change of tap load moves the codes
-between two taps together, so we read these as the bench's sensitivity to its time steps at those codes, and
-code 39 to 40 was the bench's worst step in both runs. It gives the `dnl_4g_lsb` move.
+-0.166 to +0.218 ps in alternating directions from one code to the next. That is the bench's 2.5 ps step, not
+the load. Both 4 GHz measurement decks (the CI's and ours, each with its own lock point) were run again at a
+1 ps limit and read with the bench's own `measure_run`. There every code moved by +0.015 to +0.030 ps and
+`dnl_4g_lsb` by -0.0001 LSB. Note that the 1 ps decks give 0.365 LSB where the bench's step gives 0.408 and
+0.428, so the row's margin at 4 GHz depends on the step by about 0.05 LSB.
 
 ## CPU
 
