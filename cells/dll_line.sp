@@ -106,10 +106,6 @@ Cwdump dump vss {0.15f*wire_scale}
 Cwdumn dumn vss {0.15f*wire_scale}
 Cwdlop dlop vss {0.15f*wire_scale}
 Cwdlon dlon vss {0.15f*wire_scale}
-* The dummy's restorer outputs drive nothing, but each carries its wire stub. Bare, their edges made
-* ngspice's time step collapse.
-Cwdld dld vss {0.15f*wire_scale}
-Cwdlb dlb vss {0.15f*wire_scale}
 Cwr0 r0 vss {1f*wire_scale}
 Cwr1 r1 vss {1f*wire_scale}
 Cwr2 r2 vss {1f*wire_scale}

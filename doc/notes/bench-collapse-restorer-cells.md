@@ -142,3 +142,7 @@ load alone.
 A node that carries no capacitor at all can bring the collapse back. Each restorer output and every other net
 of a cell needs its wire load, including outputs of stand-ins that drive nothing. The collapse showed up only
 at ff_cold and in a few tt runs, so a new cell tried at tt alone can hide it.
+
+The dummy's two restorers then became load-only cells (`dll_tapload`, note "dll_line: load-only restorer
+stand-ins"), which have no output, so `dld` and `dlb` and their wire loads are gone again. The load-only cell
+keeps a wire load on every node it has.
