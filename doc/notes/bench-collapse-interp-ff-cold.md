@@ -16,6 +16,6 @@ keeps as a load. `spicerun.run` then ran the whole run again at 1 ps.
 
 The figures are the 1 ps run's, so they stand. A static check of the flattened cut macro (every net against
 the gates and capacitors on it) finds no net without either, apart from `clk_div` and `clk_out`, which the
-bench loads with 3 fF and 10 fF. The cause is not found yet. Reproducing it costs a 45 ns run of the macro, so
+bench loads with 3 fF and 10 fF. The CI run of c20d062 collapsed at the same 45.54 ns, and its partial waveform shows what happened there. In the last 10 ps before the collapse all six icode pins rose together, from -0.03 V to between 0.30 and 0.67 V, so the run stopped inside a named change in which every code bit switches. The interpolator's phase inputs `ip5` to `ip7` stood at 0.77 V then, above the 0.735 V supply. The cause is not found yet. Reproducing it costs a 45 ns run of the macro, so
 the next step is to save the nodes near 45.5 ns in that run and look for the edge that the last step crossed,
 as was done for `dld` and `dlb`.
