@@ -257,7 +257,10 @@ def regulator_deck(corner, band, vctrl, load_ohm, load_farad, name):
         kept = {node: value for node, value in nodes.items() if copy_name(node, instance)}
         cards = startup.initial_conditions(kept, lambda node, instance=instance: copy_name(node, instance))
         lines.append(cards.replace(".ic ", ".nodeset "))
-    return plain_deck(DECK, corner, params, schematics=STIMULUS_CELLS, lines=lines)
+    # The AC solution of this deck is fragile. With the merged netlist the Sparse solver returned a garbled
+    # loop gain above 180 MHz at ss_hot in band 1 at vhi (phase margin read 0), where the netlist as written
+    # and KLU both gave a clean one, so the deck keeps the netlist as written.
+    return plain_deck(DECK, corner, params, schematics=STIMULUS_CELLS, lines=lines, merged=False)
 
 
 def regulator_point(corner, band, vctrl, load_ohm, load_farad, name):

@@ -380,9 +380,10 @@ CORNER_INCLUDE = re.compile(r"^\.include\s+corner\.inc\s*$", re.MULTILINE | re.I
 PARENTS = {"dll_line": ("dll_line",), "capvane": ("dll_line", "capvane")}
 
 
-def plain_deck(path, corner, params=None, parent=None, kit=(), schematics=(), lines=()):
+def plain_deck(path, corner, params=None, parent=None, kit=(), schematics=(), lines=(), merged=True):
     """Text of the plain deck at path for this corner, with its parameters set and `lines` (such as .ic cards)
-    placed after the includes. parent is dll_line or capvane where the deck instantiates one."""
+    placed after the includes. parent is dll_line or capvane where the deck instantiates one. merged=False
+    includes the netlists as written instead of their nominal() copies."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise SimulationError(f"{path} is missing")
@@ -403,10 +404,13 @@ def plain_deck(path, corner, params=None, parent=None, kit=(), schematics=(), li
         deck = card.sub(lambda match: match.group(1) + text, deck)
 
     netlist = corner.netlist.read_text()
-    parents = [f".include {nominal(corner, ROOT / 'cells' / (cell + '.sp'))}" for cell in PARENTS.get(parent, ())]
+    written = [ROOT / "cells" / (cell + ".sp") for cell in PARENTS.get(parent, ())]
+    if merged:
+        written = [nominal(corner, path) for path in written]
+    parents = [f".include {path}" for path in written]
     include = "\n".join([
         f".include {corner.header}",
-        f".include {nominal(corner, corner.netlist)}",
+        f".include {nominal(corner, corner.netlist) if merged else corner.netlist}",
         *parents,
         kit_cells(list(kit), netlist) if kit else "",
         *(kit_schematic(cell) for cell in schematics),

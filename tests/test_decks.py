@@ -31,11 +31,11 @@ def param(text, name):
     return match.group(1)
 
 
-def filled(text, corner):
+def filled(text, corner, merged=True):
     assert "corner.inc" not in text
-    merged = corner.folder / "nominal" / corner.netlist.name
-    assert f".include {corner.header}" in text and f".include {merged}" in text
-    assert merged.read_text().endswith(corner.netlist.read_text())
+    netlist = corner.folder / "nominal" / corner.netlist.name if merged else corner.netlist
+    assert f".include {corner.header}" in text and f".include {netlist}\n" in text
+    assert netlist.read_text().endswith(corner.netlist.read_text())
     assert not text.splitlines()[0].startswith((".", "*"))
 
 
@@ -145,7 +145,7 @@ def test_regulator_deck(tmp_path, monkeypatch):
     nodes = {"vreg": 0.45, "nbias": 0.3, "icp": 0.5, "xldo.gate": 0.2, "vctrl": 0.3}
     monkeypatch.setattr(regulator.startup, "operating_point", lambda *args: nodes)
     text = regulator.regulator_deck(corner, 3, 0.3125, 2961.37, 61.2e-15, "test")
-    filled(text, corner)
+    filled(text, corner, merged=False)
     assert (param(text, "band0"), param(text, "band1")) == ("1", "1")
     assert param(text, "vctrl") == "0.312500" and param(text, "load_ohm") == "2961.4"
     assert float(param(text, "load_farad")) == pytest.approx(61.2e-15)

@@ -571,3 +571,11 @@ def test_nominal_copy_is_written_once_and_missing_input_fails(tmp_path):
     assert "nfin=2" in path.read_text() and "N2" not in path.read_text()
     with pytest.raises(spicerun.SimulationError):
         spicerun.nominal(corner, tmp_path / "missing.sp")
+
+
+def test_plain_deck_keeps_the_written_netlist_when_asked(tmp_path):
+    corner = fake_corner(tmp_path)
+    deck = tmp_path / "bench.sp"
+    deck.write_text("Regulator bench\n.include corner.inc\n.end\n")
+    text = spicerun.plain_deck(deck, corner, merged=False)
+    assert f".include {corner.netlist}\n" in text and "nominal" not in text
