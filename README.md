@@ -60,43 +60,43 @@ block. It is described in `rtl/README.md`. It is closed around the loop model (`
 
 Every figure names its bench and says whether it comes from the schematic (transistors, pre-layout, wire
 loads estimated) or the model (real-number, fitted at that corner by the model bench's own block runs). Nothing
-is extracted, because ASAP7 has no analog layout here. "CI run of f5214bf" is a whole `.ci/run` in a clean
+is extracted, because ASAP7 has no analog layout here. "CI run of f35fc88" is a whole `.ci/run` in a clean
 clone of that commit (8 cores, empty HOME). The loop bench runs at interpolator code 12 and starts from an operating point with every node clamped (note "Benches: the uic start
 kicks the OSDI devices").
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
-| locked at 4 / 3 GHz | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, schematic, CI run of f5214bf |
-| static phase error at 4 / 3 GHz (ps) | at most 5 | 0.26 / 0.40 | 0.30 / 0.46 | 0.04 / 0.07 | loop, schematic, CI run of f5214bf |
-| analog power at 4 GHz (mW) | at most 3, tt | 0.867 | | | loop, schematic, CI run of f5214bf |
-| shortest line delay (ps) | at most 250 | 176.1 | 233.7 | 138.4 | line, schematic, CI run of f5214bf |
-| longest line delay (ps) | at least 333 | 472.5 | 556.5 | 352.4 | line, schematic, CI run of f5214bf |
-| least band overlap (%) | at least 10 | 75.3 | 62.0 | 78.9 | line, schematic, CI run of f5214bf |
-| delay floor, band 0 at `vhi` (ps) | at least 125 | 176.1 | 233.7 | 138.4 | line, schematic, CI run of f5214bf |
-| band 0 at `vhi` less the offset allowance (ps) | at most 250 | 181.9 | 242.3 | 144.3 | line, schematic, CI run of 668552e |
-| band 3 at `vlo` plus the offset allowance (ps) | at least 333 | 421.6 | 535.0 | 312.1, pending | line, schematic, CI run of 668552e |
-| adjacent-phase spacing error at 4 GHz, worst of 20 seeds (ps) | at most 4 | 2.47 | 2.95 | 2.09 | spacing, schematic, CI run of 668552e |
-| seeds that no band holds inside the window | at most 0 | 0 | 0 | 0 | spacing, schematic, CI run of 668552e |
-| interpolator DNL at 3 / 4 GHz (LSB) | at most 0.5, tt | 0.15 / 0.38 | 0.49 / 0.75 | 0.48 / 0.31 | interp, schematic, CI run of f5214bf |
-| interpolator reversals, 3 and 4 GHz | 0 | 0 | 0 | 0 | interp, schematic, CI run of f5214bf |
-| first edge after a code change, from the held edge (LSB) | at most 1 | 5.23 | 5.90 | 4.23 | interp, schematic, CI run of f5214bf |
-| detector tap skew over 64 codes, from the tap crossing (ps) | at most 0.5 | 0.196 | 0.245 | 0.269 | interp, schematic, CI run of 668552e |
-| PFD reset overlap at zero error (ps) | at most 10 | 8.05 | 9.71 | 6.40 | pfd, schematic, CI run of f5214bf |
-| early/late threshold against the PFD's zero (ps) | at most 2 | 0.73 | 0.59 | 0.81 | earlylate, schematic, CI run of f5214bf |
-| pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.59 | 0.07 | pump, schematic, CI run of f5214bf |
-| restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic, CI run of f5214bf |
-| regulator bandwidth over the loop's | at least 2 | 11.2 | 3.70 | 39.4 | regulator, schematic, CI run of f5214bf |
-| regulator phase margin (deg) | at least 45 | 68.7 | 97.8 | 52.1 | regulator, schematic, CI run of f5214bf |
-| regulator offset over 20 seeds, worst (mV) | at most 30 | 20.5 | 21.3 | 20.1 | regoffset, schematic, CI run of 668552e |
-| false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of f5214bf |
-| window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic, CI run of f5214bf |
-| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.057 / 0.090 | 0.067 / 0.055 | 0.063 / 0.061 | model, CI run of f5214bf |
-| relock after 1 us of standby (cycles) | at most 64 | 27 | 28 | 30 | model, the same runs |
-| filter hold beyond the logic's preset (divided cycles) | at least 1 | 95 | 29 | 221 | model, the same runs |
+| locked at 4 / 3 GHz | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, schematic, CI run of f35fc88 |
+| static phase error at 4 / 3 GHz (ps) | at most 5 | 0.21 / 0.91 | 0.10 / 0.39 | 0.18 / 1.02 | loop, schematic, CI run of f35fc88 |
+| analog power at 4 GHz (mW) | at most 3, tt | 1.186 | | | loop, schematic, CI run of f35fc88 |
+| shortest line delay (ps) | at most 250 | 172.8 | 229.4 | 138.0 | line, schematic, CI run of f35fc88 |
+| longest line delay (ps) | at least 333 | 481.7 | 573.1 | 359.1 | line, schematic, CI run of f35fc88 |
+| least band overlap (%) | at least 10 | 77.8 | 65.8 | 81.8 | line, schematic, CI run of f35fc88 |
+| delay floor, band 0 at `vhi` (ps) | at least 125 | 172.8 | 229.4 | 138.0 | line, schematic, CI run of f35fc88 |
+| band 0 at `vhi` less the offset allowance (ps) | at most 250 | 182.0 | 242.4 | 144.3 | line, schematic, CI run of f35fc88 |
+| band 3 at `vlo` plus the offset allowance (ps) | at least 333 | 421.7 | 535.2 | 312.2, pending | line, schematic, CI run of f35fc88 |
+| adjacent-phase spacing error at 4 GHz, worst of 20 seeds (ps) | at most 4 | 2.44 | 2.95 | 2.22 | spacing, schematic, CI run of f35fc88 |
+| seeds that no band holds inside the window | at most 0 | 0 | 0 | 0 | spacing, schematic, CI run of f35fc88 |
+| interpolator DNL at 3 / 4 GHz (LSB) | at most 0.5, tt | 0.16 / 0.43 | 0.49 / 0.74 | 0.44 / 0.27 | interp, schematic, CI run of f35fc88 |
+| interpolator reversals, 3 and 4 GHz | 0 | 0 | 0 | 0 | interp, schematic, CI run of f35fc88 |
+| first edge after a code change, from the held edge (LSB) | at most 1 | 5.34 | 6.15 | 4.32 | interp, schematic, CI run of f35fc88 |
+| detector tap skew over 64 codes, from the tap crossing (ps) | at most 0.5 | 0.198 | 0.245 | 0.270 | interp, schematic, CI run of f35fc88 |
+| PFD reset overlap at zero error (ps) | at most 10 | 8.06 | 9.72 | 6.41 | pfd, schematic, CI run of f35fc88 |
+| early/late threshold against the PFD's zero (ps) | at most 2 | 0.80 | 0.72 | 0.88 | earlylate, schematic, CI run of f35fc88 |
+| pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.59 | 0.07 | pump, schematic, CI run of f35fc88 |
+| restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic, CI run of f35fc88 |
+| regulator bandwidth over the loop's | at least 2 | 24.4 | 2.37 | 71.3 | regulator, schematic, CI run of f35fc88 |
+| regulator phase margin (deg) | at least 45 | 63.4 | 89.4 | 47.3 | regulator, schematic, CI run of f35fc88 |
+| regulator offset over 20 seeds, worst (mV) | at most 30 | 20.5 | 21.3 | 20.1 | regoffset, schematic, CI run of f35fc88 |
+| false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of f35fc88 |
+| window comparator offset, worst (mV) | at most 20 | 0.04 | 0.10 | 0.05 | window, schematic, CI run of f35fc88 |
+| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.049 / 0.084 | 0.062 / 0.049 | 0.058 / 0.053 | model, CI run of f35fc88 |
+| relock after 1 us of standby (cycles) | at most 64 | 28 | 28 | 31 | model, the same runs |
+| filter hold beyond the logic's preset (divided cycles) | at least 1 | 68 | 17 | 181 | model, the same runs |
 | cold start, band search included (ns) | at most 2000, stretch | 511 | 511 | 511 | model, the same runs |
 | below-range input flagged | 1 | 1 | 1 | 1 | model, the same runs |
-| model against transistors, step time constant (%) | at most 20 | 2.77 | 5.55 | 1.89 | compare, schematic against model, CI run of f5214bf |
-| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 at every corner's fit | | | logic (Icarus, around the model fitted at each corner), CI run of f5214bf |
+| model against transistors, step time constant (%) | at most 20 | 2.11 | 3.02 | 4.07 | compare, schematic against model, CI run of f35fc88 |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 at every corner's fit | | | logic (Icarus, around the model fitted at each corner), CI run of f35fc88 |
 
 The interpolator bench judges every code on a held cycle and measures the first edge after each code change
 separately, with changes made at the logic's own timing (eight offsets across the cycle, and 31 to 32 and 63 to
@@ -217,54 +217,43 @@ Not run with wire_scale 2 yet: loop, compare, model, interp, spacing, line, regu
 ## Run time
 
 The whole `.ci/run` must stay within 40 minutes of wall time and 3 hours of CPU time on 8 cores, so that a
-machine with 2 cores still finishes inside CI's 120 minutes. The CI run of f5214bf (clean clone, empty HOME, 8
-cores, `time bash .ci/run`, nothing else running) took 24.6 minutes of wall time and 2.60 hours of CPU (155.1
-minutes user, 0.8 system). Its spec section took 20 minutes and its faults 4, and it ended SIGNOFF OPEN with
-every failing row in `signoff/pending` and the four faults caught.
+machine with 2 cores still finishes inside CI's 120 minutes. It does not yet. The CI run of f35fc88 (clean
+clone, empty HOME, 8 cores, `time bash .ci/run`, nothing else running) took 61.5 minutes of wall time and 5.02
+hours of CPU (300.1 minutes user, 1.4 system). The run of c20d062 just before it, on the same benches but for
+the regulator's AC deck, took 51.2 minutes and 4.13 hours. Both ended with every failing row in
+`signoff/pending` and the four faults caught, f35fc88 as SIGNOFF OPEN. The budget is listed as
+`ci_run_time` in `signoff/pending`.
 
-The table gives each bench's ngspice CPU as the bench prints it (`cpu_s`, and the loop's `preset_cpu_s`), all
-corners and the faults aimed at it, against the architecture's allowance. A bench's own Python adds a few
-seconds, and the tests and set-up about 20 s.
+The table gives each bench's ngspice CPU as the bench prints it (`cpu_s`, and the loop's `preset_cpu_s`) over
+all corners, and the faults aimed at it, against the architecture's allowance. The same decks printed 20 to
+35% more CPU in the run of f35fc88 than in that of c20d062, so CPU seconds here also follow the machine.
 
-| bench | allowance (s) | CI run of 865daf4 (s) | CI run of f5214bf (s) | where it goes now |
-|---|---|---|---|---|
-| loop, six runs | 1,800 | 2,416 | 1,077 | presets 414 (four to six line runs each), closed loops 664 (41 cycles) |
-| interpolator with the tap skew | 2,400 | 4,509 | 2,941 | 981 / 938 / 1,023 at tt / ss_hot / ff_cold: two cycles a code at 3 and 4 GHz, 32 named first edges, the lock search |
-| spacing | 1,500 | 1,761 | 951 | 319 / 285 / 347, 80 steps a cycle |
-| compare | 1,200 | 1,888 | 1,121 | 372 / 354 / 395, the largest run the whole macro's step at a 1 ps limit |
-| model and its fault | 1,200 | 2,249 | 1,309 | 649 for the rows and 660 for `pump_reference_diode_oversized` |
-| line | 1,000 | 965 | 637 | 80 steps a cycle, released after one period |
-| regulator | 750 | 1,005 | 574 | twenty line runs at 80 steps a cycle, and the regulator offset bench, 36 / 38 / 41 at tt / ss_hot / ff_cold from signoff sim, not yet in a CI run |
-| false-lock, PFD, early/late, pump, pairing, window | 850 | 2,509 | 563 | PFD 144, early/late 85 and its fault 120, pairing 86, false-lock 70, window 29, pump and its fault 29 |
-| logic | 100 | 135 | 91 | the bench 46 and its fault 45 |
-| total | 10,800 | 17,437 | 9,265 | |
+| bench | allowance (s) | CI run of f5214bf (s) | CI run of 668552e (s) | CI run of c20d062 (s) | CI run of f35fc88 (s) |
+|---|---|---|---|---|---|
+| interpolator with the tap skew | 2,400 | 2,941 | 7,392 | 5,034 | 6,210 |
+| spacing | 1,500 | 951 | 3,399 | 1,869 | 1,941 |
+| loop, six runs | 1,800 | 1,077 | 1,858 | 1,656 | 2,052 |
+| compare | 1,200 | 1,121 | 2,591 | 1,542 | 2,098 |
+| model and its fault | 1,200 | 1,309 | 2,645 and the fault | 1,704 | 2,398 |
+| line | 1,000 | 637 | 1,921 | 912 | 938 |
+| regulator and its offset bench | 750 | 574 | 1,938 | 1,066 | 1,286 |
+| false-lock, PFD, early/late, pump, pairing, window | 850 | 563 | not finished | 831 | 881 |
+| logic | 100 | 91 | 56 and the fault | 106 | 134 |
+| total | 10,800 | 9,265 | over 22,000 | 14,719 | 17,936 |
 
-The mismatch work took the macro from 1,176 to 1,655 transistors: the line from 498 to 868 (one-fin stage
-edge devices, restorers of 16 transistors, and a first stage of its own), the phase pins from 54 kit transistors
-with their extraction networks to 144, the regulator from 28 to 46, and the filter by one gate. The CI run of
-668552e on these cells took 66 minutes for its spec section alone, over both budgets. Its spacing bench printed
-3,399 s (1,075 / 586 / 1,738 at tt / ss_hot / ff_cold) against 1,500, and the line bench 1,921 s against 1,000.
-The per-bench table above is still the run of f5214bf. A cut that brings the whole run back within 3 CPU-hours
-and 40 minutes is not made yet. That run also ended its spec section in ERROR: the PFD and early/late benches'
-lock-point search and the compare bench's settling span, sized on the old line and filter, gave no value for
-`pfd_overlap`, `earlylate_offset` and `model_agreement`, so the design is not signed off on these cells yet.
-Since that run, the line's 13 restorers that only load a tap have become the restorer's input half
-(`dll_tapload`, 10 transistors against 16), which takes the line to 790 transistors and the macro to 1,577.
+The mismatch cells took the macro from 1,176 to 1,655 transistors. Three changes brought the run back from
+the 86 minutes of 668552e. The dummy stage's two restorer outputs had no capacitance and made ngspice's time
+step collapse in about 110 transients, each then run again at 1 ps (note "Benches: time step collapse at the
+dummy's restorer outputs"). The thirteen restorers that only load a tap are now load-only cells, which takes
+the macro to 1,577 transistors (note "dll_line: load-only restorer stand-ins"). Runs without mismatch merge
+each cell's parallel one-fin instances into one device, which reads the same to 0.001 ps and costs about a
+third less (note "Benches: parallel one-fin instances merged in runs without mismatch").
 
-Most of the saving since 865daf4 comes from fewer runs, not coarser ones. The loop preset skips bands that
-cannot win and the loop runs 41 cycles. The pairing bench predicts its slow start from its fast one. The
-false-lock bench runs one detector a deck, and the PFD and early/late benches use a shorter lock-point search
-and an outward search for the flop's threshold. The compare bench picks its band from two or three one-stair
-runs. Only where a run showed that a figure moved by a small part of its margin did the step grow, to 80
-steps a cycle in the line, regulator and spacing benches and in the model bench's line runs at tt and ss_hot.
-The notes "Benches: loop bench run time", "Benches: PFD and early/late run time", "Benches: run time of the
-spacing, regulator and line benches" and "Model and compare benches: where the CPU goes" give the runs.
-
-The interpolator bench and the model bench with its fault are still over their allowances. The interpolator ran
-the same decks in both runs and printed 35% less CPU in the second, so CPU seconds here also follow the load
-around a bench. Its step, named offsets and lock runs each hold a figure (note "Benches: where the
-interpolator bench spends its CPU"). The history of the earlier runs is in the note "CI: run time before the
-whole run was held to three CPU-hours".
+The interpolator bench is the largest part and the longest single bench. At ff_cold its 4 GHz run still
+collapses at 45.5 ns and runs again at 1 ps, which costs about 1,000 s and sets the wall time (note "Benches:
+the interpolator's 4 GHz run still collapses at ff_cold"). Its step, named offsets and lock runs each hold a
+figure (note "Benches: where the interpolator bench spends its CPU"). The history of the earlier runs is in
+the note "CI: run time before the whole run was held to three CPU-hours".
 
 ## Getting started
 
