@@ -24,9 +24,11 @@ xr tp tn ro vreg vdd vss dll_tapbuf
 Cro ro vss 2f
 xr2 n2p n2n ro2 vreg vdd vss dll_tapbuf
 xr3 n2p n2n ro3 vreg vdd vss dll_tapbuf
+Cro2 ro2 vss 2f
+Cro3 ro3 vss 2f
 .ends slice
 
-* restorer input half with its inverters kept, outputs open
+* restorer input half with its inverters kept and sized as in dll_tapbuf, outputs open
 .subckt tapload_inverters inp inn vdd vss
 Ntail1 tail vss vdd vdd pmos_rvt l=20n nfin=1
 Ntail2 tail vss vdd vdd pmos_rvt l=20n nfin=1
@@ -50,6 +52,8 @@ Cwd dmid vss {0.15f*wire_scale}
 * extra load on the first tap: a whole restorer (a), dll_tapload (b), the input half with inverters (c), none (d)
 xa inp inn ap an a2p a2n a3p a3n vreg vdd 0 slice
 xla ap an aout vreg vdd 0 dll_tapbuf
+* Every restorer output carries a load, because a bare one collapses the time step.
+Caout aout 0 2f
 xb inp inn bp bn b2p b2n b3p b3n vreg vdd 0 slice
 xlb bp bn vdd 0 dll_tapload
 xc inp inn cp cn c2p c2n c3p c3n vreg vdd 0 slice

@@ -129,3 +129,8 @@ The input half with the inverters kept as inverters (copy c above) matches the w
 next stage. In the line deck of p0 at tt it moved tap 0 to tap 8 by +15 / -18 fs instead of +129 / +94 fs, but
 its `mid` and `dmid` nodes swing rail to rail, and the deck took 17.8 s against 15.7 s with the capacitors.
 We kept the capacitors because the 15 fs a stage is a small part of every margin above.
+
+The dev testbench's restorer outputs (`aout`, `ro2`, `ro3`) later got 2 fF loads each, because a bare restorer
+output is what collapsed the time step in the line (note "Benches: time step collapse at the dummy's restorer
+outputs"). Rerun at tt with the CI header of f35fc88, every shift in it moved by 1 fs at most (copy b: tap -1.2
+/ -1.4 fs, next stage +14.1 / +18.0 fs).
