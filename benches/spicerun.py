@@ -230,7 +230,8 @@ def kit_schematic(cell):
     return f".subckt {cell}_sch {' '.join(ports)}\n{body}\n.ends {cell}_sch"
 
 
-# A transient whose step collapses at a coarse limit is run once more at 1 ps, where no run has collapsed.
+# A transient whose step collapses has an edge that the netlist or the bench must mend, so it fails. It is
+# never run again at a finer step.
 COLLAPSE = re.compile(r"timestep too small", re.IGNORECASE)
 TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+uic)\s*$", re.MULTILINE)
 FINEST_STEP = 1e-12
@@ -263,11 +264,8 @@ def run(deck, folder, name, minutes=40):
 
 def run_once(deck, folder, name, minutes):
     text, collapsed = ngspice(clamped_start(deck, folder, name, minutes), folder, name, minutes)
-    finer = finer_step(deck) if collapsed else None
-    if finer:
-        os.replace(folder / f"{name}.log", folder / f"{name}.collapsed.log")
-        print(f"* {name}: the time step collapsed, so it is run again with a {FINEST_STEP * 1e12:g} ps limit")
-        return run_once(finer, folder, name, minutes)
+    if collapsed:
+        raise SimulationError(f"{name}: the time step collapsed, see {folder / f'{name}.log'}")
     check(text, name, folder / f"{name}.log")
     return text
 
@@ -346,31 +344,6 @@ def clamped_start(deck, folder, name, minutes):
     body = IC_CARD.sub("", deck)
     body = CONTROL.sub(lambda block: clamps + "\n" + block.group(0), body, count=1)
     return TRAN.sub(lambda tran: tran.group(1) + tran.group(2), body, count=1)
-
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    """Value of a SPICE number such as 0.25p or 1e-12, or None where it is not one."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip(), re.IGNORECASE)
-    if not match:
-        return None
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
-
-
-def finer_step(deck):
-    """The deck with its transient's step limit cut to FINEST_STEP, or None where it is that fine already."""
-    match = TRAN.search(deck)
-    if not match:
-        return None
-    limit = spice_number(match.group(2))
-    if limit is None:
-        # a limit from a .csparam ($&name) is taken as coarser than FINEST_STEP
-        limit = float("inf")
-    if limit <= FINEST_STEP * 1.001:
-        return None
-    return deck[:match.start(2)] + f"{FINEST_STEP:.4e}" + deck[match.end(2):]
 
 
 # A bench's circuit lives in a plain deck under benches/. Its line ".include corner.inc" stands for the corner's

@@ -171,15 +171,6 @@ def test_initial_conditions_and_copy_names():
     assert linechar.copy_name("icp", 2) is None
 
 
-def test_finer_step_rewrites_only_a_coarse_transient():
-    deck = "* title\n.control\ntran 5.0000e-12 4.000000e-09 0 2.5000e-12 uic\n.endc\n.end"
-    finer = spicerun.finer_step(deck)
-    assert "tran 5.0000e-12 4.000000e-09 0 1.0000e-12 uic" in finer
-    assert finer.replace("1.0000e-12 uic", "2.5000e-12 uic") == deck
-    assert spicerun.finer_step(finer) is None
-    assert spicerun.finer_step("* title\n.control\nop\n.endc\n.end") is None
-
-
 def starting_table(folder, deck, rows=("0 0.5 0.2 0.7 1e-3", "1e-15 0.45 0.25 0.7 2e-3", "2e-15 0.4 0.3 0.7 3e-3")):
     """Stands in for ngspice's listing run: writes the node table that the uic start would give."""
     if "tran 1.0000e-13 3.0000e-11 0 1.0000e-12 uic" not in deck:
@@ -251,7 +242,7 @@ def test_gate_capacitor_keeps_its_preset(tmp_path):
     assert abs(vctrl[0] - 0.36) < 1e-3 and abs(vctrl[-1] - 0.36) < 2e-3
 
 
-def test_run_repeats_a_collapsed_transient_at_the_finest_step(tmp_path, monkeypatch):
+def test_collapsed_transient_fails_and_is_not_run_again(tmp_path, monkeypatch):
     decks = []
 
     def ngspice(argv, cwd, **options):
@@ -259,20 +250,19 @@ def test_run_repeats_a_collapsed_transient_at_the_finest_step(tmp_path, monkeypa
         if starting_table(cwd, deck):
             return subprocess.CompletedProcess(argv, 0, "No. of Data Rows : 3\n", "")
         decks.append(deck)
-        collapsed = "2.5000e-12\n" in deck or "always" in deck
+        collapsed = "collapse" in deck
         log = "doAnalyses: TRAN:  Timestep too small\n" if collapsed else "No. of Data Rows : 10\n"
         return subprocess.CompletedProcess(argv, 0, log, "")
 
     monkeypatch.setattr(spicerun.subprocess, "run", ngspice)
     deck = "* title\n.control\ntran 5.0000e-12 4.000000e-09 0 2.5000e-12 uic\n.endc\n.end"
-    assert "Data Rows" in spicerun.run(deck, tmp_path, "collapse")
-    assert len(decks) == 2 and "1.0000e-12\n" in decks[1] and "uic" not in decks[1]
-    assert (tmp_path / "collapse.collapsed.log").is_file()
+    assert "Data Rows" in spicerun.run(deck, tmp_path, "steady")
+    assert len(decks) == 1
 
     decks.clear()
-    with pytest.raises(spicerun.SimulationError):
-        spicerun.run("* always\n" + deck, tmp_path, "twice")
-    assert len(decks) == 2
+    with pytest.raises(spicerun.SimulationError, match="collapsed"):
+        spicerun.run("* collapse\n" + deck, tmp_path, "collapse")
+    assert len(decks) == 1 and "2.5000e-12" in decks[0]
 
 
 def test_kit_views():
@@ -479,20 +469,6 @@ def test_plain_deck_refuses_unknown_parameter_and_missing_title(tmp_path):
         spicerun.plain_deck(deck, corner, {"period": 1e-10})
     with pytest.raises(spicerun.SimulationError):
         spicerun.plain_deck(tmp_path / "missing.sp", corner)
-
-
-def test_finer_step_takes_a_named_limit_as_coarse():
-    deck = "* t\n.csparam tmax=2p\n.control\ntran 0.1p 1n 0 $&tmax uic\n.endc\n.end"
-    assert "tran 0.1p 1n 0 1.0000e-12 uic" in spicerun.finer_step(deck)
-
-
-def test_finer_step_reads_unit_suffixes():
-    assert spicerun.spice_number("0.25p") == pytest.approx(0.25e-12)
-    assert spicerun.spice_number("2MEG") == pytest.approx(2e6)
-    assert spicerun.spice_number("1e-12") == pytest.approx(1e-12)
-    assert spicerun.spice_number("$&tmax") is None
-    assert spicerun.finer_step("* t\n.control\ntran 0.1p 1n 0 0.25p uic\n.endc\n.end") is None
-    assert "1.0000e-12 uic" in spicerun.finer_step("* t\n.control\ntran 0.1p 1n 0 2ps uic\n.endc\n.end")
 
 
 def test_failed_operating_point_is_repeated_once_with_the_larger_shunt(tmp_path, monkeypatch):

@@ -354,8 +354,6 @@ def test_step_limit_sets_the_transient_only():
     coarse = pfd.step_limit(deck, 1e-12)
     assert "tran 0.1p $&tstop 0 1.0000e-12 uic" in coarse and "5e-13" not in coarse
     assert coarse.replace("1.0000e-12", "5e-13") == deck
-    # a limit this fine is never coarsened again when a step collapses
-    assert spicerun.finer_step(pfd.step_limit(deck, pfd.ZERO_STEP)) is None
     with pytest.raises(spicerun.SimulationError):
         pfd.step_limit(deck.replace(" uic", ""), 1e-12)
 
