@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Line bench: delay against the filter voltage in every band through the regulator, and K times I_CP."""
+"""Line bench: delay against the filter voltage in every band through the regulator, and the regulator's bandwidth
+and phase margin under that running line."""
 
 import sys
 import tomllib
@@ -9,23 +10,20 @@ import numpy as np
 import linechar
 import measure
 import pumpchar
-from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds
+import regulator
+from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds, side_by_side
 
-# At ff_cold one run of twenty collapsed at the clock driver with linechar.RUNNING_STEP and was repeated at
-# 1 ps. The cycles and the edges left out stay as linechar has them, because band 3 at vlo at ss_hot still
-# moves by 4 ps between its third and fifth edges.
+# Every line run serves both the delay rows and the regulator's K and load, so it runs at the regulator's
+# levels and is metered. The cycles and the settling edges stay as linechar has them, because band 3 at vlo
+# at ss_hot still moves by 4 ps between its third and fifth edges.
 MAX_STEP = linechar.RUNNING_STEP
 HOLD = linechar.ONE_PERIOD_HOLD
+CYCLES = 10
+SETTLE = 4
 
 # The offset rows take the regulator offset row's limit off each end of the window, referred to vctrl.
 CONFIG = ROOT / "signoff/capvane.toml"
 OFFSET_ROW = "regulator_offset"
-
-
-def sweep_levels(window):
-    """vlo, vmid and vhi from dll_bias, with a point halfway between each pair."""
-    low, middle, high = window["vlo"], window["vmid"], window["vhi"]
-    return np.array([low, (low + middle) / 2, middle, (middle + high) / 2, high])
 
 
 def overlap_pct(fast, slow):
@@ -39,29 +37,6 @@ def overlap_pct(fast, slow):
 def point_index(count):
     """Where vlo, vmid and vhi sit in a sweep of count rising levels."""
     return {"vlo": 0, "vmid": count // 2, "vhi": count - 1}
-
-
-def slopes(levels, delays):
-    """K = -d(delay)/d(vctrl) at vlo, vmid and vhi, from the sampled curve.
-
-    K is NaN where the line lost edges at that level, or where no neighbouring level runs. With one running
-    neighbour the difference is one-sided.
-    """
-    levels = np.asarray(levels, dtype=float)
-    delays = np.asarray(delays, dtype=float)
-    if levels.size < 3 or levels.shape != delays.shape or np.any(np.diff(levels) <= 0):
-        raise measure.MeasurementError("K needs at least three rising levels, each with a delay")
-
-    def at(index):
-        if not np.isfinite(delays[index]):
-            return float("nan")
-        near = [other for other in (index - 1, index + 1) if 0 <= other < levels.size and np.isfinite(delays[other])]
-        if not near:
-            return float("nan")
-        low, high = min(near + [index]), max(near + [index])
-        return -(delays[high] - delays[low]) / (levels[high] - levels[low])
-
-    return {point: at(index) for point, index in point_index(levels.size).items()}
 
 
 def spec_rows(path):
@@ -108,19 +83,26 @@ def allowance(limit, gain):
     return limit / gain
 
 
+def line_runs(corner, points, prefix):
+    """{(band, vctrl): regulator.line_point()} of one metered line run at each point."""
+    jobs = [(corner, band, vctrl, f"{prefix}_b{band}_v{vctrl * 1000:.0f}", CYCLES, SETTLE, MAX_STEP, HOLD)
+            for band, vctrl in points]
+    return dict(zip(points, side_by_side(lambda job: regulator.line_point(*job), jobs)))
+
+
 def main():
     corner = Corner()
-    period = 1 / 4e9
     window = linechar.window_levels(corner, "line_levels")
     for name, value in window.items():
         print(f"level_v_{name} = {value:.4f}")
-    levels = sweep_levels(window)
+    levels = regulator.line_levels(window)
 
     points = [(band, level) for band in range(4) for level in levels]
-    result = linechar.characterise(corner, period, points, "line", max_step=MAX_STEP, hold=HOLD)
+    runs = line_runs(corner, points, "line")
     curves = {band: [] for band in range(4)}
     lost = 0
-    for (band, level), (delay, vreg) in zip(points, result):
+    for band, level in points:
+        delay, vreg = runs[band, level]["delay"], runs[band, level]["vreg"]
         curves[band].append(delay)
         tag = f"b{band}_v{level * 1000:.0f}"
         print(f"vreg_v_{tag} = {vreg:.4f}")
@@ -135,7 +117,7 @@ def main():
     # The allowance is the regulator offset limit over the gain of the band that the row reads, measured under
     # the running line over the sweep's outermost interval. vreg_shift_mv is what the allowance moves vreg by.
     limit = offset_limit(spec_rows(CONFIG))
-    vregs = {band: [vreg for (point_band, _), (_, vreg) in zip(points, result) if point_band == band] for band in range(4)}
+    vregs = {band: [runs[band, level]["vreg"] for level in levels] for band in range(4)}
     offset_ends = {"vhi": (0, -1), "vlo": (3, 1)}
     shifted = []
     for end, (band, sign) in offset_ends.items():
@@ -144,10 +126,11 @@ def main():
         print(f"regulator_gain_b{band}_{end} = {gain:.4f}")
         print(f"allowance_mv_{end} = {step * 1e3:.2f}")
         shifted.append((band, window[end] + sign * step))
-    offsets = linechar.characterise(corner, period, shifted, "line_offset", max_step=MAX_STEP, hold=HOLD)
+    offsets = line_runs(corner, shifted, "line_offset")
     names = {"vhi": "delay_min_offset_ps", "vlo": "delay_max_offset_ps"}
-    for end, (band, level), (delay, vreg) in zip(offset_ends, shifted, offsets):
-        index = point_index(levels.size)[end]
+    for end, (band, level) in zip(offset_ends, shifted):
+        delay, vreg = offsets[band, level]["delay"], offsets[band, level]["vreg"]
+        index = point_index(len(levels))[end]
         print(f"level_v_offset_{end} = {level:.4f}")
         print(f"vreg_v_offset_{end} = {vreg:.4f}")
         print(f"vreg_shift_mv_{end} = {abs(vreg - vregs[band][index]) * 1e3:.2f}")
@@ -174,25 +157,11 @@ def main():
     else:
         print("* band overlap not measured: a band runs at fewer than two points")
 
-    ends = {point: window[point] for point in pumpchar.POINTS}
-    pump = pumpchar.currents(corner, range(4), "line_pump", levels=ends)
-
+    # regulator under the running line
     # beta takes the filter's measured capacitance at each level, which holds for a gate capacitor too.
+    ends = {point: window[point] for point in pumpchar.POINTS}
     cap = pumpchar.filter_capacitance(corner, range(4), "line_filter", levels=ends)
-    for point in pumpchar.POINTS:
-        print(f"filter_ff_{point} = {cap[0][point] * 1e15:.2f}")
-    for band in range(4):
-        gain = slopes(levels, curves[band])
-        for point, index in point_index(levels.size).items():
-            if not np.isfinite(gain[point]):
-                reason = "the line lost edges there" if not np.isfinite(curves[band][index]) else "no level beside it runs"
-                print(f"* band {band} at {point}: beta not measured, {reason}")
-                continue
-            i_cp = sum(pump[band][point]) / 2
-            product = gain[point] * i_cp
-            print(f"k_ps_per_v_b{band}_{point} = {gain[point] * 1e12:.1f}")
-            print(f"kicp_ff_b{band}_{point} = {product * 1e15:.2f}")
-            print(f"beta_b{band}_{point} = {product / cap[band][point]:.4f}")
+    regulator.report(corner, window, runs, cap)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
-#!/usr/bin/env python3
-"""Regulator bench: vctrl-to-vreg bandwidth and phase margin under the running line's load, against the loop."""
+"""Regulator bandwidth and phase margin under the running line's load, against the loop's bandwidth.
+
+The line bench runs the line at the levels below in every band and hands those runs to report().
+"""
 
 import copy
 import os
@@ -9,11 +11,9 @@ import numpy as np
 
 import linechar
 import measure
-import pumpchar
 import startup
 from macro import STIMULUS_CELLS
-from spicerun import (ROOT, Corner, SimulationError, child_cpu_seconds, figures, plain_deck, read_table, run, run_bench,
-                      side_by_side)
+from spicerun import ROOT, SimulationError, figures, plain_deck, read_table, run, side_by_side
 
 FREQUENCY = 4e9
 POINTS = ("vlo", "vmid", "vhi")
@@ -23,15 +23,9 @@ POINTS = ("vlo", "vmid", "vhi")
 # 20 mV apart around each level, at every level and corner.
 STEP = 0.02
 
-# Line runs: CYCLES input cycles after the release, of which the first SKIP are left out. Band 3 at vlo gets
-# only one delay more than the five that linechar needs at tt, so CYCLES stays.
-CYCLES = 8
+# The drift test leaves out only the first SKIP delays after the release, so that it watches the line from
+# earlier than the delay does.
 SKIP = 2
-
-# linechar.RUNNING_STEP moved the line current by 0.1% at tt. A 5 ps limit collapsed at the clock driver in
-# one run of six at tt.
-MAX_STEP = linechar.RUNNING_STEP
-HOLD = linechar.ONE_PERIOD_HOLD
 
 # A line that is losing edges first drifts: at ss_hot band 3 at vlo the delay fell 5% over the measured edges
 # before any went missing, while every running point at the three corners stays within 1.0%. A larger spread
@@ -170,27 +164,31 @@ def spread(table, release):
     return float(np.ptp(each) / np.mean(each))
 
 
-def line_point(corner, band, vctrl, name):
-    """(delay, mean vreg, mean line current) over whole cycles after SKIP cycles; the delay is NaN if the line
-    lost edges or is losing them."""
+def line_point(corner, band, vctrl, name, cycles, settle, max_step, hold):
+    """One metered line run at a band and level, as a dict.
+
+    delay is linechar's over the cycles after `settle`, NaN where the line lost edges, and vreg its mean vreg.
+    steady is False where the delays after SKIP spread by more than DRIFT. vreg_load and current are the means
+    of vreg and of the line current over whole cycles after `settle`.
+    """
     corner = own_folder(corner, name)
     period = 1 / FREQUENCY
     output = corner.folder / "linechar.txt"
-    text, release = linechar.deck(corner, period, [(band, vctrl)], name, cycles=CYCLES, max_step=MAX_STEP,
-                                  hold=HOLD)
+    text, release = linechar.deck(corner, period, [(band, vctrl)], name, cycles=cycles, max_step=max_step,
+                                  hold=hold)
     output.unlink(missing_ok=True)
     run(metered(text), corner.folder, name)
     os.replace(output, corner.folder / f"{name}.txt")
     table = read_table(corner.folder / f"{name}.txt")
     if "i(vsense)" not in table:
         raise SimulationError(f"{name}: the line current was not saved")
-    delay, _ = linechar.delays(table, 1, release, settle=SKIP)[0]
-    if np.isfinite(delay) and spread(table, release) > DRIFT:
-        delay = float("nan")
-    start = release + SKIP * period
-    stop = release + CYCLES * period
-    vreg = window_mean(table["time"], table["v(vreg0)"], start, stop)
-    return delay, vreg, window_mean(table["time"], table["i(vsense)"], start, stop)
+    delay, vreg = linechar.delays(table, 1, release, settle=settle)[0]
+    steady = bool(np.isfinite(delay) and spread(table, release) <= DRIFT)
+    start = release + settle * period
+    stop = release + cycles * period
+    return {"delay": delay, "vreg": vreg, "steady": steady,
+            "vreg_load": window_mean(table["time"], table["v(vreg0)"], start, stop),
+            "current": window_mean(table["time"], table["i(vsense)"], start, stop)}
 
 
 # small-signal regulator
@@ -257,10 +255,7 @@ def regulator_deck(corner, band, vctrl, load_ohm, load_farad, name):
         kept = {node: value for node, value in nodes.items() if copy_name(node, instance)}
         cards = startup.initial_conditions(kept, lambda node, instance=instance: copy_name(node, instance))
         lines.append(cards.replace(".ic ", ".nodeset "))
-    # The AC solution of this deck is fragile. With the merged netlist the Sparse solver returned a garbled
-    # loop gain above 180 MHz at ss_hot in band 1 at vhi (phase margin read 0), where the netlist as written
-    # and KLU both gave a clean one, so the deck keeps the netlist as written.
-    return plain_deck(DECK, corner, params, schematics=STIMULUS_CELLS, lines=lines, merged=False)
+    return plain_deck(DECK, corner, params, schematics=STIMULUS_CELLS, lines=lines)
 
 
 def regulator_point(corner, band, vctrl, load_ohm, load_farad, name):
@@ -314,35 +309,25 @@ def line_levels(levels):
     return [levels["vlo"], levels["vlo"] + STEP, levels["vmid"], levels["vhi"] - STEP, levels["vhi"]]
 
 
-def main():
-    corner = Corner()
-    before = child_cpu_seconds()
-    levels = linechar.window_levels(corner, "regulator_levels")
-    for point in POINTS:
-        print(f"window_v_{point} = {levels[point]:.4f}")
-
-    # running line
+def report(corner, levels, runs, filter_cap):
+    """Print K, beta, the regulator's bandwidth and phase margin at every band and window level, and the
+    bandwidth ratio and least phase margin, from the line runs {(band, vctrl): line_point()} at line_levels()
+    and the filter's capacitance {band: {point: farads}}."""
     sweep = line_levels(levels)
-    jobs = [(corner, band, vctrl, f"line_b{band}_v{vctrl * 1000:.0f}") for band in range(4) for vctrl in sweep]
-    runs = dict(zip(((band, vctrl) for _, band, vctrl, _ in jobs), parallel(line_point, jobs)))
     tags = [(band, point) for band in range(4) for point in POINTS]
     gains = {}
     line = {}
     for band in range(4):
-        delays = [runs[band, vctrl][0] for vctrl in sweep]
+        delays = [runs[band, vctrl]["delay"] if runs[band, vctrl]["steady"] else float("nan") for vctrl in sweep]
         gains |= {(band, point): gain for point, gain in
                   level_slopes(sweep, delays, {point: levels[point] for point in POINTS}).items()}
         for point in POINTS:
-            _, vreg, current = runs[band, levels[point]]
-            if current <= 0:
+            entry = runs[band, levels[point]]
+            if entry["current"] <= 0:
                 raise measure.MeasurementError(f"band {band} at {point}: the line draws no current from vreg")
-            line[band, point] = {"vreg": vreg, "current": current}
+            line[band, point] = {"vreg": entry["vreg_load"], "current": entry["current"]}
 
     capacitance = [line[tag]["current"] / (line[tag]["vreg"] * FREQUENCY) for tag in tags]
-
-    # beta takes the filter's measured capacitance at each level, which holds for a gate capacitor too.
-    filter_cap = pumpchar.filter_capacitance(corner, range(4), "regulator_filter",
-                                             levels={point: levels[point] for point in POINTS})
 
     # regulator under each load
     jobs = [(corner, band, levels[point], line[band, point]["vreg"] / line[band, point]["current"], farad,
@@ -366,6 +351,7 @@ def main():
             betas[tag] = loop_factor(gain, pump, filter_cap[band][point])
             print(f"filter_ff_{tag} = {filter_cap[band][point] * 1e15:.2f}")
             print(f"k_ps_per_v_{tag} = {gain * 1e12:.1f}")
+            print(f"kicp_ff_{tag} = {gain * pump * 1e15:.2f}")
             print(f"beta_{tag} = {betas[tag]:.4f}")
         else:
             print(f"* {tag}: the line lost edges at vctrl {levels[point]:.4f} V, so K is not measured")
@@ -387,8 +373,3 @@ def main():
     worst, margin = least(margins)
     print(f"* least phase margin at {worst}")
     print(f"phase_margin_deg = {margin:.2f}")
-    print(f"cpu_s = {child_cpu_seconds() - before:.1f}")
-
-
-if __name__ == "__main__":
-    run_bench(main)

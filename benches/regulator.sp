@@ -1,5 +1,8 @@
 Regulator under the running line's load: pump steered up, down, and idle with the loop broken
 .include corner.inc
+* With the merged netlist the Sparse solver garbled the loop gain above 180 MHz at ss_hot (band 1, vhi),
+* where KLU gave the same gain as the netlist as written, so this deck solves with KLU.
+.options klu
 
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}

@@ -145,7 +145,8 @@ def test_regulator_deck(tmp_path, monkeypatch):
     nodes = {"vreg": 0.45, "nbias": 0.3, "icp": 0.5, "xldo.gate": 0.2, "vctrl": 0.3}
     monkeypatch.setattr(regulator.startup, "operating_point", lambda *args: nodes)
     text = regulator.regulator_deck(corner, 3, 0.3125, 2961.37, 61.2e-15, "test")
-    filled(text, corner, merged=False)
+    filled(text, corner)
+    assert text.count(".options klu") == 1
     assert (param(text, "band0"), param(text, "band1")) == ("1", "1")
     assert param(text, "vctrl") == "0.312500" and param(text, "load_ohm") == "2961.4"
     assert float(param(text, "load_farad")) == pytest.approx(61.2e-15)

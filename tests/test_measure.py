@@ -118,7 +118,7 @@ def test_corner_needs_signoff():
         spicerun.Corner({})
 
 
-def test_band_overlap_and_slopes():
+def test_band_overlap():
     import line
 
     # bands as (shortest, longest): 200-260 and 250-320 overlap by 10 ps of a 60 ps band
@@ -126,11 +126,6 @@ def test_band_overlap_and_slopes():
     assert line.overlap_pct((200e-12, 240e-12), (250e-12, 320e-12)) == pytest.approx(-25.0, abs=0.01)
     with pytest.raises(measure.MeasurementError):
         line.overlap_pct((260e-12, 200e-12), (250e-12, 320e-12))
-
-    levels = np.array([0.2, 0.3, 0.4])
-    gains = line.slopes(levels, np.array([330e-12, 300e-12, 280e-12]))
-    assert gains["vlo"] == pytest.approx(300e-12)
-    assert gains["vhi"] == pytest.approx(200e-12)
 
 
 def test_pump_mismatch():
@@ -295,33 +290,6 @@ def test_window_levels_from_log():
     swapped = swapped.replace("v(vpre_check_high)", "v(vpre_check_low)").replace("v(vpre_x)", "v(vpre_check_high)")
     with pytest.raises(measure.MeasurementError):
         linechar.read_levels(swapped)
-
-
-def test_sweep_levels_and_lost_slopes():
-    import line
-
-    levels = line.sweep_levels({"vlo": 0.19, "vmid": 0.30, "vhi": 0.43})
-    assert levels == pytest.approx([0.19, 0.245, 0.30, 0.365, 0.43])
-
-    # 400 ps/V below vmid, 200 ps/V above it
-    levels = np.array([0.2, 0.25, 0.3, 0.35, 0.4])
-    delays = np.array([340e-12, 320e-12, 300e-12, 290e-12, 280e-12])
-    gains = line.slopes(levels, delays)
-    assert gains["vlo"] == pytest.approx(400e-12)
-    assert gains["vmid"] == pytest.approx(300e-12)
-    assert gains["vhi"] == pytest.approx(200e-12)
-
-    # a lost vlo has no K, and vmid falls back to its running side
-    lost = delays.copy()
-    lost[0] = np.nan
-    lost[1] = np.nan
-    gains = line.slopes(levels, lost)
-    assert np.isnan(gains["vlo"])
-    assert gains["vmid"] == pytest.approx(200e-12)
-    assert gains["vhi"] == pytest.approx(200e-12)
-
-    with pytest.raises(measure.MeasurementError):
-        line.slopes(levels[::-1], delays[::-1])
 
 
 def test_pump_currents_at_bias_levels():

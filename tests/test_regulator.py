@@ -225,3 +225,74 @@ def test_spread_of_a_running_and_a_losing_line():
     table["v(xline0.tap0p)"], table["v(xline0.tap8p)"] = table["v(xline0.tap8p)"], table["v(xline0.tap0p)"]
     with pytest.raises(measure.MeasurementError):
         regulator.spread(table, 1.5e-9)
+
+
+WINDOW = {"vlo": 0.20, "vmid": 0.325, "vhi": 0.45}
+
+
+def line_runs(steady=lambda band, vctrl: True):
+    """Line runs at the five levels of each band, K = 400 ps/V times (band + 1), 40 uA at 0.5 V."""
+    runs = {}
+    for band in range(4):
+        for vctrl in regulator.line_levels(WINDOW):
+            delay = 500e-12 - 400e-12 * (band + 1) * (vctrl - 0.2)
+            runs[band, vctrl] = {"delay": delay, "vreg": 0.5, "steady": steady(band, vctrl), "vreg_load": 0.5,
+                                 "current": 40e-6}
+    return runs
+
+
+def stub_regulator(monkeypatch, bandwidths, margins):
+    """regulator_point with 10 uA of pump current and the given {tag: value} where the default is not met."""
+    seen = []
+
+    def point(corner, band, vctrl, load_ohm, load_farad, name):
+        tag = name.removeprefix("regulator_")
+        seen.append((tag, load_ohm, load_farad))
+        return {"bandwidth": bandwidths.get(tag, 300e6), "phase_margin": margins.get(tag, 60.0),
+                "pump_up": 11e-6, "pump_dn": 9e-6, "vreg": 0.5}
+
+    monkeypatch.setattr(regulator, "regulator_point", point)
+    monkeypatch.setenv("CAPVANE_JOBS", "1")
+    return seen
+
+
+def reported(capsys):
+    return spicerun.figures(capsys.readouterr().out, ["bandwidth_ratio", "phase_margin_deg", "loop_bandwidth_mhz",
+                                                       "beta_b3_vlo", "k_ps_per_v_b1_vmid"])
+
+
+FILTER = {band: {point: 100e-15 for point in regulator.POINTS} for band in range(4)}
+
+
+@pytest.mark.parametrize("narrow, low", [("b1_vmid", "b2_vhi"), ("b2_vhi", "b1_vmid")])
+def test_report_of_the_line_runs(monkeypatch, capsys, narrow, low):
+    seen = stub_regulator(monkeypatch, {narrow: 200e6, low: 250e6}, {low: 50.0, narrow: 55.0})
+    regulator.report(None, WINDOW, line_runs(), FILTER)
+    found = reported(capsys)
+
+    # band 3 has the largest K: 1600 ps/V * 10 uA / 100 fF = 0.16, so the loop is at 101.86 MHz
+    assert found["k_ps_per_v_b1_vmid"] == pytest.approx(800, abs=0.1)
+    assert found["beta_b3_vlo"] == pytest.approx(0.16, abs=1e-4)
+    assert found["loop_bandwidth_mhz"] == pytest.approx(101.9, abs=0.1)
+    assert found["bandwidth_ratio"] == pytest.approx(200 / 101.859, rel=1e-3)
+    assert found["phase_margin_deg"] == pytest.approx(50.0)
+
+    # the running line's load: 0.5 V / 40 uA and 40 uA / (0.5 V * 4 GHz)
+    assert len(seen) == 12
+    assert all(ohm == pytest.approx(12.5e3) and farad == pytest.approx(20e-15) for _, ohm, farad in seen)
+
+
+def test_report_without_a_steady_line(monkeypatch, capsys):
+    stub_regulator(monkeypatch, {}, {})
+    runs = line_runs(steady=lambda band, vctrl: not (band == 2 and vctrl == WINDOW["vmid"]))
+    regulator.report(None, WINDOW, runs, FILTER)
+    out = capsys.readouterr().out
+    assert "* b2_vmid: the line lost edges" in out
+    assert "bandwidth_ratio" not in out.replace("so bandwidth_ratio is not printed", "")
+    assert "phase_margin_deg = 60.00" in out
+
+    # a line that draws nothing from vreg is a broken run
+    runs = line_runs()
+    runs[1, WINDOW["vhi"]]["current"] = 0.0
+    with pytest.raises(measure.MeasurementError):
+        regulator.report(None, WINDOW, runs, FILTER)
