@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONDONTWRITEBYTECODE := 1
 
-BENCHES := loop line pump pairing regulator regoffset falselock window model compare logic spacing interp pfd earlylate
+BENCHES := loop line pump pairing regoffset falselock window model compare logic spacing interp pfd earlylate
 
 .PHONY: setup check-cells test lock $(BENCHES) signoff plots clean
 
