@@ -115,7 +115,7 @@ def main():
 
     # offset allowance at each end
     # The allowance is the regulator offset limit over the gain of the band that the row reads, measured under
-    # the running line over the sweep's outermost interval. vreg_shift_mv is what the allowance moves vreg by.
+    # the running line over the 20 mV next to the window end. vreg_shift_mv is what the allowance moves vreg by.
     limit = offset_limit(spec_rows(CONFIG))
     vregs = {band: [runs[band, level]["vreg"] for level in levels] for band in range(4)}
     offset_ends = {"vhi": (0, -1), "vlo": (3, 1)}
