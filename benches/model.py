@@ -37,12 +37,14 @@ COMPARE_PERIOD = 250e-12
 COMPARE_STEP = 10e-12
 COMPARE_ICODE = 12
 
-# The PFD is enabled once the regulator has pulled vreg down from its start, then the loop settles before the
-# step. On the cells of 668552e the line delay is flat within 0.05 ps from the second edge after the release at
-# tt and from the third at ss_hot and ff_cold, and the last four delays before the step lie within 0.13 ps at tt
-# and 0.10 ps at ss_hot. On older cells a hold of 10 cycles instead of 7 moved the step error by 0.02 points.
-COMPARE_HOLD = 7
-COMPARE_SETTLE = 8
+# The line is released one period after the start, the PFD is enabled once the regulator has pulled vreg down
+# from its start, and the loop settles before the step. The line delay is flat within 0.01 ps from the first
+# edge after the release at tt, and the loop's own pull to its static error after the enable decays with the
+# step response's time constant, so it does not bend the fit. Against a release after two periods, a hold of 7
+# and a settle of 8, this moved the step error by 0.02 points at tt and cut the run by 7 of its 44 cycles.
+COMPARE_RELEASE = 1
+COMPARE_HOLD = 3
+COMPARE_SETTLE = 6
 
 # pfd_en must reach the PFD inside restored tap 0's high phase. The PFD arms DN as soon as pfd_en rises but UP
 # only after tap 0's next fall, so with the line running in lock an enable just ahead of a tap 8 edge lets that
@@ -383,10 +385,11 @@ def compare_band(corner, levels, results):
     """The band whose delay at vmid is nearest one period, its curve towards the window's end on the side where
     it reaches one period, and closely spaced points along the step's path from its lock point.
 
-    At ss_hot band 0 reaches 250 ps only close to vhi, so the points must not be centred on vmid. Bands 1 and
-    2 run first, and a third only where both lie on one side of the period.
+    At ss_hot band 0 reaches 250 ps only close to vhi, so the points must not be centred on vmid. Band 1 runs
+    first, and then one band at a time on the side where the period lies, until two adjacent bands bracket it
+    or no band is left on that side.
     """
-    tried = [1, 2]
+    tried = [1]
     middle = modelfit.middle_delays(corner, tried, levels["vmid"], "compare_bands")
     wanted = bands_wanted(middle, tried, COMPARE_PERIOD)
     while wanted:
@@ -551,7 +554,7 @@ def enable_time(release, period=COMPARE_PERIOD):
 def transistor_step(corner, band, vctrl):
     """Line delay of each edge after the release, and the index of the first edge after the step."""
     period = COMPARE_PERIOD
-    release = period * round(linechar.SETTLE / period)
+    release = COMPARE_RELEASE * period
     step_edge = int(round(release / period)) + COMPARE_HOLD + COMPARE_SETTLE
     edges = step_edge + COMPARE_AFTER + 2
     source, times = clock_source(period, COMPARE_STEP, step_edge, edges)

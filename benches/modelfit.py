@@ -39,11 +39,11 @@ LAG_MAX = 100e-12
 
 # Phase errors of the PFD copies, each run early and late. Near lock the PFD and pump give more charge per
 # picosecond than at 8 ps, so the model takes the gain against the error's size. Every cycle of a copy is
-# alike once the PFD is enabled, so the charge is taken over PFD_CYCLES after PFD_SETTLE. At tt the third cycle
-# after the enable gave every gain within 0.01% of the mean of the third and fourth, so one cycle is measured.
-# The overlap is the mean of two pulses, so it takes those of the cycle before the window and the window's own,
-# which gave the same overlap as the two later ones within 0.001 ps.
-PFD_SETTLE = 2
+# alike once the PFD is enabled, so the charge is taken over PFD_CYCLES after PFD_SETTLE. At tt the second cycle
+# after the enable gave every charge within 0.07% of the third's and the overlap 0.02 ps wider, for a quarter
+# less CPU, so the second cycle is measured. The overlap is the mean of two pulses, so it takes those of the
+# cycle before the window and the window's own.
+PFD_SETTLE = 1
 PFD_CYCLES = 1
 PFD_ERRORS = (1e-12, 3e-12, 8e-12)
 
@@ -62,9 +62,11 @@ MEASURED_POINTS = 16
 # start stayed. A 5 ps step moved the gain by 1% and collapsed the stair run at the clock driver.
 LINE_STEP = FIT_PERIOD / 80
 
-# At ff_cold the band 0 stairs and the step run both collapsed at 3.125 ps and were repeated at 1 ps, which
-# doubled the bench's time there, so the fast corners keep 2.5 ps. So does the compare bench, whose step error
-# at ss_hot moved from 5.53 to 5.14% at 3.125 ps.
+# The step run's clock net carries the wire load of a local net, as every net inside the cells does.
+CLOCK_WIRE = "Cwclk clk_in 0 {0.15f*wire_scale}"
+
+# The compare bench keeps 2.5 ps, because its step error at ss_hot moved from 5.53 to 5.14% at 3.125 ps on
+# older cells.
 FINE_LINE_STEP = 2.5e-12
 
 
@@ -205,11 +207,9 @@ def middle_delays(corner, bands, level, name="model_bands", reach=2):
 
 
 def line_step_limit(corner):
-    """Step limit of the line runs: the corner's own `line_step` where a bench sets one, else by the corner."""
+    """Step limit of the line runs: the corner's own `line_step` where a bench sets one, else LINE_STEP."""
     given = getattr(corner, "line_step", None)
-    if given:
-        return given
-    return FINE_LINE_STEP if corner.name.startswith("ff") else LINE_STEP
+    return given if given else LINE_STEP
 
 
 def stair_bounds(release, count, reach=1, period=FIT_PERIOD):
@@ -700,10 +700,25 @@ def line_step(corner, band, level, fall, drop, tau, name="model_step"):
                           flags=re.MULTILINE)
     if count != 1:
         raise SimulationError(f"{name}: the line deck's vctrl source was not found")
+    text = clock_wire(text, name)
     output = corner.folder / f"{name}.txt"
     output.unlink(missing_ok=True)
     run(text, corner.folder, name)
     return step_figures(read_table(output), release, moments, fall, drop, tau)
+
+
+def clock_wire(text, name="model_step"):
+    """The copies deck with a local net's wire load on clk_in, which the bench's clock buffer drives.
+
+    Without it the buffer's output falls in about 6 ps into two receivers' gates alone, trapezoidal
+    integration rings on it at a 3.125 ps step, and at ff_cold the step run's time step collapsed on clk_in
+    at the input's fourth fall after the release (1.026 ns).
+    """
+    text, count = re.subn(r"^(xclkbuf 0 vbench clk_src clk_in \S+)$", lambda match: match.group(1) + "\n" + CLOCK_WIRE,
+                          text, flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError(f"{name}: the line deck's clock buffer was not found")
+    return text
 
 
 def step_moments(release, period=FIT_PERIOD):

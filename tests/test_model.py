@@ -157,9 +157,10 @@ def test_below_range_fails_on_an_unknown_lock_after_reset():
 
 
 def test_pfd_enable_comes_after_the_hold_and_past_the_input_fall():
-    # 7 cycles after a release at 500 ps, then 75 ps on
-    assert model.enable_time(500e-12, 250e-12) == pytest.approx(2325e-12, abs=1e-15)
-    assert model.enable_time(1000e-12, 250e-12) == pytest.approx(2825e-12, abs=1e-15)
+    # 3 cycles after a release at 250 ps, then 75 ps on
+    assert model.COMPARE_HOLD == 3
+    assert model.enable_time(250e-12, 250e-12) == pytest.approx(1075e-12, rel=0, abs=1e-15)
+    assert model.enable_time(1000e-12, 250e-12) == pytest.approx(1825e-12, rel=0, abs=1e-15)
     with pytest.raises(SimulationError, match="fall"):
         model.enable_time(520e-12, 250e-12)
 
@@ -178,12 +179,12 @@ def test_transistor_step_releases_the_pfd_at_its_enable_time(monkeypatch, tmp_pa
     corner = types.SimpleNamespace(folder=tmp_path)
     with pytest.raises(SimulationError, match="stopped"):
         model.transistor_step(corner, 1, 0.33)
-    release = model.COMPARE_PERIOD * round(model.linechar.SETTLE / model.COMPARE_PERIOD)
+    release = model.COMPARE_RELEASE * model.COMPARE_PERIOD
     enable = re.search(r"^Vpfd_en pfd_en_src 0 PULSE\(0 \{vdd\} (\S+) ", decks[0], re.MULTILINE)
     line = re.search(r"^Vline_en line_en_src 0 PULSE\(0 \{vdd\} (\S+) ", decks[0], re.MULTILINE)
-    assert float(line.group(1)) == pytest.approx(release, abs=1e-15)
-    assert float(enable.group(1)) == pytest.approx(model.enable_time(release), abs=1e-15)
-    assert float(enable.group(1)) - float(line.group(1)) == pytest.approx(7 * 250e-12 + 75e-12, abs=1e-15)
+    assert float(line.group(1)) == pytest.approx(250e-12, rel=0, abs=1e-15)
+    assert float(enable.group(1)) == pytest.approx(model.enable_time(release), rel=0, abs=1e-15)
+    assert float(enable.group(1)) - float(line.group(1)) == pytest.approx(3 * 250e-12 + 75e-12, rel=0, abs=1e-15)
 
 
 def test_step_needs_a_settled_loop_before_it():
@@ -211,7 +212,7 @@ def test_hold_time_takes_the_worst_leakage_in_either_order():
     leak = [(0.2, -2e-12), (0.3, 4e-12)]
     worst, hold, cycles = model.hold_figures(curves, leak, 150e-15)
     assert (worst, hold, cycles) == model.hold_figures(curves, leak[::-1], 150e-15)
-    assert worst == pytest.approx(4e-12)
+    assert worst == pytest.approx(4e-12, rel=1e-6, abs=0)
     # 5 ps at the steepest 1000 ps/V is 5 mV, and 150 fF * 5 mV / 4 pA is 187.5 us, 70312.5 cycles of 8/3 ns
     assert hold == pytest.approx(187.5e-6, rel=1e-6)
     assert cycles == 70312
@@ -254,9 +255,9 @@ def test_compare_band_brackets_one_period_towards_the_window_end(monkeypatch):
     assert list(curves) == [0] and measured == (0,)
     band, vctrl = model.lock_point(curves, 250e-12)
     assert vctrl == pytest.approx(0.43 - 4 / 330, abs=1e-4)
-    # bands 1 and 2 both lie above one period at vmid, so band 0 is run too and no other
+    # band 1 lies above one period at vmid, so band 0 is run next and no other
     assert [name for name, _ in picks] == ["compare_bands", "compare_bands"]
-    assert [runs for _, runs in picks] == [[(1, [0.30]), (2, [0.30])], [(0, [0.30])]]
+    assert [runs for _, runs in picks] == [[(1, [0.30])], [(0, [0.30])]]
     assert stairs[0] == (0, [0.30, pytest.approx(0.365), 0.43])
     # the path runs from 30 mV under the lock point to 5 mV over it, 5 mV apart
     path = stairs[1][1]
@@ -272,8 +273,8 @@ def test_compare_band_brackets_one_period_towards_the_window_end(monkeypatch):
     curves, _ = model.compare_band(None, levels, {})
     band, vctrl = model.lock_point(curves, 250e-12)
     assert band == 1
-    # band 2 loses its edges, so bands 0 and 3 are run as well
-    assert [runs for _, runs in picks] == [[(1, [0.30]), (2, [0.30])], [(0, [0.30]), (3, [0.30])]]
+    # band 1 lies below one period, so band 2 is run next, and it loses its edges, so bands 0 and 3 as well
+    assert [runs for _, runs in picks] == [[(1, [0.30])], [(2, [0.30])], [(0, [0.30]), (3, [0.30])]]
     assert stairs[0] == (1, [0.19, pytest.approx(0.245), 0.30])
     assert vctrl == pytest.approx(0.45 - 50 / 300, abs=1e-4)
 
@@ -313,7 +314,7 @@ def test_middle_delays_leave_out_bands_that_fail_or_lose_edges(monkeypatch, caps
     monkeypatch.setattr(modelfit, "line_stairs", line_stairs)
     monkeypatch.setattr(modelfit.linechar, "JOBS", 2)
     found = modelfit.middle_delays(None, range(4), 0.325, "bands")
-    assert found == {0: pytest.approx(200e-12), 2: pytest.approx(280e-12)}
+    assert found == {0: pytest.approx(200e-12, rel=1e-6, abs=0), 2: pytest.approx(280e-12, rel=1e-6, abs=0)}
     # one stair a band, each in a run of its own, long enough for a line of two periods
     assert sorted(asked) == [(f"bands{band}", [(band, [0.325])], 2) for band in range(4)]
     assert "band 1 at vctrl 0.325 V could not be simulated" in capsys.readouterr().out
@@ -338,7 +339,7 @@ def test_regulator_corner_frequency():
 def test_preset_time_constant():
     time = np.linspace(0, 40e-9, 4001)
     value = np.where(time < 1e-9, 0.2, 0.45 - 0.25 * np.exp(-(time - 1e-9) / 3.5e-9))
-    assert modelfit.settling_tau(time, value, 1e-9) == pytest.approx(3.5e-9, rel=0.01)
+    assert modelfit.settling_tau(time, value, 1e-9) == pytest.approx(3.5e-9, rel=0.01, abs=0)
     with pytest.raises(measure.MeasurementError):
         modelfit.settling_tau(time, np.full(time.size, 0.3), 1e-9)
 
@@ -375,7 +376,7 @@ class NetlistCorner:
 
 
 def test_capacitor_is_read_from_its_cell():
-    assert modelfit.capacitance(NetlistCorner("model_netlist_cp.sp", 1.2), "dll_cp", "Cfilt") == pytest.approx(180e-15)
+    assert modelfit.capacitance(NetlistCorner("model_netlist_cp.sp", 1.2), "dll_cp", "Cfilt") == pytest.approx(180e-15, rel=1e-6, abs=0)
     with pytest.raises(SimulationError):
         modelfit.capacitance(NetlistCorner("model_netlist_nocap.sp", 1.0), "dll_cp", "Cfilt")
     with pytest.raises(SimulationError):
@@ -384,9 +385,9 @@ def test_capacitor_is_read_from_its_cell():
 
 def test_filter_is_interpolated_between_levels():
     cap = [(0.2, 190.231e-15), (0.325, 172.0415e-15), (0.45, 126.8832e-15)]
-    assert modelfit.filter_at({"cap": cap}, 0.2625) == pytest.approx(181.136e-15, rel=1e-4)
-    assert modelfit.filter_at({"cap": cap}, 0.45) == pytest.approx(126.8832e-15)
-    assert modelfit.filter_at({"cap": cap}, 0.3875) == pytest.approx(149.462e-15, rel=1e-4)
+    assert modelfit.filter_at({"cap": cap}, 0.2625) == pytest.approx(181.136e-15, rel=1e-4, abs=0)
+    assert modelfit.filter_at({"cap": cap}, 0.45) == pytest.approx(126.8832e-15, rel=1e-6, abs=0)
+    assert modelfit.filter_at({"cap": cap}, 0.3875) == pytest.approx(149.462e-15, rel=1e-4, abs=0)
 
 
 # regulator lag and gain from a vctrl step under the running line
@@ -412,7 +413,7 @@ def test_step_lag_is_recovered(tau, lag):
     found, final = modelfit.step_lag(start, delays, moved, moments, -0.01, 0.0, tau)
     assert found == pytest.approx(lag, abs=0.5e-12)
     # the move of one step, not of both
-    assert final == pytest.approx(5e-12, rel=0.02)
+    assert final == pytest.approx(5e-12, rel=0.02, abs=0)
 
 
 def test_step_lag_is_told_from_a_slower_pole():
@@ -427,7 +428,7 @@ def test_step_gain_keeps_its_sign_and_size():
     # a rising step that shortens the line by 4 ps, not a falling one that lengthens it by 6 ps
     start, delays, moved, moments = step_run(150e-12, step=0.01, gain=-400e-12, lag=10e-12)
     _, final = modelfit.step_lag(start, delays, moved, moments, 0.01, 0.0, 150e-12)
-    assert final == pytest.approx(-4e-12, rel=0.02)
+    assert final == pytest.approx(-4e-12, rel=0.02, abs=0)
 
 
 def test_step_lag_allows_for_the_fall_limit():
@@ -458,7 +459,7 @@ def test_step_lag_reaches_the_level_shift_regulator_at_ss_hot():
     start, delays, moved, moments = step_run(101e-12, lag=54e-12)
     found, final = modelfit.step_lag(start, delays, moved, moments, -0.01, 0.0, 101e-12)
     assert found == pytest.approx(54e-12, abs=0.5e-12)
-    assert final == pytest.approx(5e-12, rel=0.02)
+    assert final == pytest.approx(5e-12, rel=0.02, abs=0)
 
 
 def test_step_lag_fails_on_its_bounds():
@@ -492,8 +493,8 @@ def test_cycle_charge():
     time = np.linspace(0, 2.5e-9, 25001)
     # 100 uA for 10 ps in every 250 ps cycle is 1 fC a cycle
     current = np.where(np.mod(time, 250e-12) < 10e-12, 100e-6, 0.0)
-    assert modelfit.cycle_charge(time, current, 0.5e-9, 2.0e-9, 250e-12) == pytest.approx(1e-15, rel=0.01)
-    assert modelfit.cycle_charge(time, -current, 0.5e-9, 2.0e-9, 250e-12) == pytest.approx(-1e-15, rel=0.01)
+    assert modelfit.cycle_charge(time, current, 0.5e-9, 2.0e-9, 250e-12) == pytest.approx(1e-15, rel=0.01, abs=0)
+    assert modelfit.cycle_charge(time, -current, 0.5e-9, 2.0e-9, 250e-12) == pytest.approx(-1e-15, rel=0.01, abs=0)
 
 
 def test_preset_cycles_come_from_the_logic():
@@ -527,10 +528,12 @@ def stair_table(levels, delay_of, release=0.5e-9, period=250e-12, lose=None, rea
             "i(vsense)": np.full(time.size, 150e-6)}, release
 
 
-@pytest.mark.parametrize("name, limit", [("tt", 3.125e-12), ("ss_hot", 3.125e-12), ("ff_cold", 2.5e-12)])
-def test_line_runs_take_80_steps_a_cycle_except_at_the_fast_corner(name, limit):
-    assert modelfit.line_step_limit(types.SimpleNamespace(name=name)) == pytest.approx(limit, rel=1e-9)
-    assert modelfit.line_step_limit(types.SimpleNamespace(name=name, line_step=2.5e-12)) == pytest.approx(2.5e-12)
+@pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold"])
+def test_line_runs_take_80_steps_a_cycle_unless_the_bench_sets_a_limit(name):
+    # pytest.approx allows 1e-12 absolutely by default, which would pass any step limit
+    assert modelfit.line_step_limit(types.SimpleNamespace(name=name)) == pytest.approx(3.125e-12, rel=1e-9, abs=0)
+    given = types.SimpleNamespace(name=name, line_step=2.5e-12)
+    assert modelfit.line_step_limit(given) == pytest.approx(2.5e-12, rel=1e-9, abs=0)
 
 
 def test_stairs_give_each_level_its_own_delay():
@@ -590,8 +593,8 @@ def test_stair_takes_the_end_of_a_geometric_settling():
     assert modelfit.settled_delay(edges) == pytest.approx(300e-12, abs=1e-16)
     assert modelfit.settled_delay(600e-12 - edges) == pytest.approx(300e-12, abs=1e-16)
     # settled edges, and a slow creep that is no geometric settling, are averaged
-    assert modelfit.settled_delay([250.01e-12, 250.0e-12, 250.01e-12]) == pytest.approx(250.005e-12)
-    assert modelfit.settled_delay([277.23e-12, 277.34e-12, 277.43e-12]) == pytest.approx(277.385e-12)
+    assert modelfit.settled_delay([250.01e-12, 250.0e-12, 250.01e-12]) == pytest.approx(250.005e-12, rel=1e-6, abs=0)
+    assert modelfit.settled_delay([277.23e-12, 277.34e-12, 277.43e-12]) == pytest.approx(277.385e-12, rel=1e-6, abs=0)
 
 
 def test_stair_curve_refuses_a_delay_that_rises_with_vctrl():
@@ -726,8 +729,8 @@ def test_rms_difference_of_two_responses():
     assert model.rms_difference(model_run, transistor, 4, 6) == pytest.approx(0.0, abs=1e-9)
     slower = np.concatenate([before, 260 - 10 * 0.8 ** np.arange(20)])
     expected = np.sqrt(np.mean((10 * 0.8 ** np.arange(20) - 10 * 0.6 ** np.arange(20)) ** 2))
-    assert model.rms_difference(slower, transistor, 6, 6) == pytest.approx(expected, rel=1e-9)
-    assert model.rms_difference(transistor, slower, 6, 6) == pytest.approx(expected, rel=1e-9)
+    assert model.rms_difference(slower, transistor, 6, 6) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert model.rms_difference(transistor, slower, 6, 6) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_rms_difference_refuses_short_or_garbled_responses():
@@ -748,8 +751,8 @@ def test_path_slopes_of_a_known_curve():
     levels = 0.36 + np.arange(-0.035, 0.0101, 0.005)
     curve = [(level, 250e-12 - 500e-12 * (level - 0.36) + 2000e-12 * (level - 0.36) ** 2) for level in levels]
     at_lock, along, rise = model.path_slopes(curve, 0.36, 0.02)
-    assert at_lock == pytest.approx(500e-12, rel=1e-6)
-    assert along == pytest.approx(540e-12, rel=1e-6)
+    assert at_lock == pytest.approx(500e-12, rel=1e-6, abs=0)
+    assert along == pytest.approx(540e-12, rel=1e-6, abs=0)
     assert rise * 0.1 == pytest.approx(0.8, rel=1e-6)
     with pytest.raises(measure.MeasurementError):
         model.path_slopes(curve[:2], 0.36, 0.02)
