@@ -62,9 +62,6 @@ MEASURED_POINTS = 16
 # start stayed. A 5 ps step moved the gain by 1% and collapsed the stair run at the clock driver.
 LINE_STEP = FIT_PERIOD / 80
 
-# The step run's clock net carries the wire load of a local net, as every net inside the cells does.
-CLOCK_WIRE = "Cwclk clk_in 0 {0.15f*wire_scale}"
-
 # The compare bench keeps 2.5 ps, because its step error at ss_hot moved from 5.53 to 5.14% at 3.125 ps on
 # older cells.
 FINE_LINE_STEP = 2.5e-12
@@ -700,24 +697,29 @@ def line_step(corner, band, level, fall, drop, tau, name="model_step"):
                           flags=re.MULTILINE)
     if count != 1:
         raise SimulationError(f"{name}: the line deck's vctrl source was not found")
-    text = clock_wire(text, name)
+    text = clock_buffers(text, 2, name)
     output = corner.folder / f"{name}.txt"
     output.unlink(missing_ok=True)
     run(text, corner.folder, name)
     return step_figures(read_table(output), release, moments, fall, drop, tau)
 
 
-def clock_wire(text, name="model_step"):
-    """The copies deck with a local net's wire load on clk_in, which the bench's clock buffer drives.
+def clock_buffers(text, count=2, name="model_step"):
+    """The copies deck with a clock buffer of its own in front of each copy's receiver, all on one source.
 
-    Without it the buffer's output falls in about 6 ps into two receivers' gates alone, trapezoidal
-    integration rings on it at a 3.125 ps step, and at ff_cold the step run's time step collapsed on clk_in
-    at the input's fourth fall after the release (1.026 ns).
+    Each receiver then sees the driver that it sees in a stair run. With one buffer driving both receivers its
+    output fell in about 6 ps, trapezoidal integration rang on it at a 3.125 ps step, and at ff_cold the step
+    run's time step collapsed on clk_in just after the input's fourth fall (1.026 ns).
     """
-    text, count = re.subn(r"^(xclkbuf 0 vbench clk_src clk_in \S+)$", lambda match: match.group(1) + "\n" + CLOCK_WIRE,
-                          text, flags=re.MULTILINE)
-    if count != 1:
+    text, found = re.subn(r"^xclkbuf 0 vbench clk_src clk_in (\S+)$",
+                          lambda match: "\n".join(f"xclkbuf{index} 0 vbench clk_src clk_in{index} {match.group(1)}"
+                                                   for index in range(count)), text, flags=re.MULTILINE)
+    if found != 1:
         raise SimulationError(f"{name}: the line deck's clock buffer was not found")
+    for index in range(count):
+        text, found = re.subn(rf"^(xin{index}) clk_in ", rf"\1 clk_in{index} ", text, flags=re.MULTILINE)
+        if found != 1:
+            raise SimulationError(f"{name}: the receiver of copy {index} was not found")
     return text
 
 

@@ -756,3 +756,20 @@ def test_path_slopes_of_a_known_curve():
     assert rise * 0.1 == pytest.approx(0.8, rel=1e-6)
     with pytest.raises(measure.MeasurementError):
         model.path_slopes(curve[:2], 0.36, 0.02)
+
+
+def test_step_run_gives_each_copy_its_own_clock_buffer():
+    text = "\n".join(["Vclk clk_src 0 PULSE(0 {vdd} 125p 15p 15p 110p 250p)",
+                      "xclkbuf 0 vbench clk_src clk_in BUFx4_ASAP7_75t_R_sch",
+                      "xin0 clk_in line_en low gp0 gn0 clk0 refen0 vdd 0 dll_inbuf",
+                      "xin1 clk_in line_en low gp1 gn1 clk1 refen1 vdd 0 dll_inbuf"])
+    found = modelfit.clock_buffers(text, 2).splitlines()
+    assert found[1:3] == ["xclkbuf0 0 vbench clk_src clk_in0 BUFx4_ASAP7_75t_R_sch",
+                          "xclkbuf1 0 vbench clk_src clk_in1 BUFx4_ASAP7_75t_R_sch"]
+    assert found[3].startswith("xin0 clk_in0 line_en ") and found[4].startswith("xin1 clk_in1 line_en ")
+    assert not re.search(r"\bclk_in\b", "\n".join(found))
+    # no clock buffer, or a copy without its receiver, fails
+    with pytest.raises(SimulationError, match="clock buffer"):
+        modelfit.clock_buffers(text.replace("xclkbuf", "xclk"), 2)
+    with pytest.raises(SimulationError, match="receiver of copy 1"):
+        modelfit.clock_buffers(text.replace("xin1 clk_in", "xin1 clk_x"), 2)
