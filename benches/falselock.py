@@ -15,6 +15,10 @@ from spicerun import ROOT, Corner, SimulationError, child_cpu_seconds, plain_dec
 CASES = {"d40": (4e9, 0.4), "d50": (4e9, 0.5), "d60": (4e9, 0.6), "3g_d50": (3e9, 0.5)}
 ROW_CASES = ("d40", "d50", "d60")
 
+# The other cases start their search from this one's last interval. The 40% and 60% cases have read the same
+# as 50% at every corner, and the 3 GHz case within four intervals of it.
+FIRST_CASE = "d50"
+
 # Line delays in periods where fl must be low, low and high. They lie far from the threshold, so they check
 # the detector's shape and are never part of the search.
 CHECKS = {0.55: 0, 1.0: 0, 1.95: 1}
@@ -153,22 +157,103 @@ def threshold(decide, limits, outer, width):
         return (low + high) / 2, tried
 
 
-def search(corner, case):
-    """Threshold of one case in periods: the checks first, then the bisection."""
+def seeded_threshold(decide, limits, outer, width, seed):
+    """The result of threshold(), found from seed, the last interval of another case.
+
+    The points run are those of threshold()'s bisection, limits[0] plus whole intervals of width. From the
+    seed's ends the search steps outwards, one interval and then twice as far each time, until fl turns, and
+    then halves that span on the same points. Where it would have to leave the limits, threshold() takes over
+    with the runs made so far. Returns the threshold and the ratios that were run.
+    """
+    low, high = limits
+    count = int(round((high - low) / width))
+    if abs(low + count * width - high) > 1e-9 or count < 1:
+        raise measure.MeasurementError(f"the limits {low:g} to {high:g} are not whole intervals of {width:g}")
+    first = (seed[0] - low) / width
+    if abs(seed[1] - seed[0] - width) > 1e-9 or abs(first - round(first)) > 1e-6 or not 0 <= round(first) < count:
+        raise measure.MeasurementError(f"the seed {seed[0]:g} to {seed[1]:g} is not one interval of the search")
+    known = {}
+    ran = []
+
+    def remembered(ratio):
+        for index, bit in known.items():
+            if abs(low + index * width - ratio) < 1e-9:
+                return bit
+        ran.append(ratio)
+        return decide(ratio)
+
+    def fl(index):
+        if index not in known:
+            bit = remembered(low + index * width)
+            if bit not in (0, 1):
+                raise measure.MeasurementError(f"fl at {low + index * width:g} T is {bit!r}, not 0 or 1")
+            known[index] = bit
+        return known[index]
+
+    def fallback():
+        value, _ = threshold(remembered, limits, outer, width)
+        return value, ran
+
+    below = above = None
+    start = int(round(first))
+    if fl(start):
+        above, step = start, 1
+        while below is None:
+            index = max(above - step, 0)
+            if fl(index):
+                if index == 0:
+                    return fallback()
+                above, step = index, step * 2
+            else:
+                below = index
+    else:
+        below, step = start, 1
+        while above is None:
+            index = min(below + step, count)
+            if fl(index):
+                above = index
+            else:
+                if index == count:
+                    return fallback()
+                below, step = index, step * 2
+    while above - below > 1:
+        middle = (below + above) // 2
+        if fl(middle):
+            above = middle
+        else:
+            below = middle
+    return low + (below + 0.5) * width, ran
+
+
+def search(corner, case, seed=None):
+    """Threshold of one case in periods and its last interval: the checks first, then the search (from the
+    last interval of another case where seed gives one)."""
     found = {ratio: simulate(corner, case, ratio) for ratio in CHECKS}
     check_shape(case, found)
     below = max(ratio for ratio, bit in CHECKS.items() if bit == 0)
     above = min(ratio for ratio, bit in CHECKS.items() if bit == 1)
-    value, _ = threshold(lambda ratio: simulate(corner, case, ratio), LIMITS, (below, above), WIDTH)
-    return value
+
+    def decide(ratio):
+        return simulate(corner, case, ratio)
+
+    if seed is None:
+        value, _ = threshold(decide, LIMITS, (below, above), WIDTH)
+    else:
+        value, _ = seeded_threshold(decide, LIMITS, (below, above), WIDTH, seed)
+    return value, (value - WIDTH / 2, value + WIDTH / 2)
 
 
 def main():
     corner = Corner()
     before = child_cpu_seconds()
 
-    # each case is its own search, so the cases run side by side
-    thresholds = dict(zip(CASES, side_by_side(lambda case: search(corner, case), CASES)))
+    # One case is bisected, and the others, each its own search from that case's last interval, run side by
+    # side.
+    thresholds = {FIRST_CASE: search(corner, FIRST_CASE)}
+    others = [case for case in CASES if case != FIRST_CASE]
+    seed = thresholds[FIRST_CASE][1]
+    thresholds |= dict(zip(others, side_by_side(lambda case: search(corner, case, seed), others)))
+    thresholds = {case: value for case, (value, _) in thresholds.items()}
     for case in CASES:
         print(f"threshold_periods_{case} = {thresholds[case]:.4f}")
     for case in ROW_CASES:

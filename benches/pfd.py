@@ -64,6 +64,11 @@ LOCK_CHORD = 0.02
 LOCK_NUDGE = 0.005
 LOCK_STEPS = 4
 
+# Least delay ratio at vmid of each band over the one below it. The lock search's band runs gave 1.19 (tt) and
+# 1.22 (ss_hot) for band 1 over band 0, and 1.097 and 1.121 for bands 2 and 3 over the band below at ff_cold.
+# A neighbour that far away from a band's own delay that cannot lie nearer the period is not run.
+BAND_RATIOS = {1: 1.1, 2: 1.05, 3: 1.05}
+
 
 def pulses(time, wave, level, windows):
     """(rise, fall, peak) of the pulse that rises inside each window, or None where it never crosses level.
@@ -193,20 +198,30 @@ def nearest_band(delays, period):
     return min(found, key=lambda band: (found[band], band))
 
 
-def pick_band(run_bands, period):
+def neighbour_could_win(delay, period, ratio):
+    """Whether the next band toward the period, at least ratio times faster or slower, could lie nearer it."""
+    closest = delay / ratio if delay > period else delay * ratio
+    return abs(closest - period) <= abs(delay - period)
+
+
+def pick_band(run_bands, period, ratios=None):
     """The band nearest one period at vmid, running band 1 first and a neighbour only on the side it points to.
 
     Band 0 is the fastest, so a band 1 slower than the period leaves only band 0 to try, and a band 2 faster
-    than it only band 3. run_bands(bands) returns their delays, and a band 1 without one makes all four run.
+    than it only band 3. A neighbour is left out where, at its least ratio to the band beside it (ratios, as
+    BAND_RATIOS), it cannot lie nearer. run_bands(bands) returns their delays, and a band 1 without one makes all
+    four run.
     """
+    ratios = BAND_RATIOS if ratios is None else ratios
     delays = dict(zip((1,), run_bands([1])))
     if not np.isfinite(delays[1]):
         delays |= dict(zip((0, 2, 3), run_bands([0, 2, 3])))
     elif delays[1] > period:
-        delays[0] = run_bands([0])[0]
-    else:
+        if neighbour_could_win(delays[1], period, ratios[1]):
+            delays[0] = run_bands([0])[0]
+    elif neighbour_could_win(delays[1], period, ratios[2]):
         delays[2] = run_bands([2])[0]
-        if not np.isfinite(delays[2]) or delays[2] < period:
+        if not np.isfinite(delays[2]) or (delays[2] < period and neighbour_could_win(delays[2], period, ratios[3])):
             delays[3] = run_bands([3])[0]
     return nearest_band(delays, period), delays
 

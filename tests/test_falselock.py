@@ -176,3 +176,43 @@ def test_deck_places_the_taps(tmp_path):
     # one detector a deck, and only the taps that the detector takes are built
     assert text.count("dll_falselock") == 1
     assert "Vt3" not in text and "Vt0" in text
+
+
+@pytest.mark.parametrize("truth", [1.3809, 1.3691, 1.3613, 1.3887, 1.3340, 1.4200, 1.3126, 1.4374])
+@pytest.mark.parametrize("seed_truth", [1.3809, 1.3691, 1.4200])
+def test_seeded_threshold_gives_the_bisection_result(truth, seed_truth):
+    decide, _ = detector(seed_truth)
+    value, _ = falselock.threshold(decide, falselock.LIMITS, OUTER, falselock.WIDTH)
+    seed = (value - falselock.WIDTH / 2, value + falselock.WIDTH / 2)
+    decide, asked = detector(truth)
+    expected, _ = falselock.threshold(decide, falselock.LIMITS, OUTER, falselock.WIDTH)
+    decide, asked = detector(truth)
+    found, ran = falselock.seeded_threshold(decide, falselock.LIMITS, OUTER, falselock.WIDTH, seed)
+    assert found == pytest.approx(expected, abs=1e-12) and ran == asked
+    assert len(set(asked)) == len(asked)
+
+
+def test_seeded_threshold_runs_two_points_on_the_same_interval():
+    decide, asked = detector(1.3809)
+    seed = (1.25 + 0.25 * 33 / 64, 1.25 + 0.25 * 34 / 64)
+    value, _ = falselock.seeded_threshold(decide, falselock.LIMITS, OUTER, falselock.WIDTH, seed)
+    assert value == pytest.approx(1.25 + 0.25 * 33.5 / 64)
+    assert sorted(asked) == pytest.approx(list(seed))
+
+
+@pytest.mark.parametrize("truth", [1.2, 1.3, 1.44, 1.7])
+def test_seeded_threshold_outside_the_limits_is_followed_out(truth):
+    decide, asked = detector(truth)
+    seed = (1.25 + 0.25 * 33 / 64, 1.25 + 0.25 * 34 / 64)
+    value, _ = falselock.seeded_threshold(decide, falselock.LIMITS, OUTER, falselock.WIDTH, seed)
+    assert value == pytest.approx(truth, abs=falselock.WIDTH / 2)
+    assert len(set(asked)) == len(asked)
+
+
+def test_seeded_threshold_refuses_a_seed_off_the_points():
+    decide, _ = detector(1.38)
+    for seed in ((1.3801, 1.3801 + falselock.WIDTH), (1.375, 1.375 + 2 * falselock.WIDTH), (1.5, 1.5 + falselock.WIDTH)):
+        with pytest.raises(measure.MeasurementError):
+            falselock.seeded_threshold(decide, falselock.LIMITS, OUTER, falselock.WIDTH, seed)
+    with pytest.raises(measure.MeasurementError):
+        falselock.seeded_threshold(lambda ratio: 0.5, falselock.LIMITS, OUTER, falselock.WIDTH, (1.375, 1.375 + falselock.WIDTH))

@@ -166,8 +166,9 @@ def test_nearest_band_in_both_orders():
             pfd.nearest_band(delays, PERIOD)
 
 
-@pytest.mark.parametrize("vctrl, band, runs", [(0.35, 1, [[1], [0]]), (0.4, 1, [[1], [2]]), (0.6, 2, [[1], [2]]),
-                                               (0.05, 0, [[1], [0]]), (0.9, 3, [[1], [2], [3]])])
+@pytest.mark.parametrize("vctrl, band, runs", [(0.35, 1, [[1]]), (0.4, 1, [[1]]), (0.31, 1, [[1], [0]]),
+                                               (0.45, 1, [[1], [2]]), (0.6, 2, [[1], [2]]), (0.05, 0, [[1], [0]]),
+                                               (0.9, 3, [[1], [2], [3]])])
 def test_pick_band_runs_the_outer_bands_only_when_needed(vctrl, band, runs):
     asked = []
 
@@ -175,8 +176,19 @@ def test_pick_band_runs_the_outer_bands_only_when_needed(vctrl, band, runs):
         asked.append(bands)
         return [line_delay(band, vctrl) for band in bands]
 
-    assert pfd.pick_band(run_bands, PERIOD)[0] == band
+    assert pfd.pick_band(run_bands, PERIOD, {1: 1.1, 2: 1.1, 3: 1.1})[0] == band
     assert asked == runs
+
+
+def test_a_neighbour_runs_only_where_it_could_lie_nearer():
+    # 10 ps slow: a band 1.1 times faster lies at least 13.6 ps fast, so it cannot win
+    assert not pfd.neighbour_could_win(260e-12, PERIOD, 1.1)
+    assert not pfd.neighbour_could_win(240e-12, PERIOD, 1.1)
+    # 20 ps slow or fast: the neighbour could lie 4.5 or 3 ps away
+    assert pfd.neighbour_could_win(270e-12, PERIOD, 1.1)
+    assert pfd.neighbour_could_win(230e-12, PERIOD, 1.1)
+    # a smaller ratio widens the span in which the neighbour runs
+    assert pfd.neighbour_could_win(260e-12, PERIOD, 1.03)
 
 
 def test_pick_band_runs_all_bands_when_one_fails():
@@ -247,13 +259,14 @@ def test_lock_swing_reads_vreg_at_the_interpolated_vctrl(monkeypatch):
     vreg, band, vctrl = pfd.lock_swing(FakeCorner(), PERIOD)
     assert band == 1 and vctrl == pytest.approx(0.39) and vreg == pytest.approx(0.49)
     assert seen[-1][1:] == (1, pytest.approx(0.39))
-    assert calls[0][1] == [(1, 0.35)] and calls[1][1] == [(0, 0.35)]
+    # band 1 at vmid lies 10 ps from the period and band 0 at least 22.7 ps, so band 0 is not run
+    assert calls[0][1] == [(1, 0.35)]
 
     # band 1 is slower than a period at vmid, so every step goes towards vhi and stays in band 1
     first = 0.35 + pfd.LOCK_REACH * np.log(260 / 250) / pfd.LOCK_SLOPE
-    assert calls[2][1] == [(1, pytest.approx(first))]
-    assert all(point[0] == 1 and 0.35 < point[1] <= 0.5 for _, points in calls[2:] for point in points)
-    assert 3 <= len(calls) <= 2 + pfd.LOCK_STEPS
+    assert calls[1][1] == [(1, pytest.approx(first))]
+    assert all(point[0] == 1 and 0.35 < point[1] <= 0.5 for _, points in calls[1:] for point in points)
+    assert 2 <= len(calls) <= 1 + pfd.LOCK_STEPS
 
 
 def test_next_level_steps_past_the_period_then_interpolates():
