@@ -18,14 +18,16 @@ PORTS = ("clk_in clk_out ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div band0 band1 lin
          "psel0 psel1 icode0 icode1 icode2 icode3 icode4 icode5 bypass fl_active early_late vc_low vc_high vdd vss")
 
 
-def preamble(corner, title):
+def preamble(corner, title, cut=None):
+    """Title, includes and options of a macro deck. cut, where given, is the text of a reduced macro
+    (macrocut.cut_macro) that stands in place of cells/capvane.sp."""
     netlist = corner.netlist.read_text()
     return "\n".join([
         title,
         f".include {corner.header}",
         f".include {nominal(corner, corner.netlist)}",
         f".include {nominal(corner, ROOT / 'cells/dll_line.sp')}",
-        f".include {nominal(corner, ROOT / 'cells/capvane.sp')}",
+        f".include {nominal(corner, ROOT / 'cells/capvane.sp')}" if cut is None else cut,
         kit_cells(["BUFx2_ASAP7_75t_R"], netlist),
         stimulus_cells(),
         ".options method=trap",

@@ -5,9 +5,11 @@ import numpy as np
 
 import linechar
 import macro
+import macrocut
 import measure
 import startup
-from spicerun import Corner, SimulationError, child_cpu_seconds, read_table, run, run_bench, transient
+from spicerun import (ROOT, Corner, SimulationError, child_cpu_seconds, merged_parallel, read_table, run, run_bench,
+                      transient)
 
 # The fast start is the fastest point of the fastest band, well above the pump window. Its first delay is
 # 0.63, 0.84 and 0.51 T at tt, ss_hot and ff_cold, and it must lie at least 0.1 T (25 ps at 4 GHz) short of a
@@ -27,6 +29,13 @@ SLOW_AIM = 1.4
 SLOW_RANGE = (1.25, 1.6)
 CYCLES_AFTER = 2
 
+# 80 steps of the 4 GHz cycle, as the line bench takes for its whole line runs
+MAX_STEP = linechar.RUNNING_STEP
+
+# Blocks that neither carry the restart's edges nor move the filter, left out with their input loads kept. The
+# false-lock detector stays, because it holds fu low with force-up off.
+CUT = ["xdiv", "xel", "xwin", "xint", "xout"]
+
 
 def direction(corner, period, band, vctrl, name):
     """Delays of the first cycles and the filter's move over two cycles after the first pair."""
@@ -35,12 +44,14 @@ def direction(corner, period, band, vctrl, name):
     # read by 4.1 T and the run ends at 4.5 T. filter_move fails a run that ends before its read.
     stop = release + (CYCLES_AFTER + 2.5) * period
     saves = ["v(xdut.xline.tap0p)", "v(xdut.xline.tap8p)", "v(xdut.vreg)", "v(xdut.vctrl)"]
+    cut = macrocut.cut_macro(CUT, macro_text=merged_parallel((ROOT / "cells/capvane.sp").read_text()),
+                             cells_text=merged_parallel(macrocut.our_cells()))
     text = "\n".join([
-        macro.preamble(corner, "* restart pairing"),
+        macro.preamble(corner, "* restart pairing", cut),
         macro.drivers(period, macro.band_levels(band) | {"psel0": 1}, rising={"line_en": release, "pfd_en": release}),
         f".ic v(xdut.vctrl)={vctrl:.6f}",
         startup.initial_conditions(startup.operating_point(corner, vctrl, band, "core_op"), lambda node: "xdut." + node),
-        transient(saves, period / 100, stop, linechar.MAX_STEP, f"{name}.txt"),
+        transient(saves, period / 100, stop, MAX_STEP, f"{name}.txt"),
     ])
     output = corner.folder / f"{name}.txt"
     output.unlink(missing_ok=True)

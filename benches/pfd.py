@@ -16,7 +16,8 @@ DRIVERS = ["BUFx2_ASAP7_75t_R"]
 
 # Cycles skipped after the reference opens: the first pair may start from a DN that fired alone. A run at a
 # fixed error skips one more, because its overlap is still 0.02 ps short of the later cycles at tt. The
-# cycles after that agree to 0.0001 ps, so two of them (three where the last window fits) are measured.
+# cycles after that agree to 0.0001 ps, so two of them are measured, and the run ends 0.2 periods after the last
+# one's window.
 SKIPPED = 1
 FIXED_SKIPPED = 2
 FIXED_CYCLES = 2
@@ -51,6 +52,9 @@ STEP = 1e-12
 # and the early/late offset by about 0.001 ps.
 LINE_RELEASE = 1
 LINE_CYCLES = 3.25
+
+# The line runs take the line bench's 80 steps of the 4 GHz cycle.
+LINE_STEP = linechar.RUNNING_STEP
 
 # The first step from vmid takes the delay to fall by LOCK_SLOPE of itself per volt of vctrl (2.1 near the tt
 # lock point) and goes LOCK_REACH times as far as that predicts, so that it usually ends past one period.
@@ -306,7 +310,7 @@ def line_run(corner, period, band, vctrl, name):
     nodes = startup.operating_point(own, vctrl, band, f"{name}_op")
     kept = {node: value for node, value in nodes.items() if linechar.copy_name(node, 0)}
     conditions = startup.initial_conditions(kept, lambda node: linechar.copy_name(node, 0))
-    deck = linechar.filled(own, period, band, vctrl, release, LINE_CYCLES, linechar.MAX_STEP, conditions)
+    deck = linechar.filled(own, period, band, vctrl, release, LINE_CYCLES, LINE_STEP, conditions)
     output = own.folder / "linechar.txt"
     output.unlink(missing_ok=True)
     run(deck, own.folder, name)
@@ -390,8 +394,8 @@ def simulate(corner, name, params, max_step):
 
 
 def fixed(corner, period, error, name, swing, max_step=STEP):
-    params = {"fin": 1 / period, "err": error, "step": 0, "cycles": FIRST_OPEN_CYCLE + FIXED_SKIPPED + FIXED_CYCLES,
-              "vline": swing}
+    last = FIRST_OPEN_CYCLE + FIXED_SKIPPED + FIXED_CYCLES - 1
+    params = {"fin": 1 / period, "err": error, "step": 0, "cycles": last, "vline": swing}
     return compared(cycles(simulate(corner, name, params, max_step), corner.vdd, period), FIXED_SKIPPED,
                     FIXED_CYCLES)
 
