@@ -16,8 +16,7 @@ DRIVERS = ["BUFx2_ASAP7_75t_R"]
 
 # Cycles skipped after the reference opens: the first pair may start from a DN that fired alone. A run at a
 # fixed error skips one more, because its overlap is still 0.02 ps short of the later cycles at tt. The
-# cycles after that agree to 0.0001 ps, so two of them are measured, and the run ends 0.2 periods after the last
-# one's window.
+# cycles after that agree to 0.0001 ps, so two of them (three where the last window fits) are measured.
 SKIPPED = 1
 FIXED_SKIPPED = 2
 FIXED_CYCLES = 2
@@ -58,13 +57,15 @@ LINE_STEP = linechar.RUNNING_STEP
 
 # The first step from vmid takes the delay to fall by LOCK_SLOPE of itself per volt of vctrl (2.1 near the tt
 # lock point) and goes LOCK_REACH times as far as that predicts, so that it usually ends past one period.
-# vctrl is then interpolated in a bracket no wider than LOCK_CHORD. Over 17.5 mV of band 1 at tt, the chord's
-# own error is about 0.1 ps of delay, 0.2 mV of vctrl and 0.15 mV of vreg. A wider bracket is narrowed by a
-# run LOCK_NUDGE past its crossing, on the side of its far end, because its near end alone would creep up on
-# one period from one side (four runs at ss_hot, where band 0 delays 281 ps at vmid).
+# vctrl is then interpolated on the log of the delay, which falls nearly exponentially, in a bracket no wider
+# than LOCK_CHORD. Over 30 mV of band 3 at ff_cold that lands 0.18 mV from the crossing of a 15 mV bracket,
+# where a straight line on the delay itself lands 0.36 mV off, and a straight line over 17.5 mV of band 1 at
+# tt about 0.2 mV off. A wider bracket is narrowed by a run LOCK_NUDGE past its crossing, on the side of its
+# far end, because its near end alone would creep up on one period from one side (four runs at ss_hot, where
+# band 0 delays 281 ps at vmid).
 LOCK_SLOPE = 2.1
 LOCK_REACH = 1.3
-LOCK_CHORD = 0.02
+LOCK_CHORD = 0.035
 LOCK_NUDGE = 0.005
 LOCK_STEPS = 4
 
@@ -246,11 +247,13 @@ def bracket(points, period):
 
 
 def crossing(pair, period):
-    """vctrl at which the straight line through a bracketing pair delays one period."""
+    """vctrl at which the log of the delay, on a straight line through a bracketing pair, reaches one period."""
     (low, slow), (high, fast) = pair
+    if not (slow > 0 and fast > 0):
+        raise measure.MeasurementError("a line run of the lock bracket has no positive delay")
     if slow == fast:
         return low
-    return low + (slow - period) / (slow - fast) * (high - low)
+    return low + np.log(slow / period) / np.log(slow / fast) * (high - low)
 
 
 def lock_bracket(points, period):
@@ -394,8 +397,8 @@ def simulate(corner, name, params, max_step):
 
 
 def fixed(corner, period, error, name, swing, max_step=STEP):
-    last = FIRST_OPEN_CYCLE + FIXED_SKIPPED + FIXED_CYCLES - 1
-    params = {"fin": 1 / period, "err": error, "step": 0, "cycles": last, "vline": swing}
+    params = {"fin": 1 / period, "err": error, "step": 0, "cycles": FIRST_OPEN_CYCLE + FIXED_SKIPPED + FIXED_CYCLES,
+              "vline": swing}
     return compared(cycles(simulate(corner, name, params, max_step), corner.vdd, period), FIXED_SKIPPED,
                     FIXED_CYCLES)
 

@@ -153,8 +153,9 @@ def test_garbled_or_missing_wrdata_fails(tmp_path):
 # lock point
 
 def line_delay(band, vctrl):
-    """A known line: band 0 fastest, 60 ps a band, 250 ps less for every volt of vctrl above 0.35 V."""
-    return 200e-12 + 60e-12 * band - 250e-12 * (vctrl - 0.35)
+    """A known line: band 0 fastest, 200 ps plus 60 ps a band at 0.35 V, falling by a factor of 1.04 over every
+    40 mV of vctrl, so that band 1 delays one period at 0.39 V."""
+    return (200e-12 + 60e-12 * band) * 1.04 ** (-(vctrl - 0.35) / 0.04)
 
 
 def test_nearest_band_in_both_orders():
@@ -222,7 +223,18 @@ def test_bracket_and_crossing_known_line():
     # the nearest bracketing pair wins over a wider one
     points.append((0.4, line_delay(1, 0.4) + 1e-12))
     assert pfd.bracket(points, PERIOD) == ((0.35, line_delay(1, 0.35)), (0.4, line_delay(1, 0.4) + 1e-12))
-    assert pfd.crossing(pfd.bracket(points[::-1], PERIOD), PERIOD) == pytest.approx(0.35 + 0.05 * 10 / 11.5)
+    near = line_delay(1, 0.4) + 1e-12
+    expected = 0.35 + 0.05 * np.log(260 / 250) / np.log(260e-12 / near)
+    assert pfd.crossing(pfd.bracket(points[::-1], PERIOD), PERIOD) == pytest.approx(expected)
+
+    # on the log of the delay: a pair on an exponential line crosses exactly where the line does
+    def exponential(vctrl):
+        return 282e-12 * np.exp(-1.9 * (vctrl - 0.31))
+
+    pair = ((0.31, exponential(0.31)), (0.385, exponential(0.385)))
+    assert pfd.crossing(pair, PERIOD) == pytest.approx(0.31 + np.log(282 / 250) / 1.9)
+    with pytest.raises(measure.MeasurementError):
+        pfd.crossing(((0.31, 0.0), (0.385, 240e-12)), PERIOD)
 
 
 def test_bracket_refuses_a_missed_period_or_a_line_that_slows_with_vctrl():
@@ -296,8 +308,10 @@ def test_next_level_steps_past_the_period_then_interpolates():
 
     # two points on one side: a secant, not the assumed slope
     line = [(0.35, line_delay(1, 0.35)), (0.36, line_delay(1, 0.36))]
-    assert pfd.next_level(line, PERIOD, 0.2, 0.6) == pytest.approx(0.36 + pfd.LOCK_REACH * 0.03)
-    assert pfd.next_level(line[::-1], PERIOD, 0.2, 0.6) == pytest.approx(0.36 + pfd.LOCK_REACH * 0.03)
+    gradient = (line[1][1] - line[0][1]) / 0.01
+    secant = 0.36 + pfd.LOCK_REACH * (line[1][1] - PERIOD) / -gradient
+    assert pfd.next_level(line, PERIOD, 0.2, 0.6) == pytest.approx(secant)
+    assert pfd.next_level(line[::-1], PERIOD, 0.2, 0.6) == pytest.approx(secant)
 
     with pytest.raises(measure.MeasurementError):
         pfd.next_level([(0.325, np.nan)], PERIOD, 0.2, 0.45)
