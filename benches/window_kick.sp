@@ -21,7 +21,9 @@ Cwvctrl vctrl 0 {0.5f*wire_scale}
 Iramp 0 vctrl PWL(0 {ramp} {ramp_time} {ramp} {ramp_time+1n} {-ramp} {2*ramp_time+1n} {-ramp})
 .ic v(vctrl)={vstart}
 
-.param max_step=20p
+* A 0.2 ns limit collapsed the step at the vlo trip, 20 ps ran through, and 40 ps runs through at tt, ss_hot and
+* ff_cold with the kicks within 0.01 uV of 20 ps
+.param max_step=40p
 .csparam tstop={2*ramp_time}
 .csparam tstep={max_step/4}
 .csparam tmax={max_step}
