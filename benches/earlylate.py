@@ -21,10 +21,11 @@ LINE = ROOT / "cells/dll_line.sp"
 PERIOD = 250e-12
 START = 100e-12
 
-# q is read after the first and second d0 edges. The flop decided the same way after every edge at tt. The
-# second cycle's skew on d0 and d8 agrees with the third's to 0.0005 ps and its UP and DN widths to 0.003 ps,
-# which moves the PFD's zero by about 0.001 ps, so a third cycle adds nothing.
-CYCLES = 2
+# q is read after the second and third d0 edges. The flop decided the same way after every edge at tt, and the
+# skew on d0 and d8 and the UP and DN widths of the third cycle agree with the fourth's to 0.001 ps, so a
+# fourth cycle adds nothing. The first edge is never read: in a two-cycle run at ff_cold, 0.02 ps from the
+# threshold, the flop decided after it the other way from after the second.
+CYCLES = 3
 
 # Skew is d8 minus d0. The flop's threshold is searched for within SPAN either side of the source skew that
 # lines d8 up with d0, so a restorer slowed by its own load still lands inside. From the run at equal sources

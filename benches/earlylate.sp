@@ -6,7 +6,7 @@ Early/late flop and PFD on the same detector taps
 .param skew=0
 .param start=100p
 .param edge=15p
-.param cycles=2
+.param cycles=3
 
 * the restorers' inputs swing to vline, vreg at the corner's lock point, which the script sets
 .param vline=0.5
