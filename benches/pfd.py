@@ -30,7 +30,7 @@ SWEEP_STEP = 0.25e-12
 ANSWER_SHARE = 0.5
 
 # An open cycle is counted from the first reference edge after refen rises while ref is high.
-FIRST_OPEN_CYCLE = 2
+FIRST_OPEN_CYCLE = 1
 
 # The zero-error run keeps a 0.5 ps step limit, because its overlap is the row and grew by 0.01 ps at 1 ps
 # (tt). The runs at 5 ps of error and the sweep take 1 ps, 250 steps a cycle, for about half their CPU.

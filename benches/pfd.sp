@@ -11,7 +11,9 @@
 .param vline=0.5
 .param vchannel=0.33
 .param per={1/fin} t0=100p
-.param ten={t0+0.8*per} trefen={t0+1.3*per} tstop={t0+(cycles+0.7)*per}
+* The PFD is enabled before the first tap edge and opens on the second, a cycle earlier than the first runs of
+* this deck did. At tt and ss_hot every figure read the same, and the width gain moved by 0.001 at tt.
+.param ten={t0-0.2*per} trefen={t0+0.3*per} tstop={t0+(cycles+0.7)*per}
 .csparam tstop={tstop}
 
 * supplies: the macro's, the drivers' and the line swing into the restorers
