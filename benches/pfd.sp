@@ -11,8 +11,7 @@
 .param vline=0.5
 .param vchannel=0.33
 .param per={1/fin} t0=100p
-* The PFD is enabled before the first tap edge and opens on the second, a cycle earlier than the first runs of
-* this deck did. At tt and ss_hot every figure read the same, and the width gain moved by 0.001 at tt.
+* enable before the first tap edge, refen while ref is high, so the PFD opens on the second edge
 .param ten={t0-0.2*per} trefen={t0+0.3*per} tstop={t0+(cycles+0.7)*per}
 .csparam tstop={tstop}
 
