@@ -74,6 +74,13 @@ LOCK_STEPS = 4
 # A neighbour that far away from a band's own delay that cannot lie nearer the period is not run.
 BAND_RATIOS = {1: 1.1, 2: 1.05, 3: 1.05}
 
+# Band 1 over band 0 lies within BAND_0_RATIOS. Where band 0 lies nearer the period than band 1 at every ratio
+# in it (band 1 at 346 ps at ss_hot), band 0 is not run at vmid but at the vctrl where a delay of band 1 over
+# BAND_0_RATIO would fall to one period at LOCK_SLOPE, because its lock point then lies too far from vmid for
+# a vmid run to end the bracket.
+BAND_0_RATIOS = (1.1, 1.3)
+BAND_0_RATIO = 1.2
+
 
 def pulses(time, wave, level, windows):
     """(rise, fall, peak) of the pulse that rises inside each window, or None where it never crosses level.
@@ -209,18 +216,26 @@ def neighbour_could_win(delay, period, ratio):
     return abs(closest - period) <= abs(delay - period)
 
 
+def band_0_nearer(delay, period, ratios=BAND_0_RATIOS):
+    """Whether band 0 lies nearer the period than a band 1 delay at every ratio of band 1 over band 0 in ratios."""
+    return delay > period and all(abs(delay / ratio - period) < delay - period for ratio in ratios)
+
+
 def pick_band(run_bands, period, ratios=None):
-    """The band nearest one period at vmid, running band 1 first and a neighbour only on the side it points to.
+    """The band nearest one period at vmid, and the delays run at vmid, running band 1 first and a neighbour only
+    on the side it points to.
 
     Band 0 is the fastest, so a band 1 slower than the period leaves only band 0 to try, and a band 2 faster
     than it only band 3. A neighbour is left out where, at its least ratio to the band beside it (ratios, as
-    BAND_RATIOS), it cannot lie nearer. run_bands(bands) returns their delays, and a band 1 without one makes all
-    four run.
+    BAND_RATIOS), it cannot lie nearer, and band 0 is picked without a run where band_0_nearer says so.
+    run_bands(bands) returns their delays, and a band 1 without one makes all four run.
     """
     ratios = BAND_RATIOS if ratios is None else ratios
     delays = dict(zip((1,), run_bands([1])))
     if not np.isfinite(delays[1]):
         delays |= dict(zip((0, 2, 3), run_bands([0, 2, 3])))
+    elif band_0_nearer(delays[1], period):
+        return 0, delays
     elif delays[1] > period:
         if neighbour_could_win(delays[1], period, ratios[1]):
             delays[0] = run_bands([0])[0]
@@ -331,8 +346,9 @@ def line_runs(corner, period, points, name):
 def lock_swing(corner, period):
     """vreg at the corner's lock point for an input period, and the band and vctrl of that point.
 
-    Two or three line runs at vmid pick the band. Runs in that band then step toward one period from vmid
-    (next_level) until two of them bracket it within LOCK_CHORD, usually one run. vreg is then the bias and
+    One to three line runs at vmid pick the band. Runs in that band then step toward one period from vmid, or
+    from the aimed run of band 0 (see BAND_0_RATIOS), until two of them bracket it within LOCK_CHORD, usually one
+    or two runs (next_level). vreg is then the bias and
     regulator's operating point under the line's load at the vctrl interpolated in that bracket.
     """
     nodes = startup.operating_point(corner, 0.3, 0, "lock_bias")
@@ -350,7 +366,15 @@ def lock_swing(corner, period):
     # (band, vctrl) of runs read on their first edge only, which may pick a band but never end the lock bracket
     unsettled = set()
     band, delays = pick_band(run_bands, period)
-    points = [(vmid, delays[band])]
+    if band in delays:
+        points = [(vmid, delays[band])]
+    else:
+        aimed = float(np.clip(vmid + np.log(delays[1] / (BAND_0_RATIO * period)) / LOCK_SLOPE, vlo, vhi))
+        found = line_runs(corner, period, [(band, aimed)], f"lock_band{band}_aimed")
+        if not np.isfinite(found[0][1]):
+            found = line_runs(corner, period, [(band, vmid)], f"lock_band{band}")
+        unsettled.update((band, vctrl) for vctrl, _, settled in found if not settled)
+        points = [(vctrl, delay) for vctrl, delay, _ in found]
 
     def closed(pair):
         return (pair is not None and pair[1][0] - pair[0][0] <= LOCK_CHORD + 1e-9

@@ -168,7 +168,7 @@ def test_nearest_band_in_both_orders():
 
 
 @pytest.mark.parametrize("vctrl, band, runs", [(0.35, 1, [[1]]), (0.4, 1, [[1]]), (0.31, 1, [[1], [0]]),
-                                               (0.45, 1, [[1], [2]]), (0.6, 2, [[1], [2]]), (0.05, 0, [[1], [0]]),
+                                               (0.45, 1, [[1], [2]]), (0.6, 2, [[1], [2]]), (0.05, 0, [[1]]),
                                                (0.9, 3, [[1], [2], [3]])])
 def test_pick_band_runs_the_outer_bands_only_when_needed(vctrl, band, runs):
     asked = []
@@ -190,6 +190,38 @@ def test_a_neighbour_runs_only_where_it_could_lie_nearer():
     assert pfd.neighbour_could_win(230e-12, PERIOD, 1.1)
     # a smaller ratio widens the span in which the neighbour runs
     assert pfd.neighbour_could_win(260e-12, PERIOD, 1.03)
+
+
+def test_band_0_is_taken_without_a_run_only_where_every_ratio_puts_it_nearer():
+    # 346 ps: band 0 lies between 266 and 315 ps, nearer than 96 ps at both ends
+    assert pfd.band_0_nearer(346e-12, PERIOD)
+    # 290 ps: band 0 lies between 27 ps fast and 14 ps slow, nearer than 40 ps
+    assert pfd.band_0_nearer(290e-12, PERIOD)
+    # 270 ps: at 1.3 band 0 lies 42 ps fast, further than 20 ps
+    assert not pfd.band_0_nearer(270e-12, PERIOD)
+    # a band 1 faster than the period never leaves band 0 nearer
+    assert not pfd.band_0_nearer(240e-12, PERIOD)
+    assert not pfd.band_0_nearer(346e-12, PERIOD, ratios=(1.1, 3.0))
+
+
+def test_lock_swing_aims_band_0_where_band_1_is_far_too_slow(monkeypatch):
+    # band 1 is 1.22 times band 0, and band 0 delays 282.75 ps at vmid and falls 1.92 of itself per volt
+    def delay(band, vctrl):
+        return 282.75e-12 * 1.22 ** band * np.exp(-1.92 * (vctrl - 0.31))
+
+    calls, seen = [], []
+    monkeypatch.setattr(pfd, "line_run", fake_line(calls, delay))
+
+    def operating_point(corner, vctrl, band, name):
+        seen.append((name, band, vctrl))
+        return {"vlo": 0.19, "vmid": 0.31, "vhi": 0.43, "vreg": 0.1 + vctrl, "nbias": 0.3, "icp": 0.4}
+
+    monkeypatch.setattr(pfd.startup, "operating_point", operating_point)
+    _, band, vctrl = pfd.lock_swing(FakeCorner(), PERIOD)
+    assert band == 0 and vctrl == pytest.approx(0.31 + np.log(282.75 / 250) / 1.92, abs=2e-4)
+    aimed = 0.31 + np.log(282.75 * 1.22 / 1.2 / 250) / pfd.LOCK_SLOPE
+    assert calls[0][1] == [(1, 0.31)] and calls[1][1] == [(0, pytest.approx(aimed))]
+    assert len(calls) == 3
 
 
 def test_pick_band_runs_all_bands_when_one_fails():
