@@ -248,10 +248,12 @@ def main():
     before = child_cpu_seconds()
 
     # One case is bisected, and the others, each its own search from that case's last interval, run side by
-    # side.
+    # side. A last interval outside the limits lies off the bisection's points, so the others then bisect too.
     thresholds = {FIRST_CASE: search(corner, FIRST_CASE)}
     others = [case for case in CASES if case != FIRST_CASE]
     seed = thresholds[FIRST_CASE][1]
+    if not LIMITS[0] <= seed[0] < seed[1] <= LIMITS[1]:
+        seed = None
     thresholds |= dict(zip(others, side_by_side(lambda case: search(corner, case, seed), others)))
     thresholds = {case: value for case, (value, _) in thresholds.items()}
     for case in CASES:

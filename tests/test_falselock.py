@@ -216,3 +216,25 @@ def test_seeded_threshold_refuses_a_seed_off_the_points():
             falselock.seeded_threshold(decide, falselock.LIMITS, OUTER, falselock.WIDTH, seed)
     with pytest.raises(measure.MeasurementError):
         falselock.seeded_threshold(lambda ratio: 0.5, falselock.LIMITS, OUTER, falselock.WIDTH, (1.375, 1.375 + falselock.WIDTH))
+
+
+@pytest.mark.parametrize("truths", [{"d40": 1.3809, "d50": 1.3809, "d60": 1.3809, "3g_d50": 1.3691},
+                                    {"d40": 1.3887, "d50": 1.2, "d60": 1.3809, "3g_d50": 1.46}])
+def test_main_searches_the_other_cases_from_the_first(monkeypatch, capsys, truths):
+    asked = {case: [] for case in falselock.CASES}
+
+    def simulate(corner, case, ratio):
+        asked[case].append(ratio)
+        return int(ratio > truths[case])
+
+    monkeypatch.setattr(falselock, "simulate", simulate)
+    monkeypatch.setattr(falselock, "Corner", lambda: None)
+    falselock.main()
+    printed = capsys.readouterr().out
+    for case, truth in truths.items():
+        value = float(printed.split(f"threshold_periods_{case} = ")[1].split()[0])
+        assert value == pytest.approx(truth, abs=falselock.WIDTH / 2 + 1e-4)
+        assert len(set(asked[case])) == len(asked[case])
+    if truths["d50"] == truths["d40"]:
+        # the checks and the two ends of the first case's last interval
+        assert len(asked["d40"]) == len(falselock.CHECKS) + 2
