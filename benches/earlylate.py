@@ -23,7 +23,8 @@ START = 100e-12
 
 # q is read after the second and third d0 edges. The flop decided the same way after every edge at tt, and the
 # skew on d0 and d8 and the UP and DN widths of the third cycle agree with the fourth's to 0.001 ps, so a
-# fourth cycle adds nothing.
+# fourth cycle adds nothing. The first edge is never read: in a two-cycle run at ff_cold, 0.02 ps from the
+# threshold, the flop decided after it the other way from after the second.
 CYCLES = 3
 
 # Skew is d8 minus d0. The flop's threshold is searched for within SPAN either side of the source skew that

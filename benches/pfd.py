@@ -30,7 +30,7 @@ SWEEP_STEP = 0.25e-12
 ANSWER_SHARE = 0.5
 
 # An open cycle is counted from the first reference edge after refen rises while ref is high.
-FIRST_OPEN_CYCLE = 2
+FIRST_OPEN_CYCLE = 1
 
 # The zero-error run keeps a 0.5 ps step limit, because its overlap is the row and grew by 0.01 ps at 1 ps
 # (tt). The runs at 5 ps of error and the sweep take 1 ps, 250 steps a cycle, for about half their CPU.
@@ -52,17 +52,34 @@ STEP = 1e-12
 LINE_RELEASE = 1
 LINE_CYCLES = 3.25
 
+# The line runs take the line bench's 80 steps of the 4 GHz cycle.
+LINE_STEP = linechar.RUNNING_STEP
+
 # The first step from vmid takes the delay to fall by LOCK_SLOPE of itself per volt of vctrl (2.1 near the tt
 # lock point) and goes LOCK_REACH times as far as that predicts, so that it usually ends past one period.
-# vctrl is then interpolated in a bracket no wider than LOCK_CHORD. Over 17.5 mV of band 1 at tt, the chord's
-# own error is about 0.1 ps of delay, 0.2 mV of vctrl and 0.15 mV of vreg. A wider bracket is narrowed by a
-# run LOCK_NUDGE past its crossing, on the side of its far end, because its near end alone would creep up on
-# one period from one side (four runs at ss_hot, where band 0 delays 281 ps at vmid).
+# vctrl is then interpolated on the log of the delay, which falls nearly exponentially, in a bracket no wider
+# than LOCK_CHORD. Over 30 mV of band 3 at ff_cold that lands 0.18 mV from the crossing of a 15 mV bracket,
+# where a straight line on the delay itself lands 0.36 mV off, and a straight line over 17.5 mV of band 1 at
+# tt about 0.2 mV off. A wider bracket is narrowed by a run LOCK_NUDGE past its crossing, on the side of its
+# far end, because its near end alone would creep up on one period from one side (four runs at ss_hot, where
+# band 0 delays 281 ps at vmid).
 LOCK_SLOPE = 2.1
 LOCK_REACH = 1.3
-LOCK_CHORD = 0.02
+LOCK_CHORD = 0.035
 LOCK_NUDGE = 0.005
 LOCK_STEPS = 4
+
+# Least delay ratio at vmid of each band over the one below it. The lock search's band runs gave 1.19 (tt) and
+# 1.22 (ss_hot) for band 1 over band 0, and 1.097 and 1.121 for bands 2 and 3 over the band below at ff_cold.
+# A neighbour that far away from a band's own delay that cannot lie nearer the period is not run.
+BAND_RATIOS = {1: 1.1, 2: 1.05, 3: 1.05}
+
+# Band 1 over band 0 lies within BAND_0_RATIOS. Where band 0 lies nearer the period than band 1 at every ratio
+# in it (band 1 at 346 ps at ss_hot), band 0 is not run at vmid but at the vctrl where a delay of band 1 over
+# BAND_0_RATIO would fall to one period at LOCK_SLOPE, because its lock point then lies too far from vmid for
+# a vmid run to end the bracket.
+BAND_0_RATIOS = (1.1, 1.3)
+BAND_0_RATIO = 1.2
 
 
 def pulses(time, wave, level, windows):
@@ -193,20 +210,38 @@ def nearest_band(delays, period):
     return min(found, key=lambda band: (found[band], band))
 
 
-def pick_band(run_bands, period):
-    """The band nearest one period at vmid, running band 1 first and a neighbour only on the side it points to.
+def neighbour_could_win(delay, period, ratio):
+    """Whether the next band toward the period, at least ratio times faster or slower, could lie nearer it."""
+    closest = delay / ratio if delay > period else delay * ratio
+    return abs(closest - period) <= abs(delay - period)
+
+
+def band_0_nearer(delay, period, ratios=BAND_0_RATIOS):
+    """Whether band 0 lies nearer the period than a band 1 delay at every ratio of band 1 over band 0 in ratios."""
+    return delay > period and all(abs(delay / ratio - period) < delay - period for ratio in ratios)
+
+
+def pick_band(run_bands, period, ratios=None):
+    """The band nearest one period at vmid, and the delays run at vmid, running band 1 first and a neighbour only
+    on the side it points to.
 
     Band 0 is the fastest, so a band 1 slower than the period leaves only band 0 to try, and a band 2 faster
-    than it only band 3. run_bands(bands) returns their delays, and a band 1 without one makes all four run.
+    than it only band 3. A neighbour is left out where, at its least ratio to the band beside it (ratios, as
+    BAND_RATIOS), it cannot lie nearer, and band 0 is picked without a run where band_0_nearer says so.
+    run_bands(bands) returns their delays, and a band 1 without one makes all four run.
     """
+    ratios = BAND_RATIOS if ratios is None else ratios
     delays = dict(zip((1,), run_bands([1])))
     if not np.isfinite(delays[1]):
         delays |= dict(zip((0, 2, 3), run_bands([0, 2, 3])))
+    elif band_0_nearer(delays[1], period):
+        return 0, delays
     elif delays[1] > period:
-        delays[0] = run_bands([0])[0]
-    else:
+        if neighbour_could_win(delays[1], period, ratios[1]):
+            delays[0] = run_bands([0])[0]
+    elif neighbour_could_win(delays[1], period, ratios[2]):
         delays[2] = run_bands([2])[0]
-        if not np.isfinite(delays[2]) or delays[2] < period:
+        if not np.isfinite(delays[2]) or (delays[2] < period and neighbour_could_win(delays[2], period, ratios[3])):
             delays[3] = run_bands([3])[0]
     return nearest_band(delays, period), delays
 
@@ -227,11 +262,13 @@ def bracket(points, period):
 
 
 def crossing(pair, period):
-    """vctrl at which the straight line through a bracketing pair delays one period."""
+    """vctrl at which the log of the delay, on a straight line through a bracketing pair, reaches one period."""
     (low, slow), (high, fast) = pair
+    if not (slow > 0 and fast > 0):
+        raise measure.MeasurementError("a line run of the lock bracket has no positive delay")
     if slow == fast:
         return low
-    return low + (slow - period) / (slow - fast) * (high - low)
+    return low + np.log(slow / period) / np.log(slow / fast) * (high - low)
 
 
 def lock_bracket(points, period):
@@ -291,7 +328,7 @@ def line_run(corner, period, band, vctrl, name):
     nodes = startup.operating_point(own, vctrl, band, f"{name}_op")
     kept = {node: value for node, value in nodes.items() if linechar.copy_name(node, 0)}
     conditions = startup.initial_conditions(kept, lambda node: linechar.copy_name(node, 0))
-    deck = linechar.filled(own, period, band, vctrl, release, LINE_CYCLES, linechar.MAX_STEP, conditions)
+    deck = linechar.filled(own, period, band, vctrl, release, LINE_CYCLES, LINE_STEP, conditions)
     output = own.folder / "linechar.txt"
     output.unlink(missing_ok=True)
     run(deck, own.folder, name)
@@ -309,8 +346,9 @@ def line_runs(corner, period, points, name):
 def lock_swing(corner, period):
     """vreg at the corner's lock point for an input period, and the band and vctrl of that point.
 
-    Two or three line runs at vmid pick the band. Runs in that band then step toward one period from vmid
-    (next_level) until two of them bracket it within LOCK_CHORD, usually one run. vreg is then the bias and
+    One to three line runs at vmid pick the band. Runs in that band then step toward one period from vmid, or
+    from the aimed run of band 0 (see BAND_0_RATIOS), until two of them bracket it within LOCK_CHORD, usually one
+    or two runs (next_level). vreg is then the bias and
     regulator's operating point under the line's load at the vctrl interpolated in that bracket.
     """
     nodes = startup.operating_point(corner, 0.3, 0, "lock_bias")
@@ -328,7 +366,15 @@ def lock_swing(corner, period):
     # (band, vctrl) of runs read on their first edge only, which may pick a band but never end the lock bracket
     unsettled = set()
     band, delays = pick_band(run_bands, period)
-    points = [(vmid, delays[band])]
+    if band in delays:
+        points = [(vmid, delays[band])]
+    else:
+        aimed = float(np.clip(vmid + np.log(delays[1] / (BAND_0_RATIO * period)) / LOCK_SLOPE, vlo, vhi))
+        found = line_runs(corner, period, [(band, aimed)], f"lock_band{band}_aimed")
+        if not np.isfinite(found[0][1]):
+            found = line_runs(corner, period, [(band, vmid)], f"lock_band{band}")
+        unsettled.update((band, vctrl) for vctrl, _, settled in found if not settled)
+        points = [(vctrl, delay) for vctrl, delay, _ in found]
 
     def closed(pair):
         return (pair is not None and pair[1][0] - pair[0][0] <= LOCK_CHORD + 1e-9

@@ -11,7 +11,8 @@
 .param vline=0.5
 .param vchannel=0.33
 .param per={1/fin} t0=100p
-.param ten={t0+0.8*per} trefen={t0+1.3*per} tstop={t0+(cycles+0.7)*per}
+* enable before the first tap edge, refen while ref is high, so the PFD opens on the second edge
+.param ten={t0-0.2*per} trefen={t0+0.3*per} tstop={t0+(cycles+0.7)*per}
 .csparam tstop={tstop}
 
 * supplies: the macro's, the drivers' and the line swing into the restorers

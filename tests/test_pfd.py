@@ -153,8 +153,9 @@ def test_garbled_or_missing_wrdata_fails(tmp_path):
 # lock point
 
 def line_delay(band, vctrl):
-    """A known line: band 0 fastest, 60 ps a band, 250 ps less for every volt of vctrl above 0.35 V."""
-    return 200e-12 + 60e-12 * band - 250e-12 * (vctrl - 0.35)
+    """A known line: band 0 fastest, 200 ps plus 60 ps a band at 0.35 V, falling by a factor of 1.04 over every
+    40 mV of vctrl, so that band 1 delays one period at 0.39 V."""
+    return (200e-12 + 60e-12 * band) * 1.04 ** (-(vctrl - 0.35) / 0.04)
 
 
 def test_nearest_band_in_both_orders():
@@ -166,8 +167,9 @@ def test_nearest_band_in_both_orders():
             pfd.nearest_band(delays, PERIOD)
 
 
-@pytest.mark.parametrize("vctrl, band, runs", [(0.35, 1, [[1], [0]]), (0.4, 1, [[1], [2]]), (0.6, 2, [[1], [2]]),
-                                               (0.05, 0, [[1], [0]]), (0.9, 3, [[1], [2], [3]])])
+@pytest.mark.parametrize("vctrl, band, runs", [(0.35, 1, [[1]]), (0.4, 1, [[1]]), (0.31, 1, [[1], [0]]),
+                                               (0.45, 1, [[1], [2]]), (0.6, 2, [[1], [2]]), (0.05, 0, [[1]]),
+                                               (0.9, 3, [[1], [2], [3]])])
 def test_pick_band_runs_the_outer_bands_only_when_needed(vctrl, band, runs):
     asked = []
 
@@ -175,8 +177,51 @@ def test_pick_band_runs_the_outer_bands_only_when_needed(vctrl, band, runs):
         asked.append(bands)
         return [line_delay(band, vctrl) for band in bands]
 
-    assert pfd.pick_band(run_bands, PERIOD)[0] == band
+    assert pfd.pick_band(run_bands, PERIOD, {1: 1.1, 2: 1.1, 3: 1.1})[0] == band
     assert asked == runs
+
+
+def test_a_neighbour_runs_only_where_it_could_lie_nearer():
+    # 10 ps slow: a band 1.1 times faster lies at least 13.6 ps fast, so it cannot win
+    assert not pfd.neighbour_could_win(260e-12, PERIOD, 1.1)
+    assert not pfd.neighbour_could_win(240e-12, PERIOD, 1.1)
+    # 20 ps slow or fast: the neighbour could lie 4.5 or 3 ps away
+    assert pfd.neighbour_could_win(270e-12, PERIOD, 1.1)
+    assert pfd.neighbour_could_win(230e-12, PERIOD, 1.1)
+    # a smaller ratio widens the span in which the neighbour runs
+    assert pfd.neighbour_could_win(260e-12, PERIOD, 1.03)
+
+
+def test_band_0_is_taken_without_a_run_only_where_every_ratio_puts_it_nearer():
+    # 346 ps: band 0 lies between 266 and 315 ps, nearer than 96 ps at both ends
+    assert pfd.band_0_nearer(346e-12, PERIOD)
+    # 290 ps: band 0 lies between 27 ps fast and 14 ps slow, nearer than 40 ps
+    assert pfd.band_0_nearer(290e-12, PERIOD)
+    # 270 ps: at 1.3 band 0 lies 42 ps fast, further than 20 ps
+    assert not pfd.band_0_nearer(270e-12, PERIOD)
+    # a band 1 faster than the period never leaves band 0 nearer
+    assert not pfd.band_0_nearer(240e-12, PERIOD)
+    assert not pfd.band_0_nearer(346e-12, PERIOD, ratios=(1.1, 3.0))
+
+
+def test_lock_swing_aims_band_0_where_band_1_is_far_too_slow(monkeypatch):
+    # band 1 is 1.22 times band 0, and band 0 delays 282.75 ps at vmid and falls 1.92 of itself per volt
+    def delay(band, vctrl):
+        return 282.75e-12 * 1.22 ** band * np.exp(-1.92 * (vctrl - 0.31))
+
+    calls, seen = [], []
+    monkeypatch.setattr(pfd, "line_run", fake_line(calls, delay))
+
+    def operating_point(corner, vctrl, band, name):
+        seen.append((name, band, vctrl))
+        return {"vlo": 0.19, "vmid": 0.31, "vhi": 0.43, "vreg": 0.1 + vctrl, "nbias": 0.3, "icp": 0.4}
+
+    monkeypatch.setattr(pfd.startup, "operating_point", operating_point)
+    _, band, vctrl = pfd.lock_swing(FakeCorner(), PERIOD)
+    assert band == 0 and vctrl == pytest.approx(0.31 + np.log(282.75 / 250) / 1.92, abs=2e-4)
+    aimed = 0.31 + np.log(282.75 * 1.22 / 1.2 / 250) / pfd.LOCK_SLOPE
+    assert calls[0][1] == [(1, 0.31)] and calls[1][1] == [(0, pytest.approx(aimed))]
+    assert len(calls) == 3
 
 
 def test_pick_band_runs_all_bands_when_one_fails():
@@ -210,7 +255,18 @@ def test_bracket_and_crossing_known_line():
     # the nearest bracketing pair wins over a wider one
     points.append((0.4, line_delay(1, 0.4) + 1e-12))
     assert pfd.bracket(points, PERIOD) == ((0.35, line_delay(1, 0.35)), (0.4, line_delay(1, 0.4) + 1e-12))
-    assert pfd.crossing(pfd.bracket(points[::-1], PERIOD), PERIOD) == pytest.approx(0.35 + 0.05 * 10 / 11.5)
+    near = line_delay(1, 0.4) + 1e-12
+    expected = 0.35 + 0.05 * np.log(260 / 250) / np.log(260e-12 / near)
+    assert pfd.crossing(pfd.bracket(points[::-1], PERIOD), PERIOD) == pytest.approx(expected)
+
+    # on the log of the delay: a pair on an exponential line crosses exactly where the line does
+    def exponential(vctrl):
+        return 282e-12 * np.exp(-1.9 * (vctrl - 0.31))
+
+    pair = ((0.31, exponential(0.31)), (0.385, exponential(0.385)))
+    assert pfd.crossing(pair, PERIOD) == pytest.approx(0.31 + np.log(282 / 250) / 1.9)
+    with pytest.raises(measure.MeasurementError):
+        pfd.crossing(((0.31, 0.0), (0.385, 240e-12)), PERIOD)
 
 
 def test_bracket_refuses_a_missed_period_or_a_line_that_slows_with_vctrl():
@@ -247,13 +303,14 @@ def test_lock_swing_reads_vreg_at_the_interpolated_vctrl(monkeypatch):
     vreg, band, vctrl = pfd.lock_swing(FakeCorner(), PERIOD)
     assert band == 1 and vctrl == pytest.approx(0.39) and vreg == pytest.approx(0.49)
     assert seen[-1][1:] == (1, pytest.approx(0.39))
-    assert calls[0][1] == [(1, 0.35)] and calls[1][1] == [(0, 0.35)]
+    # band 1 at vmid lies 10 ps from the period and band 0 at least 22.7 ps, so band 0 is not run
+    assert calls[0][1] == [(1, 0.35)]
 
     # band 1 is slower than a period at vmid, so every step goes towards vhi and stays in band 1
     first = 0.35 + pfd.LOCK_REACH * np.log(260 / 250) / pfd.LOCK_SLOPE
-    assert calls[2][1] == [(1, pytest.approx(first))]
-    assert all(point[0] == 1 and 0.35 < point[1] <= 0.5 for _, points in calls[2:] for point in points)
-    assert 3 <= len(calls) <= 2 + pfd.LOCK_STEPS
+    assert calls[1][1] == [(1, pytest.approx(first))]
+    assert all(point[0] == 1 and 0.35 < point[1] <= 0.5 for _, points in calls[1:] for point in points)
+    assert 2 <= len(calls) <= 1 + pfd.LOCK_STEPS
 
 
 def test_next_level_steps_past_the_period_then_interpolates():
@@ -283,8 +340,10 @@ def test_next_level_steps_past_the_period_then_interpolates():
 
     # two points on one side: a secant, not the assumed slope
     line = [(0.35, line_delay(1, 0.35)), (0.36, line_delay(1, 0.36))]
-    assert pfd.next_level(line, PERIOD, 0.2, 0.6) == pytest.approx(0.36 + pfd.LOCK_REACH * 0.03)
-    assert pfd.next_level(line[::-1], PERIOD, 0.2, 0.6) == pytest.approx(0.36 + pfd.LOCK_REACH * 0.03)
+    gradient = (line[1][1] - line[0][1]) / 0.01
+    secant = 0.36 + pfd.LOCK_REACH * (line[1][1] - PERIOD) / -gradient
+    assert pfd.next_level(line, PERIOD, 0.2, 0.6) == pytest.approx(secant)
+    assert pfd.next_level(line[::-1], PERIOD, 0.2, 0.6) == pytest.approx(secant)
 
     with pytest.raises(measure.MeasurementError):
         pfd.next_level([(0.325, np.nan)], PERIOD, 0.2, 0.45)
