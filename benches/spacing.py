@@ -15,8 +15,8 @@ import measure
 import mismatch
 import startup
 from macro import STIMULUS_CELLS
-from spicerun import (ROOT, Corner, SimulationError, child_cpu_seconds, kit_cells, plain_deck, read_table, run,
-                      run_bench, workers)
+from spicerun import (ROOT, Corner, SimulationError, child_cpu_seconds, kit_cells, merged_parallel, plain_deck,
+                      read_table, run, run_bench, workers)
 
 PERIOD = 1 / 4e9
 
@@ -32,13 +32,15 @@ SEEDS = [1101, 1102, 1103, 1104, 1105, 1106, 1107, 1108, 1109, 1110,
          1111, 1112, 1113, 1114, 1115, 1116, 1117, 1118, 1119, 1120]
 
 # Every run starts from its seed's own regulator point, so a short hold before the line opens is enough. The
-# clock and the line's enable start just after the clamped start's 30 ps listing run, so the enable is taken
-# on the first falling clock edge and the gate opens at the second rising one (OPENING), 85 ps earlier than
-# with the clock at half a period. The held time costs few iterations, so this saves only 4%, and the
-# spacings moved by 0.002 ps.
-CLOCK_DELAY = 40e-12
+# enable and a single 40 ps clock pulse start just after the clamped start's 30 ps listing run, so the enable
+# is taken on that pulse's falling edge and the gate opens at OPENING, the first rising edge of the regular
+# clock. The line sees no clock before it. The held line draws less than the regulator point's load, so vreg
+# creeps up while it is held, and the held time took 22% of a run's CPU when the gate opened at 290 ps.
+# Against that, OPENING at 165 ps moved the spacings of seed 1103 at tt by less than 1 fs.
+FIRST_RISE = 40e-12
+FIRST_HIGH = 40e-12
 RELEASE = 35e-12
-OPENING = CLOCK_DELAY + PERIOD
+OPENING = 165e-12
 
 # Phase edges are counted from OPENING, not from RELEASE. At ss_hot ph0 crosses vdd/2 about 36 ps after the
 # start as it leaves its clamped level, and that rise would otherwise count as the line's first edge.
@@ -50,6 +52,13 @@ OPENING = CLOCK_DELAY + PERIOD
 SETTLE_CYCLES = 2
 MEASURED_CYCLES = 1
 TAIL_CYCLES = 1.25
+
+# A run in the nominal band stops instead where the nominal's first run had both the ph0 edge that ends the
+# measured cycle and the d8 edge of a line DELAY_ALLOWANCE longer than a period, each EDGE_MARGIN earlier.
+# That saves about 100 ps at tt. What comes after the last edge read cannot move it, so the figures stay. A
+# run stopped so that misses an edge is run again to the full stop.
+DELAY_ALLOWANCE = 20e-12
+EDGE_MARGIN = 20e-12
 
 # a resistor for the running line's load on vreg in the regulator's operating point, as in startup
 LINE_LOAD_OHM = startup.LINE_LOAD_OHM
@@ -89,6 +98,11 @@ MACRO_KIT = ["BUFx2_ASAP7_75t_R"]
 # input devices, which load the taps, restorers and bias nets as in the macro.
 REMOVED = ["xdiv", "xcp", "xpfd", "xfl", "xwin", "xint", "xout"]
 
+# Nets that stay put through a run: vctrl, which the deck holds, and the controls it ties low or to the band.
+HELD_NETS = {"vctrl", "band0", "band1", "line_en", "pfd_en", "fu_en", "pre_en", "bypass",
+             *(f"icode{bit}" for bit in range(6))}
+RAILS = {"vdd", "vss", "0", "gnd"}
+
 # nodes of the regulator's operating point that are bench nodes in the spacing deck
 BENCH_NODES = ("0", "vdd", "vctrl", "band0", "band1")
 
@@ -111,6 +125,41 @@ def pump_loads(cells):
     return "\n".join([f".subckt spacing_pump_loads {' '.join(ports)}", *body, ".ends spacing_pump_loads"])
 
 
+def without_idle_loads(cut, removed):
+    """(cut macro text, [dropped device names]) without the load devices of removed blocks whose drain, gate
+    and source all lie on rails, held nets or nets that only such loads and capacitors touch.
+
+    The PFD and pump outputs, iout and the window flags are left with nothing that drives them, and vctrl and
+    the controls do not move, so those devices load no net that switches or carries a bias.
+    """
+    cells = mismatch.subcircuits(cut)
+    if len(cells) != 1:
+        raise SimulationError("the cut macro must be one subcircuit")
+    name, (ports, body) = next(iter(cells.items()))
+    prefixes = tuple(f"n{instance.lower()}_" for instance in removed)
+    touched = {}
+    for line in body:
+        element, terminals, _ = mismatch.split_element(line)
+        for node in terminals:
+            touched.setdefault(node, []).append(element)
+    undriven = {node for node, elements in touched.items()
+                if all(element.startswith(prefixes) or element[0] == "c" for element in elements)}
+    idle = RAILS | HELD_NETS | undriven
+
+    kept = []
+    dropped = []
+    for line in body:
+        element, terminals, _ = mismatch.split_element(line)
+        if element.startswith(prefixes) and set(terminals[:3]) <= idle:
+            dropped.append(element)
+        else:
+            kept.append(line)
+    if not dropped:
+        raise SimulationError("the cut macro has no idle load, so its nets are not the ones expected")
+    text = "\n".join([f".subckt {name} {' '.join(ports)}", *kept, f".ends {name}"]) + "\n"
+    return text, dropped
+
+
 class Circuits:
     """The whole macro's devices, and the two flattened parts the bench simulates: the macro cut to what sets
     or loads a phase edge, and the regulator with its bias."""
@@ -119,6 +168,7 @@ class Circuits:
         macro = macro_netlist(corner)
         _, self.devices = mismatch.flatten(macro, "capvane")
         cut = macrocut.cut_macro(REMOVED, cells_text=corner.netlist.read_text(), name="spacing_cut")
+        cut, idle = without_idle_loads(cut, REMOVED)
         self.core, core_devices = mismatch.flatten(macro + "\n" + cut, "spacing_cut", name="spacing_flat")
         regulator = "\n".join([macro, pump_loads(corner.netlist.read_text()), OPERATING_DECK.read_text()])
         self.regulator, regulator_devices = mismatch.flatten(regulator, "spacing_regulator", name="spacing_flat")
@@ -128,8 +178,15 @@ class Circuits:
             strange = sorted(part - set(self.devices))
             if strange:
                 raise SimulationError("devices the macro does not have: " + ", ".join(strange[:5]))
-        if not self.regulator_devices <= self.core_devices:
+        # The regulator's point keeps all of the pump's loads, so it stays the point that the regulator offset
+        # bench reads.
+        self.idle_devices = set(idle)
+        if not self.regulator_devices <= self.core_devices | self.idle_devices:
             raise SimulationError("the regulator's operating point has devices the spacing deck does not")
+
+        # runs without mismatch
+        self.merged_core = merged_parallel(self.core)
+        self.merged_regulator = merged_parallel(self.regulator)
 
     def offsets(self, sigma, seed):
         """{device: offset} of the whole macro for a seed, which may also be such a mapping (None: none)."""
@@ -323,12 +380,16 @@ def operating_point(corner):
     return band, vctrl, (vlo, vhi), line
 
 
-def regulator_point(corner, circuits, shifts, band, vhold, name):
-    """{node: volts} of the regulator and bias with the given offsets, at a held vctrl."""
+def regulator_point(corner, circuits, shifts, band, vhold, name, merged=False):
+    """{node: volts} of the regulator and bias with the given offsets, at a held vctrl. merged takes the
+    netlist with its parallel instances merged, for a run without offsets."""
     own = copy.copy(corner)
     own.folder = corner.folder / name
     params = {"vhold": vhold, "b0": band & 1, "b1": (band >> 1) & 1, "line_load": LINE_LOAD_OHM}
-    flat = mismatch.apply_offsets(circuits.regulator, restrict(shifts, circuits.regulator_devices))
+    if merged and shifts:
+        raise SimulationError(f"{name}: a merged netlist cannot carry offsets")
+    flat = circuits.merged_regulator if merged else mismatch.apply_offsets(
+        circuits.regulator, restrict(shifts, circuits.regulator_devices))
     log = run(plain_deck(OPERATING_DECK, own, params=params, lines=[flat]), own.folder, f"{name}_op")
     nodes = operating_nodes(log)
     if "vreg" not in nodes:
@@ -350,23 +411,62 @@ def deck_node(node):
     return node if node.startswith("xdut.") else "xdut." + node
 
 
-def simulate(corner, circuits, shifts, band, vhold, name, nodes=None):
+FULL_STOP = OPENING + (SETTLE_CYCLES + MEASURED_CYCLES + TAIL_CYCLES) * PERIOD
+
+
+def simulate(corner, circuits, shifts, band, vhold, name, nodes=None, merged=False, listing=None, stop=None):
     """(spacings, detector delay) of one run of the line and its loads with the given offsets, started from the
-    regulator's own operating point at that vctrl (run here unless given as nodes)."""
+    regulator's own operating point at that vctrl (run here unless given as nodes).
+
+    merged runs the netlists with their parallel instances merged (no offsets), listing takes the start's
+    clamps from an earlier run's listing table, and stop ends the run early, before FULL_STOP. A run stopped
+    early that misses an edge is run again to FULL_STOP.
+    """
     own = copy.copy(corner)
     own.folder = corner.folder / name
-    stop = OPENING + (SETTLE_CYCLES + MEASURED_CYCLES + TAIL_CYCLES) * PERIOD
-    params = {"period": PERIOD, "clock_delay": CLOCK_DELAY, "release": RELEASE, "vhold": vhold, "b0": band & 1,
-              "b1": (band >> 1) & 1, "tstop": stop, "tmax": MAX_STEP}
     if nodes is None:
-        nodes = regulator_point(corner, circuits, shifts, band, vhold, name)
+        nodes = regulator_point(corner, circuits, shifts, band, vhold, name, merged=merged)
     start = startup.initial_conditions(nodes, deck_node, skip=BENCH_NODES)
-    core = mismatch.apply_offsets(circuits.core, restrict(shifts, circuits.core_devices))
-    text = plain_deck(DECK, own, params=params, schematics=STIMULUS_CELLS, lines=[core, start])
+    if merged and shifts:
+        raise SimulationError(f"{name}: a merged netlist cannot carry offsets")
+    core = circuits.merged_core if merged else mismatch.apply_offsets(circuits.core,
+                                                                      restrict(shifts, circuits.core_devices))
     output = own.folder / "spacing.txt"
-    output.unlink(missing_ok=True)
-    run(text, own.folder, name)
-    return measure_run(read_table(output), PERIOD, own.vdd, OPENING)
+    for end in ([stop, FULL_STOP] if stop is not None and stop < FULL_STOP else [FULL_STOP]):
+        params = {"period": PERIOD, "clock_delay": OPENING, "first_rise": FIRST_RISE, "first_high": FIRST_HIGH,
+                  "release": RELEASE, "vhold": vhold, "b0": band & 1, "b1": (band >> 1) & 1, "tstop": end,
+                  "tmax": MAX_STEP}
+        text = plain_deck(DECK, own, params=params, schematics=STIMULUS_CELLS, lines=[core, start])
+        output.unlink(missing_ok=True)
+        run(text, own.folder, name, listing=listing)
+        try:
+            return measure_run(read_table(output), PERIOD, own.vdd, OPENING)
+        except measure.MeasurementError as error:
+            if end == FULL_STOP:
+                raise
+            print(f"* {name}: {error} when stopped at {end * 1e12:.1f} ps, so it runs again to "
+                  f"{FULL_STOP * 1e12:.1f} ps")
+
+
+def measured_edges(table, period, vdd, release):
+    """Times after release of the ph0 edge that closes the measured cycle and of the d0 edge whose detector
+    delay is read, as measure_run picks them."""
+    pins = [rising_edges(table, name, vdd, release) for name in PINS]
+    if pins[0].size == 0:
+        raise measure.MeasurementError("ph0 has no edge after the release")
+    first = pins[0][0] + (SETTLE_CYCLES - 0.5) * period
+    starts = pins[0][pins[0] > first]
+    d0 = rising_edges(table, DETECTORS[0], vdd, release)
+    d0 = d0[d0 > first - period / 2]
+    if starts.size < MEASURED_CYCLES + 1 or d0.size < MEASURED_CYCLES:
+        raise measure.MeasurementError("the run has too few ph0 or d0 edges after its settling cycles")
+    return float(starts[MEASURED_CYCLES] - release), float(d0[MEASURED_CYCLES - 1] - release)
+
+
+def early_stop(closing, detector):
+    """Stop for a run near lock, from the times after OPENING of the nominal run's closing ph0 edge and of its
+    read d0 edge."""
+    return OPENING + max(closing, detector + PERIOD + DELAY_ALLOWANCE) + EDGE_MARGIN
 
 
 def regulator_step(points, target, gain, limits):
@@ -585,10 +685,13 @@ def main():
     runs = {seed: {} for seed in seeds}
     operating = {}
 
+    # start and stop of the runs in the nominal band, from the nominal's first run
+    nominal_start = {}
+
     def regulator(seed, code):
         def vreg(vctrl):
             name = label(seed, code, vctrl)
-            nodes = regulator_point(corner, circuits, shifts[seed], code, vctrl, name)
+            nodes = regulator_point(corner, circuits, shifts[seed], code, vctrl, name, merged=seed is None)
             operating[name] = nodes
             return nodes["vreg"]
         return vreg
@@ -596,7 +699,11 @@ def main():
     def line_run(job):
         seed, code, vctrl = job
         name = label(seed, code, vctrl)
-        return simulate(corner, circuits, shifts[seed], code, vctrl, name, operating.get(name))
+        if seed is None:
+            return simulate(corner, circuits, {}, code, vctrl, name, operating.get(name), merged=True)
+        listing, stop = nominal_start.get(code, (None, None))
+        return simulate(corner, circuits, shifts[seed], code, vctrl, name, operating.get(name), listing=listing,
+                        stop=stop)
 
     with ThreadPoolExecutor(max_workers=workers(2)) as pool:
         # nominal line at its lock and one step off, for the slope and each spacing's sensitivity
@@ -604,6 +711,12 @@ def main():
         levels = list(pool.map(regulator(None, band), [vhold, vhold + STEP]))
         runs[None][band] = [(vctrl, *result) for (_, _, vctrl), result in zip(jobs, pool.map(line_run, jobs))]
     (v_a, s_a, d_a), (v_b, s_b, d_b) = runs[None][band]
+
+    # The seeds' runs in this band start from the clamps of the nominal's first listing run, which moved
+    # the spacings of seed 1103 at tt by less than 1 fs against its own, and stop early.
+    first = corner.folder / label(None, band, vhold)
+    closing, detector = measured_edges(read_table(first / "spacing.txt"), PERIOD, corner.vdd, OPENING)
+    nominal_start[band] = (first / f"{label(None, band, vhold)}.start.txt", early_stop(closing, detector))
     slope = (d_b - d_a) / (v_b - v_a)
     if not slope < 0:
         raise measure.MeasurementError(f"the line delay rises with vctrl ({slope * 1e12:.1f} ps/V)")

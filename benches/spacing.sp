@@ -2,7 +2,9 @@
 .include corner.inc
 
 .param period=250p
-.param clock_delay=125p
+.param clock_delay=165p
+.param first_rise=40p
+.param first_high=40p
 .param release=250p
 .param vhold=0.35
 .param b0=0
@@ -18,8 +20,9 @@
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
-* input clock, 15 ps edges through a kit buffer
-Vclk clk_src 0 PULSE(0 {vdd} {clock_delay} 15p 15p {period/2-15p} {period})
+* input clock, 15 ps edges through a kit buffer, after one short pulse that takes the enable
+Vclk clk_src clk_first PULSE(0 {vdd} {clock_delay} 15p 15p {period/2-15p} {period})
+Vfirst clk_first 0 PULSE(0 {vdd} {first_rise} 15p 15p {first_high} 1)
 xclkbuf 0 vbench clk_src clk_in BUFx4_ASAP7_75t_R_sch
 
 * band code

@@ -245,11 +245,13 @@ OPERATING_POINT_FAILED = re.compile(r"stepping failed|Transient op failed|DC sol
 FALLBACK_OPTIONS = ".options rshunt=1e10"
 
 
-def run(deck, folder, name, minutes=40):
-    """Run one deck in batch mode and return its log. Any sign of failure raises."""
+def run(deck, folder, name, minutes=40, listing=None):
+    """Run one deck in batch mode and return its log. Any sign of failure raises. listing, where given, is the
+    table of an earlier listing run of the same circuit, whose clamps a uic transient then starts from instead
+    of its own (clamped_start)."""
     folder = pathlib.Path(folder)
     try:
-        return run_once(deck, folder, name, minutes)
+        return run_once(deck, folder, name, minutes, listing)
     except SimulationError:
         logs = [folder / f"{name}.log", folder / f"{name}.start.log"]
         failed = any(log.is_file() and OPERATING_POINT_FAILED.search(log.read_text()) for log in logs)
@@ -259,11 +261,11 @@ def run(deck, folder, name, minutes=40):
         if log.is_file():
             os.replace(log, log.with_suffix(".op_failed.log"))
     print(f"* {name}: the operating point failed, so it is run again with {FALLBACK_OPTIONS}")
-    return run_once(deck.replace(OPTIONS, FALLBACK_OPTIONS), folder, name, minutes)
+    return run_once(deck.replace(OPTIONS, FALLBACK_OPTIONS), folder, name, minutes, listing)
 
 
-def run_once(deck, folder, name, minutes):
-    text, collapsed = ngspice(clamped_start(deck, folder, name, minutes), folder, name, minutes)
+def run_once(deck, folder, name, minutes, listing=None):
+    text, collapsed = ngspice(clamped_start(deck, folder, name, minutes, listing), folder, name, minutes)
     if collapsed:
         raise SimulationError(f"{name}: the time step collapsed, see {folder / f'{name}.log'}")
     check(text, name, folder / f"{name}.log")
@@ -313,24 +315,19 @@ IC_VALUE = re.compile(r"v\(([^)]+)\)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
 
-def clamped_start(deck, folder, name, minutes):
-    """The deck with its uic transient started from clamped node voltages instead; other decks unchanged."""
+def clamped_start(deck, folder, name, minutes, listing=None):
+    """The deck with its uic transient started from clamped node voltages instead; other decks unchanged.
+    listing, where given, is the table of an earlier listing run to take the clamps from."""
     if re.search(r"^\.tran\b.*\buic\b", deck, re.MULTILINE | re.IGNORECASE):
         raise SimulationError(f"{name}: a .tran card with uic cannot start clamped, so the transient belongs in .control")
     if not TRAN.search(deck):
         return deck
     if not CONTROL.search(deck):
         raise SimulationError(f"{name}: a uic transient outside a .control block cannot start clamped")
-    start = f"{name}.start"
-    listing = CONTROL.sub(lambda _: "\n".join([
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        f"tran {LISTING_STEP / 10:.4e} {LISTING_STOP:.4e} 0 {LISTING_STEP:.4e} uic", f"wrdata {start}.txt all",
-        ".endc"]), deck, count=1)
-    text, collapsed = ngspice(listing, folder, start, minutes)
-    if collapsed:
-        raise SimulationError(f"{start}: the time step of the {LISTING_STOP * 1e12:g} ps uic listing run collapsed")
-    check(text, start, folder / f"{start}.log")
-    table = read_table(folder / f"{start}.txt")
+    if listing is None:
+        table = read_table(listing_run(deck, folder, name, minutes))
+    else:
+        table = read_table(listing)
 
     given = {node.lower(): float(value) for card in IC_CARD.findall(deck) for node, value in IC_VALUE.findall(card)}
     cards = []
@@ -344,6 +341,20 @@ def clamped_start(deck, folder, name, minutes):
     body = IC_CARD.sub("", deck)
     body = CONTROL.sub(lambda block: clamps + "\n" + block.group(0), body, count=1)
     return TRAN.sub(lambda tran: tran.group(1) + tran.group(2), body, count=1)
+
+
+def listing_run(deck, folder, name, minutes):
+    """Path of the table that the short uic listing run of a deck writes."""
+    start = f"{name}.start"
+    listing = CONTROL.sub(lambda _: "\n".join([
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"tran {LISTING_STEP / 10:.4e} {LISTING_STOP:.4e} 0 {LISTING_STEP:.4e} uic", f"wrdata {start}.txt all",
+        ".endc"]), deck, count=1)
+    text, collapsed = ngspice(listing, folder, start, minutes)
+    if collapsed:
+        raise SimulationError(f"{start}: the time step of the {LISTING_STOP * 1e12:g} ps uic listing run collapsed")
+    check(text, start, folder / f"{start}.log")
+    return folder / f"{start}.txt"
 
 
 # A bench's circuit lives in a plain deck under benches/. Its line ".include corner.inc" stands for the corner's

@@ -3,6 +3,7 @@ import pathlib
 import re
 import shutil
 import subprocess
+import types
 import sys
 
 import numpy as np
@@ -594,6 +595,123 @@ def test_start_glitch_before_the_gate_is_not_the_first_edge():
     table["v(ph0)"] = table["v(ph0)"] + pulses(time, [spacing.RELEASE + 1e-12], width=100e-12)
     spacings, _ = spacing.measure_run(table, PERIOD, VDD, spacing.OPENING)
     assert spacings[2] == pytest.approx(PERIOD / 8 + 2e-12, abs=0.05e-12)
-    # counted from the release, that rise would take the place of the first edge and no cycle would settle
+    # counted from the release, that rise would take the place of the first edge and an earlier cycle be read
     early, _ = spacing.measure_run(table, PERIOD, VDD, spacing.RELEASE)
-    assert early[2] == pytest.approx(PERIOD / 8, abs=0.05e-12)
+    assert abs(early[2] - (PERIOD / 8 + 2e-12)) > 0.5e-12
+
+
+def test_idle_loads_go_and_loads_on_moving_nets_stay():
+    cut = "\n".join([
+        ".subckt cutx a b vctrl up iout vdd vss",
+        "xkeep a b vdd vss keeper",
+        "nip0 b a vss vss nmos nfin=1",
+        "* load of xcp (dll_cp)",
+        "nxcp_held vctrl up vctrl vdd pmos nfin=16",
+        "nxcp_tap vdd b vdd vdd pmos nfin=1",
+        "nxcp_mixed a up a vss nmos nfin=1",
+        "* load of xpfd (dll_pfd)",
+        "nxpfd_out up vdd vdd vdd pmos nfin=5",
+        "nxint_out iout vss vss vss nmos nfin=2",
+        "cwup up vss 1f",
+        ".ends cutx"])
+    text, dropped = spacing.without_idle_loads(cut, ["xcp", "xpfd", "xint"])
+    assert sorted(dropped) == ["nxcp_held", "nxint_out", "nxpfd_out"]
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert names == ["xkeep", "nip0", "nxcp_tap", "nxcp_mixed", "cwup"]
+    assert text.splitlines()[0] == ".subckt cutx a b vctrl up iout vdd vss"
+
+    # a net that a kept device drives is not idle, so its loads stay
+    driven = cut.replace("nip0 b a vss vss", "nip0 up a vss vss")
+    _, dropped = spacing.without_idle_loads(driven, ["xcp", "xpfd", "xint"])
+    assert sorted(dropped) == ["nxint_out"]
+
+
+def test_cut_without_idle_loads_fails():
+    cut = ".subckt cutx a b vdd vss\nxkeep a b vdd vss keeper\nnxcp_tap vdd b vdd vdd pmos nfin=1\n.ends cutx"
+    with pytest.raises(spicerun.SimulationError):
+        spacing.without_idle_loads(cut, ["xcp"])
+
+
+def test_measured_edges_are_the_ones_the_measurement_reads():
+    closing, detector = spacing.measured_edges(waveforms(), PERIOD, VDD, RELEASE)
+    # ph0 rises 60 ps after the release and every period after; d0 20 ps before each ph0
+    assert closing == pytest.approx(60e-12 + 3 * PERIOD, abs=0.05e-12)
+    assert detector == pytest.approx(40e-12 + 2 * PERIOD, abs=0.05e-12)
+    with pytest.raises(measure.MeasurementError):
+        spacing.measured_edges(waveforms(cycles=3), PERIOD, VDD, RELEASE)
+
+
+def test_early_stop_covers_the_later_of_the_two_edges():
+    margin = spacing.EDGE_MARGIN
+    allowance = spacing.DELAY_ALLOWANCE
+    assert spacing.early_stop(900e-12, 500e-12) == pytest.approx(spacing.OPENING + 900e-12 + margin)
+    assert spacing.early_stop(700e-12, 600e-12) == pytest.approx(spacing.OPENING + 600e-12 + PERIOD + allowance
+                                                                 + margin)
+
+
+def fake_runs(monkeypatch, tmp_path, cycles=10):
+    """simulate() on stand-ins for the deck and ngspice: each run gives waveforms() cut at its stop."""
+    stops = []
+
+    def fake_run(text, folder, name, listing=None):
+        stops.append(float(text))
+
+    def fake_table(path):
+        table = waveforms(cycles=cycles)
+        keep = table["time"] <= stops[-1]
+        return {key: value[keep] for key, value in table.items()}
+
+    monkeypatch.setattr(spacing, "plain_deck", lambda path, corner, params, **options: str(params["tstop"]))
+    monkeypatch.setattr(spacing, "run", fake_run)
+    monkeypatch.setattr(spacing, "read_table", fake_table)
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=VDD)
+    circuits = types.SimpleNamespace(core="", merged_core="", core_devices=set())
+    return stops, lambda stop: spacing.simulate(corner, circuits, {}, 1, 0.3, "run", nodes={}, stop=stop)
+
+
+def test_run_stopped_before_its_last_edge_runs_again_to_the_full_stop(monkeypatch, tmp_path):
+    stops, simulate = fake_runs(monkeypatch, tmp_path)
+    spacings, delay = simulate(spacing.OPENING + 700e-12)
+    assert stops == [pytest.approx(spacing.OPENING + 700e-12), pytest.approx(spacing.FULL_STOP)]
+    assert np.allclose(spacings, PERIOD / 8, atol=0.05e-12)
+    assert delay == pytest.approx(PERIOD, abs=0.05e-12)
+
+    stops.clear()
+    simulate(spacing.OPENING + 850e-12)
+    assert stops == [pytest.approx(spacing.OPENING + 850e-12)]
+
+
+def test_run_missing_edges_at_the_full_stop_fails(monkeypatch, tmp_path):
+    stops, simulate = fake_runs(monkeypatch, tmp_path, cycles=2)
+    with pytest.raises(measure.MeasurementError):
+        simulate(spacing.OPENING + 700e-12)
+    assert len(stops) == 2
+
+
+def test_merged_run_takes_no_offsets():
+    circuits = types.SimpleNamespace(merged_core="", merged_regulator="")
+    corner = types.SimpleNamespace(folder=pathlib.Path("/nonexistent"), vdd=VDD)
+    with pytest.raises(spicerun.SimulationError):
+        spacing.simulate(corner, circuits, {"nxline_xs1_n1": 0.01}, 1, 0.3, "run", nodes={}, merged=True)
+    with pytest.raises(spicerun.SimulationError):
+        spacing.regulator_point(corner, circuits, {"nxline_xs1_n1": 0.01}, 1, 0.3, "run", merged=True)
+
+
+def test_given_listing_clamps_the_start_without_a_listing_run(tmp_path, monkeypatch):
+    def no_ngspice(*arguments, **options):
+        raise AssertionError("ngspice ran")
+    monkeypatch.setattr(spicerun.subprocess, "run", no_ngspice)
+    listing = tmp_path / "earlier.start.txt"
+    listing.write_text("time a xdut.b xdut.n1#di\n0 0.5 0.2 0.7\n3e-11 0.4 0.3 0.7\n")
+    deck = ("* title\nV1 a 0 1\n.ic v(xdut.b)=0.36\n.control\nsave v(a)\n"
+            "tran 1e-13 1e-09 0 3.125e-12 uic\nwrdata out.txt v(a)\n.endc\n.end")
+    clamped = spicerun.clamped_start(deck, tmp_path, "start", 1, listing=listing)
+    assert [line for line in clamped.splitlines() if line.startswith(".ic")] == [
+        ".ic v(a)=0.400000 v(xdut.b)=0.360000"]
+    assert "tran 1e-13 1e-09 0 3.125e-12\n" in clamped and "uic" not in clamped
+
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.clamped_start(deck, tmp_path, "start", 1, listing=tmp_path / "absent.txt")
+    listing.write_text("time a xdut.b\n0 0.5 x\n3e-11 0.4 0.3\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.clamped_start(deck, tmp_path, "start", 1, listing=listing)
