@@ -95,7 +95,9 @@ PARENTS = ["dll_line", "capvane"]
 MACRO_KIT = ["BUFx2_ASAP7_75t_R"]
 
 # Blocks cut from the macro for the spacing deck. None of them sets a phase edge, and the cut keeps their
-# input devices, which load the taps, restorers and bias nets as in the macro.
+# input devices, which load the taps, restorers and bias nets as in the macro. Of those, the 102 that touch
+# only rails, held nets and the nets the cut leaves undriven (without_idle_loads) go as well. That took 11%
+# off a run of seed 1103 at tt and moved its spacings by less than 1 fs.
 REMOVED = ["xdiv", "xcp", "xpfd", "xfl", "xwin", "xint", "xout"]
 
 # Nets that stay put through a run: vctrl, which the deck holds, and the controls it ties low or to the band.
@@ -115,7 +117,8 @@ def macro_netlist(corner):
 
 
 def pump_loads(cells):
-    """Subcircuit spacing_pump_loads, with dll_cp's ports: the pump's devices that the cut keeps."""
+    """Subcircuit spacing_pump_loads, with dll_cp's ports: the pump's devices that the cut keeps, idle ones
+    included."""
     library = mismatch.subcircuits(cells)
     if "dll_cp" not in library:
         raise SimulationError("the netlist has no dll_cp")

@@ -378,6 +378,12 @@ def test_light_deck_draws_the_macro_offsets(tmp_path):
     assert len(circuits.core_devices) < 0.85 * len(circuits.devices)
     assert any(name.startswith("nxline_xb6_") for name in circuits.core_devices)
     assert "nxcp_refd" in circuits.core_devices and "nxpfd_ri1" in circuits.core_devices
+    # the filter capacitor's devices sit on the held vctrl, so only the regulator's point keeps them
+    assert "nxcp_cfa" in circuits.idle_devices and "nxcp_cfa" not in circuits.core_devices
+    assert "nxcp_cfa" in circuits.regulator_devices
+    assert "nxint_a1_0ln" in circuits.core_devices and "nxint_c0n" in circuits.idle_devices
+    # merging leaves fewer devices
+    assert circuits.merged_core.count("\nn") < circuits.core.count("\nn")
     # a cut block keeps only devices on its own ports, and none of its inner nodes
     nodes = {node for line in circuits.core.splitlines()[1:-1] for node in line.split()[1:5]}
     assert not any(node.startswith(tuple(f"{block}." for block in spacing.REMOVED)) for node in nodes)
