@@ -53,10 +53,10 @@ SETTLE_CYCLES = 2
 MEASURED_CYCLES = 1
 TAIL_CYCLES = 1.25
 
-# A run in the nominal band stops instead where the nominal's first run had both the ph0 edge that ends the
-# measured cycle and the d8 edge of a line DELAY_ALLOWANCE longer than a period, each EDGE_MARGIN earlier.
-# That saves about 100 ps at tt. What comes after the last edge read cannot move it, so the figures stay. A
-# run stopped so that misses an edge is run again to the full stop.
+# A seed's run in the nominal band stops EDGE_MARGIN after the later of two edges of the nominal's first run:
+# the ph0 edge that closes its measured cycle, and the d8 edge that a line DELAY_ALLOWANCE longer than a
+# period would give. That is 110 ps before FULL_STOP at tt and 78 ps at ss_hot. Nothing after the last edge
+# read can move it, so the figures stay. A run stopped early that misses an edge runs again to FULL_STOP.
 DELAY_ALLOWANCE = 20e-12
 EDGE_MARGIN = 20e-12
 
