@@ -3,6 +3,7 @@
 
 import copy
 import pathlib
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -76,6 +77,38 @@ WIDENING = 0.1
 # The pump's outputs go only to vctrl, which a source holds.
 CUT = ["xdiv", "xcp", "xfl", "xwin"]
 
+# Small deck for the named cases: the macro without the line's stages, the regulator, the detectors, the
+# divider, the pump, the false-lock circuit and the window. The cut blocks keep their input devices as loads,
+# so nbias, clk and the false-lock taps see what they see in the macro. The line keeps its nine output
+# restorers and their wire loads, and the bench replays their tap inputs and vreg from the held line.
+SMALL_DECK = pathlib.Path(__file__).resolve().parent / "interp_small.sp"
+SMALL_CUT = CUT + ["xldo", "xpfd", "xel"]
+LINE_CUT = (["xpre", "xzpre", "xbpre", "xfirst", "xzfirst", "xbfirst"] + [f"xs{index}" for index in range(9)]
+            + ["xdummy", "xldum", "xlbum", "nlpp", "nlnp", "nlpn", "nlnn", "xd0", "xd8"]
+            + [f"xz{index}" for index in range(1, 8)])
+RESTORERS = [f"xb{index}" for index in range(9)]
+REPLAYED = [f"v(xdut.xline.tap{index}{half})" for index in range(9) for half in "pn"] + ["v(xdut.vreg)"]
+
+# The replay repeats the last whole period of the accepted lock run. Its two ends may differ by at most
+# REPLAY_SEAM on any node, and its points are thinned to those that linear interpolation needs within
+# REPLAY_TOLERANCE (0.2 mV is about 0.01 ps on a tap edge).
+REPLAY_SEAM = 5e-3
+REPLAY_TOLERANCE = 0.2e-3
+
+# Small deck runs settle this many cycles from their operating point before a code counts as held.
+SMALL_SETTLE = 3
+
+# The codes around the judged changes are held this many cycles, each judged on its last.
+HOLD_CYCLES = 3
+
+# Named changes by direction, for the comparison of the two decks at tt.
+DIRECTIONS = {"up": ("31_32", "63_0"), "down": ("32_31", "0_63")}
+PAIRS = (("31_32", "32_31"), ("63_0", "0_63"))
+DIFFERENCE_AT = ("tt",)
+
+SMALL_WAVES = (["time", "v(clk_in)", "v(clk_out)", "v(xdut.iout)"] + [f"v(xdut.ip{index})" for index in range(8)]
+               + [f"v(icode{bit})" for bit in range(6)])
+
 # dll_bias does not depend on the filter voltage, so any vctrl serves for its levels.
 BIAS_VCTRL = 0.3
 
@@ -132,11 +165,12 @@ def schedule(period, lag, named=True):
     return changes, moment + PIN_DELAY
 
 
-def code_sources(changes, edge=10e-12):
-    """icode.inc: PWL sources for icode0 to icode5, code 0 at the start and each change the middle of an edge."""
+def code_sources(changes, edge=10e-12, initial=0):
+    """icode.inc: PWL sources for icode0 to icode5, the initial code at the start and each change the middle of
+    an edge."""
     lines = []
     for bit in range(6):
-        points = [(0.0, 0)]
+        points = [(0.0, (initial >> bit) & 1)]
         for moment, old, new, _ in changes:
             before, after = (old >> bit) & 1, (new >> bit) & 1
             if before != points[-1][1]:
@@ -144,11 +178,62 @@ def code_sources(changes, edge=10e-12):
             if after != before:
                 points += [(moment - edge / 2, before), (moment + edge / 2, after)]
         if len(points) == 1:
-            lines.append(f"Vicode{bit} icode{bit}_src 0 0")
+            lines.append(f"Vicode{bit} icode{bit}_src 0 {'{vdd}' if points[0][1] else '0'}")
             continue
         pairs = " ".join(f"{moment:.7e} {'{vdd}' if level else '0'}" for moment, level in points)
         lines.append(f"Vicode{bit} icode{bit}_src 0 PWL({pairs})")
     return "\n".join(lines) + "\n"
+
+
+def sweep_phase(period, lag, code):
+    """Where in the input cycle the sweep changes into code, as a source time modulo the period."""
+    offset = np.mod(0.5 + CHANGE_PHASE + (lag - PIN_DELAY) / period, 1.0)
+    return float(np.mod((round(float(offset), 6) + code / CODES) * period, period))
+
+
+def placed(after, moment, period):
+    """The first time from `after` on that lies a whole number of periods from moment."""
+    return float(after + np.mod(moment - after, period))
+
+
+def segment_schedule(period, lag, pair):
+    """Changes, initial code, settled time and end of a small deck run of one named pair.
+
+    The changes of the pair land where schedule() puts them in the input cycle. Before them the run holds the
+    pair's codes HOLD_CYCLES and a cycle each, the second reached by a bridge at the sweep's own place, to give their held
+    edges."""
+    named = [change for change in schedule(period, lag)[0] if change[3] in pair]
+    if len(named) != 2 * NAMED_OFFSETS:
+        raise SimulationError(f"the schedule holds {len(named)} changes of {' and '.join(pair)}")
+    settled = SMALL_SETTLE * period
+    _, first_old, initial, _ = named[0]
+    bridge = placed(settled + (HOLD_CYCLES + 1) * period, sweep_phase(period, lag, first_old), period)
+    shift = placed(bridge + (HOLD_CYCLES + 1) * period, named[0][0], period) - named[0][0]
+    changes = [(bridge, initial, first_old, "bridge")] + [(moment + shift, old, new, case)
+                                                          for moment, old, new, case in named]
+    end = changes[-1][0] + CYCLES_PER_CODE * period + period / (2 * NAMED_OFFSETS) + PIN_DELAY
+    return changes, initial, settled, end
+
+
+def difference_schedule(period, lag, worst):
+    """Changes, initial code, settled time and end of the runs that compare the decks at the worst named
+    change of each direction, each given as (source time, old code, new code, case).
+
+    Each change lands where it did in its small deck run, after its new and then its old code were held
+    HOLD_CYCLES and a cycle each. The line is released as in the measurement runs."""
+    settled = (release_cycles(period) + START_CYCLES) * period
+    initial = worst[0][2]
+    code, after, changes = initial, settled + (HOLD_CYCLES + 1) * period, []
+    for moment, old, new, case in worst:
+        for target in (new, old):
+            if target != code:
+                bridge = placed(after, sweep_phase(period, lag, target), period)
+                changes.append((bridge, code, target, "bridge"))
+                code, after = target, bridge + (HOLD_CYCLES + 1) * period
+        change = placed(after, moment, period)
+        changes.append((change, old, new, case))
+        code, after = new, change + HOLD_CYCLES * period
+    return changes, initial, settled, after + PIN_DELAY
 
 
 # waveform measurements
@@ -204,6 +289,43 @@ def delay_of(edge, reference, what):
     return float(edge - before[-1])
 
 
+def first_edges(output, launches, old, new, start, finish, period, index):
+    """(launches of the new code's lower phase in the window, first edge, edge in flight or None) of the
+    window from start to finish that follows the change from old to new."""
+    lower = launches[new >> 3]
+    inside = lower[(lower >= start) & (lower < finish)]
+    if inside.size == 0:
+        raise measure.MeasurementError(f"window {index} (code {new}) holds no launching edge")
+    earlier = launches[old >> 3][launches[old >> 3] < start]
+    in_flight = None
+    if earlier.size:
+        edge = edge_after(output, earlier[-1], period, f"the last edge of code {old} before window {index}")
+        in_flight = edge if edge > start else None
+    first = edge_after(output, inside[0], period, f"the first edge of code {new} in window {index}")
+    if in_flight is not None and abs(first - in_flight) < period / 4:
+        # the edge launched first after the change left with the old code's launch, so the next one is
+        # the first that the new code launches alone
+        if inside.size < 2:
+            raise measure.MeasurementError(f"window {index} (code {new}) ends before its first own edge")
+        first = edge_after(output, inside[1], period, f"the second edge of code {new} in window {index}")
+    return inside, first, in_flight
+
+
+def held_edge(output, decisions, inside, first, finish, period, code):
+    """The edge launched last in a window, which must follow its first edge and be decided before the window
+    ends."""
+    last = edge_after(output, inside[-1], period, f"the held edge of code {code}")
+    if first is not None and last <= first:
+        raise measure.MeasurementError(f"code {code} has no held edge after its first edge")
+    decided = decisions[decisions < last]
+    if decided.size == 0 or decided[-1] < last - period / 2:
+        raise measure.MeasurementError(f"iout did not rise before the held edge of code {code}")
+    if decided[-1] >= finish:
+        raise measure.MeasurementError(f"the held edge of code {code} was still in the interpolator at the "
+                                       f"next change")
+    return last
+
+
 def code_edges(table, period, vdd, changes, end):
     """Held delay of every code and the edges after every change, from one run's waveforms.
 
@@ -238,22 +360,7 @@ def code_edges(table, period, vdd, changes, end):
 
     held, records, windows = {}, [], []
     for index, ((_, old, new, case), start, finish) in enumerate(zip(changes, earliest, ends)):
-        lower = launches[new >> 3]
-        inside = lower[(lower >= start) & (lower < finish)]
-        if inside.size == 0:
-            raise measure.MeasurementError(f"window {index} (code {new}) holds no launching edge")
-        earlier = launches[old >> 3][launches[old >> 3] < start]
-        in_flight = None
-        if earlier.size:
-            edge = edge_after(output, earlier[-1], period, f"the last edge of code {old} before window {index}")
-            in_flight = edge if edge > start else None
-        first = edge_after(output, inside[0], period, f"the first edge of code {new} in window {index}")
-        if in_flight is not None and abs(first - in_flight) < period / 4:
-            # the edge launched first after the change left with the old code's launch, so the next one is
-            # the first that the new code launches alone
-            if inside.size < 2:
-                raise measure.MeasurementError(f"window {index} (code {new}) ends before its first own edge")
-            first = edge_after(output, inside[1], period, f"the second edge of code {new} in window {index}")
+        inside, first, in_flight = first_edges(output, launches, old, new, start, finish, period, index)
         records.append((old, new, case, delay_of(first, reference, "an edge"),
                         None if in_flight is None else delay_of(in_flight, reference, "an edge")))
         if case != "sweep":
@@ -261,15 +368,7 @@ def code_edges(table, period, vdd, changes, end):
         if inside.size != CYCLES_PER_CODE:
             raise measure.MeasurementError(f"window {index} (code {new}) holds {inside.size} launching edges, "
                                            f"{CYCLES_PER_CODE} expected")
-        last = edge_after(output, inside[-1], period, f"the held edge of code {new}")
-        if last <= first:
-            raise measure.MeasurementError(f"code {new} has no held edge after its first edge")
-        decided = decisions[decisions < last]
-        if decided.size == 0 or decided[-1] < last - period / 2:
-            raise measure.MeasurementError(f"iout did not rise before the held edge of code {new}")
-        if decided[-1] >= finish:
-            raise measure.MeasurementError(f"the held edge of code {new} was still in the interpolator at the "
-                                           f"next change")
+        last = held_edge(output, decisions, inside, first, finish, period, new)
         if new in held:
             raise measure.MeasurementError(f"code {new} is held twice in the sweep")
         held[new] = delay_of(last, reference, f"the held edge of code {new}")
@@ -277,6 +376,83 @@ def code_edges(table, period, vdd, changes, end):
     if sorted(held) != list(range(CODES)):
         raise measure.MeasurementError(f"the sweep held {len(held)} of the {CODES} codes")
     return held, records, windows, clearance
+
+
+def bridged_edges(table, period, vdd, changes, end, initial, settled):
+    """Held delays and first edges of a run whose judged changes follow bridges.
+
+    Returns ({code: held delay}, [(old, new, case, first delay, in-flight delay or None)] of the judged
+    changes). The window before the first change, from `settled` on, and the window of every bridge hold
+    their code at least HOLD_CYCLES cycles and give its held edge. A code held in more than one such window
+    takes the mean of its held edges.
+    """
+    missing = [name for name in SMALL_WAVES if name not in table]
+    if missing:
+        raise measure.MeasurementError("missing from the waveforms: " + ", ".join(missing))
+    time = table["time"]
+    if time[-1] < end + 0.99 * period:
+        raise measure.MeasurementError("the run stops before the last window is measured")
+    if not changes or changes[0][1] != initial:
+        raise measure.MeasurementError(f"the first change does not leave the initial code {initial}")
+    pins = [table[f"v(icode{bit})"] for bit in range(6)]
+    reference = rises(time, table["v(clk_in)"], vdd / 2)
+    output = rises(time, table["v(clk_out)"], vdd / 2)
+    decisions = rises(time, table["v(xdut.iout)"], vdd / 2)
+    if reference.size == 0 or output.size == 0 or decisions.size == 0:
+        raise measure.MeasurementError("clk_in, iout or clk_out never rises")
+    launches = [rises(time, table[f"v(xdut.ip{index})"], vdd / 2) for index in range(8)]
+
+    earliest, _ = pin_changes(time, pins, vdd, changes, period)
+    starts = [settled] + list(earliest)
+    finishes = list(earliest) + [end]
+    windows = [(initial, initial, "bridge")] + [(old, new, case) for _, old, new, case in changes]
+    held, records = {}, []
+    for index, ((old, new, case), start, finish) in enumerate(zip(windows, starts, finishes)):
+        if case == "bridge":
+            lower = launches[new >> 3]
+            inside = lower[(lower >= start) & (lower < finish)]
+            # The next change lands anywhere in the cycle, so the edge launched last may still be in the
+            # interpolator then. The one before it is held as well.
+            if inside.size > HOLD_CYCLES:
+                edge = edge_after(output, inside[-1], period, f"the last edge of code {new}")
+                if decisions[decisions < edge][-1:].size and decisions[decisions < edge][-1] >= finish:
+                    inside = inside[:-1]
+            if inside.size < HOLD_CYCLES:
+                raise measure.MeasurementError(f"window {index} holds code {new} for {inside.size} cycles, "
+                                               f"{HOLD_CYCLES} needed")
+            last = held_edge(output, decisions, inside, None, finish, period, new)
+            held.setdefault(new, []).append(delay_of(last, reference, f"the held edge of code {new}"))
+            continue
+        _, first, in_flight = first_edges(output, launches, old, new, start, finish, period, index)
+        records.append((old, new, case, delay_of(first, reference, "an edge"),
+                        None if in_flight is None else delay_of(in_flight, reference, "an edge")))
+    if not records:
+        raise measure.MeasurementError("the run holds no judged change")
+    return {code: float(np.mean(values)) for code, values in held.items()}, records
+
+
+def worst_by_direction(changes, records, errors):
+    """{direction: (source time, old, new, case, error)} of the largest error among the named changes of each
+    direction. changes and records list the judged changes in the same order."""
+    if len(changes) != len(records) or len(records) != len(errors):
+        raise measure.MeasurementError("the judged changes, their edges and their errors do not match")
+    worst = {}
+    for (moment, old, new, case), error in zip(changes, errors):
+        for direction, cases in DIRECTIONS.items():
+            if case in cases and (direction not in worst or error > worst[direction][4]):
+                worst[direction] = (moment, old, new, case, float(error))
+    missing = [direction for direction in DIRECTIONS if direction not in worst]
+    if missing:
+        raise measure.MeasurementError("no named change goes " + " or ".join(missing))
+    return worst
+
+
+def deck_difference(full, small):
+    """(largest |full - small| in LSB, its direction) from {direction: first-edge error} of the two decks."""
+    if set(full) != set(small) or not full:
+        raise measure.MeasurementError("the two decks were not judged on the same directions")
+    direction = max(sorted(full), key=lambda name: abs(full[name] - small[name]))
+    return abs(full[direction] - small[direction]), direction
 
 
 def first_edge_errors(records, held, period):
@@ -443,6 +619,90 @@ def tap_lag(time, tap0, vreg, period, release, settle=4):
     return float(np.mean(lags))
 
 
+# held line replay
+
+def replay_tile(table, period):
+    """(times from 0 to one period, {column: values}, seam) of the last whole period of a held run's REPLAYED
+    columns, the period counted from time 0, so that the tile repeated from 0 follows the run's own clock.
+
+    The seam is the largest step between the tile's two ends. The end takes the start's value, and the points
+    are thinned to those that linear interpolation needs within REPLAY_TOLERANCE on every column.
+    """
+    missing = [name for name in ["time"] + REPLAYED if name not in table]
+    if missing:
+        raise measure.MeasurementError("missing from the held run: " + ", ".join(missing))
+    time = np.asarray(table["time"], dtype=float)
+    columns = {name: np.asarray(table[name], dtype=float) for name in REPLAYED}
+    if time.size < 3 or np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("the held run's time does not increase")
+    if not all(np.all(np.isfinite(values)) and values.shape == time.shape for values in columns.values()):
+        raise measure.MeasurementError("the held run has a value that is not a number")
+    last = int(np.floor(time[-1] / period + 1e-9)) - 1
+    start, stop = last * period, (last + 1) * period
+    if last < 1 or start - period < time[0]:
+        raise measure.MeasurementError("the held run is shorter than two periods")
+
+    inner = time[(time > start + 1e-16) & (time < stop - 1e-16)]
+    grid = np.concatenate([[start], inner, [stop]])
+    values = {name: np.interp(grid, time, column) for name, column in columns.items()}
+    seam = max(abs(float(column[-1] - column[0])) for column in values.values())
+    if seam > REPLAY_SEAM:
+        raise measure.MeasurementError(f"the held run moves by {seam * 1e3:.1f} mV over its last period, so it "
+                                       f"does not repeat")
+    for column in values.values():
+        column[-1] = column[0]
+    keep = thinned(grid, list(values.values()), REPLAY_TOLERANCE)
+    times = grid[keep] - start
+    times[0], times[-1] = 0.0, period
+    return times, {name: column[keep] for name, column in values.items()}, seam
+
+
+def thinned(grid, columns, tolerance):
+    """Indices of the points of grid that linear interpolation needs to follow every column within tolerance."""
+    data = np.vstack(columns)
+
+    def fits(first, last):
+        if last - first < 2:
+            return True
+        fraction = (grid[first + 1:last] - grid[first]) / (grid[last] - grid[first])
+        line = data[:, first:first + 1] + (data[:, last:last + 1] - data[:, first:first + 1]) * fraction
+        return float(np.max(np.abs(data[:, first + 1:last] - line))) <= tolerance
+
+    keep, index = [0], 0
+    while index < grid.size - 1:
+        following = index + 1
+        while following + 1 < grid.size and fits(index, following + 1):
+            following += 1
+        keep.append(following)
+        index = following
+    return np.array(keep)
+
+
+def replay_sources(times, values):
+    """replay.inc: a behavioural source a node that repeats the tile, whose last point is one period.
+
+    A PWL source with a repeat would do the same, but ngspice cuts its step to a tenth of the spacing at each
+    of its breakpoints, and the tile's breakpoints every 2.5 ps made the small deck take four times the points.
+    """
+    period = float(times[-1])
+    lines = []
+    for name in REPLAYED:
+        if name not in values:
+            raise measure.MeasurementError(f"the replay has no {name}")
+        node = name[2:-1]
+        pairs = [f"{moment:.12e}, {value:.6f}" for moment, value in zip(times, values[name])]
+        lines.append(f"Breplay_{node.split('.')[-1]} {node} 0 V = pwl(time - {period:.15e} * floor(time / "
+                     f"{period:.15e}),")
+        lines += ["+ " + ", ".join(pairs[index:index + 6]) + ("," if index + 6 < len(pairs) else ")")
+                  for index in range(0, len(pairs), 6)]
+    return "\n".join(lines) + "\n"
+
+
+def read_replay(path, period):
+    """The replay tile of the held run written at path."""
+    return replay_tile(read_table(path), period)
+
+
 # operating point
 
 def bias_levels(corner):
@@ -537,10 +797,10 @@ def start_nodes(nodes):
     return {node: value for node, value in nodes.items() if node.split(".")[0] not in CUT}
 
 
-def deck_text(corner, period, vctrl, band, changes, stop):
+def deck_text(corner, period, vctrl, band, changes, stop, initial=0):
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "icode.inc").write_text(code_sources(changes))
+    (folder / "icode.inc").write_text(code_sources(changes, initial=initial))
     nodes = startup.operating_point(corner, vctrl, band, f"{folder.name}_op")
     params = {"period": f"{period:.17g}", "vctrl": vctrl, "bit0": band & 1, "bit1": (band >> 1) & 1,
               "release_cycles": release_cycles(period), "tstop": stop, "tmax": MAX_STEP}
@@ -551,13 +811,55 @@ def deck_text(corner, period, vctrl, band, changes, stop):
                       lines=[cut, startup.initial_conditions(start_nodes(nodes), lambda node: "xdut." + node)])
 
 
-def simulate(corner, name, period, vctrl, band, changes, stop):
+def small_macro():
+    """The line with only its output restorers, the flop routes, and the macro cut for the small deck."""
+    line_text = merged_parallel((ROOT / "cells/dll_line.sp").read_text())
+    cells_text = merged_parallel(macrocut.our_cells())
+    line = macrocut.cut_macro(LINE_CUT, macro_text=line_text, cells_text=cells_text, name="dll_line",
+                              parent="dll_line", loads=False)
+    routes = re.search(r"^\.subckt\s+dll_flop_routes\b.*?^\.ends\b.*?$", line_text,
+                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not routes:
+        raise SimulationError("cells/dll_line.sp has no subcircuit dll_flop_routes")
+    macro = macrocut.cut_macro(SMALL_CUT, macro_text=merged_parallel((ROOT / "cells/capvane.sp").read_text()),
+                               cells_text=cells_text)
+    return "\n".join([line, routes.group(0), macro])
+
+
+def small_deck_text(corner, period, vctrl, band, changes, stop, initial, replay):
+    folder = corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "icode.inc").write_text(code_sources(changes, initial=initial))
+    (folder / "replay.inc").write_text(replay_sources(replay[0], replay[1]))
+    nodes = startup.operating_point(corner, vctrl, band, f"{folder.name}_op")
+    kept = {node: value for node, value in nodes.items() if node.split(".")[0] not in SMALL_CUT and node != "vreg"}
+    params = {"period": f"{period:.17g}", "vctrl": vctrl, "bit0": band & 1, "bit1": (band >> 1) & 1,
+              "tstop": stop, "tmax": MAX_STEP}
+    return plain_deck(SMALL_DECK, corner, params=params, kit=["BUFx2_ASAP7_75t_R"], schematics=STIMULUS_CELLS,
+                      lines=[small_macro(), startup.initial_conditions(kept, lambda node: "xdut." + node)])
+
+
+def run_cpu(log, name):
+    """Analysis time that ngspice gives for a run's transient."""
+    found = re.findall(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log, re.MULTILINE)
+    if not found:
+        raise SimulationError(f"{name}: the log gives no analysis time")
+    return float(found[-1])
+
+
+RUN_CPU = {}
+
+
+def simulate(corner, name, period, vctrl, band, changes, stop, initial=0, replay=None):
     own = copy.copy(corner)
     own.folder = corner.folder / name
-    text = deck_text(own, period, vctrl, band, changes, stop)
+    if replay is None:
+        text = deck_text(own, period, vctrl, band, changes, stop, initial)
+    else:
+        text = small_deck_text(own, period, vctrl, band, changes, stop, initial, replay)
     output = own.folder / "interp.txt"
     output.unlink(missing_ok=True)
-    run(text, own.folder, name, minutes=80)
+    RUN_CPU[name] = run_cpu(run(text, own.folder, name, minutes=80), name)
     return read_table(output)
 
 
@@ -577,7 +879,8 @@ def lock_run(corner, label, index, period, vctrl, band):
 
 
 def hold_line(corner, label, period, band, vctrl, slope, limits):
-    """(vctrl, ip0 lag, [(vctrl, d8 - d0)]) with d8 - d0 within LOCK_AIM of one period, at most LOCK_RUNS runs."""
+    """(vctrl, ip0 lag, [(vctrl, d8 - d0)], index of the run taken) with d8 - d0 within LOCK_AIM of one period,
+    at most LOCK_RUNS runs."""
     runs, lags = [], []
     for index in range(LOCK_RUNS):
         if index:
@@ -586,12 +889,12 @@ def hold_line(corner, label, period, band, vctrl, slope, limits):
         runs.append((vctrl, delay))
         lags.append(lag)
         if abs(delay - period) <= LOCK_AIM:
-            return vctrl, lag, runs
+            return vctrl, lag, runs, index
     best = int(np.argmin([abs(delay - period) for _, delay in runs]))
     if abs(runs[best][1] - period) > HELD_LIMIT:
         raise measure.MeasurementError(f"{label}: d8 - d0 came no closer than "
                                        f"{(runs[best][1] - period) * 1e12:+.2f} ps to one period in {LOCK_RUNS} runs")
-    return runs[best][0], lags[best], runs
+    return runs[best][0], lags[best], runs, best
 
 
 def measure_run(table, period, vdd, changes, end, label):
@@ -608,12 +911,54 @@ def measure_run(table, period, vdd, changes, end, label):
             "skews": tap_skews(table, windows, period, vdd), "held_delay": held_delay, "clearance": clearance}
 
 
+def bridged_run(corner, name, period, vctrl, band, schedule_of_run, replay=None):
+    """(held delays, judged changes, their records, their errors) of one run with bridged changes."""
+    changes, initial, settled, end = schedule_of_run
+    table = simulate(corner, name, period, vctrl, band, changes, end + period, initial, replay)
+    held, records = bridged_edges(table, period, corner.vdd, changes, end, initial, settled)
+    judged = [change for change in changes if change[3] != "bridge"]
+    return held, judged, records, first_edge_errors(records, held, period)
+
+
+def named_cases(corner, label, period, vctrl, band, lag, replay):
+    """Small deck runs of the named pairs, and at tt the worst change of each direction on both decks."""
+    held, judged, records, errors = {}, [], [], []
+    for pair in PAIRS:
+        result = bridged_run(corner, f"interp_{label}_small_{pair[0]}", period, vctrl, band,
+                             segment_schedule(period, lag, pair), replay)
+        held.update(result[0])
+        judged += result[1]
+        records += result[2]
+        errors += list(result[3])
+    named = {"held": held, "judged": judged, "records": records, "errors": np.array(errors)}
+    if corner.name not in DIFFERENCE_AT:
+        return named
+
+    worst = worst_by_direction(judged, records, errors)
+    order = list(DIRECTIONS)
+    plan = difference_schedule(period, lag, [worst[direction][:4] for direction in order])
+    decks = {}
+    for deck, source in (("full", None), ("small", replay)):
+        _, _, _, found = bridged_run(corner, f"interp_{label}_{deck}_worst", period, vctrl, band, plan, source)
+        decks[deck] = dict(zip(order, (float(error) for error in found)))
+    named["worst"] = worst
+    named["decks"] = decks
+    named["difference"] = deck_difference(decks["full"], decks["small"])
+    return named
+
+
 def run_frequency(corner, label, frequency, band, vctrl, slope, limits):
     period = 1 / frequency
-    vctrl, lag, lock = hold_line(corner, label, period, band, vctrl, slope, limits)
-    changes, end = schedule(period, lag, label in NAMED_AT)
+    vctrl, lag, lock, taken = hold_line(corner, label, period, band, vctrl, slope, limits)
+    changes, end = schedule(period, lag, named=False)
     table = simulate(corner, f"interp_{label}", period, vctrl, band, changes, end + period)
-    return {"vctrl": vctrl, "lag": lag, "lock": lock, **measure_run(table, period, corner.vdd, changes, end, label)}
+    result = {"vctrl": vctrl, "lag": lag, "lock": lock,
+              **measure_run(table, period, corner.vdd, changes, end, label)}
+    if label in NAMED_AT:
+        replay = read_replay(corner.folder / f"interp_{label}_lock{taken}" / "interp.txt", period)
+        result["replay"] = replay
+        result["named"] = named_cases(corner, label, period, vctrl, band, lag, replay)
+    return result
 
 
 def main():
@@ -656,7 +1001,27 @@ def main():
         print(f"inl_worst_code_{label} = {figures['inl_worst_code']}")
         print(f"change_clearance_{label}_ps = {result['clearance'] * 1e12:.1f}")
 
-        first = first_edge_figures(result["records"], result["errors"])
+        records, errors = result["records"], list(result["errors"])
+        if "named" in result:
+            named = result["named"]
+            records = records + named["records"]
+            errors = errors + list(named["errors"])
+            print(f"replay_seam_{label}_mv = {result['replay'][2] * 1e3:.3f}")
+            print(f"replay_points_{label} = {len(result['replay'][0])}")
+            for code, delay in sorted(named["held"].items()):
+                print(f"small_held_{label}_ps_c{code} = {delay * 1e12:.3f}")
+                print(f"small_held_offset_{label}_ps_c{code} = "
+                      f"{float(wrap(delay - result['held'][code], period)) * 1e12:.3f}")
+            if "difference" in named:
+                for direction, (moment, old, new, case, error) in named["worst"].items():
+                    print(f"* the worst named change going {direction} is {old} to {new}, at "
+                          f"{np.mod(moment, period) / period:.4f} of the input cycle")
+                    for deck in ("full", "small"):
+                        print(f"first_edge_{direction}_{deck}_{label}_lsb = {named['decks'][deck][direction]:.4f}")
+                difference, direction = named["difference"]
+                print(f"deck_difference_lsb = {difference:.4f}")
+                print(f"* the decks differ most going {direction}")
+        first = first_edge_figures(records, np.array(errors))
         for case, (error, old, new) in sorted(first.items()):
             print(f"first_edge_{case}_{label}_lsb = {error:.4f}")
         for case in ("sweep", "all"):
@@ -681,6 +1046,11 @@ def main():
     print(f"* the worst first edge follows the change from {first_worst[1]} to {first_worst[2]} at {first_worst[3]}")
     print(f"tap_skew_ps = {skew_worst[0] * 1e12:.3f}")
     print(f"* the largest tap skew is at code {skew_worst[1]} at {skew_worst[2]}")
+    for name, seconds in sorted(RUN_CPU.items()):
+        print(f"run_cpu_{name}_s = {seconds:.1f}")
+    longest = max(RUN_CPU, key=RUN_CPU.get)
+    print(f"longest_run_cpu_s = {RUN_CPU[longest]:.1f}")
+    print(f"* the longest run is {longest}")
     print(f"cpu_s = {child_cpu_seconds() - before:.1f}")
 
 

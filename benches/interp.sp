@@ -85,8 +85,9 @@ Vhold xdut.vctrl 0 {vctrl}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk_in) v(clk_out) v(xdut.iout) v(xdut.ip0) v(xdut.ip1) v(xdut.ip2) v(xdut.ip3) v(xdut.ip4) v(xdut.ip5) v(xdut.ip6) v(xdut.ip7) v(icode0) v(icode1) v(icode2) v(icode3) v(icode4) v(icode5) v(xdut.xline.tap0p) v(xdut.xline.tap0n) v(xdut.xline.tap8p) v(xdut.xline.tap8n) v(xdut.vreg) v(xdut.d0) v(xdut.d8)
+save v(clk_in) v(clk_out) v(xdut.iout) v(xdut.ip0) v(xdut.ip1) v(xdut.ip2) v(xdut.ip3) v(xdut.ip4) v(xdut.ip5) v(xdut.ip6) v(xdut.ip7) v(icode0) v(icode1) v(icode2) v(icode3) v(icode4) v(icode5) v(xdut.xline.tap0p) v(xdut.xline.tap0n) v(xdut.xline.tap8p) v(xdut.xline.tap8n) v(xdut.vreg) v(xdut.d0) v(xdut.d8) v(xdut.xline.tap1p) v(xdut.xline.tap1n) v(xdut.xline.tap2p) v(xdut.xline.tap2n) v(xdut.xline.tap3p) v(xdut.xline.tap3n) v(xdut.xline.tap4p) v(xdut.xline.tap4n) v(xdut.xline.tap5p) v(xdut.xline.tap5n) v(xdut.xline.tap6p) v(xdut.xline.tap6n) v(xdut.xline.tap7p) v(xdut.xline.tap7n)
 tran 0.5p $&tstop 0 $&tmax uic
-wrdata interp.txt v(clk_in) v(clk_out) v(xdut.iout) v(xdut.ip0) v(xdut.ip1) v(xdut.ip2) v(xdut.ip3) v(xdut.ip4) v(xdut.ip5) v(xdut.ip6) v(xdut.ip7) v(icode0) v(icode1) v(icode2) v(icode3) v(icode4) v(icode5) v(xdut.xline.tap0p) v(xdut.xline.tap0n) v(xdut.xline.tap8p) v(xdut.xline.tap8n) v(xdut.vreg) v(xdut.d0) v(xdut.d8)
+wrdata interp.txt v(clk_in) v(clk_out) v(xdut.iout) v(xdut.ip0) v(xdut.ip1) v(xdut.ip2) v(xdut.ip3) v(xdut.ip4) v(xdut.ip5) v(xdut.ip6) v(xdut.ip7) v(icode0) v(icode1) v(icode2) v(icode3) v(icode4) v(icode5) v(xdut.xline.tap0p) v(xdut.xline.tap0n) v(xdut.xline.tap8p) v(xdut.xline.tap8n) v(xdut.vreg) v(xdut.d0) v(xdut.d8) v(xdut.xline.tap1p) v(xdut.xline.tap1n) v(xdut.xline.tap2p) v(xdut.xline.tap2n) v(xdut.xline.tap3p) v(xdut.xline.tap3n) v(xdut.xline.tap4p) v(xdut.xline.tap4n) v(xdut.xline.tap5p) v(xdut.xline.tap5n) v(xdut.xline.tap6p) v(xdut.xline.tap6n) v(xdut.xline.tap7p) v(xdut.xline.tap7n)
+rusage all
 .endc
 .end

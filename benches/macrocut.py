@@ -61,23 +61,24 @@ def input_loads(instance, cell, nodes, library):
     return loads
 
 
-def cut_macro(remove, macro_text=None, cells_text=None, name="capvane"):
-    """Subcircuit `name` with the macro's ports, without the instances in remove.
+def cut_macro(remove, macro_text=None, cells_text=None, name="capvane", parent="capvane", loads=True):
+    """Subcircuit `name` with the ports of `parent` (the macro unless given), without the instances in remove.
 
-    A removed call of one of our leaf cells leaves its input devices as loads (input_loads). A removed device
-    or passive of the macro itself goes with no stand-in. Every other line of the macro is kept as written.
+    A removed call of one of our leaf cells leaves its input devices as loads (input_loads), unless loads is
+    False. A removed device or passive of the parent itself goes with no stand-in. Every other line of the
+    parent is kept as written.
     """
     macro_text = macro_text if macro_text is not None else (ROOT / "cells/capvane.sp").read_text()
     library = mismatch.subcircuits(cells_text if cells_text is not None else our_cells())
     parents = mismatch.subcircuits(macro_text)
-    if "capvane" not in parents:
-        raise SimulationError("the macro text has no subcircuit capvane")
-    ports, body = parents["capvane"]
+    if parent not in parents:
+        raise SimulationError(f"the macro text has no subcircuit {parent}")
+    ports, body = parents[parent]
 
     wanted = {instance.lower() for instance in remove}
     if not wanted:
         raise SimulationError("nothing to remove: use cells/capvane.sp itself")
-    lines = [f"* capvane without {', '.join(sorted(wanted))}, written by benches/macrocut.py",
+    lines = [f"* {parent} without {', '.join(sorted(wanted))}, written by benches/macrocut.py",
              f".subckt {name} {' '.join(ports)}"]
     found = set()
     for line in body:
@@ -86,7 +87,7 @@ def cut_macro(remove, macro_text=None, cells_text=None, name="capvane"):
             lines.append(line)
             continue
         found.add(element)
-        if element[0] == "x":
+        if element[0] == "x" and loads:
             lines.append(f"* load of {element} ({rest[0]})")
             lines += input_loads(element, rest[0], terminals, library)
     missing = sorted(wanted - found)

@@ -143,6 +143,8 @@ Rl vdd xl {3k*res_scale}
 Rr vdd xr {3k*res_scale}
 Cl xl vss {18f*cap_scale}
 Cr xr vss {18f*cap_scale}
+Cxl xl vss {0.15f*wire_scale}
+Cxr xr vss {0.15f*wire_scale}
 
 * differential to single-ended
 * No tail source here, so qo swings nearly rail to rail. The mirror is sized so

@@ -346,13 +346,19 @@ def code_at(changes, moment):
     return code
 
 
-def waveforms(first_error=None, held_error=None, in_flight_error=None, skew=None, period=PERIOD, named=True):
+def waveforms(first_error=None, held_error=None, in_flight_error=None, skew=None, period=PERIOD, named=True,
+              given=None):
     """A run's waveforms. clk_out follows the lower phase of its code by OUTPUT_DELAY plus a 64th of a period
     per weight step, and its code is the one at the pins DECISION before the edge. first_error(index) moves
     the first edge launched after change `index`, held_error(code) every other edge of the code,
-    in_flight_error(index) an edge in flight at change `index`, and skew(code) adds to d8's delay."""
+    in_flight_error(index) an edge in flight at change `index`, and skew(code) adds to d8's delay. given is
+    (changes, initial code, stop) in place of the sweep's schedule."""
     lsb = period / 64
-    changes, stop = interp.schedule(period, TAP_PHASE, named)
+    if given is None:
+        changes, stop = interp.schedule(period, TAP_PHASE, named)
+        initial = 0
+    else:
+        changes, initial, stop = given
     time = np.arange(0, stop + period, 0.5e-12)
     cycles = np.arange(int(stop / period) + 2) * period
     table = {"time": time, "v(clk_in)": square(time, period / 2 + CLK_IN_LAG + cycles, VDD, period / 2)}
@@ -361,7 +367,7 @@ def waveforms(first_error=None, held_error=None, in_flight_error=None, skew=None
                                              period / 2)
     pin_times = [moment + PIN_LAG for moment, _, _, _ in changes]
     for bit in range(6):
-        points = [(-1.0, 0.0)]
+        points = [(-1.0, VDD * ((initial >> bit) & 1))]
         for moment, (_, old, new, _) in zip(pin_times, changes):
             before, after = (old >> bit) & 1, (new >> bit) & 1
             if before != after:
@@ -372,7 +378,7 @@ def waveforms(first_error=None, held_error=None, in_flight_error=None, skew=None
     # every edge each code would make, kept where its code is at the pins at its decision
     edges = []
     bounds = [0.0] + pin_times + [stop + period]
-    codes = [0] + [new for _, _, new, _ in changes]
+    codes = [initial] + [new for _, _, new, _ in changes]
     for code, start, end in zip(codes, bounds[:-1], bounds[1:]):
         lattice = period / 2 + TAP_PHASE + (code >> 3) * period / 8 + OUTPUT_DELAY + (code & 7) * lsb + cycles
         for edge in lattice[(lattice - DECISION >= start) & (lattice - DECISION < end)]:
@@ -693,3 +699,214 @@ def test_no_tap_skews_fail():
 def test_garbled_tap_waveforms_fail():
     with pytest.raises(spicerun.SimulationError):
         spicerun.read_table(CASES / "interp_taps_garbled.txt")
+
+
+# small deck: schedules
+
+SEGMENT = ("31_32", "32_31")
+
+
+def test_segment_lands_where_the_schedule_puts_its_changes():
+    changes, initial, settled, end = interp.segment_schedule(PERIOD, TAP_PHASE, SEGMENT)
+    named = [change for change in interp.schedule(PERIOD, TAP_PHASE)[0] if change[3] in SEGMENT]
+    assert changes[0][3] == "bridge" and (initial, changes[0][2]) == (32, 31)
+    judged = changes[1:]
+    assert [change[1:] for change in judged] == [change[1:] for change in named]
+    shifts = np.array([moment for moment, _, _, _ in judged]) - np.array([moment for moment, _, _, _ in named])
+    assert np.allclose(np.mod(shifts + PERIOD / 2, PERIOD) - PERIOD / 2, 0.0, atol=1e-16)
+    assert changes[0][0] >= settled + (interp.HOLD_CYCLES + 1) * PERIOD
+    assert judged[0][0] >= changes[0][0] + (interp.HOLD_CYCLES + 1) * PERIOD
+    assert end > judged[-1][0] + interp.CYCLES_PER_CODE * PERIOD
+
+
+def test_difference_run_holds_both_codes_before_each_change():
+    worst = [(3.1e-9, 63, 0, "63_0"), (5.37e-9, 32, 31, "32_31")]
+    changes, initial, settled, end = interp.difference_schedule(PERIOD, TAP_PHASE, worst)
+    assert initial == 0
+    assert [change[1:] for change in changes] == [(0, 63, "bridge"), (63, 0, "63_0"), (0, 31, "bridge"),
+                                                  (31, 32, "bridge"), (32, 31, "32_31")]
+    for (moment, _, _, _), (given, _, _, _) in zip([changes[1], changes[4]], worst):
+        assert np.mod(moment - given + PERIOD / 2, PERIOD) - PERIOD / 2 == pytest.approx(0.0, abs=1e-16)
+    moments = [settled] + [moment for moment, _, _, _ in changes]
+    cases = ["bridge"] + [case for _, _, _, case in changes]
+    for start, finish, case in zip(moments, moments[1:], cases):
+        assert finish - start >= (interp.HOLD_CYCLES + (case == "bridge")) * PERIOD - 1e-18
+    assert end >= moments[-1] + interp.HOLD_CYCLES * PERIOD
+
+
+def test_code_sources_start_at_the_initial_code():
+    text = interp.code_sources([(1e-9, 32, 31, "bridge")], initial=32)
+    assert sum(int(pwl_level(text, bit, 0.5e-9)) << bit for bit in range(6)) == 32
+    assert sum(int(pwl_level(text, bit, 1.5e-9)) << bit for bit in range(6)) == 31
+    held = interp.code_sources([], initial=5)
+    assert "Vicode0 icode0_src 0 {vdd}" in held and "Vicode1 icode1_src 0 0" in held
+
+
+# small deck: first edges
+
+def bridged(first_error=None, held_error=None):
+    changes, initial, settled, end = interp.segment_schedule(PERIOD, TAP_PHASE, SEGMENT)
+    table, _, _ = waveforms(first_error=first_error, held_error=held_error, given=(changes, initial, end))
+    return table, changes, initial, settled, end
+
+
+def test_small_deck_first_edges_of_an_ideal_run():
+    table, changes, initial, settled, end = bridged()
+    held, records = interp.bridged_edges(table, PERIOD, VDD, changes, end, initial, settled)
+    assert set(held) == {31, 32}
+    assert held[31] == pytest.approx(expected_delays()[31], abs=0.02e-12)
+    assert held[32] == pytest.approx(expected_delays()[32], abs=0.02e-12)
+    assert len(records) == 2 * interp.NAMED_OFFSETS
+    assert np.max(interp.first_edge_errors(records, held, PERIOD)) < 0.01
+
+
+@pytest.mark.parametrize("error", [2 * LSB, -2 * LSB])
+def test_small_deck_first_edge_of_a_known_change(error):
+    table, changes, initial, settled, end = bridged(first_error=lambda index: error if index == 6 else 0.0)
+    held, records = interp.bridged_edges(table, PERIOD, VDD, changes, end, initial, settled)
+    errors = interp.first_edge_errors(records, held, PERIOD)
+    assert errors[5] == pytest.approx(2.0, abs=0.02)
+    assert np.max(np.delete(errors, 5)) < 0.01
+    worst = interp.worst_by_direction(changes[1:], records, errors)
+    direction = "up" if changes[6][3] == "31_32" else "down"
+    assert worst[direction][1:4] == changes[6][1:] and worst[direction][4] == pytest.approx(2.0, abs=0.02)
+
+
+def test_small_deck_held_edge_comes_from_the_bridges():
+    table, changes, initial, settled, end = bridged(held_error=lambda code: 0.5 * LSB if code == 31 else 0.0)
+    held, _ = interp.bridged_edges(table, PERIOD, VDD, changes, end, initial, settled)
+    assert held[31] - held[32] == pytest.approx(expected_delays()[31] - expected_delays()[32] + 0.5 * LSB,
+                                                abs=0.02e-12)
+
+
+def test_small_deck_without_an_icode_pin_fails():
+    table, changes, initial, settled, end = bridged()
+    del table["v(icode3)"]
+    with pytest.raises(measure.MeasurementError):
+        interp.bridged_edges(table, PERIOD, VDD, changes, end, initial, settled)
+
+
+def test_small_deck_with_a_short_bridge_fails():
+    table, changes, initial, settled, end = bridged()
+    with pytest.raises(measure.MeasurementError):
+        interp.bridged_edges(table, PERIOD, VDD, changes, end, initial, changes[0][0] - PERIOD)
+
+
+def test_small_deck_with_the_wrong_initial_code_fails():
+    table, changes, _, settled, end = bridged()
+    with pytest.raises(measure.MeasurementError):
+        interp.bridged_edges(table, PERIOD, VDD, changes, end, 31, settled)
+
+
+# deck difference
+
+@pytest.mark.parametrize("full, small, expected, direction", [
+    ({"up": 1.0, "down": 3.0}, {"up": 1.05, "down": 2.8}, 0.2, "down"),
+    ({"up": 1.05, "down": 2.8}, {"up": 1.0, "down": 3.0}, 0.2, "down"),
+    ({"up": 4.0, "down": 3.0}, {"up": 4.3, "down": 3.1}, 0.3, "up"),
+    ({"up": 4.3, "down": 3.1}, {"up": 4.0, "down": 3.0}, 0.3, "up"),
+])
+def test_deck_difference_is_the_larger_direction(full, small, expected, direction):
+    assert interp.deck_difference(full, small) == (pytest.approx(expected, abs=1e-9), direction)
+
+
+def test_deck_difference_of_other_directions_fails():
+    with pytest.raises(measure.MeasurementError):
+        interp.deck_difference({"up": 1.0, "down": 2.0}, {"up": 1.0})
+
+
+def test_worst_by_direction_without_a_direction_fails():
+    changes = [(1e-9, 31, 32, "31_32")]
+    records = [(31, 32, "31_32", 1e-10, None)]
+    with pytest.raises(measure.MeasurementError):
+        interp.worst_by_direction(changes, records, [0.5])
+
+
+# small deck: replay of the held line
+
+def held_line(periods=4.5, period=PERIOD, stretch=1.0):
+    """A held run's REPLAYED columns: each tap half a sine of the period with a phase of its own, vreg a
+    constant with a ripple at twice the input frequency."""
+    time = np.sort(np.concatenate([np.arange(0, periods * period, 1.7e-12), [periods * period]]))
+    table = {"time": time}
+    for index, name in enumerate(interp.REPLAYED[:-1]):
+        table[name] = 0.25 + 0.2 * np.sin(2 * np.pi * time / (period * stretch) + 0.37 * index)
+    table["v(xdut.vreg)"] = VREG + 0.004 * np.cos(4 * np.pi * time / period)
+    return table
+
+
+def replayed(text, node, moment):
+    """Value of the behavioural source on node at moment, read back from replay.inc."""
+    match = re.search(rf"^Breplay_\w+ {re.escape(node)} 0 V = pwl\(time - (\S+) \* floor\(time / (\S+)\),\n"
+                      rf"((?:\+ .*\n)+)", text, re.MULTILINE)
+    period = float(match.group(1).rstrip(","))
+    assert float(match.group(2).rstrip("),")) == period
+    body = " ".join(line[1:] for line in match.group(3).splitlines())
+    numbers = np.array(body.replace(",", " ").replace(")", " ").split(), dtype=float)
+    return float(np.interp(moment - period * np.floor(moment / period), numbers[0::2], numbers[1::2]))
+
+
+def test_replay_repeats_the_known_waveform():
+    table = held_line()
+    times, values, seam = interp.replay_tile(table, PERIOD)
+    assert times[0] == 0 and times[-1] == PERIOD
+    assert seam < 0.1e-3
+    assert len(times) < len(table["time"]) / 3
+    text = interp.replay_sources(times, values)
+    assert text.count("Breplay_") == len(interp.REPLAYED)
+    for index, name in enumerate(interp.REPLAYED[:-1]):
+        node = name[2:-1]
+        for moment in (3e-12, 101e-12, 1.234e-9, 7.777e-9):
+            expected = 0.25 + 0.2 * np.sin(2 * np.pi * moment / PERIOD + 0.37 * index)
+            assert replayed(text, node, moment) == pytest.approx(expected, abs=0.5e-3)
+    assert replayed(text, "xdut.vreg", 2.5e-9 + 62.5e-12) == pytest.approx(VREG - 0.004, abs=0.3e-3)
+
+
+def test_replay_of_a_run_that_does_not_repeat_fails():
+    with pytest.raises(measure.MeasurementError):
+        interp.replay_tile(held_line(stretch=1.05), PERIOD)
+
+
+def test_replay_of_a_short_run_fails():
+    with pytest.raises(measure.MeasurementError):
+        interp.replay_tile(held_line(periods=1.5), PERIOD)
+
+
+def test_replay_without_a_tap_half_fails():
+    table = held_line()
+    del table["v(xdut.xline.tap5n)"]
+    with pytest.raises(measure.MeasurementError):
+        interp.replay_tile(table, PERIOD)
+
+
+def test_replay_with_a_value_that_is_not_a_number_fails():
+    table = held_line()
+    table["v(xdut.vreg)"][40] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        interp.replay_tile(table, PERIOD)
+
+
+def test_garbled_replay_table_fails():
+    with pytest.raises(spicerun.SimulationError):
+        interp.read_replay(CASES / "interp_replay_garbled.txt", PERIOD)
+
+
+def test_missing_replay_table_fails():
+    with pytest.raises(spicerun.SimulationError):
+        interp.read_replay(CASES / "interp_replay_missing.txt", PERIOD)
+
+
+# small deck: netlist
+
+def test_small_deck_keeps_the_restorers_and_their_loads():
+    text = interp.small_macro()
+    line = text[:text.index(".ends dll_line")]
+    instances = {entry.split()[0].lower() for entry in line.splitlines() if entry[:1].lower() in "xn"}
+    assert instances == set(interp.RESTORERS)
+    macro = text[text.index(".subckt capvane"):]
+    kept = {entry.split()[0].lower() for entry in macro.splitlines() if entry[:1].lower() == "x"}
+    assert not kept & set(interp.SMALL_CUT)
+    assert {"xline", "xint", "xout", "xbias", "xin", "xflr"} <= kept
+    assert any(entry.lower().startswith("nxldo_") and " nbias " in entry for entry in macro.splitlines())
+    assert re.search(r"^nip0an ip0b r0 ", macro, re.MULTILINE) and re.search(r"^nfl8an f8b r8 ", macro, re.MULTILINE)
+    assert ".subckt dll_flop_routes" in text
