@@ -61,12 +61,21 @@ NAMED_OFFSETS = 8
 # sweep's changes alone are judged.
 NAMED_AT = ("4g",)
 
-# Lock: the held vctrl is corrected by secant steps in short runs of the same deck at code 0, until d8 - d0
-# is within LOCK_AIM of one period. The measurement run must then hold it within HELD_LIMIT.
+# Lock: the held vctrl is corrected by secant steps, until d8 - d0 is within LOCK_AIM of one period. Two short
+# runs of the same deck at code 0 give the first two points (SEARCH_RUNS), and the measurement run itself is
+# the third. It reads the same d8 - d0 as a short run at its vctrl within 0.04 ps (the lock runs and the
+# measurement runs of the same bench at tt and ss_hot), so a third short run only repeated it. A measurement
+# run that misses LOCK_AIM is run again at the next secant step, up to LOCK_RUNS points in all, and the last
+# one must hold the line within HELD_LIMIT.
 LOCK_AIM = 0.2e-12
 HELD_LIMIT = 0.5e-12
 LOCK_RUNS = 4
+SEARCH_RUNS = 2
 LOCK_CYCLES = 4
+
+# The 4 GHz measurement run goes on this many periods at code 0 after its last window, and the small deck
+# replays the last of them.
+REPLAY_TAIL = 3
 
 # Held vctrl may leave the bias window by this much while the lock is sought.
 WIDENING = 0.1
@@ -878,23 +887,24 @@ def lock_run(corner, label, index, period, vctrl, band):
     return float(np.mean(delays)), lag
 
 
-def hold_line(corner, label, period, band, vctrl, slope, limits):
-    """(vctrl, ip0 lag, [(vctrl, d8 - d0)], index of the run taken) with d8 - d0 within LOCK_AIM of one period,
-    at most LOCK_RUNS runs."""
+def search_line(corner, label, period, band, vctrl, slope, limits):
+    """(vctrl, ip0 lag, [(vctrl, d8 - d0)], whether a run met LOCK_AIM) after at most SEARCH_RUNS short runs.
+
+    Where no run met LOCK_AIM, vctrl is the next secant step and the lag is interpolated to it along the two
+    runs."""
     runs, lags = [], []
-    for index in range(LOCK_RUNS):
+    for index in range(SEARCH_RUNS):
         if index:
             vctrl = next_vctrl(runs, slope, period, limits)
         delay, lag = lock_run(corner, label, index, period, vctrl, band)
         runs.append((vctrl, delay))
         lags.append(lag)
         if abs(delay - period) <= LOCK_AIM:
-            return vctrl, lag, runs, index
-    best = int(np.argmin([abs(delay - period) for _, delay in runs]))
-    if abs(runs[best][1] - period) > HELD_LIMIT:
-        raise measure.MeasurementError(f"{label}: d8 - d0 came no closer than "
-                                       f"{(runs[best][1] - period) * 1e12:+.2f} ps to one period in {LOCK_RUNS} runs")
-    return runs[best][0], lags[best], runs, best
+            return vctrl, lag, runs, True
+    vctrl = next_vctrl(runs, slope, period, limits)
+    (first, _), (last, _) = runs[-2], runs[-1]
+    lag = lags[-1] if last == first else lags[-1] + (lags[-1] - lags[-2]) * (vctrl - last) / (last - first)
+    return vctrl, float(lag), runs, False
 
 
 def measure_run(table, period, vdd, changes, end, label):
@@ -949,13 +959,28 @@ def named_cases(corner, label, period, vctrl, band, lag, replay):
 
 def run_frequency(corner, label, frequency, band, vctrl, slope, limits):
     period = 1 / frequency
-    vctrl, lag, lock, taken = hold_line(corner, label, period, band, vctrl, slope, limits)
-    changes, end = schedule(period, lag, named=False)
-    table = simulate(corner, f"interp_{label}", period, vctrl, band, changes, end + period)
-    result = {"vctrl": vctrl, "lag": lag, "lock": lock,
+    vctrl, lag, lock, verified = search_line(corner, label, period, band, vctrl, slope, limits)
+    tail = REPLAY_TAIL if label in NAMED_AT else 0
+    trials = []
+    while True:
+        changes, end = schedule(period, lag, named=False)
+        name = f"interp_{label}" + (f"_again{len(trials)}" if trials else "")
+        table = simulate(corner, name, period, vctrl, band, changes, end + (1 + tail) * period)
+        windows = code_edges(table, period, corner.vdd, changes, end)[2]
+        held_delay = float(np.mean(detector_delays(table["time"], table["v(xdut.d0)"], table["v(xdut.d8)"],
+                                                   corner.vdd, period, windows[0][1])))
+        trials.append((vctrl, held_delay))
+        if verified or abs(held_delay - period) <= LOCK_AIM or len(lock) + len(trials) >= LOCK_RUNS:
+            break
+        print(f"* {label}: d8 - d0 read {(held_delay - period) * 1e12:+.3f} ps off one period in {name}, "
+              f"so it runs again at the next secant step")
+        lag = tap_lag(table["time"], table["v(xdut.ip0)"], np.full(table["time"].shape, corner.vdd), period,
+                      release_cycles(period) * period)
+        vctrl = next_vctrl(lock + trials, slope, period, limits)
+    result = {"vctrl": vctrl, "lag": lag, "lock": lock, "trials": trials,
               **measure_run(table, period, corner.vdd, changes, end, label)}
     if label in NAMED_AT:
-        replay = read_replay(corner.folder / f"interp_{label}_lock{taken}" / "interp.txt", period)
+        replay = read_replay(corner.folder / name / "interp.txt", period)
         result["replay"] = replay
         result["named"] = named_cases(corner, label, period, vctrl, band, lag, replay)
     return result
@@ -989,6 +1014,7 @@ def main():
         print(f"lock_runs_{label} = {len(result['lock'])}")
         for index, (vctrl, delay) in enumerate(result["lock"]):
             print(f"lock_{label}_run{index}_ps = {delay * 1e12:.3f}")
+        print(f"measurement_runs_{label} = {len(result['trials'])}")
         print(f"held_delay_{label}_ps = {result['held_delay'] * 1e12:.3f}")
         print(f"ip0_lag_{label}_ps = {result['lag'] * 1e12:.1f}")
         for code, delay in enumerate(delays):

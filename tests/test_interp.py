@@ -910,3 +910,34 @@ def test_small_deck_keeps_the_restorers_and_their_loads():
     assert any(entry.lower().startswith("nxldo_") and " nbias " in entry for entry in macro.splitlines())
     assert re.search(r"^nip0an ip0b r0 ", macro, re.MULTILINE) and re.search(r"^nfl8an f8b r8 ", macro, re.MULTILINE)
     assert ".subckt dll_flop_routes" in text
+
+
+# lock search
+
+def straight_line(monkeypatch, aim_vctrl, slope=-0.8e-9, lag_slope=-0.3e-9):
+    """lock_run on a line whose d8 - d0 and ip0 lag are straight in vctrl; returns the vctrls it was run at."""
+    calls = []
+
+    def lock_run(corner, label, index, period, vctrl, band):
+        calls.append(vctrl)
+        return period + slope * (vctrl - aim_vctrl), 180e-12 + lag_slope * (vctrl - aim_vctrl)
+    monkeypatch.setattr(interp, "lock_run", lock_run)
+    return calls
+
+
+def test_search_ends_at_the_secant_step_of_two_runs(monkeypatch):
+    calls = straight_line(monkeypatch, 0.33)
+    vctrl, lag, runs, verified = interp.search_line(None, "4g", PERIOD, 0, 0.34, -0.5e-9, (0.25, 0.4))
+    assert len(calls) == interp.SEARCH_RUNS and not verified
+    assert vctrl == pytest.approx(0.33, abs=1e-9)
+    assert lag == pytest.approx(180e-12, abs=1e-16)
+    assert [delay for _, delay in runs] == pytest.approx([PERIOD - 0.8e-9 * 0.01, PERIOD - 0.8e-9 * (calls[1] - 0.33)],
+                                                         abs=1e-16)
+
+
+def test_search_stops_at_a_run_on_the_aim(monkeypatch):
+    calls = straight_line(monkeypatch, 0.33)
+    vctrl, lag, runs, verified = interp.search_line(None, "4g", PERIOD, 0, 0.33 + 0.1e-12 / 0.8e-9, -0.5e-9,
+                                                    (0.25, 0.4))
+    assert len(calls) == 1 and verified
+    assert vctrl == calls[0]
