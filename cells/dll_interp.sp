@@ -21,6 +21,16 @@ Cc3b c3b vss {0.15f*wire_scale}
 Cc4b c4b vss {0.15f*wire_scale}
 Cc5b c5b vss {0.15f*wire_scale}
 
+* code inputs
+* Each bit is routed from the logic to the tail switches and both muxes. Without this wire the bench's code
+* drivers switched the pins in under 3 ps at ff_cold, and the 4 GHz run's step collapsed on that edge.
+Cwc0 c0 vss {0.5f*wire_scale}
+Cwc1 c1 vss {0.5f*wire_scale}
+Cwc2 c2 vss {0.5f*wire_scale}
+Cwc3 c3 vss {0.5f*wire_scale}
+Cwc4 c4 vss {0.5f*wire_scale}
+Cwc5 c5 vss {0.5f*wire_scale}
+
 * phase mux A
 Na1_0ln p0 c3b ma1_0 vss nmos_lvt l=20n nfin=2 $ 2 fins: 5 ps per level into 1.5 fF
 Na1_0lp p0 c3 ma1_0 vdd pmos_lvt l=20n nfin=2 $ 2 fins: 5 ps per level into 1.5 fF
