@@ -19,3 +19,11 @@ the gates and capacitors on it) finds no net without either, apart from `clk_div
 bench loads with 3 fF and 10 fF. The CI run of c20d062 collapsed at the same 45.54 ns, and its partial waveform shows what happened there. In the last 10 ps before the collapse all six icode pins rose together, from -0.03 V to between 0.30 and 0.67 V, so the run stopped inside a named change in which every code bit switches. The interpolator's phase inputs `ip5` to `ip7` stood at 0.77 V then, above the 0.735 V supply. The cause is not found yet. Reproducing it costs a 45 ns run of the macro, so
 the next step is to save the nodes near 45.5 ns in that run and look for the edge that the last step crossed,
 as was done for `dld` and `dlb`.
+
+## Cure
+
+The saved run stopped inside the rise of the six code pins, which carried no capacitor and which the bench's
+kit buffers switched in under 3 ps at ff_cold. A deck cut down to the interpolator reproduced the collapse
+when the code sources were moved a few picoseconds, and with 0.5 fF on each pin it ran at every offset
+tried. `dll_interp` now gives each code input that wire load, and the 4 GHz run at ff_cold completes at its
+own 2.5 ps step (note "Benches: time step collapse on the interpolator's code edges").
