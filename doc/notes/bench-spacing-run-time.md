@@ -124,5 +124,7 @@ run on 2467b57, rerun by hand with the one change each.
 
 The seeds still take 1.65 runs each, because a seed whose first run misses lock by more than 1 ps needs its
 second run to keep its interpolated spacings, and the first run's miss is the line's own mismatch (0.5 to
-4.4 ps at tt). ff_cold was not run. The operating point's four line deck runs were left as they are, since
+4.4 ps at tt). ff_cold ran only after the change, on 6e4f5d6: `error_ps` 2.215 (seed 1106, interval 0),
+`sigma_ps` 0.800, no seed unlocked, 37 runs (1.75 a seed), no early-stopped run repeated, no collapse,
+`cpu_s` 396.9. The CI run of f35fc88 gave 2.22 there. The operating point's four line deck runs were left as they are, since
 they place the nominal's first run and every seed's first estimate.
