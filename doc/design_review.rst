@@ -329,3 +329,79 @@ their covering rows are built here where they are measurements (``spacing_seeds_
      - The wrap interval is budgeted at 1.3 ps, 0.55 ps per restorer.
      - ``spacing`` bench, which judges the wrap from ``ph7`` to the next ``ph0`` (``tests/test_spacing.py``,
        wrap interval case).
+
+Review after the mismatch cells
+-------------------------------
+
+The cells, the benches and a clean-clone run of the whole sign-off were read again as at a design review,
+with the regulator's operating point over 40 seeds that no bench uses, one device at a time over its 105
+devices, the spacing bench over 20 other seeds, and the closed loop at 4 GHz on the flattened macro with three
+of those dies. Rows 31 to 33 come from that reading and rows 34 to 38 from a second reading of the simulation
+plan as it changed. Rows 31, 36 and 37 change the regulator and its rows and are listed in
+``signoff/pending`` until they land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The 20 seeds of ``regulator_offset`` read low. One device at a time gives a root sum of 13.3 mV at tt,
+       40 other seeds give a sigma of 15 to 17.5 mV with two or three dies a corner beyond 30 mV, and such
+       dies settle at the window's edge and miss the loop bench's verdict in 41 cycles.
+     - serious
+     - Offset judged over 100 seeds with a sigma row, a regulator with less offset, and a loop run a corner
+       under the mismatch of the die whose regulator lies furthest out. Not built yet.
+     - ``regoffset`` bench (``regulator_offset_sigma``, ``regulator_offset_hundred``) and ``loop`` bench
+       (``lock_mismatch``), listed in ``signoff/pending``.
+   * - 32
+     - The whole sign-off took 4.1 to 5.0 CPU-hours and about an hour on 8 cores, and 121 minutes on two, past
+       CI's limit. The interpolator's 4 GHz run at ff_cold collapsed and ran again at 1 ps, which alone held
+       the run for about 25 minutes, and the run-time table kept no reserve for the parts still to build.
+     - serious
+     - Each figure on the smallest deck that holds it, each physical question simulated once a corner, a
+       collapsed step treated as a failure, and allowances with a reserve for the noise estimate, the supply
+       step and the flow.
+     - ``.ci/run`` wall and CPU time and the CPU by bench in the README. ``spicerun.run`` fails a collapsed
+       run (``tests/test_measure.py``, collapsed transient case).
+   * - 33
+     - The interpolator's nets ``xl`` and ``xr`` carry no wire load.
+     - minor
+     - A wire load of 0.15 fF times ``wire_scale`` on each.
+     - ``cells/dll_interp.sp``. The code inputs ``c0`` to ``c5`` got 0.5 fF each as well, because their bare
+       edges collapsed the 4 GHz interpolator run at ff_cold (note "Benches: time step collapse on the
+       interpolator's code edges").
+   * - 34
+     - A deck whose taps are replayed from one held run cannot show a code reaching the line through
+       ``nbias`` and ``vreg``, while the DNL at tt and 4 GHz has little margin.
+     - serious
+     - The 64-code sweep stays on the full line. Only the named first-edge cases move to the small deck, and
+       the bench prints the two decks' difference on the worst named change of each direction at tt.
+     - ``interp`` bench (``interp_deck_difference``, at most 0.1 LSB).
+   * - 35
+     - The allowances sat below the benches' own timepoint counts and the reserves below the cycles their
+       runs need, with 4% of slack where another machine prints 20 to 35% more CPU.
+     - serious
+     - Allowances sized from timepoints, the logic acting inside the loop bench's own runs, standby and
+       bypass as recorded make targets, and the supply step as one run a corner started in lock.
+     - ``.ci/run`` CPU by bench against the allowances in the README.
+   * - 36
+     - The worst of 100 seeds within 30 mV does not establish a sigma of 10 mV.
+     - serious
+     - A sigma row of at most 10 mV over the 100 seeds beside the worst of 100. Not built yet.
+     - ``regoffset`` bench (``regulator_offset_sigma``), listed in ``signoff/pending``.
+   * - 37
+     - Judging the present row over 100 seeds would turn a met row into a missed one before the new regulator
+       exists.
+     - minor
+     - The 100-seed figures get rows of their own, pending until met, and the 20-seed row stays. Not built yet.
+     - ``regoffset`` bench (``regulator_offset`` over 20 seeds, ``regulator_offset_hundred`` over 100).
+   * - 38
+     - The plan still gave 900 devices and 10 to 30 minutes a loop run.
+     - minor
+     - The plan gives 1,577 devices and four to six minutes a run.
+     - The README's device count and the loop bench's ``cpu_s``.

@@ -60,43 +60,44 @@ block. It is described in `rtl/README.md`. It is closed around the loop model (`
 
 Every figure names its bench and says whether it comes from the schematic (transistors, pre-layout, wire
 loads estimated) or the model (real-number, fitted at that corner by the model bench's own block runs). Nothing
-is extracted, because ASAP7 has no analog layout here. "CI run of f35fc88" is a whole `.ci/run` in a clean
+is extracted, because ASAP7 has no analog layout here. "CI run of ddcebfd" is a whole `.ci/run` in a clean
 clone of that commit (8 cores, empty HOME). The loop bench runs at interpolator code 12 and starts from an operating point with every node clamped (note "Benches: the uic start
 kicks the OSDI devices").
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
-| locked at 4 / 3 GHz | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, schematic, CI run of f35fc88 |
-| static phase error at 4 / 3 GHz (ps) | at most 5 | 0.21 / 0.91 | 0.10 / 0.39 | 0.18 / 1.02 | loop, schematic, CI run of f35fc88 |
-| analog power at 4 GHz (mW) | at most 3, tt | 1.186 | | | loop, schematic, CI run of f35fc88 |
-| shortest line delay (ps) | at most 250 | 172.8 | 229.4 | 138.0 | line, schematic, CI run of f35fc88 |
-| longest line delay (ps) | at least 333 | 481.7 | 573.1 | 359.1 | line, schematic, CI run of f35fc88 |
-| least band overlap (%) | at least 10 | 77.8 | 65.8 | 81.8 | line, schematic, CI run of f35fc88 |
-| delay floor, band 0 at `vhi` (ps) | at least 125 | 172.8 | 229.4 | 138.0 | line, schematic, CI run of f35fc88 |
-| band 0 at `vhi` less the offset allowance (ps) | at most 250 | 182.0 | 242.4 | 144.3 | line, schematic, CI run of f35fc88 |
-| band 3 at `vlo` plus the offset allowance (ps) | at least 333 | 421.7 | 535.2 | 312.2, pending | line, schematic, CI run of f35fc88 |
-| adjacent-phase spacing error at 4 GHz, worst of 20 seeds (ps) | at most 4 | 2.44 | 2.95 | 2.22 | spacing, schematic, CI run of f35fc88 |
-| seeds that no band holds inside the window | at most 0 | 0 | 0 | 0 | spacing, schematic, CI run of f35fc88 |
-| interpolator DNL at 3 / 4 GHz (LSB) | at most 0.5, tt | 0.16 / 0.43 | 0.49 / 0.74 | 0.44 / 0.27 | interp, schematic, CI run of f35fc88 |
-| interpolator reversals, 3 and 4 GHz | 0 | 0 | 0 | 0 | interp, schematic, CI run of f35fc88 |
-| first edge after a code change, from the held edge (LSB) | at most 1 | 5.34 | 6.15 | 4.32 | interp, schematic, CI run of f35fc88 |
-| detector tap skew over 64 codes, from the tap crossing (ps) | at most 0.5 | 0.198 | 0.245 | 0.270 | interp, schematic, CI run of f35fc88 |
-| PFD reset overlap at zero error (ps) | at most 10 | 8.06 | 9.72 | 6.41 | pfd, schematic, CI run of f35fc88 |
-| early/late threshold against the PFD's zero (ps) | at most 2 | 0.80 | 0.72 | 0.88 | earlylate, schematic, CI run of f35fc88 |
-| pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.59 | 0.07 | pump, schematic, CI run of f35fc88 |
-| restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic, CI run of f35fc88 |
-| regulator bandwidth over the loop's | at least 2 | 24.4 | 2.37 | 71.3 | regulator, schematic, CI run of f35fc88 |
-| regulator phase margin (deg) | at least 45 | 63.4 | 89.4 | 47.3 | regulator, schematic, CI run of f35fc88 |
-| regulator offset over 20 seeds, worst (mV) | at most 30 | 20.5 | 21.3 | 20.1 | regoffset, schematic, CI run of f35fc88 |
-| false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of f35fc88 |
-| window comparator offset, worst (mV) | at most 20 | 0.04 | 0.10 | 0.05 | window, schematic, CI run of f35fc88 |
-| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.049 / 0.084 | 0.062 / 0.049 | 0.058 / 0.053 | model, CI run of f35fc88 |
+| locked at 4 / 3 GHz | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, schematic, CI run of ddcebfd |
+| static phase error at 4 / 3 GHz (ps) | at most 5 | 0.21 / 0.91 | 0.10 / 0.39 | 0.18 / 1.02 | loop, schematic, CI run of ddcebfd |
+| analog power at 4 GHz (mW) | at most 3, tt | 1.186 | | | loop, schematic, CI run of ddcebfd |
+| shortest line delay (ps) | at most 250 | 172.8 | 229.4 | 138.0 | line, schematic, CI run of ddcebfd |
+| longest line delay (ps) | at least 333 | 481.7 | 573.1 | 359.1 | line, schematic, CI run of ddcebfd |
+| least band overlap (%) | at least 10 | 77.8 | 65.8 | 81.8 | line, schematic, CI run of ddcebfd |
+| delay floor, band 0 at `vhi` (ps) | at least 125 | 172.8 | 229.4 | 138.0 | line, schematic, CI run of ddcebfd |
+| band 0 at `vhi` less the offset allowance (ps) | at most 250 | 182.1 | 242.5 | 144.5 | line, schematic, CI run of ddcebfd |
+| band 3 at `vlo` plus the offset allowance (ps) | at least 333 | 419.9 | 523.4 | 311.8, pending | line, schematic, CI run of ddcebfd |
+| adjacent-phase spacing error at 4 GHz, worst of 20 seeds (ps) | at most 4 | 2.44 | 2.95 | 2.22 | spacing, schematic, CI run of ddcebfd |
+| seeds that no band holds inside the window | at most 0 | 0 | 0 | 0 | spacing, schematic, CI run of ddcebfd |
+| interpolator DNL at 3 / 4 GHz (LSB) | at most 0.5, tt | 0.16 / 0.41 | 0.49 / 0.73 | 0.42 / 0.27 | interp, schematic, CI run of ddcebfd |
+| interpolator reversals, 3 and 4 GHz | 0 | 0 | 0 | 0 | interp, schematic, CI run of ddcebfd |
+| first edge after a code change, from the held edge (LSB) | at most 1 | 5.22 | 6.28 | 4.25 | interp, schematic, CI run of ddcebfd |
+| small deck against the full line, worst named changes (LSB) | at most 0.1, tt | 0.003 | | | interp, schematic, CI run of ddcebfd |
+| detector tap skew over 64 codes, from the tap crossing (ps) | at most 0.5 | 0.197 | 0.245 | 0.270 | interp, schematic, CI run of ddcebfd |
+| PFD reset overlap at zero error (ps) | at most 10 | 8.06 | 9.72 | 6.41 | pfd, schematic, CI run of ddcebfd |
+| early/late threshold against the PFD's zero (ps) | at most 2 | 0.80 | 0.72 | 0.88 | earlylate, schematic, CI run of ddcebfd |
+| pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.59 | 0.07 | pump, schematic, CI run of ddcebfd |
+| restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic, CI run of ddcebfd |
+| regulator bandwidth over the loop's | at least 2 | 24.4 | 2.27 | 71.3 | line, schematic, CI run of ddcebfd |
+| regulator phase margin (deg) | at least 45 | 63.4 | 89.4 | 47.3 | line, schematic, CI run of ddcebfd |
+| regulator offset over 20 seeds, worst (mV) | at most 30 | 20.5 | 21.3 | 20.1 | regoffset, schematic, CI run of ddcebfd |
+| false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of ddcebfd |
+| window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic, CI run of ddcebfd |
+| loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.049 / 0.084 | 0.062 / 0.049 | 0.058 / 0.053 | model, CI run of ddcebfd |
 | relock after 1 us of standby (cycles) | at most 64 | 28 | 28 | 31 | model, the same runs |
 | filter hold beyond the logic's preset (divided cycles) | at least 1 | 68 | 17 | 181 | model, the same runs |
 | cold start, band search included (ns) | at most 2000, stretch | 511 | 511 | 511 | model, the same runs |
 | below-range input flagged | 1 | 1 | 1 | 1 | model, the same runs |
-| model against transistors, step time constant (%) | at most 20 | 2.11 | 3.02 | 4.07 | compare, schematic against model, CI run of f35fc88 |
-| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 at every corner's fit | | | logic (Icarus, around the model fitted at each corner), CI run of f35fc88 |
+| model against transistors, step time constant (%) | at most 20 | 2.13 | 2.94 | 4.08 | compare, schematic against model, CI run of ddcebfd |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 at every corner's fit | | | logic (Icarus, around the model fitted at each corner), CI run of ddcebfd |
 
 The interpolator bench judges every code on a held cycle and measures the first edge after each code change
 separately, with changes made at the logic's own timing (eight offsets across the cycle, and 31 to 32 and 63 to
@@ -137,7 +138,7 @@ run, and a bench that the sign-off configuration does not hold yet is listed as 
 A block's shortest bench is the one with the fewest `minutes` in `signoff/capvane.toml` among the benches that
 hold a row of that block (the row's `cell`, with the bench named by its figure's prefix). A block credits only
 its own rows there, so the pump bench speaks for `dll_cp` and not for `dll_ldo`, whose rows are the
-regulator bench's. A block that no row names is listed as such.
+line and regulator offset benches'. A block that no row names is listed as such.
 
 `make wires` runs every bench at every corner with `--at wire_scale=2`. Each row is shown at the corner where
 its margin under doubled wires is least, beside that corner's value from the whole sign-off run
@@ -217,43 +218,45 @@ Not run with wire_scale 2 yet: loop, compare, model, interp, spacing, line, regu
 ## Run time
 
 The whole `.ci/run` must stay within 40 minutes of wall time and 3 hours of CPU time on 8 cores, so that a
-machine with 2 cores still finishes inside CI's 120 minutes. It does not yet. The CI run of f35fc88 (clean
-clone, empty HOME, 8 cores, `time bash .ci/run`, nothing else running) took 61.5 minutes of wall time and 5.02
-hours of CPU (300.1 minutes user, 1.4 system). The run of c20d062 just before it, on the same benches but for
-the regulator's AC deck, took 51.2 minutes and 4.13 hours. Both ended with every failing row in
-`signoff/pending` and the four faults caught, f35fc88 as SIGNOFF OPEN. The budget is listed as
-`ci_run_time` in `signoff/pending`.
+machine with 2 cores still finishes inside CI's 120 minutes. The CI run of ddcebfd (clean clone, empty HOME,
+8 cores, `time bash .ci/run`, nothing else running) took 25.6 minutes of wall time and 2.61 hours of CPU
+(155.6 minutes user, 0.8 system). It ended SIGNOFF OPEN with 33 of 39 spec items passed, every failing row in
+`signoff/pending`, and the four faults caught. No run on a 2-core machine has been made since the cuts below.
+The last one, of ad0332e before them, took 121.4 minutes.
 
-The table gives each bench's ngspice CPU as the bench prints it (`cpu_s`, and the loop's `preset_cpu_s`) over
-all corners, and the faults aimed at it, against the architecture's allowance. The same decks printed 20 to
-35% more CPU in the run of f35fc88 than in that of c20d062, so CPU seconds here also follow the machine.
+The table gives each bench's ngspice CPU as the bench prints it (`cpu_s`, and the loop's `preset_cpu_s`)
+over all corners, with the faults aimed at it, against the architecture's allowance. The same decks print 20
+to 35% more CPU on a loaded or slower machine, so the figures also follow the machine.
 
-| bench | allowance (s) | CI run of f5214bf (s) | CI run of 668552e (s) | CI run of c20d062 (s) | CI run of f35fc88 (s) |
-|---|---|---|---|---|---|
-| interpolator with the tap skew | 2,400 | 2,941 | 7,392 | 5,034 | 6,210 |
-| spacing | 1,500 | 951 | 3,399 | 1,869 | 1,941 |
-| loop, six runs | 1,800 | 1,077 | 1,858 | 1,656 | 2,052 |
-| compare | 1,200 | 1,121 | 2,591 | 1,542 | 2,098 |
-| model and its fault | 1,200 | 1,309 | 2,645 and the fault | 1,704 | 2,398 |
-| line | 1,000 | 637 | 1,921 | 912 | 938 |
-| regulator and its offset bench | 750 | 574 | 1,938 | 1,066 | 1,286 |
-| false-lock, PFD, early/late, pump, pairing, window | 850 | 563 | not finished | 831 | 881 |
-| logic | 100 | 91 | 56 and the fault | 106 | 134 |
-| total | 10,800 | 9,265 | over 22,000 | 14,719 | 17,936 |
+| bench | allowance (s) | CI run of f35fc88 (s) | CI run of ddcebfd (s) |
+|---|---|---|---|
+| loop, six runs | 1,800 | 2,052 | 1,201 |
+| interpolator, full-line sweep and small deck | 2,400 | 6,210 | 2,969 |
+| spacing, 20 seeds | 1,200 | 1,941 | 1,113 |
+| compare | 800 | 2,098 | 1,088 |
+| model and its fault | 1,100 | 2,398 | 1,368 |
+| line, with the regulator's rows | 400 | 938 | 826 |
+| regulator and regulator offset | 600 | 1,286 | 104 (offset only) |
+| false-lock, PFD, early/late, pump, pairing, window and their two faults | 600 | 881 | 509 |
+| logic and its fault | 300 with tests and set-up | 134 | 101 |
+| total of the parts built | 9,200 | 17,936 | 9,279 |
+| reserved: noise estimate, supply step, OpenROAD flow | 1,600 | | |
 
-The mismatch cells took the macro from 1,176 to 1,655 transistors. Three changes brought the run back from
-the 86 minutes of 668552e. The dummy stage's two restorer outputs had no capacitance and made ngspice's time
-step collapse in about 110 transients, each then run again at 1 ps (note "Benches: time step collapse at the
-dummy's restorer outputs"). The thirteen restorers that only load a tap are now load-only cells, which takes
-the macro to 1,577 transistors (note "dll_line: load-only restorer stand-ins"). Runs without mismatch merge
-each cell's parallel one-fin instances into one device, which reads the same to 0.001 ps and costs about a
-third less (note "Benches: parallel one-fin instances merged in runs without mismatch").
+The longest single ngspice run is the interpolator's 3 GHz sweep, 394.5 s at ff_cold, within the 900 s that
+one run may take. The interpolator, model, compare and line benches are still over their own allowances, and
+stand in `signoff/pending` with their figures. The line bench now prints the regulator's rows from its own
+line runs, so the two benches' allowances are best read together (930 s of 1,000).
 
-The interpolator bench is the largest part and the longest single bench. At ff_cold its 4 GHz run still
-collapses at 45.5 ns and runs again at 1 ps, which costs about 1,000 s and sets the wall time (note "Benches:
-the interpolator's 4 GHz run still collapses at ff_cold"). Its step, named offsets and lock runs each hold a
-figure (note "Benches: where the interpolator bench spends its CPU"). The history of the earlier runs is in
-the note "CI: run time before the whole run was held to three CPU-hours".
+Four changes brought the run down from the 61.5 minutes of f35fc88. The interpolator's named first-edge cases
+run on a small deck of restorers, interpolator and output buffer fed from the held line (note "Benches: the
+interpolator bench on two decks"), and its ff_cold collapse is cured by a wire load on the code inputs (note
+"Benches: time step collapse on the interpolator's code edges"), so no run repeats at a finer step. A
+collapsed step now fails its bench. The line and regulator benches are one (note "Benches: the regulator's
+figures from the line bench's runs"). The model, compare, spacing and short benches run fewer or shorter
+line runs with the same figures (notes "Model and compare benches: shorter runs", "Benches: where the spacing
+bench spends its CPU" and "Benches: run time of the false-lock, PFD, early/late, pump, pairing and window
+benches"). The history of the earlier runs is in the note "CI: run time before the whole run was held to
+three CPU-hours".
 
 ## Getting started
 
@@ -266,7 +269,7 @@ installed by pip):
 | `make lock` | runs the closed loop on transistors at the typical corner and 4 GHz, and prints its figures |
 | `make test` | installs what the benches import, checks that every cell simulates, and runs the tests |
 
-`make loop`, `make line`, `make pump`, `make pairing`, `make regulator`, `make falselock`,
+`make loop`, `make line`, `make pump`, `make pairing`, `make regoffset`, `make falselock`,
 `make window`, `make model`, `make compare`, `make logic`, `make spacing`, `make interp`, `make pfd` and
 `make earlylate` run one bench at one corner (`CORNER=ss_hot`, for example). `make signoff` runs the whole
 sign-off. The model parameters in `model/params/` come from `make model` at each corner (copy `params.txt` from
