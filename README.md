@@ -167,13 +167,14 @@ it ran.
 | dll_inbuf | none | | not run: no row of the specification names this block |
 | dll_stage | model | jitter, below_range | not run yet |
 | dll_tapbuf | interp | detector_tap_skew | not run yet |
-| dll_ldo | regulator | regulator_bandwidth, regulator_phase_margin | not run yet |
+| dll_tapload | none | | not run: no row of the specification names this block |
+| dll_ldo | regoffset | regulator_offset | not run yet |
 | dll_cp | pump | pump_mismatch | 4 of 4 crossings run |
 | dll_pfd | pfd | pfd_overlap | 4 of 4 crossings run |
 | dll_falselock | falselock | falselock_threshold | 4 of 4 crossings run |
 | dll_div8 | none | | not run: no row of the specification names this block |
 | dll_earlylate | earlylate | earlylate_offset | 4 of 4 crossings run |
-| dll_interp | interp | interp_dnl_3g, interp_dnl_4g, interp_monotonic, interp_first_edge | not run yet |
+| dll_interp | interp | interp_dnl_3g, interp_dnl_4g, interp_monotonic, interp_first_edge, interp_deck_difference | not run yet |
 | dll_outbuf | none | | not run: no row of the specification names this block |
 | dll_bias | none | | not run: no row of the specification names this block |
 | dll_vwin | window | window_threshold | 4 of 4 crossings run |
@@ -212,7 +213,7 @@ it ran.
 
 The wire_scale 1 values come from `build/signoff/capvane.sim.falselock/spec/values.csv`, `build/signoff/capvane.sim.window/spec/values.csv`.
 
-Not run with wire_scale 2 yet: loop, compare, model, interp, spacing, line, regulator, pairing, pump, earlylate, pfd.
+Not run with wire_scale 2 yet: loop, compare, model, interp, spacing, line, regoffset, pairing, pump, earlylate, pfd.
 <!-- /wires -->
 
 ## Run time
