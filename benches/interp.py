@@ -335,6 +335,25 @@ def held_edge(output, decisions, inside, first, finish, period, code):
     return last
 
 
+def run_edges(table, names, period, vdd, end):
+    """Time, code pins and the rises of clk_in, clk_out, iout and the eight phases of one run's waveforms,
+    which must hold every one of `names` and reach a period past `end`."""
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise measure.MeasurementError("missing from the waveforms: " + ", ".join(missing))
+    time = table["time"]
+    if time[-1] < end + 0.99 * period:
+        raise measure.MeasurementError("the run stops before the last window is measured")
+    pins = [table[f"v(icode{bit})"] for bit in range(6)]
+    reference = rises(time, table["v(clk_in)"], vdd / 2)
+    output = rises(time, table["v(clk_out)"], vdd / 2)
+    decisions = rises(time, table["v(xdut.iout)"], vdd / 2)
+    if reference.size == 0 or output.size == 0 or decisions.size == 0:
+        raise measure.MeasurementError("clk_in, iout or clk_out never rises")
+    launches = [rises(time, table[f"v(xdut.ip{index})"], vdd / 2) for index in range(8)]
+    return time, pins, reference, output, decisions, launches
+
+
 def code_edges(table, period, vdd, changes, end):
     """Held delay of every code and the edges after every change, from one run's waveforms.
 
@@ -346,24 +365,12 @@ def code_edges(table, period, vdd, changes, end):
     when it reaches clk_out after the change. The first edge after the change is the first one launched after
     it, unless that is the same edge as the one in flight, in which case it is the next.
     """
-    missing = [name for name in WAVES if name not in table]
-    if missing:
-        raise measure.MeasurementError("missing from the waveforms: " + ", ".join(missing))
-    time = table["time"]
-    if time[-1] < end + 0.99 * period:
-        raise measure.MeasurementError("the run stops before the last window is measured")
-    phases = [table[f"v(xdut.ip{index})"] for index in range(8)]
-    pins = [table[f"v(icode{bit})"] for bit in range(6)]
-    reference = rises(time, table["v(clk_in)"], vdd / 2)
-    output = rises(time, table["v(clk_out)"], vdd / 2)
-    decisions = rises(time, table["v(xdut.iout)"], vdd / 2)
-    if reference.size == 0 or output.size == 0 or decisions.size == 0:
-        raise measure.MeasurementError("clk_in, iout or clk_out never rises")
-    launches = [rises(time, phase, vdd / 2) for phase in phases]
+    time, pins, reference, output, decisions, launches = run_edges(table, WAVES, period, vdd, end)
 
     earliest, latest = pin_changes(time, pins, vdd, changes, period)
     ends = list(earliest[1:]) + [end]
     sweep = [index for index, change in enumerate(changes) if change[3] == "sweep"]
+    phases = [table[f"v(xdut.ip{index})"] for index in range(8)]
     clearance = change_clearance(time, phases, [(pin, changes[index][1], changes[index][2])
                                                 for index in sweep for pin in (earliest[index], latest[index])], vdd)
 
@@ -395,21 +402,9 @@ def bridged_edges(table, period, vdd, changes, end, initial, settled):
     their code at least HOLD_CYCLES cycles and give its held edge. A code held in more than one such window
     takes the mean of its held edges.
     """
-    missing = [name for name in SMALL_WAVES if name not in table]
-    if missing:
-        raise measure.MeasurementError("missing from the waveforms: " + ", ".join(missing))
-    time = table["time"]
-    if time[-1] < end + 0.99 * period:
-        raise measure.MeasurementError("the run stops before the last window is measured")
+    time, pins, reference, output, decisions, launches = run_edges(table, SMALL_WAVES, period, vdd, end)
     if not changes or changes[0][1] != initial:
         raise measure.MeasurementError(f"the first change does not leave the initial code {initial}")
-    pins = [table[f"v(icode{bit})"] for bit in range(6)]
-    reference = rises(time, table["v(clk_in)"], vdd / 2)
-    output = rises(time, table["v(clk_out)"], vdd / 2)
-    decisions = rises(time, table["v(xdut.iout)"], vdd / 2)
-    if reference.size == 0 or output.size == 0 or decisions.size == 0:
-        raise measure.MeasurementError("clk_in, iout or clk_out never rises")
-    launches = [rises(time, table[f"v(xdut.ip{index})"], vdd / 2) for index in range(8)]
 
     earliest, _ = pin_changes(time, pins, vdd, changes, period)
     starts = [settled] + list(earliest)
