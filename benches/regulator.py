@@ -119,6 +119,21 @@ def loop_factor(gain, pump_current, capacitance):
     return gain * pump_current / capacitance
 
 
+def sampled_bandwidth(beta):
+    """-3 dB bandwidth, as a fraction of the input frequency, of the loop e[n+1] = (1 - beta) e[n].
+
+    Its closed-loop gain is beta / |e^jw - (1 - beta)|, which falls to 1/sqrt(2) where
+    cos w = (1 + (1 - beta)^2 - 2 beta^2) / (2 (1 - beta)). beta / 2 pi reads 27% low at beta = 0.456.
+    """
+    if not 0 < beta < 1:
+        raise measure.MeasurementError(f"beta {beta:.4g} is outside the sampled loop's range")
+    keep = 1 - beta
+    cosine = (1 + keep ** 2 - 2 * beta ** 2) / (2 * keep)
+    if not -1 <= cosine <= 1:
+        raise measure.MeasurementError(f"beta {beta:.4g} has no 3 dB point below half the input frequency")
+    return float(np.arccos(cosine) / (2 * np.pi))
+
+
 def level_slopes(levels, delays, points):
     """{level: K} at each of points from the running levels of one band, or NaN where the line lost edges at
     that level itself.
@@ -364,7 +379,7 @@ def report(corner, levels, runs, filter_cap):
     print(f"* narrowest regulator bandwidth at {narrowest}")
     if len(betas) == len(tags):
         widest = max(betas, key=betas.get)
-        loop_bandwidth = betas[widest] * FREQUENCY / (2 * np.pi)
+        loop_bandwidth = sampled_bandwidth(betas[widest]) * FREQUENCY
         print(f"* largest beta at {widest}")
         print(f"loop_bandwidth_mhz = {loop_bandwidth / 1e6:.1f}")
         print(f"bandwidth_ratio = {least_bandwidth / loop_bandwidth:.3f}")

@@ -270,11 +270,11 @@ def test_report_of_the_line_runs(monkeypatch, capsys, narrow, low):
     regulator.report(None, WINDOW, line_runs(), FILTER)
     found = reported(capsys)
 
-    # band 3 has the largest K: 1600 ps/V * 10 uA / 100 fF = 0.16, so the loop is at 101.86 MHz
+    # band 3 has the largest K: 1600 ps/V * 10 uA / 100 fF = 0.16, so the sampled loop is at 111.28 MHz
     assert found["k_ps_per_v_b1_vmid"] == pytest.approx(800, abs=0.1)
     assert found["beta_b3_vlo"] == pytest.approx(0.16, abs=1e-4)
-    assert found["loop_bandwidth_mhz"] == pytest.approx(101.9, abs=0.1)
-    assert found["bandwidth_ratio"] == pytest.approx(200 / 101.859, rel=1e-3)
+    assert found["loop_bandwidth_mhz"] == pytest.approx(111.3, abs=0.1)
+    assert found["bandwidth_ratio"] == pytest.approx(200 / 111.279, rel=1e-3)
     assert found["phase_margin_deg"] == pytest.approx(50.0)
 
     # the running line's load: 0.5 V / 40 uA and 40 uA / (0.5 V * 4 GHz)
@@ -296,3 +296,13 @@ def test_report_without_a_steady_line(monkeypatch, capsys):
     runs[1, WINDOW["vhi"]]["current"] = 0.0
     with pytest.raises(measure.MeasurementError):
         regulator.report(None, WINDOW, runs, FILTER)
+
+
+def test_sampled_bandwidth_at_the_limits_of_beta():
+    # the specification's bandwidth limits, f_in/40 and f_in/10, sit at beta 0.145 and 0.456
+    assert regulator.sampled_bandwidth(0.145) == pytest.approx(1 / 40, rel=2e-3)
+    assert regulator.sampled_bandwidth(0.456) == pytest.approx(1 / 10, rel=2e-3)
+    assert regulator.sampled_bandwidth(0.01) == pytest.approx(0.01 / (2 * np.pi), rel=1e-2)
+    for beta in (0.0, -0.1, 1.0, 1.5, float("nan")):
+        with pytest.raises(measure.MeasurementError):
+            regulator.sampled_bandwidth(beta)
