@@ -86,7 +86,7 @@ kicks the OSDI devices").
 | early/late threshold against the PFD's zero (ps) | at most 2 | 0.80 | 0.72 | 0.88 | earlylate, schematic, CI run of ddcebfd |
 | pump up/down mismatch, worst (%) | at most 10 | 0.14 | 0.59 | 0.07 | pump, schematic, CI run of ddcebfd |
 | restart pairing, filter moved the wrong way | 0 | 0 | 0 | 0 | pairing, schematic, CI run of ddcebfd |
-| regulator bandwidth over the loop's | at least 2 | 24.4 | 2.27 | 71.3 | line, schematic, CI run of ddcebfd |
+| regulator bandwidth over the loop's | at least 2 | 21.95 | 2.078 | 63.8 | line, schematic, signoff sim of 638268f (note "Regulator bandwidth ratio: the loop's bandwidth from the sampled loop") |
 | regulator phase margin (deg) | at least 45 | 63.4 | 89.4 | 47.3 | line, schematic, CI run of ddcebfd |
 | regulator offset over 20 seeds, worst (mV) | at most 30 | 20.5 | 21.3 | 20.1 | regoffset, schematic, CI run of ddcebfd |
 | false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of ddcebfd |
