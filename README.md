@@ -92,11 +92,11 @@ kicks the OSDI devices").
 | false-lock threshold at 40 / 50 / 60% duty (T) | 1.25 to 1.5 | 1.381 | 1.389 | 1.369 | falselock, schematic, CI run of ddcebfd |
 | window comparator offset, worst (mV) | at most 20 | 0.05 | 0.25 | 0.05 | window, schematic, CI run of ddcebfd |
 | loop bandwidth at 3 / 4 GHz (share of f_in) | 0.025 to 0.1 | 0.049 / 0.084 | 0.062 / 0.049 | 0.058 / 0.053 | model, CI run of ddcebfd |
-| relock after 1 us of standby (cycles) | at most 64 | 28 | 28 | 31 | model, the same runs |
+| relock after 1 us of standby (cycles) | at most 64 | 28 | 28 | 31 | model, the same runs (model only, not measured on transistors) |
 | filter hold beyond the logic's preset (divided cycles) | at least 1 | 68 | 17 | 181 | model, the same runs |
 | cold start, band search included (ns) | at most 2000, stretch | 511 | 511 | 511 | model, the same runs |
 | below-range input flagged | 1 | 1 | 1 | 1 | model, the same runs |
-| model against transistors, step time constant (%) | at most 20 | 2.13 | 2.94 | 4.08 | compare, schematic against model, CI run of ddcebfd |
+| model against transistors, step time constant (%) | at most 20 | 2.13 | 2.94 | 4.08 | compare, schematic against model, at 4 GHz in the band whose delay at vmid is nearest one period (band 1 at tt, band 0 at ss_hot, band 3 at ff_cold), CI run of ddcebfd |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 at every corner's fit | | | logic (Icarus, around the model fitted at each corner), CI run of ddcebfd |
 
 The interpolator bench judges every code on a held cycle and measures the first edge after each code change
