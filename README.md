@@ -96,7 +96,7 @@ kicks the OSDI devices").
 | filter hold beyond the logic's preset (divided cycles) | at least 1 | 68 | 17 | 181 | model, the same runs |
 | cold start, band search included (ns) | at most 2000, stretch | 511 | 511 | 511 | model, the same runs |
 | below-range input flagged | 1 | 1 | 1 | 1 | model, the same runs |
-| model against transistors, step time constant (%) | at most 20 | 2.13 | 2.94 | 4.08 | compare, schematic against model, at 4 GHz in the band whose delay at vmid is nearest one period (band 1 at tt, band 0 at ss_hot, band 3 at ff_cold), CI run of ddcebfd |
+| model against transistors, step time constant (%) | at most 20 | 2.13 | 2.94 | 4.08 | compare, schematic against model, at 4 GHz in the band whose delay at vmid is nearest one period (band 1 at tt, band 0 at ss_hot, band 3 at ff_cold), CI runs of ddcebfd and 3723df8 |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 at every corner's fit | | | logic (Icarus, around the model fitted at each corner), CI run of ddcebfd |
 
 The interpolator bench judges every code on a held cycle and measures the first edge after each code change

@@ -19,9 +19,10 @@ one band the way it points and the checks start again, at most once in each dire
 when band 0 is too slow at the high check level or band 3 is too fast at the low one, and the sequencer then
 stops in its fail state with no lock.
 
-For example, at 3.0 GHz with the typical parameters (`model/params/tt.txt`), band 2 at vmid is fast (285 ps
-against 333 ps) and so is band 3 (325 ps), so the search gives band 3, which passes both checks (255 ps at the
-high level, 482 ps at the low one).
+For example, at 3.0 GHz with the typical parameters (`model/params/tt.txt`, the model bench's fit committed in
+ddcebfd), band 2 at vmid is fast (285 ps against 333 ps) and so is band 3 (325 ps), so the search gives band 3,
+which passes both checks (255 ps at the high level, 482 ps at the low one). The logic bench's `cold_3g0` case
+at tt ends in band 3 (CI run of 3723df8).
 
 The restart presets vmid, shuts the line gate for at least three cycles (and at least `SETTLE_CYCLES` when the
 preset is applied), opens it, and enables the PFD one cycle later, at which point the preset is released.
